@@ -1,0 +1,5 @@
+import sys
+
+from blockade.cli import main
+
+sys.exit(main())

@@ -1,0 +1,103 @@
+"""SPICE subcircuit of the bandgap: the LVS reference and the simulation netlist.
+
+Ports: VDD VSS VREF TRIM0 TRIM1 TRIM2 TRIM3 TRIM4 (TRIM4 = MSB, 3.3 V logic levels).
+Internal nets: PG (mirror gate), NG (amplifier output), VA/VB (amplifier inputs), QB (Q2 emitter),
+ST (start-up sense), VTOP (output PMOS drain = ladder top), T0..T31 (ladder taps), TB0..TB4 (inverted bits).
+"""
+from __future__ import annotations
+
+from blockade import pdk
+from blockade.bandgap.params import CODES, BandgapParams
+from blockade.spice import Subckt, fmt
+
+BITS = 5
+PORTS = ["VDD", "VSS", "VREF"] + [f"TRIM{k}" for k in range(BITS)]
+
+RES_MODEL = {0.35: "sky130_fd_pr__res_xhigh_po_0p35", 0.69: "sky130_fd_pr__res_xhigh_po_0p69",
+             1.41: "sky130_fd_pr__res_xhigh_po_1p41"}
+
+
+def _string(sc: Subckt, prefix: str, a: str, b: str, lengths: list[float], model: str) -> None:
+    """Series resistor segments from a to b (body on VSS)."""
+    nodes = [a] + [f"{prefix.lower()}_{k}" for k in range(1, len(lengths))] + [b]
+    for k, length in enumerate(lengths):
+        sc.res(f"{prefix}{k}", nodes[k], nodes[k + 1], "VSS", model, length)
+
+
+def bandgap_subckt(p: BandgapParams) -> Subckt:
+    sc = Subckt(p.name, PORTS, comment=f"trimmable bandgap {p.name}, blockade-ref\n"
+                f"VREF = tap of the output ladder selected by TRIM4..TRIM0; 1.200 V at code {p.mid_code} (typical)")
+    rm = RES_MODEL[p.r_w]
+    P, N = pdk.PFET_5V, pdk.NFET_5V
+
+    # PMOS mirror: MD diode (driven by MX), M1 -> VA, M2 -> VB, MO -> VTOP, MT -> amplifier tail.
+    def pmos(inst: str, d: str, g: str, units: int) -> None:
+        sc.mos(inst, d, g, "VDD", "VDD", P, p.p_w * units, p.p_l, units)
+
+    pmos("MD", "PG", "PG", p.m_core)
+    pmos("M1", "VA", "PG", p.m_core)
+    pmos("M2", "VB", "PG", p.m_core)
+    pmos("MO", "VTOP", "PG", p.m_out)
+    pmos("MT", "TAIL", "PG", p.m_tail)
+
+    # Core: Q1 at VA; R1 + Q2 (pnp_n devices) at VB; R3 from VA and from VB to VSS.
+    sc.raw(f"XQ1 VSS VSS VA {pdk.PNP_W3P40} m=1")
+    sc.raw(f"XQ2 VSS VSS QB {pdk.PNP_W3P40} m={p.pnp_n}")
+    _string(sc, "R1_", "VB", "QB", [p.r1_l] * p.r1_n, rm)
+    _string(sc, "R3A_", "VA", "VSS", [p.r3_l] * p.r3_n, rm)
+    _string(sc, "R3B_", "VB", "VSS", [p.r3_l] * p.r3_n, rm)
+
+    # Amplifier: PMOS pair (MA on VA, MB on VB), NMOS mirror load (diode on MA's side), output NG.
+    sc.mos("MA", "NA", "VA", "TAIL", "VDD", P, p.amp_in_w, p.amp_in_l, p.amp_in_nf)
+    sc.mos("MB", "NG", "VB", "TAIL", "VDD", P, p.amp_in_w, p.amp_in_l, p.amp_in_nf)
+    sc.mos("MLA", "NA", "NA", "VSS", "VSS", N, p.amp_load_w, p.amp_load_l, p.amp_load_nf)
+    sc.mos("MLB", "NG", "NA", "VSS", "VSS", N, p.amp_load_w, p.amp_load_l, p.amp_load_nf)
+    # Second stage and compensation capacitor (MOS, gate on NG).
+    sc.mos("MX", "PG", "NG", "VSS", "VSS", N, p.mx_w, p.mx_l, 1)
+    sc.mos("MCC", "VSS", "NG", "VSS", "VSS", N, p.cc_w * p.cc_nf, p.cc_l, p.cc_nf)
+
+    # Start-up: MSW weak pull-up of ST; MSS (gate on the ladder top) pulls ST low once the core runs;
+    # MSK (gate ST) pulls PG low until then. The PNP-off state of a Banba core leaves VTOP near Vbe.
+    pulls = ["VDD"] + [f"SW{k}" for k in range(1, p.su_pull_n)] + ["ST"]
+    for k in range(p.su_pull_n):
+        sc.mos(f"MSW{k}", pulls[k + 1], "VSS", pulls[k], "VDD", P, p.su_pull_w, p.su_pull_l, 1)
+    sc.mos("MSS", "ST", "VTOP", "VSS", "VSS", N, p.su_sense_w, p.su_sense_l, 1)
+    sc.mos("MSK", "PG", "ST", "VSS", "VSS", N, p.su_kick_w, p.su_kick_l, 1)
+
+    # Output ladder: VTOP = T31 ... T0, then the bottom resistor to VSS.
+    steps = p.step_lengths()
+    for k in range(CODES - 2, -1, -1):
+        sc.res(f"RT{k}", f"T{k + 1}" if k + 1 < CODES - 1 else "VTOP", f"T{k}", "VSS", rm, steps[k])
+    bottom = [p.rout_l] * p.rout_n + ([p.rout_extra_l] if p.rout_extra_l > 0 else [])
+    _string(sc, "RB_", "T0", "VSS", bottom, rm)
+
+    # Trim inputs: one inverter per bit gives the complement.
+    for b in range(BITS):
+        sc.mos(f"MIN{b}", f"TB{b}", f"TRIM{b}", "VSS", "VSS", N, p.inv_wn, p.inv_l, 1)
+        sc.mos(f"MIP{b}", f"TB{b}", f"TRIM{b}", "VDD", "VDD", P, p.inv_wp, p.inv_l, 1)
+
+    # Binary NMOS switch tree: level b picks between the two halves selected by bit b (LSB first).
+    level = [f"T{k}" if k < CODES - 1 else "VTOP" for k in range(CODES)]
+    for b in range(BITS):
+        nxt = []
+        for i in range(len(level) // 2):
+            out = "VREF" if len(level) == 2 else f"S{b}_{i}"
+            sc.mos(f"MS{b}_{i}L", level[2 * i], f"TB{b}", out, "VSS", N, p.sw_w, p.sw_l, 1)
+            sc.mos(f"MS{b}_{i}H", level[2 * i + 1], f"TRIM{b}", out, "VSS", N, p.sw_w, p.sw_l, 1)
+            nxt.append(out)
+        level = nxt
+    return sc
+
+
+def write_netlist(p: BandgapParams) -> str:
+    return bandgap_subckt(p).text()
+
+
+def code_bits(code: int) -> list[int]:
+    """TRIM0..TRIM4 levels (0/1) of a code, TRIM4 = MSB."""
+    if not 0 <= code < CODES:
+        raise ValueError(f"trim code {code}: allowed 0 to {CODES - 1}")
+    return [(code >> b) & 1 for b in range(BITS)]
+
+
+__all__ = ["PORTS", "BITS", "bandgap_subckt", "write_netlist", "code_bits", "fmt"]

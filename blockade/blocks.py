@@ -1,0 +1,50 @@
+"""The blocks of the tile, each with the same four views: netlist, layout, LEF and benches.
+
+A block not built yet is listed in MISSING and reported as missing by sign-off, never as passing.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+from pathlib import Path
+from typing import Any, Callable
+
+from blockade.tile.params import TileParams
+
+
+@dataclass(frozen=True)
+class Instance:
+    """One cell of a block, generated from one parameter dataclass."""
+
+    block: str                     # clamp, trim_if, bandgap, calibration
+    cell: str
+    params: Any
+    netlist: Callable[[Any], str]  # subckt text (LVS reference and simulation netlist)
+    layout: Callable[[Any], Any]   # -> gdstk.Library with top cell `cell`
+    lef: Callable[[Any, Any], str]  # (params, library) -> LEF text
+    benches: Callable[..., list]   # (params, netlist_path|None, view, corners, quick, run_dir) -> [Measurement]
+
+
+BLOCK_NAMES = ("clamp", "trim_if", "bandgap", "calibration")
+MISSING = ("trim_if", "bandgap", "calibration")
+
+
+def instances(tp: TileParams, block: str | None = None) -> list[Instance]:
+    """The cells of one block (or of every built block, block=None)."""
+    from blockade.clamp import benches as clamp_benches
+    from blockade.clamp import layout as clamp_layout
+    from blockade.clamp import netlist as clamp_netlist
+
+    out = []
+    if block in (None, "clamp"):
+        for p in (tp.clamp_3v3, tp.clamp_1v8):
+            out.append(Instance("clamp", p.name, p, clamp_netlist.write_netlist, clamp_layout.clamp_layout,
+                                clamp_layout.clamp_lef, clamp_benches.run_clamp_benches))
+    return out
+
+
+def missing(block: str | None = None) -> list[str]:
+    return [b for b in MISSING if block in (None, b)]
+
+
+def write_gds(lib: Any, path: Path) -> None:
+    lib.write_gds(str(path))

@@ -1,0 +1,93 @@
+// Trim and calibration controller of blockade-ref (1.8 V domain).
+//
+// Algorithm: a galloping (exponential) search seeded by the start code, then step halving.
+//   GROW   : the step starts at 1 LSB and doubles after every move that keeps the same direction,
+//            so a start code near the answer (the stored trim of the last calibration, or the
+//            design's mid code) lands in two or three decisions; a far one in about 2*log2(32).
+//   SHRINK : after the first reversal the step halves at every reversal and never grows again.
+//   A reversal at a step of 1 LSB brackets the reference between two adjacent codes; the final code
+//   is the one of the two whose VREF is above the reference
+//   (cmp = 1), so the landing error is one-sided, 0 .. +1 local trim step (plus comparator offset).
+//   A wanted move past code 0 or 31 from a code measured at that end means the reference is out of
+//   the trim range: FAIL, the code stays pinned at that end, fail = 1.
+// Every clock edge in GROW/SHRINK is one decision: the comparator is sampled one full clock period
+// after the code it answers was applied (the analog settling time is the clock period).
+// cmp = 1 when VREF > external reference. pol = 1 when a higher code raises VREF.
+// Two-state, no delays (d_cosim/Verilator). State encoding is on the `state` port.
+`timescale 1ns / 1ps
+module calib_ctrl (
+    input  wire       clk,
+    input  wire       rst_n,       // synchronous, active low
+    input  wire       start,       // level: IDLE -> search; DONE/FAIL -> IDLE when low
+    input  wire       pol,         // 1: code up raises VREF
+    input  wire       cmp,         // comparator: 1 = VREF above the reference
+    input  wire [4:0] start_code,  // seed of the search
+    output reg  [4:0] code,        // trim code to the trim interface
+    output wire       busy,
+    output wire       done,
+    output wire       fail,
+    output reg  [2:0] state
+);
+    localparam [2:0] S_IDLE = 3'd0, S_GROW = 3'd1, S_SHRINK = 3'd2, S_DONE = 3'd3, S_FAIL = 3'd4;
+    localparam [4:0] CODE_MAX = 5'd31;
+
+    reg [4:0] step;
+    reg       last_up;              // direction of the previous move
+    reg       first;                // no previous move yet
+
+    wire       want_up  = pol ? ~cmp : cmp;
+    wire       reversal = ~first & (want_up != last_up);
+    wire [4:0] step_now = (reversal && step != 5'd1) ? {1'b0, step[4:1]} : step;
+    wire       at_end   = want_up ? (code == CODE_MAX) : (code == 5'd0);
+    wire [5:0] up_sum   = {1'b0, code} + {1'b0, step_now};
+    wire [4:0] code_up  = up_sum[5] ? CODE_MAX : up_sum[4:0];
+    wire [4:0] code_dn  = (code < step_now) ? 5'd0 : code - step_now;
+    // Final code at a 1-LSB reversal: the one of the bracket with cmp = 1.
+    // cmp = 1 now: this code. cmp = 0: the previous code, one step back along last_up's opposite.
+    wire [4:0] final_code = cmp ? code : (last_up ? code - 5'd1 : code + 5'd1);
+
+    assign busy = (state == S_GROW) || (state == S_SHRINK);
+    assign done = (state == S_DONE);
+    assign fail = (state == S_FAIL);
+
+    always @(posedge clk) begin
+        if (!rst_n) begin
+            state   <= S_IDLE;
+            code    <= start_code;
+            step    <= 5'd1;
+            last_up <= 1'b0;
+            first   <= 1'b1;
+        end else begin
+            case (state)
+                S_IDLE: begin
+                    code  <= start_code;
+                    step  <= 5'd1;
+                    first <= 1'b1;
+                    if (start) state <= S_GROW;
+                end
+                S_GROW, S_SHRINK: begin
+                    if (reversal && step == 5'd1) begin
+                        code  <= final_code;
+                        state <= S_DONE;
+                    end else if (at_end) begin
+                        state <= S_FAIL;            // measured at the end, still wants beyond it
+                    end else begin
+                        code    <= want_up ? code_up : code_dn;
+                        last_up <= want_up;
+                        first   <= 1'b0;
+                        if (reversal) begin
+                            step  <= step_now;
+                            state <= S_SHRINK;
+                        end else if (state == S_GROW && step != 5'd16) begin
+                            step <= {step[3:0], 1'b0};
+                        end
+                    end
+                end
+                S_DONE, S_FAIL: begin
+                    if (!start) state <= S_IDLE;
+                end
+                default: state <= S_IDLE;
+            endcase
+        end
+    end
+endmodule

@@ -1,0 +1,48 @@
+"""SPICE subcircuit of the calibration comparator and its down-shifter (LVS reference and sim netlist).
+
+Ports: VDD2 VSS2 (3.3 V analog domain), INP (VREF), INN (external reference), VDD1 VSS1 (1.8 V
+domain), OUT (1.8 V logic, high when INP > INN). Internal nets: PB (bias), TAIL, N1, N2 (first
+stage), O1 (second stage), O2 (3.3 V inverter), O3 (down-shifter), RB_k (bias resistor string).
+"""
+from __future__ import annotations
+
+from blockade import pdk
+from blockade.calibration.params import CalibrationParams
+from blockade.spice import Subckt
+
+PORTS = ["VDD2", "VSS2", "INP", "INN", "VDD1", "VSS1", "OUT"]
+RES_0P35 = "sky130_fd_pr__res_xhigh_po_0p35"
+
+
+def comparator_subckt(p: CalibrationParams) -> Subckt:
+    sc = Subckt(p.name, PORTS, comment=f"calibration comparator {p.name} with down-shifter, blockade-ref\n"
+                "OUT (VDD1 domain) = 1 when INP > INN")
+    P, N = pdk.PFET_5V, pdk.NFET_5V
+    # Bias: diode PMOS from VDD2 into a resistor string to VSS2.
+    sc.mos("MPB", "PB", "PB", "VDD2", "VDD2", P, p.bias_w, p.bias_l, 1)
+    nodes = ["PB"] + [f"RB_{k}" for k in range(1, p.bias_r_n)] + ["VSS2"]
+    for k in range(p.bias_r_n):
+        sc.res(f"RB{k}", nodes[k], nodes[k + 1], "VSS2", RES_0P35, p.bias_r_l)
+    sc.mos("MPT", "TAIL", "PB", "VDD2", "VDD2", P, p.bias_w * p.tail_m, p.bias_l, p.tail_m)
+    # First stage: PMOS pair, NMOS mirror load (diode on the INP side).
+    sc.mos("MP1", "N1", "INP", "TAIL", "VDD2", P, p.pair_w, p.pair_l, p.pair_nf)
+    sc.mos("MP2", "N2", "INN", "TAIL", "VDD2", P, p.pair_w, p.pair_l, p.pair_nf)
+    sc.mos("MN3", "N1", "N1", "VSS2", "VSS2", N, p.load_w, p.load_l, p.load_nf)
+    sc.mos("MN4", "N2", "N1", "VSS2", "VSS2", N, p.load_w, p.load_l, p.load_nf)
+    # Second stage: NMOS common source, PMOS current source. O1 low when INP > INN.
+    sc.mos("MN5", "O1", "N2", "VSS2", "VSS2", N, p.cs_w, p.cs_l, p.cs_nf)
+    sc.mos("MP6", "O1", "PB", "VDD2", "VDD2", P, p.bias_w * p.src_m, p.bias_l, p.src_m)
+    # 3.3 V inverter: O2 high when INP > INN.
+    sc.mos("MN7", "O2", "O1", "VSS2", "VSS2", N, p.inv_wn, p.inv_l, 1)
+    sc.mos("MP7", "O2", "O1", "VDD2", "VDD2", P, p.inv_wp, p.inv_l, 1)
+    # Down-shifter: thick-oxide inverter on the 1.8 V rails (gate rated for the 3.3 V swing).
+    sc.mos("MN8", "O3", "O2", "VSS1", "VSS1", N, p.ls_wn, p.ls_l, 1)
+    sc.mos("MP8", "O3", "O2", "VDD1", "VDD1", P, p.ls_wp, p.ls_l, 1)
+    # 1.8 V output inverter (thin oxide): OUT high when INP > INN.
+    sc.mos("MN9", "OUT", "O3", "VSS1", "VSS1", pdk.NFET_1V8, p.buf_wn, p.buf_l, 1)
+    sc.mos("MP9", "OUT", "O3", "VDD1", "VDD1", pdk.PFET_1V8, p.buf_wp, p.buf_l, 1)
+    return sc
+
+
+def write_netlist(p: CalibrationParams) -> str:
+    return comparator_subckt(p).text()

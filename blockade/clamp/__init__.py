@@ -1,0 +1,1 @@
+"""RC-triggered power-rail ESD clamp (one instance per supply domain)."""

@@ -1,0 +1,497 @@
+"""Layout (GDS) and abstract (LEF) of the RC-triggered rail clamp, drawn from plain layers.
+
+Floorplan, left to right, every part sitting on the bottom edge:
+
+  detector column | inverter chain (+ feedback cell) | clamp NMOS array
+  (MOS cap below,   (NMOS row in a P+ ring,            (multi-finger NMOS in a continuous
+   xhigh_po above,   PMOS row in an N+ ring / N-well,    P+ ring, tap columns for latch-up)
+   one P+ ring)      met2 tracks in the band between)
+
+Two met3 plates cover the cell: VSS on the lower part, VDD on the upper part, split at the
+middle of the clamp NMOS fingers. They are the VDD/VSS pins. The clamp's drain stripes reach the
+VDD plate and its source stripes the VSS plate through via2 along their own length, so each
+stripe carries at most about half of its finger pair's current.
+
+ESD current rule (the kit has no ESD metal or via rule, so this is an assumption, stated here):
+  - Peak stress current PEAK_CURRENT = 1.33 A: 2 kV HBM into its 1.5 kOhm source.
+  - Every conductor is held to J_ESD = 0.05 A/um^2 (5e6 A/cm^2) for the ~100-ns pulse. Thin-film
+    AlCu and W plugs fuse near 1e8 A/cm^2 for 100-ns pulses (commonly quoted ESD design figure,
+    not in the kit), so this keeps a 20x margin. Per um of width that is J_ESD x thickness,
+    thickness from libs.tech/magic/sky130A.tech "height" lines: met1/met2 0.36 um -> 18 mA/um,
+    met3 0.845 um -> 42 mA/um, li 0.10 um -> 5 mA/um (li carries no lateral ESD current here:
+    every mcon sits on a licon).
+  - Per cut, J_ESD x cut area: licon/mcon (0.17 um)^2 -> 1.4 mA, via1 (0.15 um)^2 -> 1.1 mA,
+    via2 (0.20 um)^2 -> 2.0 mA.
+  - The clamp current is taken as shared evenly by the fingers. `esd_budget` checks each
+    source/drain stripe (metal width, licon, via1 and via2 counts) against these numbers.
+  - Not checked here: lateral current in the met3 plates, which the tile's power straps must
+    pick up over the plate (the plates are the pins).
+"""
+from __future__ import annotations
+
+import bisect
+import math
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import gdstk
+
+from blockade.clamp.netlist import inverter_fingers
+from blockade.clamp.params import ClampParams
+from blockade.layout import guard, lef, mosfet, resistor
+from blockade.layout.guard import TAP_RING_W
+from blockade.layout.mosfet import BAR_LICON, MosSpec
+from blockade.layout.primitives import (LICON, VIA1_PAD, VIA2, Box, LayoutError, Shapes, bbox, nm,
+                                        pin, snap_up, um, via1_array, via2_array)
+from blockade.pdk import layers as L
+from blockade.pdk import rules as R
+
+PEAK_CURRENT = 1.33                        # A, 2 kV HBM / 1.5 kOhm
+J_ESD = 0.05                               # A/um^2 (5e6 A/cm^2), see module docstring
+CUT_CURRENT = {name: J_ESD * side ** 2 for name, side in
+               (("licon", R.LICON_W), ("mcon", R.MCON_W), ("via1", R.VIA1_W), ("via2", R.VIA2_W))}
+
+
+def metal_current_per_um(layer: str) -> float:
+    """A per um of width that `layer` may carry during the stress pulse."""
+    return J_ESD * R.THICKNESS[layer]
+
+
+MARGIN = nm(0.5)             # boundary to the outermost tap ring (hvi/N-well stay inside)
+GAP = nm(1.0)                # ring to ring between parts: >= 0.76 tap-to-tap and a met1 route
+PLATE_GAP = nm(0.5)          # between the VSS and VDD met3 plates (>= met3.3d 0.4)
+PLATE_INSET = nm(0.2)        # plates stay half a met3 spacing inside the boundary
+TRACK = VIA1_PAD             # met2 track width (holds a via1 with 0.085 enclosure)
+TRACK_SPACE = nm(R.M2_SPACE)
+LU_GROUP = 22.0              # um: widest diffusion between tap columns (latch-up reach 15 um)
+STRAP_W = VIA1_PAD           # met1 gate straps and drain risers of the control circuits
+PAD_HALF = STRAP_W // 2
+
+
+@dataclass
+class Part:
+    """A placed-later piece of the clamp: shapes in its own frame and named boxes."""
+    shapes: Shapes
+    outer: Box                     # tap-ring outer box (what neighbours keep their distance from)
+    boxes: dict[str, Box] = field(default_factory=dict)
+    lists: dict[str, list[Box]] = field(default_factory=dict)
+    meta: dict = field(default_factory=dict)       # position-free facts
+
+    def moved(self, dx: int, dy: int) -> Part:
+        return Part(self.shapes.moved(dx, dy), self.outer.moved(dx, dy),
+                    {k: b.moved(dx, dy) for k, b in self.boxes.items()},
+                    {k: [b.moved(dx, dy) for b in v] for k, v in self.lists.items()}, self.meta)
+
+
+@dataclass
+class StripeBudget:
+    role: str
+    current: float                 # A this stripe carries at its worst point
+    width_needed: float            # um of met1+met2 stripe
+    width: float
+    licons: int
+    licons_needed: int
+    via1: int
+    via1_needed: int
+    via2: int
+    via2_needed: int
+
+    @property
+    def ok(self) -> bool:
+        return (self.width >= self.width_needed - 1e-9 and self.licons >= self.licons_needed
+                and self.via1 >= self.via1_needed and self.via2 >= self.via2_needed)
+
+
+@dataclass
+class ClampLayout:
+    params: ClampParams
+    library: gdstk.Library
+    cell: gdstk.Cell
+    boundary: Box
+    pins: dict[str, Box]
+    obstructions: dict[str, Box]
+    part_areas: dict[str, float]   # um^2 of each part's ring outline
+    budget: list[StripeBudget]
+
+    @property
+    def area_um2(self) -> float:
+        return self.boundary.area_um2
+
+    def write_gds(self, path: str | Path) -> Path:
+        path = Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.library.write_gds(str(path))
+        return path
+
+
+# ---------------------------------------------------------------- clamp NMOS array
+
+def clamp_stripe_width(p: ClampParams, finger_w: float) -> int:
+    """met1 (= met2) stripe width, nm, for the worst stripe: a drain between two fingers carries
+    2/fingers of the peak current, of which the part collected below the VDD plate (half the
+    finger plus half the plate gap) flows along the stripe."""
+    share = 2.0 * PEAK_CURRENT / p.clamp_fingers
+    frac = min(1.0, 0.5 + um(PLATE_GAP) / 2 / finger_w)
+    need = share * frac / (metal_current_per_um("met1") + metal_current_per_um("met2"))
+    return max(mosfet.STRIPE_MIN, snap_up(math.ceil(need * 1000 / 10) * 10))
+
+
+def clamp_array(p: ClampParams, finger_w: float) -> Part:
+    l = nm(p.clamp_l)
+    stripe = clamp_stripe_width(p, finger_w)
+    space = nm(R.M1_WIDE_SPACE) if stripe > nm(R.WIDE_METAL) else nm(R.M1_SPACE)
+    pitch = max(l + mosfet.SD_MIN, stripe + space)
+    sd = pitch - l
+    groups = mosfet.split_groups(p.clamp_fingers, p.clamp_l, um(sd), LU_GROUP, even=True)
+    spec = MosSpec("n", finger_w, p.clamp_l, groups, um(sd), um(stripe), 2, nets=("VSS", "VDD", "gate"))
+    m = mosfet.mos_array(spec, TAP_RING_W)
+    sh = m.shapes
+    # Gate strap along the whole bar (mcon on every bar contact); the gate leaves on the left.
+    y0, y1 = BAR_LICON[0] - (STRAP_W - LICON) // 2, BAR_LICON[1] + (STRAP_W - LICON) // 2
+    contacts = m.bar_contacts if stripe <= nm(R.WIDE_METAL) else m.bar_contacts[:1]
+    for c in contacts:
+        sh.add(L.MCON, c, "gate")
+    strap = sh.add(L.MET1, Box(contacts[0].x0 - (STRAP_W - LICON) // 2, y0,
+                               contacts[-1].x1 + (STRAP_W - LICON) // 2, y1), "gate")
+    inner = guard.ring_inner(sh, "p", "bottom", "VSS")
+    cols = [Box(x0, 0, x1, inner.y1) for x0, x1 in m.columns]
+    sh.extend(guard.tap_ring(inner, "p", "VSS", "bottom", cols))
+    part = Part(sh, guard.ring_outer(inner), {"gate_strap": strap, "diff": bbox(m.diffs)})
+    part.lists["sd_stripes"] = [s.stripe for s in m.sds]
+    part.lists["sd_diffs"] = [s.diff for s in m.sds]
+    part.lists["supply_vss"] = list(sh.on(L.MET1, "supply"))
+    adjacent = []                      # gates next to each source/drain: 1 at a group end, else 2
+    for g in groups:
+        adjacent += [1] + [2] * (g - 1) + [1]
+    part.meta["sd"] = [(s.role, s.contacts, a) for s, a in zip(m.sds, adjacent)]
+    return part
+
+
+# ---------------------------------------------------------------- detector column
+
+def detector_column(p: ClampParams) -> Part:
+    cw = nm(p.c_w)
+    groups = mosfet.split_groups(p.c_fingers, p.c_l, um(mosfet.SD_MIN), LU_GROUP)
+    cap = mosfet.mos_array(MosSpec("n", p.c_w, p.c_l, groups, um(mosfet.SD_MIN), um(STRAP_W), 1,
+                                   nets=("VSS", "VSS", "det")), TAP_RING_W)
+    sh = cap.shapes.mirrored_y().moved(0, cw)               # gate bar on top
+    last = cap.bar_contacts[-1].mirrored_y().moved(0, cw)
+    sh.add(L.MCON, last, "det")
+    cap_pad = sh.add(L.MET1, last.grow((STRAP_W - LICON) // 2), "det")
+    cap_inner = guard.ring_inner(sh, "p", "bottom", "VSS")
+    res = resistor.serpentine(p.r_width, p.r_segment_length, p.r_segments, ("VDD", "det"), b_on_right=True)
+    bar_top = max(b.y1 for b in sh.on(L.POLY))
+    # poly.9 (0.48) plus room for both npc: the resistor sits this far above the cap's gate bar
+    lift = bar_top + nm(R.RES_TO_POLY) + nm(0.2) - res.shapes.bbox(L.POLY).y0
+    rsh = res.shapes.moved(0, lift)
+    res_inner = guard.ring_inner(rsh, "p", "bottom", "VSS", keep={L.POLY: resistor.TAP_CLEARANCE})
+    sh.extend(rsh)
+    inner = cap_inner.union(res_inner)
+    cols = [Box(x0, inner.y0, x1, cw) for x0, x1 in cap.columns]
+    ring = guard.tap_ring(inner, "p", "VSS", "bottom", cols)
+    sh.extend(ring)
+    # Cap source/drain stripes (all VSS) down into the ring's met1.
+    for s in cap.sds:
+        st = s.stripe.mirrored_y().moved(0, cw)
+        sh.add(L.MET1, Box(st.x0, inner.y0 - TAP_RING_W, st.x1, st.y1), "VSS")
+    part = Part(sh, guard.ring_outer(inner))
+    part.boxes["cap_pad"] = cap_pad
+    part.boxes["res_a"] = res.a_pad.moved(0, lift)
+    part.boxes["res_b"] = res.b_pad.moved(0, lift)
+    part.lists["supply_vss"] = list(ring.on(L.MET1, "supply"))
+    return part
+
+
+# ---------------------------------------------------------------- inverter chain
+
+@dataclass
+class _Cell:
+    n: mosfet.Mos
+    p: mosfet.Mos
+    kind: str                          # "stage" or "feedback"
+    inp: str
+    out: str
+    x: int = 0
+
+
+def _chain_cells(p: ClampParams) -> list[_Cell]:
+    cells = []
+    inp = "det"
+    sd = um(mosfet.SD_MIN)
+    for k, (wn, wp) in enumerate(p.stage_widths(), start=1):
+        out = "gate" if k == p.inv_stages else f"inv{k}"
+        nf, wn_f, wp_f = inverter_fingers(wn, wp)
+        groups = mosfet.split_groups(nf, p.inv_l, sd, LU_GROUP)
+        n = mosfet.mos_array(MosSpec("n", wn_f, p.inv_l, groups, sd, um(STRAP_W), 1, nets=("VSS", out, inp)),
+                             TAP_RING_W)
+        pm = mosfet.mos_array(MosSpec("p", wp_f, p.inv_l, groups, sd, um(STRAP_W), 1,
+                                      group_gap=um(mosfet.min_group_gap(n.spec, TAP_RING_W)),
+                                      nets=("VDD", out, inp)), TAP_RING_W)
+        cells.append(_Cell(n, pm, "stage", inp, out))
+        inp = out
+    if p.fault_feedback:
+        if p.inv_stages < 3:
+            raise LayoutError("fault_feedback needs inv_stages >= 3")
+        n = mosfet.mos_array(MosSpec("n", 2.0, p.inv_l, (1,), sd, um(STRAP_W), 1, nets=("VSS", "inv2", "gate")),
+                             TAP_RING_W)
+        pm = mosfet.mos_array(MosSpec("p", 2.0, p.inv_l, (1,), sd, um(STRAP_W), 1, nets=("VDD", "inv1", "inv2")),
+                              TAP_RING_W)
+        cells.append(_Cell(n, pm, "feedback", "", ""))
+    return cells
+
+
+def _pad_on(contact: Box) -> Box:
+    return contact.grow((STRAP_W - LICON) // 2)
+
+
+def inverter_chain(p: ClampParams) -> Part:
+    cells = _chain_cells(p)
+    sh = Shapes()
+    nrow, prow = [], []
+    for c in cells:                                   # NMOS mirrored: bar on top, diffusion from y = 0
+        nrow.append(c.n.shapes.mirrored_y().moved(0, nm(c.n.spec.w)))
+        prow.append(c.p.shapes)
+    keep_n = [guard.ring_inner(s, "p", "bottom", "VSS") for s in nrow]
+    keep_p = [guard.ring_inner(s, "n", "top", "VDD") for s in prow]
+    # x placement: a shared tap column (separator) between cells in both rows
+    x = 0
+    seps = []
+    for i, c in enumerate(cells):
+        left = min(keep_n[i].x0, keep_p[i].x0)
+        right = max(keep_n[i].x1, keep_p[i].x1)
+        if i:
+            seps.append((x, x + TAP_RING_W))
+            x += TAP_RING_W
+        c.x = x - left
+        x = c.x + right
+    x_first = cells[0].x + min(keep_n[0].x0, keep_p[0].x0)
+    # y placement of the PMOS row: rings apart by the tap-to-tap rule and a band for the tracks
+    n_inner = Box(x_first, min(k.y0 for k in keep_n), x, max(k.y1 for k in keep_n))
+    ntracks = 3 if p.fault_feedback else 1
+    band_need = ntracks * TRACK + (ntracks + 1) * TRACK_SPACE
+    n_pad_top = max(nm(c.n.spec.w) - BAR_LICON[0] + PAD_HALF - LICON // 2 for c in cells)
+    p_pad_bot = BAR_LICON[0] - (STRAP_W - LICON) // 2          # relative to the PMOS diffusion bottom
+    y_p = max(n_inner.y1 + 2 * TAP_RING_W + nm(R.WELL_DIFF_TO_PTAP) - min(k.y0 for k in keep_p),
+              n_pad_top + band_need - p_pad_bot)
+    y_p = snap_up(y_p)
+    p_inner = Box(x_first, y_p + min(k.y0 for k in keep_p), x, y_p + max(k.y1 for k in keep_p))
+    tracks = {}
+    ty = n_pad_top + TRACK_SPACE
+    for name in (("T0", "T2", "T1") if p.fault_feedback else ("T0",)):
+        tracks[name] = (ty, ty + TRACK)
+        ty += TRACK + TRACK_SPACE
+
+    def track_box(name: str, xa: int, xb: int) -> Box:
+        return Box(min(xa, xb), tracks[name][0], max(xa, xb), tracks[name][1])
+
+    def via_at(name: str, strap: Box) -> None:
+        b = Box(strap.x0, tracks[name][0], strap.x1, tracks[name][1])
+        via1_array(sh, b)
+
+    n_cols, p_cols = [], []
+    info: dict[str, Box] = {}
+    first_drain: dict[str, int] = {}
+    for c, ns, ps in zip(cells, nrow, prow):
+        sh.extend(ns.moved(c.x, 0))
+        sh.extend(ps.moved(c.x, y_p))
+        wn = nm(c.n.spec.w)
+        n_cols += [Box(c.x + a, n_inner.y0, c.x + b, wn) for a, b in c.n.columns]
+        p_cols += [Box(c.x + a, y_p, c.x + b, p_inner.y1) for a, b in c.p.columns]
+        n_contact = c.n.bar_contacts[0].mirrored_y().moved(c.x, wn)
+        p_contact = c.p.bar_contacts[0].moved(c.x, y_p)
+        n_pad, p_pad = _pad_on(n_contact), _pad_on(p_contact)
+        n_sd = [(s.role, s.stripe.mirrored_y().moved(c.x, wn)) for s in c.n.sds]
+        p_sd = [(s.role, s.stripe.moved(c.x, y_p)) for s in c.p.sds]
+        sh.add(L.MCON, n_contact)
+        sh.add(L.MCON, p_contact)
+        for (role, ns_), (_, ps_) in zip(n_sd, p_sd):
+            if role == "S":      # sources into the rings' supply strips
+                sh.add(L.MET1, Box(ns_.x0, n_inner.y0 - TAP_RING_W, ns_.x1, ns_.y1), "VSS")
+                sh.add(L.MET1, Box(ps_.x0, ps_.y0, ps_.x1, p_inner.y1 + TAP_RING_W), "VDD")
+        drains = [(ns_, ps_) for (role, ns_), (_, ps_) in zip(n_sd, p_sd) if role == "D"]
+        if c.kind == "stage":
+            strap = sh.add(L.MET1, n_pad.union(p_pad), c.inp)
+            info[f"in_{c.inp}"] = strap
+            via_at("T0", strap)
+            for ns_, ps_ in drains:
+                riser = sh.add(L.MET1, Box(ns_.x0, ns_.y0, ns_.x1, ps_.y1), c.out)
+                via_at("T0", riser)
+                if p.fault_feedback and c.out in ("inv1", "inv2"):
+                    via_at("T1" if c.out == "inv1" else "T2", riser)
+            first_drain[c.out] = drains[0][0].x0
+        else:                # feedback cell: MNFB gate=gate drain=inv2, MPFB gate=inv2 drain=inv1
+            ng = sh.add(L.MET1, Box(n_pad.x0, n_pad.y0, n_pad.x1, tracks["T0"][1]), "gate")
+            pg = sh.add(L.MET1, Box(p_pad.x0, tracks["T2"][0], p_pad.x1, p_pad.y1), "inv2")
+            (nd, pd), = drains
+            ndr = sh.add(L.MET1, Box(nd.x0, nd.y0, nd.x1, tracks["T2"][1]), "inv2")
+            pdr = sh.add(L.MET1, Box(pd.x0, tracks["T1"][0], pd.x1, pd.y1), "inv1")
+            for name, b in (("T0", ng), ("T2", pg), ("T2", ndr), ("T1", pdr)):
+                via_at(name, b)
+            info["fb_inv1"], info["fb_inv2"] = pdr, ndr.union(pg)
+    # output tracks: stage k's drains to stage k+1's input strap
+    stage_cells = [c for c in cells if c.kind == "stage"]
+    for a, b in zip(stage_cells, stage_cells[1:]):
+        sh.add(L.MET2, track_box("T0", first_drain[a.out], info[f"in_{b.inp}"].x1), a.out)
+    if p.fault_feedback:
+        sh.add(L.MET2, track_box("T1", first_drain["inv1"], info["fb_inv1"].x1), "inv1")
+        sh.add(L.MET2, track_box("T2", first_drain["inv2"], info["fb_inv2"].x1), "inv2")
+    # rings: separators are tap columns across the whole row
+    n_cols += [Box(a, n_inner.y0, b, n_inner.y1) for a, b in seps]
+    p_cols += [Box(a, p_inner.y0, b, p_inner.y1) for a, b in seps]
+    n_ring = guard.tap_ring(n_inner, "p", "VSS", "bottom", n_cols)
+    p_ring = guard.tap_ring(p_inner, "n", "VDD", "top", p_cols)
+    sh.extend(n_ring)
+    sh.extend(p_ring)
+    part = Part(sh, guard.ring_outer(n_inner).union(guard.ring_outer(p_inner)))
+    part.boxes["det_in"] = info["in_det"]
+    part.boxes["gate_from"] = Box(first_drain["gate"], tracks["T0"][0], first_drain["gate"], tracks["T0"][1])
+    part.boxes["T0"] = Box(0, tracks["T0"][0], 0, tracks["T0"][1])
+    part.lists["supply_vss"] = list(n_ring.on(L.MET1, "supply"))
+    part.lists["supply_vdd"] = list(p_ring.on(L.MET1, "supply"))
+    part.meta["labels"] = {k[3:]: info[k] for k in info if k.startswith("in_")}
+    return part
+
+
+# ---------------------------------------------------------------- assembly
+
+def _stack_to_plate(sh: Shapes, m1: Box, lo: int, hi: int, net: str) -> None:
+    """Connect a met1 box to the met3 plate spanning y in [lo, hi]: a met1 riser up into the
+    plate's range (at least 0.5 um of it), then via1 + met2 + via2 where riser and plate overlap."""
+    riser = Box(m1.x0, m1.y0, max(m1.x1, m1.x0 + VIA1_PAD), m1.y1)
+    if min(m1.y1, hi) - max(m1.y0, lo) < TAP_RING_W:
+        riser = Box(riser.x0, riser.y0, riser.x1, max(riser.y1, max(lo, m1.y0) + nm(0.5)))
+    if riser != m1:
+        sh.add(L.MET1, riser, net)
+    region = Box(riser.x0, max(riser.y0, lo), riser.x1, min(riser.y1, hi - nm(0.1)))
+    sh.add(L.MET2, region, net)
+    via1_array(sh, region, net)
+    # a 0.34 um ring strip holds via2 with 0.07 um of met2 across it (via2.4: 0.04) and 0.085 along
+    across = max(nm(R.VIA2_M2_ENC), min(nm(R.VIA2_ENC), (region.h - VIA2) // 2))
+    via2_array(sh, region, net, enc=(nm(R.VIA2_ENC), across))
+
+
+def build_clamp(p: ClampParams, layout_clamp_finger_w: float | None = None) -> ClampLayout:
+    """The clamp of parameter set `p`. layout_clamp_finger_w draws the clamp NMOS fingers at
+    another width than the netlist's (a planted fault that LVS must report)."""
+    arr = clamp_array(p, layout_clamp_finger_w or p.clamp_finger_w)
+    det = detector_column(p)
+    chain = inverter_chain(p)
+    det = det.moved(MARGIN - det.outer.x0, MARGIN - det.outer.y0)
+    chain = chain.moved(det.outer.x1 + GAP - chain.outer.x0, MARGIN - chain.outer.y0)
+    arr = arr.moved(chain.outer.x1 + GAP - arr.outer.x0, MARGIN - arr.outer.y0)
+    sh = Shapes()
+    for part in (det, chain, arr):
+        sh.extend(part.shapes)
+    y_split = arr.boxes["diff"].cy
+    vss_top, vdd_bot = y_split - PLATE_GAP // 2, y_split + PLATE_GAP // 2
+    top = max(det.outer.y1, chain.outer.y1, arr.outer.y1, vdd_bot + nm(0.5))
+    W, H = arr.outer.x1 + MARGIN, top + MARGIN
+    t0 = chain.boxes["T0"]
+
+    def vertical(xc: int, ya: int, yb: int, net: str) -> Box:
+        return sh.add(L.MET1, Box(xc - STRAP_W // 2, min(ya, yb), xc - STRAP_W // 2 + STRAP_W, max(ya, yb)), net)
+
+    # det: cap gate and resistor end to a spine between the detector and the chain, then the T0
+    # track to the first inverter's input strap.
+    ends = [det.boxes["cap_pad"], det.boxes["res_b"], Box(0, t0.y0, 0, t0.y1)]
+    spine = vertical(det.outer.x1 + GAP // 2, min(b.y0 for b in ends), max(b.y1 for b in ends), "det")
+    for pad in (det.boxes["cap_pad"], det.boxes["res_b"]):
+        sh.add(L.MET1, Box(pad.x0, pad.y0, spine.x1, pad.y1), "det")
+    sh.add(L.MET2, Box(spine.x0, t0.y0, chain.boxes["det_in"].x1, t0.y1), "det")
+    via1_array(sh, Box(spine.x0, t0.y0, spine.x1, t0.y1), "det")
+    # gate: last stage's T0 track to a jog between the chain and the array, into the gate strap.
+    g = arr.boxes["gate_strap"]
+    jog = vertical(chain.outer.x1 + GAP // 2, g.y0, t0.y1, "gate")
+    sh.add(L.MET1, Box(jog.x0, g.y0, g.x0, g.y1), "gate")
+    sh.add(L.MET2, Box(chain.boxes["gate_from"].x0, t0.y0, jog.x1, t0.y1), "gate")
+    via1_array(sh, Box(jog.x0, t0.y0, jog.x1, t0.y1), "gate")
+    # net names for extraction (labels, not ports)
+    names = dict(chain.meta["labels"], det=spine, gate=jog)
+    for net, b in names.items():
+        sh.label(L.LABEL["met1"], net, b.cx, b.cy)
+    # supplies: ring strips and the clamp stripes into the plates
+    for strip in det.lists["supply_vss"] + chain.lists["supply_vss"] + arr.lists["supply_vss"]:
+        _stack_to_plate(sh, strip, 0, vss_top, "VSS")
+    for strip in chain.lists["supply_vdd"] + [det.boxes["res_a"]]:
+        _stack_to_plate(sh, strip, vdd_bot, H, "VDD")
+    stripe_top = H - MARGIN
+    for (role, _, _), st in zip(arr.meta["sd"], arr.lists["sd_stripes"]):
+        if role == "D":
+            if stripe_top > st.y1:
+                ext = Box(st.x0, st.y1, st.x1, stripe_top)
+                sh.add(L.MET1, ext, "VDD")
+                sh.add(L.MET2, ext, "VDD")
+                via1_array(sh, ext, "VDD")
+            region = Box(st.x0, max(st.y0, vdd_bot), st.x1, max(st.y1, stripe_top))
+        else:
+            region = Box(st.x0, st.y0, st.x1, min(st.y1, vss_top))
+        via2_array(sh, region, "VDD" if role == "D" else "VSS", enc=(nm(R.VIA2_M2_ENC), nm(R.VIA2_ENC)))
+    plates = {"VSS": Box(PLATE_INSET, PLATE_INSET, W - PLATE_INSET, vss_top),
+              "VDD": Box(PLATE_INSET, vdd_bot, W - PLATE_INSET, H - PLATE_INSET)}
+    for net, b in plates.items():
+        sh.add(L.MET3, b, net)
+        pin(sh, "met3", b, net)
+    # one thick-oxide marker over every diffusion, and over the whole N-well (nwell.9)
+    diffs = bbox(s.box for s in sh.items if s.layer in (L.DIFF, L.TAP)).grow(nm(R.HVI_ENC))
+    sh.add(L.HVI, diffs.union(bbox(s.box for s in sh.items if s.layer == L.NWELL)))
+    boundary = sh.add(L.BOUNDARY, Box(0, 0, W, H))
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = sh.to_cell(lib.new_cell(p.name))
+    budget = esd_budget(arr, sh, vdd_bot, vss_top)
+    areas = {"detector (R + MOS cap)": det.outer.area_um2, "inverter chain": chain.outer.area_um2,
+             "clamp NMOS": arr.outer.area_um2}
+    obs = {"li1": boundary, "met1": boundary, "met2": boundary}
+    return ClampLayout(p, lib, cell, boundary, plates, obs, areas, budget)
+
+
+def esd_budget(arr: Part, sh: Shapes, vdd_bot: int, vss_top: int) -> list[StripeBudget]:
+    """Per source/drain stripe of the clamp NMOS: what it must carry and what it has."""
+    stripes = arr.lists["sd_stripes"]
+    nf = sum(a for _, _, a in arr.meta["sd"]) // 2
+    per_finger = PEAK_CURRENT / nf
+    xs = sorted((b.x0, i) for i, b in enumerate(stripes))
+    counts = {lay: [0] * len(stripes) for lay in (L.VIA1, L.VIA2)}
+    keys = [x for x, _ in xs]
+    for s in sh.items:
+        if s.layer in counts:
+            k = bisect.bisect_right(keys, s.box.x0) - 1
+            if k >= 0:
+                i = xs[k][1]
+                if stripes[i].x0 <= s.box.x0 and s.box.x1 <= stripes[i].x1:
+                    counts[s.layer][i] += 1
+    per_um = metal_current_per_um("met1") + metal_current_per_um("met2")
+    out = []
+    for i, ((role, licons, adj), st, diff) in enumerate(zip(arr.meta["sd"], stripes, arr.lists["sd_diffs"])):
+        current = per_finger * adj
+        if role == "D":
+            frac = min(1.0, max(0.0, (vdd_bot - diff.y0) / diff.h))
+        else:
+            frac = min(1.0, max(0.0, (diff.y1 - vss_top) / diff.h))
+        out.append(StripeBudget(role, current, current * frac / per_um, um(st.w), licons,
+                                math.ceil(current / CUT_CURRENT["licon"]), counts[L.VIA1][i],
+                                math.ceil(current / CUT_CURRENT["via1"]), counts[L.VIA2][i],
+                                math.ceil(current / CUT_CURRENT["via2"])))
+    return out
+
+
+def clamp_layout(p: ClampParams, layout_clamp_finger_w: float | None = None) -> gdstk.Library:
+    """GDS library whose top cell is named p.name."""
+    return build_clamp(p, layout_clamp_finger_w).library
+
+
+def write_clamp(p: ClampParams, out_dir: str | Path, layout_clamp_finger_w: float | None = None) -> tuple[Path, Path]:
+    """Write <out_dir>/<name>.gds and <name>.lef; returns both paths."""
+    lay = build_clamp(p, layout_clamp_finger_w)
+    gds = lay.write_gds(Path(out_dir) / f"{p.name}.gds")
+    lef_path = gds.with_suffix(".lef")
+    lef_path.write_text(clamp_lef(p, lay))
+    return gds, lef_path
+
+
+def clamp_lef(p: ClampParams, layout: ClampLayout | None = None) -> str:
+    """LEF abstract of the clamp: CLASS BLOCK, SIZE of the boundary, VDD/VSS power pins on met3,
+    OBS on li1, met1 and met2."""
+    lay = layout or build_clamp(p)
+    pins = {"VDD": lef.Pin("INOUT", "POWER", [("met3", lay.pins["VDD"])]),
+            "VSS": lef.Pin("INOUT", "GROUND", [("met3", lay.pins["VSS"])])}
+    return lef.macro(p.name, lay.boundary, pins, lay.obstructions)

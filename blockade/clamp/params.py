@@ -1,0 +1,63 @@
+"""Parameters of the RC-triggered power-rail clamp; defaults from docs/hand-analysis.md section 2."""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+from blockade.params import ParamError, param
+
+GRID = 0.005  # manufacturing grid, um: libs.tech/magic/sky130A.tech "gridlimit"
+
+
+@dataclass(frozen=True)
+class ClampParams:
+    """An RC detector (xhigh_po resistor to VDD, thick-oxide NMOS capacitor to VSS), an odd inverter
+    chain and a multi-finger thick-oxide clamp NMOS between VDD and VSS."""
+
+    name: str = param("clamp_3v3", doc="cell name")
+    vdd_max: float = param(3.6, lo=1.6, hi=3.6, unit="V", doc="top of the domain's supply range")
+    # Detector resistor: res_xhigh_po of one kit width, drawn as series unit segments.
+    r_width: float = param(0.35, choices=(0.35, 0.69, 1.41), unit="um")
+    r_segment_length: float = param(40.0, lo=2.0, hi=100.0, grid=GRID, unit="um")
+    r_segments: int = param(6, lo=1, hi=40)
+    # Detector capacitor: nfet_g5v0d10v5, gate on the detector node, source/drain/body on VSS.
+    c_w: float = param(10.0, lo=1.0, hi=50.0, grid=GRID, unit="um")
+    c_l: float = param(10.0, lo=1.0, hi=50.0, grid=GRID, unit="um")
+    c_fingers: int = param(4, lo=1, hi=40)
+    # Inverter chain: stage k has widths (wn, wp) * taper**k.
+    inv_stages: int = param(3, choices=(1, 3, 5))
+    inv_wn: float = param(2.0, lo=0.42, hi=50.0, grid=GRID, unit="um")
+    inv_wp: float = param(6.0, lo=0.42, hi=50.0, grid=GRID, unit="um")
+    inv_l: float = param(0.5, lo=0.5, hi=4.0, grid=GRID, unit="um")
+    inv_taper: int = param(4, lo=1, hi=8)
+    # Clamp NMOS.
+    clamp_finger_w: float = param(20.0, lo=2.0, hi=50.0, grid=GRID, unit="um")
+    clamp_fingers: int = param(40, lo=2, hi=200)
+    clamp_l: float = param(0.5, lo=0.5, hi=2.0, grid=GRID, unit="um")
+    # Planted fault of the EFT paper's Fig. 2(c): NMOS+PMOS regenerative feedback. Never in a product.
+    fault_feedback: bool = param(False)
+
+    def check(self, path: str = "") -> None:
+        where = f"{path}." if path else ""
+        if self.clamp_fingers % 2:
+            raise ParamError(f"{where}clamp_fingers = {self.clamp_fingers}: must be even (drains shared "
+                             "between finger pairs, sources on both outer edges); allowed: even 2 to 200")
+        widest = max(self.inv_wn, self.inv_wp) * self.inv_taper ** (self.inv_stages - 1)
+        if widest > 400.0:
+            raise ParamError(f"{where}inv_wp * inv_taper**(inv_stages-1) = {widest:g} um: the last inverter "
+                             "stage must be at most 400 um wide; lower inv_taper or inv_wp")
+
+    @property
+    def r_total_length(self) -> float:
+        return self.r_segment_length * self.r_segments
+
+    def stage_widths(self) -> list[tuple[float, float]]:
+        """(wn, wp) of each inverter stage, rounded to the grid."""
+        out = []
+        for k in range(self.inv_stages):
+            s = self.inv_taper ** k
+            out.append((round(self.inv_wn * s / GRID) * GRID, round(self.inv_wp * s / GRID) * GRID))
+        return out
+
+
+def default_1v8() -> ClampParams:
+    return ClampParams(name="clamp_1v8", vdd_max=1.98)

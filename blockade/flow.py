@@ -1,0 +1,171 @@
+"""build and signoff: the two things a designer runs.
+
+Outputs are written into a temporary sibling folder and moved into place only when complete, so a failed
+run never leaves a half-written folder that looks finished. Tool run folders live under build/run/ and are
+kept, so a failing tool's log can be read.
+"""
+from __future__ import annotations
+
+import json
+import os
+import shutil
+import sys
+import tempfile
+import time
+from concurrent.futures import ThreadPoolExecutor
+from contextlib import contextmanager
+from pathlib import Path
+
+from blockade import blocks, checker
+from blockade.report import Check, Measurement
+from blockade.spec import load_spec
+from blockade.tile.params import TileParams
+
+QUICK_CORNERS = ["tt", "ss", "ff"]
+FULL_CORNERS = ["tt", "ss", "ff", "fast_n_slow_p", "slow_n_fast_p"]
+
+
+def progress(msg: str) -> None:
+    print(f"[{time.strftime('%H:%M:%S')}] {msg}", flush=True)
+
+
+@contextmanager
+def staged_output(outdir: Path):
+    """Yield a temporary folder next to outdir; on success it replaces outdir, on failure it is removed."""
+    outdir = Path(outdir).resolve()
+    outdir.parent.mkdir(parents=True, exist_ok=True)
+    tmp = Path(tempfile.mkdtemp(prefix=f".{outdir.name}.partial-", dir=outdir.parent))
+    try:
+        yield tmp
+    except BaseException:
+        shutil.rmtree(tmp, ignore_errors=True)
+        raise
+    if outdir.exists():
+        shutil.rmtree(outdir)
+    os.replace(tmp, outdir)
+
+
+def write_views(inst: blocks.Instance, folder: Path) -> dict[str, Path]:
+    """SPICE, GDS and LEF of one cell."""
+    paths = {k: folder / f"{inst.cell}.{k}" for k in ("spice", "gds", "lef")}
+    paths["spice"].write_text(inst.netlist(inst.params))
+    lib = inst.layout(inst.params)
+    blocks.write_gds(lib, paths["gds"])
+    paths["lef"].write_text(inst.lef(inst.params, lib))
+    return paths
+
+
+def build(tp: TileParams, outdir: Path, block: str | None = None) -> list[Path]:
+    insts = blocks.instances(tp, block)
+    with staged_output(outdir) as tmp:
+        for k, inst in enumerate(insts, 1):
+            progress(f"generate {k}/{len(insts)}: {inst.cell}")
+            write_views(inst, tmp)
+        for name in blocks.missing(block):
+            progress(f"block {name}: missing (not built yet)")
+    return sorted(Path(outdir).iterdir())
+
+
+def cell_area_um2(gds: Path, cell: str) -> float:
+    import gdstk
+
+    lib = gdstk.read_gds(str(gds))
+    top = next(c for c in lib.cells if c.name == cell)
+    (x0, y0), (x1, y1) = top.bounding_box()
+    return (x1 - x0) * (y1 - y0)
+
+
+def _physical_checks(inst: blocks.Instance, views: dict[str, Path], run_root: Path) -> tuple[list[Check], Path]:
+    """Magic DRC, KLayout DRC, extraction + netgen LVS, then R+C extraction for the benches."""
+    from blockade.runners import klayout, magic, netgen
+
+    run = run_root / inst.cell
+    checks = []
+    with ThreadPoolExecutor(max_workers=3) as pool:
+        f_mdrc = pool.submit(magic.drc, views["gds"], inst.cell, run / "magic_drc")
+        f_kdrc = pool.submit(klayout.drc, views["gds"], inst.cell, run / "klayout_drc")
+        f_lvs_net = pool.submit(magic.extract, views["gds"], inst.cell, run / "extract_lvs", "lvs")
+        f_rc = pool.submit(magic.extract, views["gds"], inst.cell, run / "extract_rc", "rc")
+        checks.append(magic.to_check(f_mdrc.result()))
+        checks.append(klayout.to_check(f_kdrc.result()))
+        lvs = netgen.lvs(f_lvs_net.result(), inst.cell, views["spice"], inst.cell, run / "lvs")
+        checks.append(netgen.to_check(lvs))
+        extracted = f_rc.result()
+    return checks, extracted
+
+
+def signoff(tp: TileParams, outdir: Path, block: str | None = None, quick: bool = False,
+            corners: list[str] | None = None) -> int:
+    """Run every check and bench, write report.json and datasheet.md; return 0 only if all pass."""
+    from blockade.runners import build_dir
+
+    corners = corners or (QUICK_CORNERS if quick else FULL_CORNERS)
+    spec = load_spec()
+    insts = blocks.instances(tp, block)
+    run_root = build_dir() / "run" / Path(outdir).name
+    measurements: list[Measurement] = []
+    checks: list[Check] = []
+    areas: dict[str, float] = {}
+    t_start = time.time()
+    with staged_output(outdir) as tmp:
+        n = len(insts)
+        for k, inst in enumerate(insts, 1):
+            progress(f"[{k}/{n}] {inst.cell}: generate")
+            views = write_views(inst, tmp)
+            areas[inst.cell] = cell_area_um2(views["gds"], inst.cell)
+            progress(f"[{k}/{n}] {inst.cell}: DRC (Magic, KLayout), extraction, LVS")
+            cks, extracted = _physical_checks(inst, views, run_root)
+            checks += cks
+            for c in cks:
+                progress(f"[{k}/{n}] {inst.cell}: {c.tool} {c.kind}: {c.result} ({c.errors} errors)")
+            for view, net in (("schematic", None), ("extracted", extracted)):
+                progress(f"[{k}/{n}] {inst.cell}: benches on the {view} netlist, corners {', '.join(corners)}")
+                ms = inst.benches(inst.params, net, view, corners, quick, run_root / inst.cell / f"bench_{view}")
+                measurements += ms
+        rows = checker.judge(spec, measurements)
+        rows += checker.coverage_rows(spec, rows)
+        rows += checker.missing_rows(spec, rows, sorted({i.block for i in insts}))
+        for name in blocks.missing(block):
+            checks.append(Check(cell=name, tool="blockade", kind="block", errors=1, result="missing",
+                                details=["block not built yet"]))
+        report = {"params": Path(outdir).name, "quick": quick, "corners": corners, "rows": rows,
+                  "checks": [c.to_dict() for c in checks], "areas_um2": areas,
+                  "elapsed_s": round(time.time() - t_start, 1)}
+        (tmp / "report.json").write_text(json.dumps(report, indent=1))
+        (tmp / "datasheet.md").write_text(datasheet(report))
+    print()
+    checker.print_table(rows, report["checks"])
+    bad = checker.failures(rows, report["checks"])
+    print()
+    if bad:
+        print(f"SIGN-OFF FAILED: {len(bad)} item(s)")
+        for b in bad:
+            print("  FAIL:", b)
+        return 1
+    print("SIGN-OFF PASSED")
+    return 0
+
+
+def datasheet(report: dict) -> str:
+    lines = ["# blockade-ref datasheet", "",
+             f"Generated by `blockade signoff` ({'quick' if report['quick'] else 'full'} form, corners: "
+             f"{', '.join(report['corners'])}). Every figure below was measured by the benches of this run.", "",
+             "## Specification rows", "",
+             "| block | cell | quantity | corner | view | measured | limit | brief | margin | result |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
+    for r in report["rows"]:
+        mg = "-" if r["margin"] is None else checker.eng(r["margin"], r["unit"])
+        res = "pass" if r["pass"] else ("MISSING" if r["note"] == "missing" else "FAIL")
+        lines.append(f"| {r['block']} | {r['cell']} | {r['quantity']} | {r['corner']} | {r['view']} | "
+                     f"{r['measured_text']} | {r['limit']} {r['unit']} | {r['brief']} | {mg} | {res} |")
+    lines += ["", "## Checks", "", "| cell | tool | kind | errors | result |", "|---|---|---|---|---|"]
+    for c in report["checks"]:
+        lines.append(f"| {c['cell']} | {c['tool']} | {c['kind']} | {c['errors']} | {c['result']} |")
+    lines += ["", "## Area", "", "| cell | area (um2) |", "|---|---|"]
+    for cell, a in report["areas_um2"].items():
+        lines.append(f"| {cell} | {a:.0f} |")
+    lines.append(f"| total of blocks | {sum(report['areas_um2'].values()):.0f} |")
+    notes = sorted({(r["cell"], r["quantity"], r["note"]) for r in report["rows"] if r["note"] not in ("", "missing")})
+    if notes:
+        lines += ["", "## Bench notes", ""] + [f"- {c} / {q}: {n}" for c, q, n in notes]
+    return "\n".join(lines) + "\n"

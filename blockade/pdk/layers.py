@@ -1,0 +1,48 @@
+"""GDS layer/datatype pairs of sky130A used by the layout generators.
+
+Every pair is traced to libs.tech/klayout/tech/sky130A.lyp (entries "<name>.<purpose> - L/D")
+and agrees with the cifinput "calma" lines of libs.tech/magic/sky130A.tech.
+"""
+from __future__ import annotations
+
+from dataclasses import dataclass
+
+
+@dataclass(frozen=True)
+class Layer:
+    name: str
+    layer: int
+    datatype: int
+
+    @property
+    def spec(self) -> tuple[int, int]:
+        return (self.layer, self.datatype)
+
+
+# sky130A.lyp "nwell.drawing - 64/20" ... one line per entry below.
+NWELL = Layer("nwell", 64, 20)
+DIFF = Layer("diff", 65, 20)
+TAP = Layer("tap", 65, 44)
+POLY = Layer("poly", 66, 20)
+POLY_RES = Layer("poly.res", 66, 13)       # marks the resistor body of a poly resistor
+LICON = Layer("licon1", 66, 44)
+LI = Layer("li1", 67, 20)
+MCON = Layer("mcon", 67, 44)
+MET1 = Layer("met1", 68, 20)
+VIA1 = Layer("via", 68, 44)
+MET2 = Layer("met2", 69, 20)
+VIA2 = Layer("via2", 69, 44)
+MET3 = Layer("met3", 70, 20)
+NSDM = Layer("nsdm", 93, 44)
+PSDM = Layer("psdm", 94, 20)
+NPC = Layer("npc", 95, 20)
+HVI = Layer("hvi", 75, 20)                 # thick (5 V) gate oxide
+HVNTM = Layer("hvntm", 125, 20)            # 5 V NMOS tip implant
+URPM = Layer("urpm", 79, 20)               # 2 kOhm/sq implant of res_xhigh_po (Magic: uhrpoly)
+BOUNDARY = Layer("prBoundary", 235, 4)
+
+# Pin shapes and labels: "<metal>.pin - L/16" and "<metal>.label - L/5".
+PIN = {"li1": Layer("li1.pin", 67, 16), "met1": Layer("met1.pin", 68, 16),
+       "met2": Layer("met2.pin", 69, 16), "met3": Layer("met3.pin", 70, 16)}
+LABEL = {"li1": Layer("li1.label", 67, 5), "met1": Layer("met1.label", 68, 5),
+         "met2": Layer("met2.label", 69, 5), "met3": Layer("met3.label", 70, 5)}

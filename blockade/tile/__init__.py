@@ -1,0 +1,1 @@
+"""The whole tile: every block of one parameter set."""

@@ -1,0 +1,3 @@
+# expect: clamp_3v3.r_width
+[clamp_3v3]
+r_width = 0.5

@@ -1,0 +1,3 @@
+# expect: clamp_3v3.clamp_fingers
+[clamp_3v3]
+clamp_fingers = 41

@@ -1,0 +1,3 @@
+# expect: top level: unknown key(s) bandgapp
+[bandgapp]
+x = 1

@@ -1,0 +1,56 @@
+# blockade-ref
+
+A Python generator for an ESD-protected, trimmable voltage-reference tile on SKY130. One parameter set
+(TOML) gives the SPICE netlist, the GDS and the LEF of every block and of the tile, and `signoff` proves
+them: Magic full DRC, the kit's KLayout DRC deck, netgen LVS with device sizes, parasitic extraction and
+ngspice benches on the schematic and the extracted netlists, judged against one specification table.
+
+The user's brief is `../shared/brief/mission.md`; the engineering numbers behind every default are in
+[docs/hand-analysis.md](docs/hand-analysis.md); the limits are in [spec/spec.toml](spec/spec.toml).
+
+## Set-up (a fresh machine with the tools and the kit at $PDK_ROOT)
+
+```sh
+make tile    # venv, then builds the default tile (params/default.toml) into build/tile and signs it off
+make test    # the test suite (this is what CI runs)
+```
+
+Both create `.venv` with Python 3.11 and install the pinned dependencies first. They need ngspice 45,
+Magic, netgen and KLayout on PATH and `PDK_ROOT` pointing at the folder holding `sky130A` (default
+`/opt/pdk` in CI).
+
+`make tile` writes `build/tile/report.json` and `build/tile/datasheet.md` and exits non-zero if any
+specification row, DRC or LVS check fails, or while a block of the tile is not built yet: such blocks are
+reported as `missing`, never as passing.
+
+## Command line
+
+```sh
+blockade build   PARAMS.toml -o DIR [--block clamp|trim_if|bandgap|calibration]
+blockade signoff PARAMS.toml -o DIR [--block B] [--quick] [--corners tt ss ff ...]
+blockade check   DIR/report.json      # re-judge a report against the table
+```
+
+`build` writes `DIR/<cell>.spice`, `DIR/<cell>.gds`, `DIR/<cell>.lef`. `signoff` also writes
+`report.json` (`rows`: block, cell, row, quantity, corner, view, measured, limit, brief, unit, margin,
+pass; `checks`: cell, tool, kind, errors, result, log) and `datasheet.md`, prints progress and a
+summary table, and exits 1 on any failure (naming it), 2 on a bad parameter or a missing kit (before
+anything is written), 3 when a tool run fails (naming the tool, the cell and its log). Output folders are
+written to a temporary sibling and moved into place only when complete. Tool run folders and logs stay
+under `build/run/`.
+
+## Layout library
+
+gdstk: a small, fast C++ library with a plain Python API for polygons, references and labels, enough to
+draw every shape ourselves, and it writes GDS that Magic and KLayout both read. The KLayout binary on
+the machine runs the kit's DRC deck and the project's own layout rule checks.
+
+## Layout of the repository
+
+- `blockade/` one package: `params.py` (typed, frozen, validated parameters), `pdk/` (kit facts, traced
+  to the kit files), `spec.py` + `checker.py` (the table and the one place that judges it),
+  `runners/` (ngspice, Magic, netgen, KLayout), `layout/` (shared device drawing, rings, LEF),
+  one folder per block (`clamp/`, `trim_if/`, `bandgap/`, `calibration/`, `tile/`) with its parameters,
+  netlist writer, layout writer and benches.
+- `spec/spec.toml` the specification table; `spec/frozen.toml` the limits frozen at milestone 1.
+- `params/default.toml` the default parameter set; `tests/cases/` test inputs the project writes.
