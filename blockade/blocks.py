@@ -19,8 +19,8 @@ class Instance:
     cell: str
     params: Any
     netlist: Callable[[Any], str]  # subckt text (LVS reference and simulation netlist)
-    layout: Callable[[Any], Any]   # -> gdstk.Library with top cell `cell`
-    lef: Callable[[Any, Any], str]  # (params, library) -> LEF text
+    layout: Callable[[Any], Any]   # -> a layout object whose .library (gdstk) has the top cell `cell`
+    lef: Callable[[Any, Any], str]  # (params, layout object) -> LEF text
     benches: Callable[..., list]   # (params, netlist_path|None, view, corners, quick, run_dir) -> [Measurement]
 
 
@@ -37,7 +37,7 @@ def instances(tp: TileParams, block: str | None = None) -> list[Instance]:
     out = []
     if block in (None, "clamp"):
         for p in (tp.clamp_3v3, tp.clamp_1v8):
-            out.append(Instance("clamp", p.name, p, clamp_netlist.write_netlist, clamp_layout.clamp_layout,
+            out.append(Instance("clamp", p.name, p, clamp_netlist.write_netlist, clamp_layout.build_clamp,
                                 clamp_layout.clamp_lef, clamp_benches.run_clamp_benches))
     return out
 
@@ -46,5 +46,5 @@ def missing(block: str | None = None) -> list[str]:
     return [b for b in MISSING if block in (None, b)]
 
 
-def write_gds(lib: Any, path: Path) -> None:
-    lib.write_gds(str(path))
+def write_gds(layout: Any, path: Path) -> None:
+    layout.library.write_gds(str(path))

@@ -8,6 +8,7 @@ from __future__ import annotations
 
 import json
 import os
+import re
 import shutil
 import sys
 import tempfile
@@ -42,6 +43,7 @@ def staged_output(outdir: Path):
         raise
     if outdir.exists():
         shutil.rmtree(outdir)
+    tmp.chmod(0o755)  # mkdtemp makes it private; the finished folder is an ordinary one
     os.replace(tmp, outdir)
 
 
@@ -55,12 +57,27 @@ def write_views(inst: blocks.Instance, folder: Path) -> dict[str, Path]:
     return paths
 
 
+def write_tile_views(tp: TileParams, folder: Path) -> dict[str, Path]:
+    """SPICE, GDS and LEF of the tile (the blocks built so far)."""
+    from blockade.tile import assemble
+
+    paths = {k: folder / f"{tp.name}.{k}" for k in ("spice", "gds", "lef")}
+    paths["spice"].write_text(assemble.tile_netlist(tp))
+    lay = assemble.build_tile(tp)
+    blocks.write_gds(lay, paths["gds"])
+    paths["lef"].write_text(assemble.tile_lef(tp, lay))
+    return paths
+
+
 def build(tp: TileParams, outdir: Path, block: str | None = None) -> list[Path]:
     insts = blocks.instances(tp, block)
     with staged_output(outdir) as tmp:
         for k, inst in enumerate(insts, 1):
             progress(f"generate {k}/{len(insts)}: {inst.cell}")
             write_views(inst, tmp)
+        if block is None:
+            progress(f"generate tile: {tp.name}")
+            write_tile_views(tp, tmp)
         for name in blocks.missing(block):
             progress(f"block {name}: missing (not built yet)")
     return sorted(Path(outdir).iterdir())
@@ -75,8 +92,31 @@ def cell_area_um2(gds: Path, cell: str) -> float:
     return (x1 - x0) * (y1 - y0)
 
 
-def _physical_checks(inst: blocks.Instance, views: dict[str, Path], run_root: Path) -> tuple[list[Check], Path]:
-    """Magic DRC, KLayout DRC, extraction + netgen LVS, then R+C extraction for the benches."""
+# Parasitics of the extracted view. Full R+C extraction of a clamp gives about 120,000 resistors (every
+# via and metal square of the ESD stripes) and a bench that runs for tens of minutes, so the quick (CI)
+# form extracts parasitic C only; the full form extracts R and C.
+EXTRACTION = {True: "c", False: "rc"}
+
+
+def match_port_order(extracted: Path, cell: str, reference: str) -> Path:
+    """Give the extracted subcircuit the reference's port order: Magic orders ports its own way
+    (clamp_3v3: VSS VDD) and benches instantiate by position, so a swapped order reverses the supply."""
+    ref = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", reference, flags=re.M | re.I)
+    text = extracted.read_text()
+    ext = re.search(rf"^\.subckt\s+{re.escape(cell)}\s+(.*)$", text, flags=re.M | re.I)
+    if not ref or not ext:
+        raise ValueError(f"{cell}: no .subckt header in the reference or in {extracted}")
+    want, have = ref.group(1).split(), ext.group(1).split()
+    if sorted(p.upper() for p in want) != sorted(p.upper() for p in have):
+        raise ValueError(f"{cell}: extracted ports {have} differ from the reference ports {want}")
+    text = text[:ext.start(1)] + " ".join(want) + text[ext.end(1):]
+    extracted.write_text(text)
+    return extracted
+
+
+def _physical_checks(inst: blocks.Instance, views: dict[str, Path], run_root: Path,
+                     quick: bool) -> tuple[list[Check], Path]:
+    """Magic DRC, KLayout DRC, extraction + netgen LVS, then parasitic extraction for the benches."""
     from blockade.runners import klayout, magic, netgen
 
     run = run_root / inst.cell
@@ -85,12 +125,13 @@ def _physical_checks(inst: blocks.Instance, views: dict[str, Path], run_root: Pa
         f_mdrc = pool.submit(magic.drc, views["gds"], inst.cell, run / "magic_drc")
         f_kdrc = pool.submit(klayout.drc, views["gds"], inst.cell, run / "klayout_drc")
         f_lvs_net = pool.submit(magic.extract, views["gds"], inst.cell, run / "extract_lvs", "lvs")
-        f_rc = pool.submit(magic.extract, views["gds"], inst.cell, run / "extract_rc", "rc")
+        mode = EXTRACTION[quick]
+        f_rc = pool.submit(magic.extract, views["gds"], inst.cell, run / f"extract_{mode}", mode)
         checks.append(magic.to_check(f_mdrc.result()))
         checks.append(klayout.to_check(f_kdrc.result()))
         lvs = netgen.lvs(f_lvs_net.result(), inst.cell, views["spice"], inst.cell, run / "lvs")
         checks.append(netgen.to_check(lvs))
-        extracted = f_rc.result()
+        extracted = match_port_order(f_rc.result(), inst.cell, views["spice"].read_text())
     return checks, extracted
 
 
@@ -114,7 +155,7 @@ def signoff(tp: TileParams, outdir: Path, block: str | None = None, quick: bool 
             views = write_views(inst, tmp)
             areas[inst.cell] = cell_area_um2(views["gds"], inst.cell)
             progress(f"[{k}/{n}] {inst.cell}: DRC (Magic, KLayout), extraction, LVS")
-            cks, extracted = _physical_checks(inst, views, run_root)
+            cks, extracted = _physical_checks(inst, views, run_root, quick)
             checks += cks
             for c in cks:
                 progress(f"[{k}/{n}] {inst.cell}: {c.tool} {c.kind}: {c.result} ({c.errors} errors)")
@@ -122,14 +163,21 @@ def signoff(tp: TileParams, outdir: Path, block: str | None = None, quick: bool 
                 progress(f"[{k}/{n}] {inst.cell}: benches on the {view} netlist, corners {', '.join(corners)}")
                 ms = inst.benches(inst.params, net, view, corners, quick, run_root / inst.cell / f"bench_{view}")
                 measurements += ms
+        if block is None:
+            progress(f"tile {tp.name}: generate")
+            areas[tp.name] = cell_area_um2(write_tile_views(tp, tmp)["gds"], tp.name)
+            checks.append(Check(cell=tp.name, tool="blockade", kind="tile", errors=1, result="missing",
+                                details=["tile-level DRC, LVS and extraction come with the whole tile"]))
         rows = checker.judge(spec, measurements)
         rows += checker.coverage_rows(spec, rows)
-        rows += checker.missing_rows(spec, rows, sorted({i.block for i in insts}))
+        judged_blocks = {i.block for i in insts} | set(blocks.missing(block)) | ({"tile"} if block is None else set())
+        rows += checker.missing_rows(spec, rows, sorted(judged_blocks))
         for name in blocks.missing(block):
             checks.append(Check(cell=name, tool="blockade", kind="block", errors=1, result="missing",
                                 details=["block not built yet"]))
-        report = {"params": Path(outdir).name, "quick": quick, "corners": corners, "rows": rows,
+        report = {"params": Path(outdir).name, "tile": tp.name if block is None else None, "quick": quick, "corners": corners, "rows": rows,
                   "checks": [c.to_dict() for c in checks], "areas_um2": areas,
+                  "extraction": "parasitic C" if quick else "parasitic R and C",
                   "elapsed_s": round(time.time() - t_start, 1)}
         (tmp / "report.json").write_text(json.dumps(report, indent=1))
         (tmp / "datasheet.md").write_text(datasheet(report))
@@ -149,7 +197,8 @@ def signoff(tp: TileParams, outdir: Path, block: str | None = None, quick: bool 
 def datasheet(report: dict) -> str:
     lines = ["# blockade-ref datasheet", "",
              f"Generated by `blockade signoff` ({'quick' if report['quick'] else 'full'} form, corners: "
-             f"{', '.join(report['corners'])}). Every figure below was measured by the benches of this run.", "",
+             f"{', '.join(report['corners'])}; extracted view with {report['extraction']}). Every figure below was "
+             "measured by the benches of this run.", "",
              "## Specification rows", "",
              "| block | cell | quantity | corner | view | measured | limit | brief | margin | result |",
              "|---|---|---|---|---|---|---|---|---|---|"]
@@ -164,7 +213,8 @@ def datasheet(report: dict) -> str:
     lines += ["", "## Area", "", "| cell | area (um2) |", "|---|---|"]
     for cell, a in report["areas_um2"].items():
         lines.append(f"| {cell} | {a:.0f} |")
-    lines.append(f"| total of blocks | {sum(report['areas_um2'].values()):.0f} |")
+    blocks_only = [a for c, a in report["areas_um2"].items() if c != report.get("tile")]
+    lines.append(f"| sum of the blocks | {sum(blocks_only):.0f} |")
     notes = sorted({(r["cell"], r["quantity"], r["note"]) for r in report["rows"] if r["note"] not in ("", "missing")})
     if notes:
         lines += ["", "## Bench notes", ""] + [f"- {c} / {q}: {n}" for c, q, n in notes]

@@ -12,6 +12,9 @@ Source models (ideal elements only, so a bench states exactly what drives the DU
   switched onto the DUT through 1.5 kohm with a 10 ns closing edge: into a short it gives
   level/1.5 kohm peak decaying with tau = 150 ns. (A 100 ns-wide voltage pulse in series with the
   capacitor would add a spurious reverse discharge at its falling edge; the step does not.)
+* MM (ND-mode machine model, spec row stress_level): 200 pF precharged, discharged through 0.75 uH
+  and no resistor; written like HBM as a step (10 ns edge) into an uncharged 200 pF in series with
+  0.75 uH: level / sqrt(L/C) = level / 61.2 ohm first peak into a short, ringing period 77 ns.
 * TLP: a 50 ohm source of open-circuit voltage I * 50 ohm, pulse 10 ns rise, 100 ns wide
   (flat top), 10 ns fall: `level` amps into a short. A resistor, not a charged line, so the pulse
   shape into the DUT is exactly the stated one (no line reflections).
@@ -22,6 +25,7 @@ sources can sit in one deck (one per DUT instance).
 from __future__ import annotations
 
 import math
+import re
 import tomllib
 from dataclasses import dataclass
 from pathlib import Path
@@ -32,10 +36,12 @@ from blockade.spice import fmt
 HBM_C = 100e-12
 HBM_R = 1.5e3
 TLP_R = 50.0
+MM_C = 200e-12
+MM_L = 0.75e-6
 RISE = 10e-9       # brief: 10 ns rise
 WIDTH = 100e-9     # brief: 100 ns pulses (TLP flat top; HBM: tau = R*C = 150 ns)
 
-MODELS = ("hbm", "tlp")
+MODELS = ("hbm", "tlp", "mm")
 
 SPEC_PATH = Path(__file__).resolve().parents[1] / "spec" / "spec.toml"
 
@@ -67,12 +73,19 @@ class Stress:
         sign = "+" if self.polarity > 0 else "-"
         if self.model == "hbm":
             return f"HBM {sign}{self.level:g} V (100 pF, 1.5 kohm, 10 ns rise)"
+        if self.model == "mm":
+            return f"MM {sign}{self.level:g} V (200 pF, 0.75 uH, 10 ns rise)"
         return f"TLP {sign}{self.level:g} A (50 ohm, 10 ns rise, 100 ns)"
 
     @property
     def short_circuit_current(self) -> float:
         """Peak current of the source into a short, A (signed)."""
-        amps = self.level / HBM_R if self.model == "hbm" else self.level
+        if self.model == "hbm":
+            amps = self.level / HBM_R
+        elif self.model == "mm":
+            amps = self.level / math.sqrt(MM_L / MM_C)
+        else:
+            amps = self.level
         return self.polarity * amps
 
     @property
@@ -80,6 +93,8 @@ class Stress:
         """Time after the edge start at which the stress is essentially over (HBM: 5 tau)."""
         if self.model == "hbm":
             return RISE + 5 * HBM_R * HBM_C
+        if self.model == "mm":
+            return RISE + 5 * 2 * math.pi * math.sqrt(MM_L * MM_C)
         return RISE + WIDTH + RISE
 
     def spice(self, node_plus: str, node_minus: str, tag: str | None = None) -> str:
@@ -91,7 +106,7 @@ def stress_source(model: str, polarity: int, level: float, node_plus: str, node_
                   tag: str = "s", delay: float = 10e-9) -> str:
     """SPICE lines of a stress source driving node_plus against node_minus.
 
-    model 'hbm': level = precharge voltage (V). model 'tlp': level = current into a short (A).
+    model 'hbm' or 'mm': level = precharge voltage (V). model 'tlp': level = current into a short (A).
     polarity +1 drives node_plus positive. Elements are named VSTR_<tag>, CSTR_<tag>, RSTR_<tag>;
     the current delivered into node_plus is -i(VSTR_<tag>) (ngspice: i(V) flows + to - inside V).
     """
@@ -106,6 +121,15 @@ def stress_source(model: str, polarity: int, level: float, node_plus: str, node_
             f"VSTR_{tag} {src} {node_minus} PWL(0 0 {fmt(delay)} 0 {fmt(delay + RISE)} {fmt(v)})",
             f"CSTR_{tag} {src} {mid} {fmt(HBM_C)}",
             f"RSTR_{tag} {mid} {node_plus} {fmt(HBM_R)}",
+            ""])
+    if model == "mm":
+        v = s * level
+        return "\n".join([
+            f"* MM {'+' if s > 0 else '-'}{level:g} V: step with {RISE * 1e9:g} ns rise into 200 pF + 0.75 uH"
+            " (= precharged 200 pF switched in)",
+            f"VSTR_{tag} {src} {node_minus} PWL(0 0 {fmt(delay)} 0 {fmt(delay + RISE)} {fmt(v)})",
+            f"CSTR_{tag} {src} {mid} {fmt(MM_C)}",
+            f"LSTR_{tag} {mid} {node_plus} {fmt(MM_L)}",
             ""])
     v = s * level * TLP_R
     return "\n".join([
@@ -123,6 +147,24 @@ def _spec_row(row_id: str, spec_path: Path | None = None) -> dict:
         if row["id"] == row_id:
             return row
     raise KeyError(f"spec row {row_id!r} not in {spec_path or SPEC_PATH}")
+
+
+def stress_temperature(spec_path: Path | None = None) -> float:
+    """The temperature the stress_level row names ('... 27 C ...')."""
+    cond = _spec_row("stress_level", spec_path)["conditions"]
+    m = re.search(r"(-?\d+(?:\.\d+)?)\s*C\b", cond)
+    if not m:
+        raise ValueError(f"spec row stress_level names no temperature: {cond!r}")
+    return float(m.group(1))
+
+
+def mm_level(spec_path: Path | None = None) -> float:
+    """The ND-mode MM precharge voltage the stress_level row names ('MM 100 V')."""
+    cond = _spec_row("stress_level", spec_path)["conditions"]
+    m = re.search(r"MM\s+(\d+(?:\.\d+)?)\s*V", cond)
+    if not m:
+        raise ValueError(f"spec row stress_level names no MM level: {cond!r}")
+    return float(m.group(1))
 
 
 def spec_stresses(spec_path: Path | None = None) -> list[Stress]:

@@ -14,7 +14,7 @@ from blockade.calibration.params import CalibrationParams
 from blockade.params import ParamError, from_dict
 from blockade.runners import ToolError, build_dir
 
-needs_verilator = pytest.mark.skipif(shutil.which("verilator") is None, reason="verilator not on PATH")
+needs_verilator = pytest.mark.tools  # Verilator is a required tool: a missing one fails, not skips
 
 
 def test_params_and_netlist():

@@ -29,6 +29,8 @@ VARIANTS = {
     "inv_stages_5": dataclasses.replace(BASE, inv_stages=5, inv_taper=2),
     "feedback": dataclasses.replace(BASE, fault_feedback=True),
     "long_clamp_l2": dataclasses.replace(BASE, clamp_finger_w=50.0, clamp_l=2.0, clamp_fingers=20),
+    "tall_two_fingers": dataclasses.replace(BASE, clamp_finger_w=48.0, clamp_fingers=2),
+    "short_clamp": dataclasses.replace(BASE, clamp_finger_w=10.0),
     "wide_inverters": dataclasses.replace(BASE, inv_wn=50.0, inv_wp=50.0, inv_taper=2),
 }
 
@@ -105,6 +107,11 @@ def test_default_area():
     assert sum(lay.part_areas.values()) < lay.area_um2
 
 
+def test_both_floorplans_are_exercised():
+    plans = {name: build_clamp(p).floorplan for name, p in VARIANTS.items()}
+    assert set(plans.values()) == {"stacked", "side by side"}, plans
+
+
 def test_layout_scales_with_parameters():
     base = build_clamp(BASE)
     assert build_clamp(VARIANTS["fingers_200"]).part_areas["clamp NMOS"] > base.part_areas["clamp NMOS"]
@@ -177,7 +184,8 @@ def test_signoff_drc_lvs(name):
 def test_signoff_extremes():
     """Small and feedback variants: Magic DRC clean and LVS clean."""
     from blockade.runners import build_dir, magic, netgen
-    for name, p in (("small", dataclasses.replace(BASE, clamp_fingers=2, r_segments=1, inv_stages=1)),
+    for name, p in (("small", dataclasses.replace(BASE, clamp_fingers=2, clamp_finger_w=5.0, r_segments=1,
+                                                  inv_stages=1)),
                     ("feedback", VARIANTS["feedback"])):
         run = build_dir() / "test_layout_clamp" / name
         gds, _ = write_clamp(p, run)

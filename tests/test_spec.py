@@ -26,12 +26,21 @@ def test_limit_differs_from_brief_only_with_a_revision():
             assert row.revisions, f"{row.id}: range differs from the brief with no reason"
 
 
+ANCHORS = {"#" + re.sub(r"[^a-z0-9 -]", "", h.lower()).strip().replace(" ", "-")
+           for h in re.findall(r"^#+ (.+)$", HAND, flags=re.M)}
+
+
 def test_revisions_point_into_the_hand_analysis():
-    anchors = {"#" + re.sub(r"[^a-z0-9 -]", "", h.lower()).strip().replace(" ", "-")
-               for h in re.findall(r"^#+ (.+)$", HAND, flags=re.M)}
     for row in SPEC.rows.values():
         for rev in row.revisions:
-            assert "#" in rev.ref and rev.ref[rev.ref.index("#"):] in anchors, f"{row.id}: {rev.ref}"
+            assert "#" in rev.ref and rev.ref[rev.ref.index("#"):] in ANCHORS, f"{row.id}: {rev.ref}"
+
+
+def test_every_pointer_into_the_hand_analysis_exists():
+    text = (Path(__file__).parent.parent / "spec" / "spec.toml").read_text()
+    refs = re.findall(r"hand-analysis\.md(#[a-z0-9-]+)", text)
+    assert refs
+    assert [r for r in refs if r not in ANCHORS] == []
 
 
 def test_frozen_table_holds():

@@ -32,7 +32,11 @@ def bandgap_subckt(p: BandgapParams) -> Subckt:
 
     # PMOS mirror: MD diode (driven by MX), M1 -> VA, M2 -> VB, MO -> VTOP, MT -> amplifier tail.
     def pmos(inst: str, d: str, g: str, units: int) -> None:
-        sc.mos(inst, d, g, "VDD", "VDD", P, p.p_w * units, p.p_l, units)
+        # `units` parallel fingers; p_series devices in series (shared gate) make the effective L longer.
+        nodes = ["VDD"] + [f"{inst}_s{k}" for k in range(1, p.p_series)] + [d]
+        for k in range(p.p_series):
+            name = inst if p.p_series == 1 else f"{inst}_{k}"
+            sc.mos(name, nodes[k + 1], g, nodes[k], "VDD", P, p.p_w * units, p.p_l, units)
 
     pmos("MD", "PG", "PG", p.m_core)
     pmos("M1", "VA", "PG", p.m_core)
@@ -43,26 +47,30 @@ def bandgap_subckt(p: BandgapParams) -> Subckt:
     # Core: Q1 at VA; R1 + Q2 (pnp_n devices) at VB; R3 from VA and from VB to VSS.
     sc.raw(f"XQ1 VSS VSS VA {pdk.PNP_W3P40} m=1")
     sc.raw(f"XQ2 VSS VSS QB {pdk.PNP_W3P40} m={p.pnp_n}")
-    _string(sc, "R1_", "VB", "QB", [p.r1_l] * p.r1_n, rm)
+    for j in range(p.r1_par):
+        _string(sc, f"R1{'ABCD'[j]}_", "VB", "QB", [p.r1_l] * p.r1_n, rm)
     _string(sc, "R3A_", "VA", "VSS", [p.r3_l] * p.r3_n, rm)
     _string(sc, "R3B_", "VB", "VSS", [p.r3_l] * p.r3_n, rm)
 
-    # Amplifier: PMOS pair (MA on VA, MB on VB), NMOS mirror load (diode on MA's side), output NG.
-    sc.mos("MA", "NA", "VA", "TAIL", "VDD", P, p.amp_in_w, p.amp_in_l, p.amp_in_nf)
-    sc.mos("MB", "NG", "VB", "TAIL", "VDD", P, p.amp_in_w, p.amp_in_l, p.amp_in_nf)
+    # Amplifier: PMOS pair (MA on VA, MB on VB; own n-well on TAIL so the well does not couple VDD into NG),
+    # NMOS mirror load (diode on MA's side), output NG.
+    sc.mos("MA", "NA", "VA", "TAIL", "TAIL", P, p.amp_in_w, p.amp_in_l, p.amp_in_nf)
+    sc.mos("MB", "NG", "VB", "TAIL", "TAIL", P, p.amp_in_w, p.amp_in_l, p.amp_in_nf)
     sc.mos("MLA", "NA", "NA", "VSS", "VSS", N, p.amp_load_w, p.amp_load_l, p.amp_load_nf)
     sc.mos("MLB", "NG", "NA", "VSS", "VSS", N, p.amp_load_w, p.amp_load_l, p.amp_load_nf)
-    # Second stage and compensation capacitor (MOS, gate on NG).
+    # Second stage; compensation: MIM capacitors from NG to VSS.
     sc.mos("MX", "PG", "NG", "VSS", "VSS", N, p.mx_w, p.mx_l, 1)
-    sc.mos("MCC", "VSS", "NG", "VSS", "VSS", N, p.cc_w * p.cc_nf, p.cc_l, p.cc_nf)
+    for k in range(p.cc_n):
+        sc.raw(f"XCC{k} NG VSS {pdk.CAP_MIM_M3} w={fmt(p.cc_w)} l={fmt(p.cc_l)} m=1")
 
     # Start-up: MSW weak pull-up of ST; MSS (gate on the ladder top) pulls ST low once the core runs;
-    # MSK (gate ST) pulls PG low until then. The PNP-off state of a Banba core leaves VTOP near Vbe.
+    # until then MSK (gate ST, source NG) charges the amplifier output, which turns MX and the mirrors on.
+    # The PNP-off state of a Banba core leaves VTOP near Vbe, below the release threshold of MSS.
     pulls = ["VDD"] + [f"SW{k}" for k in range(1, p.su_pull_n)] + ["ST"]
     for k in range(p.su_pull_n):
         sc.mos(f"MSW{k}", pulls[k + 1], "VSS", pulls[k], "VDD", P, p.su_pull_w, p.su_pull_l, 1)
     sc.mos("MSS", "ST", "VTOP", "VSS", "VSS", N, p.su_sense_w, p.su_sense_l, 1)
-    sc.mos("MSK", "PG", "ST", "VSS", "VSS", N, p.su_kick_w, p.su_kick_l, 1)
+    sc.mos("MSK", "VDD", "ST", "NG", "VSS", N, p.su_kick_w, p.su_kick_l, 1)
 
     # Output ladder: VTOP = T31 ... T0, then the bottom resistor to VSS.
     steps = p.step_lengths()

@@ -21,7 +21,7 @@ class BandgapParams:
     an NMOS (MX) that sinks the current of a diode-connected PMOS (MD); the core PMOS mirror MD, so the
     mirror gate is referred to VDD. The output PMOS (MO) drives the trim ladder to VSS; VREF is the
     ladder tap selected by a 5-bit NMOS switch tree. Start-up: a weak PMOS pulls a sense node ST high; ST
-    turns on an NMOS that pulls the mirror gate low. An NMOS with its gate on the ladder top (about 1.3 V
+    turns on an NMOS source follower that charges the amplifier output NG (so MX and the mirrors turn on). An NMOS with its gate on the ladder top (about 1.3 V
     when the core runs, at most about 1.05 Vbe in the state where the PNPs carry no current) releases it.
     """
 
@@ -30,40 +30,43 @@ class BandgapParams:
     pnp_n: int = param(24, choices=(8, 24), doc="emitter-area ratio N (common-centroid 3x3 or 5x5 array)")
     # Resistors: res_xhigh_po of width r_w, as series unit segments.
     r_w: float = param(1.41, choices=(0.35, 0.69, 1.41), unit="um")
-    r1_l: float = param(27.5, lo=1.0, hi=100.0, grid=GRID, unit="um", doc="R1 (PTAT) segment length")
-    r1_n: int = param(2, lo=1, hi=40, doc="R1 (PTAT) segments in series")
+    r1_l: float = param(28.45, lo=1.0, hi=100.0, grid=GRID, unit="um", doc="R1 (PTAT) segment length")
+    r1_n: int = param(4, lo=1, hi=40, doc="R1 (PTAT) segments in series, per string")
+    r1_par: int = param(2, lo=1, hi=4, doc="R1 strings in parallel")
     r3_l: float = param(20.0, lo=1.0, hi=100.0, grid=GRID, unit="um", doc="R3 (CTAT) segment length")
     r3_n: int = param(19, lo=1, hi=80, doc="R3 (CTAT) segments in series, each of the two")
     rout_l: float = param(20.0, lo=1.0, hi=100.0, grid=GRID, unit="um", doc="output resistor segment below tap 0")
-    rout_n: int = param(36, lo=1, hi=120, doc="output resistor segments below tap 0")
-    rout_extra_l: float = param(4.0, lo=0.0, hi=100.0, grid=GRID, unit="um",
+    rout_n: int = param(17, lo=1, hi=120, doc="output resistor segments below tap 0")
+    rout_extra_l: float = param(5.9, lo=0.0, hi=100.0, grid=GRID, unit="um",
                                 doc="one more segment below tap 0 to set VREF at the mid code (0 = none)")
     # Trim ladder: 31 steps between the 32 taps; steps trim_fine_first .. +trim_fine_n-1 are fine.
-    trim_fine_l: float = param(2.0, lo=0.5, hi=20.0, grid=GRID, unit="um")
-    trim_coarse_l: float = param(3.2, lo=0.5, hi=20.0, grid=GRID, unit="um")
+    trim_fine_l: float = param(1.1, lo=0.5, hi=20.0, grid=GRID, unit="um")
+    trim_coarse_l: float = param(1.75, lo=0.5, hi=20.0, grid=GRID, unit="um")
     trim_fine_first: int = param(10, lo=0, hi=30)
-    trim_fine_n: int = param(10, lo=0, hi=31)
+    trim_fine_n: int = param(12, lo=0, hi=31)
     # Thick-oxide PMOS unit of the mirrors (MD, M1, M2, MO, amplifier tail).
     p_w: float = param(4.0, lo=0.42, hi=50.0, grid=GRID, unit="um")
-    p_l: float = param(10.0, lo=0.5, hi=20.0, grid=GRID, unit="um")
-    m_core: int = param(4, lo=1, hi=32, doc="units in MD, M1 and M2 each")
-    m_out: int = param(2, lo=1, hi=32, doc="units in the output PMOS MO")
+    p_l: float = param(20.0, lo=0.5, hi=20.0, grid=GRID, unit="um")
+    p_series: int = param(2, lo=1, hi=4, doc="units in series in each mirror device (longer effective L)")
+    m_core: int = param(4, lo=1, hi=32, doc="parallel units in MD, M1 and M2 each")
+    m_out: int = param(4, lo=1, hi=32, doc="units in the output PMOS MO")
     m_tail: int = param(2, lo=1, hi=32, doc="units in the amplifier tail PMOS")
     # Amplifier: PMOS input pair and NMOS mirror load.
-    amp_in_w: float = param(20.0, lo=0.42, hi=100.0, grid=GRID, unit="um")
-    amp_in_l: float = param(10.0, lo=0.5, hi=20.0, grid=GRID, unit="um")
-    amp_in_nf: int = param(4, lo=1, hi=20)
-    amp_load_w: float = param(5.0, lo=0.42, hi=100.0, grid=GRID, unit="um")
+    amp_in_w: float = param(160.0, lo=0.42, hi=400.0, grid=GRID, unit="um")
+    amp_in_l: float = param(20.0, lo=0.5, hi=20.0, grid=GRID, unit="um")
+    amp_in_nf: int = param(8, lo=1, hi=20)
+    amp_load_w: float = param(8.0, lo=0.42, hi=100.0, grid=GRID, unit="um")
     amp_load_l: float = param(20.0, lo=0.5, hi=20.0, grid=GRID, unit="um")
     amp_load_nf: int = param(1, lo=1, hi=20)
     # Second stage NMOS MX (sinks MD's current).
-    mx_w: float = param(8.0, lo=0.42, hi=50.0, grid=GRID, unit="um")
+    mx_w: float = param(6.4, lo=0.42, hi=50.0, grid=GRID, unit="um")
     mx_l: float = param(4.0, lo=0.5, hi=20.0, grid=GRID, unit="um")
-    # Compensation: NMOS capacitor on the amplifier output (gate NG, body/source/drain VSS).
-    cc_w: float = param(10.0, lo=1.0, hi=50.0, grid=GRID, unit="um")
-    cc_l: float = param(10.0, lo=1.0, hi=50.0, grid=GRID, unit="um")
-    cc_nf: int = param(1, lo=1, hi=20)
-    # Start-up: weak PMOS pull-up MSW (gate VSS), sense NMOS MSS (copy of MX), pull-down NMOS MSP.
+    # Compensation: MIM capacitors (cap_mim_m3_1, over the devices in layout) from NG to VSS; NG is the
+    # dominant pole (loop gain 52 dB, unity gain near 76 kHz, phase margin near 58 deg at tt, measured).
+    cc_w: float = param(30.0, lo=2.0, hi=30.0, grid=GRID, unit="um")
+    cc_l: float = param(30.0, lo=2.0, hi=30.0, grid=GRID, unit="um")
+    cc_n: int = param(16, lo=1, hi=64, doc="MIM units in parallel")
+    # Start-up: weak PMOS pull-up MSW (gate VSS), sense NMOS MSS (gate VTOP), kick NMOS MSK (ST -> NG).
     su_pull_w: float = param(0.42, lo=0.42, hi=10.0, grid=GRID, unit="um")
     su_pull_l: float = param(20.0, lo=0.5, hi=20.0, grid=GRID, unit="um")
     su_pull_n: int = param(4, lo=1, hi=8, doc="MSW devices in series (gates on VSS)")

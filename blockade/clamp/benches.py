@@ -5,32 +5,37 @@ schematic netlist and on an extracted one whose internal node names are unknown:
 
 * clamp current = current into the VDD port, through a 0 V sense source in series with it (the whole
   clamp: detector, inverters and clamp NMOS; an upper bound on the clamp NMOS drain current);
-* clamp gate: only the on-time bench needs it (spec row clamp_on_time: "time the clamp gate stays
-  above half the rail"); it is probed as <instance>.gate, found by name in the netlist (the schematic
-  names it `gate`; the layout labels it so extraction keeps the name). If an extracted netlist has no
-  `gate` node the on-time row is not measured for that view and the report shows it missing.
+* clamp on-time (row clamp_on_time): VDD stepped from a stiff source; "on" while the VDD-port
+  current is above the row's port-level current. Where the netlist has a node named `gate` (the
+  schematic does; the layout labels it so extraction keeps it), the note adds the gate-above-VDD/2
+  time as well.
 
 Conditions come from spec/spec.toml (rows clamp_*, eft_recovery, stress_level, supply_*); every
-deck is an ngspice control script with `meas` statements, run in parallel through run_many.
+deck is an ngspice control script with `meas` statements, one DUT and one event a deck, run in
+parallel through runners.ngspice.run_deck with a per-deck time-out and an option ladder (TRAN_LADDER).
 """
 from __future__ import annotations
 
 import math
+import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from typing import Callable
 from pathlib import Path
 
 from blockade import pdk
 from blockade.clamp.netlist import write_netlist
 from blockade.clamp.params import ClampParams
 from blockade.report import Measurement
-from blockade.runners.ngspice import SpiceResult, lib_include, run_many
+from blockade.runners import ToolError
+from blockade.runners.ngspice import SpiceResult, lib_include, run_deck
 from blockade.spec import Spec, load_spec
 from blockade.spice import fmt
-from blockade.stress import Stress, spec_stresses
+from blockade.stress import Stress, spec_stresses, stress_temperature
 
 BLOCK = "clamp"
-BENCHES = ("powerup", "leakage", "stress", "eft")
+BENCHES = ("powerup", "leakage", "stress", "ontime", "eft")
 
 # Process-corner key (blockade.pdk.CORNERS) -> (name by what it measures, temperature of its extreme).
 # The sf section is the fast NMOS for g5v0d10v5 (flow notes), so it runs hot; the slow ones run cold.
@@ -49,18 +54,33 @@ EFT_RISE = 5e-9
 EFT_WIDTH = 50e-9          # full width at half maximum: rise/2 + flat + fall/2
 EFT_R_SOURCE = 50.0        # from the eft_recovery row's conditions
 EFT_R_SUPPLY = 10.0        # from the eft_recovery row's conditions
-# Open-circuit amplitude through the 50 ohm source. EFT reference (001, Table 1 and Fig. 5): +-200 V
-# is the generator's lowest level and already latched the NMOS+PMOS-feedback clamp of Fig. 2(c) in
-# silicon, while the plain RC clamp survived over +-800 V. Quick form: +-200 V; full form adds +-800 V.
-EFT_LEVELS_QUICK = (200.0,)
-EFT_LEVELS_FULL = (200.0, 800.0)
-EFT_DELAY = 100e-9
+# Open-circuit amplitude through the 50 ohm source: the one whose short-circuit current equals the
+# spec's stress current (stress_level: 1.33 A -> 66.7 V), both polarities. Reason: the EFT reference
+# (001, Table 1, Fig. 5) drove its 0.18 um chip at +-200 V (the generator's lowest level; the
+# feedback clamp of Fig. 2(c) latched there, the plain RC clamp survived beyond +-800 V), but 200 V
+# through 50 ohm is 4 A, three times the current our interior clamp is sized for (hand analysis §1):
+# the rail then passes the 5 V oxide rating, where the models have no snapback or breakdown and
+# ngspice stalled (measured). The latch of the planted fault depends on the clamp firing, not on
+# the amplitude, and it fires at the stress level.
+EFT_SETTLE = 50e-6        # the supply powers up with the 1 ms power-up ramp and settles this long
+EFT_TMAX = 200e-9         # s; the pulse corners are breakpoints, so the edges are still resolved
 EFT_WINDOW_FACTOR = 3.0    # simulate 3x the recovery limit, so a latched clamp shows as never recovering
 RAIL_TOL = 0.01            # "VDD within 1 % of its rail" (eft_recovery conditions)
 
 POWERUP_RAMP = 1e-3        # clamp_powerup_current: "ramp 0 to vdd_max in 1 ms"
-STRESS_WINDOW = 2e-6       # > 5 tau of HBM (750 ns) plus the spec's 750 ns on-time, with margin
-STRESS_SETTLE = 10e-9      # clamp_stress_vdd: "peak VDD after the first 10 ns"
+STRESS_WINDOW = 1e-6       # > 5 tau of HBM (750 ns); TLP is over at 130 ns; only peaks are measured
+ONTIME_EDGE = 10e-9        # clamp_on_time: "VDD stepped 0 to vdd_max in 10 ns from a stiff source"
+ONTIME_WINDOW = 10e-6      # > 5x the hand-analysis on-time (about 1.6 us)
+STRESS_TMAX = 2e-9
+# Transient options of the stress and EFT decks, tried in this order (a deck that times out or fails
+# is re-run with the next line). Measured here: a clamp driven by a current-limited source to about
+# 6.5 V or more (gate beyond its 5 V rating) can stall ngspice for many minutes (time step stuck near
+# 16 ns; kit nfet_g5v0d10v5, rbodymod=1) and which option set runs through varied with nothing more
+# than node names. Several DUTs in one deck also failed ("timestep too small" at a clamp body node)
+# where one DUT a deck ran, so every deck holds one DUT and one event.
+TRAN_LADDER = ("option method=gear itl4=1000", "option method=trap itl4=1000",
+               "option method=gear itl4=1000 reltol=2e-3")
+DECK_TIMEOUT = 240.0       # s per attempt of one stress/EFT deck (a healthy one took 5-25 s alone on one core)
 
 
 @dataclass(frozen=True)
@@ -74,9 +94,9 @@ class Corner:
         t = self.temp if temp is None else temp
         return f"{self.name}/{t:g}C/{vdd:g}V"
 
-    def stress_label(self) -> str:
+    def stress_label(self, temp: float) -> str:
         """Stress benches leave VDD unbiased (VSS grounded): no supply in the name."""
-        return f"{self.name}/{self.temp:g}C/unbiased"
+        return f"{self.name}/{temp:g}C/unbiased"
 
 
 def parse_corner(text: str) -> Corner:
@@ -116,13 +136,11 @@ def leakage_temps(spec: Spec) -> list[float]:
     return [float(x) for x in re.findall(r"-?\d+(?:\.\d+)?", m.group(1))]
 
 
-# ---------------------------------------------------------------------------------------------- decks
-
 def _gate_node(netlist_text: str, cell: str) -> str | None:
     """Spelling of the clamp gate node inside subckt `cell`, or None."""
     m = re.search(rf"^\s*\.subckt\s+{re.escape(cell)}\b(.*?)^\s*\.ends", netlist_text, re.S | re.M | re.I)
     body = m.group(1) if m else netlist_text
-    g = re.search(r"(?<![\w.])(gate)(?![\w.])", body, re.I)
+    g = re.search(r"(?<![\w.#/])(gate)(?![\w.#/])", body, re.I)
     return g.group(1) if g else None
 
 
@@ -130,14 +148,19 @@ def _head(title: str, corner: Corner, include: Path) -> list[str]:
     return [f"* {title}", lib_include(corner.section), f'.include "{include}"', ""]
 
 
+def _temp_tag(t: float) -> str:
+    return f"{t:g}".replace("-", "m").replace(".", "p")
+
+
 def powerup_leakage_deck(p: ClampParams, include: Path, corner: Corner, temps: list[float]) -> str:
-    """Power-up ramp 0 -> vdd_max in 1 ms (peak supply current) and static supply current at
-    vdd_max at each leakage temperature."""
+    """Power-up ramp 0 -> vdd_max in 1 ms (peak VDD-port current) and the static VDD-port current at
+    vdd_max at each leakage temperature (a second, independent DUT on an ideal DC source)."""
     v = p.vdd_max
+    stop = 1.2 * POWERUP_RAMP
     lines = _head(f"clamp {p.name}: power-up and static leakage, {corner.section}", corner, include)
     lines += [
         "* power-up: ideal ramp 0 -> vdd_max in 1 ms, then held; current sensed at the VDD port",
-        f"VRAMP ramp 0 PWL(0 0 {fmt(POWERUP_RAMP)} {fmt(v)} {fmt(1.2 * POWERUP_RAMP)} {fmt(v)})",
+        f"VRAMP ramp 0 PWL(0 0 {fmt(POWERUP_RAMP)} {fmt(v)} {fmt(stop)} {fmt(v)})",
         "VSRAMP ramp vdd_ramp 0",
         f"XRAMP vdd_ramp 0 {p.name}",
         "* static leakage: ideal DC source at vdd_max",
@@ -147,44 +170,65 @@ def powerup_leakage_deck(p: ClampParams, include: Path, corner: Corner, temps: l
         ".control",
     ]
     for t in temps:
-        tag = f"{t:g}".replace("-", "m").replace(".", "p")
-        lines += [f"option temp={t:g}", "op", f"let ileak_{tag} = -i(vleak)", f"print ileak_{tag}"]
+        lines += [f"option temp={t:g}", "op", f"let ileak_{_temp_tag(t)} = -i(vleak)", f"print ileak_{_temp_tag(t)}"]
     lines += [
         f"option temp={corner.temp:g}",
-        f"tran 1u {fmt(1.2 * POWERUP_RAMP)} 0 1u",
+        f"tran 1u {fmt(stop)} 0 1u",
         "meas tran ipk_ramp max i(vsramp)",
-        "meas tran vend_ramp find v(vdd_ramp) at=" + fmt(1.2 * POWERUP_RAMP),
+        f"meas tran vend_ramp find v(vdd_ramp) at={fmt(stop)}",
         ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
-def stress_deck(p: ClampParams, include: Path, corner: Corner, stresses: list[Stress],
-                gate: str | None) -> str:
-    """One DUT instance per stress event (independent circuits in one transient)."""
-    lines = _head(f"clamp {p.name}: HBM/TLP stress into VDD, VSS grounded, {corner.section}", corner, include)
-    for s in stresses:
-        t = s.tag
-        lines += [s.spice(f"n_{t}", "0", tag=t),
-                  f"VS_{t} n_{t} vdd_{t} 0", f"X_{t} vdd_{t} 0 {p.name}", ""]
-    lines += [".control", f"option temp={corner.temp:g}",
-              f"tran 0.1n {fmt(STRESS_WINDOW)} 0 1n"]
-    for s in stresses:
-        t = s.tag
-        t0 = s.delay + STRESS_SETTLE
-        if s.polarity > 0:
-            lines += [f"meas tran vpk_{t} max v(vdd_{t}) from={fmt(t0)}",
-                      f"meas tran ipk_{t} max i(vs_{t})"]
-        else:
-            lines += [f"meas tran vpk_{t} min v(vdd_{t}) from={fmt(t0)}",
-                      f"meas tran ipk_{t} min i(vs_{t})"]
-        if gate and s.polarity > 0:
-            # clamp on = gate above half the rail: first rise to the first fall of v(gate) - v(vdd)/2
-            lines += [f"let gh_{t} = v(x_{t}.{gate}) - 0.5 * v(vdd_{t})",
-                      f"meas tran ton0_{t} when gh_{t}=0 rise=1 from={fmt(s.delay)}",
-                      f"meas tran ton1_{t} when gh_{t}=0 fall=1 from={fmt(s.delay)}",
-                      f"meas tran gend_{t} find gh_{t} at={fmt(STRESS_WINDOW)}"]
+def stress_deck(p: ClampParams, include: Path, corner: Corner, s: Stress, temp: float,
+                opts: str = TRAN_LADDER[0]) -> str:
+    """One stress event into VDD, VSS grounded: peak VDD and peak VDD-port current."""
+    window = STRESS_WINDOW
+    lines = _head(f"clamp {p.name}: {s.label} into VDD, VSS grounded, {corner.section}", corner, include)
+    lines += [s.spice("n_str", "0", tag=s.tag), "VS n_str vdd 0", f"X vdd 0 {p.name}", "",
+              ".control", opts, f"option temp={temp:g}",
+              f"tran 0.1n {fmt(window)} 0 {fmt(STRESS_TMAX)}"]
+    ext = "max" if s.polarity > 0 else "min"
+    # clamp_stress_vdd: "peak VDD over the whole waveform"
+    lines += [f"meas tran vpk {ext} v(vdd)",
+              f"meas tran ipk {ext} i(vs)",
+              f"meas tran vend find v(vdd) at={fmt(window)}",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def ontime_deck(p: ClampParams, include: Path, corner: Corner, temp: float, i_on: float, gate: str | None,
+                opts: str = TRAN_LADDER[0]) -> str:
+    """clamp_on_time: VDD stepped 0 -> vdd_max in 10 ns from a stiff (ideal) source. Port level: the
+    clamp is on while the VDD-port current is above i_on; when the netlist has the gate node, also
+    the time v(gate) > v(VDD)/2."""
+    v = p.vdd_max
+    t0 = 10e-9
+    lines = _head(f"clamp {p.name}: on-time, VDD stepped 0 -> {v:g} V in 10 ns, {corner.section}", corner, include)
+    lines += [f"VSTEP vdd 0 PWL(0 0 {fmt(t0)} 0 {fmt(t0 + ONTIME_EDGE)} {fmt(v)})",
+              "VS vdd dut 0", f"X dut 0 {p.name}", "",
+              ".control", opts, f"option temp={temp:g}",
+              f"tran 0.1n {fmt(ONTIME_WINDOW)} 0 {fmt(ONTIME_WINDOW / 2000)}",
+              "meas tran ipk max i(vs)",
+              f"meas tran ion_off when i(vs)={fmt(i_on)} fall=last",
+              f"meas tran iend find i(vs) at={fmt(ONTIME_WINDOW)}",
+              f"let tstep = {fmt(t0)}", "print tstep"]
+    if gate:
+        lines += [f"let gh = v(x.{gate}) - 0.5 * v(dut)",
+                  f"meas tran g_on when gh=0 rise=1 from={fmt(t0)}",
+                  "let tfrom = g_on + 1e-10",
+                  "meas tran g_off when gh=0 fall=1 from=$&tfrom"]
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
+
+
+def ontime_current(spec: Spec) -> float:
+    """The port-level 'clamp on' current of the clamp_on_time conditions ('current above 1 mA')."""
+    cond = spec.rows["clamp_on_time"].conditions
+    m = re.search(r"current above\s+(\d+(?:\.\d+)?)\s*(m|u|n)?A", cond)
+    if not m:
+        raise ValueError(f"clamp_on_time conditions name no port-level current: {cond!r}")
+    return float(m.group(1)) * {"m": 1e-3, "u": 1e-6, "n": 1e-9, None: 1.0}[m.group(2)]
 
 
 @dataclass(frozen=True)
@@ -195,50 +239,107 @@ class EftCase:
     @property
     def tag(self) -> str:
         pol = "p" if self.level > 0 else "n"
-        return f"{pol}{abs(self.level):g}_{self.vdd:g}".replace(".", "p")
+        return f"{pol}{abs(self.level):g}V_{self.vdd:g}V".replace(".", "p")
+
+    @property
+    def label(self) -> str:
+        return (f"EFT {self.level:+.3g} V open circuit (on top of the rail) via {EFT_R_SOURCE:g} ohm, "
+                f"{EFT_RISE * 1e9:g} ns rise, "
+                f"{EFT_WIDTH * 1e9:g} ns wide; supply {self.vdd:g} V via {EFT_R_SUPPLY:g} ohm")
 
 
-def eft_deck(p: ClampParams, include: Path, corner: Corner, cases: list[EftCase], window: float,
-             ileak_limit: float) -> str:
+def eft_deck(p: ClampParams, include: Path, corner: Corner, c: EftCase, window: float,
+             ileak_limit: float, opts: str = TRAN_LADDER[0]) -> str:
     """Supply holds VDD through 10 ohm; the EFT pulse comes through 50 ohm. Recovery: last time VDD
     is off its rail by more than 1 % or the VDD-port current is above its pre-pulse value by more
     than the leakage limit, counted from the end of the pulse."""
-    lines = _head(f"clamp {p.name}: EFT single pulse on VDD, {corner.section}", corner, include)
     flat = EFT_WIDTH - EFT_RISE   # FWHM = rise/2 + flat + fall/2 with fall = rise
-    t_end = EFT_DELAY + 2 * EFT_RISE + flat
-    for c in cases:
-        t = c.tag
-        lines += [
-            f"* supply {c.vdd:g} V through {EFT_R_SUPPLY:g} ohm; EFT {c.level:+g} V open circuit through "
-            f"{EFT_R_SOURCE:g} ohm, {EFT_RISE * 1e9:g} ns rise, {EFT_WIDTH * 1e9:g} ns wide",
-            f"VSUP_{t} sup_{t} 0 DC {fmt(c.vdd)}",
-            f"RSUP_{t} sup_{t} vdd_{t} {fmt(EFT_R_SUPPLY)}",
-            f"VEFT_{t} eft_{t} 0 PULSE(0 {fmt(c.level)} {fmt(EFT_DELAY)} {fmt(EFT_RISE)} {fmt(EFT_RISE)} "
-            f"{fmt(flat)} 1)",
-            f"REFT_{t} eft_{t} vdd_{t} {fmt(EFT_R_SOURCE)}",
-            f"VS_{t} vdd_{t} dut_{t} 0",
-            f"X_{t} dut_{t} 0 {p.name}", ""]
-    lines += [".control", f"option temp={corner.temp:g}",
-              f"tran 0.1n {fmt(window)} 0 {fmt(window / 3000)}"]
-    for c in cases:
-        t = c.tag
-        lines += [
-            f"meas tran i0_{t} find i(vs_{t}) at={fmt(EFT_DELAY)}",
-            f"meas tran vmax_{t} max v(dut_{t})",
-            f"meas tran vmin_{t} min v(dut_{t})",
-            f"let bad_{t} = (abs(v(dut_{t}) - {fmt(c.vdd)}) gt {fmt(RAIL_TOL * c.vdd)})"
-            f" | ((i(vs_{t}) - i0_{t}) gt {fmt(ileak_limit)})",
-            f"meas tran tlast_{t} when bad_{t}=0.5 cross=last",
-            f"meas tran bad_end_{t} find bad_{t} at={fmt(window)}",
-            f"meas tran vend_{t} find v(dut_{t}) at={fmt(window)}",
-            f"meas tran iend_{t} find i(vs_{t}) at={fmt(window)}",
-            f"let tpulse_end_{t} = {fmt(t_end)}",
-            f"print tpulse_end_{t}"]
-    lines += [".endc", ".end"]
+    # The supply first ramps up with the power-up bench's 1 ms ramp (slow against the detector, so
+    # the clamp stays off): a DC operating point alone put the feedback fault in its latched state.
+    t_pulse = POWERUP_RAMP + EFT_SETTLE
+    t_end = t_pulse + 2 * EFT_RISE + flat
+    stop = t_end + window
+    lines = _head(f"clamp {p.name}: {c.label}, {corner.section}", corner, include)
+    lines += [
+        f"VSUP sup 0 PWL(0 0 {fmt(POWERUP_RAMP)} {fmt(c.vdd)})",
+        f"RSUP sup vdd {fmt(EFT_R_SUPPLY)}",
+        # The generator's open-circuit voltage rides on the rail (rail + pulse behind 50 ohm), so it
+        # draws nothing at DC. (A 33 nF IEC coupling capacitor instead, tried first, stored the pulse
+        # charge and held VDD off its rail for about 4 us with tau = 33 nF x 60 ohm: the network's
+        # recovery, not the clamp's.)
+        f"VEFT eft 0 PWL(0 0 {fmt(POWERUP_RAMP)} {fmt(c.vdd)} {fmt(t_pulse)} {fmt(c.vdd)} "
+        f"{fmt(t_pulse + EFT_RISE)} {fmt(c.vdd + c.level)} {fmt(t_pulse + EFT_RISE + flat)} {fmt(c.vdd + c.level)} "
+        f"{fmt(t_end)} {fmt(c.vdd)})",
+        f"REFT eft vdd {fmt(EFT_R_SOURCE)}",
+        "VS vdd dut 0",
+        f"X dut 0 {p.name}", "",
+        ".control", opts, f"option temp={corner.temp:g}",
+        f"tran 0.1n {fmt(stop)} 0 {fmt(EFT_TMAX)}",
+        f"meas tran i0 find i(vs) at={fmt(t_pulse)}",
+        f"meas tran v0 find v(dut) at={fmt(t_pulse)}",
+        f"meas tran vmax max v(dut) from={fmt(t_pulse)}",
+        f"meas tran vmin min v(dut) from={fmt(t_pulse)}",
+        # (ngspice's '|' did not act as a logical or here: measured; so a sum of two 0/1 vectors)
+        f"let offrail = abs(v(dut) - {fmt(c.vdd)}) gt {fmt(RAIL_TOL * c.vdd)}",
+        f"let clampon = (i(vs) - i0) gt {fmt(ileak_limit)}",
+        "let bad = (offrail + clampon) gt 0.5",
+        f"meas tran tlast when bad=0.5 cross=last from={fmt(t_pulse)}",
+        f"meas tran bad_end find bad at={fmt(stop)}",
+        f"meas tran vend find v(dut) at={fmt(stop)}",
+        f"meas tran iend find i(vs) at={fmt(stop)}",
+        f"let tpulse_end = {fmt(t_end)}",
+        "print tpulse_end",
+        ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 # ---------------------------------------------------------------------------------------------- run
+
+@dataclass
+class _Job:
+    make: Callable[[str], str]   # transient options line -> deck text
+    run_dir: Path
+    name: str
+    expect: list[str]
+    ladder: bool                 # retry with the next TRAN_LADDER line on a time-out or failure
+
+
+def _run_one(job: _Job, cell: str) -> tuple[SpiceResult, str]:
+    errors: list[ToolError] = []
+    ladder = TRAN_LADDER if job.ladder else (TRAN_LADDER[0],)
+    for k, opts in enumerate(ladder):
+        name = job.name if k == 0 else f"{job.name}_retry{k}"
+        try:
+            return run_deck(job.make(opts), job.run_dir, name, cell, job.expect,
+                            timeout=DECK_TIMEOUT if job.ladder else 900), opts
+        except ToolError as exc:
+            errors.append(exc)
+    last = errors[-1]
+    raise ToolError(last.tool, cell, last.log, f"{job.name}: every option set failed: "
+                    + " | ".join(f"[{o}] {e.message}" for o, e in zip(ladder, errors)))
+
+
+def _run_jobs(jobs: list[_Job], workers: int | None, cell: str) -> list[tuple[SpiceResult, str]]:
+    """Run the decks in parallel (like runners.ngspice.run_many) with a time-out and option ladder per
+    deck; order kept; the first ToolError is re-raised after every deck has finished."""
+    if not workers:
+        try:
+            workers = len(os.sched_getaffinity(0))  # the cores this process may use, not the machine's
+        except AttributeError:
+            workers = os.cpu_count() or 1
+    with ThreadPoolExecutor(max_workers=workers) as pool:
+        futs = [pool.submit(_run_one, j, cell) for j in jobs]
+        out, first = [], None
+        for f in futs:
+            try:
+                out.append(f.result())
+            except ToolError as exc:
+                first = first or exc
+                out.append(None)
+    if first:
+        raise first
+    return out
+
 
 def _eng(x: float, unit: str) -> str:
     if x == 0 or not math.isfinite(x):
@@ -252,12 +353,14 @@ def _eng(x: float, unit: str) -> str:
 def run_clamp_benches(p: ClampParams, netlist_path: Path | None, view: str, corners: list[str] | None,
                       quick: bool, run_dir: Path, benches: tuple[str, ...] = BENCHES,
                       workers: int | None = None) -> list[Measurement]:
-    """Run the clamp benches on `p` at every corner; one Measurement per row, corner and case.
+    """Run the clamp benches on `p` at every corner; Measurements per spec row, corner and case.
 
-    netlist_path None: the schematic netlist of write_netlist(p). Otherwise an extracted netlist
-    holding subckt p.name with ports VDD VSS. corners: pdk.CORNERS keys, optionally '/<temp>';
-    None or empty: QUICK_CORNERS or FULL_CORNERS. benches: a subset of BENCHES (planted-fault
-    tests run only what they need).
+    netlist_path None: the schematic netlist of write_netlist(p); otherwise an extracted netlist
+    holding subckt p.name with ports VDD VSS. corners: pdk.CORNERS keys, optionally '/<temp C>'
+    (default temperature: tt 27 C, fast-NMOS corners 125 C, slow-NMOS corners -40 C); None or empty:
+    QUICK_CORNERS or FULL_CORNERS. quick: EFT at the top of the supply range only (full: both ends),
+    on-time at 27 C only (full: also at the corner's temperature). benches: a subset of BENCHES
+    (planted-fault tests run only what they need).
     """
     unknown = set(benches) - set(BENCHES)
     if unknown:
@@ -270,102 +373,108 @@ def run_clamp_benches(p: ClampParams, netlist_path: Path | None, view: str, corn
         include.write_text(write_netlist(p))
     else:
         include = Path(netlist_path).resolve()
-    text = include.read_text()
-    gate = _gate_node(text, p.name)
+    gate = _gate_node(include.read_text(), p.name)
     cs = [parse_corner(c) for c in (corners or (QUICK_CORNERS if quick else FULL_CORNERS))]
     lo, hi = supply_range(p, spec)
     temps = leakage_temps(spec)
     ileak_limit = spec.rows["clamp_leakage"].limit
     window = EFT_WINDOW_FACTOR * spec.rows["eft_recovery"].limit
     stresses = spec_stresses()
-    if quick:
-        stresses_run = stresses
-        eft_cases = [EftCase(v, s * a) for v in sorted({lo, hi}) for a in EFT_LEVELS_QUICK for s in (1, -1)]
-    else:
-        stresses_run = stresses
-        eft_cases = [EftCase(v, s * a) for v in sorted({lo, hi}) for a in EFT_LEVELS_FULL for s in (1, -1)]
+    t_stress = stress_temperature()
+    i_on = ontime_current(spec)
+    i_stress = max(abs(s.short_circuit_current) for s in stresses)
+    eft_amp = i_stress * EFT_R_SOURCE
+    eft_vdds = [hi] if quick else sorted({lo, hi})
+    eft_cases = [EftCase(v, sg * eft_amp) for v in eft_vdds for sg in (1, -1)]
 
     jobs, kinds = [], []
+
+    def job(kind, c, case, make, name, expect, ladder):
+        # one folder per deck: ngspice reads .spiceinit at start-up, and run_deck rewrites it
+        jobs.append(_Job(make, run_dir / f"{c.name}_{_temp_tag(c.temp)}C" / name, name, expect, ladder))
+        kinds.append((kind, c, case))
+
     for c in cs:
-        cdir = run_dir / c.key.replace("/", "_") / f"{c.temp:g}C"
         if "powerup" in benches or "leakage" in benches:
-            tags = [f"ileak_{f'{t:g}'.replace('-', 'm').replace('.', 'p')}" for t in temps]
-            jobs.append((powerup_leakage_deck(p, include, c, temps), cdir, "powerup_leakage",
-                         ["ipk_ramp", *tags]))
-            kinds.append(("powerup_leakage", c))
+            job("powerup_leakage", c, None, lambda o, c=c: powerup_leakage_deck(p, include, c, temps),
+                "powerup_leakage", ["ipk_ramp", "vend_ramp", *[f"ileak_{_temp_tag(t)}" for t in temps]], False)
         if "stress" in benches:
-            exp = [f"{k}_{s.tag}" for s in stresses_run for k in ("vpk", "ipk")]
-            jobs.append((stress_deck(p, include, c, stresses_run, gate), cdir, "stress", exp))
-            kinds.append(("stress", c))
+            for s in stresses:
+                job("stress", c, s, lambda o, c=c, s=s: stress_deck(p, include, c, s, t_stress, o),
+                    f"stress_{s.tag}", ["vpk", "ipk", "vend"], True)
+        if "ontime" in benches:
+            for t in sorted({27.0, c.temp}) if not quick else [27.0]:
+                job("ontime", c, t, lambda o, c=c, t=t: ontime_deck(p, include, c, t, i_on, gate, o),
+                    f"ontime_{_temp_tag(t)}C", ["ipk", "iend", "tstep"], True)
         if "eft" in benches:
-            exp = [f"{k}_{e.tag}" for e in eft_cases for k in ("i0", "vend", "iend", "bad_end")]
-            jobs.append((eft_deck(p, include, c, eft_cases, window, ileak_limit), cdir, "eft", exp))
-            kinds.append(("eft", c))
-    results = run_many(jobs, workers=workers, cell=p.name)
+            for e in eft_cases:
+                job("eft", c, e, lambda o, c=c, e=e: eft_deck(p, include, c, e, window, ileak_limit, o),
+                    f"eft_{e.tag}", ["i0", "v0", "vmax", "vmin", "bad_end", "vend", "iend", "tpulse_end"], True)
+    ran = _run_jobs(jobs, workers, p.name)
 
     out: list[Measurement] = []
-    wum = p.clamp_finger_w * p.clamp_fingers  # um of clamp NMOS width (from the parameters)
+    wum = p.clamp_finger_w * p.clamp_fingers  # um of clamp NMOS width, from the parameters
+    opts_now = [""]
 
-    def M(row: str, corner: str, value: float, note: str) -> None:
-        out.append(Measurement(BLOCK, row, corner, view, float(value), p.name, note))
+    def add(row: str, corner: str, value: float, note: str) -> None:
+        out.append(Measurement(BLOCK, row, corner, view, float(value), p.name, note + opts_now[0]))
 
-    for (kind, c), r in zip(kinds, results):
+    neg_vdd = {(c.key, c.temp, s.model): r.measurements["vpk"] for (k, c, s), (r, _) in zip(kinds, ran)
+               if k == "stress" and s.polarity < 0}
+    for (kind, c, case), (r, o) in zip(kinds, ran):
         m = r.measurements
+        opts_now[0] = "" if o == TRAN_LADDER[0] else f" [ngspice options after a stalled first try: {o}]"
         if kind == "powerup_leakage":
             if "powerup" in benches:
-                M("clamp_powerup_current", c.label(p.vdd_max), m["ipk_ramp"],
-                  f"peak VDD-port current (whole clamp) during an ideal 0 -> {p.vdd_max:g} V ramp in "
-                  f"{POWERUP_RAMP * 1e3:g} ms")
+                add("clamp_powerup_current", c.label(p.vdd_max), m["ipk_ramp"],
+                    f"peak VDD-port current (whole clamp, an upper bound on the clamp NMOS drain current) "
+                    f"during an ideal 0 -> {p.vdd_max:g} V ramp in {POWERUP_RAMP * 1e3:g} ms")
             if "leakage" in benches:
                 for t in temps:
-                    tag = f"ileak_{f'{t:g}'.replace('-', 'm').replace('.', 'p')}"
-                    M("clamp_leakage", c.label(p.vdd_max, t), m[tag],
-                      f"whole-clamp DC supply current at {p.vdd_max:g} V, {t:g} C")
+                    add("clamp_leakage", c.label(p.vdd_max, t), m[f"ileak_{_temp_tag(t)}"],
+                        f"whole-clamp DC supply current at {p.vdd_max:g} V, {t:g} C")
         elif kind == "stress":
-            neg = {s.model: s for s in stresses_run if s.polarity < 0}
-            for s in stresses_run:
-                t = s.tag
-                ipk = abs(m[f"ipk_{t}"])
-                M("clamp_finger_current", c.stress_label(), ipk / wum,
-                  f"{s.label}: peak VDD-port current {_eng(ipk, 'A')} over {wum:g} um of clamp NMOS width")
-                if s.polarity < 0:
-                    continue
-                sn = neg.get(s.model)
-                nnote = (f"; {sn.label}: VDD min {m[f'vpk_{sn.tag}']:.3g} V (body diode)"
-                         if sn is not None else "")
-                M("clamp_stress_vdd", c.stress_label(), m[f"vpk_{t}"],
-                  f"{s.label}: peak VDD after the first {STRESS_SETTLE * 1e9:g} ns{nnote}")
-                if s.model != "hbm":
-                    continue
-                if not gate:
-                    continue
-                t0, t1 = m.get(f"ton0_{t}"), m.get(f"ton1_{t}")
-                if t0 is None:
-                    M("clamp_on_time", c.stress_label(), 0.0,
-                      f"{s.label}: clamp gate never rose above half the rail")
-                elif t1 is None or t1 <= t0:
-                    M("clamp_on_time", c.stress_label(), STRESS_WINDOW - t0,
-                      f"{s.label}: gate still above half the rail at the window end "
-                      f"({STRESS_WINDOW * 1e6:g} us): lower bound")
-                else:
-                    M("clamp_on_time", c.stress_label(), t1 - t0,
-                      f"{s.label}: time v(gate) > v(VDD)/2, from {_eng(t0, 's')} to {_eng(t1, 's')}")
+            s: Stress = case
+            add("clamp_finger_current", c.stress_label(t_stress), abs(m["ipk"]) / wum,
+                f"{s.label}: peak VDD-port current {_eng(m['ipk'], 'A')} over {wum:g} um of clamp NMOS width")
+            if s.polarity < 0:
+                continue
+            vneg = neg_vdd.get((c.key, c.temp, s.model))
+            nnote = (f"; the same source negative: VDD min {vneg:.3g} V (clamp NMOS body diode)"
+                     if vneg is not None else "")
+            add("clamp_stress_vdd", c.stress_label(t_stress), m["vpk"],
+                f"{s.label}: peak VDD over the whole waveform{nnote}")
+        elif kind == "ontime":
+            t: float = case
+            t0 = m["tstep"]
+            goff = ""
+            if "g_on" in m and "g_off" in m:
+                goff = f"; gate above VDD/2 for {_eng(m['g_off'] - m['g_on'], 's')}"
+            elif "g_on" in m:
+                goff = f"; gate still above VDD/2 at {_eng(ONTIME_WINDOW, 's')}"
+            desc = (f"VDD stepped 0 -> {p.vdd_max:g} V in {ONTIME_EDGE * 1e9:g} ns from an ideal source, {t:g} C: "
+                    f"time the VDD-port current stays above {_eng(i_on, 'A')} (peak {_eng(m['ipk'], 'A')})")
+            if m["ipk"] < i_on:
+                add("clamp_on_time", c.label(p.vdd_max, t), 0.0, f"{desc}: never on{goff}")
+            elif m["iend"] > i_on:
+                add("clamp_on_time", c.label(p.vdd_max, t), ONTIME_WINDOW - t0,
+                    f"{desc}: still on at the {_eng(ONTIME_WINDOW, 's')} window end (lower bound){goff}")
+            else:
+                add("clamp_on_time", c.label(p.vdd_max, t), m["ion_off"] - t0, f"{desc}{goff}")
         elif kind == "eft":
-            for e in eft_cases:
-                t = e.tag
-                tend = m[f"tpulse_end_{t}"]
-                desc = (f"EFT {e.level:+g} V open circuit via {EFT_R_SOURCE:g} ohm, {EFT_RISE * 1e9:g} ns rise, "
-                        f"{EFT_WIDTH * 1e9:g} ns wide; supply {e.vdd:g} V via {EFT_R_SUPPLY:g} ohm; VDD peak "
-                        f"{m[f'vmax_{t}']:.3g} V, min {m[f'vmin_{t}']:.3g} V")
-                end = (f"at {window * 1e6:g} us VDD {m[f'vend_{t}']:.4g} V, VDD-port current "
-                       f"{_eng(m[f'iend_{t}'], 'A')} (before the pulse {_eng(m[f'i0_{t}'], 'A')})")
-                if m[f"bad_end_{t}"] > 0.5:
-                    M("eft_recovery", c.label(e.vdd), window - tend,
-                      f"{desc}; NEVER RECOVERED in the simulated window (value = window length after the "
-                      f"pulse): latched, {end}")
-                else:
-                    tl = m.get(f"tlast_{t}", tend)
-                    M("eft_recovery", c.label(e.vdd), max(0.0, tl - tend),
-                      f"{desc}; recovered (VDD within {RAIL_TOL:.0%} of rail, current within "
-                      f"{_eng(ileak_limit, 'A')} of its static value); {end}")
+            e: EftCase = case
+            tend = m["tpulse_end"]
+            desc = (f"{e.label} (short-circuit current = the stress level); VDD peak {m['vmax']:.3g} V, "
+                    f"min {m['vmin']:.3g} V")
+            end = (f"{_eng(window, 's')} after the pulse: VDD {m['vend']:.4g} V, VDD-port current "
+                   f"{_eng(m['iend'], 'A')} (before the pulse: {m['v0']:.4g} V, {_eng(m['i0'], 'A')})")
+            if m["bad_end"] > 0.5:
+                add("eft_recovery", c.label(e.vdd), window,
+                    f"{desc}; NEVER RECOVERED within the simulated window (value = window length after the "
+                    f"pulse end): latched, {end}")
+            else:
+                tl = m.get("tlast", tend)
+                add("eft_recovery", c.label(e.vdd), max(0.0, tl - tend),
+                    f"{desc}; recovered: VDD within {RAIL_TOL:.0%} of {e.vdd:g} V and current within "
+                    f"{_eng(ileak_limit, 'A')} of its static value; {end}")
     return out

@@ -1,11 +1,13 @@
 """Layout (GDS) and abstract (LEF) of the RC-triggered rail clamp, drawn from plain layers.
 
-Floorplan, left to right, every part sitting on the bottom edge:
-
-  detector column | inverter chain (+ feedback cell) | clamp NMOS array
-  (MOS cap below,   (NMOS row in a P+ ring,            (multi-finger NMOS in a continuous
-   xhigh_po above,   PMOS row in an N+ ring / N-well,    P+ ring, tap columns for latch-up)
-   one P+ ring)      met2 tracks in the band between)
+Parts:
+  detector        MOS cap with the xhigh_po serpentine above it, in one P+ ring;
+  inverter chain  NMOS row in a P+ ring, PMOS row in an N+ ring inside an N-well, met2 tracks in
+                  the band between the rows (+ the feedback cell of the planted fault);
+  clamp NMOS      multi-finger NMOS in a continuous P+ ring, tap columns for latch-up.
+Floorplan: "stacked" (det spine | chain with the detector above it | clamp NMOS) when the clamp
+NMOS is tall enough for the detector's VSS ring side to stay under the VSS plate, else
+"side by side" (detector | det spine | chain | clamp NMOS), every part on the bottom edge.
 
 Two met3 plates cover the cell: VSS on the lower part, VDD on the upper part, split at the
 middle of the clamp NMOS fingers. They are the VDD/VSS pins. The clamp's drain stripes reach the
@@ -42,7 +44,7 @@ from blockade.layout import guard, lef, mosfet, resistor
 from blockade.layout.guard import TAP_RING_W
 from blockade.layout.mosfet import BAR_LICON, MosSpec
 from blockade.layout.primitives import (LICON, VIA1_PAD, VIA2, Box, LayoutError, Shapes, bbox, nm,
-                                        pin, snap_up, um, via1_array, via2_array)
+                                        pin, snap_down, snap_up, um, via1_array, via2_array)
 from blockade.pdk import layers as L
 from blockade.pdk import rules as R
 
@@ -64,6 +66,9 @@ PLATE_INSET = nm(0.2)        # plates stay half a met3 spacing inside the bounda
 TRACK = VIA1_PAD             # met2 track width (holds a via1 with 0.085 enclosure)
 TRACK_SPACE = nm(R.M2_SPACE)
 LU_GROUP = 22.0              # um: widest diffusion between tap columns (latch-up reach 15 um)
+LU_TALL = 24.0               # um: fingers up to this wide are all within reach of the ring's long sides
+assert LU_GROUP / 2 + 1.0 < R.LATCHUP_REACH and LU_TALL / 2 + 1.5 < R.LATCHUP_REACH
+assert PLATE_GAP >= nm(R.M3_WIDE_SPACE)
 STRAP_W = VIA1_PAD           # met1 gate straps and drain risers of the control circuits
 PAD_HALF = STRAP_W // 2
 
@@ -112,6 +117,7 @@ class ClampLayout:
     obstructions: dict[str, Box]
     part_areas: dict[str, float]   # um^2 of each part's ring outline
     budget: list[StripeBudget]
+    floorplan: str                 # "stacked" (detector over the chain) or "side by side"
 
     @property
     def area_um2(self) -> float:
@@ -132,23 +138,40 @@ def clamp_stripe_width(p: ClampParams, finger_w: float) -> int:
     finger plus half the plate gap) flows along the stripe."""
     share = 2.0 * PEAK_CURRENT / p.clamp_fingers
     frac = min(1.0, 0.5 + um(PLATE_GAP) / 2 / finger_w)
-    need = share * frac / (metal_current_per_um("met1") + metal_current_per_um("met2"))
-    return max(mosfet.STRIPE_MIN, snap_up(math.ceil(need * 1000 / 10) * 10))
+    width = share * frac / (metal_current_per_um("met1") + metal_current_per_um("met2"))
+    # ... and wide enough for the via columns: via1 along the whole finger, via2 along the half
+    # under the stripe's own plate.
+    for cut, space, enc, length in ((R.VIA1_W, R.VIA1_SPACE, R.VIA1_ENC, finger_w),
+                                    (R.VIA2_W, R.VIA2_SPACE, R.VIA2_ENC, finger_w / 2 - um(PLATE_GAP))):
+        name = "via1" if cut == R.VIA1_W else "via2"
+        rows = max(1, int((length - 2 * enc + space) // (cut + space)))
+        cols = math.ceil(share / CUT_CURRENT[name] / rows)
+        width = max(width, cols * (cut + space) - space + 2 * enc)
+    return max(mosfet.STRIPE_MIN, snap_up(math.ceil(width * 1000 / 10) * 10))
 
 
 def clamp_array(p: ClampParams, finger_w: float) -> Part:
     l = nm(p.clamp_l)
     stripe = clamp_stripe_width(p, finger_w)
-    space = nm(R.M1_WIDE_SPACE) if stripe > nm(R.WIDE_METAL) else nm(R.M1_SPACE)
+    if finger_w > LU_TALL:
+        # Tall fingers rely on the tap columns alone: a two-finger group (S D S) must stay within
+        # LU_GROUP, which caps the stripe; esd_budget then reports the shortfall, if any.
+        sd_max = snap_down((nm(LU_GROUP) - 2 * l) // 3)
+        stripe = min(stripe, sd_max + l - nm(R.M1_WIDE_SPACE))
+    wide = stripe > nm(R.WIDE_METAL)
+    space = nm(R.M1_WIDE_SPACE) if wide else nm(R.M1_SPACE)
     pitch = max(l + mosfet.SD_MIN, stripe + space)
     sd = pitch - l
     groups = mosfet.split_groups(p.clamp_fingers, p.clamp_l, um(sd), LU_GROUP, even=True)
-    spec = MosSpec("n", finger_w, p.clamp_l, groups, um(sd), um(stripe), 2, nets=("VSS", "VDD", "gate"))
+    # Wide (> 3 um) stripes need 0.28 um to other met1: the gate then leaves from a pad left of
+    # the first stripe instead of a strap under all of them.
+    ext = snap_up(max(0, stripe - sd) // 2 + nm(R.M1_WIDE_SPACE) + STRAP_W) if wide else 0
+    spec = MosSpec("n", finger_w, p.clamp_l, groups, um(sd), um(stripe), 2, bar_ext_left=um(ext),
+                   nets=("VSS", "VDD", "gate"))
     m = mosfet.mos_array(spec, TAP_RING_W)
     sh = m.shapes
-    # Gate strap along the whole bar (mcon on every bar contact); the gate leaves on the left.
     y0, y1 = BAR_LICON[0] - (STRAP_W - LICON) // 2, BAR_LICON[1] + (STRAP_W - LICON) // 2
-    contacts = m.bar_contacts if stripe <= nm(R.WIDE_METAL) else m.bar_contacts[:1]
+    contacts = m.bar_contacts[:1] if wide else m.bar_contacts
     for c in contacts:
         sh.add(L.MCON, c, "gate")
     strap = sh.add(L.MET1, Box(contacts[0].x0 - (STRAP_W - LICON) // 2, y0,
@@ -169,17 +192,21 @@ def clamp_array(p: ClampParams, finger_w: float) -> Part:
 
 # ---------------------------------------------------------------- detector column
 
-def detector_column(p: ClampParams) -> Part:
+def detector_column(p: ClampParams, exits_left: bool) -> Part:
+    """MOS cap (gate bar on top) with the xhigh_po serpentine above it, in one P+ ring. The det
+    node (cap gate pad, resistor end "b") leaves on the left or right; the VDD end "a" of the
+    resistor is on its top segment."""
     cw = nm(p.c_w)
     groups = mosfet.split_groups(p.c_fingers, p.c_l, um(mosfet.SD_MIN), LU_GROUP)
     cap = mosfet.mos_array(MosSpec("n", p.c_w, p.c_l, groups, um(mosfet.SD_MIN), um(STRAP_W), 1,
                                    nets=("VSS", "VSS", "det")), TAP_RING_W)
     sh = cap.shapes.mirrored_y().moved(0, cw)               # gate bar on top
-    last = cap.bar_contacts[-1].mirrored_y().moved(0, cw)
-    sh.add(L.MCON, last, "det")
-    cap_pad = sh.add(L.MET1, last.grow((STRAP_W - LICON) // 2), "det")
+    contact = cap.bar_contacts[0 if exits_left else -1].mirrored_y().moved(0, cw)
+    sh.add(L.MCON, contact, "det")
+    cap_pad = sh.add(L.MET1, contact.grow((STRAP_W - LICON) // 2), "det")
     cap_inner = guard.ring_inner(sh, "p", "bottom", "VSS")
-    res = resistor.serpentine(p.r_width, p.r_segment_length, p.r_segments, ("VDD", "det"), b_on_right=True)
+    res = resistor.serpentine(p.r_width, p.r_segment_length, p.r_segments, ("VDD", "det"),
+                              b_on_right=not exits_left)
     bar_top = max(b.y1 for b in sh.on(L.POLY))
     # poly.9 (0.48) plus room for both npc: the resistor sits this far above the cap's gate bar
     lift = bar_top + nm(R.RES_TO_POLY) + nm(0.2) - res.shapes.bbox(L.POLY).y0
@@ -188,6 +215,11 @@ def detector_column(p: ClampParams) -> Part:
     sh.extend(rsh)
     inner = cap_inner.union(res_inner)
     cols = [Box(x0, inner.y0, x1, cw) for x0, x1 in cap.columns]
+    # When the resistor makes the ring wider than the cap, a column closes the cap's right end
+    # so that its last source/drain stays within the latch-up reach.
+    end = cap.diffs[-1].x1 + mosfet.diff_to_tap("n")
+    if inner.x1 - end > 2 * TAP_RING_W:
+        cols.append(Box(end, inner.y0, end + TAP_RING_W, cw))
     ring = guard.tap_ring(inner, "p", "VSS", "bottom", cols)
     sh.extend(ring)
     # Cap source/drain stripes (all VSS) down into the ring's met1.
@@ -365,25 +397,43 @@ def _stack_to_plate(sh: Shapes, m1: Box, lo: int, hi: int, net: str) -> None:
     region = Box(riser.x0, max(riser.y0, lo), riser.x1, min(riser.y1, hi - nm(0.1)))
     sh.add(L.MET2, region, net)
     via1_array(sh, region, net)
-    # a 0.34 um ring strip holds via2 with 0.07 um of met2 across it (via2.4: 0.04) and 0.085 along
-    across = max(nm(R.VIA2_M2_ENC), min(nm(R.VIA2_ENC), (region.h - VIA2) // 2))
-    via2_array(sh, region, net, enc=(nm(R.VIA2_ENC), across))
+    # a narrow strip holds via2 with less met2 across it (via2.4: 0.04) and 0.085 along it
+    def enc(size: int) -> int:
+        return max(nm(R.VIA2_M2_ENC), min(nm(R.VIA2_ENC), snap_down((size - VIA2) // 2)))
+    ex, ey = enc(region.w), enc(region.h)
+    if min(ex, ey) < nm(R.VIA2_ENC) and max(ex, ey) < nm(R.VIA2_ENC):
+        raise LayoutError(f"no room for via2 in {region}")
+    via2_array(sh, region, net, enc=(ex, ey))
 
 
 def build_clamp(p: ClampParams, layout_clamp_finger_w: float | None = None) -> ClampLayout:
     """The clamp of parameter set `p`. layout_clamp_finger_w draws the clamp NMOS fingers at
     another width than the netlist's (a planted fault that LVS must report)."""
     arr = clamp_array(p, layout_clamp_finger_w or p.clamp_finger_w)
-    det = detector_column(p)
     chain = inverter_chain(p)
-    det = det.moved(MARGIN - det.outer.x0, MARGIN - det.outer.y0)
-    chain = chain.moved(det.outer.x1 + GAP - chain.outer.x0, MARGIN - chain.outer.y0)
-    arr = arr.moved(chain.outer.x1 + GAP - arr.outer.x0, MARGIN - arr.outer.y0)
-    sh = Shapes()
-    for part in (det, chain, arr):
-        sh.extend(part.shapes)
+    arr = arr.moved(0, MARGIN - arr.outer.y0)
     y_split = arr.boxes["diff"].cy
     vss_top, vdd_bot = y_split - PLATE_GAP // 2, y_split + PLATE_GAP // 2
+    det = detector_column(p, exits_left=True)
+    # Stacked floorplan (spine | chain with the detector above it | array) when the detector's
+    # VSS ring side still lies under the VSS plate; else side by side (detector | spine | chain).
+    stacked = chain.outer.h + GAP + TAP_RING_W + MARGIN <= vss_top - nm(0.1)
+    sh = Shapes()
+    if stacked:
+        col_x0 = MARGIN + GAP
+        chain = chain.moved(col_x0 - chain.outer.x0, MARGIN - chain.outer.y0)
+        det = det.moved(col_x0 - det.outer.x0, chain.outer.y1 + GAP - det.outer.y0)
+        spine_x = MARGIN + GAP // 2
+        right = max(chain.outer.x1, det.outer.x1)
+    else:
+        det = detector_column(p, exits_left=False)
+        det = det.moved(MARGIN - det.outer.x0, MARGIN - det.outer.y0)
+        chain = chain.moved(det.outer.x1 + GAP - chain.outer.x0, MARGIN - chain.outer.y0)
+        spine_x = det.outer.x1 + GAP // 2
+        right = chain.outer.x1
+    arr = arr.moved(right + GAP - arr.outer.x0, 0)
+    for part in (det, chain, arr):
+        sh.extend(part.shapes)
     top = max(det.outer.y1, chain.outer.y1, arr.outer.y1, vdd_bot + nm(0.5))
     W, H = arr.outer.x1 + MARGIN, top + MARGIN
     t0 = chain.boxes["T0"]
@@ -391,20 +441,29 @@ def build_clamp(p: ClampParams, layout_clamp_finger_w: float | None = None) -> C
     def vertical(xc: int, ya: int, yb: int, net: str) -> Box:
         return sh.add(L.MET1, Box(xc - STRAP_W // 2, min(ya, yb), xc - STRAP_W // 2 + STRAP_W, max(ya, yb)), net)
 
-    # det: cap gate and resistor end to a spine between the detector and the chain, then the T0
-    # track to the first inverter's input strap.
+    # det: cap gate and resistor end to a spine beside the detector, then the T0 track to the
+    # first inverter's input strap.
     ends = [det.boxes["cap_pad"], det.boxes["res_b"], Box(0, t0.y0, 0, t0.y1)]
-    spine = vertical(det.outer.x1 + GAP // 2, min(b.y0 for b in ends), max(b.y1 for b in ends), "det")
+    spine = vertical(spine_x, min(b.y0 for b in ends), max(b.y1 for b in ends), "det")
     for pad in (det.boxes["cap_pad"], det.boxes["res_b"]):
-        sh.add(L.MET1, Box(pad.x0, pad.y0, spine.x1, pad.y1), "det")
-    sh.add(L.MET2, Box(spine.x0, t0.y0, chain.boxes["det_in"].x1, t0.y1), "det")
+        sh.add(L.MET1, Box(min(pad.x0, spine.x0), pad.y0, max(pad.x1, spine.x1), pad.y1), "det")
+    sh.add(L.MET2, Box(min(spine.x0, chain.boxes["det_in"].x0), t0.y0,
+                       max(spine.x1, chain.boxes["det_in"].x1), t0.y1), "det")
     via1_array(sh, Box(spine.x0, t0.y0, spine.x1, t0.y1), "det")
     # gate: last stage's T0 track to a jog between the chain and the array, into the gate strap.
     g = arr.boxes["gate_strap"]
-    jog = vertical(chain.outer.x1 + GAP // 2, g.y0, t0.y1, "gate")
+    jog_x = right + GAP // 2
+    jog = vertical(jog_x, g.y0, t0.y1, "gate")
     sh.add(L.MET1, Box(jog.x0, g.y0, g.x0, g.y1), "gate")
     sh.add(L.MET2, Box(chain.boxes["gate_from"].x0, t0.y0, jog.x1, t0.y1), "gate")
     via1_array(sh, Box(jog.x0, t0.y0, jog.x1, t0.y1), "gate")
+    vdd_strips = chain.lists["supply_vdd"] + [det.boxes["res_a"]]
+    if stacked:
+        # The detector sits over the chain: the chain's VDD strip reaches the plate through a
+        # riser in the gap on the right (above the gate jog).
+        (strip,) = chain.lists["supply_vdd"]
+        sh.add(L.MET1, Box(strip.x0, strip.y0, jog.x1, strip.y1), "VDD")
+        vdd_strips = [vertical(jog_x, strip.y0, strip.y1, "VDD"), det.boxes["res_a"]]
     # net names for extraction (labels, not ports)
     names = dict(chain.meta["labels"], det=spine, gate=jog)
     for net, b in names.items():
@@ -412,7 +471,7 @@ def build_clamp(p: ClampParams, layout_clamp_finger_w: float | None = None) -> C
     # supplies: ring strips and the clamp stripes into the plates
     for strip in det.lists["supply_vss"] + chain.lists["supply_vss"] + arr.lists["supply_vss"]:
         _stack_to_plate(sh, strip, 0, vss_top, "VSS")
-    for strip in chain.lists["supply_vdd"] + [det.boxes["res_a"]]:
+    for strip in vdd_strips:
         _stack_to_plate(sh, strip, vdd_bot, H, "VDD")
     stripe_top = H - MARGIN
     for (role, _, _), st in zip(arr.meta["sd"], arr.lists["sd_stripes"]):
@@ -441,7 +500,8 @@ def build_clamp(p: ClampParams, layout_clamp_finger_w: float | None = None) -> C
     areas = {"detector (R + MOS cap)": det.outer.area_um2, "inverter chain": chain.outer.area_um2,
              "clamp NMOS": arr.outer.area_um2}
     obs = {"li1": boundary, "met1": boundary, "met2": boundary}
-    return ClampLayout(p, lib, cell, boundary, plates, obs, areas, budget)
+    return ClampLayout(p, lib, cell, boundary, plates, obs, areas, budget,
+                       "stacked" if stacked else "side by side")
 
 
 def esd_budget(arr: Part, sh: Shapes, vdd_bot: int, vss_top: int) -> list[StripeBudget]:

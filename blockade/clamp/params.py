@@ -17,22 +17,22 @@ class ClampParams:
     vdd_max: float = param(3.6, lo=1.6, hi=3.6, unit="V", doc="top of the domain's supply range")
     # Detector resistor: res_xhigh_po of one kit width, drawn as series unit segments.
     r_width: float = param(0.35, choices=(0.35, 0.69, 1.41), unit="um")
-    r_segment_length: float = param(40.0, lo=2.0, hi=100.0, grid=GRID, unit="um")
-    r_segments: int = param(6, lo=1, hi=40)
+    r_segment_length: float = param(45.0, lo=2.0, hi=100.0, grid=GRID, unit="um")
+    r_segments: int = param(8, lo=1, hi=40)
     # Detector capacitor: nfet_g5v0d10v5, gate on the detector node, source/drain/body on VSS.
     c_w: float = param(10.0, lo=1.0, hi=50.0, grid=GRID, unit="um")
-    c_l: float = param(10.0, lo=1.0, hi=50.0, grid=GRID, unit="um")
+    c_l: float = param(8.5, lo=1.0, hi=50.0, grid=GRID, unit="um")
     c_fingers: int = param(4, lo=1, hi=40)
     # Inverter chain: stage k has widths (wn, wp) * taper**k.
     inv_stages: int = param(3, choices=(1, 3, 5))
-    inv_wn: float = param(2.0, lo=0.42, hi=50.0, grid=GRID, unit="um")
-    inv_wp: float = param(6.0, lo=0.42, hi=50.0, grid=GRID, unit="um")
+    inv_wn: float = param(8.0, lo=0.42, hi=50.0, grid=GRID, unit="um")
+    inv_wp: float = param(24.0, lo=0.42, hi=50.0, grid=GRID, unit="um")
     inv_l: float = param(0.5, lo=0.5, hi=4.0, grid=GRID, unit="um")
     inv_taper: int = param(4, lo=1, hi=8)
     # Clamp NMOS.
-    clamp_finger_w: float = param(20.0, lo=2.0, hi=50.0, grid=GRID, unit="um")
-    clamp_fingers: int = param(40, lo=2, hi=200)
-    clamp_l: float = param(0.5, lo=0.5, hi=2.0, grid=GRID, unit="um")
+    clamp_finger_w: float = param(50.0, lo=2.0, hi=50.0, grid=GRID, unit="um")
+    clamp_fingers: int = param(88, lo=2, hi=200)
+    clamp_l: float = param(1.0, lo=0.5, hi=2.0, grid=GRID, unit="um")
     # Planted fault of the EFT paper's Fig. 2(c): NMOS+PMOS regenerative feedback. Never in a product.
     fault_feedback: bool = param(False)
 

@@ -27,7 +27,7 @@ from blockade.layout.primitives import (CONTACT_SPACE, LICON, VIA1_PAD, Box, Lay
 BAR_CONTACT_GAP = snap_up(nm(R.PC_TO_PDIFF))                       # 0.24
 BAR_LICON = (-(BAR_CONTACT_GAP + LICON), -BAR_CONTACT_GAP)          # y range of the bar contacts
 BAR_POLY = (BAR_LICON[0] - nm(R.POLY_LICON_ENC_DIR), BAR_LICON[1] + nm(R.POLY_LICON_ENC_DIR))
-assert -BAR_POLY[1] >= nm(R.POLY_TO_DIFF)
+assert -BAR_POLY[1] >= nm(R.POLY_TO_DIFF) and BAR_CONTACT_GAP >= nm(R.PC_TO_DIFF)
 SD_CONTACT_ENC = nm(R.LICON_DIFF_ENC_DIR)                           # licon to diffusion edge / gate
 assert SD_CONTACT_ENC >= nm(R.LICON_TO_GATE)
 SD_MIN = max(nm(R.DIFF_MV_W), LICON + 2 * SD_CONTACT_ENC, nm(R.SD_OVERHANG))
@@ -49,6 +49,7 @@ class MosSpec:
     stripe_w: float                # metal stripe width over each source/drain, um
     stripe_layers: int = 1         # 1: met1; 2: met1 + met2 joined by via1 arrays
     group_gap: float = 0.0         # diffusion-to-diffusion gap between groups (0: smallest legal)
+    bar_ext_left: float = 0.0      # gate bar reaches this far left of the diffusion, um
     nets: tuple[str, str, str] = ("S", "D", "G")   # source, drain, gate net names
 
 
@@ -114,7 +115,8 @@ def mos_array(spec: MosSpec, column_w: int) -> Mos:
     x = 0
     for gi, nf in enumerate(spec.groups):
         if gi:
-            columns.append((x + (gap - column_w) // 2, x + (gap - column_w) // 2 + column_w))
+            cx0 = x + snap_down((gap - column_w) // 2)
+            columns.append((cx0, cx0 + column_w))
             x += gap
         diff = sh.add(L.DIFF, Box(x, 0, x + nf * (sd + l) + sd, w))
         diffs.append(diff)
@@ -129,7 +131,7 @@ def mos_array(spec: MosSpec, column_w: int) -> Mos:
             if k < nf:
                 sh.add(L.POLY, Box(sx + sd, BAR_POLY[0], sx + sd + l, w + nm(R.POLY_ENDCAP)), gate_net)
         x = diff.x1
-    bar = sh.add(L.POLY, Box(0, BAR_POLY[0], x, BAR_POLY[1]), gate_net)
+    bar = sh.add(L.POLY, Box(-nm(spec.bar_ext_left), BAR_POLY[0], x, BAR_POLY[1]), gate_net)
     # Contacts start at the bar's left end, so the first one sits over the first source region
     # (where callers put the gate connection).
     enc, pitch = nm(R.POLY_LICON_ENC), LICON + CONTACT_SPACE

@@ -11,20 +11,13 @@ GRID = 0.005                 # "gridlimit 5" (nm), magic tech cifoutput; x.1b of
 
 # Diffusion and taps (5 V, under hvi)
 DIFF_MV_W = 0.29             # diff/tap.14 MV diffusion width
-TAP_W = 0.15                 # diff/tap.1
 FET_W_MIN = 0.42             # diff/tap.2 transistor width
-DIFF_MV_SPACE = 0.30         # diff/tap.15a MV diffusion spacing
 MV_NDIFF_TO_PTAP = 0.37      # diff/tap.15b MV N-diffusion to MV P-tap
 MV_DIFF_TO_TAP = 0.27        # diff/tap.3 MV diffusion to MV tap
 WELL_DIFF_TO_PTAP = 0.76     # diff/tap.20+17,19: MV N-tap / P-diff in N-well to P-tap
-NDIFF_TO_NWELL = 0.34        # diff/tap.9
-PTAP_TO_NWELL = 0.13         # diff/tap.11
 NWELL_ENC_MV = 0.33          # diff/tap.17, diff/tap.19: N-well overlap of MV P-diff and MV N-tap
-TAP_AREA_MIN = 0.07011       # nsd.10b / psd.10b, um^2
 
 # Poly
-POLY_W = 0.15                # poly.1a
-POLY_SPACE = 0.21            # poly.2
 LMIN_MV = 0.50               # poly.13 (also blockade.pdk.LMIN_5V)
 POLY_TO_DIFF = 0.075         # poly.4
 POLY_TO_TAP = 0.055          # poly.5
@@ -34,7 +27,6 @@ SD_OVERHANG = 0.25           # poly.7 diffusion overhang of transistor
 # licon (contact to diff/tap/poly)
 LICON_W = 0.17               # licon.1
 LICON_SPACE = 0.17           # licon.2
-LICON_DIFF_ENC = 0.04        # licon.5a
 LICON_DIFF_ENC_DIR = 0.06    # licon.5c (in one direction)
 LICON_TAP_ENC_DIR = 0.12     # licon.7 (in one direction)
 LICON_TO_GATE = 0.055        # licon.11 diffusion contact to gate
@@ -43,17 +35,12 @@ POLY_LICON_ENC_DIR = 0.08    # licon.8a
 PC_TO_DIFF = 0.19            # licon.14 poly contact to diffusion
 PC_TO_PDIFF = 0.235          # licon.9 + psdm.5a poly contact to P-diffusion
 NPC_ENC_PC = 0.10            # magic cifoutput "layer NPC pc ... grow 100"
-NPC_W = 0.27                 # npc.1 [klayout]
-NPC_SPACE = 0.27             # npc.2 [klayout]
-LICON_TO_NPC = 0.09          # licon.4 [klayout]: licon on diff to npc
 
 # Implants
 SDM_ENC = 0.125              # nsd/psd enclosure of diff and tap (magic cifoutput grows basexSDM by 125)
-SDM_W = 0.38                 # nsdm.2 / psdm.2 [klayout]
 SDM_SPACE = 0.38             # nsdm.1 / psdm.1 [klayout]
 HVI_ENC = 0.185              # magic cifoutput "templayer thkox_area ... grow 185" around MV diffusion
 HVNTM_ENC = 0.185            # magic cifoutput "layer HVNTM ... grow 185" around MV N-diffusion
-HVNTM_W = 0.70               # hvntm.1
 HVNTM_SPACE = 0.70           # hvntm.2
 
 # Local interconnect, mcon, metals, vias
@@ -65,36 +52,25 @@ MCON_W = 0.17                # mcon.1 / ct.1
 MCON_SPACE = 0.19            # mcon.2 / ct.2
 M1_MCON_ENC = 0.03           # met1.4
 M1_MCON_ENC_DIR = 0.06       # met1.5
-M1_W = 0.14                  # met1.1
 M1_SPACE = 0.14              # met1.2
 M1_WIDE_SPACE = 0.28         # met1.3b (> 3 um wide) and met1.3a halo
-M1_AREA_MIN = 0.083          # met1.6
 VIA1_W = 0.15                # via.1a [klayout] (magic: v1/m1 0.26 = 0.15 + 2 * 0.055)
 VIA1_SPACE = 0.17            # via.2 [klayout]
 VIA1_ENC = 0.085             # via.5a / m2.5 [klayout]: 0.085 on two adjacent edges; kept on all four
-M2_W = 0.14                  # met2.1
 M2_SPACE = 0.14              # met2.2
-M2_WIDE_SPACE = 0.28         # met2.3b
-M2_AREA_MIN = 0.0676         # met2.6
 VIA2_W = 0.20                # via2.1a [klayout]
 VIA2_SPACE = 0.20            # via2.2 [klayout]
 VIA2_ENC = 0.085             # via2.5 [klayout] on two adjacent edges / magic v2/m2 0.04+0.045; kept on all four
-M3_W = 0.30                  # met3.1
-M3_SPACE = 0.30              # met3.2
 M3_WIDE_SPACE = 0.40         # met3.3d
 WIDE_METAL = 3.0             # width above which the wide-metal spacing applies (met1.3b: 3.005 um)
 
 # Precision poly resistor res_xhigh_po (Magic layer uhrpoly: urpm + poly.res + poly + npc)
 XHRPO_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)  # magic "device rsubcircuit sky130_fd_pr__res_xhigh_po_*" widths
 XHRPO_HEAD = 2.16            # poly contact extends the resistor by >= 2.16 (licon.1c + li.5)
-XHRPO_LICON_L = 2.0          # licon.1c: resistor contact slot is 2.0 um long (gencell: 0.19 x 2.0 for 0.35)
 XHRPO_SPACE = 0.48           # poly.9 resistor to poly/diffusion spacing; gencell pitch 0.83 for w 0.35
 URPM_ENC = 0.20              # magic cifoutput "layer URPM ... grow 200"
 URPM_W = 1.27                # urpm.1a [klayout]
-URPM_SPACE = 0.84            # urpm.2 [klayout]
 NPC_ENC_RES = 0.095          # magic cifoutput "xpc surrounds precision_resistor by 0.095um"
-RES_TO_NDIFF = 0.525         # rpm.3 + rpm.6 + nsd.5a
-RES_TO_MV_NDEVICE = 0.585    # rpm.3 + rpm.9 + hvntm.3
 RES_TO_POLY = 0.48           # poly.9
 RES_TO_DIFF = 0.48           # poly.9
 

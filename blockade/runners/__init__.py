@@ -48,7 +48,10 @@ def run_tool(tool: str, args: list[str], cwd: Path, log: Path, cell: str,
         log.write_text(f"{tool}: not found on PATH\n")
         raise ToolError(tool, cell, log, "binary not found on PATH")
     try:
-        proc = subprocess.run([exe, *map(str, args)], cwd=cwd, input=stdin, text=True,
+        # One thread per tool run: runs are already spread over the cores by run_many, and ngspice's
+        # OpenMP model evaluation oversubscribes the machine when several decks run at once.
+        env = dict(os.environ, OMP_NUM_THREADS=os.environ.get("OMP_NUM_THREADS", "1"))
+        proc = subprocess.run([exe, *map(str, args)], cwd=cwd, input=stdin, text=True, env=env,
                               stdout=subprocess.PIPE, stderr=subprocess.STDOUT,
                               timeout=timeout, errors="replace")
     except subprocess.TimeoutExpired as exc:

@@ -33,7 +33,7 @@ from blockade.runners.ngspice import lib_include, run_many
 from blockade.spec import Spec, load_spec
 from blockade.spice import fmt
 from blockade.stress import Stress, spec_stresses
-from blockade.trim_if.netlist import ports, receiver_devices, write_netlist
+from blockade.trim_if.netlist import SD_EXT, ports, receiver_devices, write_netlist
 from blockade.trim_if.params import TrimIfParams
 
 BLOCK = "trim_if"
@@ -51,8 +51,10 @@ LEVEL_OK = 0.1          # a level is right within 10 % of the 3.3 V rail
 LOAD_W, LOAD_L = 2.0, 0.5
 
 # Stress bench model (bench elements, not part of the block); reasons in docs/hand-analysis.md s. 3.
-R_PAD = 1.0             # ohm, bond pad to rail bus (metal), each supply pin
-L_PAD = 1e-9            # H, pad/bus inductance
+R_PAD = 1.0             # ohm, bond pad to rail bus (metal), each supply pin. No series inductance:
+                        # 1 nH gives 1 nH * 1.33 A / 10 ns = 0.13 V, and its LC ring with C_PAD
+                        # stalled the ngspice time step (measured).
+R_SENSE = 1e-3          # ohm, current-sense resistors (0 V sources in series stalled the time step)
 C_PAD = 1e-12           # F, pad to substrate (local ground)
 R_FLOAT = 1e9           # ohm, a floating pin's leakage to the tester ground (keeps DC defined)
 R_REG = 10e3            # ohm, output resistance of the unpowered register driving D
@@ -200,30 +202,37 @@ def _tkey(temp: float) -> str:
 
 # ------------------------------------------------------------------------------------------ stress
 
-def stress_deck(p: TrimIfParams, include: Path, corner: Corner, ev: StressEvent) -> str:
+def stress_deck(p: TrimIfParams, include: Path, corner: Corner, ev: StressEvent, body_diodes: bool = True) -> str:
     c1, c3 = default_1v8(), ClampParams()
     pad, grounded, desc = CONFIGS[ev.config]
     lines = _head(f"trim_if {p.name}: two-domain stress model, {ev.label}, {corner.section}",
                   corner, [include])
-    lines += ["* supply pins: pad -- R_PAD + L_PAD -- rail; C_PAD from pad to the local ground rail"]
-    local_gnd = {"VDD1": "vss1", "VSS1": "vss1", "VDD2": "vss2", "VSS2": "vss2"}
+    lines += ["* supply pins: pad -- R_PAD -- rail; C_PAD from a VDD pad to its local ground rail"]
+    local_gnd = {"VDD1": "vss1", "VDD2": "vss2"}
     for pin in ("VDD1", "VSS1", "VDD2", "VSS2"):
         pn, rail = f"pad_{pin.lower()}", pin.lower()
-        lines += [f"RP_{pin} {pn} pl_{pin.lower()} {fmt(R_PAD)}", f"LP_{pin} pl_{pin.lower()} {rail} {fmt(L_PAD)}"]
-        if pin.startswith("VDD"):
+        lines.append(f"RP_{pin} {pn} {rail} {fmt(R_PAD)}")
+        if pin in local_gnd:
             lines.append(f"CP_{pin} {pn} {local_gnd[pin]} {fmt(C_PAD)}")
         if pin in grounded:
             lines.append(f"VG_{pin} {pn} 0 0")
         elif pin != pad:
             lines.append(f"RF_{pin} {pn} 0 {fmt(R_FLOAT)}")
     lines += [ev.stress.spice(f"pad_{pad.lower()}", "0", tag="z"),
-              "* power-rail clamps of both domains (blockade.clamp netlists), sensed at VDD",
-              f"VSC1 vdd1 c1v 0", f"XC1 c1v vss1 {c1.name}",
-              f"VSC2 vdd2 c2v 0", f"XC2 c2v vss2 {c3.name}",
-              "* substrate between the ground tap rings",
-              f"VSR vss1 sub1 0", f"RSUB sub1 vss2 {fmt(R_SUB)}",
-              "* the block; its VSS1 port sensed (diode string + drivers)",
-              f"VSB1 vss1 b_vss1 0"]
+              "* power-rail clamps of both domains (blockade.clamp netlists), current sensed at VDD",
+              f"RSC1 vdd1 c1v {fmt(R_SENSE)}", f"XC1 c1v vss1 {c1.name}",
+              f"RSC2 vdd2 c2v {fmt(R_SENSE)}", f"XC2 c2v vss2 {c3.name}"]
+    if body_diodes:
+        lines.append("* clamp NMOS drain/p-well junctions: the clamp netlist gives no junction area")
+        for tag, cp, vss, rail in (("1", c1, "vss1", "c1v"), ("2", c3, "vss2", "c2v")):
+            w = cp.clamp_finger_w * cp.clamp_fingers
+            area = w * SD_EXT / 2          # drains shared by finger pairs
+            perim = w + cp.clamp_fingers * SD_EXT
+            lines.append(f"XDB{tag} {vss} {rail} {pdk.DIODE_PW2ND_5V} area={fmt(area)} perim={fmt(perim)}")
+    lines += ["* substrate between the ground tap rings",
+              f"RSR vss1 sub1 {fmt(R_SENSE)}", f"RSUB sub1 vss2 {fmt(R_SUB)}",
+              "* the block; its VSS1 port current sensed (diode string + drivers)",
+              f"RSB1 vss1 b_vss1 {fmt(R_SENSE)}"]
     rails = {"VDD1": "vdd1", "VSS1": "b_vss1", "VDD2": "vdd2", "VSS2": "vss2"}
     d = [f"d{k}" for k in range(p.channels)]
     t = [f"t{k}" for k in range(p.channels)]
@@ -246,11 +255,13 @@ def stress_deck(p: TrimIfParams, include: Path, corner: Corner, ev: StressEvent)
             for q, other in (("gs", dv.s), ("gd", dv.d), ("gb", dv.b)):
                 lines.append(f"let v{q}_{base} = vecmax(abs({v(dv.g)} - {v(other)}))")
             lines.append(f"print vgs_{base} vgd_{base} vgb_{base}")
-    for name, vec in (("i_clamp1", "i(vsc1)"), ("i_clamp2", "i(vsc2)"), ("i_sub", "i(vsr)"),
-                      ("i_blk_vss1", "i(vsb1)"), ("i_zap", "i(vstr_z)")):
+    for name, vec in (("i_clamp1", f"v(vdd1,c1v)/{fmt(R_SENSE)}"), ("i_clamp2", f"v(vdd2,c2v)/{fmt(R_SENSE)}"),
+                      ("i_sub", f"v(vss1,sub1)/{fmt(R_SENSE)}"), ("i_blk_vss1", f"v(vss1,b_vss1)/{fmt(R_SENSE)}"),
+                      ("i_zap", "i(vstr_z)")):
         lines += [f"let {name} = vecmax(abs({vec}))", f"print {name}"]
     lines += ["let v_vss1_vss2 = vecmax(abs(v(vss1) - v(vss2)))", "print v_vss1_vss2",
               "let v_pad = vecmax(abs(v(pad_" + pad.lower() + ")))", "print v_pad",
+              "let t_last = vecmax(time)", "print t_last",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
@@ -260,7 +271,7 @@ def stress_expect(p: TrimIfParams) -> list[str]:
     for k in range(p.channels):
         for dv in receiver_devices(p, k):
             out += [f"v{q}_{dv.inst.lower()}_{k}" for q in ("gs", "gd", "gb")]
-    return out + ["i_clamp1", "i_clamp2", "i_sub", "i_blk_vss1", "i_zap", "v_vss1_vss2", "v_pad"]
+    return out + ["i_clamp1", "i_clamp2", "i_sub", "i_blk_vss1", "i_zap", "v_vss1_vss2", "v_pad", "t_last"]
 
 
 # ------------------------------------------------------------------------------------------- runner
@@ -288,7 +299,9 @@ def run_trim_if_benches(p: TrimIfParams, netlist_path: Path | None, view: str, c
     else:
         include = Path(netlist_path).resolve()
     clamps = run_dir / "clamps.spice"
-    clamps.write_text(clamp_netlist(default_1v8()) + clamp_netlist(ClampParams()))
+    clamp_text = clamp_netlist(default_1v8()) + clamp_netlist(ClampParams())
+    clamps.write_text(clamp_text)
+    body_diodes = " ad=" not in clamp_text
     cs = [parse_corner(c) for c in (corners or (QUICK_CORNERS if quick else FULL_CORNERS))]
     cases = function_cases(spec)
     v1lo, v1hi = _supply(spec, "supply_1v8")
@@ -309,7 +322,7 @@ def run_trim_if_benches(p: TrimIfParams, netlist_path: Path | None, view: str, c
             kinds.append(("static", c, None))
         if "stress" in benches:
             for ev in evs:
-                deck = stress_deck(p, include, c, ev).replace(
+                deck = stress_deck(p, include, c, ev, body_diodes).replace(
                     f'.include "{include}"', f'.include "{include}"\n.include "{clamps}"')
                 jobs.append((deck, cdir, f"stress_{ev.tag}", stress_expect(p)))
                 kinds.append(("stress", c, ev))
@@ -369,6 +382,10 @@ def run_trim_if_benches(p: TrimIfParams, netlist_path: Path | None, view: str, c
                          f"clamp_3v3 {_eng(m['i_clamp2'], 'A')}, block VSS1 port (diode string + drivers) "
                          f"{_eng(m['i_blk_vss1'], 'A')}, substrate {_eng(m['i_sub'], 'A')}; |VSS1-VSS2| peak "
                          f"{m['v_vss1_vss2']:.3g} V; pad peak {m['v_pad']:.3g} V")
-                M(row, f"{c.name}/{c.temp:g}C/unbiased", best[0],
-                  f"{ev.label}: peak {best[1]} = {best[0]:.3g} V vs {rating:g} V rating; {paths}")
+                done = m["t_last"] >= 0.99 * STRESS_WINDOW
+                value = best[0] if done else float("nan")
+                why = "" if done else (f"INCOMPLETE: ngspice stopped at {_eng(m['t_last'], 's')} of "
+                                       f"{_eng(STRESS_WINDOW, 's')} (time step too small); peaks so far: ")
+                M(row, f"{c.name}/{c.temp:g}C/unbiased", value,
+                  f"{ev.label}: {why}peak {best[1]} = {best[0]:.3g} V vs {rating:g} V rating; {paths}")
     return out

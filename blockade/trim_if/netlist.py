@@ -151,6 +151,7 @@ def trim_if_subckt(p: TrimIfParams) -> Subckt:
     nodes[tap] = "vb"
     for i in range(p.bias_stack):
         sc.mosj(f"MB{i}", nodes[i + 1], nodes[i + 1], nodes[i], nodes[i], p5, p.bias_w, p.bias_l)
+    sc.mosj("MBC", "VSS2", "vb", "VSS2", "VSS2", n5, p.bias_cap_w, p.bias_cap_l)
     sc.raw("* bidirectional diode string between the grounds")
     dm = diode_model(p.diode_model)
     for direction, (start, end) in (("F", ("VSS1", "VSS2")), ("R", ("VSS2", "VSS1"))):

@@ -44,15 +44,15 @@ class TrimIfParams:
     # --- 3.3 V receiver: source-driven level shifter
     rx_wn_in: float = param(2.0, lo=0.42, hi=20.0, grid=GRID, unit="um", doc="M1: gate on the input")
     rx_wp_in: float = param(2.0, lo=0.42, hi=20.0, grid=GRID, unit="um", doc="MP_in: gate on the input")
-    rx_wn_sd: float = param(4.0, lo=0.42, hi=20.0, grid=GRID, unit="um", doc="M2: source-driven")
+    rx_wn_sd: float = param(10.0, lo=0.42, hi=20.0, grid=GRID, unit="um", doc="M2: source-driven")
     rx_wp_x: float = param(0.42, lo=0.42, hi=10.0, grid=GRID, unit="um", doc="P1, P2 cross-coupled")
-    rx_lp_x: float = param(1.0, lo=0.5, hi=8.0, grid=GRID, unit="um")
+    rx_lp_x: float = param(4.0, lo=0.5, hi=8.0, grid=GRID, unit="um")
     rx_wn_out: float = param(1.0, lo=0.42, hi=10.0, grid=GRID, unit="um", doc="output inverter")
     rx_wp_out: float = param(2.0, lo=0.42, hi=20.0, grid=GRID, unit="um")
     # Source resistor of the source-driven NMOS (keeps its n+ source junction from acting as a
     # clamp of the receiver input to VSS2).
-    r_sd_model: str = param("xhigh_po_0p35", choices=RES_MODELS)
-    r_sd_l: float = param(4.0, lo=0.5, hi=50.0, grid=GRID, unit="um")
+    r_sd_model: str = param("high_po_0p35", choices=RES_MODELS)
+    r_sd_l: float = param(1.0, lo=0.5, hi=50.0, grid=GRID, unit="um")
     # Source-pumping resistors: receiver NMOS sources to VSS2, receiver PMOS sources to VDD2.
     r_spn_model: str = param("high_po_0p35", choices=RES_MODELS)
     r_spn_l: float = param(0.5, lo=0.5, hi=50.0, grid=GRID, unit="um")
@@ -64,6 +64,10 @@ class TrimIfParams:
     bias_tap: int = param(2, lo=1, hi=7)
     bias_w: float = param(0.42, lo=0.42, hi=5.0, grid=GRID, unit="um")
     bias_l: float = param(20.0, lo=0.5, hi=50.0, grid=GRID, unit="um")
+    # vb holding capacitor (thick-oxide NMOS, gate on vb, rest on VSS2): the nA stack cannot restore
+    # vb after the M2 gate-source capacitances of all channels kick it on an input edge.
+    bias_cap_w: float = param(10.0, lo=1.0, hi=50.0, grid=GRID, unit="um")
+    bias_cap_l: float = param(10.0, lo=1.0, hi=50.0, grid=GRID, unit="um")
 
     # --- secondary clamps at the receiver input (drain on the input, gate to own rail through R)
     gc_wp: float = param(10.0, lo=0.42, hi=100.0, grid=GRID, unit="um")

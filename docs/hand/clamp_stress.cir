@@ -21,10 +21,13 @@ meas tran vt_pk MAX v(vt) from=10n to=120n
 meas tran it_pk MAX it
 meas tran vh_pk MAX v(vh) from=10n to=2u
 meas tran vh_pk_all MAX v(vh)
+meas tran t_vh_pk WHEN v(vh)=vh_pk_all*0.999 CROSS=1
+meas tran vt_pk_all MAX v(vt)
+meas tran vh_2us FIND v(vh) AT=1.99u
 meas tran ih_pk MAX ih
 let half=v(xh.gate)-0.5*v(vh)
-meas tran ton WHEN half=0 FALL=1
+meas tran ton WHEN half=0 FALL=1 TD=20n
 meas tran g_pk MAX v(xh.gate)
-echo "RESULT CORNER T=TEMP TLP Vpk= $&vt_pk Ipk= $&it_pk | HBM Vpk(>10ns)= $&vh_pk Vpk= $&vh_pk_all Ipk= $&ih_pk on_time= $&ton gate_pk= $&g_pk"
+echo "RESULT CORNER T=TEMP TLP Vpk(10-120ns)= $&vt_pk Vpk= $&vt_pk_all Ipk= $&it_pk | HBM Vpk(>10ns)= $&vh_pk Vpk= $&vh_pk_all at $&t_vh_pk Ipk= $&ih_pk on_time= $&ton gate_pk= $&g_pk V(2us)= $&vh_2us"
 .endc
 .end

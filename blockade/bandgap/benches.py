@@ -1,0 +1,523 @@
+"""ngspice benches of the trimmable bandgap: Iq, trim (range, step, monotonicity), TC, PSRR, start-up,
+Monte Carlo after trim.
+
+Conditions come from spec/spec.toml (rows bg_iq, vref_after_trim, trim_range, trim_step, trim_monotonic,
+tc, psrr_1k, startup, supply_3v3). Ideal sources exist only here, in the benches.
+
+Convergence: the kit's res_xhigh_po is a behavioural resistor with a voltage coefficient; a fresh
+operating point at some temperatures converged to non-physical solutions (e.g. the PNP nodes at -120 V).
+Every DC bench therefore (1) gives .nodeset hints on the named internal nets of the schematic, (2) sweeps
+by continuation (dc temp in 1 C steps from 27 C, dc over the code), and (3) checks every point
+(VREF in a plausible window, amplifier inputs equal within 5 mV, supply current positive and below
+200 uA); a point that fails the check raises BenchError instead of being reported.
+"""
+from __future__ import annotations
+
+import math
+import statistics
+from dataclasses import dataclass
+from pathlib import Path
+
+from blockade import pdk
+from blockade.bandgap.netlist import BITS, PORTS, code_bits, write_netlist
+from blockade.bandgap.params import CODES, BandgapParams
+from blockade.report import Measurement
+from blockade.runners.ngspice import lib_include, mc_control, read_wrdata, run_many
+from blockade.spec import load_spec
+
+BLOCK = "bandgap"
+VREF_TARGET = 1.200          # brief: VREF 1.20 V
+T_NOM = 27.0
+T_LO, T_HI = -40.0, 125.0    # tc row: -40 to 125 C
+VDD_NOM = 3.3
+IQ_TEMPS = (-40.0, 27.0, 125.0)   # bg_iq row conditions
+PSRR_FREQ = 1e3
+SETTLE_TOL = 0.01            # startup row: VREF within +-1 % of its settled value
+RAMPS = (1e-6, 1e-3)         # startup row: 1 us and 1 ms supply ramps
+QUICK_CORNERS = ["tt", "ss", "ff"]
+FULL_CORNERS = ["tt", "ss", "ff", "fast_n_slow_p", "slow_n_fast_p"]
+MC_RUNS_QUICK = 8
+MC_RUNS_FULL = 40            # vref_after_trim row: 40 runs, seeds 1..40
+# Plausibility window of a converged DC point (see module doc); wide, only to catch non-physical solutions.
+VREF_OK = (0.9, 1.5)
+DV_OK = 5e-3
+IQ_OK = (0.0, 200e-6)
+# Internal nets used for .nodeset hints and the amplifier-input check (schematic names; the layout
+# labels the same nets so an extracted netlist keeps them).
+NODESET = {"PG": lambda vdd: vdd - 1.6, "TAIL": lambda vdd: vdd - 1.2, "NG": lambda vdd: 0.95,
+           "NA": lambda vdd: 0.95, "VA": lambda vdd: 0.68, "VB": lambda vdd: 0.68, "QB": lambda vdd: 0.6,
+           "ST": lambda vdd: 0.0, "VTOP": lambda vdd: 1.29}
+
+
+# Solver settings, tried in order for a deck whose points fail the check (see module doc).
+OPTION_SETS = (
+    ".option reltol=1e-5 abstol=1e-13 vntol=1e-7 itl1=500",
+    ".option reltol=1e-4 abstol=1e-12 vntol=1e-6 itl1=1000 itl2=500",
+    ".option reltol=3e-5 abstol=1e-13 vntol=1e-7 itl1=1000 itl2=500 gmin=1e-13",
+)
+
+
+class BenchError(RuntimeError):
+    """A bench produced no trustworthy number (non-physical DC point, missing data)."""
+
+
+@dataclass(frozen=True)
+class Corner:
+    key: str       # pdk.CORNERS key
+
+    @property
+    def section(self) -> str:
+        return pdk.CORNERS[self.key]
+
+    def label(self, vdd: float | None = None, temp: float | None = None, extra: str = "") -> str:
+        parts = [self.key]
+        if temp is not None:
+            parts.append(f"{temp:g}C")
+        if vdd is not None:
+            parts.append(f"{vdd:g}V")
+        if extra:
+            parts.append(extra)
+        return "/".join(parts)
+
+
+def supply_range() -> tuple[float, float]:
+    row = load_spec().rows["supply_3v3"]
+    return float(row.lo), float(row.hi)
+
+
+# ------------------------------------------------------------------------------------------- decks
+
+def _dut(tag: str, vdd_node: str, vref_node: str, bits: list[str], cell: str) -> str:
+    return f"X{tag} {vdd_node} 0 {vref_node} {' '.join(bits)} {cell}"
+
+
+def _nodeset(tag: str, vdd: float) -> str:
+    vals = []
+    for net, fn in NODESET.items():
+        vals.append(f"v(x{tag}.{net.lower()})={fn(vdd):.4g}")
+    return ".nodeset " + " ".join(vals)
+
+
+def _head(title: str, corner: Corner, include: Path, attempt: int = 0) -> str:
+    return "\n".join([f"* {title}", lib_include(corner.section), f'.include "{include}"',
+                      OPTION_SETS[attempt], ""])
+
+
+def _fixed_code(tag: str, code: int, vdd_node: str) -> tuple[list[str], list[str]]:
+    """Trim inputs of one DUT held at `code` (a bit at 1 is tied to the DUT's supply)."""
+    nodes, lines = [], []
+    for b, bit in enumerate(code_bits(code)):
+        n = f"tr{tag}{b}"
+        nodes.append(n)
+        lines.append(f"V{n} {n} {vdd_node if bit else '0'} 0")
+    return nodes, lines
+
+
+def code_deck(cell: str, include: Path, corner: Corner, vdd: float, nodeset: bool, attempt: int = 0) -> str:
+    """VREF over the 32 codes at 27 C: the code is a swept source decoded into 3.3 V logic levels."""
+    lines = [_head(f"bandgap code sweep {corner.label(vdd, T_NOM)}", corner, include, attempt),
+             f"VDD vdd 0 {vdd}", "VCODE code 0 0"]
+    bits = []
+    for b in range(BITS):
+        n = f"tr{b}"
+        bits.append(n)
+        lines.append(f"B{n} {n} 0 V = {vdd}*(floor((v(code)+0.25)/{2 ** b}) - 2*floor((v(code)+0.25)/{2 ** (b + 1)}))")
+    lines.append(_dut("1", "vdd", "vref", bits, cell))
+    if nodeset:
+        lines.append(_nodeset("1", vdd))
+    dv = "let dv = v(x1.va)-v(x1.vb)" if nodeset else "let dv = 0*v(vref)"
+    lines += [".control", "set wr_singlescale", f"option temp={T_NOM:g}", f"dc vcode 0 {CODES - 1} 1",
+              "let iq = 0-i(vdd)", dv, "wrdata {name}.txt v(vref) iq dv", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def temp_deck(cell: str, include: Path, corner: Corner, code: int, vdd: float, nodeset: bool,
+              attempt: int = 0) -> str:
+    """One DUT at the typical trim code; dc temp from 27 C up and down in 1 C steps (continuation)."""
+    lines = [_head(f"bandgap temperature sweep {corner.label(vdd)} code {code}", corner, include, attempt)]
+    tag = "0"
+    lines.append(f"VDD{tag} vdd{tag} 0 {vdd}")
+    bits, src = _fixed_code(tag, code, f"vdd{tag}")
+    lines += src
+    lines.append(_dut(tag, f"vdd{tag}", f"vref{tag}", bits, cell))
+    if nodeset:
+        lines.append(_nodeset(tag, vdd))
+    lets = [f"let iq{tag} = 0-i(vdd{tag})",
+            f"let dv{tag} = v(x{tag}.va)-v(x{tag}.vb)" if nodeset else f"let dv{tag} = 0*v(vref{tag})"]
+    vecs = [f"v(vref{tag})", f"iq{tag}", f"dv{tag}"]
+    lines += [".control", "set wr_singlescale",
+              f"dc temp {T_NOM:g} {T_HI:g} 1", *lets, f"wrdata {{name}}_up.txt {' '.join(vecs)}",
+              f"dc temp {T_NOM:g} {T_LO:g} -1", *lets, f"wrdata {{name}}_dn.txt {' '.join(vecs)}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def psrr_deck(cell: str, include: Path, corner: Corner, code: int, vdds: tuple[float, ...], nodeset: bool,
+              attempt: int = 0) -> str:
+    """AC on each supply (ideal source, AC 1 V) at 27 C; PSRR = -20 log10 |vref/vdd| at 1 kHz."""
+    lines = [_head(f"bandgap PSRR {corner.key} code {code}", corner, include, attempt)]
+    ctl = [".control", f"option temp={T_NOM:g}", "op"]
+    for i, vdd in enumerate(vdds):
+        tag = f"{i}"
+        lines.append(f"VDD{tag} vdd{tag} 0 DC {vdd} AC 1")
+        bits, src = _fixed_code(tag, code, f"vdd{tag}")
+        lines += src
+        lines.append(_dut(tag, f"vdd{tag}", f"vref{tag}", bits, cell))
+        if nodeset:
+            lines.append(_nodeset(tag, vdd))
+        ctl += [f"let opv{tag} = v(vref{tag})", f"print opv{tag}"]
+        if nodeset:
+            ctl += [f"let opdv{tag} = v(x{tag}.va)-v(x{tag}.vb)", f"print opdv{tag}"]
+    ctl += [f"ac dec 20 10 1e6"]
+    for i, _ in enumerate(vdds):
+        ctl += [f"meas ac g{i} find vdb(vref{i}) at={PSRR_FREQ:g}"]
+    ctl += [".endc", ".end", ""]
+    return "\n".join(lines + ctl)
+
+
+def startup_deck(cell: str, include: Path, corner: Corner, code: int, cases: list[tuple[float, float]],
+                 nodeset: bool, attempt: int = 0) -> str:
+    """One DUT per (ramp time, final supply); each supply ramps from 0 V (every node starts at 0)."""
+    lines = [_head(f"bandgap start-up {corner.key} code {code}", corner, include, attempt)]
+    vecs = []
+    tr_max = max(tr for tr, _ in cases)
+    tstop = tr_max + 150e-6
+    tmax = max(50e-9, tr_max / 1000.0)
+    for i, (tr, vdd) in enumerate(cases):
+        tag = f"{i}"
+        lines.append(f"VDD{tag} vdd{tag} 0 PWL(0 0 {tr:g} {vdd})")
+        bits, src = _fixed_code(tag, code, f"vdd{tag}")
+        lines += src
+        lines.append(_dut(tag, f"vdd{tag}", f"vref{tag}", bits, cell))
+        vecs += [f"v(vdd{tag})", f"v(vref{tag})", f"iq{tag}"]
+        if nodeset:
+            vecs.append(f"v(x{tag}.st)")
+    lets = [f"let iq{i} = 0-i(vdd{i})" for i in range(len(cases))]
+    lines += [".control", "set wr_singlescale", f"option temp={T_NOM:g}",
+              f"tran {tmax / 5:g} {tstop:g} 0 {tmax:g} uic", *lets, f"wrdata {{name}}.txt {' '.join(vecs)}", ".endc", ".end", ""]
+    return "\n".join(lines)
+
+
+def mc_deck(cell: str, include: Path, seeds: list[int], vdd: float, attempt: int = 0) -> str:
+    """Mismatch + process (section mc with the mismatch switch on): per seed the 32-code sweep at 27 C."""
+    lines = [f"* bandgap Monte Carlo, {len(seeds)} seeds", lib_include("mc"), ".param MC_MM_SWITCH=1",
+             f'.include "{include}"', OPTION_SETS[attempt],
+             f"VDD vdd 0 {vdd}", "VCODE code 0 0"]
+    bits = []
+    for b in range(BITS):
+        n = f"tr{b}"
+        bits.append(n)
+        lines.append(f"B{n} {n} 0 V = {vdd}*(floor((v(code)+0.25)/{2 ** b}) - 2*floor((v(code)+0.25)/{2 ** (b + 1)}))")
+    lines.append(_dut("1", "vdd", "vref", bits, cell))
+    lines.append(_nodeset("1", vdd))
+    body = (f"option temp={T_NOM:g}\ndc vcode 0 {CODES - 1} 1\n"
+            'echo "seed={seed} $&v(vref)" >> {outfile}')
+    return "\n".join(lines) + "\n" + mc_control(seeds, body, "{name}.txt") + ".end\n"
+
+
+# --------------------------------------------------------------------------------------- analysis
+
+def _check_points(what: str, vref: list[float], iq: list[float] | None, dv: list[float] | None) -> None:
+    for k, v in enumerate(vref):
+        bad = []
+        if not VREF_OK[0] < v < VREF_OK[1]:
+            bad.append(f"VREF {v:.4g} V")
+        if iq is not None and not IQ_OK[0] < iq[k] < IQ_OK[1]:
+            bad.append(f"Iq {iq[k]:.3g} A")
+        if dv is not None and abs(dv[k]) > DV_OK:
+            bad.append(f"VA-VB {dv[k]:.3g} V")
+        if bad:
+            raise BenchError(f"{what}: point {k} is not a physical operating point ({', '.join(bad)}); "
+                             "see the module doc on convergence")
+
+
+def box_tc(temps: list[float], v: list[float]) -> float:
+    """Box-method temperature coefficient, ppm/C: (max - min) / (mean * (Tmax - Tmin))."""
+    return (max(v) - min(v)) / (statistics.fmean(v) * (max(temps) - min(temps))) * 1e6
+
+
+def trim_figures(v: list[float]) -> dict[str, float]:
+    steps = [b - a for a, b in zip(v, v[1:])]
+    return {"range": min(VREF_TARGET - v[0], v[-1] - VREF_TARGET) / VREF_TARGET * 100.0,
+            "lo": (v[0] / VREF_TARGET - 1) * 100.0, "hi": (v[-1] / VREF_TARGET - 1) * 100.0,
+            "step": max(abs(s) for s in steps) / VREF_TARGET * 100.0,
+            "monotonic": min(steps),
+            "best": min(range(len(v)), key=lambda k: abs(v[k] - VREF_TARGET))}
+
+
+def settle_time(t: list[float], vdd: list[float], vref: list[float], vdd_start: float) -> tuple[float, float]:
+    """(time from VDD reaching vdd_start until VREF stays within SETTLE_TOL of its final value, final)."""
+    t3 = next((tk for tk, vk in zip(t, vdd) if vk >= vdd_start - 1e-9), None)
+    if t3 is None:
+        raise BenchError(f"start-up: VDD never reached {vdd_start} V")
+    final = vref[-1]
+    last_out = t[0]
+    for tk, vk in zip(t, vref):
+        if abs(vk - final) > SETTLE_TOL * abs(final):
+            last_out = tk
+    return max(0.0, last_out - t3), final
+
+
+# ---------------------------------------------------------------------------------------------- run
+
+def _cols(path: Path, names: list[str]) -> dict[str, list[float]]:
+    if not path.is_file():
+        raise BenchError(f"{path}: no data written (ngspice failed; see the log next to it)")
+    return read_wrdata(path, names)
+
+
+@dataclass
+class _Unit:
+    """One deck of the bench, rebuilt with the next OPTION_SETS entry while its points fail the check."""
+
+    kind: str
+    corner: Corner | None
+    build: object          # (attempt) -> deck text (with {name} for output files)
+    run_dir: Path
+    name: str
+    parse: object          # (run_dir, name) -> payload; raises BenchError
+    payload: object = None
+    errors: list[str] = None
+    vdd: float = 0.0
+    cases: list = None
+
+
+def _run_units(units: list[_Unit], cell: str, workers: int | None) -> None:
+    pending = list(units)
+    for u in units:
+        u.errors = []
+    for attempt in range(len(OPTION_SETS)):
+        if not pending:
+            return
+        jobs = []
+        for u in pending:
+            nm = f"{u.name}_a{attempt}"
+            jobs.append((u.build(attempt).replace("{name}", nm), u.run_dir, nm, []))
+        try:
+            run_many(jobs, workers=workers, cell=cell)
+        except Exception as exc:  # a missing tool or a timeout: every unit reads its own files below
+            for u in pending:
+                u.errors.append(f"attempt {attempt}: {exc}")
+        still = []
+        for u in pending:
+            try:
+                u.payload = u.parse(u.run_dir, f"{u.name}_a{attempt}")
+            except BenchError as exc:
+                u.errors.append(f"attempt {attempt}: {exc}")
+                still.append(u)
+        pending = still
+    if pending:
+        raise BenchError("; ".join(f"{u.name} ({u.run_dir}): {' | '.join(u.errors)}" for u in pending))
+
+
+def _parse_codes(what: str, nodeset: bool):
+    def parse(d: Path, nm: str) -> list[float]:
+        data = _cols(d / f"{nm}.txt", ["vref", "iq", "dv"])
+        if len(data["vref"]) != CODES:
+            raise BenchError(f"{what}: {len(data['vref'])} of {CODES} codes")
+        _check_points(what, data["vref"], data["iq"], data["dv"] if nodeset else None)
+        return data["vref"]
+    return parse
+
+
+def find_typical_code(p: BandgapParams, include: Path, run_dir: Path, nodeset: bool = True,
+                      workers: int | None = None) -> tuple[int, list[float]]:
+    """The code that trims the typical part (tt, 27 C, 3.3 V) closest to 1.200 V, and VREF per code."""
+    c = Corner("tt")
+    u = _Unit("trim", c, lambda a: code_deck(p.name, include, c, VDD_NOM, nodeset, a), run_dir / "tt", "code",
+              _parse_codes("tt code sweep", nodeset))
+    _run_units([u], p.name, workers)
+    return trim_figures(u.payload)["best"], u.payload
+
+
+def run_bandgap_benches(p: BandgapParams, netlist_path: Path | None, view: str, corners: list[str] | None,
+                        quick: bool, run_dir: Path, benches: tuple[str, ...] | None = None,
+                        workers: int | None = None) -> list[Measurement]:
+    """Run the bandgap benches of `p`; one Measurement per spec row, corner and condition.
+
+    netlist_path None: the schematic of write_netlist(p); otherwise an extracted netlist holding subckt
+    p.name with the same ports (and the named internal nets of NODESET). corners: pdk.CORNERS keys
+    (None: QUICK_CORNERS or FULL_CORNERS). quick: 8 Monte Carlo runs instead of 40. benches: subset of
+    ("iq_tc", "trim", "psrr", "startup", "mc"); None = all. The typical trim code (tt, 27 C, 3.3 V,
+    closest to 1.200 V) is found first; TC, Iq, PSRR and start-up run at that code at every corner.
+    """
+    allb = ("iq_tc", "trim", "psrr", "startup", "mc")
+    benches = tuple(benches or allb)
+    unknown = set(benches) - set(allb)
+    if unknown:
+        raise ValueError(f"unknown bandgap benches {sorted(unknown)}; allowed {allb}")
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    if netlist_path is None:
+        include = run_dir / f"{p.name}.spice"
+        include.write_text(write_netlist(p))
+    else:
+        include = Path(netlist_path).resolve()
+    nodeset = True
+    cs = [Corner(k) for k in (corners or (QUICK_CORNERS if quick else FULL_CORNERS))]
+    vlo, vhi = supply_range()
+    vdds = (vlo, vhi)
+    code, tt_codes = find_typical_code(p, include, run_dir, nodeset, workers)
+    out: list[Measurement] = []
+
+    def add(row: str, corner: str, value: float, note: str) -> None:
+        out.append(Measurement(BLOCK, row, corner, view, float(value), p.name, note))
+
+    units: list[_Unit] = []
+    for c in cs:
+        d = run_dir / c.key
+        if "trim" in benches and c.key != "tt":
+            units.append(_Unit("trim", c, lambda a, c=c: code_deck(p.name, include, c, VDD_NOM, nodeset, a),
+                               d, "code", _parse_codes(f"{c.key} code sweep", nodeset)))
+        if "iq_tc" in benches:
+            for vdd in vdds:
+                units.append(_Unit("temp", c, lambda a, c=c, vdd=vdd: temp_deck(p.name, include, c, code, vdd, nodeset, a),
+                                   d, f"temp_{vdd:g}V", _parse_temp(f"{c.key} {vdd:g} V temperature sweep", nodeset)))
+                units[-1].vdd = vdd
+        if "psrr" in benches:
+            units.append(_Unit("psrr", c, lambda a, c=c: psrr_deck(p.name, include, c, code, vdds, nodeset, a),
+                               d, "psrr", _parse_psrr(f"{c.key} PSRR", len(vdds), nodeset)))
+        if "startup" in benches:
+            for tr in RAMPS:
+                cases = [(tr, v) for v in vdds]
+                units.append(_Unit("startup", c,
+                                   lambda a, c=c, cases=cases: startup_deck(p.name, include, c, code, cases, nodeset, a),
+                                   d, f"startup_{tr * 1e6:g}us", _parse_startup(f"{c.key} start-up", cases, vlo, nodeset)))
+                units[-1].cases = cases
+    n_mc = MC_RUNS_QUICK if quick else MC_RUNS_FULL
+    mc_units = []
+    if "mc" in benches:
+        # seeds split into a few decks so they run in parallel; a deck with a failed seed is re-run.
+        seeds = list(range(1, n_mc + 1))
+        chunk = max(1, math.ceil(n_mc / 4))
+        for k in range(0, n_mc, chunk):
+            ss = seeds[k:k + chunk]
+            mc_units.append(_Unit("mc", None, lambda a, ss=ss: mc_deck(p.name, include, ss, VDD_NOM, a),
+                                  run_dir / "mc", f"mc_{ss[0]}_{ss[-1]}", _parse_mc(ss)))
+        units += mc_units
+    _run_units(units, p.name, workers)
+
+    if "trim" in benches and any(c.key == "tt" for c in cs):
+        _add_trim(add, Corner("tt"), tt_codes, code)
+    for u in units:
+        c = u.corner
+        if u.kind == "trim":
+            _add_trim(add, c, u.payload, code)
+        elif u.kind == "temp":
+            temps, v, iq = u.payload
+            vdd = u.vdd
+            add("tc", c.label(vdd), box_tc(temps, v),
+                f"box method {min(temps):g}..{max(temps):g} C in 1 C steps (covers the 5 C grid), code {code}; "
+                f"VREF {min(v):.5f}..{max(v):.5f} V, {v[temps.index(T_NOM)]:.5f} V at 27 C")
+            for t in IQ_TEMPS:
+                k = min(range(len(temps)), key=lambda j: abs(temps[j] - t))
+                add("bg_iq", c.label(vdd, temps[k]), iq[k], f"whole-block supply current, code {code}")
+        elif u.kind == "psrr":
+            for i, vdd in enumerate(vdds):
+                add("psrr_1k", c.label(vdd, T_NOM), u.payload[i],
+                    f"ideal AC source on VDD, VREF at the trim tap (no load), code {code}, {PSRR_FREQ:g} Hz")
+        elif u.kind == "startup":
+            for (tr, vdd), (ts, final, iq_end, st_end) in zip(u.cases, u.payload):
+                st = f", start-up node ST {st_end:.3g} V at the end (released)" if st_end is not None else ""
+                add("startup", c.label(vdd, T_NOM, f"ramp{tr * 1e6:g}us"), ts,
+                    f"0 -> {vdd:g} V in {tr * 1e6:g} us from all nodes at 0 V; time from VDD = {vlo:g} V to VREF "
+                    f"within 1 % of {final:.4f} V; Iq at the end {iq_end * 1e6:.2f} uA (no zero-current state){st}")
+    if mc_units:
+        rows = {}
+        for u in mc_units:
+            rows.update(u.payload)
+        _add_mc(add, rows, code, n_mc)
+    return out
+
+
+def _parse_temp(what: str, nodeset: bool):
+    def parse(d: Path, nm: str):
+        names = ["v", "iq", "dv"]
+        up, dn = _cols(d / f"{nm}_up.txt", names), _cols(d / f"{nm}_dn.txt", names)
+        temps = dn["x"][::-1] + up["x"][1:]
+        if not temps or min(temps) > T_LO + 0.5 or max(temps) < T_HI - 0.5:
+            raise BenchError(f"{what}: sweep incomplete")
+        v = dn["v"][::-1] + up["v"][1:]
+        iq = dn["iq"][::-1] + up["iq"][1:]
+        dv = dn["dv"][::-1] + up["dv"][1:]
+        _check_points(what, v, iq, dv if nodeset else None)
+        return temps, v, iq
+    return parse
+
+
+def _parse_psrr(what: str, n: int, nodeset: bool):
+    def parse(d: Path, nm: str):
+        from blockade.runners.ngspice import parse_output
+        meas, _, _ = parse_output((d / f"{nm}.log").read_text(errors="replace"))
+        out = []
+        for i in range(n):
+            if f"opv{i}" not in meas or f"g{i}" not in meas:
+                raise BenchError(f"{what}: no result for supply {i}")
+            _check_points(f"{what} op", [meas[f"opv{i}"]], None, [meas[f"opdv{i}"]] if nodeset else None)
+            out.append(-meas[f"g{i}"])
+        return out
+    return parse
+
+
+def _parse_startup(what: str, cases, vlo: float, nodeset: bool):
+    def parse(d: Path, nm: str):
+        names = []
+        for i in range(len(cases)):
+            names += [f"vdd{i}", f"vref{i}", f"iq{i}"] + ([f"st{i}"] if nodeset else [])
+        data = _cols(d / f"{nm}.txt", names)
+        out = []
+        for i, _ in enumerate(cases):
+            ts, final = settle_time(data["x"], data[f"vdd{i}"], data[f"vref{i}"], vlo)
+            iq_end = data[f"iq{i}"][-1]
+            _check_points(f"{what} end", [final], [iq_end], None)
+            out.append((ts, final, iq_end, data[f"st{i}"][-1] if nodeset else None))
+        return out
+    return parse
+
+
+def _parse_mc(seeds: list[int]):
+    def parse(d: Path, nm: str):
+        path = d / f"{nm}.txt"
+        if not path.is_file():
+            raise BenchError(f"{path}: no Monte Carlo data")
+        rows = {}
+        for line in path.read_text().splitlines():
+            toks = line.split()
+            if not toks or not toks[0].startswith("seed="):
+                continue
+            seed = int(toks[0][5:])
+            v = [float(x) for x in toks[1:]]
+            if len(v) == CODES and all(VREF_OK[0] < x < VREF_OK[1] for x in v) and trim_figures(v)["monotonic"] > 0:
+                rows[seed] = v
+        bad = [s for s in seeds if s not in rows]
+        if bad:
+            raise BenchError(f"Monte Carlo seeds {bad}: no physical operating point over the 32 codes")
+        return rows
+    return parse
+
+
+def _add_trim(add, c: Corner, v: list[float], code: int) -> None:
+    f = trim_figures(v)
+    note = (f"27 C, {VDD_NOM:g} V: code 0 {v[0]:.4f} V ({f['lo']:+.2f} %), code 31 {v[-1]:.4f} V ({f['hi']:+.2f} %), "
+            f"typical code {code} {v[code]:.4f} V, best code here {f['best']}")
+    add("trim_range", c.label(VDD_NOM, T_NOM), f["range"], note)
+    add("trim_step", c.label(VDD_NOM, T_NOM), f["step"], "largest |step| over the 32 codes, % of 1.200 V")
+    add("trim_monotonic", c.label(VDD_NOM, T_NOM), f["monotonic"], "smallest step VREF(k+1)-VREF(k), V")
+
+
+def _add_mc(add, rows: dict[int, list[float]], code: int, n_runs: int) -> None:
+    if len(rows) != n_runs:
+        raise BenchError(f"Monte Carlo: {len(rows)} of {n_runs} runs reported")
+    pre = [v[code] for _, v in sorted(rows.items())]
+    best = [trim_figures(v)["best"] for _, v in sorted(rows.items())]
+    post = [v[b] for (_, v), b in zip(sorted(rows.items()), best)]
+    mean, sd = statistics.fmean(post), statistics.stdev(post)
+    figure = (abs(mean - VREF_TARGET) + 3 * sd) / VREF_TARGET * 100.0
+    pm, ps = statistics.fmean(pre), statistics.stdev(pre)
+    add("vref_after_trim", f"mc/{T_NOM:g}C/{VDD_NOM:g}V", figure,
+        f"{n_runs} runs, seeds 1..{n_runs}, mismatch + process (lib mc with MC_MM_SWITCH=1), each trimmed to its "
+        f"best code (codes {min(best)}..{max(best)}): mean {mean:.5f} V, sigma {sd * 1e3:.3f} mV; before trim "
+        f"(code {code}): mean {pm:.5f} V, sigma {ps / VREF_TARGET * 100:.3f} %, range {min(pre):.4f}..{max(pre):.4f} V")
+
+
+__all__ = ["run_bandgap_benches", "find_typical_code", "box_tc", "trim_figures", "settle_time", "BenchError",
+           "QUICK_CORNERS", "FULL_CORNERS", "PORTS", "OPTION_SETS"]

@@ -1,0 +1,64 @@
+"""build and signoff through the command line, as a designer runs them."""
+import json
+from pathlib import Path
+
+import pytest
+
+from blockade import cli
+from blockade.spec import load_spec
+
+DEFAULT = str(Path(__file__).parent.parent / "params" / "default.toml")
+
+
+def test_build_writes_every_view_of_blocks_and_tile(tmp_path):
+    out = tmp_path / "views"
+    assert cli.main(["build", DEFAULT, "-o", str(out)]) == 0
+    names = {p.name for p in out.iterdir()}
+    for cell in ("clamp_3v3", "clamp_1v8", "blockade_tile"):
+        assert {f"{cell}.spice", f"{cell}.gds", f"{cell}.lef"} <= names
+    tile = (out / "blockade_tile.spice").read_text()
+    assert ".subckt blockade_tile VDDA VSSA VDDD VSSD" in tile
+    lef = (out / "blockade_tile.lef").read_text()
+    assert all(f"PIN {p}" in lef for p in ("VDDA", "VSSA", "VDDD", "VSSD"))
+
+
+def test_failed_build_leaves_nothing_half_written(tmp_path, monkeypatch):
+    from blockade.clamp import layout
+
+    def broken(p, *a, **k):
+        raise RuntimeError("layout writer failed")
+
+    monkeypatch.setattr(layout, "build_clamp", broken)
+    out = tmp_path / "views"
+    out.mkdir()
+    (out / "old.txt").write_text("previous complete build")
+    with pytest.raises(RuntimeError):
+        cli.main(["build", DEFAULT, "-o", str(out)])
+    assert [p.name for p in out.iterdir()] == ["old.txt"]
+    assert sorted(p.name for p in tmp_path.iterdir()) == ["views"]
+
+
+@pytest.mark.tools
+def test_clamp_signoff_quick(tmp_path, capsys):
+    """The CI short form of the clamp block: DRC, LVS, extraction and every clamp row, schematic and
+    extracted, at tt and two extreme corners, for both domain instances."""
+    out = tmp_path / "signoff"
+    code = cli.main(["signoff", DEFAULT, "-o", str(out), "--block", "clamp", "--quick"])
+    printed = capsys.readouterr().out
+    print(printed)
+    report = json.loads((out / "report.json").read_text())
+    assert (out / "datasheet.md").is_file()
+    clamp_rows = {r.id for r in load_spec().for_block("clamp")}
+    for cell in ("clamp_3v3", "clamp_1v8"):
+        rows = [r for r in report["rows"] if r["cell"] == cell]
+        for view in ("schematic", "extracted"):
+            measured = {r["row"] for r in rows if r["view"] == view}
+            assert measured == clamp_rows, f"{cell} {view}: missing {clamp_rows - measured}"
+            corners = {r["corner"].split("/")[0] for r in rows if r["view"] == view}
+            assert len(corners) >= 3, f"{cell} {view}: corners {corners}"
+        kinds = {(c["tool"], c["kind"]): c["result"] for c in report["checks"] if c["cell"] == cell}
+        assert kinds == {("magic", "drc"): "pass", ("klayout", "drc"): "pass", ("netgen", "lvs"): "pass"}
+    failed = [r for r in report["rows"] if not r["pass"]]
+    assert failed == [], "\n".join(f"{r['cell']} {r['row']} {r['corner']} {r['view']}: {r['measured_text']}"
+                                   for r in failed)
+    assert code == 0, printed[-3000:]

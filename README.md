@@ -54,3 +54,23 @@ the machine runs the kit's DRC deck and the project's own layout rule checks.
   netlist writer, layout writer and benches.
 - `spec/spec.toml` the specification table; `spec/frozen.toml` the limits frozen at milestone 1.
 - `params/default.toml` the default parameter set; `tests/cases/` test inputs the project writes.
+
+## Status of the blocks
+
+| block | netlist | layout, DRC, LVS | benches | in sign-off |
+|---|---|---|---|---|
+| clamp (clamp_3v3, clamp_1v8) | yes | yes: Magic and KLayout DRC clean, netgen LVS with sizes | power-up, leakage, HBM/TLP stress, on-time, EFT recovery; planted faults | yes |
+| trim_if | yes | not yet | function, static current; two-domain stress bench written, not passing yet | missing |
+| bandgap | yes | not yet | written, being tuned | missing |
+| calibration | Verilog controller, comparator | not yet | Verilator lint, unit bench, d_cosim flow on a test-bench stand-in | missing |
+
+Blocks marked missing are reported as missing by `signoff`, never as passing. Their tests carry the
+`wip` marker and run with `pytest -m wip`; `make test` (CI) runs everything else.
+
+The quick form (`--quick`, CI) extracts parasitic capacitance for the extracted view; the full form
+extracts resistance and capacitance (a clamp's full R network is about 120,000 resistors).
+
+## Performance
+
+`python scripts/benchmark.py params/default.toml --out docs/performance.md` times each stage (generate,
+DRC, LVS, extract, simulate) per cell in a child process of its own and reports its peak memory.

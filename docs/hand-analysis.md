@@ -1,0 +1,496 @@
+# Hand analysis: blockade-ref tile (milestone 1)
+
+These are the numbers behind the first design and behind the limits in `spec/spec.toml`. There are
+two kinds of number here. **[sim]** means measured with ngspice 45 on this machine. The line says
+which deck in `docs/hand/`, which corner and what the deck printed. **[hand]** means derived by
+equation only, not measured.
+
+Kit: `$PDK_ROOT/sky130A` with `PDK_ROOT=/opt/pdk`. Models: `libs.tech/combined/sky130.lib.spice`.
+Each run folder has a copy of `libs.tech/combined/spinit` as `.spiceinit`, and scale = 1e-6. Corners
+are named by what they measure: `sf` = fast NMOS / slow PMOS for g5v0d10v5 (see
+`../shared/notes/sky130-flow.md`), and `fs` = slow NMOS / fast PMOS. Scratch runs go in
+`build/hand/` (not committed).
+
+Kit parameters used:
+
+| Parameter | Value | Kit file |
+|---|---|---|
+| nfet_g5v0d10v5 `toxe` (nhv_model) | 1.16e-8 m, `epsrox` 3.9 → Cox = 3.9·8.854e-12/11.6e-9 = **2.98 fF/um²** | `libs.tech/combined/continuous/models_fet.spice` (subckt at line 15382; `toxe` in every nhv_model bin) |
+| nfet_g5v0d10v5 bin `wmax` | 1.01e-3 m (1010 um) | same file, `nhv_model.*` |
+| res_xhigh_po sheet resistance | `sw_sky130_fd_pr__res_xhigh_po_rs` = **2000 Ω/sq**, process sigma 4 % (`GAUSS(0,0.04,1)`) | `libs.tech/combined/continuous/parameters_res_nom.spice` line 18 |
+| res_xhigh_po body | rbody = rs·(l−0.0592)/(w−0.056−0.0672·max(0.69−w,0)); head = 188.2/(weff+1.41) Ω at each end; tc1 = −1.47e-3−5e-7·rs = **−2.47e-3 /K**, tc2 = 2.7e-6 | `libs.tech/combined/continuous/models_resistors.spice` lines 161–199 |
+| → 0.35 um wide | weff = 0.271 um → **7.38 kΩ per um of length**, plus 2 × 112 Ω heads | derived from the two rows above |
+| → 0.69 / 1.41 um wide | 3.15 / 1.48 kΩ per um, heads 2 × 92 / 2 × 68 Ω | derived |
+| xhigh_po mismatch coefficient | `sw_mm_sky130_fd_pr__res_xhigh_po` = 4.64e-2 (÷√(w·l·mult)) | `libs.tech/combined/continuous/models_global.spice` line 82 |
+| g5v0d10v5 ratings | 5 V gate, 10.5 V drain | `libs.tech/xschem/sky130_fd_pr/README.md` (flow notes) |
+| Mismatch sigmas (flow notes) | pnp W3p40 dVbe 0.10 mV; nfet_g5v0d10v5 4/1 dId/Id 1.7 %; res_xhigh_po 0.35x10 about 2.5 % | `../shared/notes/sky130-flow.md` |
+
+**Simulator finding for every block (the netlist writers must follow it).** If one
+`sky130_fd_pr__nfet_g5v0d10v5` instance has a total `w` above the model bin's `wmax` (1010 um),
+ngspice fails. The failure holds whatever `nf` is. Seen here:
+- clamp NMOS as `w=4400 nf=88` or `w=4400 nf=1`: transient stuck at a timestep of about 1e-15 s, and
+  a "timestep too small" abort (build/hand/A/f2, f3);
+- in another run: "could not find a valid modelname".
+
+Written as `w=50 nf=1 m=88` it simulates normally (build/hand/A/f1), and so does `w=800 nf=16`.
+`blockade/clamp/netlist.py` currently writes `w=<total> nf=<fingers> m=1`. For simulation it must
+write `w=<finger_w> nf=1 m=<fingers>`, or split the device into instances of at most 1000 um each.
+Every check below used the `m=` form. `build/hand/run_clamp.py` rewrites the XMCLAMP line.
+
+---
+
+## 1. Stress source models
+
+| Model | Circuit | Peak current | Time scale |
+|---|---|---|---|
+| HBM | 100 pF charged to V, 1.5 kΩ series | Ipk = V/1.5 kΩ = **0.667 A per kV** → 2 kV: **1.33 A**; 4 kV: 2.67 A | decay τ = 1.5 kΩ·100 pF = **150 ns**; 5τ = 750 ns |
+| MM | 200 pF, 0 Ω, about 0.75 uH | into a low-ohm load: Ipk ≈ V/√(L/C) = V/61.2 Ω = **16.3 mA per V** → 100 V: **1.63 A**; 200 V: 3.27 A; 400 V: 6.5 A | ringing period 2π√(LC) = **77 ns**, damped by the DUT |
+| TLP | 50 Ω source, 100 ns, 10 ns rise | I = (Vs − Vdut)/50 Ω; 1.33 A into a 4.2 V clamp needs Vs = 70.5 V | 100 ns flat top |
+
+**Bench waveform (the brief's "100 ns pulses with 10 ns rise").**
+- TLP: a PWL source of 0 → Vs in 10 ns, held 100 ns, down in 10 ns, behind 50 Ω.
+- HBM: a 0 → V step with a 10 ns edge into 100 pF in series with 1.5 kΩ. By superposition this equals
+  a precharged 100 pF discharging: current rises in 10 ns and decays with τ = 150 ns. See
+  `docs/hand/clamp_stress.cir`.
+
+**Levels we claim in simulation.**
+
+| Stress | Level | Peak current |
+|---|---|---|
+| HBM | **2 kV** | 1.33 A |
+| TLP | **1.33 A** | 1.33 A |
+| ND-mode MM | **100 V** | 1.63 A, first peak |
+
+All are applied at 27 °C, in both polarities, at every corner.
+
+Reasons:
+1. 2 kV HBM is the commercial baseline in paper 000: its product had 2 kV HBM, yet failed ND-mode MM
+   at 100–200 V.
+2. Paper 000 reaches 4 kV HBM / 400 V MM with pad-level I/O cells and big clamps in a 0.35 um
+   process. Measured It2 there is 3.5 A. None of that fits in our tile:
+   - a clamp that holds 2.67 A below 4.5 V needs about 8800 um of L = 1 um NMOS, about 0.02 mm² per
+     clamp, two of them 0.04 mm² out of 0.06 mm²;
+   - 6.5 A (400 V MM) is out of reach.
+3. The models have no snapback, no second breakdown and no thermal failure. A claim far above the
+   level where the clamp still conducts in MOS mode cannot be backed by simulation anyway.
+4. 1.33 A TLP (100 ns) is the usual TLP equivalent of 2 kV HBM (I_HBM,pk ≈ I_TLP).
+5. ND-mode MM at 100 V gives 1.63 A. That is the level at which paper 000's product failed, and the
+   current is close to the HBM level, so the same clamps carry it.
+
+ND mode in our tile: a negative zap on the driver domain (VDD1 = 1.8 V side, or its I/O node), with
+VDD2 (3.3 V domain) grounded and the other rails floating. Current returns through clamp 2's body
+diode, the VSS diode pair and clamp 1.
+
+The stress benches run at 27 °C, because ESD qualification (HBM/MM/TLP) is a room-temperature test.
+At ss/125 °C the measured TLP rail was 4.78 V (B sizing, build/hand/B). That is still under 5 V, but
+with only 0.2 V margin.
+
+## 2. Power-rail clamp
+
+Topology (fixed by the brief and the netlist writer):
+- an xhigh_po detector resistor from VDD to `det`;
+- an nfet_g5v0d10v5 MOS capacitor from `det` to VSS;
+- 3 inverters;
+- a clamp NMOS from VDD to VSS.
+
+### 2.1 Detector RC [hand, checked by sim]
+
+There are four conditions on τ = R·C.
+1. **ESD edge (10 ns):** τ ≫ 10 ns, so `det` stays low and the clamp turns on.
+2. **On-time ≥ 5·τ_HBM = 750 ns:** on a rail step, the clamp stays on until `det` reaches the first
+   inverter's trip point, t_on ≈ τ·ln(V/(V−V_trip)), with a lower V_trip at 1.62 V. So τ ≥ about
+   1.5 us, and more for the 1.8 V domain.
+3. **Power-up (1 ms ramp):** `det` lags VDD by τ·dV/dt = τ × 3.6 mV/us. That is 10 mV at τ = 2.7 us,
+   far below any trip point. The limit is not τ. It is whether the chain holds the clamp gate low at
+   VDD ≈ Vth, and the simulation checks that.
+4. **EFT pulse (5 ns rise, 50 ns):** the clamp fires on the edge. With no latch, it releases once VDD
+   falls back below `det` + trip, after at most t_on ≈ 1.6 us, well inside 10 us. So τ ≤ about 5 us
+   keeps recovery short.
+
+The window is 1.5 us ≤ τ ≤ 5 us. **Chosen: τ ≈ 2.7 us.**
+- **R:** 8 × 45 um of xhigh_po 0.35: 8 × (2000 × 44.94/0.2712 + 224) = **2.65 MΩ**.
+- **C:** 4 fingers × 10 um × 8.5 um = 340 um² × 2.98 fF/um² = **1.01 pF** in inversion. It is smaller
+  below Vth, so `det` rises faster at first.
+- **Temperature:** the resistor's TC (−2.47e-3/K) makes R about 24 % lower at 125 °C.
+
+**Area-optimal split [hand].**
+- Resistor: about 1.6e-4 um²/Ω, for a 0.35 um line on about a 1.2 um pitch.
+- Capacitor: 3.4e2 um²/pF.
+- For a fixed τ the optimum is R ≈ √(b·τ/a) ≈ 2 MΩ against C ≈ 1 pF. The chosen values sit at that
+  optimum, about 450 + 340 um².
+
+### 2.2 Clamp NMOS width [sim]
+
+Deck `docs/hand/dev_iv.cir`: W = 10 um, L = 0.5 um, Id/W. Under stress the chain drives the gate to
+the rail, so Vgs = Vds.
+
+| corner | T (°C) | Id/um at 4 V | 4.5 V | 5 V |
+|---|---|---|---|---|
+| tt | 27 | 0.450 mA | 0.531 | 0.614 |
+| ss | 27 | 0.431 | 0.511 | 0.592 |
+| fs (slow N) | 27 | 0.430 | 0.511 | 0.593 |
+| ss | 125 | 0.370 | 0.439 | 0.510 |
+| sf (fast N) | 27 | 0.469 | 0.551 | 0.634 |
+
+The device is velocity-saturated, so the corner spread is only ±5 %.
+
+Leakage sets L. Deck `docs/hand/dev_l.cir`, Vds = 3.6 V, per um:
+
+| L (um) | Ion at 4.5 V: tt / ss, 27 °C | Ioff, sf 85 °C | Ioff, sf 125 °C | Ioff, tt 27 °C |
+|---|---|---|---|---|
+| 0.5 | 0.531 / 0.511 mA | 152 pA | 744 pA | 1.31 pA |
+| 0.8 | 0.399 / 0.388 mA | 21.6 pA | 113 pA | 0.56 pA |
+| 1.0 | 0.353 / 0.344 mA | 12.1 pA | 62.8 pA | 0.49 pA |
+
+Width from the peak current [hand]:
+- At L = 0.5 um, 1.33 A at ≤ 4.5 V needs W ≈ 2600 um. The leakage at sf 85 °C is then
+  2600 × 152 pA = 0.40 uA, which fails 100 nA.
+- At L = 1.0 um, W = 1.33 A / 0.344 mA ≈ 3870 um at 4.5 V (ss, 27 °C). **Chosen: 88 fingers × 50 um
+  = 4400 um at L = 1.0 um.** Expected rail about 4.2 V at 1.33 A, and leakage 4400 × 12.1 pA = 53 nA
+  at sf 85 °C.
+- The rail target is ≤ 4.5 V in the schematic against the 5 V gate rating. That leaves about 0.5 V
+  for bus and contact resistance in the extracted view (0.4 Ω at 1.33 A).
+- Current density is 1.33 A / 4400 um = **0.30 mA/um**.
+  - The kit gives no failure current for MOS-mode conduction, so the 2 mA/um limit of
+    `clamp_finger_current` is a design rule, not a measurement.
+
+### 2.3 Inverter chain [hand + sim]
+
+**Load.** The clamp gate is 4400 × 1.0 × 2.98 fF ≈ **13 pF** plus overlap. The last PMOS must pull it
+to the rail well inside the 10 ns edge.
+- At |Vgs| = 4.5 V, pfet_g5v0d10v5 gives 0.27–0.33 mA/um [sim, `docs/hand/ls_drive.cir`, all
+  corners].
+- So 384 um delivers about 100 mA, and 13 pF × 4 V / 100 mA ≈ 0.5 ns.
+
+**Sizing.** Taper 4 and 3 stages: (8/24), (32/96), (128/384) um at L = 0.5 um, with wp/wn = 3 for a
+mid-rail trip point. The first stage loads `det` with only about 50 fF, against 1 pF.
+
+**Measured [sim, `docs/hand/clamp_stress.cir`, 27 °C].** The chain size matters in the first
+nanosecond of the HBM edge. There the 1.5 kΩ source at 200 V/ns charges the bare rail before the
+chain has turned on, and the rail peaks at 0.36–0.39 ns.
+
+| Sizing | Last stage | HBM rail peak, tt / ss |
+|---|---|---|
+| A | 80/256 um (inv_wn 5, inv_wp 16) | 4.72 / **4.95 V** |
+| B, C (chosen) | 128/384 um (inv_wn 8, inv_wp 24) | 4.11 / 4.13 V |
+
+### 2.4 Static leakage [sim]
+
+Deck `docs/hand/clamp_powerup.cir`: `op` of the whole generated clamp on a DC source. Final sizing C
+for both instances:
+
+| corner | 27 °C | 85 °C | 125 °C |
+|---|---|---|---|
+| tt, 3.6 V | 0.95 nA | 18.6 nA | 108 nA |
+| sf, 3.6 V | 2.43 nA | **57.1 nA** | 305 nA |
+| ss, 3.6 V | 0.66 nA | 11.1 nA | 67 nA |
+| sf, 1.98 V | 2.12 nA | 51.1 nA | 276 nA |
+
+(The tt and ss rows were measured with sizing B, which has the same transistors as C; only the
+resistor is shorter.)
+
+- The 100 nA row holds at 27 and 85 °C at every corner, with 43 % margin at the worst (sf 85 °C).
+- At 125 °C the fast-NMOS corner leaks 0.3 uA. No L ≤ 1 um clamp that holds the stress row meets
+  100 nA at 125 °C, so the leakage row keeps the draft's 27 and 85 °C conditions (see §6).
+- The rest of the circuit leaks far less than the clamp NMOS. PMOS Ioff is below 0.02 pA/um even at
+  125 °C at 3.6 V, and gate leakage is negligible with the thick oxide.
+
+### 2.5 Both domains
+
+The stress current is the same in the 1.8 V domain (same source models), so the clamp NMOS and chain
+are identical.
+- On-time is shorter at 1.98 V: the trip point is lower relative to the rail. This is why R uses 8
+  segments, not 6.
+- With 6 segments the 1.98 V on-time was 0.80 us at sf, only 7 % over 750 ns (sizing B).
+- The 1.8 V domain's gates are also g5v0d10v5, so its stress limit is the same 5 V.
+
+### 2.6 Check of the generated netlist, final sizing C [sim]
+
+Run folders: `build/hand/C`, `C18`, `C7`.
+
+| Check | Deck | Result |
+|---|---|---|
+| Power-up 1 ms ramp to 3.6 V, peak supply current | clamp_powerup.cir | sf **18.8 nA**, 27 °C (sizing B: tt 29 nA, ss 31 nA) |
+| Power-up 1 ms ramp to 1.98 V, peak supply current | clamp_powerup.cir | sf **11.1 nA** (B: tt 14.6 nA, ss 15.6 nA); limit 10 uA |
+| TLP 1.33 A: peak rail 10–120 ns | clamp_stress.cir, 27 °C | tt 4.13, ss 4.19, fs **4.21**, sf 4.05, ff 4.08 V (current 1.326–1.330 A) |
+| HBM 2 kV: peak rail over the whole waveform | clamp_stress.cir, 27 °C | tt 4.06, ss 4.13 (at 0.39 ns), fs **4.14**, sf 3.97, ff 4.00 V; peak current 1.287 A |
+| HBM: clamp gate above half the rail | clamp_stress.cir | gate never fell below half the rail before the discharge ended (V(2 us) = 0.40–0.67 V); the `WHEN` measure returns empty (see §6) |
+| On-time: 10 ns step to 3.6 V, gate > VDD/2 | clamp_ontime.cir, 27 °C | tt 1.61, ss 1.58, sf **1.47 us** |
+| On-time: 10 ns step to 1.98 V | clamp_ontime.cir | tt 1.27, ss 1.26, sf **1.06 us**; sf 125 °C at 1.62 V: 1.10 us (limit 750 ns) |
+| Static leakage | see §2.4 | worst 57 nA (sf 85 °C, 3.6 V) |
+
+**Planted fault: detector RC tenfold smaller.** Capacitor c_w 10 → 1 um (sizing B otherwise; build/hand/F,
+tt, 27 °C).
+- On-time **135 ns**, which fails ≥ 750 ns.
+- HBM rail rises to **9.56 V**, and TLP to **6.31 V**: the clamp lets go mid-pulse. Both fail the
+  5 V stress row.
+
+Not simulated here: the EFT recovery. The reasoning in §2.1 only sets the upper bound on τ.
+
+### 2.7 Recommended ClampParams defaults
+
+| field | clamp_3v3 | clamp_1v8 |
+|---|---|---|
+| name | clamp_3v3 | clamp_1v8 |
+| vdd_max | 3.6 | 1.98 |
+| r_width | 0.35 | 0.35 |
+| r_segment_length | 45.0 | 45.0 |
+| r_segments | 8 | 8 |
+| c_w | 10.0 | 10.0 |
+| c_l | 8.5 | 8.5 |
+| c_fingers | 4 | 4 |
+| inv_stages | 3 | 3 |
+| inv_wn | 8.0 | 8.0 |
+| inv_wp | 24.0 | 24.0 |
+| inv_l | 0.5 | 0.5 |
+| inv_taper | 4 | 4 |
+| clamp_finger_w | 50.0 | 50.0 |
+| clamp_fingers | 88 | 88 |
+| clamp_l | 1.0 | 1.0 |
+
+Both pass `ClampParams.check()`: the last stage is 24 × 16 = 384 ≤ 400 um, and 88 fingers is even.
+R = 2.65 MΩ, C ≈ 1.0 pF, τ ≈ 2.7 us, clamp W = 4400 um at L = 1 um.
+
+Fallback if area is short: clamp_l 0.8 with 80 fingers × 50 um.
+- Leakage 86 nA at sf 85 °C [hand, from 21.6 pA/um], so only 14 % margin.
+- Rail about 4.3 V [hand]. Not simulated.
+
+## 3. Trim interface
+
+Devices: driver in the 1.8 V domain (VDD1/VSS1), receiver in the 3.3 V domain (VDD2/VSS2), all
+g5v0d10v5. The names follow paper 000: Mp1/Mn1 driver, node A, Mn2/Mp2 receiver, Mp3 GC-PMOS, Mn3
+GC-NMOS, R1 blocking.
+
+**Stress voltages [hand from §2 sims].**
+- VDD1-to-VSS2 at 1.33 A: V(VDD1) ≈ Vclamp1 + V_diode ≈ 4.2 + (0.7 + 1.33 A·R_d) ≈ 5.2–5.7 V for
+  R_d = 0.2–0.6 Ω.
+- Without secondary protection, node A reaches about V(VDD1) (Mp1's gate floats), so Vgs(Mn2) > 5 V.
+  The secondary clamp is needed.
+- The current that reaches node A is limited by the driver and the blocking resistor, not by the ESD
+  source. It is mA, not A: Mp1 (2 um) saturates at about 0.6 mA at |Vgs| = 4.5 V, using 0.27–0.33
+  mA/um [sim, `docs/hand/ls_drive.cir`].
+
+**Recomputed values [hand].**
+
+**Gate resistors of Mp3/Mn3** (paper: 1 kΩ). Their job is to hold each GC gate at its own rail with
+no direct metal to a rail that bounces, and to limit the current into the gate if the oxide is
+stressed.
+- The GC gate (10 × 0.5 um) is about 15 fF. With 5 kΩ the time constant is 75 ps ≪ 10 ns, so the gate
+  still follows its rail during the stress.
+- The value is not critical anywhere between 1 and 20 kΩ. 1 kΩ in xhigh_po would be a 0.14 um
+  (0.35 wide) or 0.6 um (1.41 wide) line, shorter than a sensible resistor body.
+- **Use 5 kΩ: res_xhigh_po_0p69, l = 1.6 um** (3.15 kΩ/um × 1.54 + 2 × 92 Ω = 5.0 kΩ).
+
+**Blocking resistor R1 in Mp1's source** (paper: 25 Ω). In the paper, 25 Ω limits an ampere-level
+current. Here it limits the current from VDD1 through Mp1 into node A and the secondary clamps.
+- Speed cost: node A carries about 40 fF (receiver gate, GC drains, wire), so R1·C = 2 kΩ × 40 fF =
+  80 ps. The driver's own on-resistance at 1.62 V dominates (tens of kΩ, about 1 ns). The trim code
+  is static, and the `rx_delay` limit is 50 ns.
+- **Use 2 kΩ: res_xhigh_po_1p41, l = 1.3 um** (1.48 kΩ/um × 1.24 + 136 Ω).
+- It bounds the current into node A to (5.7 V − V_A)/2 kΩ < 3 mA even if Mp1 were fully on. A 1.41 um
+  wide line carries that without concern.
+- 25 Ω would leave Mp1's saturation as the only limit.
+- Put Mp1's n-well on VDD1 on the resistor's far side (before R1), so that Mp1's drain–well diode
+  current also passes R1.
+
+**Source-pumping resistors** (paper: 5 / 15 Ω). They must give I_GC·R_sp ≈ 1 V of source lift at the
+secondary-clamp current (a few mA). They must also not weaken the receiver's pull-down:
+- the pull-down NMOS of 4 um at Vgs = 1.62 V gives about 0.28 mA;
+- keep the drop under 0.1 V;
+- so R_sp ≤ 350 Ω.
+
+**Use 200 Ω** in each of Mn2's and Mp2's sources.
+- This is not practical in xhigh_po. The heads alone are 2 × 27–112 Ω. The widest kit width,
+  res_xhigh_po_5p73 (weff 5.67 um: 352 Ω/um + 2 × 27 Ω), needs l ≈ 0.41 um.
+- Use that, or a lower-sheet poly (res_high_po; its sheet value was not looked up here). The trim
+  block owner must check the kit's minimum resistor length.
+
+**GC devices: Mp3 and Mn3 at 10/0.5 um.** Sizing rule: clamp node A at the current R1 admits (< 3 mA)
+with Vgs ≈ 4 V, using 0.37–0.45 mA/um [sim, §2.2] → about 7 um. 10 um gives margin.
+
+**Diode pair VSS1–VSS2 (pw2nd).**
+- Noise isolation: n diodes in series per direction keep the grounds apart up to about n × 0.5 V of
+  ground bounce before they conduct. The bounce in this tile comes from a 5-bit register and a small
+  FSM, with mA peaks on a few Ω and nH, so tens of mV [hand].
+- Cost: each extra diode adds 0.7 V + I·R_d to the VDD1-to-VSS2 stress voltage. With 2 diodes,
+  V(VDD1) rises to about 6.5 V.
+- **Use 1 diode per direction**, about 100 um² each. The area is chosen for R_d ≤ 0.5 Ω at 1.33 A;
+  that figure is an estimate, and the pw2nd series resistance was not measured here.
+
+**Substrate resistance between the grounds (bench element).** The grounds join only through the
+substrate. No substrate resistivity is given in the kit files used here, so this value is a modelling
+choice, not a measurement.
+- **Use R_sub = 200 Ω in the benches.** It should be high next to the diode pair (< 1 Ω at 1.33 A).
+  Then the benches put the ESD current through the diodes, and the GC-NMOS deletion fault is not
+  hidden by a low-ohm substrate.
+- The VDD1-to-VDD2 bench should also run at 20 Ω as a sensitivity check.
+
+**Receiver level shifter (1.8 V swing → 3.3 V, no static current).**
+- Cross-coupled PMOS pair on VDD2 and NMOS pull-downs driven by `in` and `inb`. Both come from the
+  1.8 V domain: two crossing nets per bit, each with its own driver, R1 and secondary clamp.
+- Worst case: the slow NMOS at 1.62 V gate drive must overpower the fast PMOS at Vgs = −3.6 V. The
+  in/ip ratio is per um at L = 0.5, with Vds = |Vds| = 1.8 V [sim, `docs/hand/ls_drive.cir`]:
+
+| corner | T (°C) | In (Vgs = 1.62 V) | Ip (Vgs = −3.6 V) | In/Ip |
+|---|---|---|---|---|
+| fs (slow N, fast P) | −40 | 70.0 uA | 190 uA | **0.369** |
+| ss | −40 | 76.1 | 169 | 0.450 |
+| tt | 27 | 80.4 | 159 | 0.504 |
+| sf | 27 | 96.1 | 151 | 0.638 |
+
+- For a 2× overdrive at fs −40 °C, (Wn/Ln)/(Wp/Lp) ≥ 2/0.369 = 5.4.
+- **Use NMOS 4/0.5 um and PMOS 0.42/1.0 um.** This ratio is about 9.5 at equal current density.
+  Lengthening the PMOS also lowers its current per um; the L = 1 PMOS current was not measured
+  (estimate about 0.6 × the L = 0.5 value).
+- Static current is zero by construction: only thick-oxide leakage, below 1 pA/um at 85 °C.
+
+## 4. Bandgap
+
+**Measured PNP [sim, `docs/hand/pnp_vbe.cir`, tt].** Diode-connected pnp_05v5_W3p40L3p40, 2 uA,
+N = 8 (`m=8`):
+
+| T | VBE (1x) | ΔVBE (1x vs 8x) |
+|---|---|---|
+| −40 °C | 0.8182 V | 42.25 mV |
+| 27 °C | 0.6977 V | 54.45 mV |
+| 125 °C | 0.5088 V | 72.36 mV |
+
+So dVBE/dT = −1.875 mV/K and dΔVBE/dT = +0.1825 mV/K (ideal kT/q·ln 8 = 0.179 mV/K).
+
+**Topology.**
+- Classic amplifier-loop core: Q1 (1x) and Q2 (8x, a 3 × 3 array with a dummy-free centroid), R1 in
+  series with Q2, R2 from the output to both branches.
+- Two-stage thick-oxide OTA with a PMOS input pair (the inputs sit near VBE ≈ 0.5–0.8 V).
+- A start-up that injects current until the core draws current, then turns off.
+- VBG = VBE1 + K·ΔVBE with K = R2/R1.
+  - For zero first-order TC: K = 1.875/0.1825 = **10.3**, which gives VBG = 0.6977 + 10.3 × 0.05445
+    = **1.258 V**.
+- **Resistor-tap trim on an output divider:** VREF = α·VBG with α ≈ 0.954 and taps over ±6.5 %.
+  - A divider tap scales VBG but leaves its TC unchanged, so trim and TC are independent.
+  - The trim then cannot cancel a planted PTAT-resistor error; see below.
+  - It also leaves no ratio error in the core for the trim to convert into TC.
+
+**Values [hand].**
+
+| Element | Value | Size |
+|---|---|---|
+| I per branch | 2 uA | — |
+| R1 | ΔVBE/I = 27.2 kΩ | xhigh_po 0.35: 3.7 um; better 4 unit segments |
+| R2 | 10.3 × R1 = 280 kΩ | about 38 um |
+| Divider | 1.26 MΩ (1 uA), 32 taps | about 170 um of 0.35 um line |
+
+Build R1 and R2 from one unit segment, e.g. 0.35 × 4 um = 29.3 kΩ [hand from the model equation].
+Then K is set by unit counts: R1 = 4 units, R2 = 41 units gives K = 10.25.
+
+Current budget [hand]:
+
+| Part | Current |
+|---|---|
+| Core | 2 × 2 uA = 4 uA |
+| Divider | 1.0 uA |
+| OTA | 2 + 3 uA |
+| Bias and start-up | 2 uA |
+| **Total** | **about 12 uA** < 20 uA (40 % margin; the corner spread of xhigh_po is ±4 % 1σ) |
+
+**Expected TC [hand].** After the first-order cancellation, VBE's curvature leaves a bow of typically
+2–3 mV over −40…125 °C, so about 10–15 ppm/°C by the box method. This is not simulated here; it is an
+estimate.
+- The 30 ppm/°C box limit allows 5.94 mV over 165 K at 1.2 V.
+- A K error δ tilts VREF by α·δ·1.875 mV/K = δ × 1.79 mV/K, i.e. δ × 1490 ppm/°C.
+  - With about 3 mV of curvature already used, δ ≥ about 2 % fails.
+  - Random mismatch of the R2/R1 ratio must stay below about 0.5 % (1σ). With the kit coefficient
+    4.64e-2/√(w·l), that needs about 86 um² per resistor (0.35 × 250 um). R2 is that long already.
+  - R1 in the 4-unit form is only 5.6 um², so make R1 from 4 units that each have their own
+    dummies, and check by Monte Carlo.
+
+**Planted fault: PTAT resistor mis-sized.** R1 +20 % gives K −16.7 %, a tilt of −0.30 mV/K and about
+250 ppm/°C, about 8× the limit. Even ±5 % (about 75 ppm/°C) fails. **Recommend R1 ×1.2 for the
+planted fault.**
+
+**PSRR at 1 kHz ≥ 50 dB.** The supply reaches VBG mainly through the OTA's output stage and the
+current-source mismatch. To first order, the suppression is the loop gain at 1 kHz times a
+feedback factor of about 1.
+- Need loop gain ≥ 60 dB at 1 kHz (10 dB margin): GBW ≥ 1 MHz at a dominant pole, and DC gain ≥ 70 dB.
+- [hand] A two-stage OTA with a 1 uA/side input pair in weak inversion gives gm ≈ 20–25 uS per uA
+  (the gm/I figure is estimated, not measured). With Cc = 1 pF, GBW ≈ gm/(2πCc) ≈ 3–4 MHz. DC gain is
+  about 70–80 dB with L ≥ 1 um.
+- Add an RC filter at VREF if the divider output is taken to the trim switches.
+
+**Start-up ≤ 50 us.** Slew-limited charging:
+- Cc = 1 pF by 1.2 V at 1 uA is 1.2 us;
+- the divider node (about 1 pF with the tap switches) is similar;
+- plus the start-up kick.
+
+So about 5 us is expected [hand], with a 10× margin. The 1 ms ramp starts up as the supply passes
+about 1.8 V.
+
+**Trim error budget** (VREF = 1.200 V, window ±0.3 % = ±3.6 mV):
+
+| Contribution | Value | Notes |
+|---|---|---|
+| Trim span | ≥ ±6 % at every corner; design ±6.5 % | margin for centring |
+| LSB | 13 %/31 = **0.42 %** (5.0 mV) | at ±6 % exactly: 12 %/31 = 0.387 % |
+| Quantisation | ±LSB/2 = **±0.21 %** | bounded and uniform, **not Gaussian** |
+| Comparator offset | ≤ 0.9 mV (3σ) = 0.075 % | shifts the code decision |
+| Mismatch after trim | trimmed out at 27 °C | only the TC spread remains; it is judged by the tc row, not here |
+| Extraction shift | systematic; wire R against 280 kΩ / 1.26 MΩ, below 0.1 % [hand] | uses trim range, not window, because the trim runs on the extracted view |
+| **Worst sum** | 0.21 + 0.075 = **0.285 %** < 0.3 % | |
+
+**How the window is judged over 40 runs.** The draft's statistic, |mean − 1.2| + 3σ, fails an ideal
+trim:
+- with ideal trimming, the post-trim error is uniform on ±LSB/2;
+- its σ = LSB/√12 = 0.112 % (LSB 0.387 %) → 3σ = **0.335 % > 0.3 %**, with zero offset and zero
+  mismatch.
+
+So the statistic does not measure what the brief means by "±0.3 % (3σ)". The brief's own arithmetic
+(±0.19 % against ±0.3 %) treats quantisation as bounded.
+
+**Recommendation:** measured = max over the 40 runs of |VREF_i − 1.200 V| / 1.200 V in %, limit 0.3 %.
+Each run is trimmed by the calibration search through the comparator model, so the comparator offset
+is inside. For a Gaussian random part, the maximum of 40 samples is about its 2.2σ–2.5σ point. Report
+3σ of the random part beside it for information.
+
+PNP sigma from the notes: dVbe σ = 0.10 mV (W3p40). Before trim this moves VBG by K × 0.10 mV = 1 mV
+(0.09 % 1σ), which is trimmed out. The untrimmed spread is dominated by OTA offset × (1 + K): a 1 mV
+offset gives 11 mV, or 0.9 %. That is why the ±6 % span is needed.
+
+## 5. Tile area budget [hand; estimates before layout]
+
+| Block | Content | Estimate |
+|---|---|---|
+| clamp_3v3 | NMOS 88 × 50 um at L 1 (pitch about 1.9 um → 167 × 52 um) + ring; chain about 700 um of W; R 8 × 45 um; C 340 um² | 0.012 mm² |
+| clamp_1v8 | same | 0.012 mm² |
+| trim_if | 5 bits × 2 nets × (driver, R1, GC pair, 2 gate R, level shifter, rings); diode pair | 0.006 mm² |
+| bandgap | 9 PNPs (about 10 × 10 um each with ring), R about 500 um of line, OTA, Cc 1 pF, 32-tap switches | 0.007 mm² |
+| calibration | 5-bit SAR / FSM in sky130_fd_sc_hd (about 80 cells) + comparator | 0.006 mm² |
+| routing, rings, spacing between domains (about 25 %) | | 0.011 mm² |
+| **Total** | | **about 0.054 mm²** against 0.06 mm² |
+
+The clamps are 45 % of the tile. If layout comes out over budget, the first lever is the clamp
+fallback in §2.7 (about −0.002 mm² per clamp).
+
+## 6. Specification revisions
+
+The brief's figures are kept everywhere. Below are the conditions, and the limits of implied rows,
+that hand analysis sets or changes.
+
+| Row id | In force | Reason |
+|---|---|---|
+| stress_level | HBM 2 kV (1.33 A), TLP 1.33 A (100 ns, 10 ns rise, 50 Ω), and ND-mode MM 100 V (200 pF, 0.75 uH; 1.63 A); 27 °C; both polarities | §1: the papers' 4 kV/400 V belong to pad-level cells with It2 about 3.5 A; our interior tile can hold 1.33–1.63 A below the 5 V rating within 0.06 mm², and the models have no snapback. ESD qualification is done at room temperature. |
+| clamp_stress_vdd | limit 5.0 V; measure the **whole waveform** (drop "after the first 10 ns"); 27 °C; every corner | The first-ns overshoot is real and was 4.95 V with a weaker chain (§2.3). With the chosen chain it is ≤ 4.14 V, so there is no need to exclude it. |
+| clamp_finger_current | 2 mA/um (kept) | There is no kit failure data, so this is a conservative design rule. Measured 0.30 mA/um. |
+| clamp_on_time | ≥ 750 ns (kept). New bench: VDD stepped 0 → vdd_max (3.6 / 1.98 V) in 10 ns from a stiff source; time the clamp gate stays > VDD/2; every corner, 27 and 125 °C | Under HBM the rail collapses with the gate, so "gate above half the rail" has no crossing: the measure returned empty for the good clamp (§2.6). The step bench gives 1.06–1.61 us, and 135 ns for the RC/10 fault. |
+| clamp_leakage | 100 nA (brief) at 27 and 85 °C, every corner (as in the draft); add to the conditions "125 °C not covered" | Measured 57 nA worst at 85 °C and 0.31 uA at 125 °C (sf). A clamp that meets 100 nA at 125 °C would need L ≥ 1.5 um and a much wider device to hold the stress row. |
+| clamp_powerup_current | 10 uA (kept); every corner; also at 125 °C | Measured ≤ 31 nA at 27 °C (140 nA at tt 125 °C, 319 nA at sf 125 °C with sizing A: that is leakage, not turn-on). |
+| eft_recovery | 10 us (kept) | The plain chain has no latch; recovery is bounded by the on-time (about 1.6 us). |
+| vref_after_trim | limit 0.3 % kept. **measured = max over 40 runs of \|VREF_i − 1.2 V\|/1.2 V**, each run trimmed by the calibration search (comparator model included) | §4: quantisation is uniform; 3σ of a uniform of ±LSB/2 is 0.335 % > 0.3 % even for an ideal part, so \|mean\| + 3σ fails by construction. |
+| trim_step | **0.44 %** (draft 0.5 %) | LSB/2 + comparator 3σ ≤ 0.3 %: 0.22 + 0.075 = 0.295 %. At 0.5 % the quantisation alone (0.25 %) leaves 0.05 % for everything else. The minimum is 12 %/31 = 0.387 %. |
+| comparator_offset | **0.9 mV** 3σ (draft 1.2 mV) | Same budget: 0.075 % of 1.2 V. |
+| trim_range | ≥ 6 % (kept); design ±6.5 % | Centring margin. |
+| tc | 30 ppm/°C (kept) | Expected 10–15 ppm/°C; the R1 ×1.2 fault gives about 250 ppm/°C. |
+| psrr_1k, startup, bg_iq | kept | §4: loop gain ≥ 60 dB at 1 kHz; start-up about 5 us; about 12 uA. |
+| rx_vgs_stress, rx_vgd_vgb_stress | 5.0 V (kept); add ND-mode MM 100 V; R_sub = 200 Ω in the bench (and 20 Ω as a sensitivity run) | §3. |
+| rx_delay | 50 ns (kept) | Expected about 1–2 ns (driver Ron × 40 fF, plus the level shifter); static code. |
+| rx_static_current_3v3 / _1v8 | 100 nA per channel (kept) | CMOS with no static path; leakage is pA per um. |
+| supply_1v8 | 1.62–1.98 V (kept) | 1.8 V ± 10 %. |
+| tile_area | 0.06 mm² (kept) | §5: about 0.054 mm² estimated. |
