@@ -12,8 +12,9 @@ MAX_INSTANCE_W = 1000.0
 
 
 def fmt(x: float) -> str:
-    """A number as SPICE wants it, without float noise (um values under the lib's scale=1e-6)."""
-    return f"{x:.6g}"
+    """A number as SPICE wants it, without float noise. Ten significant digits: a 5 ns edge placed at
+    1.05 ms needs eight, and six once collapsed the EFT pulse's edges into steps ngspice cannot solve."""
+    return f"{x:.10g}"
 
 
 @dataclass

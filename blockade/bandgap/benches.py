@@ -481,7 +481,7 @@ def _parse_mc(seeds: list[int]):
             raise BenchError(f"{path}: no Monte Carlo data")
         rows = {}
         for line in path.read_text().splitlines():
-            toks = line.split()
+            toks = line.strip().strip('"').split()
             if not toks or not toks[0].startswith("seed="):
                 continue
             seed = int(toks[0][5:])

@@ -33,9 +33,10 @@ ngspice fails. The failure holds whatever `nf` is. Seen here:
 - in another run: "could not find a valid modelname".
 
 Written as `w=50 nf=1 m=88` it simulates normally (build/hand/A/f1), and so does `w=800 nf=16`.
-`blockade/clamp/netlist.py` currently writes `w=<total> nf=<fingers> m=1`. For simulation it must
-write `w=<finger_w> nf=1 m=<fingers>`, or split the device into instances of at most 1000 um each.
-Every check below used the `m=` form. `build/hand/run_clamp.py` rewrites the XMCLAMP line.
+The netlist writer (`blockade/spice.py`, `Subckt.mos`) therefore splits any device wider than 1000 um
+into parallel instances of at most 1000 um each (the default clamp NMOS is written as 5 instances,
+18+18+18+17+17 fingers); netgen merges parallel devices, and LVS of the default clamp matches uniquely
+with no property errors against the split reference.
 
 ---
 
@@ -344,6 +345,11 @@ choice, not a measurement.
   (estimate about 0.6 × the L = 0.5 value).
 - Static current is zero by construction: only thick-oxide leakage, below 1 pA/um at 85 °C.
 
+> Status (end of milestone 1): the trim interface drawn in `blockade/trim_if/` is work in progress
+> and uses other resistor values than the ones recommended above (gate 1.46 kohm, blocking and series
+> 3.43 kohm, source pumping 1.46 kohm, chosen by its own bench). The two sets are reconciled, with the
+> stress bench, under the trim-interface issue; the spec rows above do not depend on either set.
+
 ## 4. Bandgap
 
 **Measured PNP [sim, `docs/hand/pnp_vbe.cir`, tt].** Diode-connected pnp_05v5_W3p40L3p40, 2 uA,
@@ -453,6 +459,12 @@ is inside. For a Gaussian random part, the maximum of 40 samples is about its 2.
 PNP sigma from the notes: dVbe σ = 0.10 mV (W3p40). Before trim this moves VBG by K × 0.10 mV = 1 mV
 (0.09 % 1σ), which is trimmed out. The untrimmed spread is dominated by OTA offset × (1 + K): a 1 mV
 offset gives 11 mV, or 0.9 %. That is why the ±6 % span is needed.
+
+> Open point for the calibration issue: the controller as first written lands on the code just above
+> the reference, so its quantisation error is one-sided (0 to 1 LSB, not +-LSB/2). The budget above
+> assumes +-LSB/2; the controller must pick the nearer of the two bracketing codes (for example by a
+> half-LSB comparison offset) or the trim step must shrink. Measured so far: comparator offset 3 sigma
+> 1.143 mV over 40 seeds (above this section's 0.9 mV budget).
 
 ## 5. Tile area budget [hand; estimates before layout]
 
