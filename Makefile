@@ -5,7 +5,7 @@ BIN    := $(VENV)/bin
 PARAMS ?= params/default.toml
 OUT    ?= build/tile
 
-.PHONY: tile build test clean
+.PHONY: tile tile-full build test clean
 
 $(BIN)/blockade: pyproject.toml
 	$(PYTHON) -m venv $(VENV)
@@ -14,7 +14,12 @@ $(BIN)/blockade: pyproject.toml
 	touch $@
 
 # Build the default tile's SPICE, GDS and LEF and sign it off: build/tile/{report.json,datasheet.md}.
+# The short bench form with C-only extraction; `make tile-full` runs every corner with R+C extraction
+# (slow: a clamp's full R network is about 120,000 resistors).
 tile: $(BIN)/blockade
+	$(BIN)/blockade signoff $(PARAMS) -o $(OUT) --quick
+
+tile-full: $(BIN)/blockade
 	$(BIN)/blockade signoff $(PARAMS) -o $(OUT)
 
 # Views only, no sign-off.

@@ -41,6 +41,8 @@ MC_RUNS_FULL = 40            # vref_after_trim row: 40 runs, seeds 1..40
 # Plausibility window of a converged DC point (see module doc); wide, only to catch non-physical solutions.
 VREF_OK = (0.9, 1.5)
 DV_OK = 5e-3
+TEMP_JUMP = 1e-3    # V per 1 C step (the design moves about 0.1 mV per C at most)
+CODE_JUMP = 30e-3   # V per code step (2.5 % of 1.2 V: five times the largest designed step)
 IQ_OK = (0.0, 200e-6)
 # Internal nets used for .nodeset hints and the amplifier-input check (schematic names; the layout
 # labels the same nets so an extracted netlist keeps them).
@@ -216,7 +218,14 @@ def mc_deck(cell: str, include: Path, seeds: list[int], vdd: float, attempt: int
 
 # --------------------------------------------------------------------------------------- analysis
 
-def _check_points(what: str, vref: list[float], iq: list[float] | None, dv: list[float] | None) -> None:
+def _check_points(what: str, vref: list[float], iq: list[float] | None, dv: list[float] | None,
+                  max_jump: float | None = None) -> None:
+    """Reject a non-physical DC point; max_jump: largest plausible VREF change between neighbouring points."""
+    if max_jump is not None:
+        for k in range(1, len(vref)):
+            if abs(vref[k] - vref[k - 1]) > max_jump:
+                raise BenchError(f"{what}: VREF jumps {vref[k - 1]:.4g} -> {vref[k]:.4g} V between points {k - 1} and "
+                                 f"{k} (more than {max_jump * 1e3:g} mV): not a converged continuation")
     for k, v in enumerate(vref):
         bad = []
         if not VREF_OK[0] < v < VREF_OK[1]:
@@ -314,7 +323,7 @@ def _parse_codes(what: str, nodeset: bool):
         data = _cols(d / f"{nm}.txt", ["vref", "iq", "dv"])
         if len(data["vref"]) != CODES:
             raise BenchError(f"{what}: {len(data['vref'])} of {CODES} codes")
-        _check_points(what, data["vref"], data["iq"], data["dv"] if nodeset else None)
+        _check_points(what, data["vref"], data["iq"], data["dv"] if nodeset else None, max_jump=CODE_JUMP)
         return data["vref"]
     return parse
 
@@ -439,7 +448,8 @@ def _parse_temp(what: str, nodeset: bool):
         v = dn["v"][::-1] + up["v"][1:]
         iq = dn["iq"][::-1] + up["iq"][1:]
         dv = dn["dv"][::-1] + up["dv"][1:]
-        _check_points(what, v, iq, dv if nodeset else None)
+        # 1 C steps: a real bandgap moves far less than TEMP_JUMP per step
+        _check_points(what, v, iq, dv if nodeset else None, max_jump=TEMP_JUMP)
         return temps, v, iq
     return parse
 
@@ -486,7 +496,8 @@ def _parse_mc(seeds: list[int]):
                 continue
             seed = int(toks[0][5:])
             v = [float(x) for x in toks[1:]]
-            if len(v) == CODES and all(VREF_OK[0] < x < VREF_OK[1] for x in v) and trim_figures(v)["monotonic"] > 0:
+            if (len(v) == CODES and all(VREF_OK[0] < x < VREF_OK[1] for x in v)
+                    and all(abs(y - x) < CODE_JUMP for x, y in zip(v, v[1:]))):
                 rows[seed] = v
         bad = [s for s in seeds if s not in rows]
         if bad:

@@ -12,6 +12,7 @@ The user's brief is `../shared/brief/mission.md`; the engineering numbers behind
 
 ```sh
 make tile    # venv, then builds the default tile (params/default.toml) into build/tile and signs it off
+             # (short bench form; `make tile-full` for every corner with R+C extraction)
 make test    # the test suite (this is what CI runs)
 ```
 
