@@ -22,10 +22,12 @@ from blockade.spec import load_spec
 pytestmark = pytest.mark.wip
 
 BANDGAP_ROWS = ("bg_iq", "vref_after_trim", "trim_range", "trim_step", "trim_monotonic", "tc", "psrr_1k", "startup")
-# Planted fault: R1 (the PTAT resistor) 3 % long. Hand analysis: the PTAT share of VREF is about 0.55 V
-# of 1.2 V, so a relative R1 error e tilts VREF by about e * 0.55 V / 300 K; the measured box TC grows by
-# about 2.3 ppm/C per 1 % of R1 (0.53 % moved it from 24.1 to 25.3 ppm/C at tt), so 3 % lands well
-# above the 30 ppm/C limit from a nominal near 24 ppm/C.
+# Planted fault: R1 (the PTAT resistor) 3 % long. The output tap scales VREF without changing its TC, so
+# the trim cannot undo an R1 error. Analysis: the PTAT part of VREF is about 0.55 V of 1.2 V, so an R1 error e
+# tilts VREF by about e * 0.55 V / 300 K = e * 1.8 mV/K, about 15 ppm/C per 1 % of R1 on top of the bow
+# (measured: nominal 24 ppm/C; +0.53 % gave 25.3 ppm/C; +3 % gives 56 ppm/C at tt). 3 % is the smallest
+# round error that fails by a clear margin; it also shifts VREF at 27 C by about -1.4 %, which the trim
+# recovers but which takes 1.4 % off the top excursion of the trim_range row.
 FAULT_R1_SCALE = 1.03
 
 

@@ -516,18 +516,23 @@ def _add_trim(add, c: Corner, v: list[float], code: int) -> None:
 
 
 def _add_mc(add, rows: dict[int, list[float]], code: int, n_runs: int) -> None:
+    """vref_after_trim: each run trimmed to the code nearest 1.200 V (an ideal search: the calibration
+    block's comparator is not in this bench); measured = max |VREF_i - 1.200 V| in % (spec conditions)."""
     if len(rows) != n_runs:
         raise BenchError(f"Monte Carlo: {len(rows)} of {n_runs} runs reported")
-    pre = [v[code] for _, v in sorted(rows.items())]
-    best = [trim_figures(v)["best"] for _, v in sorted(rows.items())]
-    post = [v[b] for (_, v), b in zip(sorted(rows.items()), best)]
+    runs = [v for _, v in sorted(rows.items())]
+    pre = [v[code] for v in runs]
+    best = [trim_figures(v)["best"] for v in runs]
+    post = [v[b] for v, b in zip(runs, best)]
+    err = [abs(x - VREF_TARGET) / VREF_TARGET * 100.0 for x in post]
     mean, sd = statistics.fmean(post), statistics.stdev(post)
-    figure = (abs(mean - VREF_TARGET) + 3 * sd) / VREF_TARGET * 100.0
     pm, ps = statistics.fmean(pre), statistics.stdev(pre)
-    add("vref_after_trim", f"mc/{T_NOM:g}C/{VDD_NOM:g}V", figure,
-        f"{n_runs} runs, seeds 1..{n_runs}, mismatch + process (lib mc with MC_MM_SWITCH=1), each trimmed to its "
-        f"best code (codes {min(best)}..{max(best)}): mean {mean:.5f} V, sigma {sd * 1e3:.3f} mV; before trim "
-        f"(code {code}): mean {pm:.5f} V, sigma {ps / VREF_TARGET * 100:.3f} %, range {min(pre):.4f}..{max(pre):.4f} V")
+    add("vref_after_trim", f"mc/{T_NOM:g}C/{VDD_NOM:g}V", max(err),
+        f"{n_runs} runs, seeds 1..{n_runs}, mismatch + process (lib mc with MC_MM_SWITCH=1), each trimmed to the "
+        f"code nearest 1.200 V (ideal search, no comparator; codes {min(best)}..{max(best)}): max |error| "
+        f"{max(err):.3f} %, mean {mean:.5f} V, sigma {sd * 1e3:.3f} mV; before trim (code {code}): mean {pm:.5f} V, "
+        f"sigma {ps / VREF_TARGET * 100:.3f} % (3 sigma {3 * ps / VREF_TARGET * 100:.2f} %), "
+        f"range {min(pre):.4f}..{max(pre):.4f} V")
 
 
 __all__ = ["run_bandgap_benches", "find_typical_code", "box_tc", "trim_figures", "settle_time", "BenchError",
