@@ -22,7 +22,7 @@ from blockade import pdk
 from blockade.bandgap.netlist import BITS, PORTS, code_bits, write_netlist
 from blockade.bandgap.params import CODES, BandgapParams
 from blockade.report import Measurement
-from blockade.runners.ngspice import lib_include, mc_control, read_wrdata, run_many
+from blockade.runners.ngspice import bench_netlist, lib_include, mc_control, read_wrdata, run_many
 from blockade.spec import load_spec
 
 BLOCK = "bandgap"
@@ -354,13 +354,7 @@ def run_bandgap_benches(p: BandgapParams, netlist_path: Path | None, view: str, 
     unknown = set(benches) - set(allb)
     if unknown:
         raise ValueError(f"unknown bandgap benches {sorted(unknown)}; allowed {allb}")
-    run_dir = Path(run_dir).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    if netlist_path is None:
-        include = run_dir / f"{p.name}.spice"
-        include.write_text(write_netlist(p))
-    else:
-        include = Path(netlist_path).resolve()
+    run_dir, include = bench_netlist(run_dir, p.name, write_netlist(p), netlist_path)
     nodeset = True
     cs = [Corner(k) for k in (corners or (QUICK_CORNERS if quick else FULL_CORNERS))]
     vlo, vhi = supply_range()

@@ -29,7 +29,7 @@ from blockade.clamp.netlist import write_netlist
 from blockade.clamp.params import ClampParams
 from blockade.report import Measurement
 from blockade.runners import ToolError
-from blockade.runners.ngspice import SpiceResult, lib_include, run_deck
+from blockade.runners.ngspice import bench_netlist, SpiceResult, lib_include, run_deck
 from blockade.spec import Spec, load_spec
 from blockade.spice import fmt
 from blockade.stress import Stress, spec_stresses, stress_temperature
@@ -366,13 +366,7 @@ def run_clamp_benches(p: ClampParams, netlist_path: Path | None, view: str, corn
     if unknown:
         raise ValueError(f"unknown clamp benches {sorted(unknown)}; allowed {BENCHES}")
     spec = load_spec()
-    run_dir = Path(run_dir).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    if netlist_path is None:
-        include = run_dir / f"{p.name}.spice"
-        include.write_text(write_netlist(p))
-    else:
-        include = Path(netlist_path).resolve()
+    run_dir, include = bench_netlist(run_dir, p.name, write_netlist(p), netlist_path)
     gate = _gate_node(include.read_text(), p.name)
     cs = [parse_corner(c) for c in (corners or (QUICK_CORNERS if quick else FULL_CORNERS))]
     lo, hi = supply_range(p, spec)

@@ -28,6 +28,18 @@ def lib_include(corner_section: str) -> str:
     return f'.lib "{pdk.kit_file(pdk.COMBINED_LIB)}" {corner_section}'
 
 
+def bench_netlist(run_dir: Path, cell: str, schematic: str, netlist_path: Path | None) -> tuple[Path, Path]:
+    """(run folder, netlist file) of a bench: the schematic text written into the run folder, or the
+    extracted netlist given by path. Every block's benches take the same two views this way."""
+    run_dir = Path(run_dir).resolve()
+    run_dir.mkdir(parents=True, exist_ok=True)
+    if netlist_path is None:
+        include = run_dir / f"{cell}.spice"
+        include.write_text(schematic)
+        return run_dir, include
+    return run_dir, Path(netlist_path).resolve()
+
+
 def prepare_run_dir(path: Path) -> Path:
     """mkdir path and copy libs.tech/combined/spinit there as .spiceinit (ngbehavior=hsa)."""
     path = Path(path)

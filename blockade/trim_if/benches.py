@@ -29,7 +29,7 @@ from blockade.clamp.benches import Corner, _eng, parse_corner
 from blockade.clamp.netlist import write_netlist as clamp_netlist
 from blockade.clamp.params import ClampParams, default_1v8
 from blockade.report import Measurement
-from blockade.runners.ngspice import lib_include, run_many
+from blockade.runners.ngspice import bench_netlist, lib_include, run_many
 from blockade.spec import Spec, load_spec
 from blockade.spice import fmt
 from blockade.stress import Stress, spec_stresses
@@ -291,13 +291,7 @@ def run_trim_if_benches(p: TrimIfParams, netlist_path: Path | None, view: str, c
     if unknown:
         raise ValueError(f"unknown trim_if benches {sorted(unknown)}; allowed {BENCHES}")
     spec = load_spec()
-    run_dir = Path(run_dir).resolve()
-    run_dir.mkdir(parents=True, exist_ok=True)
-    if netlist_path is None:
-        include = run_dir / f"{p.name}.spice"
-        include.write_text(write_netlist(p))
-    else:
-        include = Path(netlist_path).resolve()
+    run_dir, include = bench_netlist(run_dir, p.name, write_netlist(p), netlist_path)
     clamps = run_dir / "clamps.spice"
     clamp_text = clamp_netlist(default_1v8()) + clamp_netlist(ClampParams())
     clamps.write_text(clamp_text)
