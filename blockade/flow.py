@@ -116,19 +116,22 @@ def match_port_order(extracted: Path, cell: str, reference: str) -> Path:
 
 def _physical_checks(inst: blocks.Instance, views: dict[str, Path], run_root: Path,
                      quick: bool) -> tuple[list[Check], Path]:
-    """Magic DRC, KLayout DRC, extraction + netgen LVS, then parasitic extraction for the benches."""
-    from blockade.runners import klayout, magic, netgen
+    """Magic DRC, KLayout DRC, the latch-up rule, extraction + netgen LVS, then parasitic extraction
+    for the benches."""
+    from blockade.runners import klayout, latchup, magic, netgen
 
     run = run_root / inst.cell
     checks = []
     with ThreadPoolExecutor(max_workers=3) as pool:
         f_mdrc = pool.submit(magic.drc, views["gds"], inst.cell, run / "magic_drc")
         f_kdrc = pool.submit(klayout.drc, views["gds"], inst.cell, run / "klayout_drc")
+        f_lu = pool.submit(latchup.check, views["gds"], inst.cell, run / "latchup")
         f_lvs_net = pool.submit(magic.extract, views["gds"], inst.cell, run / "extract_lvs", "lvs")
         mode = EXTRACTION[quick]
         f_rc = pool.submit(magic.extract, views["gds"], inst.cell, run / f"extract_{mode}", mode)
         checks.append(magic.to_check(f_mdrc.result()))
         checks.append(klayout.to_check(f_kdrc.result()))
+        checks.append(latchup.to_check(f_lu.result()))
         lvs = netgen.lvs(f_lvs_net.result(), inst.cell, views["spice"], inst.cell, run / "lvs")
         checks.append(netgen.to_check(lvs))
         extracted = match_port_order(f_rc.result(), inst.cell, views["spice"].read_text())

@@ -57,7 +57,8 @@ def test_clamp_signoff_quick(tmp_path, capsys):
             corners = {r["corner"].split("/")[0] for r in rows if r["view"] == view}
             assert len(corners) >= 3, f"{cell} {view}: corners {corners}"
         kinds = {(c["tool"], c["kind"]): c["result"] for c in report["checks"] if c["cell"] == cell}
-        assert kinds == {("magic", "drc"): "pass", ("klayout", "drc"): "pass", ("netgen", "lvs"): "pass"}
+        assert kinds == {("magic", "drc"): "pass", ("klayout", "drc"): "pass", ("klayout", "latchup"): "pass",
+                         ("netgen", "lvs"): "pass"}
     failed = [r for r in report["rows"] if not r["pass"]]
     assert failed == [], "\n".join(f"{r['cell']} {r['row']} {r['corner']} {r['view']}: {r['measured_text']}"
                                    for r in failed)

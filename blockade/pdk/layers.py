@@ -40,6 +40,8 @@ HVI = Layer("hvi", 75, 20)                 # thick (5 V) gate oxide
 HVNTM = Layer("hvntm", 125, 20)            # 5 V NMOS tip implant
 URPM = Layer("urpm", 79, 20)               # 2 kOhm/sq implant of res_xhigh_po (Magic: uhrpoly)
 BOUNDARY = Layer("prBoundary", 235, 4)
+DIODE = Layer("areaid.diode", 81, 23)      # marks the diffusion of a junction diode
+SUBCUT = Layer("areaid.substrateCut", 81, 53)  # Magic "isosub": the substrate under it is its own node
 
 # Pin shapes and labels: "<metal>.pin - L/16" and "<metal>.label - L/5".
 PIN = {"li1": Layer("li1.pin", 67, 16), "met1": Layer("met1.pin", 68, 16),

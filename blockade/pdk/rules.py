@@ -15,6 +15,7 @@ FET_W_MIN = 0.42             # diff/tap.2 transistor width
 MV_NDIFF_TO_PTAP = 0.37      # diff/tap.15b MV N-diffusion to MV P-tap
 MV_DIFF_TO_TAP = 0.27        # diff/tap.3 MV diffusion to MV tap
 WELL_DIFF_TO_PTAP = 0.76     # diff/tap.20+17,19: MV N-tap / P-diff in N-well to P-tap
+NWELL_MV_SPACE = 2.0         # nwell.8 HV N-well to any other N-well (magic drc(full) "cifspacing mvnwell")
 NWELL_ENC_MV = 0.33          # diff/tap.17, diff/tap.19: N-well overlap of MV P-diff and MV N-tap
 
 # Poly
@@ -61,6 +62,9 @@ M2_SPACE = 0.14              # met2.2
 VIA2_W = 0.20                # via2.1a [klayout]
 VIA2_SPACE = 0.20            # via2.2 [klayout]
 VIA2_ENC = 0.085             # via2.5 [klayout] on two adjacent edges / magic v2/m2 0.04+0.045; kept on all four
+M3_W = 0.30                  # met3.1 [klayout]
+M3_SPACE = 0.30              # met3.2 [klayout]
+VIA2_M3_ENC = 0.065          # m3.4 [klayout]: met3 enclosure of via2
 M3_WIDE_SPACE = 0.40         # met3.3d
 WIDE_METAL = 3.0             # width above which the wide-metal spacing applies (met1.3b: 3.005 um)
 

@@ -44,15 +44,20 @@ def parse_lyrdb(path: Path) -> tuple[int, list[str]]:
     return sum(counts.values()), details
 
 
-def drc(gds: Path, cell: str, run_dir: Path, timeout: float = 1800, threads: int | None = None) -> DrcResult:
+def run_files(gds: Path, cell: str, run_dir: Path, kind: str, suffix: str) -> tuple[Path, Path, Path]:
+    """(resolved gds, fresh report path, log path) of a KLayout batch run `kind` on a cell."""
     gds = Path(gds).resolve()
     if not gds.is_file():
         raise FileNotFoundError(gds)
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    report = run_dir / f"{cell}_klayout_drc.lyrdb"
+    report = run_dir / f"{cell}_{kind}.{suffix}"
     report.unlink(missing_ok=True)
-    log = run_dir / f"{cell}_klayout_drc.log"
+    return gds, report, run_dir / f"{cell}_{kind}.log"
+
+
+def drc(gds: Path, cell: str, run_dir: Path, timeout: float = 1800, threads: int | None = None) -> DrcResult:
+    gds, report, log = run_files(gds, cell, run_dir, "klayout_drc", "lyrdb")
     deck = pdk.kit_file(pdk.KLAYOUT_DRC)
     args = ["-b", "-r", str(deck),
             "-rd", f"input={gds}", "-rd", f"top_cell={cell}", "-rd", f"report={report.resolve()}",
