@@ -59,14 +59,9 @@ def write_views(inst: blocks.Instance, folder: Path) -> dict[str, Path]:
 
 def write_tile_views(tp: TileParams, folder: Path) -> dict[str, Path]:
     """SPICE, GDS and LEF of the tile (the blocks built so far)."""
-    from blockade.tile import assemble
+    from blockade.tile import signoff as tile_signoff
 
-    paths = {k: folder / f"{tp.name}.{k}" for k in ("spice", "gds", "lef")}
-    paths["spice"].write_text(assemble.tile_netlist(tp))
-    lay = assemble.build_tile(tp)
-    blocks.write_gds(lay, paths["gds"])
-    paths["lef"].write_text(assemble.tile_lef(tp, lay))
-    return paths
+    return tile_signoff.write_views(tp, folder)[0]
 
 
 def build(tp: TileParams, outdir: Path, block: str | None = None) -> list[Path]:
@@ -135,6 +130,26 @@ def _physical_checks(inst: blocks.Instance, views: dict[str, Path], run_root: Pa
     return checks, extracted
 
 
+def _tile_signoff(tp: TileParams, tmp: Path, run_root: Path, quick: bool, spec, checks: list[Check],
+                  areas: dict[str, float]) -> list[Measurement]:
+    """The assembled tile: views, area with each block's share, and the tile-level checks."""
+    from blockade.tile import signoff as tile_signoff
+
+    t0 = time.time()
+    progress(f"tile {tp.name}: generate")
+    views, lay = tile_signoff.write_views(tp, tmp)
+    areas[tp.name] = lay.area_um2
+    for line in tile_signoff.area_lines(tp, lay, spec.rows[tile_signoff.TILE_AREA_ROW].limit):
+        progress(f"tile {tp.name}: {line}")
+    progress(f"tile {tp.name}: DRC (Magic, KLayout), fill and density, flat extraction, LVS, LEF")
+    cks, ms, _ = tile_signoff.tile_checks(tp, lay, views, run_root / tp.name, quick)
+    checks += cks
+    for c in cks:
+        progress(f"tile {tp.name}: {c.tool} {c.kind}: {c.result} ({c.errors} errors)")
+    progress(f"tile {tp.name}: checks done in {time.time() - t0:.0f} s")
+    return ms
+
+
 def signoff(tp: TileParams, outdir: Path, block: str | None = None, quick: bool = False,
             corners: list[str] | None = None) -> int:
     """Run every check and bench, write report.json and datasheet.md; return 0 only if all pass."""
@@ -143,6 +158,9 @@ def signoff(tp: TileParams, outdir: Path, block: str | None = None, quick: bool 
     corners = corners or (QUICK_CORNERS if quick else FULL_CORNERS)
     spec = load_spec()
     insts = blocks.instances(tp, block)
+    if block is None:
+        from blockade.tile import assemble
+        assemble.build_tile(tp)  # a parameter set the tile cannot take is rejected before any tool runs
     run_root = build_dir() / "run" / Path(outdir).name
     measurements: list[Measurement] = []
     checks: list[Check] = []
@@ -164,10 +182,7 @@ def signoff(tp: TileParams, outdir: Path, block: str | None = None, quick: bool 
                 ms = inst.benches(inst.params, net, view, corners, quick, run_root / inst.cell / f"bench_{view}")
                 measurements += ms
         if block is None:
-            progress(f"tile {tp.name}: generate")
-            areas[tp.name] = cell_area_um2(write_tile_views(tp, tmp)["gds"], tp.name)
-            checks.append(Check(cell=tp.name, tool="blockade", kind="tile", errors=1, result="missing",
-                                details=["tile-level DRC, LVS and extraction come with the whole tile"]))
+            measurements += _tile_signoff(tp, tmp, run_root, quick, spec, checks, areas)
         rows = checker.judge(spec, measurements)
         rows += checker.coverage_rows(spec, rows)
         judged_blocks = {i.block for i in insts} | set(blocks.missing(block)) | ({"tile"} if block is None else set())

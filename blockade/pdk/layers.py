@@ -33,6 +33,10 @@ VIA1 = Layer("via", 68, 44)
 MET2 = Layer("met2", 69, 20)
 VIA2 = Layer("via2", 69, 44)
 MET3 = Layer("met3", 70, 20)
+VIA3 = Layer("via3", 70, 44)
+MET4 = Layer("met4", 71, 20)
+VIA4 = Layer("via4", 71, 44)
+MET5 = Layer("met5", 72, 20)
 NSDM = Layer("nsdm", 93, 44)
 PSDM = Layer("psdm", 94, 20)
 NPC = Layer("npc", 95, 20)
@@ -40,9 +44,15 @@ HVI = Layer("hvi", 75, 20)                 # thick (5 V) gate oxide
 HVNTM = Layer("hvntm", 125, 20)            # 5 V NMOS tip implant
 URPM = Layer("urpm", 79, 20)               # 2 kOhm/sq implant of res_xhigh_po (Magic: uhrpoly)
 BOUNDARY = Layer("prBoundary", 235, 4)
+# "areaid.substrateCut - 81/53": Magic's isosub (tech file: "layer SUBCUT isosub / calma 81 53";
+# "substrate ... -dnwell,isosub"): the p-substrate under it is a net of its own, not the global
+# substrate, so two grounds that join only through the substrate stay two nets in extraction.
+SUBCUT = Layer("areaid.substrateCut", 81, 53)
 
 # Pin shapes and labels: "<metal>.pin - L/16" and "<metal>.label - L/5".
 PIN = {"li1": Layer("li1.pin", 67, 16), "met1": Layer("met1.pin", 68, 16),
-       "met2": Layer("met2.pin", 69, 16), "met3": Layer("met3.pin", 70, 16)}
+       "met2": Layer("met2.pin", 69, 16), "met3": Layer("met3.pin", 70, 16),
+       "met4": Layer("met4.pin", 71, 16), "met5": Layer("met5.pin", 72, 16)}
 LABEL = {"li1": Layer("li1.label", 67, 5), "met1": Layer("met1.label", 68, 5),
-         "met2": Layer("met2.label", 69, 5), "met3": Layer("met3.label", 70, 5)}
+         "met2": Layer("met2.label", 69, 5), "met3": Layer("met3.label", 70, 5),
+       "met4": Layer("met4.label", 71, 5), "met5": Layer("met5.label", 72, 5)}

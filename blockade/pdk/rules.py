@@ -79,5 +79,21 @@ RES_TO_DIFF = 0.48           # poly.9
 LATCHUP_REACH = 15.0
 
 # Conductor thickness, um: libs.tech/magic/sky130A.tech extract section, "height <layer> <z> <thickness>".
-THICKNESS = {"li1": 0.10, "met1": 0.36, "met2": 0.36, "met3": 0.845}
+THICKNESS = {"li1": 0.10, "met1": 0.36, "met2": 0.36, "met3": 0.845, "met4": 0.845, "met5": 1.26}
 VIA2_M2_ENC = 0.04           # via2.4 [klayout]: met2 enclosure of via2 (0.085 kept in one direction, magic)
+
+# Upper metals (the tile's power rails and routes), [klayout] deck sections via3/m4/via4/m5.
+VIA3_W = 0.20                # via3.1_a
+VIA3_SPACE = 0.20            # via3.2
+VIA3_M3_ENC = 0.09           # via3.5 (0.09 on two adjacent edges; kept on all four, via3.4 is 0.06)
+VIA3_M4_ENC = 0.065          # m4.3
+M4_W = 0.30                  # m4.1
+M4_SPACE = 0.30              # m4.2
+M4_WIDE_SPACE = 0.40         # m4.5ab (metal wider than 3 um)
+VIA4_W = 0.80                # via4.1_a (and at most 0.8: via4.1_b)
+VIA4_SPACE = 0.80            # via4.2
+VIA4_M4_ENC = 0.19           # via4.4
+VIA4_M5_ENC = 0.31           # m5.3
+M5_W = 1.60                  # m5.1
+M5_SPACE = 1.60              # m5.2
+M5_AREA_MIN = 4.0            # m5.4

@@ -1,0 +1,3 @@
+# expect: trim_if.channels = 6
+[trim_if]
+channels = 6

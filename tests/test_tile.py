@@ -1,0 +1,207 @@
+"""The assembled tile: netlist, layout, rails and their stress-current budget, pins, LEF; and (marked
+`tools`) the tile-level sign-off: Magic and KLayout DRC, fill and density, flat LVS, extraction and the
+LEF in OpenROAD and Magic, on the default tile and on a tile with stand-in blocks in the row."""
+from __future__ import annotations
+
+import dataclasses
+import re
+from pathlib import Path
+
+import gdstk
+import pytest
+import standin_blocks as sb
+
+from blockade import blocks
+from blockade.cli import load_params
+from blockade.layout.primitives import GRID_NM, LayoutError
+from blockade.params import ParamError, from_dict
+from blockade.pdk import layers as L
+from blockade.spec import load_spec
+from blockade.tile import assemble, power
+from blockade.tile import signoff as tile_signoff
+from blockade.tile.params import TileParams
+
+DEFAULT = Path(__file__).parent.parent / "params" / "default.toml"
+TP = load_params(str(DEFAULT))
+LIMIT_MM2 = load_spec().rows["tile_area"].limit
+
+
+def with_standins(tp: TileParams = TP) -> list:
+    return blocks.instances(tp) + [sb.instance(sb.BANDGAP), sb.instance(sb.COMPARATOR)]
+
+
+@pytest.fixture(scope="module")
+def default_tile():
+    return assemble.build_tile(TP)
+
+
+@pytest.fixture(scope="module")
+def standin_tile():
+    return assemble.build_tile(TP, with_standins())
+
+
+def top_cell(lay):
+    return next(c for c in lay.library.cells if c.name == TP.name)
+
+
+def test_netlist_ports_follow_the_registered_blocks():
+    text = assemble.tile_netlist(TP)
+    assert re.search(rf"^\.subckt {TP.name} VDDA VSSA VDDD VSSD$", text, re.M)
+    for inst in blocks.instances(TP):
+        assert f".subckt {inst.cell} " in text and re.search(rf"^X{inst.cell} .* {inst.cell}$", text, re.M)
+    rows = assemble.tile_netlist(TP, with_standins())
+    assert re.search(rf"^\.subckt {TP.name} VDDA VSSA VDDD VSSD VREF VEXT$", rows, re.M)
+    assert re.search(r"^Xsb_comparator VREF VEXT VSSA sb_comparator$", rows, re.M)
+
+
+def test_an_unknown_block_port_is_an_error():
+    odd = sb.instance(dataclasses.replace(sb.BANDGAP, b="VOUT"))
+    with pytest.raises(LayoutError, match="port VOUT has no tile net"):
+        assemble.tile_netlist(TP, blocks.instances(TP) + [odd])
+
+
+@pytest.mark.parametrize("which", ["default", "standins"])
+def test_geometry_on_grid_inside_the_boundary_and_blocks_apart(which, default_tile, standin_tile):
+    lay = default_tile if which == "default" else standin_tile
+    top = top_cell(lay)
+    b = lay.boundary
+    for poly in top.get_polygons():
+        for x, y in poly.points:
+            xn, yn = round(x * 1000), round(y * 1000)
+            assert abs(x * 1000 - xn) < 1e-3 and xn % GRID_NM == 0 and yn % GRID_NM == 0
+            assert b.x0 <= xn <= b.x1 and b.y0 <= yn <= b.y1, (poly.layer, x, y)
+    boxes = list(lay.blocks.values())
+    for i, p in enumerate(boxes):
+        for q in boxes[i + 1:]:
+            assert p.x1 <= q.x0 or q.x1 <= p.x0 or p.y1 <= q.y0 or q.y1 <= p.y0, (p, q)
+
+
+def test_pins_are_the_netlist_ports(default_tile, standin_tile):
+    for lay, insts in ((default_tile, None), (standin_tile, with_standins())):
+        ports = assemble.subckt_ports(assemble.tile_netlist(TP, insts), TP.name)
+        assert set(assemble.cell_pins(top_cell(lay))) == set(ports) == set(lay.pins)
+
+
+def test_signal_pins_on_the_top_edge(standin_tile):
+    for net in ("VREF", "VEXT"):
+        metal, box = standin_tile.pins[net]
+        assert metal == "met4" and box.y1 == standin_tile.boundary.y1
+
+
+def test_rails_are_the_supply_pins_over_their_clamps(default_tile):
+    plates = {}
+    for inst in blocks.instances(TP):
+        lay = inst.layout(inst.params)
+        dom = assemble.domain(TP, inst)
+        plates.update({f"VDD{dom}": lay.pins["VDD"], f"VSS{dom}": lay.pins["VSS"]})
+    for net, rail in default_tile.rails.items():
+        x0, y0 = default_tile.blocks[TP.clamp_3v3.name if net.endswith("A") else TP.clamp_1v8.name].x0, \
+            default_tile.blocks[TP.clamp_3v3.name if net.endswith("A") else TP.clamp_1v8.name].y0
+        plate = plates[net].moved(x0, y0)
+        assert plate.y0 <= rail.pin.cy <= plate.y1, net       # over its own plate
+
+
+def test_stress_budget_holds_and_can_fail(default_tile, standin_tile):
+    for lay in (default_tile, standin_tile):
+        assert lay.budget and all(b.ok for b in lay.budget), [b.text() for b in lay.budget if not b.ok]
+    ground = [b for b in standin_tile.budget if b.what.startswith("VSSA rail beyond")]
+    assert ground and ground[0].current == power.PEAK_CURRENT and ground[0].capacity >= power.PEAK_CURRENT
+    # a stand-in whose supply pin is too small for the via4 its current needs is reported
+    small = dataclasses.replace(sb.BANDGAP, name="sb_small", pad=3.0)
+    lay = assemble.build_tile(TP, blocks.instances(TP) + [sb.instance(small)])
+    bad = [b for b in lay.budget if not b.ok]
+    assert [b.what for b in bad] == ["VDDA rail -> sb_small.VDD"] and bad[0].via4 < bad[0].via4_needed
+
+
+def test_wider_pin_rail_needed_over_a_smaller_plate():
+    assert power.pin_rail_width_needed(5.0) > power.pin_rail_width_needed(26.0) >= power.RAIL_MIN
+    assert power.rail_width_needed("ground") * power.metal_current_per_um("met5") >= power.PEAK_CURRENT
+
+
+def test_digital_clamp_under_the_substrate_cut_only(default_tile):
+    cuts = [p for p in top_cell(default_tile).polygons if (p.layer, p.datatype) == L.SUBCUT.spec]
+    assert len(cuts) == 1
+    (x0, y0), (x1, y1) = cuts[0].bounding_box()
+    b = default_tile.blocks[TP.clamp_1v8.name]
+    assert (round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000)) == (b.x0, b.y0, b.x1, b.y1)
+
+
+def test_tile_met4_keeps_off_the_blocks_met4():
+    """A block with met4 of its own under a would-be branch: the branch moves or the tile says why."""
+    blocked = sb.instance(dataclasses.replace(sb.BANDGAP, name="sb_m4"))
+
+    def layout_with_m4(p):
+        lay = sb.layout(p)
+        cell = lay.library.cells[0]
+        b = lay.boundary
+        cell.add(gdstk.rectangle((b.x0 / 1000, b.y0 / 1000), (b.x1 / 1000, b.y1 / 1000),
+                                 layer=L.MET4.layer, datatype=L.MET4.datatype))
+        return lay
+
+    blocked = dataclasses.replace(blocked, layout=layout_with_m4)
+    with pytest.raises(LayoutError, match="no room for the met4"):
+        assemble.build_tile(TP, blocks.instances(TP) + [blocked])
+
+
+def test_lef_matches_layout(default_tile, standin_tile):
+    for lay in (default_tile, standin_tile):
+        text = assemble.tile_lef(TP, lay)
+        size = re.search(r"SIZE ([\d.]+) BY ([\d.]+) ;", text)
+        assert float(size.group(1)) == pytest.approx(lay.boundary.w / 1000)
+        assert float(size.group(2)) == pytest.approx(lay.boundary.h / 1000)
+        pins = tile_signoff.lef_pins(text)
+        assert set(pins) == set(lay.pins)
+        for net in ("VSSA", "VSSD"):
+            assert "USE GROUND ;" in text[text.index(f"PIN {net}"):text.index(f"END {net}")]
+
+
+def test_area_report_names_every_block_and_the_limit(default_tile, capsys):
+    lines = tile_signoff.area_lines(TP, default_tile, LIMIT_MM2)
+    assert any(TP.clamp_3v3.name in ln for ln in lines) and any(TP.clamp_1v8.name in ln for ln in lines)
+    assert f"limit {LIMIT_MM2} mm2" in lines[-1]
+    assert default_tile.area_um2 / 1e6 <= LIMIT_MM2
+
+
+def test_rail_width_parameters_are_validated():
+    need = power.rail_width_needed("ground")
+    with pytest.raises(ParamError, match=r"ground_rail_w = 5\.0 um: too narrow"):
+        from_dict(TileParams, {"ground_rail_w": 5.0})
+    tp = from_dict(TileParams, {"ground_rail_w": round(need + 2, 2)})
+    lay = assemble.build_tile(tp, with_standins(tp))
+    assert lay.rails["VSSA"].beyond.h == round((need + 2) * 1000)
+
+
+def test_trim_width_must_match_the_bandgap():
+    with pytest.raises(ParamError, match="trim_if.channels = 4"):
+        from_dict(TileParams, {"trim_if": {"channels": 4}})
+
+
+# ---------------------------------------------------------------- real tool runs
+
+def _views(lay, insts, folder: Path) -> dict[str, Path]:
+    folder.mkdir(parents=True, exist_ok=True)
+    views = {k: folder / f"{TP.name}.{k}" for k in ("spice", "gds", "lef")}
+    views["spice"].write_text(assemble.tile_netlist(TP, insts))
+    lay.library.write_gds(str(views["gds"]))
+    views["lef"].write_text(assemble.tile_lef(TP, lay))
+    return views
+
+
+@pytest.mark.tools
+def test_tile_with_standins_signs_off(standin_tile):
+    """The whole tile-level sign-off on the clamps plus stand-in blocks in the row (branches, risers,
+    channel tracks, top-edge pins): DRC zero in both decks, flat LVS clean, LEF loads, densities measured."""
+    from blockade.runners import build_dir
+    run = build_dir() / "test_tile" / "standins"
+    views = _views(standin_tile, with_standins(), run)
+    checks, ms, extracted = tile_signoff.tile_checks(TP, standin_tile, views, run / "run", quick=True)
+    result = {(c.tool, c.kind): c for c in checks}
+    for key in (("magic", "drc"), ("klayout", "drc"), ("netgen", "lvs"), ("blockade", "lef"),
+                ("blockade", "esd-metal"), ("magic", "extract")):
+        assert result[key].result == "pass", (key, result[key].details[:10])
+    dens = result[("magic", "density")]
+    assert dens.result in ("pass", "fail") and len([d for d in dens.details if re.match(r"\w+_all \d", d)]) == 8
+    assert result[("blockade", "latchup")].result in ("pass", "missing")
+    assert ms[0].row == "tile_area" and ms[0].measured == pytest.approx(standin_tile.area_um2 / 1e6)
+    text = extracted.read_text()
+    assert re.search(rf"^\.subckt {TP.name} ", text, re.M) and re.search(r"^C\d+ ", text, re.M)

@@ -64,12 +64,37 @@ the machine runs the kit's DRC deck and the project's own layout rule checks.
 | trim_if | yes | not yet | function, static current; two-domain stress bench written, not passing yet | missing |
 | bandgap | yes | not yet | written, being tuned | missing |
 | calibration | Verilog controller, comparator | not yet | Verilator lint, unit bench, d_cosim flow on a test-bench stand-in | missing |
+| tile | yes (blocks built so far) | yes: full Magic and KLayout DRC, flat netgen LVS, the kit's fill and density checks, LEF in OpenROAD and Magic; planted spacing cut, short, open and mis-sized device | the blocks' benches; tile-level reruns come with the blocks | yes (latch-up rule check: missing) |
 
 Blocks marked missing are reported as missing by `signoff`, never as passing. Their tests carry the
 `wip` marker and run with `pytest -m wip`; `make test` (CI) runs everything else.
 
 The quick form (`--quick`, CI) extracts parasitic capacitance for the extracted view; the full form
 extracts resistance and capacitance (a clamp's full R network is about 120,000 resistors).
+
+## The tile
+
+`blockade/tile/`: `assemble.py` places every block registered in `blockade/blocks.py` from the one parameter
+set (clamps stacked on the left, 3.3 V below 1.8 V; the other blocks in a row to their right), lays
+the four supply rails in met5 over everything (each one the tile's supply pin over its own clamp,
+stitched to the clamp's met3 plate), reaches the other blocks' supply pins with met4 branches and their
+signal pins with met4 risers to a met3 channel above the blocks, and puts the signal pins (VREF, the
+external reference VEXT, the controller's CMP and CODE0..4; the controller itself is Verilog) on the
+top edge. `power.py` states the stress-current rule (the clamp's: 0.05 A/um^2 for the 1.33 A HBM peak,
+so met5 63 mA/um, met3/met4 42 mA/um, via3 2 mA and via4 32 mA per cut) and the tile checks every rail,
+branch and via stack against it. The 1.8 V clamp sits under the kit's substrate-cut marker so that
+extraction keeps VSSD apart from VSSA (they join only through the substrate). A block not built yet is
+simply absent; a parameter set whose clamps cannot carry the rails is rejected (exit 2) before any run.
+
+`signoff.py` (run by `blockade signoff` on the whole tile): Magic drc(full) and KLayout sky130A_mr.drc
+(feol, beol, offgrid) on the tile; the kit's fill (Magic style `wafflefill` of libs.tech/magic/sky130A.tech,
+as libs.tech/magic/generate_fill.py uses it) and density (libs.tech/magic/check_density.py limits, in
+its whole-layout form, since its 700 um window is larger than a tile; and, in the full form, the
+maximum-density deck libs.tech/klayout/drc/met_min_ca_density.lydrc); flat extraction and netgen LVS
+against the tile netlist (no black box: every block's devices are compared); parasitic extraction;
+the LEF read by OpenROAD (on the kit's sky130_fd_sc_hd technology LEF, at run time) and by Magic, with
+its pins checked against the GDS pin labels and the netlist ports; the tile area with each block's
+share of the frozen 0.06 mm2. Parameter sets of whole tiles are in `tests/cases/tiles/`.
 
 ## Performance
 
