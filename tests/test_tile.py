@@ -113,6 +113,12 @@ def test_stress_budget_holds_and_can_fail(default_tile, standin_tile):
     assert [b.what for b in bad] == ["VDDA rail -> sb_small.VDD"] and bad[0].via4 < bad[0].via4_needed
 
 
+def test_a_pin_too_small_to_reach_is_an_error():
+    tiny = sb.instance(dataclasses.replace(sb.BANDGAP, name="sb_tiny", pad=0.3))
+    with pytest.raises(LayoutError, match="too small for the tile to reach"):
+        assemble.build_tile(TP, blocks.instances(TP) + [tiny])
+
+
 def test_wider_pin_rail_needed_over_a_smaller_plate():
     assert power.pin_rail_width_needed(5.0) > power.pin_rail_width_needed(26.0) >= power.RAIL_MIN
     assert power.rail_width_needed("ground") * power.metal_current_per_um("met5") >= power.PEAK_CURRENT
@@ -178,30 +184,30 @@ def test_trim_width_must_match_the_bandgap():
 
 # ---------------------------------------------------------------- real tool runs
 
-def _views(lay, insts, folder: Path) -> dict[str, Path]:
-    folder.mkdir(parents=True, exist_ok=True)
-    views = {k: folder / f"{TP.name}.{k}" for k in ("spice", "gds", "lef")}
-    views["spice"].write_text(assemble.tile_netlist(TP, insts))
-    lay.library.write_gds(str(views["gds"]))
-    views["lef"].write_text(assemble.tile_lef(TP, lay))
-    return views
-
-
 @pytest.mark.tools
-def test_tile_with_standins_signs_off(standin_tile):
-    """The whole tile-level sign-off on the clamps plus stand-in blocks in the row (branches, risers,
-    channel tracks, top-edge pins): DRC zero in both decks, flat LVS clean, LEF loads, densities measured."""
+def test_tile_with_standins_signs_off(monkeypatch, tmp_path, capsys):
+    """The tile part of `blockade signoff` on the clamps plus stand-in blocks in the row (branches,
+    risers, channel tracks, top-edge pins): DRC zero in both decks, flat LVS clean, the LEF loads with
+    the right pins, the stress budget holds, densities measured, area printed with each block's share."""
+    from blockade import flow
     from blockade.runners import build_dir
-    run = build_dir() / "test_tile" / "standins"
-    views = _views(standin_tile, with_standins(), run)
-    checks, ms, extracted = tile_signoff.tile_checks(TP, standin_tile, views, run / "run", quick=True)
+
+    registered = blocks.instances
+    monkeypatch.setattr(blocks, "instances", lambda tp, block=None: registered(tp, block) + (
+        [sb.instance(sb.BANDGAP), sb.instance(sb.COMPARATOR)] if block is None else []))
+    checks, areas = [], {}
+    ms = flow._tile_signoff(TP, tmp_path, build_dir() / "test_tile" / "standins", True, load_spec(), checks, areas)
+    printed = capsys.readouterr().out
     result = {(c.tool, c.kind): c for c in checks}
     for key in (("magic", "drc"), ("klayout", "drc"), ("netgen", "lvs"), ("blockade", "lef"),
                 ("blockade", "esd-metal"), ("magic", "extract")):
         assert result[key].result == "pass", (key, result[key].details[:10])
+    assert "VREF" in " ".join(result[("blockade", "lef")].details)
     dens = result[("magic", "density")]
     assert dens.result in ("pass", "fail") and len([d for d in dens.details if re.match(r"\w+_all \d", d)]) == 8
     assert result[("blockade", "latchup")].result in ("pass", "missing")
-    assert ms[0].row == "tile_area" and ms[0].measured == pytest.approx(standin_tile.area_um2 / 1e6)
-    text = extracted.read_text()
+    assert ms[0].row == "tile_area" and ms[0].measured == pytest.approx(areas[TP.name] / 1e6)
+    for cell in ("clamp_3v3", "clamp_1v8", "sb_bandgap", "sb_comparator"):
+        assert re.search(rf"{cell} +\d+ +[\d.]+ %", printed), printed
+    text = Path(result[("magic", "extract")].log).read_text()
     assert re.search(rf"^\.subckt {TP.name} ", text, re.M) and re.search(r"^C\d+ ", text, re.M)

@@ -52,6 +52,7 @@ RISER_W = nm(1.5)            # met4 signal riser: holds a via3 pad and a via4 pa
 TRACK_W = nm(1.0)            # met3 channel track
 TRACK_SPACE = nm(0.4)        # >= met3.2 (0.3)
 M4_KEEP = nm(R.M4_WIDE_SPACE)
+BRANCH_W = nm(10.0)          # met4 branch width when its current needs less and the pin is wider
 PIN_LEN = nm(2.0)            # length of a signal pin at the top edge
 
 SUPPLIES = ("VDDA", "VSSA", "VDDD", "VSSD")
@@ -343,7 +344,11 @@ def connect_down(sh: Shapes, m4: Box, pin_metal: str, pin_box: Box, net: str) ->
     region = _overlap(m4, pin_box)
     if region is None:
         raise LayoutError(f"{net}: strap {m4} misses its pin {pin_box}")
-    return power.via_stack(sh, region, pin_metal, "met4", net)
+    counts = power.via_stack(sh, region, pin_metal, "met4", net)
+    if not all(counts.values()):
+        raise LayoutError(f"{net}: the pin {pin_box} on {pin_metal} holds no via stack to met4 under the tile's "
+                          f"strap {m4} (cuts per via layer: {counts}): the pin is too small for the tile to reach")
+    return counts
 
 
 def branch(sh: Shapes, plan: Met4Plan, p: Placed, port: str, rail: Box) -> power.StrapBudget:
@@ -354,7 +359,7 @@ def branch(sh: Shapes, plan: Met4Plan, p: Placed, port: str, rail: Box) -> power
     if metal not in ("met1", "met2", "met3", "met4"):
         raise LayoutError(f"{p.inst.cell}: supply pin {port} on {metal}; the tile reaches pins on met1 to met4")
     width = max(power.strap_width_needed(current), nm(R.VIA4_W) + 2 * nm(R.VIA4_M5_ENC))
-    width = max(width, min(pb.w, snap_down(p.boundary.w // 3)))  # as wide as the pin allows
+    width = max(width, min(pb.w, BRANCH_W))  # as wide as the pin allows, up to BRANCH_W
     lo, hi = max(pb.x0, p.boundary.x0), min(pb.x1, p.boundary.x1)
     strap = plan.place(_candidates(lo, hi, width), width, min(rail.y0, pb.y0), max(rail.y1, pb.y1),
                        f"branch {net} to {p.inst.cell}.{port}")

@@ -1,0 +1,74 @@
+#!/usr/bin/env python3
+"""Sign off every whole-tile parameter set of tests/cases/tiles/ (and the bad ones of tests/cases/params/
+that the tile rejects), and write what each gave: `python scripts/paramsets.py [--out docs/paramsets.md]`.
+
+Each good set runs `blockade signoff <set> --quick` (DRC, LVS, extraction and every bench of the blocks
+built so far at tt and two extreme corners, schematic and extracted, and the tile's own checks). This is
+a record, not a test (CI runs the sets' DRC and LVS: tests/test_paramsets.py).
+"""
+from __future__ import annotations
+
+import argparse
+import json
+import os
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+REPO = Path(__file__).resolve().parents[1]
+GOOD = sorted((REPO / "tests" / "cases" / "tiles").glob("*.toml"))
+REJECTED = [REPO / "tests" / "cases" / "params" / n for n in
+            ("clamp_too_short_for_rails.toml", "narrow_ground_rail.toml", "trim_bits.toml")]
+
+
+def blockade(*args: str) -> subprocess.CompletedProcess:
+    return subprocess.run([sys.executable, "-m", "blockade", *args], cwd=REPO, capture_output=True, text=True)
+
+
+def summary(report: dict) -> tuple[str, str, str]:
+    rows = [r for r in report["rows"] if r["note"] != "missing"]
+    failed = [f"{r['cell']} {r['row']} {r['corner']} {r['view']}: {r['measured_text']}" for r in rows if not r["pass"]]
+    checks = {}
+    for c in report["checks"]:
+        checks.setdefault(f"{c['tool']} {c['kind']}", []).append(c["result"])
+    text = ", ".join(f"{k}: {'/'.join(sorted(set(v)))}" for k, v in checks.items())
+    return f"{len(rows) - len(failed)}/{len(rows)} rows pass", text, "; ".join(failed[:6])
+
+
+def main() -> int:
+    ap = argparse.ArgumentParser(description=__doc__)
+    ap.add_argument("--out", help="write the markdown record here")
+    args = ap.parse_args()
+    lines = [f"# Whole-tile parameter sets ({time.strftime('%Y-%m-%d')}, {len(os.sched_getaffinity(0))} cores)", "",
+             "`python scripts/paramsets.py --out docs/paramsets.md`: `blockade signoff <set> --quick` on each set.",
+             "Blocks not built yet are missing in every set (not listed as failures below).", "",
+             "| set | tile area (um2) | rows | checks | failed rows | time (s) |", "|---|---|---|---|---|---|"]
+    for case in GOOD:
+        out = REPO / "build" / "paramsets" / case.stem
+        t0 = time.time()
+        proc = blockade("signoff", str(case), "-o", str(out), "--quick")
+        dt = time.time() - t0
+        report_file = out / "report.json"
+        if not report_file.is_file():
+            print(proc.stdout[-3000:] + proc.stderr[-3000:], file=sys.stderr)
+            lines.append(f"| {case.stem} | - | no report (exit {proc.returncode}) | - | - | {dt:.0f} |")
+            continue
+        report = json.loads(report_file.read_text())
+        rows, checks, failed = summary(report)
+        area = report["areas_um2"].get(report["tile"], 0)
+        lines.append(f"| {case.stem} | {area:.0f} | {rows} | {checks} | {failed or '-'} | {dt:.0f} |")
+        print(lines[-1], flush=True)
+    lines += ["", "Rejected by validation (exit 2, nothing written):", ""]
+    for case in REJECTED:
+        proc = blockade("build", str(case), "-o", str(REPO / "build" / "paramsets" / case.stem))
+        lines.append(f"- `{case.relative_to(REPO)}`: exit {proc.returncode}: {proc.stderr.strip()}")
+    text = "\n".join(lines) + "\n"
+    print(text)
+    if args.out:
+        Path(args.out).write_text(text)
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

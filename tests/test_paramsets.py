@@ -1,0 +1,57 @@
+"""Whole-tile parameter sets of tests/cases/tiles/: each builds, fits the frozen tile area and carries its
+stress currents, and (marked `tools`) its tile is DRC clean in Magic and KLayout and LVS clean.
+
+Their benches (every clamp row at three corners, schematic and extracted) run through
+`blockade signoff <set> --quick` in scripts/paramsets.py, outside CI; docs/paramsets.md records the run.
+Sets that the tile cannot take are in tests/cases/params/ and are rejected by validation there.
+"""
+from __future__ import annotations
+
+from concurrent.futures import ThreadPoolExecutor
+from pathlib import Path
+
+import pytest
+
+from blockade.cli import load_params
+from blockade.runners import build_dir, klayout, magic, netgen
+from blockade.spec import load_spec
+from blockade.tile import signoff as tile_signoff
+
+SETS = sorted((Path(__file__).parent / "cases" / "tiles").glob("*.toml"))
+DEFAULT = Path(__file__).parent.parent / "params" / "default.toml"
+LIMIT_MM2 = load_spec().rows["tile_area"].limit
+
+
+def test_there_are_at_least_three_sets():
+    assert len(SETS) >= 3
+
+
+@pytest.mark.parametrize("case", SETS, ids=[c.stem for c in SETS])
+def test_set_builds_within_area_and_budget(case, tmp_path):
+    tp = load_params(str(case))
+    views, lay = tile_signoff.write_views(tp, tmp_path)
+    assert lay.area_um2 / 1e6 <= LIMIT_MM2
+    assert all(b.ok for b in lay.budget), [b.text() for b in lay.budget if not b.ok]
+    default = load_params(str(DEFAULT))
+    assert tp != default
+    assert {p.name for p in (tp.clamp_3v3, tp.clamp_1v8)} & set(lay.blocks)
+
+
+@pytest.mark.tools
+@pytest.mark.parametrize("case", SETS, ids=[c.stem for c in SETS])
+def test_set_is_drc_and_lvs_clean(case):
+    tp = load_params(str(case))
+    run = build_dir() / "test_paramsets" / case.stem
+    run.mkdir(parents=True, exist_ok=True)
+    views, _ = tile_signoff.write_views(tp, run)
+    gds, cell = views["gds"], tp.name
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        f_lvs = pool.submit(lambda: netgen.lvs(tile_signoff.extract_flat(gds, cell, run / "ext"), cell,
+                                               views["spice"], cell, run / "lvs"))
+        f_magic = pool.submit(magic.drc, gds, cell, run / "magic")
+        lvs = f_lvs.result()
+        k = klayout.drc(gds, cell, run / "klayout", threads=1)
+        m = f_magic.result()
+    assert lvs.passed and lvs.unique, lvs.summary
+    assert k.errors == 0, k.details
+    assert m.errors == 0, m.details
