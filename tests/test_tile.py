@@ -200,12 +200,11 @@ def test_tile_with_standins_signs_off(monkeypatch, tmp_path, capsys):
     printed = capsys.readouterr().out
     result = {(c.tool, c.kind): c for c in checks}
     for key in (("magic", "drc"), ("klayout", "drc"), ("netgen", "lvs"), ("blockade", "lef"),
-                ("blockade", "esd-metal"), ("magic", "extract")):
+                ("blockade", "esd-metal"), ("magic", "extract"), ("klayout", "latchup")):
         assert result[key].result == "pass", (key, result[key].details[:10])
     assert "VREF" in " ".join(result[("blockade", "lef")].details)
     dens = result[("magic", "density")]
     assert dens.result in ("pass", "fail") and len([d for d in dens.details if re.match(r"\w+_all \d", d)]) == 8
-    assert result[("blockade", "latchup")].result in ("pass", "missing")
     assert ms[0].row == "tile_area" and ms[0].measured == pytest.approx(areas[TP.name] / 1e6)
     for cell in ("clamp_3v3", "clamp_1v8", "sb_bandgap", "sb_comparator"):
         assert re.search(rf"{cell} +\d+ +[\d.]+ %", printed), printed

@@ -18,7 +18,7 @@ import gdstk
 
 from blockade import pdk
 from blockade.report import Check, Measurement
-from blockade.runners import ToolError, density, klayout, magic, netgen, run_tool
+from blockade.runners import ToolError, density, klayout, latchup, magic, netgen, run_tool
 from blockade.tile import assemble
 from blockade.tile.params import TileParams
 
@@ -184,6 +184,7 @@ def tile_checks(tp: TileParams, lay: assemble.TileLayout, views: dict[str, Path]
             "extract": pool.submit(extract_flat, gds, cell, run / "extract_c", "c"),
             "density": pool.submit(density.fill_and_density, gds, cell, wh, run / "density", not quick),
             "lef": pool.submit(lef_check, views, cell, run / "lef"),
+            "latchup": pool.submit(latchup_check, gds, cell, run),
         }
         checks.append(magic.to_check(jobs["magic drc"].result()))
         checks.append(klayout.to_check(jobs["klayout drc"].result()))
@@ -194,12 +195,11 @@ def tile_checks(tp: TileParams, lay: assemble.TileLayout, views: dict[str, Path]
                              "device and capacitor lines"]))
         checks += jobs["density"].result()
         checks.append(jobs["lef"].result())
-    checks.append(latchup_check(gds, cell, run))
+        checks.append(jobs["latchup"].result())
     area = Measurement("tile", TILE_AREA_ROW, "-", "layout", lay.area_um2 / 1e6, cell, "bounding box")
     return checks, [area], extracted
 
 
 def latchup_check(gds: Path, cell: str, run: Path) -> Check:
-    """The project's latch-up rule check comes with the trim interface's layout work (its owner);
-    until it lands on main the tile reports it as missing, never as passing."""
-    return Check(cell, "blockade", "latchup", 1, "missing", "", ["latch-up rule check not built yet"])
+    """The project's latch-up layout rule (blockade.runners.latchup) over the whole tile."""
+    return latchup.to_check(latchup.check(gds, cell, run / "latchup"))
