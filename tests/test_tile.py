@@ -16,6 +16,7 @@ from blockade.cli import load_params
 from blockade.layout.primitives import GRID_NM, LayoutError
 from blockade.params import ParamError, from_dict
 from blockade.pdk import layers as L
+from blockade.runners import density
 from blockade.spec import load_spec
 from blockade.tile import assemble, power
 from blockade.tile import signoff as tile_signoff
@@ -210,3 +211,27 @@ def test_tile_with_standins_signs_off(monkeypatch, tmp_path, capsys):
         assert re.search(rf"{cell} +\d+ +[\d.]+ %", printed), printed
     text = Path(result[("magic", "extract")].log).read_text()
     assert re.search(rf"^\.subckt {TP.name} ", text, re.M) and re.search(r"^C\d+ ", text, re.M)
+
+
+def test_density_limits_are_the_kits():
+    cover = {k: 0.5 for k in density.LIMITS}
+    assert density.judge(cover) == []
+    cover["m3_all"] = 0.97
+    cover["li_all"] = 0.1
+    assert density.judge(cover) == ["li_all density 0.100 < 0.35 (check_density.py)",
+                                    "m3_all density 0.970 > 0.6 (check_density.py)"]
+
+
+@pytest.mark.tools
+def test_density_checks_catch_a_dense_layer(tmp_path):
+    """A 40 um cell whose met1 covers 90 % of it: the kit's fill cannot help, both density checks fail on met1."""
+    cell = gdstk.Cell("dense")
+    cell.add(gdstk.rectangle((0, 0), (40, 40), layer=L.BOUNDARY.layer, datatype=L.BOUNDARY.datatype))
+    cell.add(gdstk.rectangle((2, 2), (38, 38), layer=L.MET1.layer, datatype=L.MET1.datatype))
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(cell)
+    gds = tmp_path / "dense.gds"
+    lib.write_gds(str(gds))
+    checks = {c.tool: c for c in density.fill_and_density(gds, "dense", (40.0, 40.0), tmp_path, True)}
+    assert checks["magic"].result == "fail" and any(d.startswith("m1_all density 0.8") for d in checks["magic"].details)
+    assert checks["klayout"].result == "fail" and any(d.startswith("m1.pd.1d") for d in checks["klayout"].details)

@@ -68,20 +68,25 @@ def with_fill(gds: Path, cell: str, fill_gds: Path, out: Path) -> tuple[Path, st
 
 def magic_density(gds: Path, cell: str, boundary_um: tuple[float, float], run_dir: Path,
                   timeout: float = 1200) -> dict[str, float]:
-    """Cover fraction of each layer of the CIF style "density" over the tile's boundary (origin 0 0)."""
+    """Cover fraction of each layer of the CIF style "density" over the tile's boundary.
+
+    `cif list cover` measures over the bounding box of the cell's geometry (whatever the box), so its
+    figure is scaled by that box's area over the boundary's (all geometry lies inside the boundary)."""
     w, h = boundary_um
     layers = " ".join(LIMITS)
-    script = "drc off\ngds readonly true\n" + magic._load(gds, cell) + f"""box values 0 0 0 0
-box size {w:.3f}um {h:.3f}um
+    script = "drc off\ngds readonly true\n" + magic._load(gds, cell) + f"""puts "{_MARK}_BBOX [box values] [cif scale out]"
 cif ostyle density
 foreach l {{{layers}}} {{ puts "{_MARK}_COVER $l [cif list cover $l]" }}
 quit -noprompt
 """
     text, log = magic._magic(script, run_dir, f"{cell}_density", cell, timeout)
     cover = {m.group(1): float(m.group(2)) for m in re.finditer(rf"^{_MARK}_COVER (\S+) (\S+)", text, re.M)}
-    if set(cover) != set(LIMITS):
+    bb = re.search(rf"^{_MARK}_BBOX (\S+) (\S+) (\S+) (\S+) (\S+)", text, re.M)
+    if set(cover) != set(LIMITS) or not bb:
         raise ToolError(magic.TOOL, cell, log, "no density figure for every layer")
-    return cover
+    x0, y0, x1, y1, scale = (float(v) for v in bb.groups())   # internal units, um per unit
+    bbox_area = (x1 - x0) * (y1 - y0) * scale ** 2
+    return {k: v * bbox_area / (w * h) for k, v in cover.items()}
 
 
 def judge(cover: dict[str, float]) -> list[str]:

@@ -481,6 +481,28 @@ offset gives 11 mV, or 0.9 %. That is why the ±6 % span is needed.
 The clamps are 45 % of the tile. If layout comes out over budget, the first lever is the clamp
 fallback in §2.7 (about −0.002 mm² per clamp).
 
+### 5.1 Tile floorplan and supply rails [hand, checked by the tile's own budget]
+
+Floorplan (blockade/tile/assemble.py): the two clamps stacked on the left (3.3 V below), every other
+block in one row to their right, a met3 signal channel above the blocks, signal pins on the top edge.
+Measured with the clamps alone: each clamp 176.15 × 52.81 um = 9302 um² (15.5 % of the 0.06 mm² limit,
+against 0.012 mm² estimated above); tile 176.15 × 107.62 um = 18,957 um² (31.6 %). The row has about
+0.041 mm² left: at the column's height (108 um) that is a row about 370 um long.
+
+Stress currents (blockade/tile/power.py): the clamp's rule (0.05 A/um² for the 100 ns pulse, 1.33 A
+HBM peak) on the kit's thicknesses gives met5 63 mA/um, met3/met4 42 mA/um, via3 2.0 mA and via4 32 mA
+per cut.
+- Ground rails VSSA, VSSD carry the whole pulse to the ground diode pair (VDD1-to-VSS2 and VDD1-to-VDD2
+  stress: VDDD → clamp_1v8 → VSSD → diodes → VSSA): 1.33 A / 63 mA/um = 21.12 um of met5 beyond the
+  clamps; the diode pair's two ground pins likewise (met4 branch 31.5 um, 665 via3, 42 via4 each).
+- Over its clamp each rail is the tile's supply pin and shares the pulse with the clamp's met3 plate
+  (25.8 um tall: 1.09 A), so 4.0 um of met5 (the floor RAIL_MIN) carries the rest; the stitches give
+  1500 via3 and 60 via4 per plate against 665 and 42 needed.
+- Supply rails beyond the clamps and every other supply pin: 0.1 A assumed (operating current plus
+  secondary protection behind at least 100 ohm): 4 um of met5, 2.4 um of met4.
+A parameter set whose clamp plates cannot take their rail (e.g. clamp_3v3.clamp_finger_w = 20) is
+rejected by validation, naming the field.
+
 ## 6. Specification revisions
 
 The brief's figures are kept everywhere. Below are the conditions, and the limits of implied rows,
