@@ -114,10 +114,22 @@ def test_stress_budget_holds_and_can_fail(default_tile, standin_tile):
     assert [b.what for b in bad] == ["VDDA rail -> sb_small.VDD"] and bad[0].via4 < bad[0].via4_needed
 
 
-def test_a_pin_too_small_to_reach_is_an_error():
-    tiny = sb.instance(dataclasses.replace(sb.BANDGAP, name="sb_tiny", pad=0.3))
-    with pytest.raises(LayoutError, match="too small for the tile to reach"):
-        assemble.build_tile(TP, blocks.instances(TP) + [tiny])
+def test_a_narrow_pin_gets_a_pad_unless_block_metal_is_in_the_way():
+    narrow = dataclasses.replace(sb.BANDGAP, name="sb_narrow", pad=0.3)
+    lay = assemble.build_tile(TP, blocks.instances(TP) + [sb.instance(narrow)])
+    assert "VREF" in lay.pins
+
+    def crowded(p):
+        lay = sb.layout(p)
+        cell = lay.library.cells[0]
+        (_, pin), = assemble.cell_pins(cell)["VREF"]
+        cell.add(gdstk.rectangle(((pin.x1 + 300) / 1000, pin.y0 / 1000), ((pin.x1 + 1000) / 1000, pin.y1 / 1000),
+                                 layer=L.MET3.layer, datatype=L.MET3.datatype))
+        return lay
+
+    inst = dataclasses.replace(sb.instance(narrow), layout=crowded)
+    with pytest.raises(LayoutError, match="too small for the tile to reach: its via stack would touch"):
+        assemble.build_tile(TP, blocks.instances(TP) + [inst])
 
 
 def test_wider_pin_rail_needed_over_a_smaller_plate():

@@ -19,9 +19,16 @@ sizing is checked (`TileLayout.budget`), not assumed.
 
 Signals: every block pin of a signal net gets a met4 riser to the channel above the blocks; a net of
 two or more pins (VREF to the comparator, the trim bits) is joined by a met3 track there, and a net
-that is a tile pin (VREF, the external reference VEXT, the controller's ports CMP and CODE<k>) ends
-in a met4 pin on the top edge. The controller itself is Verilog (blockade/calibration/calib_ctrl.v):
-its ports to the tile are the tile pins CODE<k> (trim code in) and CMP (comparator out).
+that is a tile pin (VREF, the external reference VEXT, the controller's ports CMP, HOLD and CODE<k>)
+ends in a met4 pin on the top edge. The controller itself is Verilog (blockade/calibration/calib_ctrl.v):
+its ports to the tile are the tile pins CODE<k> (trim code in), HOLD (track-and-hold in) and CMP
+(comparator out).
+
+What the tile needs of a block's pins: a pin rectangle with its label on the pin datatype in the
+block's top cell, on met1 to met4, for every port of its netlist. The tile reaches each pin from above
+with a vertical met4 strap inside the pin's x-range, so two pins must not share an x-range unless
+the lower one's strap can pass over the upper one (pins along a block's top or bottom edge, side by
+side, suit it). A pin narrower than the strap gets a pad when the block's own metal leaves room.
 
 Grounds: VSSA and VSSD join only through the substrate. The 1.8 V clamp sits under a substrate-cut
 marker (blockade.pdk.layers.SUBCUT), so extraction sees its p-substrate as VSSD, not as the global
@@ -52,13 +59,19 @@ RISER_W = nm(1.5)            # met4 signal riser: holds a via3 pad and a via4 pa
 TRACK_W = nm(1.0)            # met3 channel track
 TRACK_SPACE = nm(0.4)        # >= met3.2 (0.3)
 M4_KEEP = nm(R.M4_WIDE_SPACE)
-BRANCH_W = nm(10.0)          # met4 branch width when its current needs less and the pin is wider
-PIN_LEN = nm(2.0)            # length of a signal pin at the top edge
+BRANCH_W = nm(4.0)           # met4 branch width when its current needs less and the pin is wider
+PIN_LEN = nm(2.0)
+# A pad the tile adds over a pin too narrow for its via stack: one via3 (0.2 um) with 0.09 um of met3
+# around it, 0.1 um to spare; kept a met3 spacing (met3.2: 0.3 um, more than met1/met2's) from the
+# block's own metal.
+PAD_MIN = nm(0.48)
+PAD_KEEP = nm(0.3)            # length of a signal pin at the top edge
 
 SUPPLIES = ("VDDA", "VSSA", "VDDD", "VSSD")
 RAIL_KIND = {"VDDA": "supply", "VSSA": "ground", "VDDD": "supply", "VSSD": "ground"}
-SIGNAL_PINS = ("VREF", "VEXT", "CMP", *[f"CODE{k}" for k in range(TRIM_BITS)])
-PIN_DIRECTION = {"VREF": "OUTPUT", "VEXT": "INPUT", "CMP": "OUTPUT", **{f"CODE{k}": "INPUT" for k in range(TRIM_BITS)}}
+SIGNAL_PINS = ("VREF", "VEXT", "CMP", "HOLD", *[f"CODE{k}" for k in range(TRIM_BITS)])
+PIN_DIRECTION = {"VREF": "OUTPUT", "VEXT": "INPUT", "CMP": "OUTPUT", "HOLD": "INPUT",
+                 **{f"CODE{k}": "INPUT" for k in range(TRIM_BITS)}}
 ROW_ORDER = ("bandgap", "calibration", "trim_if")
 
 # Tile net of every port of a block ("<k>" stands for a bit index). Clamps: VDD/VSS of their domain.
@@ -66,7 +79,7 @@ PORT_NETS = {
     "trim_if": {"VDD1": "VDDD", "VSS1": "VSSD", "VDD2": "VDDA", "VSS2": "VSSA", "D<k>": "CODE<k>", "T<k>": "TRIM<k>"},
     "bandgap": {"VDD": "VDDA", "VSS": "VSSA", "VREF": "VREF", "TRIM<k>": "TRIM<k>"},
     "calibration": {"VDD2": "VDDA", "VSS2": "VSSA", "INP": "VREF", "INN": "VEXT", "VDD1": "VDDD", "VSS1": "VSSD",
-                    "OUT": "CMP"},
+                    "HOLD": "HOLD", "OUT": "CMP"},
 }
 # Supply pins that carry the whole stress pulse: the ground diode pair of the trim interface.
 PEAK_PORTS = {("trim_if", "VSS1"), ("trim_if", "VSS2")}
@@ -166,6 +179,7 @@ class Placed:
     pins: dict[str, list[tuple[str, Box]]]          # port -> [(metal, box)], tile coordinates
     nets: dict[str, str]                            # port -> tile net
     met4: list[Box]                                 # the block's own met4 (keep-out for tile met4)
+    metal: dict[str, list[Box]] = field(default_factory=dict)  # its met1..met3 and via1..via3 (keep-outs)
     dx: int = 0
     dy: int = 0
 
@@ -182,14 +196,18 @@ def load_block(tp: TileParams, inst: Any) -> Placed:
     if missing:
         raise LayoutError(f"{inst.cell}: port(s) {', '.join(missing)} have no pin shape in its layout")
     met4 = [_box(p.points) for p in cell.get_polygons(layer=L.MET4.layer, datatype=L.MET4.datatype)]
-    placed = Placed(inst, cell, lay.library, b, pins, port_nets(tp, inst, ports), met4)
+    metal = {name: [_box(p.points) for p in cell.get_polygons(layer=lay.layer, datatype=lay.datatype)]
+             for name, lay in (("met1", L.MET1), ("met2", L.MET2), ("met3", L.MET3), ("via1", L.VIA1),
+                               ("via2", L.VIA2), ("via3", L.VIA3))}
+    placed = Placed(inst, cell, lay.library, b, pins, port_nets(tp, inst, ports), met4, metal)
     return move(placed, -b.x0, -b.y0)
 
 
 def move(p: Placed, dx: int, dy: int) -> Placed:
     return Placed(p.inst, p.cell, p.library, p.boundary.moved(dx, dy),
                   {k: [(m, b.moved(dx, dy)) for m, b in v] for k, v in p.pins.items()}, p.nets,
-                  [b.moved(dx, dy) for b in p.met4], p.dx + dx, p.dy + dy)
+                  [b.moved(dx, dy) for b in p.met4],
+                  {m: [b.moved(dx, dy) for b in v] for m, v in p.metal.items()}, p.dx + dx, p.dy + dy)
 
 
 def floorplan(tp: TileParams, placed: list[Placed]) -> list[Placed]:
@@ -238,15 +256,19 @@ class Met4Plan:
         return not any(g.x0 < k.x1 and k.x0 < g.x1 and g.y0 < k.y1 and k.y0 < g.y1
                        for k in self.keepout + self.boxes)
 
-    def place(self, xs: list[int], width: int, y0: int, y1: int, what: str) -> Box:
-        """The first free vertical strip of `width` at one of the candidate left edges `xs`."""
+    def place(self, xs: list[int], width: int, y0: int, y1: int, what: str, fits=lambda b: None) -> Box:
+        """The first free vertical strip of `width` at one of the candidate left edges `xs` for which
+        `fits(strip)` finds nothing in the way (it returns why not, else None)."""
+        why = "every position within the pin is taken or crosses the block's own met4"
         for x in xs:
             b = Box(x, y0, x + width, y1)
             if self.free(b):
-                self.boxes.append(b)
-                return b
-        raise LayoutError(f"no room for the met4 {what}: every position within the pin is taken or "
-                          "crosses the block's own met4")
+                reason = fits(b)
+                if reason is None:
+                    self.boxes.append(b)
+                    return b
+                why = reason
+        raise LayoutError(f"no room for the met4 {what}: {why}")
 
 
 def _candidates(lo: int, hi: int, width: int) -> list[int]:
@@ -337,17 +359,46 @@ def _overlap(a: Box, b: Box) -> Box | None:
     return Box(x0, y0, x1, y1) if x0 < x1 and y0 < y1 else None
 
 
-def connect_down(sh: Shapes, m4: Box, pin_metal: str, pin_box: Box, net: str) -> dict[str, int]:
-    """Via stack from a block pin up to a met4 strap over it."""
+def unreachable(m4: Box, pin_metal: str, pin_box: Box, net: str, p: Placed) -> str | None:
+    """Why a strap at `m4` cannot reach the pin, or None if it can."""
+    try:
+        connect_down(Shapes(), m4, pin_metal, pin_box, net, p)
+    except LayoutError as exc:
+        return str(exc)
+    return None
+
+
+def connect_down(sh: Shapes, m4: Box, pin_metal: str, pin_box: Box, net: str, p: Placed) -> dict[str, int]:
+    """Via stack from a block pin up to a met4 strap over it. A pin too narrow for the stack gets a pad
+    just wide enough for one column of cuts over it. The tile's metal under met4 (the pad, and the
+    stack's metals above the pin's) must keep a spacing from the block's own metal, and its cuts from
+    the block's cuts; else the pin is too small for the tile to reach."""
     if pin_metal == "met4":
         return {}
     region = _overlap(m4, pin_box)
-    if region is None:
-        raise LayoutError(f"{net}: strap {m4} misses its pin {pin_box}")
-    counts = power.via_stack(sh, region, pin_metal, "met4", net)
+    counts = power.via_stack(Shapes(), region, pin_metal, "met4", net, p.metal) if region else {}
+    padded = region is None or not all(counts.values())
+    if padded:
+        region = pin_box
+        if region.w < PAD_MIN:
+            region = region.grow(snap_up((PAD_MIN - region.w + 1) // 2), 0)
+        if region.h < PAD_MIN:
+            region = region.grow(0, snap_up((PAD_MIN - region.h + 1) // 2))
+        region = _overlap(region, m4) or region
+    stack = power.METALS[power.METALS.index(pin_metal):power.METALS.index("met4")]
+    for metal in stack if padded else stack[1:]:
+        near = region.grow(PAD_KEEP)
+        clash = [b for b in p.metal.get(metal, []) if _overlap(b, near)
+                 and not (metal == pin_metal and _overlap(b, pin_box))]
+        if clash:
+            raise LayoutError(f"{p.inst.cell}: pin of {net} ({pin_box} on {pin_metal}) is too small for the tile "
+                              f"to reach: its via stack would touch the block's {metal} at {clash[0]}")
+    if padded:
+        sh.add(METAL_LAYER[pin_metal], region, net)
+    counts = power.via_stack(sh, region, pin_metal, "met4", net, p.metal)
     if not all(counts.values()):
-        raise LayoutError(f"{net}: the pin {pin_box} on {pin_metal} holds no via stack to met4 under the tile's "
-                          f"strap {m4} (cuts per via layer: {counts}): the pin is too small for the tile to reach")
+        raise LayoutError(f"{p.inst.cell}: pin of {net} ({pin_box} on {pin_metal}) is too small for the tile to "
+                          f"reach: no room for a via stack under the strap {m4} (cuts per via layer: {counts})")
     return counts
 
 
@@ -362,9 +413,9 @@ def branch(sh: Shapes, plan: Met4Plan, p: Placed, port: str, rail: Box) -> power
     width = max(width, min(pb.w, BRANCH_W))  # as wide as the pin allows, up to BRANCH_W
     lo, hi = max(pb.x0, p.boundary.x0), min(pb.x1, p.boundary.x1)
     strap = plan.place(_candidates(lo, hi, width), width, min(rail.y0, pb.y0), max(rail.y1, pb.y1),
-                       f"branch {net} to {p.inst.cell}.{port}")
+                       f"branch {net} to {p.inst.cell}.{port}", lambda b: unreachable(b, metal, pb, net, p))
     sh.add(L.MET4, strap, net)
-    counts = connect_down(sh, strap, metal, pb, net)
+    counts = connect_down(sh, strap, metal, pb, net, p)
     counts.update(power.via_stack(sh, _overlap(strap, rail), "met4", "met5", net))
     return power.StrapBudget(f"{net} rail -> {p.inst.cell}.{port}", current,
                              power.capacity({"met4": strap.w / 1000}), f"met4 {strap.w / 1000:.2f} um",
@@ -414,11 +465,8 @@ def build_tile(tp: TileParams, insts: list | None = None) -> TileLayout:
                 raise clamp_too_small(tp, p, port, plate, stitched)
             budget += stitched
     plan = Met4Plan([m for p in placed for m in p.met4])
-    for p in row:
-        for port, net in p.nets.items():
-            if net in rails:
-                budget.append(branch(sh, plan, p, port, rails[net].beyond))
-    # signals: risers to the channel, tracks joining a net's risers, pins on the top edge
+    # signals first (a signal pin leaves its riser little choice of place; a supply pin more):
+    # risers to the channel, tracks joining a net's risers, pins on the top edge
     signal: dict[str, list[tuple[Placed, str]]] = {}
     for p in row:
         for port, net in p.nets.items():
@@ -438,9 +486,10 @@ def build_tile(tp: TileParams, insts: list | None = None) -> TileLayout:
             goes_to_edge = net in SIGNAL_PINS and k == 0
             y1 = height if goes_to_edge else track_y[net] + TRACK_W
             r = plan.place(_candidates(max(pb.x0, p.boundary.x0), min(pb.x1, p.boundary.x1), RISER_W), RISER_W,
-                           pb.y0, y1, f"riser of {net} from {p.inst.cell}.{port}")
+                           pb.y0, y1, f"riser of {net} from {p.inst.cell}.{port}",
+                           lambda b: unreachable(b, metal, pb, net, p))
             sh.add(L.MET4, r, net)
-            connect_down(sh, r, metal, pb, net)
+            connect_down(sh, r, metal, pb, net, p)
             risers.append(r)
             if goes_to_edge:
                 pins[net] = ("met4", Box(r.x0, height - PIN_LEN, r.x1, height))
@@ -449,6 +498,10 @@ def build_tile(tp: TileParams, insts: list | None = None) -> TileLayout:
             t = sh.add(L.MET3, Box(min(r.x0 for r in risers), y, max(r.x1 for r in risers), y + TRACK_W), net)
             for r in risers:
                 power.via_stack(sh, Box(r.x0, t.y0, r.x1, t.y1), "met3", "met4", net)
+    for p in row:
+        for port, net in p.nets.items():
+            if net in rails:
+                budget.append(branch(sh, plan, p, port, rails[net].beyond))
     boundary = Box(0, 0, width, height)
     for net, r in rails.items():
         for b in r.boxes:

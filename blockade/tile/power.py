@@ -25,7 +25,7 @@ import math
 from dataclasses import dataclass
 
 from blockade.clamp.layout import J_ESD, PEAK_CURRENT, metal_current_per_um
-from blockade.layout.primitives import Box, Shapes, cut_array, nm, snap_up, via1_array, via2_array
+from blockade.layout.primitives import Box, Shapes, cut_array, nm, snap_up
 from blockade.pdk import layers as L
 from blockade.pdk import rules as R
 
@@ -63,40 +63,35 @@ def cuts_needed(current: float, via: str) -> int:
     return math.ceil(current / CUT_CURRENT[via] - 1e-9)
 
 
-def _via3_array(sh: Shapes, area: Box, net: str | None) -> int:
-    cuts = cut_array(area.grow(-nm(R.VIA3_M3_ENC)), nm(R.VIA3_W), nm(R.VIA3_SPACE))
-    for c in cuts:
-        sh.add(L.VIA3, c, net)
-    return len(cuts)
+# Cut of each via layer from the metal below it: (layer, cut, spacing, enclosure kept on all sides).
+CUTS = {"met1": (L.VIA1, R.VIA1_W, R.VIA1_SPACE, R.VIA1_ENC), "met2": (L.VIA2, R.VIA2_W, R.VIA2_SPACE, R.VIA2_ENC),
+        "met3": (L.VIA3, R.VIA3_W, R.VIA3_SPACE, R.VIA3_M3_ENC), "met4": (L.VIA4, R.VIA4_W, R.VIA4_SPACE, R.VIA4_M5_ENC)}
+VIA_NAME = {"met1": "via1", "met2": "via2", "met3": "via3", "met4": "via4"}
 
 
-def _via4_array(sh: Shapes, area: Box, net: str | None) -> int:
-    cuts = cut_array(area.grow(-nm(R.VIA4_M5_ENC)), nm(R.VIA4_W), nm(R.VIA4_SPACE))
-    for c in cuts:
-        sh.add(L.VIA4, c, net)
-    return len(cuts)
-
-
-def via_stack(sh: Shapes, area: Box, lower: str, upper: str, net: str | None) -> dict[str, int]:
+def via_stack(sh: Shapes, area: Box, lower: str, upper: str, net: str | None,
+              avoid: dict[str, list[Box]] | None = None) -> dict[str, int]:
     """Vias from `lower` up to `upper` metal over `area`, with every intermediate metal drawn over
-    the area (the caller draws `lower` and `upper`). Returns the cut count per via layer. The area
-    must be at least one via4 pad (1.42 um) when the stack reaches met5."""
+    the area (the caller draws `lower` and `upper`). Cuts closer than their spacing to a cut in
+    `avoid` (via name -> boxes: a block's own vias under a pin) are left out, so that no two cells'
+    cuts overlap. Returns the cut count per via layer."""
     lo, hi = METALS.index(lower), METALS.index(upper)
     counts: dict[str, int] = {}
     for k in range(lo, hi):
-        a, b = METALS[k], METALS[k + 1]
-        if a != lower:
-            sh.add(METAL_LAYER[a], area, net)
-        if a == "met1":
-            counts["via1"] = via1_array(sh, area, net)
-        elif a == "met2":
-            counts["via2"] = via2_array(sh, area, net)
-        elif a == "met3":
-            counts["via3"] = _via3_array(sh, area, net)
-        elif a == "met4":
-            counts["via4"] = _via4_array(sh, area, net)
-        else:
-            raise ValueError(f"no via stack from {a}: block pins must be on met1 or above")
+        metal = METALS[k]
+        if metal not in CUTS:
+            raise ValueError(f"no via stack from {metal}: block pins must be on met1 or above")
+        if metal != lower:
+            sh.add(METAL_LAYER[metal], area, net)
+        layer, cut, space, enc = CUTS[metal]
+        near = area.grow(nm(space))
+        keep = [b.grow(nm(space)) for b in (avoid or {}).get(VIA_NAME[metal], [])
+                if b.x0 < near.x1 and near.x0 < b.x1 and b.y0 < near.y1 and near.y0 < b.y1]
+        cuts = [c for c in cut_array(area.grow(-nm(enc)), nm(cut), nm(space))
+                if not any(c.x0 < q.x1 and q.x0 < c.x1 and c.y0 < q.y1 and q.y0 < c.y1 for q in keep)]
+        for c in cuts:
+            sh.add(layer, c, net)
+        counts[VIA_NAME[metal]] = len(cuts)
     return counts
 
 
