@@ -96,6 +96,15 @@ the LEF read by OpenROAD (on the kit's sky130_fd_sc_hd technology LEF, at run ti
 its pins checked against the GDS pin labels and the netlist ports; the tile area with each block's
 share of the frozen 0.06 mm2. Parameter sets of whole tiles are in `tests/cases/tiles/`.
 
+What a block needs to slot into the tile: its `Instance` in `blockade/blocks.py`, a prBoundary, and for
+every port of its netlist a pin rectangle with its label on the pin datatype in its top cell, on met1 to
+met4; its ports named as in `PORT_NETS` of `blockade/tile/assemble.py`. The tile reaches each pin from
+above with a vertical met4 strap within the pin's x-range (a 1.5 um riser for a signal, a branch sized
+for its current for a supply), so pins should sit side by side (e.g. along the block's top or bottom
+edge), about 2 um apart in x, and supply pins should be wide enough for the via3 their current needs
+(50 for 0.1 A, 665 for the ground diodes' 1.33 A). A pin too narrow gets a pad when the block's own
+metal leaves room; otherwise the tile stops with the reason.
+
 ## Performance
 
 `python scripts/benchmark.py params/default.toml --out docs/performance.md` times each stage (generate,
