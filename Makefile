@@ -15,7 +15,8 @@ $(BIN)/blockade: pyproject.toml
 
 # Build the default tile's SPICE, GDS and LEF and sign it off: build/tile/{report.json,datasheet.md}.
 # The short bench form with C-only extraction; `make tile-full` runs every corner with R+C extraction
-# (slow: a clamp's full R network is about 120,000 resistors).
+# (slow: a clamp's R network, about 120,000 resistors, is reduced exactly for DC to about 20,000, and
+# its decks still run 3-6x longer than on the C-only view).
 tile: $(BIN)/blockade
 	$(BIN)/blockade signoff $(PARAMS) -o $(OUT) --quick
 

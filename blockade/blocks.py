@@ -22,6 +22,11 @@ class Instance:
     layout: Callable[[Any], Any]   # -> a layout object whose .library (gdstk) has the top cell `cell`
     lef: Callable[[Any, Any], str]  # (params, layout object) -> LEF text
     benches: Callable[..., list]   # (params, netlist_path|None, view, corners, quick, run_dir) -> [Measurement]
+    # datasheet figures beyond the spec rows: (params, netlist_path|None, view, corners, quick, run_dir,
+    # out_dir) -> [dict(section, cell, corner, view, quantity, value, unit, note[, plot])]
+    characterize: Callable[..., list] | None = None
+    # the block's own default corners, (quick) -> corner names, when the sign-off names none
+    corners: Callable[[bool], list[str]] | None = None
 
 
 BLOCK_NAMES = ("clamp", "trim_if", "bandgap", "calibration")
@@ -38,7 +43,8 @@ def instances(tp: TileParams, block: str | None = None) -> list[Instance]:
     if block in (None, "clamp"):
         for p in (tp.clamp_3v3, tp.clamp_1v8):
             out.append(Instance("clamp", p.name, p, clamp_netlist.write_netlist, clamp_layout.build_clamp,
-                                clamp_layout.clamp_lef, clamp_benches.run_clamp_benches))
+                                clamp_layout.clamp_lef, clamp_benches.run_clamp_benches,
+                                clamp_benches.characterize, clamp_benches.default_corners))
     return out
 
 

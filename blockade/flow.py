@@ -88,8 +88,11 @@ def cell_area_um2(gds: Path, cell: str) -> float:
 
 
 # Parasitics of the extracted view. Full R+C extraction of a clamp gives about 120,000 resistors (every
-# via and metal square of the ESD stripes) and a bench that runs for tens of minutes, so the quick (CI)
-# form extracts parasitic C only; the full form extracts R and C.
+# via and metal square of the ESD stripes); runners.netreduce reduces them exactly for DC to about
+# 20,000 (clamp_3v3), but Magic's R extraction (about 3.5 min a clamp) and the benches on the R network
+# (measured 3-6x slower a deck than on the C-only view) do not fit the CI budget: the quick (CI) form
+# extracts parasitic C only; the full form extracts R and C, reduced, and proves the reduction kept the
+# DC resistance from device terminals to the pins (netreduce.verify_dc).
 EXTRACTION = {True: "c", False: "rc"}
 
 
@@ -130,6 +133,12 @@ def _physical_checks(inst: blocks.Instance, views: dict[str, Path], run_root: Pa
         lvs = netgen.lvs(f_lvs_net.result(), inst.cell, views["spice"], inst.cell, run / "lvs")
         checks.append(netgen.to_check(lvs))
         extracted = match_port_order(f_rc.result(), inst.cell, views["spice"].read_text())
+    if mode == "rc":
+        from blockade.runners import netreduce
+        ports = re.search(rf"^\.subckt\s+{re.escape(inst.cell)}\s+(.*)$", views["spice"].read_text(),
+                          flags=re.M | re.I).group(1).split()
+        checks.append(netreduce.verify_dc(extracted.with_name(f"{inst.cell}_rc_full.spice"), extracted, ports,
+                                          run / "netreduce_dc", inst.cell))
     return checks, extracted
 
 
@@ -158,6 +167,7 @@ def signoff(tp: TileParams, outdir: Path, block: str | None = None, quick: bool 
     """Run every check and bench, write report.json and datasheet.md; return 0 only if all pass."""
     from blockade.runners import build_dir
 
+    asked = corners
     corners = corners or (QUICK_CORNERS if quick else FULL_CORNERS)
     spec = load_spec()
     insts = blocks.instances(tp, block)
@@ -168,6 +178,8 @@ def signoff(tp: TileParams, outdir: Path, block: str | None = None, quick: bool 
     measurements: list[Measurement] = []
     checks: list[Check] = []
     areas: dict[str, float] = {}
+    facts: list[dict] = []
+    corners_of: dict[str, list[str]] = {}
     t_start = time.time()
     with staged_output(outdir) as tmp:
         n = len(insts)
@@ -180,10 +192,16 @@ def signoff(tp: TileParams, outdir: Path, block: str | None = None, quick: bool 
             checks += cks
             for c in cks:
                 progress(f"[{k}/{n}] {inst.cell}: {c.tool} {c.kind}: {c.result} ({c.errors} errors)")
+            cs = asked or (inst.corners(quick) if inst.corners else corners)
+            corners_of[inst.cell] = cs
             for view, net in (("schematic", None), ("extracted", extracted)):
-                progress(f"[{k}/{n}] {inst.cell}: benches on the {view} netlist, corners {', '.join(corners)}")
-                ms = inst.benches(inst.params, net, view, corners, quick, run_root / inst.cell / f"bench_{view}")
+                progress(f"[{k}/{n}] {inst.cell}: benches on the {view} netlist, corners {', '.join(cs)}")
+                ms = inst.benches(inst.params, net, view, cs, quick, run_root / inst.cell / f"bench_{view}")
                 measurements += ms
+                if inst.characterize:
+                    progress(f"[{k}/{n}] {inst.cell}: datasheet characterization on the {view} netlist")
+                    facts += inst.characterize(inst.params, net, view, cs, quick,
+                                               run_root / inst.cell / f"characterize_{view}", tmp)
         if block is None:
             measurements += _tile_signoff(tp, tmp, run_root, quick, spec, checks, areas)
         rows = checker.judge(spec, measurements)
@@ -193,9 +211,10 @@ def signoff(tp: TileParams, outdir: Path, block: str | None = None, quick: bool 
         for name in blocks.missing(block):
             checks.append(Check(cell=name, tool="blockade", kind="block", errors=1, result="missing",
                                 details=["block not built yet"]))
-        report = {"params": Path(outdir).name, "tile": tp.name if block is None else None, "quick": quick, "corners": corners, "rows": rows,
-                  "checks": [c.to_dict() for c in checks], "areas_um2": areas,
-                  "extraction": "parasitic C" if quick else "parasitic R and C",
+        report = {"params": Path(outdir).name, "tile": tp.name if block is None else None, "quick": quick, "corners": corners,
+                  "corners_by_cell": corners_of, "rows": rows,
+                  "checks": [c.to_dict() for c in checks], "areas_um2": areas, "characterization": facts,
+                  "extraction": "parasitic C" if quick else "parasitic R and C (R network reduced, exact for DC)",
                   "elapsed_s": round(time.time() - t_start, 1)}
         (tmp / "report.json").write_text(json.dumps(report, indent=1))
         (tmp / "datasheet.md").write_text(datasheet(report))
@@ -212,10 +231,17 @@ def signoff(tp: TileParams, outdir: Path, block: str | None = None, quick: bool 
     return 0
 
 
+def _corner_text(report: dict) -> str:
+    by_cell = report.get("corners_by_cell") or {}
+    if not by_cell or all(c == report["corners"] for c in by_cell.values()):
+        return ", ".join(report["corners"])
+    return "; ".join(f"{cell}: {', '.join(cs)}" for cell, cs in by_cell.items())
+
+
 def datasheet(report: dict) -> str:
     lines = ["# blockade-ref datasheet", "",
              f"Generated by `blockade signoff` ({'quick' if report['quick'] else 'full'} form, corners: "
-             f"{', '.join(report['corners'])}; extracted view with {report['extraction']}). Every figure below was "
+             f"{_corner_text(report)}; extracted view with {report['extraction']}). Every figure below was "
              "measured by the benches of this run.", "",
              "## Specification rows", "",
              "| block | cell | quantity | corner | view | measured | limit | brief | margin | result |",
@@ -233,6 +259,15 @@ def datasheet(report: dict) -> str:
         lines.append(f"| {cell} | {a:.0f} |")
     blocks_only = [a for c, a in report["areas_um2"].items() if c != report.get("tile")]
     lines.append(f"| sum of the blocks | {sum(blocks_only):.0f} |")
+    for section in dict.fromkeys(f["section"] for f in report.get("characterization", [])):
+        facts = [f for f in report["characterization"] if f["section"] == section]
+        lines += ["", f"## {section}", "", "| cell | corner | view | quantity | value | note |", "|---|---|---|---|---|---|"]
+        for f in facts:
+            lines.append(f"| {f['cell']} | {f['corner']} | {f['view']} | {f['quantity']} | "
+                         f"{checker.eng(f['value'], f['unit'])} | {f['note']} |")
+        for f in facts:
+            if f.get("plot"):
+                lines += ["", f"![{f['cell']}: {section}]({f['plot']})"]
     notes = sorted({(r["cell"], r["quantity"], r["note"]) for r in report["rows"] if r["note"] not in ("", "missing")})
     if notes:
         lines += ["", "## Bench notes", ""] + [f"- {c} / {q}: {n}" for c, q, n in notes]

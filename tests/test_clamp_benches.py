@@ -10,8 +10,8 @@ from dataclasses import replace
 
 import pytest
 
-from blockade.clamp.benches import BENCHES, parse_corner, run_clamp_benches
-from blockade.clamp.params import ClampParams
+from blockade.clamp.benches import BENCHES, eft_supplies, parse_corner, run_clamp_benches
+from blockade.clamp.params import ClampParams, default_1v8
 from blockade.report import Measurement
 from blockade.spec import load_spec
 from blockade.stress import Stress, spec_stresses, stress_source
@@ -63,6 +63,13 @@ def test_stress_sources_follow_the_spec_level():
         Stress("cdm", 1, 1.0)
 
 
+def test_eft_runs_both_supply_ends_in_the_full_form():
+    for p, lo, hi in ((ClampParams(), SPEC.rows["supply_3v3"].lo, SPEC.rows["supply_3v3"].hi),
+                      (default_1v8(), SPEC.rows["supply_1v8"].lo, SPEC.rows["supply_1v8"].hi)):
+        assert eft_supplies(p, SPEC, quick=False) == [lo, hi]
+        assert eft_supplies(p, SPEC, quick=True) == [hi]
+
+
 def test_corner_names_say_what_they_measure():
     assert parse_corner("fast_n_slow_p").section == "sf"
     assert parse_corner("fast_n_slow_p").label(3.6) == "fastN_slowP/125C/3.6V"
@@ -82,9 +89,9 @@ def test_default_clamp_passes_every_clamp_row_at_tt(default_tt):
     assert any("negative: VDD min -" in m.note for m in rows(default_tt, "clamp_stress_vdd"))
 
 
-@pytest.mark.wip  # with true 5 ns edges the 2 um feedback pair does not latch (clamp issue, open)
 def test_feedback_fault_latches_and_fails_eft_recovery(default_tt, tmp_path):
-    """Brief: NMOS+PMOS feedback (EFT paper Fig. 2(c)) must fail the EFT-recovery row (latched)."""
+    """Brief: NMOS+PMOS feedback (EFT paper Fig. 2(c)) must fail the EFT-recovery row (latched), with the
+    pair sized by the ClampParams defaults (fault_fb_wn/wp, hand analysis section 2.8)."""
     p = replace(ClampParams(), fault_feedback=True)
     ms = run_clamp_benches(p, None, "schematic", ["tt"], True, tmp_path, benches=("eft",))
     eft = rows(ms, "eft_recovery")

@@ -83,7 +83,7 @@ def test_device_counts_match_the_netlist(variant):
     """Gate poly over diffusion counts as one finger: as many as the netlist's nf add up to."""
     p, lay = variant
     expect = p.clamp_fingers + p.c_fingers + 2 * sum(inverter_fingers(wn, wp)[0] for wn, wp in p.stage_widths())
-    expect += 2 if p.fault_feedback else 0
+    expect += 2 * inverter_fingers(p.fault_fb_wn, p.fault_fb_wp)[0] if p.fault_feedback else 0
     nf = sum(int(m) for m in re.findall(r"nf=(\d+)", write_netlist(p)))
     assert nf == expect
     diff = [gdstk.Polygon(pts) for ld, pts in _polygons(lay.cell) if ld == (65, 20)]
@@ -182,14 +182,15 @@ def test_signoff_drc_lvs(name):
 
 @pytest.mark.tools
 def test_signoff_extremes():
-    """Small and feedback variants: Magic DRC clean and LVS clean."""
-    from blockade.runners import build_dir, magic, netgen
+    """Small and feedback variants: Magic and KLayout DRC clean and LVS clean."""
+    from blockade.runners import build_dir, klayout, magic, netgen
     for name, p in (("small", dataclasses.replace(BASE, clamp_fingers=2, clamp_finger_w=5.0, r_segments=1,
                                                   inv_stages=1)),
                     ("feedback", VARIANTS["feedback"])):
         run = build_dir() / "test_layout_clamp" / name
         gds, _ = write_clamp(p, run)
         assert magic.drc(gds, p.name, run).errors == 0
+        assert klayout.drc(gds, p.name, run).errors == 0
         spice = magic.extract(gds, p.name, run)
         ref = run / "ref.spice"
         ref.write_text(write_netlist(p))

@@ -59,7 +59,40 @@ def test_clamp_signoff_quick(tmp_path, capsys):
         kinds = {(c["tool"], c["kind"]): c["result"] for c in report["checks"] if c["cell"] == cell}
         assert kinds == {("magic", "drc"): "pass", ("klayout", "drc"): "pass", ("klayout", "latchup"): "pass",
                          ("netgen", "lvs"): "pass"}
+    # datasheet: current capability per corner and view, the feedback fault latched, its plot
+    facts = report["characterization"]
+    for cell in ("clamp_3v3", "clamp_1v8"):
+        cap = [f for f in facts if f["cell"] == cell and f["section"] == "Current capability"]
+        assert {f["view"] for f in cap} == {"extracted"} and all(f["value"] > 0 for f in cap)
+        assert {f["corner"].split("/")[0] for f in cap} == {"tt", "fastN_slowP", "ss"}
+        fault = [f for f in facts if f["cell"] == cell and f["section"].startswith("Planted fault")]
+        assert fault and all(f["latched"] for f in fault), fault
+        assert all((out / f["plot"]).is_file() for f in fault if "plot" in f)
+    sheet = (out / "datasheet.md").read_text()
+    assert "## Current capability" in sheet and "LATCHED" in sheet
     failed = [r for r in report["rows"] if not r["pass"]]
     assert failed == [], "\n".join(f"{r['cell']} {r['row']} {r['corner']} {r['view']}: {r['measured_text']}"
                                    for r in failed)
     assert code == 0, printed[-3000:]
+
+
+GOOD_CASES = sorted((Path(__file__).parent / "cases" / "good").glob("*.toml"))
+
+
+@pytest.mark.parametrize("case", GOOD_CASES, ids=[c.stem for c in GOOD_CASES])
+def test_good_cases_build(case, tmp_path):
+    assert cli.main(["build", str(case), "-o", str(tmp_path / "views"), "--block", "clamp"]) == 0
+
+
+@pytest.mark.tools
+@pytest.mark.full
+@pytest.mark.parametrize("case", GOOD_CASES, ids=[c.stem for c in GOOD_CASES])
+def test_clamp_signoff_full_on_good_cases(case, tmp_path):
+    """Every good parameter set: the full clamp sign-off (DRC, LVS, R+C extraction, every corner) passes."""
+    out = tmp_path / "signoff"
+    code = cli.main(["signoff", str(case), "-o", str(out), "--block", "clamp"])
+    report = json.loads((out / "report.json").read_text())
+    failed = [f"{r['cell']} {r['row']} {r['corner']} {r['view']}: {r['measured_text']}"
+              for r in report["rows"] if not r["pass"]]
+    failed += [f"{c['cell']} {c['tool']} {c['kind']}: {c['result']}" for c in report["checks"] if c["result"] != "pass"]
+    assert code == 0 and not failed, "\n".join(failed)

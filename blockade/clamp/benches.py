@@ -20,7 +20,7 @@ import math
 import os
 import re
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass
+from dataclasses import dataclass, replace
 from typing import Callable
 from pathlib import Path
 
@@ -29,10 +29,10 @@ from blockade.clamp.netlist import write_netlist
 from blockade.clamp.params import ClampParams
 from blockade.report import Measurement
 from blockade.runners import ToolError
-from blockade.runners.ngspice import bench_netlist, SpiceResult, lib_include, run_deck
+from blockade.runners.ngspice import bench_netlist, SpiceResult, lib_include, read_kv_lines, read_wrdata, run_deck
 from blockade.spec import Spec, load_spec
 from blockade.spice import fmt
-from blockade.stress import Stress, spec_stresses, stress_temperature
+from blockade.stress import RISE, TLP_R, WIDTH, Stress, spec_stresses, stress_temperature
 
 BLOCK = "clamp"
 BENCHES = ("powerup", "leakage", "stress", "ontime", "eft")
@@ -48,6 +48,12 @@ CORNER_INFO = {
 }
 QUICK_CORNERS = ["tt", "fast_n_slow_p", "ss"]
 FULL_CORNERS = ["tt", "ff", "ss", "fast_n_slow_p", "slow_n_fast_p", "tt/125", "tt/-40"]
+
+
+def default_corners(quick: bool) -> list[str]:
+    """The clamp's corners when the sign-off names none: typical, fast NMOS hot (the leakage extreme:
+    the sf section, hand analysis 2.4) and slow cold; the full form adds the rest."""
+    return list(QUICK_CORNERS if quick else FULL_CORNERS)
 
 # EFT pulse (brief: 5 ns rise, 50 ns wide; spec row eft_recovery: 50 ohm source, supply through 10 ohm).
 EFT_RISE = 5e-9
@@ -66,6 +72,7 @@ EFT_SETTLE = 50e-6        # the supply powers up with the 1 ms power-up ramp and
 EFT_TMAX = 200e-9         # s; the pulse corners are breakpoints, so the edges are still resolved
 EFT_WINDOW_FACTOR = 3.0    # simulate 3x the recovery limit, so a latched clamp shows as never recovering
 RAIL_TOL = 0.01            # "VDD within 1 % of its rail" (eft_recovery conditions)
+EFT_MEAS = ("i0", "v0", "vmax", "vmin", "bad_end", "vend", "iend", "tpulse_end")
 
 POWERUP_RAMP = 1e-3        # clamp_powerup_current: "ramp 0 to vdd_max in 1 ms"
 STRESS_WINDOW = 1e-6       # > 5 tau of HBM (750 ns); TLP is over at 130 ns; only peaks are measured
@@ -80,7 +87,12 @@ STRESS_TMAX = 2e-9
 # where one DUT a deck ran, so every deck holds one DUT and one event.
 TRAN_LADDER = ("option method=gear itl4=1000", "option method=trap itl4=1000",
                "option method=gear itl4=1000 reltol=2e-3")
-DECK_TIMEOUT = 240.0       # s per attempt of one stress/EFT deck (a healthy one took 5-25 s alone on one core)
+# The EFT decks try trap last: with trap, i(VS) rang by about +-120 nA for the whole 30 us window after a
+# healthy recovery (measured, tt 3.6 V), above the 100 nA "clamp on" criterion, so the bench read it as
+# still on.
+EFT_LADDER = (TRAN_LADDER[0], TRAN_LADDER[2], TRAN_LADDER[1])
+DECK_TIMEOUT = 360.0       # s per attempt of one stress/EFT deck (a healthy one took 5-25 s alone on one core;
+                           # 240 s was passed on a machine loaded about 4x its cores)
 
 
 @dataclass(frozen=True)
@@ -125,6 +137,12 @@ def supply_range(p: ClampParams, spec: Spec) -> tuple[float, float]:
                                                                                     abs_tol=1e-9):
             return row.lo, row.hi
     return p.vdd_max, p.vdd_max
+
+
+def eft_supplies(p: ClampParams, spec: Spec, quick: bool) -> list[float]:
+    """Supplies of the EFT bench: both ends of the domain's range (full form), the top only (quick)."""
+    lo, hi = supply_range(p, spec)
+    return [hi] if quick else sorted({lo, hi})
 
 
 def leakage_temps(spec: Spec) -> list[float]:
@@ -222,6 +240,55 @@ def ontime_deck(p: ClampParams, include: Path, corner: Corner, temp: float, i_on
     return "\n".join(lines) + "\n"
 
 
+# Current capability (datasheet): a TLP sweep into VDD, VSS grounded, at the stress temperature. The rail
+# is read as TLP practice does, averaged over 70-90 % of the pulse's flat top; the capability is the
+# current at which that rail reaches the 5 V gate rating (interpolated between the two levels around it).
+CAP_LEVELS = tuple(0.5 * k for k in range(1, 9))    # A into a short: 0.5 to 4 A
+CAP_WINDOW = (0.7, 0.9)                            # fraction of the flat top averaged
+
+
+def capability_deck(p: ClampParams, include: Path, corner: Corner, temp: float, rating: float,
+                    out_file: str, opts: str = TRAN_LADDER[0]) -> str:
+    """TLP levels CAP_LEVELS one after another on one DUT (alter of the source), each a transient;
+    stops after the first level whose averaged rail passes `rating`. One line a level in out_file."""
+    first = Stress("tlp", +1, CAP_LEVELS[0])
+    t_a = first.delay + RISE + CAP_WINDOW[0] * WIDTH
+    t_b = first.delay + RISE + CAP_WINDOW[1] * WIDTH
+    stop = first.delay + first.duration + 20e-9
+    lines = _head(f"clamp {p.name}: TLP current sweep into VDD, VSS grounded, {corner.section}", corner, include)
+    lines += [first.spice("n_str", "0", tag="cap"), "VS n_str vdd 0", f"X vdd 0 {p.name}", "",
+              ".control", opts, f"option temp={temp:g}", f"shell rm -f {out_file}"]
+    levels = " ".join(f"{a:g}" for a in CAP_LEVELS)
+    lines += [f"foreach amps {levels}",
+              f"  let vopen = $amps * {fmt(TLP_R)}",
+              f"  alter @VSTR_cap[pulse] = [ 0 $&vopen {fmt(first.delay)} {fmt(RISE)} {fmt(RISE)} {fmt(WIDTH)} 1 ]",
+              f"  tran 0.1n {fmt(stop)} 0 {fmt(STRESS_TMAX)}",
+              f"  meas tran vq avg v(vdd) from={fmt(t_a)} to={fmt(t_b)}",
+              f"  meas tran iq avg i(vs) from={fmt(t_a)} to={fmt(t_b)}",
+              "  meas tran vpk max v(vdd)",
+              f'  echo "amps=$amps vq=$&vq iq=$&iq vpk=$&vpk" >> {out_file}',
+              f"  if vq > {fmt(rating)}",
+              "    break",
+              "  end",
+              "  destroy all",
+              "end",
+              "let done = 1", "print done",
+              ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def capability(rows: list[dict[str, float]], rating: float) -> tuple[float, bool]:
+    """(TLP current at which the averaged rail reaches `rating`, reached?) from the sweep's lines;
+    not reached: the largest current swept."""
+    pts = sorted((r["iq"], r["vq"]) for r in rows)
+    for (i0, v0), (i1, v1) in zip(pts, pts[1:]):
+        if v0 <= rating < v1:
+            return i0 + (rating - v0) * (i1 - i0) / (v1 - v0), True
+    if pts and pts[0][1] >= rating:
+        return pts[0][0], True
+    return (pts[-1][0] if pts else 0.0), False
+
+
 def ontime_current(spec: Spec) -> float:
     """The port-level 'clamp on' current of the clamp_on_time conditions ('current above 1 mA')."""
     cond = spec.rows["clamp_on_time"].conditions
@@ -249,10 +316,11 @@ class EftCase:
 
 
 def eft_deck(p: ClampParams, include: Path, corner: Corner, c: EftCase, window: float,
-             ileak_limit: float, opts: str = TRAN_LADDER[0]) -> str:
+             ileak_limit: float, opts: str = TRAN_LADDER[0], wave: str | None = None) -> str:
     """Supply holds VDD through 10 ohm; the EFT pulse comes through 50 ohm. Recovery: last time VDD
     is off its rail by more than 1 % or the VDD-port current is above its pre-pulse value by more
-    than the leakage limit, counted from the end of the pulse."""
+    than the leakage limit, counted from the end of the pulse. wave: a file name for VDD and the
+    VDD-port current (wrdata, for a plot)."""
     flat = EFT_WIDTH - EFT_RISE   # FWHM = rise/2 + flat + fall/2 with fall = rise
     # The supply first ramps up with the power-up bench's 1 ms ramp (slow against the detector, so
     # the clamp stays off): a DC operating point alone put the feedback fault in its latched state.
@@ -288,8 +356,10 @@ def eft_deck(p: ClampParams, include: Path, corner: Corner, c: EftCase, window: 
         f"meas tran vend find v(dut) at={fmt(stop)}",
         f"meas tran iend find i(vs) at={fmt(stop)}",
         f"let tpulse_end = {fmt(t_end)}",
-        "print tpulse_end",
-        ".endc", ".end"]
+        "print tpulse_end"]
+    if wave:
+        lines += ["set wr_singlescale", f"wrdata {wave} v(dut) i(vs)"]
+    lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
@@ -301,17 +371,32 @@ class _Job:
     run_dir: Path
     name: str
     expect: list[str]
-    ladder: bool                 # retry with the next TRAN_LADDER line on a time-out or failure
+    ladder: tuple[str, ...]      # transient options lines, tried in order on a time-out or failure
+    solver: str = ""             # an extra options line (solver_for)
+    timeout_scale: float = 1.0
+
+
+# A reduced R+C extraction still holds about 20,000 resistors (runners.netreduce). ngspice's KLU solver ran
+# an on-time deck of it 3x faster than the default sparse solver (measured: R network alone, 2059 time
+# points, 73 s against more than 250 s); the deck still takes 3-6x as long as on the C-only view.
+KLU_ABOVE = 1000           # resistors in the DUT netlist
+
+
+def solver_for(include: Path) -> tuple[str, float]:
+    """(options line, deck time-out factor) for the DUT netlist `include`."""
+    n = sum(1 for ln in include.read_text().splitlines() if ln[:1] in "Rr")
+    return ("option klu", 6.0) if n > KLU_ABOVE else ("", 1.0)
 
 
 def _run_one(job: _Job, cell: str) -> tuple[SpiceResult, str]:
     errors: list[ToolError] = []
-    ladder = TRAN_LADDER if job.ladder else (TRAN_LADDER[0],)
+    ladder = job.ladder
     for k, opts in enumerate(ladder):
         name = job.name if k == 0 else f"{job.name}_retry{k}"
         try:
-            return run_deck(job.make(opts), job.run_dir, name, cell, job.expect,
-                            timeout=DECK_TIMEOUT if job.ladder else 900), opts
+            deck = job.make(f"{job.solver}\n{opts}" if job.solver else opts)
+            return run_deck(deck, job.run_dir, name, cell, job.expect,
+                            timeout=(DECK_TIMEOUT if len(ladder) > 1 else 900) * job.timeout_scale), opts
         except ToolError as exc:
             errors.append(exc)
     last = errors[-1]
@@ -369,7 +454,6 @@ def run_clamp_benches(p: ClampParams, netlist_path: Path | None, view: str, corn
     run_dir, include = bench_netlist(run_dir, p.name, write_netlist(p), netlist_path)
     gate = _gate_node(include.read_text(), p.name)
     cs = [parse_corner(c) for c in (corners or (QUICK_CORNERS if quick else FULL_CORNERS))]
-    lo, hi = supply_range(p, spec)
     temps = leakage_temps(spec)
     ileak_limit = spec.rows["clamp_leakage"].limit
     window = EFT_WINDOW_FACTOR * spec.rows["eft_recovery"].limit
@@ -378,32 +462,34 @@ def run_clamp_benches(p: ClampParams, netlist_path: Path | None, view: str, corn
     i_on = ontime_current(spec)
     i_stress = max(abs(s.short_circuit_current) for s in stresses)
     eft_amp = i_stress * EFT_R_SOURCE
-    eft_vdds = [hi] if quick else sorted({lo, hi})
-    eft_cases = [EftCase(v, sg * eft_amp) for v in eft_vdds for sg in (1, -1)]
+    eft_cases = [EftCase(v, sg * eft_amp) for v in eft_supplies(p, spec, quick) for sg in (1, -1)]
 
     jobs, kinds = [], []
 
+    solver, scale = solver_for(include)
+
     def job(kind, c, case, make, name, expect, ladder):
         # one folder per deck: ngspice reads .spiceinit at start-up, and run_deck rewrites it
-        jobs.append(_Job(make, run_dir / f"{c.name}_{_temp_tag(c.temp)}C" / name, name, expect, ladder))
+        jobs.append(_Job(make, run_dir / f"{c.name}_{_temp_tag(c.temp)}C" / name, name, expect, ladder,
+                         solver, scale))
         kinds.append((kind, c, case))
 
     for c in cs:
         if "powerup" in benches or "leakage" in benches:
             job("powerup_leakage", c, None, lambda o, c=c: powerup_leakage_deck(p, include, c, temps),
-                "powerup_leakage", ["ipk_ramp", "vend_ramp", *[f"ileak_{_temp_tag(t)}" for t in temps]], False)
+                "powerup_leakage", ["ipk_ramp", "vend_ramp", *[f"ileak_{_temp_tag(t)}" for t in temps]], (TRAN_LADDER[0],))
         if "stress" in benches:
             for s in stresses:
                 job("stress", c, s, lambda o, c=c, s=s: stress_deck(p, include, c, s, t_stress, o),
-                    f"stress_{s.tag}", ["vpk", "ipk", "vend"], True)
+                    f"stress_{s.tag}", ["vpk", "ipk", "vend"], TRAN_LADDER)
         if "ontime" in benches:
             for t in sorted({27.0, c.temp}) if not quick else [27.0]:
                 job("ontime", c, t, lambda o, c=c, t=t: ontime_deck(p, include, c, t, i_on, gate, o),
-                    f"ontime_{_temp_tag(t)}C", ["ipk", "iend", "tstep"], True)
+                    f"ontime_{_temp_tag(t)}C", ["ipk", "iend", "tstep"], TRAN_LADDER)
         if "eft" in benches:
             for e in eft_cases:
                 job("eft", c, e, lambda o, c=c, e=e: eft_deck(p, include, c, e, window, ileak_limit, o),
-                    f"eft_{e.tag}", ["i0", "v0", "vmax", "vmin", "bad_end", "vend", "iend", "tpulse_end"], True)
+                    f"eft_{e.tag}", list(EFT_MEAS), EFT_LADDER)
     ran = _run_jobs(jobs, workers, p.name)
 
     out: list[Measurement] = []
@@ -471,4 +557,111 @@ def run_clamp_benches(p: ClampParams, netlist_path: Path | None, view: str, corn
                 add("eft_recovery", c.label(e.vdd), max(0.0, tl - tend),
                     f"{desc}; recovered: VDD within {RAIL_TOL:.0%} of {e.vdd:g} V and current within "
                     f"{_eng(ileak_limit, 'A')} of its static value; {end}")
+    return out
+
+
+# ---------------------------------------------------------------------------------------------- datasheet
+
+def _plot_eft(waves: dict[str, Path], t_pulse: float, title: str, png: Path) -> None:
+    """VDD and VDD-port current around the EFT pulse, one line per labelled waveform file."""
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, (ax_v, ax_i) = plt.subplots(2, 1, sharex=True, figsize=(7, 5))
+    for label, path in waves.items():
+        w = read_wrdata(path, ["v", "i"])
+        keep = [k for k, t in enumerate(w["x"]) if t >= t_pulse - 1e-6]
+        t_us = [(w["x"][k] - t_pulse) * 1e6 for k in keep]
+        ax_v.plot(t_us, [w["v"][k] for k in keep], label=label)
+        ax_i.plot(t_us, [w["i"][k] * 1e3 for k in keep], label=label)
+    ax_v.set_ylabel("VDD (V)")
+    ax_i.set_ylabel("VDD-port current (mA)")
+    ax_i.set_xlabel("time from the EFT pulse (us)")
+    ax_v.set_title(title, fontsize=9)
+    ax_v.legend(fontsize=8)
+    for ax in (ax_v, ax_i):
+        ax.grid(True, alpha=0.3)
+    fig.tight_layout()
+    fig.savefig(png, dpi=110)
+    plt.close(fig)
+
+
+def characterize(p: ClampParams, netlist_path: Path | None, view: str, corners: list[str] | None,
+                 quick: bool, run_dir: Path, out_dir: Path, workers: int | None = None) -> list[dict]:
+    """Datasheet figures beyond the spec rows, as dicts (section, cell, corner, view, quantity, value,
+    unit, note[, plot]):
+
+    * current capability: TLP sweep (CAP_LEVELS) into VDD at every corner, the current at which the
+      averaged rail reaches the 5 V gate rating (or the largest current swept); the quick form runs it
+      on the extracted view only;
+    * on the schematic view, the planted feedback fault (fault_feedback, EFT paper Fig. 2(c)) under the
+      positive EFT pulse at the top of the supply range: its latched VDD and VDD-port current (tt only
+      in the quick form, every corner in the full form), and a PNG of it against the healthy clamp at
+      tt written to out_dir.
+    """
+    spec = load_spec()
+    run_dir, include = bench_netlist(run_dir, p.name, write_netlist(p), netlist_path)
+    cs = [parse_corner(c) for c in (corners or (QUICK_CORNERS if quick else FULL_CORNERS))]
+    rating = pdk.RATINGS[pdk.NFET_5V].vgs_max
+    t_stress = stress_temperature()
+    wum = p.clamp_finger_w * p.clamp_fingers
+    jobs, kinds = [], []
+    for c in cs if (view == "extracted" or not quick) else []:
+        folder = run_dir / f"{c.name}_{_temp_tag(c.temp)}C"
+        jobs.append(_Job(lambda o, c=c: capability_deck(p, include, c, t_stress, rating, "cap.txt", o),
+                         folder / "capability", "capability", ["done"], TRAN_LADDER, *solver_for(include)))
+        kinds.append(("cap", c, folder / "capability" / "cap.txt"))
+    fault = replace(p, fault_feedback=True)
+    if view == "schematic":
+        ileak_limit = spec.rows["clamp_leakage"].limit
+        window = EFT_WINDOW_FACTOR * spec.rows["eft_recovery"].limit
+        amp = max(abs(s.short_circuit_current) for s in spec_stresses()) * EFT_R_SOURCE
+        case = EftCase(supply_range(p, spec)[1], amp)
+        _, fault_inc = bench_netlist(run_dir / "fault_feedback", fault.name, write_netlist(fault), None)
+        for c in [c for c in cs if c.key == "tt"] if quick else cs:
+            folder = run_dir / "fault_feedback" / f"{c.name}_{_temp_tag(c.temp)}C"
+            for who, inc in (("fault", fault_inc), ("healthy", include)) if c.key == "tt" else (("fault", fault_inc),):
+                jobs.append(_Job(lambda o, c=c, inc=inc, who=who: eft_deck(p, inc, c, case, window, ileak_limit, o,
+                                                                           wave=f"{who}.txt"),
+                                 folder / who, f"eft_{case.tag}", list(EFT_MEAS), EFT_LADDER, *solver_for(inc)))
+                kinds.append((who, c, folder / who / f"{who}.txt"))
+    ran = _run_jobs(jobs, workers, p.name)
+    out: list[dict] = []
+    waves: dict[str, Path] = {}
+    for (kind, c, path), (r, _) in zip(kinds, ran):
+        if kind == "cap":
+            pts = read_kv_lines(path)
+            amps, reached = capability(pts, rating)
+            curve = ", ".join(f"{q['iq']:.3g} A: {q['vq']:.3g} V" for q in pts)
+            note = (f"TLP (50 ohm, 10 ns rise, 100 ns) into VDD, VSS grounded, {t_stress:g} C; rail averaged over "
+                    f"{CAP_WINDOW[0]:.0%}-{CAP_WINDOW[1]:.0%} of the pulse: {curve}; "
+                    + (f"the rail reaches {rating:g} V at {amps:.3g} A ({amps / wum * 1e3:.3g} mA/um of clamp NMOS)"
+                       if reached else f"the rail stays below {rating:g} V up to the largest current swept, {amps:.3g} A"))
+            out.append(dict(section="Current capability", cell=p.name, corner=c.stress_label(t_stress), view=view,
+                            quantity=f"TLP current at a {rating:g} V rail" + ("" if reached else " (at least)"),
+                            value=amps, unit="A", note=note))
+            continue
+        m = r.measurements
+        latched = m["bad_end"] > 0.5
+        if c.key == "tt":
+            waves[f"{'feedback fault' if kind == 'fault' else 'healthy clamp'}"] = path
+        if kind == "healthy":
+            continue
+        out.append(dict(
+            section="Planted fault: NMOS+PMOS feedback (EFT paper Fig. 2(c))", cell=p.name, corner=c.label(case.vdd),
+            view="schematic", quantity="VDD after the EFT pulse", value=m["vend"], unit="V",
+            note=(f"MNFB/MPFB {p.fault_fb_wn:g}/{p.fault_fb_wp:g} um; {case.label}; "
+                  f"{'LATCHED' if latched else 'recovered'}: {_eng(window, 's')} after the pulse VDD {m['vend']:.4g} V "
+                  f"(rail {case.vdd:g} V) and VDD-port current {_eng(m['iend'], 'A')} "
+                  f"(before the pulse {_eng(m['i0'], 'A')}); eft_recovery fails when latched"),
+            current=m["iend"], latched=bool(latched)))
+    if waves:
+        png = Path(out_dir) / f"{p.name}_fault_feedback_eft.png"
+        _plot_eft(waves, POWERUP_RAMP + EFT_SETTLE,
+                  f"{p.name}, tt 27 C: EFT {case.level:+.3g} V via {EFT_R_SOURCE:g} ohm onto "
+                  f"{case.vdd:g} V via {EFT_R_SUPPLY:g} ohm", png)
+        for d in out:
+            if d["section"].startswith("Planted fault") and d["corner"].startswith("tt/"):
+                d["plot"] = png.name
     return out

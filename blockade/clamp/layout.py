@@ -246,28 +246,32 @@ class _Cell:
     x: int = 0
 
 
+def _cmos_pair(p: ClampParams, wn: float, wp: float, nets_n: tuple[str, str, str],
+               nets_p: tuple[str, str, str]) -> tuple[mosfet.Mos, mosfet.Mos]:
+    """NMOS and PMOS of one chain cell with the netlist's finger split (inverter_fingers); both share
+    the finger groups, so the PMOS drains sit right above the NMOS drains. nets: (source, drain, gate)."""
+    sd = um(mosfet.SD_MIN)
+    nf, wn_f, wp_f = inverter_fingers(wn, wp)
+    groups = mosfet.split_groups(nf, p.inv_l, sd, LU_GROUP)
+    n = mosfet.mos_array(MosSpec("n", wn_f, p.inv_l, groups, sd, um(STRAP_W), 1, nets=nets_n), TAP_RING_W)
+    pm = mosfet.mos_array(MosSpec("p", wp_f, p.inv_l, groups, sd, um(STRAP_W), 1,
+                                  group_gap=um(mosfet.min_group_gap(n.spec, TAP_RING_W)), nets=nets_p),
+                          TAP_RING_W)
+    return n, pm
+
+
 def _chain_cells(p: ClampParams) -> list[_Cell]:
     cells = []
     inp = "det"
-    sd = um(mosfet.SD_MIN)
     for k, (wn, wp) in enumerate(p.stage_widths(), start=1):
         out = "gate" if k == p.inv_stages else f"inv{k}"
-        nf, wn_f, wp_f = inverter_fingers(wn, wp)
-        groups = mosfet.split_groups(nf, p.inv_l, sd, LU_GROUP)
-        n = mosfet.mos_array(MosSpec("n", wn_f, p.inv_l, groups, sd, um(STRAP_W), 1, nets=("VSS", out, inp)),
-                             TAP_RING_W)
-        pm = mosfet.mos_array(MosSpec("p", wp_f, p.inv_l, groups, sd, um(STRAP_W), 1,
-                                      group_gap=um(mosfet.min_group_gap(n.spec, TAP_RING_W)),
-                                      nets=("VDD", out, inp)), TAP_RING_W)
+        n, pm = _cmos_pair(p, wn, wp, ("VSS", out, inp), ("VDD", out, inp))
         cells.append(_Cell(n, pm, "stage", inp, out))
         inp = out
     if p.fault_feedback:
         if p.inv_stages < 3:
             raise LayoutError("fault_feedback needs inv_stages >= 3")
-        n = mosfet.mos_array(MosSpec("n", 2.0, p.inv_l, (1,), sd, um(STRAP_W), 1, nets=("VSS", "inv2", "gate")),
-                             TAP_RING_W)
-        pm = mosfet.mos_array(MosSpec("p", 2.0, p.inv_l, (1,), sd, um(STRAP_W), 1, nets=("VDD", "inv1", "inv2")),
-                              TAP_RING_W)
+        n, pm = _cmos_pair(p, p.fault_fb_wn, p.fault_fb_wp, ("VSS", "inv2", "gate"), ("VDD", "inv1", "inv2"))
         cells.append(_Cell(n, pm, "feedback", "", ""))
     return cells
 
@@ -354,12 +358,16 @@ def inverter_chain(p: ClampParams) -> Part:
         else:                # feedback cell: MNFB gate=gate drain=inv2, MPFB gate=inv2 drain=inv1
             ng = sh.add(L.MET1, Box(n_pad.x0, n_pad.y0, n_pad.x1, tracks["T0"][1]), "gate")
             pg = sh.add(L.MET1, Box(p_pad.x0, tracks["T2"][0], p_pad.x1, p_pad.y1), "inv2")
-            (nd, pd), = drains
-            ndr = sh.add(L.MET1, Box(nd.x0, nd.y0, nd.x1, tracks["T2"][1]), "inv2")
-            pdr = sh.add(L.MET1, Box(pd.x0, tracks["T1"][0], pd.x1, pd.y1), "inv1")
-            for name, b in (("T0", ng), ("T2", pg), ("T2", ndr), ("T1", pdr)):
-                via_at(name, b)
-            info["fb_inv1"], info["fb_inv2"] = pdr, ndr.union(pg)
+            via_at("T0", ng)
+            via_at("T2", pg)
+            inv1, inv2 = [], [pg]
+            for nd, pd in drains:
+                inv2.append(sh.add(L.MET1, Box(nd.x0, nd.y0, nd.x1, tracks["T2"][1]), "inv2"))
+                inv1.append(sh.add(L.MET1, Box(pd.x0, tracks["T1"][0], pd.x1, pd.y1), "inv1"))
+                via_at("T2", inv2[-1])
+                via_at("T1", inv1[-1])
+            info["fb_inv1"] = Box(min(b.x0 for b in inv1), 0, max(b.x1 for b in inv1), 0)
+            info["fb_inv2"] = Box(min(b.x0 for b in inv2), 0, max(b.x1 for b in inv2), 0)
     # output tracks: stage k's drains to stage k+1's input strap
     stage_cells = [c for c in cells if c.kind == "stage"]
     for a, b in zip(stage_cells, stage_cells[1:]):

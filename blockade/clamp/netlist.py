@@ -2,23 +2,10 @@
 from __future__ import annotations
 
 from blockade import pdk
-from blockade.clamp.params import GRID, ClampParams
+from blockade.clamp.params import ClampParams, inverter_fingers
 from blockade.spice import Subckt
 
 PORTS = ["VDD", "VSS"]
-INV_FINGER_TARGET = 10.0    # um: inverter fingers of about this width
-FET_W_MIN = 0.42            # um, diff/tap.2 (blockade.pdk.rules.FET_W_MIN)
-
-
-def inverter_fingers(wn: float, wp: float) -> tuple[int, float, float]:
-    """(nf, NMOS finger width, PMOS finger width) of one inverter stage; shared by the netlist
-    and the layout so both carry the same devices. NMOS and PMOS get the same finger count (the
-    layout stacks their drains); widths per finger are snapped to the grid and the netlist
-    writes w = nf x finger width."""
-    nf = max(1, round(max(wn, wp) / INV_FINGER_TARGET))
-    while nf > 1 and min(wn, wp) / nf < FET_W_MIN:
-        nf -= 1
-    return nf, round(wn / nf / GRID) * GRID, round(wp / nf / GRID) * GRID
 
 
 def res_model(width: float) -> str:
@@ -48,8 +35,9 @@ def clamp_subckt(p: ClampParams) -> Subckt:
         # while inv2 is low: a latch that holds the clamp on until VDD falls below its threshold.
         if p.inv_stages < 3:
             raise ValueError("fault_feedback needs inv_stages >= 3")
-        sc.mos("MNFB", "inv2", "gate", "VSS", "VSS", pdk.NFET_5V, 2.0, p.inv_l, 1)
-        sc.mos("MPFB", "inv1", "inv2", "VDD", "VDD", pdk.PFET_5V, 2.0, p.inv_l, 1)
+        nf, wn_f, wp_f = inverter_fingers(p.fault_fb_wn, p.fault_fb_wp)
+        sc.mos("MNFB", "inv2", "gate", "VSS", "VSS", pdk.NFET_5V, nf * wn_f, p.inv_l, nf)
+        sc.mos("MPFB", "inv1", "inv2", "VDD", "VDD", pdk.PFET_5V, nf * wp_f, p.inv_l, nf)
     return sc
 
 

@@ -6,6 +6,20 @@ from dataclasses import dataclass
 from blockade.params import ParamError, param
 
 GRID = 0.005  # manufacturing grid, um: libs.tech/magic/sky130A.tech "gridlimit"
+FB_FINGER_MAX = 50.0  # um, the widest finger the layout draws (as clamp_finger_w)
+INV_FINGER_TARGET = 10.0    # um: inverter fingers of about this width
+FET_W_MIN = 0.42            # um, diff/tap.2 (blockade.pdk.rules.FET_W_MIN)
+
+
+def inverter_fingers(wn: float, wp: float) -> tuple[int, float, float]:
+    """(nf, NMOS finger width, PMOS finger width) of one inverter stage; shared by the netlist
+    and the layout so both carry the same devices. NMOS and PMOS get the same finger count (the
+    layout stacks their drains); widths per finger are snapped to the grid and the netlist
+    writes w = nf x finger width."""
+    nf = max(1, round(max(wn, wp) / INV_FINGER_TARGET))
+    while nf > 1 and min(wn, wp) / nf < FET_W_MIN:
+        nf -= 1
+    return nf, round(wn / nf / GRID) * GRID, round(wp / nf / GRID) * GRID
 
 
 @dataclass(frozen=True)
@@ -35,6 +49,10 @@ class ClampParams:
     clamp_l: float = param(1.0, lo=0.5, hi=2.0, grid=GRID, unit="um")
     # Planted fault of the EFT paper's Fig. 2(c): NMOS+PMOS regenerative feedback. Never in a product.
     fault_feedback: bool = param(False)
+    # Widths of that fault's pair (docs/hand-analysis.md section 2.8): MPFB must out-drive the first
+    # inverter's NMOS with the rail pulled down by the latched clamp, or the loop lets go.
+    fault_fb_wn: float = param(10.0, lo=0.42, hi=400.0, grid=GRID, unit="um")
+    fault_fb_wp: float = param(200.0, lo=0.42, hi=400.0, grid=GRID, unit="um")
 
     def check(self, path: str = "") -> None:
         where = f"{path}." if path else ""
@@ -45,6 +63,14 @@ class ClampParams:
         if widest > 400.0:
             raise ParamError(f"{where}inv_wp * inv_taper**(inv_stages-1) = {widest:g} um: the last inverter "
                              "stage must be at most 400 um wide; lower inv_taper or inv_wp")
+
+        if self.fault_feedback:
+            nf, wn_f, wp_f = inverter_fingers(self.fault_fb_wn, self.fault_fb_wp)
+            if max(wn_f, wp_f) > FB_FINGER_MAX:
+                raise ParamError(f"{where}fault_fb_wn, fault_fb_wp = {self.fault_fb_wn:g}, {self.fault_fb_wp:g} um: "
+                                 f"{nf} shared fingers of {wn_f:g} / {wp_f:g} um; a finger must be at most "
+                                 f"{FB_FINGER_MAX:g} um: keep fault_fb_wp / fault_fb_wn at most about "
+                                 f"{FB_FINGER_MAX / 0.42:.0f}")
 
     @property
     def r_total_length(self) -> float:

@@ -12,7 +12,7 @@ from pathlib import Path
 
 from blockade import pdk
 from blockade.report import Check
-from blockade.runners import ToolError, run_tool
+from blockade.runners import ToolError, netreduce, run_tool
 
 TOOL = "magic"
 _MARK = "BLOCKADE"
@@ -123,7 +123,9 @@ def extract(gds: Path, cell: str, run_dir: Path, mode: str = "lvs", timeout: flo
 
     mode "lvs": `ext2spice lvs` (devices and connectivity, for netgen);
     "c": parasitic capacitance to ground/coupling (`ext2spice cthresh 0`);
-    "rc": flattened, `extract do resistance; extresist all; ext2spice extresist on` plus C.
+    "rc": flattened, `extract do resistance; extresist all; ext2spice extresist on` plus C, then
+    reduced by blockade.runners.netreduce (exact for DC; the unreduced netlist is kept beside it as
+    <cell>_rc_full.spice).
     Runs its own Magic process (no DRC in it). Diode area/perim are rescaled (fix_diode_scale).
     """
     if mode not in ("lvs", "c", "rc"):
@@ -155,6 +157,10 @@ def extract(gds: Path, cell: str, run_dir: Path, mode: str = "lvs", timeout: flo
     if mode == "rc":
         # the flattened copy is named <cell>_flat: give the subcircuit the real name back
         text = re.sub(rf"\b{re.escape(cell)}_flat\b", cell, text)
+        full = run_dir / f"{cell}_rc_full.spice"
+        full.write_text(fix_diode_scale(text))
+        netreduce.reduce_file(full, out_spice)
+        return out_spice
     out_spice.write_text(fix_diode_scale(text))
     return out_spice
 

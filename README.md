@@ -70,7 +70,11 @@ Blocks marked missing are reported as missing by `signoff`, never as passing. Th
 `wip` marker and run with `pytest -m wip`; `make test` (CI) runs everything else.
 
 The quick form (`--quick`, CI) extracts parasitic capacitance for the extracted view; the full form
-extracts resistance and capacitance (a clamp's full R network is about 120,000 resistors).
+extracts resistance and capacitance (a clamp's full R network is about 120,000 resistors), reduces the
+R network exactly for DC (`blockade/runners/netreduce.py`: about 20,000 resistors for clamp_3v3) and
+checks that each device terminal keeps its DC resistance to the pins (a `netreduce` check in the report).
+The datasheet also lists each clamp's current capability (TLP current at a 5 V rail, per corner) and the
+planted feedback fault's latched rail and current, with a plot (PNG beside datasheet.md).
 
 ## The tile
 

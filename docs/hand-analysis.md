@@ -256,6 +256,69 @@ Fallback if area is short: clamp_l 0.8 with 80 fingers × 50 um.
 - Leakage 86 nA at sf 85 °C [hand, from 21.6 pA/um], so only 14 % margin.
 - Rail about 4.3 V [hand]. Not simulated.
 
+### 2.8 Planted fault: NMOS+PMOS feedback, sizing of the pair [hand + sim]
+
+The fault (EFT paper Fig. 2(c)) adds MNFB (gate on `gate`, drain on `inv2`) and MPFB (gate on `inv2`,
+drain on `inv1`). The EFT pulse fires the clamp; the question is whether the loop *holds* it on
+afterwards. Once latched, the clamp NMOS has Vgs = Vds = VDD and pulls the rail down against the
+supply's 10 Ω until Id(VL) = (Vsup − VL)/10 Ω: VL ≈ 1.2 V (1.62 V supply) to 1.7 V (3.6 V supply), with
+40 to 190 mA of clamp current. At that low rail the loop is a fight on `inv1`:
+- MN1 (8 um, gate on `det`) pulls `inv1` down. Right after the pulse `det` still holds the pre-pulse
+  rail Vsup (τ = 2.7 us); within a few τ it decays to VL.
+- MPFB (gate on `inv2` = 0, source on the rail VL) pulls it up, and must keep `inv1` above the second
+  inverter's trip point Vt2 (0.37–1.0 V at VL).
+
+So W(MPFB) > W = 8 um × In(MN1, Vds = Vt2) / Ip(per um, |Vgs| = VL, |Vds| = VL − Vt2). Two bounds
+(deck `docs/hand/fb_latch.cir`, all five corners, −40/27/125 °C):
+- **W_late** (MN1 gate at VL, the held state, necessary): tt 27 °C 48 um at 1.62 V, 27 um at 3.6 V;
+  worst of the bench corners ss −40 °C 124 um and tt −40 °C 101 um at 1.62 V; sf 125 °C 64 um.
+- **W_early** (MN1 gate at Vsup, the first microseconds; pessimistic, since it ignores MNFB, which keeps
+  `inv2` low while the 13 pF clamp gate is still high): tt 27 °C 140 um at 1.62 V, 92 um at 3.6 V.
+- A PMOS at |Vgs| ≈ 1.2 V is barely above threshold. Cold and the fast-NMOS/slow-PMOS corner are the
+  hard cases: sf −40 °C needs 1.4 mm at 1.62 V (not a bench corner).
+
+**Chosen: MPFB 200 um, MNFB 10 um** (20 fingers of 10 / 0.5 um, `fault_fb_wp`, `fault_fb_wn`): 1.6× W_late
+at the worst bench corner and above W_early at tt.
+
+Measured [sim, EFT bench, true 5 ns edges, positive pulse, both supply ends]:
+- MPFB 96 um recovered at tt 27 °C, 1.62 V.
+- MPFB 120 um latched there (VL 1.22 V, 47.5 mA). So the bench threshold lies between W_late and W_early.
+- MPFB 200 um latched at tt, ss −40 °C, sf 125 °C, ff 125 °C and fs −40 °C, at 3.0/3.6 V and
+  1.62/1.98 V. 30 us after the pulse, tt 3.6 V: VDD 1.80 V, 216 mA; 1.98 V: VDD 1.35 V, 76 mA.
+- The earlier 2 um pair latched only because the six-digit time format had turned the 5 ns edges into
+  steps.
+
+### 2.9 Current capability and R+C extraction [sim]
+
+**Current capability.** The datasheet's capability sweep drives TLP into VDD (0.5 to 4 A, 50 Ω, 100 ns)
+and reads the rail averaged over 70–90 % of the pulse. It reports the current at which that rail reaches
+the 5 V gate rating. Schematic, tt 27 °C: 2.38 V at 0.45 A, 4.26 V at 1.41 A, 5.12 V at 1.90 A, so
+**1.83 A** (0.42 mA/um of clamp NMOS). That is 1.38× the 1.33 A stress level.
+
+**R+C extraction.** Magic `extresist all` gives 123,363 resistors and 31,528 capacitors for clamp_3v3
+(about 220 s of Magic on a loaded machine). `blockade.runners.netreduce` removes the interior nodes by
+star-mesh elimination, which is exact for DC. The elimination runs lowest degree first and stops at
+degree 16. Result: 20,175 resistors on 2,252 nodes, and 729 capacitors.
+- The DC resistance from each of the 189 device terminals on VDD to the VDD pin is identical before
+  and after (2.135 to 227.4 Ω; ngspice, one operating point per terminal).
+- Dropping small fill-in conductances was tried and rejected: it moved terminal resistances by 11 % at
+  a 1e-4 threshold.
+- A bench deck on the reduced R+C view runs 3 to 6× longer than on the C-only view, even with ngspice's
+  KLU solver; without KLU it is 7×. So CI's quick form keeps the C-only view, and the full form uses
+  the reduced R+C view.
+
+**Finding on the R+C view (open).** At tt, the HBM +2 kV rail peaks at **5.36 V** (gear and KLU; trap
+gave 5.40 V) against 4.06 V on the C-only and schematic views. The peak comes 0.58 ns into the edge,
+before the clamp is fully on.
+- Shorting the gate net alone brings it to 5.07 V.
+- Shorting VDD and VSS alone also brings it to 5.07 V.
+- Shorting VDD, VSS and gate gives 4.72 V; shorting every net gives 4.06 V.
+
+The distributed resistance of the chain and the gate thus delays turn-on by a fraction of a
+nanosecond, and the HBM edge charges the rail past 5 V in that time. On the R+C view the full form therefore fails
+`clamp_stress_vdd` (measured on that HBM deck at tt; the other corners were not run) until the layout strengthens the gate and chain wiring (both-end
+poly straps on the clamp fingers, wider chain tracks).
+
 ## 3. Trim interface
 
 Devices: driver in the 1.8 V domain (VDD1/VSS1), receiver in the 3.3 V domain (VDD2/VSS2), all
