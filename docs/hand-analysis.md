@@ -293,7 +293,8 @@ Measured [sim, EFT bench, true 5 ns edges, positive pulse, both supply ends]:
 **Current capability.** The datasheet's capability sweep drives TLP into VDD (0.5 to 4 A, 50 Ω, 100 ns)
 and reads the rail averaged over 70–90 % of the pulse. It reports the current at which that rail reaches
 the 5 V gate rating. Schematic, tt 27 °C: 2.38 V at 0.45 A, 4.26 V at 1.41 A, 5.12 V at 1.90 A, so
-**1.83 A** (0.42 mA/um of clamp NMOS). That is 1.38× the 1.33 A stress level.
+**1.83 A** (0.42 mA/um of clamp NMOS). That is 1.38× the 1.33 A stress level. On the C-extracted view at 27 °C (quick
+sign-off, both instances alike): tt 1.83 A, fast NMOS (sf) 1.88 A, ss 1.79 A.
 
 **R+C extraction.** Magic `extresist all` gives 123,363 resistors and 31,528 capacitors for clamp_3v3
 (about 220 s of Magic on a loaded machine). `blockade.runners.netreduce` removes the interior nodes by
