@@ -25,7 +25,7 @@ class Instance:
 
 
 BLOCK_NAMES = ("clamp", "trim_if", "bandgap", "calibration")
-MISSING = ("trim_if", "bandgap", "calibration")
+MISSING = ("trim_if", "bandgap")
 
 
 def instances(tp: TileParams, block: str | None = None) -> list[Instance]:
@@ -39,6 +39,13 @@ def instances(tp: TileParams, block: str | None = None) -> list[Instance]:
         for p in (tp.clamp_3v3, tp.clamp_1v8):
             out.append(Instance("clamp", p.name, p, clamp_netlist.write_netlist, clamp_layout.build_clamp,
                                 clamp_layout.clamp_lef, clamp_benches.run_clamp_benches))
+    if block in (None, "calibration"):
+        from blockade.calibration import benches as cal_benches
+        from blockade.calibration import comparator as cal_netlist
+        from blockade.calibration import layout as cal_layout
+        p = tp.calibration
+        out.append(Instance("calibration", p.name, p, cal_netlist.write_netlist, cal_layout.build_comparator,
+                            cal_layout.comparator_lef, cal_benches.run_calibration_benches))
     return out
 
 

@@ -2,6 +2,7 @@
 (cache, failed build, failed load) and one closed-loop co-simulation with the bench stand-in."""
 from __future__ import annotations
 
+import dataclasses
 import shutil
 import subprocess
 from pathlib import Path
@@ -23,7 +24,9 @@ def test_params_and_netlist():
     assert f".subckt {p.name} {' '.join(PORTS)}" in text
     assert "sky130_fd_pr__nfet_g5v0d10v5" in text and "sky130_fd_pr__nfet_01v8" in text
     with pytest.raises(ParamError, match="pair_w / pair_nf"):
-        from_dict(CalibrationParams, {"pair_w": 1.0, "pair_nf": 4})
+        from_dict(CalibrationParams, {"pair_w": 1.0, "pair_nf": 24, "hold_fingers": 12})
+    with pytest.raises(ParamError, match="hold_fingers"):
+        from_dict(CalibrationParams, {"pair_nf": 4})
     with pytest.raises(ParamError, match="clock_period"):
         from_dict(CalibrationParams, {"clock_period": 1.0})
 
@@ -31,7 +34,8 @@ def test_params_and_netlist():
 def test_deck_port_order(tmp_path):
     """d_cosim: inputs first, then outputs, in calib_ctrl's declaration order, vectors MSB first."""
     src = cosim.CONTROLLER_V.read_text()
-    head = src[src.index("module calib_ctrl"):src.index(");")]
+    at = src.index("module calib_ctrl")
+    head = src[at:src.index(");", at)]
     decl = [ln.split("//")[0].strip().rstrip(",") for ln in head.splitlines()[1:]]
     names = []
     for d in decl:
@@ -45,6 +49,8 @@ def test_deck_port_order(tmp_path):
     assert names == cosim.INPUTS + cosim.OUTPUTS
     deck = cosim.cosim_deck(CalibrationParams(), cosim.standin_analog(), tmp_path / "x.so", tmp_path / "c.spice",
                             "tt", 27.0, 3.3, 1.8, 5)
+    # the comparator's HOLD input comes from the controller's hold output
+    assert next(ln for ln in deck.splitlines() if ln.startswith("XCMP")).split()[7] == "hold"
     adut = next(ln for ln in deck.splitlines() if ln.startswith("ADUT"))
     assert adut.split("] [")[0].split() == ["ADUT", "[" + "d_clk"] + [f"d_{n}" for n in cosim.INPUTS[1:]]
     # start code 5 = 00101, MSB first
@@ -107,18 +113,97 @@ def test_failed_load_names_tool_and_log(tmp_path):
     assert e.tool == "ngspice d_cosim" and Path(e.log).is_file() and str(e.log) in str(e)
 
 
+def _standin_vref(code: int, run_dir: Path) -> float:
+    """DC VREF of the stand-in at one code (its switch tree shifts the taps a little)."""
+    from blockade.runners.ngspice import lib_include, run_deck
+    side = cosim.standin_analog()
+    lines = [f"* stand-in tap at code {code}", lib_include("tt"), side.text, "VDD2 vdd2 0 3.3", *side.lines]
+    lines += [f"VC{b} c{b} 0 {3.3 if (code >> b) & 1 else 0}" for b in range(cosim.BITS)]
+    lines += [".control", "op", "let vtap = v(vref)", "print vtap", ".endc", ".end"]
+    return run_deck("\n".join(lines) + "\n", run_dir, f"tap_{code}", expect=["vtap"])["vtap"]
+
+
 @pytest.mark.tools
 @needs_verilator
-def test_cosim_standin_lands_and_fails_out_of_range(tmp_path):
-    """Closed loop with the stand-in (real comparator, real switches and ladder): from both ends it
-    lands on the code just above 1.200 V; an external reference above the ladder gives FAIL, code 31."""
+def test_cosim_standin_lands_on_nearer_code_and_fails_out_of_range(tmp_path):
+    """Closed loop with the stand-in (real comparator with its track-and-hold, real switches and
+    ladder): a reference 0.3 of the step from VREF(16) to VREF(17) lands on 16 (a search that keeps
+    the code above the reference would give 17), 0.7 of it on 17, from both ends of the code range; a
+    reference above the ladder gives FAIL with the code pinned at 31."""
+    from concurrent.futures import ThreadPoolExecutor
     p = CalibrationParams()
-    step = cosim.StandIn().vladder / cosim.StandIn().units_total
-    lo = cosim.run_one(p, cosim.standin_analog(), tmp_path, 0)
-    hi = cosim.run_one(p, cosim.standin_analog(), tmp_path, 31)
-    for r in (lo, hi):
-        assert r.done and not r.fail and r.cycles is not None and r.cycles <= cosim.max_cycles()
-        assert 1.200 < r.vref < 1.200 + 1.5 * step, r
-    assert lo.code == hi.code
-    out = cosim.run_one(p, cosim.standin_analog(), tmp_path / "out", 16, vext=1.35)
-    assert out.fail and not out.done and out.code == 31
+    so = cosim.build_model()
+    v16, v17 = _standin_vref(16, tmp_path), _standin_vref(17, tmp_path)
+    cases = {(31, 0.3): v16 + 0.3 * (v17 - v16), (0, 0.7): v16 + 0.7 * (v17 - v16), (16, "out"): 1.35}
+    with ThreadPoolExecutor(3) as pool:
+        futs = {k: pool.submit(cosim.run_one, p, cosim.standin_analog(), tmp_path / f"{k[0]}_{k[1]}", k[0],
+                               vext=v, so=so) for k, v in cases.items()}
+        runs = {k: f.result() for k, f in futs.items()}
+    for (sc, frac), r in runs.items():
+        if frac == "out":
+            assert r.fail and not r.done and r.code == 31, r
+            continue
+        assert r.done and not r.fail and r.cycles is not None and r.cycles <= cosim.max_cycles(), r
+        assert r.code == (16 if frac < 0.5 else 17), (sc, frac, r)
+
+
+@pytest.mark.tools
+def test_midpoint_decision_sits_at_the_middle_of_the_bracket(tmp_path):
+    """The track-and-hold comparison (HOLD, then the other code) trips at the bracket's midpoint:
+    within 0.1 of a step, mean of both bracket orders (the comparator's own offset cancels), tt."""
+    from blockade.calibration import benches
+    p = CalibrationParams()
+    inc = cosim.write_comparator(p, tmp_path)
+    fig = benches.run_midpoint(p, inc, tmp_path, ["tt"], workers=2)["tt"]
+    mean = (fig["frac_up"] + fig["frac_dn"]) / 2
+    assert abs(mean - 0.5) < 0.1, fig
+    # with the INP side split in two equal parts the drag of SA moves the threshold off the middle
+    half = dataclasses.replace(p, hold_fingers=p.pair_nf // 2)
+    inc = cosim.write_comparator(half, tmp_path / "half")
+    fig = benches.run_midpoint(half, inc, tmp_path / "half", ["tt"], workers=2)["tt"]
+    assert (fig["frac_up"] + fig["frac_dn"]) / 2 > 0.6, fig
+
+
+# ---------------------------------------------------------------- rows in CI's short form
+
+@pytest.fixture(scope="module")
+def quick_rows():
+    """comparator_offset and cal_lands in the quick form (benches.FORMS) on the schematic and on the
+    extracted comparator (parasitic C), with the trim interface and the bandgap as transistor netlists."""
+    from blockade import flow
+    from blockade.calibration import benches
+    from blockade.calibration.layout import write_gds as write_comparator_gds
+    from blockade.checker import judge
+    from blockade.runners import magic
+    from blockade.spec import load_spec
+    p = CalibrationParams()
+    run = build_dir() / "test_calibration" / "rows"
+    shutil.rmtree(run, ignore_errors=True)
+    gds = write_comparator_gds(p, run / f"{p.name}.gds")
+    ref = run / f"{p.name}.spice"
+    ref.write_text(write_netlist(p))
+    ext = flow.match_port_order(magic.extract(gds, p.name, run / "ext", "c"), p.name, ref.read_text())
+    ms = benches.run_calibration_benches(p, None, "schematic", None, True, run / "schematic", workers=2)
+    ms += benches.run_calibration_benches(p, ext, "extracted", None, True, run / "extracted", workers=2)
+    return judge(load_spec(), ms)
+
+
+def _rows(rows, row_id, corner_prefix):
+    out = [r for r in rows if r["row"] == row_id and r["corner"].startswith(corner_prefix)]
+    assert out, (row_id, corner_prefix, [(r["row"], r["corner"]) for r in rows])
+    return out
+
+
+@pytest.mark.tools
+@needs_verilator
+def test_comparator_offset_row(quick_rows):
+    for r in _rows(quick_rows, "comparator_offset", "tt_mm"):
+        assert r["pass"], r
+
+
+@pytest.mark.tools
+@needs_verilator
+@pytest.mark.parametrize("corner", ["tt", "ff", "ss", "mc"])
+def test_cal_lands_row(quick_rows, corner):
+    for r in _rows(quick_rows, "cal_lands", corner):
+        assert r["pass"] and "NOT DONE" not in r["note"], r

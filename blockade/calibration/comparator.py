@@ -1,8 +1,19 @@
 """SPICE subcircuit of the calibration comparator and its down-shifter (LVS reference and sim netlist).
 
 Ports: VDD2 VSS2 (3.3 V analog domain), INP (VREF), INN (external reference), VDD1 VSS1 (1.8 V
-domain), OUT (1.8 V logic, high when INP > INN). Internal nets: PB (bias), TAIL, N1, N2 (first
-stage), O1 (second stage), O2 (3.3 V inverter), O3 (down-shifter), RB_k (bias resistor string).
+domain), HOLD (1.8 V logic from the controller), OUT (1.8 V logic, high when the INP side is above
+INN). Internal nets: PB (bias), TAIL, N1, N2 (first stage), SA (held input), O1 (second stage),
+O2 (3.3 V inverter), O3 (down-shifter), RB_k (bias resistor string).
+
+Track-and-hold for the nearer-code decision: the INP side of the input pair is two parts, MP1A
+(hold_fingers of the pair_nf fingers) on SA and MP1B on INP. A thin-oxide PMOS switch joins SA to
+INP while HOLD = 0 (the pair then is one ordinary pair on INP); HOLD = 1 opens it and SA keeps VREF
+of the code the controller held. After the controller moves to the other code of its bracket, the
+first stage compares a weighted mean of VREF(X) on SA and VREF(Y) on INP with INN. SA does not stay
+at VREF(X): when INP steps, the tail follows and drags SA by a fraction of the step through MP1A's
+gate-source capacitance (measured 0.40 with equal parts). Giving MP1A more of the INP side than
+half balances that drag, so the threshold sits at the midpoint of the bracket (benches.run_midpoint
+measures where it sits, in fractions of the step).
 """
 from __future__ import annotations
 
@@ -10,7 +21,7 @@ from blockade import pdk
 from blockade.calibration.params import CalibrationParams
 from blockade.spice import Subckt
 
-PORTS = ["VDD2", "VSS2", "INP", "INN", "VDD1", "VSS1", "OUT"]
+PORTS = ["VDD2", "VSS2", "INP", "INN", "VDD1", "VSS1", "HOLD", "OUT"]
 RES_0P35 = "sky130_fd_pr__res_xhigh_po_0p35"
 
 
@@ -24,9 +35,16 @@ def comparator_subckt(p: CalibrationParams) -> Subckt:
     for k in range(p.bias_r_n):
         sc.res(f"RB{k}", nodes[k], nodes[k + 1], "VSS2", RES_0P35, p.bias_r_l)
     sc.mos("MPT", "TAIL", "PB", "VDD2", "VDD2", P, p.bias_w * p.tail_m, p.bias_l, p.tail_m)
-    # First stage: PMOS pair, NMOS mirror load (diode on the INP side).
-    sc.mos("MP1", "N1", "INP", "TAIL", "VDD2", P, p.pair_w, p.pair_l, p.pair_nf)
+    # First stage: PMOS pair (INP side in two parts, MP1A on the held node SA), NMOS mirror load
+    # (diode on the INP side).
+    nf_a = p.hold_fingers
+    nf_b = p.pair_nf - nf_a
+    sc.mos("MP1A", "N1", "SA", "TAIL", "VDD2", P, p.pair_w * nf_a / p.pair_nf, p.pair_l, nf_a)
+    sc.mos("MP1B", "N1", "INP", "TAIL", "VDD2", P, p.pair_w * nf_b / p.pair_nf, p.pair_l, nf_b)
     sc.mos("MP2", "N2", "INN", "TAIL", "VDD2", P, p.pair_w, p.pair_l, p.pair_nf)
+    # Track-and-hold switch (thin oxide: on with its gate at VSS1 and 1.2 V on its source; its
+    # n-well on VDD1 keeps the oxide within 1.8 V).
+    sc.mos("MPS", "SA", "HOLD", "INP", "VDD1", pdk.PFET_1V8, p.sw_w, p.sw_l, 1)
     sc.mos("MN3", "N1", "N1", "VSS2", "VSS2", N, p.load_w, p.load_l, p.load_nf)
     sc.mos("MN4", "N2", "N1", "VSS2", "VSS2", N, p.load_w, p.load_l, p.load_nf)
     # Second stage: NMOS common source, PMOS current source. O1 low when INP > INN.

@@ -34,19 +34,22 @@ CONTROLLER_V = HERE / "calib_ctrl.v"
 TB_V = HERE / "tb_calib_ctrl.v"
 TOP = "calib_ctrl"
 BITS = 5
-STATES = {0: "IDLE", 1: "GROW", 2: "SHRINK", 3: "DONE", 4: "FAIL"}
+STATES = {0: "IDLE", 1: "GROW", 2: "SHRINK", 3: "DONE", 4: "FAIL", 5: "HOLD", 6: "MID"}
 # calib_ctrl ports in declaration order (d_cosim order: inputs, then outputs; vectors MSB first).
 INPUTS = ["clk", "rst_n", "start", "pol", "cmp"] + [f"start_code{b}" for b in range(BITS - 1, -1, -1)]
-OUTPUTS = [f"code{b}" for b in range(BITS - 1, -1, -1)] + ["busy", "done", "fail", "state2", "state1", "state0"]
+OUTPUTS = [f"code{b}" for b in range(BITS - 1, -1, -1)] + ["hold", "busy", "done", "fail", "state2", "state1", "state0"]
 # Upper bound of clock cycles from start to DONE/FAIL: see max_cycles(); the unit TB measures the real one.
 LOAD_FAIL_RE = re.compile(r"failed to load simulation binary|Cannot open shared library", re.I)
 
 
 def max_cycles() -> int:
-    """Bound on decisions: GROW doubles 1,2,4,8,16 (<= 6 moves before a reversal or an end), SHRINK
-    halves from at most 16 (each step size walks at most 2 moves before the next reversal) plus the
-    final decision: 6 + 2*5 + 2 = 18."""
-    return 18
+    """Transient bound, in clock cycles from start to DONE/FAIL. With a comparator that answers the
+    same at the same code, the unit bench measures at most 17 (every start code and bracket). Near
+    its threshold a real comparator may answer differently on two visits of one code (its slow
+    small-overdrive settling remembers the previous code), which adds moves at the same step; the
+    step never grows in SHRINK, so the search still ends. 32 leaves room for that; the run stops
+    one cycle after DONE anyway, so the bound costs nothing when the search is short."""
+    return 32
 
 
 # ------------------------------------------------------------------------------ Verilator model
@@ -203,12 +206,7 @@ class Timing:
     period: float
     t_start: float          # start rises (between clock edges)
     t_first_edge: float     # first rising clock edge that sees start
-    t_stop: float
-
-    @property
-    def t_meas(self) -> float:
-        """Where the final values are read: a quarter period before the end (inside the run)."""
-        return self.t_stop - 0.25 * self.period
+    t_stop: float           # bound: the run stops one period after DONE/FAIL, or here
 
 
 def timing(p: CalibrationParams) -> Timing:
@@ -218,13 +216,19 @@ def timing(p: CalibrationParams) -> Timing:
 
 
 def cosim_deck(p: CalibrationParams, analog: AnalogSide, so: Path, comparator: Path, section: str,
-               temp: float, vdd2: float, vdd1: float, start_code: int, vext: float = 1.200) -> str:
+               temp: float, vdd2: float, vdd1: float, start_code: int, vext: float = 1.200,
+               seed: int | None = None) -> str:
+    """One closed-loop run. seed: a Monte Carlo run (section must then be the lib's `mc`, process and
+    mismatch, as the bandgap's Monte Carlo): `setseed seed; mc_source` before the transient."""
     if not 0 <= start_code < 2 ** BITS:
         raise ValueError(f"start code {start_code}: allowed 0..{2 ** BITS - 1}")
     tm = timing(p)
     T, tr = tm.period, tm.period / 100
-    lines = [f"* calibration co-simulation: {analog.name}, start code {start_code}, {section}",
-             lib_include(section), f'.include "{comparator}"']
+    lines = [f"* calibration co-simulation: {analog.name}, start code {start_code}, {section}"
+             + (f", seed {seed}" if seed is not None else ""), lib_include(section)]
+    if seed is not None:
+        lines.append(".param MC_MM_SWITCH=1")
+    lines.append(f'.include "{comparator}"')
     lines += [f'.include "{inc}"' for inc in analog.includes]
     if analog.text:
         lines.append(analog.text)
@@ -241,7 +245,7 @@ def cosim_deck(p: CalibrationParams, analog: AnalogSide, so: Path, comparator: P
         lines.append(f"VSC{b} start_code{b} 0 {fmt(vdd1 if (start_code >> b) & 1 else 0.0)}")
     lines += [
         "* comparator (transistor level, 3.3 V) with its down-shifter to the 1.8 V domain",
-        f"XCMP vdd2 0 vref vext vdd1 0 cmp {p.name}",
+        f"XCMP vdd2 0 vref vext vdd1 0 hold cmp {p.name}",
         "* analog side",
         *analog.lines,
         "* bridges and the Verilator model",
@@ -254,20 +258,37 @@ def cosim_deck(p: CalibrationParams, analog: AnalogSide, so: Path, comparator: P
         f"[{' '.join(f'c{b}' for b in range(BITS - 1, -1, -1))}] dac_code",
         f".model dac_code dac_bridge(out_low=0 out_high="
         f"{fmt(vdd1 if analog.code_high == 'vdd1' else vdd2)} t_rise={fmt(tr)} t_fall={fmt(tr)})",
-        "AFLAG [d_busy d_done d_fail d_state2 d_state1 d_state0] [busy done fail st2 st1 st0] dac18",
+        "AFLAG [d_hold d_busy d_done d_fail d_state2 d_state1 d_state0] [hold busy done fail st2 st1 st0] dac18",
         f".model dac18 dac_bridge(out_low=0 out_high={fmt(vdd1)} t_rise={fmt(tr)} t_fall={fmt(tr)})",
         "",
         ".control",
         f"option temp={fmt(temp)}",
+    ]
+    if seed is not None:
+        lines += [f"setseed {seed}", "mc_source"]
+    # Run until DONE or FAIL rises, then one more clock period (the final code settles), not to the
+    # bound t_stop: most searches end in half of it.
+    half = fmt(vdd1 / 2)
+    lines += [
+        f"stop when v(done) > {half}",
+        f"stop when v(fail) > {half}",
         f"tran {fmt(T / 50)} {fmt(tm.t_stop)} 0 {fmt(T / 10)}",
-        f"meas tran tdone when v(done)={fmt(vdd1 / 2)} rise=1",
-        f"meas tran vfinal find v(vref) at={fmt(tm.t_meas)}",
+        "let tflag = time[length(time) - 1]",
+        f"if tflag < {fmt(tm.t_stop - T)}",
+        "  delete all",
+        f"  let tend = tflag + {fmt(T)}",
+        "  stop when time > $&tend",
+        "  resume",
+        "end",
+        f"let tmeas = time[length(time) - 1] - {fmt(0.25 * T)}",
+        f"meas tran tdone when v(done)={half} rise=1",
+        "meas tran vfinal find v(vref) at=$&tmeas",
         f"meas tran vstart find v(vref) at={fmt(tm.t_start)}",
-        f"meas tran donef find v(done) at={fmt(tm.t_meas)}",
-        f"meas tran failf find v(fail) at={fmt(tm.t_meas)}",
+        "meas tran donef find v(done) at=$&tmeas",
+        "meas tran failf find v(fail) at=$&tmeas",
     ]
     for b in range(BITS):
-        lines.append(f"meas tran code{b}f find v(c{b}) at={fmt(tm.t_meas)}")
+        lines.append(f"meas tran code{b}f find v(c{b}) at=$&tmeas")
     lines += [".endc", ".end"]
     return "\n".join(lines) + "\n"
 

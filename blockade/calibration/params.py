@@ -25,19 +25,35 @@ class CalibrationParams:
     bias_l: float = param(2.0, lo=0.5, hi=20.0, grid=GRID, unit="um")
     tail_m: int = param(2, lo=1, hi=16, doc="tail PMOS = tail_m bias units")
     src_m: int = param(1, lo=1, hi=16, doc="second-stage PMOS source = src_m bias units")
-    # Input pair (PMOS), total width split in pair_nf fingers. Sized for offset: 3 sigma of the
-    # comparator_offset row scales about as 1/sqrt(W*L) of the pair and the load (measured by
-    # benches.run_offset); L stays within the model bins (L <= 20 um).
-    pair_w: float = param(240.0, lo=0.42, hi=400.0, grid=GRID, unit="um")
+    # Input pair (PMOS), total width split in pair_nf fingers (the INP side in two halves, see
+    # comparator.py). Sized for offset, measured by benches.run_offset (40 seeds, 3 sigma): pair
+    # 240 um / load 32 um gave 1.12 mV, pair 400 um 0.94 mV, load 64 um 1.08 mV, pair 480 um + load
+    # 96 um 0.80 mV, pair 560 um + load 96 um 0.77 mV. The pair dominates; L stays within the model
+    # bins (L <= 20 um). With the matched second stage below: 0.80 mV at 480 um; but the same 480 um
+    # pair extracted from the layout (48 one-finger devices, other random draws) gave 0.99 mV: 40
+    # seeds estimate sigma to about +-11 %, so the pair is sized for 0.70 mV (720 um), not 0.8.
+    pair_w: float = param(720.0, lo=0.42, hi=800.0, grid=GRID, unit="um")
     pair_l: float = param(20.0, lo=0.5, hi=20.0, grid=GRID, unit="um")
-    pair_nf: int = param(12, lo=1, hi=40)
+    pair_nf: int = param(36, lo=2, hi=40)
+    # Fingers of the INP side on the held node SA (MP1A); the rest (MP1B) on INP. With a 24-finger
+    # pair, 12 put the nearer-code threshold at 0.68 of the bracket (SA dragged by the step), 17 at
+    # 0.44, 16 at 0.48..0.51 (benches.run_midpoint, tt/ff/ss, mean of both bracket orders); with 36
+    # fingers, 24 (the same two thirds) at 0.475..0.49 (tt, ss).
+    hold_fingers: int = param(24, lo=1, hi=39)
+    # Track-and-hold switch (pfet_01v8, gate on HOLD): small, so its charge injection into SA is small.
+    sw_w: float = param(0.42, lo=0.42, hi=5.0, grid=GRID, unit="um")
+    sw_l: float = param(0.15, lo=0.15, hi=2.0, grid=GRID, unit="um")
     # NMOS mirror load.
-    load_w: float = param(32.0, lo=0.42, hi=100.0, grid=GRID, unit="um")
+    load_w: float = param(96.0, lo=0.42, hi=100.0, grid=GRID, unit="um")
     load_l: float = param(20.0, lo=0.5, hi=20.0, grid=GRID, unit="um")
-    load_nf: int = param(4, lo=1, hi=20)
-    # Second stage NMOS.
-    cs_w: float = param(16.0, lo=0.42, hi=100.0, grid=GRID, unit="um")
-    cs_l: float = param(16.0, lo=0.5, hi=20.0, grid=GRID, unit="um")
+    load_nf: int = param(12, lo=1, hi=20)
+    # Second stage NMOS: the load's W/L (4.8) at the load's current (src_m = tail_m / 2 units), so
+    # that N2 = N1 at the trip point and the comparator has no systematic offset (16/16 um gave a
+    # mean offset of 0.55 mV over the 40 seeds, 19.2/4 um 0.02 mV). Short and small, because its gate
+    # loads N2, the first stage's high-impedance output: 96/20 um (same mean) made a decision at 5 mV
+    # overdrive take longer than the 20 us clock period after a long stay on the other side.
+    cs_w: float = param(19.2, lo=0.42, hi=100.0, grid=GRID, unit="um")
+    cs_l: float = param(4.0, lo=0.5, hi=20.0, grid=GRID, unit="um")
     cs_nf: int = param(2, lo=1, hi=20)
     # 3.3 V inverter (thick oxide).
     inv_wn: float = param(1.0, lo=0.42, hi=20.0, grid=GRID, unit="um")
@@ -62,6 +78,8 @@ class CalibrationParams:
 
     def check(self, path: str = "") -> None:
         where = f"{path}." if path else ""
+        if not 1 <= self.hold_fingers < self.pair_nf:
+            raise ParamError(f"{where}hold_fingers = {self.hold_fingers}: allowed 1 to pair_nf - 1 = {self.pair_nf - 1}")
         for f in ("pair", "load", "cs"):
             w, nf = getattr(self, f"{f}_w"), getattr(self, f"{f}_nf")
             if w / nf < 0.42 - 1e-9:

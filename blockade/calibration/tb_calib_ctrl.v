@@ -1,9 +1,10 @@
 // Unit test bench of calib_ctrl (Verilator --binary --timing). A monotonic, non-uniform trim model
-// (fine steps in the middle, coarse at the ends, like a tap ladder) and an ideal comparator stand
-// for the analog side. For both polarities, every start code and targets between every pair of
-// adjacent codes plus targets beyond both ends, it checks: the search ends; DONE holds the code of
-// the bracket with cmp = 1; FAIL pins the code at the right end; states visited; reset mid-search;
-// DONE holds while start is high and returns to IDLE when it drops; a restart from DONE works.
+// (fine steps in the middle, coarse at the ends, like a tap ladder) and an ideal comparator with a
+// track-and-hold on one half of its input pair stand for the analog side. For both polarities, every
+// start code and targets at 1/4 and 3/4 between every pair of adjacent codes (and 1 uV off each level)
+// plus targets beyond both ends, it checks: the search ends; DONE holds the code NEAREST the target;
+// FAIL pins the code at the right end; states visited; reset mid-search; DONE holds while start is
+// high and returns to IDLE when it drops; a restart from DONE works.
 // Prints "TB PASS" and the cycle counts, or stops with $fatal.
 `timescale 1ns / 1ps
 module tb_calib_ctrl;
@@ -14,12 +15,16 @@ module tb_calib_ctrl;
     reg  [4:0] start_code = 5'd0;
     integer    target = 0;                 // external reference, uV
     wire [4:0] code;
-    wire       busy, done, fail;
+    wire       hold, busy, done, fail;
     wire [2:0] state;
-    wire       cmp = vref(code) > target;
+    // Track-and-hold half of the pair: follows VREF while hold = 0, keeps it while hold = 1.
+    integer    held = 0;
+    wire [31:0] half_a = hold ? held : vref(code);
+    wire       cmp = (half_a + vref(code)) > 2 * target;
+    always @(posedge clk) if (!hold) held <= vref(code);
 
     calib_ctrl dut (.clk(clk), .rst_n(rst_n), .start(start), .pol(pol), .cmp(cmp),
-                    .start_code(start_code), .code(code), .busy(busy), .done(done), .fail(fail),
+                    .start_code(start_code), .code(code), .hold(hold), .busy(busy), .done(done), .fail(fail),
                     .state(state));
 
     always #5 clk = ~clk;
@@ -38,7 +43,11 @@ module tb_calib_ctrl;
     endfunction
 
     integer seen [0:7];
-    integer sc, tk, p, cyc, maxcyc, want, runs, fails_seen;
+    function automatic integer absdiff(input integer a, input integer b);
+        absdiff = (a > b) ? a - b : b - a;
+    endfunction
+
+    integer sc, tq, p, cyc, maxcyc, mincyc, want, runs, fails_seen;
     integer cycles_to_done [0:31];
 
     always @(posedge clk) seen[state] <= seen[state] + 1;
@@ -49,7 +58,7 @@ module tb_calib_ctrl;
             start_code = scode[4:0];
             target = tgt;
             start = 1'b1;
-            ncyc = 0;
+            ncyc = 1;       // rising edges from the first that sees start to the one entering DONE/FAIL
             @(negedge clk);
             while (!done && !fail) begin
                 @(negedge clk);
@@ -75,6 +84,7 @@ module tb_calib_ctrl;
     initial begin
         for (sc = 0; sc < 8; sc = sc + 1) seen[sc] = 0;
         maxcyc = 0;
+        mincyc = 1000;
         runs = 0;
         fails_seen = 0;
         repeat (3) @(negedge clk);
@@ -82,20 +92,28 @@ module tb_calib_ctrl;
         for (p = 1; p >= 0; p = p - 1) begin
             pol = p[0];
             for (sc = 0; sc < 32; sc = sc + 1) begin
-                // targets: midway between every adjacent pair, 1 uV above each level, and beyond the ends
-                for (tk = -1; tk < 32; tk = tk + 1) begin : one_target
-                    integer t, lo, hi, c;
+                // targets: 1/4 and 3/4 between every adjacent pair and 1 uV above / below each
+                // level (frac 0..3), and beyond both ends (tk = -1, 31)
+                for (tq = -4; tq < 128; tq = tq + 1) begin : one_target
+                    integer t, lo, hi, c, tk, fr;
+                    tk = (tq < 0) ? -1 : tq / 4;
+                    fr = (tq < 0) ? 0 : tq % 4;
                     lo = (tk < 0) ? vlevel(0) - 20000 : vlevel(tk);
                     hi = (tk >= 31) ? vlevel(31) + 20000 : vlevel(tk + 1);
-                    t = (tk < 0 || tk >= 31) ? ((tk < 0) ? lo : hi) : (lo + hi) / 2;
+                    if (tk < 0 || tk >= 31) t = (tk < 0) ? lo : hi;
+                    else t = (fr == 0) ? lo + 1 : (fr == 1) ? lo + (hi - lo) / 4
+                           : (fr == 2) ? lo + 3 * (hi - lo) / 4 : hi - 1;
                     run_one(sc, t, cyc);
                     runs = runs + 1;
                     if (cyc > maxcyc) maxcyc = cyc;
-                    // expected: the code with cmp = 1 next to the reversal
-                    want = -1;
-                    for (c = 0; c < 32; c = c + 1)
-                        if (vref(c[4:0]) > t && (want < 0 || vref(c[4:0]) < vref(want[4:0]))) want = c;
-                    if (tk < 0) begin
+                    if (done && cyc < mincyc) mincyc = cyc;
+                    // expected: the code nearest the target
+                    want = 0;
+                    for (c = 1; c < 32; c = c + 1)
+                        if (absdiff(vref(c[4:0]), t) < absdiff(vref(want[4:0]), t)) want = c;
+                    if ((tk < 0 || tk >= 31) && fr != 0) begin
+                        // the end targets run once
+                    end else if (tk < 0) begin
                         // every code above target: unreachable below, pinned at the lowest-VREF end
                         if (!fail || code != (pol ? 5'd0 : 5'd31))
                             $fatal(1, "low target: want FAIL at the low end; start %0d pol %0d code %0d", sc, pol, code);
@@ -109,17 +127,17 @@ module tb_calib_ctrl;
                             $fatal(1, "start %0d target %0d pol %0d: got code %0d done %0d, want %0d",
                                    sc, t, pol, code, done, want);
                     end
-                    if (tk == 15 && p == 1) cycles_to_done[sc] = cyc;
+                    if (tk == 15 && fr == 1 && p == 1) cycles_to_done[sc] = cyc;
                     finish_one();
                 end
             end
         end
         // Restart from DONE without reset (new start code, same target), and a reset mid-search.
         pol = 1'b1;
-        run_one(0, (vlevel(16) + vlevel(17)) / 2, cyc);
-        if (!done || code != 5'd17) $fatal(1, "first run before restart: code %0d", code);
+        run_one(0, vlevel(16) + (vlevel(17) - vlevel(16)) / 4, cyc);
+        if (!done || code != 5'd16) $fatal(1, "first run before restart: code %0d", code);
         finish_one();
-        run_one(31, (vlevel(3) + vlevel(4)) / 2, cyc);
+        run_one(31, vlevel(3) + 3 * (vlevel(4) - vlevel(3)) / 4, cyc);
         if (!done || code != 5'd4) $fatal(1, "restart: code %0d", code);
         finish_one();
         start_code = 5'd0;
@@ -135,14 +153,14 @@ module tb_calib_ctrl;
         rst_n = 1'b1;
         start = 1'b0;
         @(negedge clk);
-        for (sc = 0; sc < 5; sc = sc + 1)
+        for (sc = 0; sc < 7; sc = sc + 1)
             if (seen[sc] == 0) $fatal(1, "state %0d never visited", sc);
-        $write("cycles (target between codes 15 and 16, pol 1) by start code:");
+        $write("cycles (target 1/4 from code 15 to 16, pol 1) by start code:");
         for (sc = 0; sc < 32; sc = sc + 1) $write(" %0d", cycles_to_done[sc]);
         $write("\n");
-        $display("states visited: IDLE %0d GROW %0d SHRINK %0d DONE %0d FAIL %0d",
-                 seen[0], seen[1], seen[2], seen[3], seen[4]);
-        $display("TB PASS runs=%0d fails=%0d max_cycles=%0d", runs, fails_seen, maxcyc);
+        $display("states visited: IDLE %0d GROW %0d SHRINK %0d DONE %0d FAIL %0d HOLD %0d MID %0d",
+                 seen[0], seen[1], seen[2], seen[3], seen[4], seen[5], seen[6]);
+        $display("TB PASS runs=%0d fails=%0d cycles to DONE min %0d, max (DONE or FAIL) %0d", runs, fails_seen, mincyc, maxcyc);
         $finish;
     end
 endmodule

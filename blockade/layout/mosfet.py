@@ -1,4 +1,7 @@
-"""Multi-finger 5 V MOSFET (nfet_g5v0d10v5 / pfet_g5v0d10v5) drawn from plain layers.
+"""Multi-finger MOSFET drawn from plain layers: thick oxide (nfet_g5v0d10v5 / pfet_g5v0d10v5, the
+default) or thin oxide (nfet_01v8 / pfet_01v8, MosSpec.thick = False: no hvntm, gate length from
+0.15 um; the caller keeps it outside hvi). The spacings used are the 5 V ones, which are at least
+the 1.8 V ones.
 
 Local frame: diffusion from y = 0 to y = w, fingers (vertical poly gates) left to right, and a
 poly gate bar below the diffusion that ties every gate together (a poly + li bar with a row of
@@ -51,6 +54,7 @@ class MosSpec:
     group_gap: float = 0.0         # diffusion-to-diffusion gap between groups (0: smallest legal)
     bar_ext_left: float = 0.0      # gate bar reaches this far left of the diffusion, um
     nets: tuple[str, str, str] = ("S", "D", "G")   # source, drain, gate net names
+    thick: bool = True             # False: thin-oxide device (no hvntm; poly.1a length)
 
 
 @dataclass
@@ -101,8 +105,9 @@ def mos_array(spec: MosSpec, column_w: int) -> Mos:
     w, l, sd, stripe_w = nm(spec.w), nm(spec.l), nm(spec.sd), max(nm(spec.stripe_w), STRIPE_MIN)
     if w < nm(R.FET_W_MIN):
         raise LayoutError(f"finger width {spec.w} um below {R.FET_W_MIN} um (diff/tap.2)")
-    if l < nm(R.LMIN_MV):
-        raise LayoutError(f"gate length {spec.l} um below {R.LMIN_MV} um (poly.13)")
+    lmin, rule = (R.LMIN_MV, "poly.13") if spec.thick else (R.LMIN_LV, "poly.1a")
+    if l < nm(lmin):
+        raise LayoutError(f"gate length {spec.l} um below {lmin} um ({rule})")
     if sd < SD_MIN:
         raise LayoutError(f"source/drain width {spec.sd} um below {SD_MIN / 1000} um")
     gap = max(nm(spec.group_gap), min_group_gap(spec, column_w))
@@ -121,7 +126,7 @@ def mos_array(spec: MosSpec, column_w: int) -> Mos:
         diff = sh.add(L.DIFF, Box(x, 0, x + nf * (sd + l) + sd, w))
         diffs.append(diff)
         sh.add(implant, diff.grow(nm(R.SDM_ENC)))
-        if spec.kind == "n":
+        if spec.kind == "n" and spec.thick:
             sh.add(L.HVNTM, diff.grow(nm(R.HVNTM_ENC)))
         for k in range(nf + 1):
             sx = x + k * (sd + l)

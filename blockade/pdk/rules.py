@@ -17,9 +17,12 @@ MV_DIFF_TO_TAP = 0.27        # diff/tap.3 MV diffusion to MV tap
 WELL_DIFF_TO_PTAP = 0.76     # diff/tap.20+17,19: MV N-tap / P-diff in N-well to P-tap
 NWELL_MV_SPACE = 2.0         # nwell.8 HV N-well to any other N-well (magic drc(full) "cifspacing mvnwell")
 NWELL_ENC_MV = 0.33          # diff/tap.17, diff/tap.19: N-well overlap of MV P-diff and MV N-tap
+HVI_TO_LV_NWELL = 0.70       # hvi.5 HVI to HVI or LV N-well (magic drc(full) "nwell_or_hvi")
+MV_DIFF_TO_LV_NWELL = 0.825  # hvi.5 + nsd/psd.5 MV diffusion to LV N-well (magic drc(full))
 
 # Poly
 LMIN_MV = 0.50               # poly.13 (also blockade.pdk.LMIN_5V)
+LMIN_LV = 0.15               # poly.1a: thin-oxide (nfet_01v8 / pfet_01v8) gate length
 POLY_TO_DIFF = 0.075         # poly.4
 POLY_TO_TAP = 0.055          # poly.5
 POLY_ENDCAP = 0.13           # poly.8 poly overhang of transistor

@@ -21,7 +21,8 @@ Signals: every block pin of a signal net gets a met4 riser to the channel above 
 two or more pins (VREF to the comparator, the trim bits) is joined by a met3 track there, and a net
 that is a tile pin (VREF, the external reference VEXT, the controller's ports CMP and CODE<k>) ends
 in a met4 pin on the top edge. The controller itself is Verilog (blockade/calibration/calib_ctrl.v):
-its ports to the tile are the tile pins CODE<k> (trim code in) and CMP (comparator out).
+its ports to the tile are the tile pins CODE<k> (trim code in), HOLD (the comparator's track-and-hold,
+in) and CMP (comparator out).
 
 Grounds: VSSA and VSSD join only through the substrate. The 1.8 V clamp sits under a substrate-cut
 marker (blockade.pdk.layers.SUBCUT), so extraction sees its p-substrate as VSSD, not as the global
@@ -56,8 +57,9 @@ PIN_LEN = nm(2.0)            # length of a signal pin at the top edge
 
 SUPPLIES = ("VDDA", "VSSA", "VDDD", "VSSD")
 RAIL_KIND = {"VDDA": "supply", "VSSA": "ground", "VDDD": "supply", "VSSD": "ground"}
-SIGNAL_PINS = ("VREF", "VEXT", "CMP", *[f"CODE{k}" for k in range(TRIM_BITS)])
-PIN_DIRECTION = {"VREF": "OUTPUT", "VEXT": "INPUT", "CMP": "OUTPUT", **{f"CODE{k}": "INPUT" for k in range(TRIM_BITS)}}
+SIGNAL_PINS = ("VREF", "VEXT", "CMP", "HOLD", *[f"CODE{k}" for k in range(TRIM_BITS)])
+PIN_DIRECTION = {"VREF": "OUTPUT", "VEXT": "INPUT", "CMP": "OUTPUT", "HOLD": "INPUT",
+                 **{f"CODE{k}": "INPUT" for k in range(TRIM_BITS)}}
 ROW_ORDER = ("bandgap", "calibration", "trim_if")
 
 # Tile net of every port of a block ("<k>" stands for a bit index). Clamps: VDD/VSS of their domain.
@@ -65,7 +67,7 @@ PORT_NETS = {
     "trim_if": {"VDD1": "VDDD", "VSS1": "VSSD", "VDD2": "VDDA", "VSS2": "VSSA", "D<k>": "CODE<k>", "T<k>": "TRIM<k>"},
     "bandgap": {"VDD": "VDDA", "VSS": "VSSA", "VREF": "VREF", "TRIM<k>": "TRIM<k>"},
     "calibration": {"VDD2": "VDDA", "VSS2": "VSSA", "INP": "VREF", "INN": "VEXT", "VDD1": "VDDD", "VSS1": "VSSD",
-                    "OUT": "CMP"},
+                    "HOLD": "HOLD", "OUT": "CMP"},
 }
 # Supply pins that carry the whole stress pulse: the ground diode pair of the trim interface.
 PEAK_PORTS = {("trim_if", "VSS1"), ("trim_if", "VSS2")}

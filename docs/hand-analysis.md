@@ -460,11 +460,51 @@ PNP sigma from the notes: dVbe σ = 0.10 mV (W3p40). Before trim this moves VBG 
 (0.09 % 1σ), which is trimmed out. The untrimmed spread is dominated by OTA offset × (1 + K): a 1 mV
 offset gives 11 mV, or 0.9 %. That is why the ±6 % span is needed.
 
-> Open point for the calibration issue: the controller as first written lands on the code just above
-> the reference, so its quantisation error is one-sided (0 to 1 LSB, not +-LSB/2). The budget above
-> assumes +-LSB/2; the controller must pick the nearer of the two bracketing codes (for example by a
-> half-LSB comparison offset) or the trim step must shrink. Measured so far: comparator offset 3 sigma
-> 1.143 mV over 40 seeds (above this section's 0.9 mV budget).
+### 4.1 Calibration: search, nearer code, comparator [hand + sim]
+
+**Search (calib_ctrl.v).** A galloping search seeded by the start code, then step halving, then one
+midpoint comparison:
+- GROW: steps of 1, 2, 4, 8, 16 codes in the comparator's direction until the first reversal;
+  SHRINK: the step halves at every reversal. A reversal at a step of 1 brackets the reference between
+  the present code X and the previous one Y.
+- How the start code matters: a pure successive approximation tries 16, 8, 4, ... whatever the start,
+  so a stored trim (the last calibration, or the design's mid code) buys nothing. Galloping from the
+  start code brackets a reference 1-2 codes away in 2-3 decisions and a far one in about 2 log2(32).
+  Unit bench (`tb_calib_ctrl.v`, every start code, both polarities, 4 targets per bracket): 6 to 17
+  clock cycles from start to DONE, e.g. 6 from start 15 and 15 from start 0 for a reference a quarter
+  step above code 15. For a monotonic ladder the bracket is unique, so the landing code does not depend
+  on the start code; only the path does.
+- Nearer code: bracketing alone tells on which side of the reference each code lies, not which is
+  nearer, so a plain search lands one-sided (0..1 LSB). The controller holds VREF(X) on part of the
+  comparator's input pair (track-and-hold on SA, HOLD state), moves to Y (MID state) and asks whether
+  the mean (VREF(X) + VREF(Y))/2 is above the reference; it keeps the lower-VREF code of the bracket if
+  so, the higher one if not. Two more cycles; the quantisation error is then ±LSB/2.
+- Cannot reach: a move wanted past code 0 or 31 from that end gives FAIL with the code pinned there.
+
+**Midpoint accuracy [sim, `benches.run_midpoint`].** SA is not a perfect hold: when INP steps, the
+tail follows and drags SA through the held device's gate-source capacitance (0.3-0.4 of the step).
+With the INP side split in equal parts the threshold sat at 0.68 of the bracket; with 16 of the 24
+fingers on SA it sits at 0.48-0.51 as the mean of both bracket orders, and 0.43-0.55 for one order
+(the rest is the comparator's own offset, which moves every decision alike), at tt, ff 125 °C and
+ss −40 °C; each figure is the mean of a rising and a falling reference ramp (their delays cancel).
+So the nearer-code decision adds at most 0.07 LSB (0.4 mV) to LSB/2.
+
+**Comparator offset [sim, 40 seeds, tt_mm].** The pair sets it: pair 240 um / load 32 um (L 20 um)
+gave 1.12 mV (3σ); 480 um / 96 um 0.80 mV on the schematic but 0.99 mV on the extracted netlist (the
+layout's 48 one-finger devices draw other random numbers; 40 seeds estimate σ to about ±11 %). So the
+pair is 720 um (36 fingers of 20/20 um, 24 of them on SA): 0.70 mV. A second stage with the load's
+W/L at the load's current removes the systematic part (mean 0.55 mV → 0.01 mV). It must stay small:
+its gate loads the first stage's output, and a 96/20 um one made a 5 mV decision take longer than the
+20 us clock (seen in the closed loop on the extracted comparator).
+
+**Area.** The pair and the loads are 2 × 14400 + 2 × 1920 um² of gate; drawn in one row with their
+rings and a routing channel the comparator is about 0.08 mm², more than the whole tile's 0.06 mm²
+budget (section 5 assumed 0.006 mm² for the calibration block). The offset row and the area row
+cannot both be met with g5v0d10v5 input devices at this LSB; see the report.
+
+**Budget again.** LSB 0.425 % (5.1 mV, bandgap trim_coarse_l): 0.2125 % + 0.4 mV (0.03 %, midpoint)
++ 0.7 mV (0.06 %, offset 3σ) = 0.30 % if all three add at their worst at once. The measured rows are in the report
+(cal_lands).
 
 ## 5. Tile area budget [hand; estimates before layout]
 
