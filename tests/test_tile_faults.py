@@ -30,14 +30,19 @@ TP = from_dict(TileParams, {"clamp_3v3": SMALL, "clamp_1v8": SMALL})
 CELL = TP.name
 
 
+def clamps_only() -> list:
+    """The compact tile holds the two clamps only, whatever other blocks are registered."""
+    return blocks.instances(TP, "clamp")
+
+
 @pytest.fixture(scope="module")
 def base():
     run = build_dir() / "test_tile_faults"
     run.mkdir(parents=True, exist_ok=True)
-    lay = assemble.build_tile(TP)
+    lay = assemble.build_tile(TP, clamps_only())
     gds, spice = run / "clean.gds", run / "tile.spice"
     lay.library.write_gds(str(gds))
-    spice.write_text(assemble.tile_netlist(TP))
+    spice.write_text(assemble.tile_netlist(TP, clamps_only()))
     return run, lay, gds, spice
 
 
@@ -110,7 +115,7 @@ def test_missized_clamp_device_fails_lvs_with_property_error(base):
     """The 3.3 V clamp NMOS drawn with 28 um fingers against 30 um in the netlist, inside the tile."""
     run = base[0] / "missized"
     run.mkdir(parents=True, exist_ok=True)
-    insts = blocks.instances(TP)
+    insts = clamps_only()
     insts = [dataclasses.replace(i, layout=lambda p: build_clamp(p, layout_clamp_finger_w=28.0))
              if i.cell == TP.clamp_3v3.name else i for i in insts]
     lay = assemble.build_tile(TP, insts)

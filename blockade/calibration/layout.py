@@ -4,8 +4,8 @@ Floorplan: one row of devices, each inside its own tap ring (P+ ring around an N
 resistor, N+ ring in its own N-well around a PMOS), and a routing channel above the row with one
 met3 track per net. Every device terminal has a met1 pad at its own x; a met2 riser goes straight
 up from the pad to its net's track (via1 at the pad, via2 at the track), so risers never cross one
-another and tracks only cross risers on other layers. Pins are met3 rectangles at the left end of
-the pin nets' tracks.
+another and tracks only cross risers on other layers. Pins are 4 um met3 squares on the top edge
+over a pin zone left of the row (no device below), where a tile met4 branch or riser can land.
 
 Zones along the row, left to right:
     thick oxide (under hvi)  bias resistor, the 3.3 V devices, then the down-shifter (MP8 in a
@@ -50,6 +50,8 @@ BAR_EXT = nm(0.60)            # gate bar reaches left of the diffusion: gate pad
 LU_GROUP = 22.0               # um: widest diffusion between tap columns (latch-up reach 15 um)
 CHANNEL_GAP = nm(1.0)         # row top to the first track
 MARGIN = nm(0.5)              # boundary to the outermost shapes
+PIN_PAD = nm(4.0)             # met3 pin square on the top edge: a tile met4 branch or riser lands on it
+PIN_PITCH = nm(6.0)           # pin pads side by side in the pin zone left of the row (met4 space between)
 ZONE_GAP = nm(3.0)            # thick zone (hvi) to the thin zone: hvi.5, nwell.8 and hvi to LV diffusion
 assert LU_GROUP / 2 + 1.0 < R.LATCHUP_REACH
 assert ZONE_GAP >= nm(R.NWELL_MV_SPACE) + nm(R.HVI_ENC) and ZONE_GAP >= nm(R.MV_DIFF_TO_LV_NWELL) + nm(R.HVI_ENC)
@@ -210,7 +212,9 @@ def write_gds(p: CalibrationParams, path: Path) -> Path:
 
 def build_comparator(p: CalibrationParams) -> ComparatorLayout:
     thick, thin = devices(p)
-    x0 = y0 = MARGIN + nm(R.HVI_ENC)
+    # pin zone: the first len(PORTS) * PIN_PITCH at the left, no devices under it
+    zone = MARGIN + len(PORTS) * PIN_PITCH
+    x0, y0 = zone + nm(R.HVI_ENC), MARGIN + nm(R.HVI_ENC)
     thick, x = place_row(thick, x0, y0)
     thin, x_end = place_row(thin, x + ZONE_GAP, y0)
     sh = Shapes()
@@ -231,35 +235,41 @@ def build_comparator(p: CalibrationParams) -> ComparatorLayout:
     nets = list(dict.fromkeys(PORTS + [n for _, n, _ in risers]))
     base = row_top + CHANNEL_GAP
     track_y = {n: base + i * TRACK_PITCH for i, n in enumerate(nets)}
+    top = base + len(nets) * TRACK_PITCH
     pins: dict[str, Box] = {}
-    left = MARGIN
     for net in nets:
         xs = [cx for cx, n, _ in risers if n == net]
         if not xs:
             raise LayoutError(f"net {net} has no terminal in the layout")
         y = track_y[net]
-        tx0 = left if net in PORTS else min(xs) - RISER // 2
-        track = sh.add(L.MET3, Box(tx0, y, max(xs) + RISER // 2, y + TRACK), net)
-        if net in PORTS:
-            pbox = Box(track.x0, track.y0, track.x0 + nm(2.0), track.y1)
-            pin(sh, "met3", pbox, net)
-            pins[net] = pbox
+        tx0 = MARGIN if net in PORTS else min(xs) - RISER // 2
+        sh.add(L.MET3, Box(tx0, y, max(xs) + RISER // 2, y + TRACK), net)
+    # Pins: a PIN_PAD square per port above the channel, joined to its track by a met2 strap with
+    # a via2 at each end (the straps stand in the pin zone, where no riser is).
+    for k, net in enumerate(PORTS):
+        px = MARGIN + k * PIN_PITCH
+        pbox = sh.add(L.MET3, Box(px, top, px + PIN_PAD, top + PIN_PAD), net)
+        pin(sh, "met3", pbox, net)
+        pins[net] = pbox
+        cx = px + PIN_PAD // 2
+        y = track_y[net]
+        sh.add(L.MET2, Box(cx - RISER // 2, y + TRACK // 2 - RISER // 2, cx - RISER // 2 + RISER, top + RISER), net)
+        for vy in (snap_down(y + TRACK // 2 - VIA2 // 2), top + (RISER - VIA2) // 2):
+            sh.add(L.VIA2, Box(cx - VIA2 // 2, vy, cx - VIA2 // 2 + VIA2, vy + VIA2), net)
     for cx, net, pad in risers:
         y = track_y[net]
         rx0 = snap_down(cx - RISER // 2)
-        top = y + TRACK // 2 + RISER // 2
-        sh.add(L.MET2, Box(rx0, pad.y0 - (RISER - PAD) // 2, rx0 + RISER, top), net)
+        sh.add(L.MET2, Box(rx0, pad.y0 - (RISER - PAD) // 2, rx0 + RISER, y + TRACK // 2 + RISER // 2), net)
         c1 = snap_down(cx - VIA1 // 2)
         sh.add(L.VIA1, Box(c1, snap_down(pad.cy - VIA1 // 2), c1 + VIA1, snap_down(pad.cy - VIA1 // 2) + VIA1), net)
         c2 = snap_down(cx - VIA2 // 2)
         v2y = snap_down(y + TRACK // 2 - VIA2 // 2)
         sh.add(L.VIA2, Box(c2, v2y, c2 + VIA2, v2y + VIA2), net)
-    top = base + len(nets) * TRACK_PITCH
     right = max(x_end, max(b.x1 for b in sh.on(L.MET3))) + MARGIN
-    boundary = sh.add(L.BOUNDARY, Box(0, 0, snap_up(right), snap_up(top + MARGIN)))
+    boundary = sh.add(L.BOUNDARY, Box(0, 0, snap_up(right), snap_up(top + PIN_PAD + MARGIN)))
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = sh.to_cell(lib.new_cell(p.name))
-    inner_tracks = [s.box for s in sh.items if s.layer == L.MET3 and s.net not in PORTS]
+    inner_tracks = [s.box for s in sh.items if s.layer == L.MET3 and s.box not in pins.values()]
     obs = {"li1": boundary, "met1": boundary, "met2": boundary, "met3": inner_tracks}
     return ComparatorLayout(p, lib, cell, boundary, pins, obs)
 
