@@ -28,6 +28,7 @@ BLOCK = "calibration"
 VREF_TARGET = 1.200           # brief: VREF after trim 1.20 V
 SWEEP_HALF = 10e-3            # offset sweep +-10 mV around the reference
 SWEEP_STEP = 50e-6            # 50 uV steps; `meas when` interpolates the (sharp) output edge
+OFFSET_SEEDS_PER_DECK = 10    # about 12 s of one core per deck: far from the runner's timeout on a busy machine
 
 # corner key -> (lib section, name by what it measures, temperature C, VDD2, VDD1). The extremes pair
 # fast devices with heat and the top of both supplies, slow devices with cold and the bottom.
@@ -78,13 +79,13 @@ def offset_deck(p: CalibrationParams, include: Path, seeds: list[int], outfile: 
 
 def run_offset(p: CalibrationParams, include: Path, run_dir: Path, workers: int | None = None
                ) -> tuple[float, float, int]:
-    """(3 sigma, mean, runs) of the comparator's input offset, V: seeds 1..mc_runs, split in one
-    deck per worker (the same seed gives the same draw in any deck)."""
+    """(3 sigma, mean, runs) of the comparator's input offset, V: seeds 1..mc_runs, split in decks
+    of at most OFFSET_SEEDS_PER_DECK run in parallel (the same seed gives the same draw in any deck)."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     workers = workers or len(os.sched_getaffinity(0))
     seeds = list(range(1, p.mc_runs + 1))
-    chunk = math.ceil(len(seeds) / workers)
+    chunk = min(math.ceil(len(seeds) / workers), OFFSET_SEEDS_PER_DECK)
     parts = [seeds[k:k + chunk] for k in range(0, len(seeds), chunk)]
     jobs = []
     for part in parts:
