@@ -66,12 +66,15 @@ def test_geometry_on_grid_inside_the_boundary_and_blocks_apart(which, default_ti
     lay = default_tile if which == "default" else standin_tile
     top = top_cell(lay)
     b = lay.boundary
-    for poly in top.get_polygons():
+    for poly in top.polygons:           # the tile's own shapes (the blocks' are checked by their tests)
         for x, y in poly.points:
             xn, yn = round(x * 1000), round(y * 1000)
             assert abs(x * 1000 - xn) < 1e-3 and xn % GRID_NM == 0 and yn % GRID_NM == 0
             assert b.x0 <= xn <= b.x1 and b.y0 <= yn <= b.y1, (poly.layer, x, y)
     boxes = list(lay.blocks.values())
+    for p in boxes:
+        assert b.x0 <= p.x0 and p.x1 <= b.x1 and b.y0 <= p.y0 and p.y1 <= b.y1
+        assert p.x0 % GRID_NM == 0 and p.y0 % GRID_NM == 0
     for i, p in enumerate(boxes):
         for q in boxes[i + 1:]:
             assert p.x1 <= q.x0 or q.x1 <= p.x0 or p.y1 <= q.y0 or q.y1 <= p.y0, (p, q)
