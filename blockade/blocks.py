@@ -30,7 +30,7 @@ class Instance:
 
 
 BLOCK_NAMES = ("clamp", "trim_if", "bandgap", "calibration")
-MISSING = ("trim_if", "bandgap", "calibration")
+MISSING = ("bandgap", "calibration")
 
 
 def instances(tp: TileParams, block: str | None = None) -> list[Instance]:
@@ -45,6 +45,14 @@ def instances(tp: TileParams, block: str | None = None) -> list[Instance]:
             out.append(Instance("clamp", p.name, p, clamp_netlist.write_netlist, clamp_layout.build_clamp,
                                 clamp_layout.clamp_lef, clamp_benches.run_clamp_benches,
                                 clamp_benches.characterize, clamp_benches.default_corners))
+    if block in (None, "trim_if"):
+        from blockade.trim_if import benches as trim_benches
+        from blockade.trim_if import layout as trim_layout
+        from blockade.trim_if import netlist as trim_netlist
+        p = tp.trim_if
+        out.append(Instance("trim_if", p.name, p, trim_netlist.write_netlist, trim_layout.build_trim_if,
+                            trim_layout.trim_if_lef, trim_benches.run_trim_if_benches,
+                            corners=trim_benches.default_corners))
     return out
 
 

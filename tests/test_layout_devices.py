@@ -75,12 +75,14 @@ def test_bad_device_requests():
 
 @pytest.mark.parametrize("kind", diode.KINDS)
 def test_diode_geometry_is_what_is_drawn(kind):
+    """One diffusion comb (fingers hanging from a spine): its area and outline are the netlist's."""
     g = diode.diode_geometry(4, 0.5, 6.0)
     d = diode.junction_diode(kind, g, "F", "T")
-    fingers = list(d.shapes.on(L.DIFF))
-    assert len(fingers) == 4 and list(d.shapes.on(L.DIODE)) == fingers
-    assert sum(b.w * b.h for b in fingers) / 1e6 == pytest.approx(g.area)
-    assert sum(2 * (b.w + b.h) for b in fingers) / 1e3 == pytest.approx(g.perim)
+    parts = [gdstk.rectangle((b.x0, b.y0), (b.x1, b.y1)) for b in d.shapes.on(L.DIFF)]
+    (comb,) = gdstk.boolean(parts, [], "or")
+    assert comb.area() / 1e6 == pytest.approx(g.area)
+    assert comb.perimeter() / 1e3 == pytest.approx(g.perim)
+    assert list(d.shapes.on(L.DIODE)) == list(d.shapes.on(L.DIFF))
     assert len(list(d.shapes.on(L.MCON, "F"))) == g.contacts
     assert d.finger_pad.y0 > d.tap_pad.y1
     assert (kind == "pd2nw") == bool(list(d.shapes.on(L.NWELL)))

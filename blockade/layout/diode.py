@@ -25,6 +25,10 @@ from blockade.pdk import rules as R
 # Diffusion finger to the tap of the other implant: 0.34 um as the gencell draws it (its nsdm and the
 # ring's psdm, each 0.125 around their diffusion, then stay 0.09 apart).
 DIFF_TO_TAP = 340
+# The fingers hang from one diffusion spine along their top ends, so the diode is one device (one
+# extracted element): 24 separate finger diodes in parallel took the simulator 6x more Newton
+# iterations in the ND-mode bench than the same area in one element (measured).
+SPINE = 500
 STRAP = 320                                   # met1 comb strap height: holds a via1 for the caller
 KINDS = ("pw2nd", "pd2nw")
 
@@ -36,14 +40,24 @@ class DiodeGeometry:
     finger_l: float       # um
 
     @property
+    def pitch(self) -> int:
+        """nm from finger to finger: the finger, a tap column and its spacing on both sides."""
+        return nm(self.finger_w) + 2 * DIFF_TO_TAP + guard.TAP_RING_W
+
+    @property
+    def width(self) -> int:
+        """nm across all fingers (the spine's length)."""
+        return (self.fingers - 1) * self.pitch + nm(self.finger_w)
+
+    @property
     def area(self) -> float:
-        """um^2 of diode diffusion."""
-        return self.fingers * self.finger_w * self.finger_l
+        """um^2 of diode diffusion: the fingers and the spine."""
+        return (self.fingers * nm(self.finger_w) * nm(self.finger_l) + self.width * SPINE) / 1e6
 
     @property
     def perim(self) -> float:
-        """um of diode diffusion edge."""
-        return self.fingers * 2 * (self.finger_w + self.finger_l)
+        """um of diode diffusion edge: the comb's outline (each gap between fingers adds its two sides)."""
+        return (2 * (self.width + nm(self.finger_l) + SPINE) + 2 * (self.fingers - 1) * nm(self.finger_l)) / 1e3
 
     @property
     def contacts(self) -> int:
@@ -126,20 +140,24 @@ def junction_diode(kind: str, g: DiodeGeometry, finger_net: str, tap_net: str,
         raise LayoutError(f"diode kind {kind!r}: allowed {KINDS}")
     fw, fl = nm(g.finger_w), nm(g.finger_l)
     col = guard.TAP_RING_W
-    pitch = fw + 2 * DIFF_TO_TAP + col
+    pitch = g.pitch
     if stripe_w is not None and pitch // 2 - nm(stripe_w) < nm(R.M2_SPACE):
         raise LayoutError(f"diode stripes of {stripe_w} um do not fit the {pitch / 1000} um finger pitch")
     sh = Shapes()
     implant = L.NSDM if kind == "pw2nd" else L.PSDM
     contacts = []
+    spine = Box(0, fl, g.width, fl + SPINE)
     for k in range(g.fingers):
         f = Box(k * pitch, 0, k * pitch + fw, fl)
-        sh.add(L.DIFF, f, finger_net)
-        sh.add(L.DIODE, f)
-        sh.add(implant, f.grow(nm(R.SDM_ENC)))
         contacts.append(sh.add(L.MET1, _contacted(sh, f, nm(R.LICON_DIFF_ENC_DIR), finger_net), finger_net))
-    inner = Box(-DIFF_TO_TAP, -DIFF_TO_TAP, (g.fingers - 1) * pitch + fw + DIFF_TO_TAP, fl + DIFF_TO_TAP)
-    columns = [Box(k * pitch + fw + DIFF_TO_TAP, inner.y0, k * pitch + fw + DIFF_TO_TAP + col, inner.y1)
+    # the fingers run into the spine (overlap, not abutment: one piece of diffusion for every tool)
+    for part in [Box(k * pitch, 0, k * pitch + fw, spine.y1) for k in range(g.fingers)] + [spine]:
+        sh.add(L.DIFF, part, finger_net)
+        sh.add(L.DIODE, part)
+        sh.add(implant, part.grow(nm(R.SDM_ENC)))
+    inner = Box(-DIFF_TO_TAP, -DIFF_TO_TAP, g.width + DIFF_TO_TAP, spine.y1 + DIFF_TO_TAP)
+    # tap columns between the fingers stop their spacing short of the spine
+    columns = [Box(k * pitch + fw + DIFF_TO_TAP, inner.y0, k * pitch + fw + DIFF_TO_TAP + col, fl - DIFF_TO_TAP)
                for k in range(g.fingers - 1)]
     ring_kind = "p" if kind == "pw2nd" else "n"
     combs = stripe_w is None

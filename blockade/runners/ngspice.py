@@ -1,9 +1,10 @@
 """ngspice batch runner: decks with the kit's combined model lib, .meas parsing, Monte Carlo loops."""
 from __future__ import annotations
 
+import functools
 import os
 import re
-import shutil
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -23,8 +24,32 @@ _FAIL_RE = re.compile(r"^\s*\.?meas(?:ure)?\s+\S+\s+([A-Za-z_][\w.]*)\b.*failed!
 _PRINT_RE = re.compile(rf"^\s*(\S+)\s*=\s*({_NUM})\s*$")
 
 
+@functools.lru_cache(maxsize=None)
 def lib_include(corner_section: str) -> str:
-    """The .lib line of the kit's combined model lib (libs.tech/combined/sky130.lib.spice)."""
+    """The model section `corner_section` of the kit's combined lib (libs.tech/combined/sky130.lib.spice)
+    written out as the lines `.lib <lib> <section>` stands for: its .param lines and its .include
+    lines with absolute paths. Measured (ngspice 45): the `.lib` line itself cost 9.5 s per deck
+    (ngspice reads every section of the file), these lines 0.3 s, with the same device currents
+    (tests/test_model_lib.py compares them)."""
+    lib = pdk.kit_file(pdk.COMBINED_LIB)
+    body, inside = [], False
+    for line in lib.read_text().splitlines():
+        words = line.split()
+        if words[:2] == [".lib", corner_section]:
+            inside = True
+        elif words[:2] == [".endl", corner_section]:
+            break
+        elif inside and words[:1] == [".include"]:
+            body.append(f'.include "{(lib.parent / words[1].strip(chr(34))).resolve()}"')
+        elif inside:
+            body.append(line)
+    else:
+        raise pdk.PdkError(f"section {corner_section!r} not found in {lib}")
+    return "\n".join([f"* models: {lib} section {corner_section}", *body])
+
+
+def lib_line(corner_section: str) -> str:
+    """The plain `.lib` line of the same section (slow; kept to check lib_include against it)."""
     return f'.lib "{pdk.kit_file(pdk.COMBINED_LIB)}" {corner_section}'
 
 
@@ -41,10 +66,20 @@ def bench_netlist(run_dir: Path, cell: str, schematic: str, netlist_path: Path |
 
 
 def prepare_run_dir(path: Path) -> Path:
-    """mkdir path and copy libs.tech/combined/spinit there as .spiceinit (ngbehavior=hsa)."""
+    """mkdir path and put libs.tech/combined/spinit there as .spiceinit (ngbehavior=hsa).
+
+    Written atomically (temporary file, then rename) and only when missing or different: decks
+    run in parallel in one folder, and a plain copy truncates the file while another ngspice
+    starts and reads it; that ngspice then ran without hsa and failed a BSIM4 parameter check
+    ("Pclm is not positive") that the same deck passes (seen in the trim_if benches)."""
     path = Path(path)
     path.mkdir(parents=True, exist_ok=True)
-    shutil.copyfile(pdk.kit_file(pdk.SPINIT), path / ".spiceinit")
+    target = path / ".spiceinit"
+    text = pdk.kit_file(pdk.SPINIT).read_bytes()
+    if not target.is_file() or target.read_bytes() != text:
+        tmp = path / f".spiceinit.{os.getpid()}.{threading.get_ident()}"
+        tmp.write_bytes(text)
+        os.replace(tmp, target)
     return path
 
 

@@ -5,23 +5,28 @@
   D-to-T 50 % delay, loaded by one bandgap switch gate).
 * static: DC supply current of each domain with every bit at 0 and at 1, at the row's temperatures
   (rx_static_current_3v3, rx_static_current_1v8: whole-block domain current / channels, so the shared
-  bias stack and the diode string are charged to the channels).
+  bias stack and the diode pair are charged to the channels).
 * stress: the whole ESD network of both domains (the real clamp_1v8 and clamp_3v3 netlists from
-  blockade.clamp, the block with its diode string, a substrate resistance between the grounds,
-  pad-to-rail parasitics, the register driving D, a switch gate on every T). One deck per event:
-  VDD1-to-VSS2 and VDD1-to-VDD2 (stressed pin vs grounded pin, the other supply pins floating, as
-  JS-001 tests supply-pin pairs), HBM and TLP, both polarities; and the ND mode: VSS1 zapped negative
-  with VDD1 and VDD2 grounded together (the paper's test board shorts the VDDs). Peak |Vgs|, |Vgd|,
-  |Vgb| of every 3.3 V-side transistor of every channel against the 5 V gate rating; the note names
-  the event, the device and the peak currents of each path.
+  blockade.clamp, the block with its diode pair, the substrate resistance between the grounds of
+  hand analysis s. 3, pad-to-rail parasitics, the register driving D, a switch gate on every T).
+  One deck per event, at the stress_level row's temperature for each process corner: VDD1-to-VSS2
+  and VDD1-to-VDD2 (stressed pin vs grounded pin, the other supply pins floating, as JS-001 tests
+  supply-pin pairs), HBM and TLP, both polarities; and the ND mode with the MM model: VSS1 zapped
+  negative with VDD1 and VDD2 grounded together (the paper's test board shorts the VDDs). The full
+  form adds VDD1-to-VDD2 HBM at the low substrate resistance. Peak |Vgs|, |Vgd|, |Vgb| of every
+  3.3 V-side transistor of every channel against the 5 V gate rating; the note names the event,
+  the device and the peak currents of each path.
 
 The stress benches probe internal nodes by the subckt's own names (<inst>.ar0, ...); an extracted
 netlist must keep those labels (the layout labels every channel node it names).
 """
 from __future__ import annotations
 
+import os
 import re
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
+from functools import partial
 from pathlib import Path
 
 from blockade import pdk
@@ -29,23 +34,29 @@ from blockade.clamp.benches import Corner, _eng, parse_corner
 from blockade.clamp.netlist import write_netlist as clamp_netlist
 from blockade.clamp.params import ClampParams, default_1v8
 from blockade.report import Measurement
-from blockade.runners.ngspice import bench_netlist, lib_include, run_many
+from blockade.runners import ToolError
+from blockade.runners.ngspice import bench_netlist, lib_include, run_deck
 from blockade.spec import Spec, load_spec
 from blockade.spice import fmt
-from blockade.stress import Stress, spec_stresses
-from blockade.trim_if.netlist import SD_EXT, ports, receiver_devices, write_netlist
+from blockade.stress import Stress, mm_level, spec_stresses, stress_temperature
+from blockade.trim_if.netlist import ports, receiver_devices, write_netlist
 from blockade.trim_if.params import TrimIfParams
 
 BLOCK = "trim_if"
 BENCHES = ("function", "static", "stress")
-QUICK_CORNERS = ["tt", "fast_n_slow_p", "ss"]          # tt/27 C, fast N at 125 C, slow at -40 C
+QUICK_CORNERS = ["tt", "ss", "ff"]          # tt/27 C, slow at -40 C, fast at 125 C (stress: each at 27 C)
 FULL_CORNERS = ["tt", "ff", "ss", "fast_n_slow_p", "slow_n_fast_p", "tt/125", "tt/-40"]
+
+
+def default_corners(quick: bool) -> list[str]:
+    """The trim interface's corners when the sign-off names none."""
+    return list(QUICK_CORNERS if quick else FULL_CORNERS)
 
 # Function transient: bit edges of 1 ns; even bits 0 -> 1 -> 0, odd bits 1 -> 0 -> 1.
 EDGE = 1e-9
-T_EDGE1 = 200e-9
-T_EDGE2 = 400e-9
-T_STOP = 600e-9
+T_EDGE1 = 60e-9             # levels are sampled 5 ns before each edge; the delays are 3-6 ns
+T_EDGE2 = 120e-9
+T_STOP = 180e-9
 LEVEL_OK = 0.1          # a level is right within 10 % of the 3.3 V rail
 # Load of each T: the gate of one bandgap trim switch (nfet_g5v0d10v5, W/L below).
 LOAD_W, LOAD_L = 2.0, 0.5
@@ -58,11 +69,10 @@ R_SENSE = 1e-3          # ohm, current-sense resistors (0 V sources in series st
 C_PAD = 1e-12           # F, pad to substrate (local ground)
 R_FLOAT = 1e9           # ohm, a floating pin's leakage to the tester ground (keeps DC defined)
 R_REG = 10e3            # ohm, output resistance of the unpowered register driving D
-# Substrate between the two ground tap rings: rho / (2 a) with rho = 10 ohm cm (p-substrate,
-# assumed: the kit states none) and a = 50 um equivalent tap radius -> 1 kohm. It parallels the
-# diode string (under 0.1 ohm dynamic at 1 A), so the results do not hinge on it.
-R_SUB = 1e3
-STRESS_WINDOW = 300e-9  # peak current at the end of the 10 ns rise; TLP is over at 130 ns
+# Substrate between the two grounds' tap rings (hand analysis s. 3 and the rx_vgs_stress row: 200 ohm,
+# high next to the diode pair so the ESD current takes the diodes; 20 ohm as the sensitivity run).
+R_SUB = 200.0
+R_SUB_SENSITIVITY = 20.0
 
 # (event key, stressed pad, grounded pads, description)
 CONFIGS = {
@@ -72,31 +82,57 @@ CONFIGS = {
 }
 
 
+# Simulated time after the source's edge starts (the source waits 10 ns first): TLP to the end of its
+# flat top (its fall is not part of the 100 ns pulse and stalled the time step); HBM to 100 ns, two
+# thirds of a time constant (the receiver voltages follow the current, which peaks at the end of the
+# rise); MM over 1.5 ringing periods (the ringing drives both polarities). Measured against windows
+# of 140 / 200 / 200 ns: the same peak to 0.1 mV in all 27 events at tt, ss and fastN/slowP.
+WINDOWS = {"tlp": 108e-9, "hbm": 100e-9, "mm": 130e-9}
+# Integration: with the default tolerances the ND-mode MM event stopped on "timestep too small" and
+# crawled past 900 s on the extracted netlist. With a looser abstol/vntol (1e-10 A, 10 uV), charge
+# tolerance (1e-12 C) and reltol 3e-3 the peaks moved by at most 1 mV against reltol 1e-3 (measured:
+# 4.7757 / 4.7767 V, 3.3233 / 3.3233 V). Gear integration then ran all 36 events of tt, ss, ff and
+# fastN/slowP through (600 to 20,000 Newton iterations); trapezoidal was faster on most but stalled
+# on the VDD1-VDD2 HBM events at ff. So gear first, with a short time-out (a healthy deck takes well
+# under a minute), then trapezoidal, then gear with a looser reltol.
+STRESS_OPTIONS = ".option abstol=1e-10 vntol=1e-5 chgtol=1e-12 reltol=3e-3"
+STRESS_LADDER = (("method=gear", 180.0), ("method=trap", 600.0), ("method=gear itl4=1000 reltol=5e-3", 600.0))
+
+
 @dataclass(frozen=True)
 class StressEvent:
     config: str
     stress: Stress
+    r_sub: float = R_SUB
 
     @property
     def tag(self) -> str:
-        return f"{self.config}_{self.stress.tag}"
+        sens = "" if self.r_sub == R_SUB else f"_rsub{self.r_sub:g}"
+        return f"{self.config}_{self.stress.tag}{sens}"
 
     @property
     def label(self) -> str:
-        return f"{CONFIGS[self.config][2]}; {self.stress.label}"
+        return f"{CONFIGS[self.config][2]}; {self.stress.label}; R_sub {self.r_sub:g} ohm"
+
+    @property
+    def window(self) -> float:
+        return self.stress.delay + WINDOWS[self.stress.model]
 
 
-def stress_events(configs: tuple[str, ...] = tuple(CONFIGS), models: tuple[str, ...] = ("hbm", "tlp"),
-                  polarities: tuple[int, ...] = (1, -1)) -> list[StressEvent]:
+def stress_events(configs: tuple[str, ...] = tuple(CONFIGS), models: tuple[str, ...] = ("hbm", "tlp", "mm"),
+                  polarities: tuple[int, ...] = (1, -1), r_sub: float = R_SUB) -> list[StressEvent]:
+    """The spec's events: HBM and TLP both polarities on the two supply pairs, and the ND mode (MM,
+    negative only) at its level from the stress_level row."""
     out = []
     for c in configs:
-        for s in spec_stresses():
-            if s.model not in models or s.polarity not in polarities:
-                continue
-            if c == "nd" and s.polarity > 0:
-                continue            # ND mode is the negative zap only
-            out.append(StressEvent(c, s))
+        stresses = [Stress("mm", -1, mm_level())] if c == "nd" else spec_stresses()
+        out += [StressEvent(c, s, r_sub) for s in stresses if s.model in models and s.polarity in polarities]
     return out
+
+
+def sensitivity_events() -> list[StressEvent]:
+    """VDD1-to-VDD2 with the low substrate resistance (hand analysis s. 3): full form only."""
+    return stress_events(("vdd1_vdd2",), ("hbm",), r_sub=R_SUB_SENSITIVITY)
 
 
 def _supply(spec: Spec, row: str) -> tuple[float, float]:
@@ -202,76 +238,111 @@ def _tkey(temp: float) -> str:
 
 # ------------------------------------------------------------------------------------------ stress
 
-def stress_deck(p: TrimIfParams, include: Path, corner: Corner, ev: StressEvent, body_diodes: bool = True) -> str:
+def stress_circuit(p: TrimIfParams, ev: StressEvent, tag: str = "e") -> tuple[list[str], list[str]]:
+    """(netlist lines, .control lines) of one stress event; every node, element and result name
+    carries `tag`. (Several events side by side in one deck stopped on "timestep too small" at the
+    common 10 ns edge where each alone ran through, and ran no faster: one event per deck.)"""
     c1, c3 = default_1v8(), ClampParams()
-    pad, grounded, desc = CONFIGS[ev.config]
-    lines = _head(f"trim_if {p.name}: two-domain stress model, {ev.label}, {corner.section}",
-                  corner, [include])
-    lines += ["* supply pins: pad -- R_PAD -- rail; C_PAD from a VDD pad to its local ground rail"]
+    pad, grounded, _ = CONFIGS[ev.config]
+
+    def n(name: str) -> str:
+        return f"{name}_{tag}"
+
+    lines = [f"* event {tag}: {ev.label}",
+             "* supply pins: pad -- R_PAD -- rail; C_PAD from a VDD pad to its local ground rail"]
     local_gnd = {"VDD1": "vss1", "VDD2": "vss2"}
     for pin in ("VDD1", "VSS1", "VDD2", "VSS2"):
-        pn, rail = f"pad_{pin.lower()}", pin.lower()
-        lines.append(f"RP_{pin} {pn} {rail} {fmt(R_PAD)}")
+        pn, rail = n(f"pad_{pin.lower()}"), n(pin.lower())
+        lines.append(f"RP_{pin}_{tag} {pn} {rail} {fmt(R_PAD)}")
         if pin in local_gnd:
-            lines.append(f"CP_{pin} {pn} {local_gnd[pin]} {fmt(C_PAD)}")
+            lines.append(f"CP_{pin}_{tag} {pn} {n(local_gnd[pin])} {fmt(C_PAD)}")
         if pin in grounded:
-            lines.append(f"VG_{pin} {pn} 0 0")
+            lines.append(f"VG_{pin}_{tag} {pn} 0 0")
         elif pin != pad:
-            lines.append(f"RF_{pin} {pn} 0 {fmt(R_FLOAT)}")
-    lines += [ev.stress.spice(f"pad_{pad.lower()}", "0", tag="z"),
+            lines.append(f"RF_{pin}_{tag} {pn} 0 {fmt(R_FLOAT)}")
+    lines += [ev.stress.spice(n(f"pad_{pad.lower()}"), "0", tag=tag),
               "* power-rail clamps of both domains (blockade.clamp netlists), current sensed at VDD",
-              f"RSC1 vdd1 c1v {fmt(R_SENSE)}", f"XC1 c1v vss1 {c1.name}",
-              f"RSC2 vdd2 c2v {fmt(R_SENSE)}", f"XC2 c2v vss2 {c3.name}"]
-    if body_diodes:
-        lines.append("* clamp NMOS drain/p-well junctions: the clamp netlist gives no junction area")
-        for tag, cp, vss, rail in (("1", c1, "vss1", "c1v"), ("2", c3, "vss2", "c2v")):
-            w = cp.clamp_finger_w * cp.clamp_fingers
-            area = w * SD_EXT / 2          # drains shared by finger pairs
-            perim = w + cp.clamp_fingers * SD_EXT
-            lines.append(f"XDB{tag} {vss} {rail} {pdk.DIODE_PW2ND_5V} area={fmt(area)} perim={fmt(perim)}")
-    lines += ["* substrate between the ground tap rings",
-              f"RSR vss1 sub1 {fmt(R_SENSE)}", f"RSUB sub1 vss2 {fmt(R_SUB)}",
-              "* the block; its VSS1 port current sensed (diode string + drivers)",
-              f"RSB1 vss1 b_vss1 {fmt(R_SENSE)}"]
-    rails = {"VDD1": "vdd1", "VSS1": "b_vss1", "VDD2": "vdd2", "VSS2": "vss2"}
-    d = [f"d{k}" for k in range(p.channels)]
-    t = [f"t{k}" for k in range(p.channels)]
-    lines.append(_inst(p, "DUT", rails, d, t))
+              f"RSC1_{tag} {n('vdd1')} {n('c1v')} {fmt(R_SENSE)}", f"XC1_{tag} {n('c1v')} {n('vss1')} {c1.name}",
+              f"RSC2_{tag} {n('vdd2')} {n('c2v')} {fmt(R_SENSE)}", f"XC2_{tag} {n('c2v')} {n('vss2')} {c3.name}",
+              "* substrate between the ground tap rings",
+              f"RSR_{tag} {n('vss1')} {n('sub1')} {fmt(R_SENSE)}", f"RSUB_{tag} {n('sub1')} {n('vss2')} {fmt(ev.r_sub)}",
+              "* the block; its VSS1 port current sensed (diode pair + drivers)",
+              f"RSB1_{tag} {n('vss1')} {n('b_vss1')} {fmt(R_SENSE)}"]
+    rails = {"VDD1": n("vdd1"), "VSS1": n("b_vss1"), "VDD2": n("vdd2"), "VSS2": n("vss2")}
+    d = [n(f"d{k}") for k in range(p.channels)]
+    t = [n(f"t{k}") for k in range(p.channels)]
+    lines.append(_inst(p, f"DUT_{tag}", rails, d, t))
     lines.append("* register outputs (unpowered CMOS): even bits held at VSS1, odd bits at VDD1")
     for k in range(p.channels):
-        lines.append(f"RREG{k} d{k} {'vss1' if k % 2 == 0 else 'vdd1'} {fmt(R_REG)}")
-    lines += _loads("S", t, "vss2")
-    lines += [".control", f"option temp={corner.temp:g}", f"tran 0.1n {fmt(STRESS_WINDOW)} 0 0.5n"]
-    node = {"VDD1": "vdd1", "VSS1": "vss1", "VDD2": "vdd2", "VSS2": "vss2", "vb": "xdut.vb"}
+        lines.append(f"RREG{k}_{tag} {d[k]} {n('vss1') if k % 2 == 0 else n('vdd1')} {fmt(R_REG)}")
+    lines += _loads(f"S_{tag}", t, n("vss2"))
+    node = {"VDD1": n("vdd1"), "VSS1": n("vss1"), "VDD2": n("vdd2"), "VSS2": n("vss2")}
     for k in range(p.channels):
-        node[f"T{k}"] = f"t{k}"
+        node[f"T{k}"] = t[k]
 
-    def v(n: str) -> str:
-        return f"v({node.get(n, 'xdut.' + n)})"
+    def v(name: str) -> str:
+        return f"v({node.get(name, f'xdut_{tag}.{name}')})"
 
+    ctl = []
     for k in range(p.channels):
         for dv in receiver_devices(p, k):
-            base = f"{dv.inst.lower()}_{k}"
+            base = f"{tag}_{dv.inst.lower()}"
             for q, other in (("gs", dv.s), ("gd", dv.d), ("gb", dv.b)):
-                lines.append(f"let v{q}_{base} = vecmax(abs({v(dv.g)} - {v(other)}))")
-            lines.append(f"print vgs_{base} vgd_{base} vgb_{base}")
-    for name, vec in (("i_clamp1", f"v(vdd1,c1v)/{fmt(R_SENSE)}"), ("i_clamp2", f"v(vdd2,c2v)/{fmt(R_SENSE)}"),
-                      ("i_sub", f"v(vss1,sub1)/{fmt(R_SENSE)}"), ("i_blk_vss1", f"v(vss1,b_vss1)/{fmt(R_SENSE)}"),
-                      ("i_zap", "i(vstr_z)")):
-        lines += [f"let {name} = vecmax(abs({vec}))", f"print {name}"]
-    lines += ["let v_vss1_vss2 = vecmax(abs(v(vss1) - v(vss2)))", "print v_vss1_vss2",
-              "let v_pad = vecmax(abs(v(pad_" + pad.lower() + ")))", "print v_pad",
-              "let t_last = vecmax(time)", "print t_last",
+                ctl.append(f"let v{q}_{base} = vecmax(abs({v(dv.g)} - {v(other)}))")
+            ctl.append(f"print vgs_{base} vgd_{base} vgb_{base}")
+    for name, vec in (("i_clamp1", f"v({n('vdd1')},{n('c1v')})/{fmt(R_SENSE)}"),
+                      ("i_clamp2", f"v({n('vdd2')},{n('c2v')})/{fmt(R_SENSE)}"),
+                      ("i_sub", f"v({n('vss1')},{n('sub1')})/{fmt(R_SENSE)}"),
+                      ("i_blk_vss1", f"v({n('vss1')},{n('b_vss1')})/{fmt(R_SENSE)}"),
+                      ("i_zap", f"i(vstr_{tag})")):
+        ctl += [f"let {name}_{tag} = vecmax(abs({vec}))", f"print {name}_{tag}"]
+    ctl += [f"let v_vss1_vss2_{tag} = vecmax(abs(v({n('vss1')}) - v({n('vss2')})))", f"print v_vss1_vss2_{tag}",
+            f"let v_pad_{tag} = vecmax(abs(v({n('pad_' + pad.lower())})))", f"print v_pad_{tag}"]
+    return lines, ctl
+
+
+def stress_deck(p: TrimIfParams, include: Path, clamps: Path, corner: Corner, ev: StressEvent,
+                options: str = "") -> str:
+    """One event at the corner's process section and corner.temp (the runner passes the
+    stress_level row's temperature)."""
+    lines = _head(f"trim_if {p.name}: two-domain stress model, {ev.label}, {corner.section}",
+                  corner, [include, clamps])
+    el, ctl = stress_circuit(p, ev)
+    lines += el
+    lines += [f"{STRESS_OPTIONS} {options}".strip(), ".control", f"option temp={corner.temp:g}",
+              f"tran 0.1n {fmt(ev.window)} 0 0.5n", *ctl, "let t_last = vecmax(time)", "print t_last",
               ".endc", ".end"]
     return "\n".join(lines) + "\n"
 
 
 def stress_expect(p: TrimIfParams) -> list[str]:
-    out = []
+    out = ["t_last"]
     for k in range(p.channels):
         for dv in receiver_devices(p, k):
-            out += [f"v{q}_{dv.inst.lower()}_{k}" for q in ("gs", "gd", "gb")]
-    return out + ["i_clamp1", "i_clamp2", "i_sub", "i_blk_vss1", "i_zap", "v_vss1_vss2", "v_pad", "t_last"]
+            out += [f"v{q}_e_{dv.inst.lower()}" for q in ("gs", "gd", "gb")]
+    return out + [f"{q}_e" for q in ("i_clamp1", "i_clamp2", "i_sub", "i_blk_vss1", "i_zap", "v_vss1_vss2", "v_pad")]
+
+
+def run_stress(p: TrimIfParams, include: Path, clamps: Path, corner: Corner, ev: StressEvent,
+               run_dir: Path, cell: str) -> tuple[StressEvent, dict[str, float], bool]:
+    """One event; when ngspice fails or stops short, again with the next option set of STRESS_LADDER.
+    Returns (event, results without the tag, ran through the window)."""
+    partial_run = None
+    for k, (opts, timeout) in enumerate(STRESS_LADDER):
+        name = f"stress_{ev.tag}" + (f"_retry{k}" if k else "")
+        try:
+            r = run_deck(stress_deck(p, include, clamps, corner, ev, opts), run_dir, name, cell, stress_expect(p),
+                         timeout=timeout)
+        except ToolError:
+            continue
+        partial_run = r.measurements
+        if r["t_last"] >= 0.99 * ev.window:
+            break
+    if partial_run is None:
+        raise ToolError("ngspice", cell, run_dir, f"stress event {ev.tag} ({corner.section}) gave no result with "
+                        f"any option set of {STRESS_LADDER}")
+    m = {k.replace("_e_", "_", 1) if "_e_" in k else k.removesuffix("_e"): v for k, v in partial_run.items()}
+    return ev, m, m["t_last"] >= 0.99 * ev.window
 
 
 # ------------------------------------------------------------------------------------------- runner
@@ -285,7 +356,8 @@ def run_trim_if_benches(p: TrimIfParams, netlist_path: Path | None, view: str, c
     netlist_path None: the schematic netlist of write_netlist(p). Otherwise an extracted netlist
     holding subckt p.name with the same ports and channel node labels. corners: pdk.CORNERS keys,
     optionally '/<temp>'; None or empty: QUICK_CORNERS or FULL_CORNERS. benches: subset of BENCHES;
-    events: stress events to run (default every event of stress_events()).
+    events: stress events to run (default every event of stress_events(), and in the full form the
+    low-substrate-resistance sensitivity events too).
     """
     unknown = set(benches) - set(BENCHES)
     if unknown:
@@ -293,41 +365,50 @@ def run_trim_if_benches(p: TrimIfParams, netlist_path: Path | None, view: str, c
     spec = load_spec()
     run_dir, include = bench_netlist(run_dir, p.name, write_netlist(p), netlist_path)
     clamps = run_dir / "clamps.spice"
-    clamp_text = clamp_netlist(default_1v8()) + clamp_netlist(ClampParams())
-    clamps.write_text(clamp_text)
-    body_diodes = " ad=" not in clamp_text
+    clamps.write_text(clamp_netlist(default_1v8()) + clamp_netlist(ClampParams()))
     cs = [parse_corner(c) for c in (corners or (QUICK_CORNERS if quick else FULL_CORNERS))]
     cases = function_cases(spec)
     v1lo, v1hi = _supply(spec, "supply_1v8")
     _, v2hi = _supply(spec, "supply_3v3")
     temps = sorted(set(_temps(spec, "rx_static_current_3v3")) | set(_temps(spec, "rx_static_current_1v8")))
-    evs = events if events is not None else stress_events()
+    evs = events if events is not None else stress_events() + ([] if quick else sensitivity_events())
+    t_stress = stress_temperature()
     rating = pdk.RATINGS[pdk.NFET_5V].vgs_max
 
-    jobs, kinds = [], []
+    tasks, kinds = [], []
+    stressed: set[str] = set()
     for c in cs:
         cdir = run_dir / c.key.replace("/", "_") / f"{c.temp:g}C"
         if "function" in benches:
-            jobs.append((function_deck(p, include, c, cases), cdir, "function", function_expect(p, len(cases))))
-            kinds.append(("function", c, None))
+            deck = function_deck(p, include, c, cases)
+            tasks.append(partial(run_deck, deck, cdir, "function", p.name, function_expect(p, len(cases))))
+            kinds.append(("function", c))
         if "static" in benches:
             exp = [f"i{d}_{i}b{b}_{_tkey(t)}" for i in range(2) for b in (0, 1) for t in temps for d in (1, 2)]
-            jobs.append((static_deck(p, include, c, temps, [v1lo, v1hi], v2hi), cdir, "static", exp))
-            kinds.append(("static", c, None))
-        if "stress" in benches:
+            deck = static_deck(p, include, c, temps, [v1lo, v1hi], v2hi)
+            tasks.append(partial(run_deck, deck, cdir, "static", p.name, exp))
+            kinds.append(("static", c))
+        if "stress" in benches and c.section not in stressed:
+            stressed.add(c.section)          # ESD stress at its own temperature: once per process corner
+            cs_t = Corner(c.key, c.section, c.name, t_stress)
+            sdir = run_dir / c.key.replace("/", "_") / f"{t_stress:g}C"
             for ev in evs:
-                deck = stress_deck(p, include, c, ev, body_diodes).replace(
-                    f'.include "{include}"', f'.include "{include}"\n.include "{clamps}"')
-                jobs.append((deck, cdir, f"stress_{ev.tag}", stress_expect(p)))
-                kinds.append(("stress", c, ev))
-    results = run_many(jobs, workers=workers, cell=p.name)
+                tasks.append(partial(run_stress, p, include, clamps, cs_t, ev, sdir, p.name))
+                kinds.append(("stress", cs_t))
+    # the cores this process may use (taskset in CI), not the machine's
+    with ThreadPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
+        futures = [pool.submit(t) for t in tasks]
+        results = [f.result() for f in futures]
 
     out: list[Measurement] = []
 
     def M(row: str, corner: str, value: float, note: str) -> None:
         out.append(Measurement(BLOCK, row, corner, view, float(value), p.name, note))
 
-    for (kind, c, ev), r in zip(kinds, results):
+    for (kind, c), r in zip(kinds, results):
+        if kind == "stress":
+            _stress_rows(p, M, c, *r, rating)
+            continue
         m = r.measurements
         if kind == "function":
             for i, (v1, v2) in enumerate(cases):
@@ -361,25 +442,28 @@ def run_trim_if_benches(p: TrimIfParams, netlist_path: Path | None, view: str, c
                       f"VDD{dom} DC current of the whole block / {p.channels} channels, worst of bits all 0 / "
                       f"all 1 and VDD1 = {v1lo:g} / {v1hi:g} V (this: bits {worst[2]}, VDD1 {worst[1]:g} V); "
                       f"all: " + ", ".join(f"{_eng(x, 'A')}" for x, _, _ in vals))
-        else:
-            for q, row in (("gs", "rx_vgs_stress"), ("gd", "rx_vgd_vgb_stress")):
-                best = (-1.0, "")
-                for k in range(p.channels):
-                    for dv in receiver_devices(p, k):
-                        base = f"{dv.inst.lower()}_{k}"
-                        cand = [(m[f"vgs_{base}"], "Vgs")] if q == "gs" else \
-                               [(m[f"vgd_{base}"], "Vgd"), (m[f"vgb_{base}"], "Vgb")]
-                        for val, what in cand:
-                            if val > best[0]:
-                                best = (val, f"{what} of {dv.inst}_{k} ({dv.role})")
-                paths = (f"peak currents: zap {_eng(m['i_zap'], 'A')}, clamp_1v8 {_eng(m['i_clamp1'], 'A')}, "
-                         f"clamp_3v3 {_eng(m['i_clamp2'], 'A')}, block VSS1 port (diode string + drivers) "
-                         f"{_eng(m['i_blk_vss1'], 'A')}, substrate {_eng(m['i_sub'], 'A')}; |VSS1-VSS2| peak "
-                         f"{m['v_vss1_vss2']:.3g} V; pad peak {m['v_pad']:.3g} V")
-                done = m["t_last"] >= 0.99 * STRESS_WINDOW
-                value = best[0] if done else float("nan")
-                why = "" if done else (f"INCOMPLETE: ngspice stopped at {_eng(m['t_last'], 's')} of "
-                                       f"{_eng(STRESS_WINDOW, 's')} (time step too small); peaks so far: ")
-                M(row, f"{c.name}/{c.temp:g}C/unbiased", value,
-                  f"{ev.label}: {why}peak {best[1]} = {best[0]:.3g} V vs {rating:g} V rating; {paths}")
     return out
+
+
+def _stress_rows(p: TrimIfParams, M, c: Corner, ev: StressEvent, m: dict[str, float], done: bool,
+                 rating: float) -> None:
+    """rx_vgs_stress and rx_vgd_vgb_stress of one event: the worst device, the path currents."""
+    for q, row in (("gs", "rx_vgs_stress"), ("gd", "rx_vgd_vgb_stress")):
+        best = (-1.0, "")
+        for k in range(p.channels):
+            for dv in receiver_devices(p, k):
+                base = dv.inst.lower()
+                cand = [(m[f"vgs_{base}"], "Vgs")] if q == "gs" else \
+                       [(m[f"vgd_{base}"], "Vgd"), (m[f"vgb_{base}"], "Vgb")]
+                for val, what in cand:
+                    if val > best[0]:
+                        best = (val, f"{what} of {dv.inst} ({dv.role})")
+        paths = (f"peak currents: zap {_eng(m['i_zap'], 'A')}, clamp_1v8 {_eng(m['i_clamp1'], 'A')}, "
+                 f"clamp_3v3 {_eng(m['i_clamp2'], 'A')}, block VSS1 port (diode pair + drivers) "
+                 f"{_eng(m['i_blk_vss1'], 'A')}, substrate {_eng(m['i_sub'], 'A')}; |VSS1-VSS2| peak "
+                 f"{m['v_vss1_vss2']:.3g} V; pad peak {m['v_pad']:.3g} V")
+        value = best[0] if done else float("nan")
+        why = "" if done else (f"INCOMPLETE: ngspice stopped at {_eng(m['t_last'], 's')} of "
+                               f"{_eng(ev.window, 's')} with every option set; peaks so far: ")
+        M(row, f"{c.name}/{c.temp:g}C/unbiased", value,
+          f"{ev.label}: {why}peak {best[1]} = {best[0]:.3g} V vs {rating:g} V rating; {paths}")

@@ -50,7 +50,9 @@ the machine runs the kit's DRC deck and the project's own layout rule checks.
 
 - `blockade/` one package: `params.py` (typed, frozen, validated parameters), `pdk/` (kit facts, traced
   to the kit files), `spec.py` + `checker.py` (the table and the one place that judges it),
-  `runners/` (ngspice, Magic, netgen, KLayout), `layout/` (shared device drawing, rings, LEF),
+  `runners/` (ngspice, Magic, netgen, KLayout, and the project's latch-up rule: every PMOS/NMOS pair
+  must be separated by a tap ring, run on every block in sign-off), `layout/` (shared device
+  drawing: multi-finger MOS, a small MOS in its own ring, diodes, resistors, rings, LEF),
   one folder per block (`clamp/`, `trim_if/`, `bandgap/`, `calibration/`, `tile/`) with its parameters,
   netlist writer, layout writer and benches.
 - `spec/spec.toml` the specification table; `spec/frozen.toml` the limits frozen at milestone 1.
@@ -61,7 +63,7 @@ the machine runs the kit's DRC deck and the project's own layout rule checks.
 | block | netlist | layout, DRC, LVS | benches | in sign-off |
 |---|---|---|---|---|
 | clamp (clamp_3v3, clamp_1v8) | yes | yes: Magic and KLayout DRC clean, netgen LVS with sizes | power-up, leakage, HBM/TLP stress, on-time, EFT recovery; planted faults | yes |
-| trim_if | yes | not yet | function, static current; two-domain stress bench written, not passing yet | missing |
+| trim_if | yes | yes: Magic and KLayout DRC clean, netgen LVS with sizes, latch-up rule clean | function, delay, static currents; two-domain stress (both clamps, diode pair, substrate, 5 channels): HBM/TLP both polarities on VDD1-VSS2 and VDD1-VDD2, ND-mode MM; planted faults (GC-NMOS deleted, driver ring removed, layout short and open) | yes |
 | bandgap | yes | not yet | written, being tuned | missing |
 | calibration | Verilog controller, comparator | not yet | Verilator lint, unit bench, d_cosim flow on a test-bench stand-in | missing |
 | tile | yes (blocks built so far) | yes: full Magic and KLayout DRC, flat netgen LVS, the kit's fill and density checks, LEF in OpenROAD and Magic; planted spacing cut, short, open and mis-sized device | the blocks' benches; tile-level reruns come with the blocks | yes (latch-up rule check: missing) |

@@ -323,96 +323,144 @@ poly straps on the clamp fingers, wider chain tracks).
 ## 3. Trim interface
 
 Devices: driver in the 1.8 V domain (VDD1/VSS1), receiver in the 3.3 V domain (VDD2/VSS2), all
-g5v0d10v5. The names follow paper 000: Mp1/Mn1 driver, node A, Mn2/Mp2 receiver, Mp3 GC-PMOS, Mn3
-GC-NMOS, R1 blocking.
+g5v0d10v5 (under stress the 1.8 V rails swing to the 1.8 V clamp's holding voltage, 4-5 V, which
+thin oxide would not survive). Paper 000 names: Mp1/Mn1 driver (ours MDP/MDN), node A (ours `a`,
+and `ar` behind the series input resistor RI), Mn2/Mp2 receiver (ours M1/MPI, the input devices of
+the level shifter), Mp3 GC-PMOS (MGP), Mn3 GC-NMOS (MGN), R1 blocking (RB). Netlist and reasons per
+node: `blockade/trim_if/netlist.py`; sizes: `blockade/trim_if/params.py`.
 
-**Stress voltages [hand from §2 sims].**
-- VDD1-to-VSS2 at 1.33 A: V(VDD1) ≈ Vclamp1 + V_diode ≈ 4.2 + (0.7 + 1.33 A·R_d) ≈ 5.2–5.7 V for
-  R_d = 0.2–0.6 Ω.
-- Without secondary protection, node A reaches about V(VDD1) (Mp1's gate floats), so Vgs(Mn2) > 5 V.
-  The secondary clamp is needed.
-- The current that reaches node A is limited by the driver and the blocking resistor, not by the ESD
-  source. It is mA, not A: Mp1 (2 um) saturates at about 0.6 mA at |Vgs| = 4.5 V, using 0.27–0.33
-  mA/um [sim, `docs/hand/ls_drive.cir`].
+### 3.1 Topology, as Fig. 13 of paper 000, and where we differ
 
-**Recomputed values [hand].**
+- **GC-PMOS MGP**: from `ar` to M1's source `sn`, gate to VDD2 through RGP. Off in operation (gate at
+  VDD2 >= 3.0 V, input <= 1.98 V). VDD1-to-VDD2 positive (VDD2 grounded): on with |Vgs| = the input's
+  rise, and takes the input down to VSS2. **Differs:** its n-well is on VDD2, not on its source.
+  With the well on `ar` the well/substrate diode clamps `ar` at VSS2 - 0.6 V whether or not MGN is
+  there, so MGN would protect nothing and its deletion would go unseen [sim, build/scratch/s1: the
+  fault gave the same peak]. With the well on VDD2 and VDD2 floating (VDD1-to-VSS2 positive), the
+  P+/n-well diode lifts VDD2 and the 3.3 V clamp takes the mA that the resistors let through.
+- **GC-NMOS MGN**: from `ar` to MPI's source `sp`, gate to VSS2 through RGN. Off in operation
+  (gate at 0, both ends >= 0). VDD1-to-VDD2 negative: VDD2 (grounded) is the top of the 3.3 V
+  domain, VSS2 sits a clamp voltage below it, and the 1.8 V domain lower still; MGN turns on once
+  `ar` falls a threshold below VSS2 and holds it there.
+- **Source pumping**: the GC devices discharge into `sn` / `sp`, the receiver's own rails behind
+  RSN / RSP, as the paper's "partial ESD currents ... raised the source-terminal potentials".
+  **Differs:** MPI sits in its own n-well on `sp`, so its gate-bulk voltage is pumped with its
+  gate-source voltage (the spec judges gate-bulk at the same 5 V). M1's bulk is the substrate:
+  its gate-bulk voltage is `ar` - VSS2 = MGP's drop + I·RSN.
+- **Receiver**: a source-driven level shifter (one wire per bit, zero static current), not a lone
+  inverter whose PMOS is half on at a 1.8 V input: M1 and MPI take the input on their gates; M2
+  (gate on the shared bias `vb`, source on the input through RSD) gives the complement.
+- **Diode pair**: one pw2nd_05v5 each way between VSS1 and VSS2 (the paper optimises the count for
+  noise; see 3.5). The grounds otherwise join only through the substrate (R_sub in the bench).
 
-**Gate resistors of Mp3/Mn3** (paper: 1 kΩ). Their job is to hold each GC gate at its own rail with
-no direct metal to a rail that bounces, and to limit the current into the gate if the oxide is
-stressed.
-- The GC gate (10 × 0.5 um) is about 15 fF. With 5 kΩ the time constant is 75 ps ≪ 10 ns, so the gate
-  still follows its rail during the stress.
-- The value is not critical anywhere between 1 and 20 kΩ. 1 kΩ in xhigh_po would be a 0.14 um
-  (0.35 wide) or 0.6 um (1.41 wide) line, shorter than a sensible resistor body.
-- **Use 5 kΩ: res_xhigh_po_0p69, l = 1.6 um** (3.15 kΩ/um × 1.54 + 2 × 92 Ω = 5.0 kΩ).
+### 3.2 Stress voltages [sim: `blockade.trim_if.benches`, schematic, stress at 27 C]
 
-**Blocking resistor R1 in Mp1's source** (paper: 25 Ω). In the paper, 25 Ω limits an ampere-level
-current. Here it limits the current from VDD1 through Mp1 into node A and the secondary clamps.
-- Speed cost: node A carries about 40 fF (receiver gate, GC drains, wire), so R1·C = 2 kΩ × 40 fF =
-  80 ps. The driver's own on-resistance at 1.62 V dominates (tens of kΩ, about 1 ns). The trim code
-  is static, and the `rx_delay` limit is 50 ns.
-- **Use 2 kΩ: res_xhigh_po_1p41, l = 1.3 um** (1.48 kΩ/um × 1.24 + 136 Ω).
-- It bounds the current into node A to (5.7 V − V_A)/2 kΩ < 3 mA even if Mp1 were fully on. A 1.41 um
-  wide line carries that without concern.
-- 25 Ω would leave Mp1's saturation as the only limit.
-- Put Mp1's n-well on VDD1 on the resistor's far side (before R1), so that Mp1's drain–well diode
-  current also passes R1.
+The bench: both real clamp netlists, the diode pair in the block, R_sub = 200 ohm between the grounds,
+1 ohm and 1 pF per supply pad, the five channels with the register holding even bits at VSS1 and odd
+bits at VDD1 through 10 kohm, a switch gate on every T. Stressed pin against the grounded pin, the
+others floating (JS-001 supply-pin pairs); ND mode: VSS1 zapped negative, VDD1 and VDD2 grounded.
 
-**Source-pumping resistors** (paper: 5 / 15 Ω). They must give I_GC·R_sp ≈ 1 V of source lift at the
-secondary-clamp current (a few mA). They must also not weaken the receiver's pull-down:
-- the pull-down NMOS of 4 um at Vgs = 1.62 V gives about 0.28 mA;
-- keep the drop under 0.1 V;
-- so R_sp ≤ 350 Ω.
+| event (worst device) | tt | ss | fastN/slowP |
+|---|---|---|---|
+| VDD1-VSS2 HBM +2 kV (MGN) | 2.35 | 2.42 | 2.40 |
+| VDD1-VSS2 HBM -2 kV (M1) | 0.75 | 0.75 | 0.75 |
+| VDD1-VSS2 TLP +1.33 A (MGN) | 2.34 | 2.40 | 2.39 |
+| VDD1-VSS2 TLP -1.33 A (M1) | 0.75 | 0.75 | 0.75 |
+| VDD1-VDD2 HBM +2 kV (MOP) | 2.95 | 2.99 | 2.90 |
+| **VDD1-VDD2 HBM -2 kV (MGP)** | **4.78** | **4.84** | **4.67** |
+| VDD1-VDD2 TLP +1.33 A (MOP) | 2.68 | 2.71 | 2.64 |
+| VDD1-VDD2 TLP -1.33 A (MGP) | 4.46 | 4.52 | 4.36 |
+| ND MM -100 V (MGP) | 3.32 | 3.39 | 3.19 |
 
-**Use 200 Ω** in each of Mn2's and Mp2's sources.
-- This is not practical in xhigh_po. The heads alone are 2 × 27–112 Ω. The widest kit width,
-  res_xhigh_po_5p73 (weff 5.67 um: 352 Ω/um + 2 × 27 Ω), needs l ≈ 0.41 um.
-- Use that, or a lower-sheet poly (res_high_po; its sheet value was not looked up here). The trim
-  block owner must check the kit's minimum resistor length.
+Peak |Vgs| in V, of all 3.3 V-side transistors of the five channels, rating 5 V (gate-drain and
+gate-bulk in the report, never above these). The worst case and its margin come from one path:
+VDD1-to-VDD2 negative puts VDD2 (grounded) a clamp voltage above VSS2, 4.05 V at 1.28 A [sim:
+the 3.3 V clamp's own holding voltage], and the input `ar` another MGN threshold (0.6-0.75 V) below
+VSS2, because the 1.8 V side pulls it down through RI. Every node of the receiver can be pulled to
+about VSS2 - 0.6 V (junctions), so about 4.65-4.85 V across an oxide whose other side is on VDD2 is
+the floor for this topology and this clamp. Larger RI and MGN lower it little [sim, tt: RI 2 -> 20
+kohm with MGN 10 -> 20 um: 4.80 -> 4.63 V] and would hide the GC-NMOS fault (below); the margin left
+is 0.16 V at ss. A lower clamp holding voltage is the lever (clamp block).
 
-**GC devices: Mp3 and Mn3 at 10/0.5 um.** Sizing rule: clamp node A at the current R1 admits (< 3 mA)
-with Vgs ≈ 4 V, using 0.37–0.45 mA/um [sim, §2.2] → about 7 um. 10 um gives margin.
+Other facts from these runs:
+- Which path carries the current: VDD1-VSS2 positive: clamp_1v8 1.28 A, diode DF 1.28 A, the
+  3.3 V clamp about 1 mA (VDD2 lifted through MGP's well); VDD1-VDD2: both clamps 1.1-1.3 A, the
+  diode pair the same; substrate (200 ohm) under 5 mA in every event (each report note lists them).
+- The clamps' reverse conduction (VSS above VDD: the clamp NMOS's drain junction) drops 4.6 V at
+  1.28 A in these models [sim, clamp_3v3 DC sweep: 1.24 A at 4.5 V], so in VDD1-to-VDD2 events one
+  domain's rails are far apart: VDD1 reached -10.9 V against VSS1 -6.3 V at -2 kV (tt).
+- ngspice: several events side by side in one deck stalled the time step at their common edge, so
+  each event runs alone, with `abstol=1e-10 vntol=1e-5 chgtol=1e-12 reltol=3e-3` (peaks within 1 mV
+  of reltol 1e-3; the MM event on the extracted netlist needs it) and a gear fallback
+  (STRESS_LADDER). Windows: TLP to the end of its flat top, HBM 100 ns, MM 130 ns after the edge
+  starts: the same peaks to 0.1 mV as 140-200 ns windows in all 27 events at three corners. Decks
+  running in parallel in one folder read a half-written `.spiceinit` now and then (ngspice then ran
+  without `ngbehavior=hsa` and failed a BSIM4 parameter check): the runner now writes it atomically.
 
-**Diode pair VSS1–VSS2 (pw2nd).**
-- Noise isolation: n diodes in series per direction keep the grounds apart up to about n × 0.5 V of
-  ground bounce before they conduct. The bounce in this tile comes from a 5-bit register and a small
-  FSM, with mA peaks on a few Ω and nH, so tens of mV [hand].
-- Cost: each extra diode adds 0.7 V + I·R_d to the VDD1-to-VSS2 stress voltage. With 2 diodes,
-  V(VDD1) rises to about 6.5 V.
-- **Use 1 diode per direction**, about 100 um² each. The area is chosen for R_d ≤ 0.5 Ω at 1.33 A;
-  that figure is an estimate, and the pw2nd series resistance was not measured here.
+**Substrate resistance between the grounds (bench element).** No substrate resistivity is in the
+kit files used here: 200 ohm is a modelling choice, high next to the diode pair (0.93 V at 1.33 A
+[sim, tt: pw2nd area 368 um2, perimeter 859 um]), so the ESD current takes the diodes and a deleted
+GC-NMOS is not hidden by a low-ohm substrate. The full form also runs VDD1-to-VDD2 HBM at 20 ohm:
+the peaks did not move [sim: 2.954 / 4.777 V at tt, 2.988 / 4.841 V at ss, 2.901 / 4.671 V at
+fastN/slowP, against 2.954 / 4.776, 2.988 / 4.841, 2.901 / 4.670 V at 200 ohm]: the diode pair
+takes the current either way.
 
-**Substrate resistance between the grounds (bench element).** The grounds join only through the
-substrate. No substrate resistivity is given in the kit files used here, so this value is a modelling
-choice, not a measurement.
-- **Use R_sub = 200 Ω in the benches.** It should be high next to the diode pair (< 1 Ω at 1.33 A).
-  Then the benches put the ESD current through the diodes, and the GC-NMOS deletion fault is not
-  hidden by a low-ohm substrate.
-- The VDD1-to-VDD2 bench should also run at 20 Ω as a sensitivity check.
+**Planted fault, GC-NMOS deleted** [sim, VDD1-VDD2 HBM -2 kV]: MPI's gate-source voltage 5.61 V
+(tt), 5.66 V (ss), 5.52 V (fastN/slowP) with MGN deleted, against 4.78 / 4.84 / 4.67 V intact (TLP
+-1.33 A: 5.26 / 5.32 / 5.18 V against 4.46 / 4.52 / 4.36 V); without MGN the input falls
+to where RSD lets M2's source junction hold it. RSD = 5 kohm (was 1.5 kohm: the fault then gave
+5.29 V, a thin 0.29 V over the rating).
 
-**Receiver level shifter (1.8 V swing → 3.3 V, no static current).**
-- Cross-coupled PMOS pair on VDD2 and NMOS pull-downs driven by `in` and `inb`. Both come from the
-  1.8 V domain: two crossing nets per bit, each with its own driver, R1 and secondary clamp.
-- Worst case: the slow NMOS at 1.62 V gate drive must overpower the fast PMOS at Vgs = −3.6 V. The
-  in/ip ratio is per um at L = 0.5, with Vds = |Vds| = 1.8 V [sim, `docs/hand/ls_drive.cir`]:
+### 3.3 Resistors: the brief's figures and ours
 
-| corner | T (°C) | In (Vgs = 1.62 V) | Ip (Vgs = −3.6 V) | In/Ip |
-|---|---|---|---|---|
-| fs (slow N, fast P) | −40 | 70.0 uA | 190 uA | **0.369** |
-| ss | −40 | 76.1 | 169 | 0.450 |
-| tt | 27 | 80.4 | 159 | 0.504 |
-| sf | 27 | 96.1 | 151 | 0.638 |
+| resistor | paper 000 / brief | ours | why |
+|---|---|---|---|
+| GC gate RGP, RGN | 1 kohm | **5.04 kohm**, xhigh_po 0.69 x 1.6 um | The gate draws no DC current, so the value sets only the gate's time constant (5 kohm x 15 fF = 75 ps, far below the 10 ns edges) and the current into a GC gate whose oxide has failed. The stress peaks do not depend on it [sim, tt, the four HBM events: 1.0 kohm (1.41 x 0.65 um) 2.347 / 0.752 / 2.953 / 4.780 V, 5.04 kohm 2.348 / 0.752 / 2.954 / 4.776 V, 19.7 kohm (0.35 x 2.7 um) 2.333 / 0.752 / 2.956 / 4.760 V]. So the paper's 1 kohm would do; 5 kohm is drawn because it is the same body as RSD and limits a failed gate's current 5x more, at the same area. |
+| Blocking RB in MDP's source | 25 ohm | **1.97 kohm**, xhigh_po 1.41 x 1.3 um | In the paper 25 ohm sits in an I/O path carrying amperes. Here it limits what VDD1 can push through MDP (and its drain/n-well diode, the well being on the same node) into the input and the GC devices: (5.7 V - V_ar)/2 kohm < 3 mA. It costs no speed: RB x 40 fF = 80 ps; rx_delay is 3-5 ns, limit 50 ns. |
+| Series input RI (paper Fig. 8, second blocking resistor) | - | **1.97 kohm**, as RB | Limits the GC current; kept equal to RB: larger values lower the worst peak little (section 3.2) and weaken the GC-NMOS fault's signature. |
+| Source pumping RSN, RSP | 5 / 15 ohm | **243 ohm**, xhigh_po 5.73 x 0.6 um | Must lift the source by a useful fraction of a volt at the GC current (0.5-3 mA: 0.1-0.7 V) and must not slow the receiver: M1's and MPI's switching currents (about 0.2 mA) drop 50 mV. 5-15 ohm lifts nothing at mA. The widest kit width keeps the body above the 0.51 um a xhigh_po body needs (Magic P+ poly.1a: 0.35 um of body between the two 0.08 um contact overlaps). |
+| M2 source RSD | - | **5.04 kohm**, as RGP | Keeps M2's N+ source junction from clamping the input to VSS2 in the VDD1-VDD2 negative event, so the GC-NMOS does that work (fault above). |
 
-- For a 2× overdrive at fs −40 °C, (Wn/Ln)/(Wp/Lp) ≥ 2/0.369 = 5.4.
-- **Use NMOS 4/0.5 um and PMOS 0.42/1.0 um.** This ratio is about 9.5 at equal current density.
-  Lengthening the PMOS also lowers its current per um; the L = 1 PMOS current was not measured
-  (estimate about 0.6 × the L = 0.5 value).
-- Static current is zero by construction: only thick-oxide leakage, below 1 pA/um at 85 °C.
+All resistors are res_xhigh_po (one upright segment each in the layout); values measured with the
+combined lib at tt (0.1 V across each).
 
-> Status (end of milestone 1): the trim interface drawn in `blockade/trim_if/` is work in progress
-> and uses other resistor values than the ones recommended above (gate 1.46 kohm, blocking and series
-> 3.43 kohm, source pumping 1.46 kohm, chosen by its own bench). The two sets are reconciled, with the
-> stress bench, under the trim-interface issue; the spec rows above do not depend on either set.
+### 3.4 Secondary clamps and receiver sizes
+
+- MGP 10/0.5 um and MGN 20/0.5 um, 4 fingers each: they sink the mA that RB and RI admit with the
+  input held 2.35 V above VSS2 (MGP, VDD1-VSS2 positive) and 0.6-0.75 V below it (MGN, VDD1-VDD2
+  negative) [sim, table above]; MGN 10 -> 20 um took 0.06 V off the worst peak.
+- Level shifter: M1 2/0.5, MPI 2/0.5, M2 10/0.5 (2 fingers), P1/P2 0.42/4, output inverter 1/0.5 and
+  2/0.5, bias stack 5 x PMOS 0.42/20 tapped 2 above VSS2, vb holding capacitor NMOS 10/10.
+- Function [sim, schematic]: every level right at tt 27 C, ss -40 C and fastN/slowP 125 C at both
+  ends of both supplies; worst delay 5.4 ns (ss, VDD1 1.62 V, VDD2 3.0 V); static current per channel
+  (whole block / 5) at 27 and 85 C in the report, below the 100 nA row (thick-oxide leakage only).
+
+### 3.5 Diode pair and the ESD current rule
+
+- One diode per direction. n diodes keep the grounds apart up to about n x 0.5 V of ground bounce;
+  the bounce here comes from a 5-bit register and a small FSM, mA peaks on a few ohm and nH, so
+  tens of mV [hand]. Each extra diode adds about 0.93 V at 1.33 A to the VDD1-to-VSS2 path.
+- pw2nd_05v5 in 24 N+ fingers of 0.9 x 16 um hanging from a 0.5 um N+ spine, between P+ tap
+  columns (area 368 um2, perimeter 859 um; 0.93 V at 1.33 A [sim, tt]). One piece of diffusion, so
+  one element each way, in the netlist and in the extraction alike: 24 separate finger diodes in
+  parallel cost the ND-mode bench 6x the Newton iterations of one element of the same area
+  [sim: 12721 against 2103 iterations on the extracted netlist, same peak within 8 mV]. The
+  fingers' length is set by the clamp block's current rule (J_ESD = 0.05 A/um2 per conductor and per
+  cut, `blockade.clamp.layout`): 1.33 A over 24 fingers, half of each stripe's current along its
+  met1 + met2 stripe (0.78 um wide), the rest through via2 straight into the VSS1 plate (lower half)
+  and the VSS2 plate (upper half), which are the block's VSS1 and VSS2 pins. `diode_budget` checks
+  every stripe's width, via1, via2 and contact counts; a test shows it fails for short fingers.
+
+### 3.6 Layout and the latch-up rule
+
+- Every transistor in its own tap ring (`blockade/layout/device.py`), so the driver's PMOS and NMOS
+  are separated by two rings, and every receiver and secondary-clamp device by its own.
+- The 1.8 V band (drivers, RB, DF) lies under a substrate-cut marker (areaid.substrateCut, Magic
+  "isosub"): without it Magic extracts every P+ ring of the block on one substrate node and VSS1
+  and VSS2 merge [measured: LVS then fails pin matching]. The physical substrate still joins them;
+  the benches model that as R_sub.
+- The latch-up rule (`blockade/runners/latchup_rule.py`, run in sign-off on every block) reports
+  every PMOS/NMOS pair not separated by a closed tap ring, by instance name and position.
 
 ## 4. Bandgap
 
