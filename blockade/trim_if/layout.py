@@ -43,7 +43,10 @@ from blockade.trim_if.params import TrimIfParams
 
 TRACK_W = VIA2 + 2 * nm(R.VIA2_M3_ENC)             # a met3 track holding a via2
 TRACK_PITCH = TRACK_W + nm(R.M3_SPACE)
-BUS_W = nm(1.0)                                     # met2 supply buses
+BUS_W = nm(1.0)                                     # met2 buses inside the block (VSS1, vb)
+# The VDD1 and VDD2 buses are the block's supply pins: the tile lands a 4 um met4 strap on them with
+# the via3 that 0.1 A needs (50 at the tile's rule, README "slot into the tile"), five rows deep.
+PIN_BUS_W = nm(2.5)
 BUS_SPACE = nm(0.5)
 MARGIN = nm(0.5)
 FIELD_GAP = nm(0.6)            # track field to its column's devices
@@ -253,7 +256,7 @@ def build_trim_if(p: TrimIfParams, fault: str | None = None) -> TrimIfLayout:
     # --- supply buses above the diode band, then the columns
     y = band_top + nm(R.M3_WIDE_SPACE) + BUS_SPACE
     vss1_bus_y = (y, y + BUS_W)
-    vdd1_bus_y = (y + BUS_W + BUS_SPACE, y + 2 * BUS_W + BUS_SPACE)
+    vdd1_bus_y = (y + BUS_W + BUS_SPACE, y + BUS_W + BUS_SPACE + PIN_BUS_W)
     d1_y0 = vdd1_bus_y[1] + BUS_SPACE + LV_HVI_GAP
     chans, x = [], MARGIN
     order = ["VSS2", "VSS1", "VDD1", "VDD2", "vb"]
@@ -276,7 +279,7 @@ def build_trim_if(p: TrimIfParams, fault: str | None = None) -> TrimIfLayout:
     bias_col, right = column(bias, x, order)
     cols = chans + [bias_col]
     top_dev = max(dv.keepout.y1 for c in cols for dv in c.devices)
-    vdd2_bus_y = (top_dev + BUS_SPACE, top_dev + BUS_SPACE + BUS_W)
+    vdd2_bus_y = (top_dev + BUS_SPACE, top_dev + BUS_SPACE + PIN_BUS_W)
     vb_bus_y = (vdd2_bus_y[1] + BUS_SPACE, vdd2_bus_y[1] + BUS_SPACE + BUS_W)
     H = vb_bus_y[1] + BUS_SPACE + MARGIN
     W = max(right, dr.outer.x1) + MARGIN

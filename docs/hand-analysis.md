@@ -461,6 +461,12 @@ combined lib at tt (0.1 V across each).
   the benches model that as R_sub.
 - The latch-up rule (`blockade/runners/latchup_rule.py`, run in sign-off on every block) reports
   every PMOS/NMOS pair not separated by a closed tap ring, by instance name and position.
+- Area: 126.3 x 140.6 um = 0.0178 mm2 (section 5 estimated 0.006 mm2 before layout). Where it goes:
+  the diode pair's band (2 x 47 um of fingers, sized by the current rule), a met3 track field of 18
+  nets per channel column (11 um of the 19 um column pitch: every terminal gets its own stub and
+  track), 2 um N-well spacing between PMOS of the column stack, and the 21 um wide vb stack PMOS
+  (L = 20 um). The first levers if the tile needs room: shared tracks for the supplies across
+  neighbouring columns, and the vb stack drawn upright.
 
 ## 4. Bandgap
 
