@@ -30,7 +30,7 @@ class Instance:
 
 
 BLOCK_NAMES = ("clamp", "trim_if", "bandgap", "calibration")
-MISSING = ("trim_if", "bandgap")
+MISSING = ("trim_if",)
 
 
 def instances(tp: TileParams, block: str | None = None) -> list[Instance]:
@@ -52,6 +52,15 @@ def instances(tp: TileParams, block: str | None = None) -> list[Instance]:
         p = tp.calibration
         out.append(Instance("calibration", p.name, p, cal_netlist.write_netlist, cal_layout.build_comparator,
                             cal_layout.comparator_lef, cal_benches.run_calibration_benches))
+    if block in (None, "bandgap"):
+        from blockade.bandgap import benches as bandgap_benches
+        from blockade.bandgap import layout as bandgap_layout
+        from blockade.bandgap import netlist as bandgap_netlist
+
+        p = tp.bandgap
+        out.append(Instance("bandgap", p.name, p, bandgap_netlist.write_netlist, bandgap_layout.build_bandgap,
+                            bandgap_layout.bandgap_lef, bandgap_benches.run_bandgap_benches,
+                            bandgap_benches.characterize))
     return out
 
 

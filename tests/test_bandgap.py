@@ -1,34 +1,32 @@
-"""Bandgap: parameters, netlist structure, and the real ngspice benches (quick form) against the spec.
-
-The bench tests run ngspice on the kit's models (tt and two extremes, ss and ff); the planted fault
-mis-sizes the PTAT resistor R1 and must fail the tc row.
+"""Bandgap: parameters, netlist structure, layout (Magic and KLayout DRC, netgen LVS with sizes), and the
+CI short form of its sign-off (schematic and extracted benches at tt and two extreme corners, Monte Carlo
+with fixed seeds) against the specification table; the planted PTAT-resistor fault must fail the tc row.
 """
 from __future__ import annotations
 
 import dataclasses
+import json
 import re
+from pathlib import Path
 
 import pytest
 
-from blockade.bandgap.benches import run_bandgap_benches, trim_figures, box_tc, settle_time
+from blockade import cli
+from blockade.bandgap.benches import box_tc, run_bandgap_benches, settle_time, trim_figures
+from blockade.bandgap.layout import build_bandgap
 from blockade.bandgap.netlist import PORTS, code_bits, write_netlist
 from blockade.bandgap.params import BandgapParams
 from blockade.params import ParamError, from_dict
-from blockade.runners import build_dir
+from blockade.runners import build_dir, magic, netgen
 from blockade.spec import load_spec
 
-# The block is not signed off yet (see its issue): these tests run with `pytest -m wip`,
-# not in CI, until the block passes its rows.
-pytestmark = pytest.mark.wip
-
+DEFAULT = str(Path(__file__).parent.parent / "params" / "default.toml")
 BANDGAP_ROWS = ("bg_iq", "vref_after_trim", "trim_range", "trim_step", "trim_monotonic", "tc", "psrr_1k", "startup")
-# Planted fault: R1 (the PTAT resistor) 3 % long. The output tap scales VREF without changing its TC, so
-# the trim cannot undo an R1 error. Analysis: the PTAT part of VREF is about 0.55 V of 1.2 V, so an R1 error e
-# tilts VREF by about e * 0.55 V / 300 K = e * 1.8 mV/K, about 15 ppm/C per 1 % of R1 on top of the bow
-# (measured: nominal 24 ppm/C; +0.53 % gave 25.3 ppm/C; +3 % gives 56 ppm/C at tt). 3 % is the smallest
-# round error that fails by a clear margin; it also shifts VREF at 27 C by about -1.4 %, which the trim
-# recovers but which takes 1.4 % off the top excursion of the trim_range row.
-FAULT_R1_SCALE = 1.03
+# Planted fault: R1 (the PTAT resistor) 1.5 % short (docs/hand-analysis.md, section 4, planted fault).
+# The output tap scales VREF but not its TC, so the trim cannot undo an R1 error: measured, 1 % of R1
+# adds about 8 ppm/C to the box TC, so 1.5 % takes the 22-23 ppm/C design over the 30 ppm/C row by
+# 4 ppm/C or more at every corner, while its VREF shift (+0.7 %) stays inside the trim range's margin.
+FAULT_R1_SCALE = 0.985
 
 
 def passes(row, value: float) -> bool:
@@ -48,21 +46,26 @@ def test_defaults_valid_and_checked():
         from_dict(BandgapParams, {"trim_fine_first": 25, "trim_fine_n": 10})
     with pytest.raises(ParamError, match="r_w"):
         from_dict(BandgapParams, {"r_w": 0.5})
+    with pytest.raises(ParamError, match="r1_l"):              # heads of the resistor array would collide
+        from_dict(BandgapParams, {"r1_l": p.r3_l - 1.0})
+    with pytest.raises(ParamError, match="inv_wn"):
+        from_dict(BandgapParams, {"inv_wn": 0.6})
 
 
 def test_netlist_devices_and_ports():
-    text = write_netlist(BandgapParams())
+    p = BandgapParams()
+    text = write_netlist(p)
     head = re.search(r"^\.subckt (\S+) (.*)$", text, re.M)
     assert head.group(1) == "bandgap" and head.group(2).split() == PORTS
     body = [ln for ln in text.splitlines() if ln and not ln.startswith(("*", ".subckt", ".ends"))]
     # every element is a kit device (X calls); no ideal R, C, V, I, E, G, B in the block
     assert all(ln.startswith("X") for ln in body), [ln for ln in body if not ln.startswith("X")]
-    models = {ln.split()[-1] if "=" not in ln.split()[-1] else next(t for t in ln.split() if t.startswith("sky130"))
-              for ln in body}
-    assert not any("01v8" in m for m in models), "no 1.8 V devices on the 3.3 V domain"
-    assert any("pnp_05v5_W3p40L3p40" in ln for ln in body)
-    assert any("res_xhigh_po" in ln for ln in body)
-    # 5-bit binary switch tree: 32 + 16 + 8 + 4 + 2 switches
+    assert not any("01v8" in ln for ln in body), "no 1.8 V devices on the 3.3 V domain"
+    assert any("pnp_05v5_W3p40L3p40" in ln and f"m={p.pnp_n}" in ln for ln in body)
+    assert any(re.search(r"^XQD VSS VSS VSS \S+ m=24$", ln) for ln in body), "the ring of 24 dummy PNPs"
+    assert sum(1 for ln in body if "res_xhigh_po" in ln and ln.split()[1:4] == ["VSS"] * 3) == 4, "dummy segments"
+    # one device per mirror unit (as drawn), 5-bit binary switch tree: 32 + 16 + 8 + 4 + 2 switches
+    assert sum(1 for ln in body if re.match(r"XM[D12OT]_\d+ ", ln)) == 3 * p.m_core + p.m_out + p.m_tail
     assert sum(1 for ln in body if re.match(r"XMS\d_", ln)) == 62
     assert code_bits(16) == [0, 0, 0, 0, 1]
 
@@ -77,38 +80,76 @@ def test_analysis_helpers():
     assert ts == 0 and final == 1.2
 
 
-# ---------------------------------------------------------------------------------- ngspice benches
+def test_layout_views_and_area():
+    lay = build_bandgap(BandgapParams())
+    names = {c.name for c in lay.library.cells}
+    assert names == {"bandgap"}, "one flat cell drawn by the project: no kit cell is instanced"
+    assert set(lay.pins) == set(PORTS)
+    # Tile budget: 0.06 mm2 with two clamps of about 0.0093 mm2; the bandgap aims at 0.012 mm2 and is
+    # 0.0169 mm2 now (docs/hand-analysis.md section 5): this guards against growth beyond that.
+    assert lay.area_um2 < 17500, lay.area_um2
+
+
+# ------------------------------------------------------------------------------- layout and LVS
+
+@pytest.mark.tools
+def test_lvs_catches_a_missized_ptat_resistor(tmp_path):
+    """The layout of a mis-sized R1 against the default schematic: LVS must report the property error."""
+    p = BandgapParams()
+    fault = dataclasses.replace(p, r1_l=round(p.r1_l * 1.03 / 0.005) * 0.005)
+    gds = tmp_path / "bandgap.gds"
+    build_bandgap(fault).library.write_gds(str(gds))
+    ref = tmp_path / "ref.spice"
+    ref.write_text(write_netlist(p))
+    ext = magic.extract(gds, p.name, tmp_path / "ext", "lvs")
+    res = netgen.lvs(ext, p.name, ref, p.name, tmp_path / "lvs")
+    assert res.match and res.property_errors and not res.passed, res.summary
+
+
+# -------------------------------------------------------------------------- CI short sign-off
 
 @pytest.fixture(scope="module")
-def default_results():
-    return run_bandgap_benches(BandgapParams(), None, "schematic", ["tt", "ss", "ff"], True,
-                               build_dir() / "test_bandgap" / "default")
+def signoff_quick(tmp_path_factory):
+    out = tmp_path_factory.mktemp("bandgap") / "signoff"
+    code = cli.main(["signoff", DEFAULT, "-o", str(out), "--block", "bandgap", "--quick"])
+    return code, out, json.loads((out / "report.json").read_text())
 
 
-def test_default_passes_every_row(default_results):
-    spec = load_spec()
-    rows = {m.row for m in default_results}
-    assert set(BANDGAP_ROWS) <= rows, f"rows not measured: {set(BANDGAP_ROWS) - rows}"
-    for key in ("tt", "ss", "ff"):
-        assert any(m.corner.startswith(key) for m in default_results if m.row == "tc")
-    bad = [f"{m.row} {m.corner}: {m.measured:.4g} ({spec.rows[m.row].limit_text()})"
-           for m in default_results if not passes(spec.rows[m.row], m.measured)]
-    assert not bad, "\n".join(bad)
+@pytest.mark.tools
+def test_bandgap_signoff_quick(signoff_quick):
+    """DRC (Magic, KLayout), LVS, extraction and every bandgap row, schematic and extracted, at tt and two
+    extreme corners; the datasheet holds the Monte Carlo histogram and the comparison with public SKY130
+    bandgaps."""
+    code, out, report = signoff_quick
+    rows = [r for r in report["rows"] if r["cell"] == "bandgap"]
+    for view in ("schematic", "extracted"):
+        measured = {r["row"] for r in rows if r["view"] == view}
+        assert set(BANDGAP_ROWS) <= measured, f"{view}: missing {set(BANDGAP_ROWS) - measured}"
+        corners = {r["corner"].split("/")[0] for r in rows if r["view"] == view and r["row"] == "tc"}
+        assert corners >= {"tt", "ss", "ff"}, corners
+    kinds = {(c["tool"], c["kind"]): c["result"] for c in report["checks"] if c["cell"] == "bandgap"}
+    assert kinds == {("magic", "drc"): "pass", ("klayout", "drc"): "pass", ("netgen", "lvs"): "pass"}
+    sheet = (out / "datasheet.md").read_text()
+    plots = [f["plot"] for f in report["characterization"] if f.get("plot")]
+    assert {f"bandgap_mc_{v}.png" for v in ("schematic", "extracted")} <= set(plots)
+    assert all((out / p).is_file() and f"]({p})" in sheet for p in plots)
+    assert "public SKY130" in sheet
+    failed = [r for r in rows if not r["pass"]]
+    assert failed == [], "\n".join(f"{r['row']} {r['corner']} {r['view']}: {r['measured_text']}" for r in failed)
+    assert code == 0
 
 
-def test_planted_fault_ptat_resistor_fails_tc(default_results):
+@pytest.mark.tools
+def test_planted_fault_ptat_resistor_fails_tc():
+    """R1 1.5 % short: the tc row fails at every corner; every other row keeps its (passing) state."""
     p = BandgapParams()
-    r1 = round(p.r1_l * FAULT_R1_SCALE / 0.005) * 0.005
-    fault = dataclasses.replace(p, r1_l=r1)
-    got = run_bandgap_benches(fault, None, "schematic", ["tt"], True, build_dir() / "test_bandgap" / "fault_r1",
-                              benches=("iq_tc", "trim", "psrr", "startup"))
+    fault = dataclasses.replace(p, r1_l=round(p.r1_l * FAULT_R1_SCALE / 0.005) * 0.005)
+    got = run_bandgap_benches(fault, None, "schematic", ["tt", "ss", "ff"], True,
+                              build_dir() / "test_bandgap" / "fault_r1", benches=("iq_tc", "trim", "psrr", "startup"))
     spec = load_spec()
     tc = [m for m in got if m.row == "tc"]
-    assert tc and all(not passes(spec.rows["tc"], m.measured) for m in tc), [(m.corner, m.measured) for m in tc]
-    base = {(m.row, m.corner): passes(spec.rows[m.row], m.measured) for m in default_results}
-    # Rows that must keep their state. trim_range is judged against the fixed 1.200 V, so the VREF shift the
-    # fault causes before trim moves one excursion by the same amount; it is reported, not asserted (see report).
+    assert len(tc) == 6 and all(not passes(spec.rows["tc"], m.measured) for m in tc), \
+        [(m.corner, m.measured) for m in tc]
     changed = [f"{m.row} {m.corner}: {m.measured:.4g}" for m in got
-               if m.row not in ("tc", "trim_range") and (m.row, m.corner) in base
-               and passes(spec.rows[m.row], m.measured) != base[(m.row, m.corner)]]
+               if m.row != "tc" and not passes(spec.rows[m.row], m.measured)]
     assert not changed, "\n".join(changed)

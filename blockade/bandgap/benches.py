@@ -13,7 +13,9 @@ by continuation (dc temp in 1 C steps from 27 C, dc over the code), and (3) chec
 """
 from __future__ import annotations
 
+import json
 import math
+import re
 import statistics
 from dataclasses import dataclass
 from pathlib import Path
@@ -32,16 +34,26 @@ T_LO, T_HI = -40.0, 125.0    # tc row: -40 to 125 C
 VDD_NOM = 3.3
 IQ_TEMPS = (-40.0, 27.0, 125.0)   # bg_iq row conditions
 PSRR_FREQ = 1e3
+SUPPLY_R = 10.0              # ohm: the rail's source resistance (the clamp's EFT bench holds VDD through 10 ohm)
+WORKERS = 3                  # ngspice jobs at once (the machines are shared)
+# Public SKY130 bandgaps, for the datasheet comparison (figures quoted in issue 5): typical TC after
+# layout and PSRR; ours are printed beside them and beside the specification.
+PUBLIC_SKY130 = {"tc": (19.0, "ppm/C", "about 19 ppm/C typical after layout"),
+                 "psrr_1k": (25.0, "dB", "near 25 dB")}
 SETTLE_TOL = 0.01            # startup row: VREF within +-1 % of its settled value
 RAMPS = (1e-6, 1e-3)         # startup row: 1 us and 1 ms supply ramps
+SETTLE_WINDOW = 100e-6       # simulated after each ramp: twice the 50 us limit
 QUICK_CORNERS = ["tt", "ss", "ff"]
 FULL_CORNERS = ["tt", "ss", "ff", "fast_n_slow_p", "slow_n_fast_p"]
 MC_RUNS_QUICK = 8
 MC_RUNS_FULL = 40            # vref_after_trim row: 40 runs, seeds 1..40
+MC_DECKS = 2                 # the seeds run in this many decks (each deck loads the model lib once)
 # Plausibility window of a converged DC point (see module doc); wide, only to catch non-physical solutions.
 VREF_OK = (0.9, 1.5)
 DV_OK = 5e-3
-TEMP_JUMP = 1e-3    # V per 1 C step (the design moves about 0.1 mV per C at most)
+# tc row: -40 to 125 C in 5 C steps, and 27 C (the nominal point of the bg_iq row)
+TEMPS = sorted({T_LO + 5.0 * k for k in range(int((T_HI - T_LO) / 5) + 1)} | {T_NOM})
+TEMP_JUMP = 3e-3    # V between neighbouring points (the design moves about 0.15 mV per C at most)
 CODE_JUMP = 30e-3   # V per code step (2.5 % of 1.2 V: five times the largest designed step)
 IQ_OK = (0.0, 200e-6)
 # Internal nets used for .nodeset hints and the amplifier-input check (schematic names; the layout
@@ -50,6 +62,9 @@ NODESET = {"PG": lambda vdd: vdd - 1.6, "TAIL": lambda vdd: vdd - 1.2, "NG": lam
            "NA": lambda vdd: 0.95, "VA": lambda vdd: 0.68, "VB": lambda vdd: 0.68, "QB": lambda vdd: 0.6,
            "ST": lambda vdd: 0.0, "VTOP": lambda vdd: 1.29}
 
+
+# Temperature decks by attempt: (method, OPTION_SETS index).
+TEMP_METHODS = (("dc", 0), ("op", 0), ("op", 2))
 
 # Solver settings, tried in order for a deck whose points fail the check (see module doc).
 OPTION_SETS = (
@@ -135,8 +150,11 @@ def code_deck(cell: str, include: Path, corner: Corner, vdd: float, nodeset: boo
 
 def temp_deck(cell: str, include: Path, corner: Corner, code: int, vdd: float, nodeset: bool,
               attempt: int = 0) -> str:
-    """One DUT at the typical trim code; dc temp from 27 C up and down in 1 C steps (continuation)."""
-    lines = [_head(f"bandgap temperature sweep {corner.label(vdd)} code {code}", corner, include, attempt)]
+    """One DUT at the typical trim code over TEMPS. First attempt: dc temp continuation from 25 C up
+    and down in 5 C steps (fast) and an operating point at 27 C; later attempts (when a point fails
+    the check): a fresh operating point at every temperature from the .nodeset hints."""
+    method, options = TEMP_METHODS[attempt]
+    lines = [_head(f"bandgap temperature sweep {corner.label(vdd)} code {code}", corner, include, options)]
     tag = "0"
     lines.append(f"VDD{tag} vdd{tag} 0 {vdd}")
     bits, src = _fixed_code(tag, code, f"vdd{tag}")
@@ -144,23 +162,30 @@ def temp_deck(cell: str, include: Path, corner: Corner, code: int, vdd: float, n
     lines.append(_dut(tag, f"vdd{tag}", f"vref{tag}", bits, cell))
     if nodeset:
         lines.append(_nodeset(tag, vdd))
-    lets = [f"let iq{tag} = 0-i(vdd{tag})",
-            f"let dv{tag} = v(x{tag}.va)-v(x{tag}.vb)" if nodeset else f"let dv{tag} = 0*v(vref{tag})"]
-    vecs = [f"v(vref{tag})", f"iq{tag}", f"dv{tag}"]
-    lines += [".control", "set wr_singlescale",
-              f"dc temp {T_NOM:g} {T_HI:g} 1", *lets, f"wrdata {{name}}_up.txt {' '.join(vecs)}",
-              f"dc temp {T_NOM:g} {T_LO:g} -1", *lets, f"wrdata {{name}}_dn.txt {' '.join(vecs)}", ".endc", ".end", ""]
-    return "\n".join(lines)
+    va, vb = (f"v(x{tag}.va)", f"v(x{tag}.vb)") if nodeset else (f"v(vref{tag})", f"v(vref{tag})")
+    point = f'echo "$t $&v(vref{tag}) $&i(vdd{tag}) $&{va} $&{vb}" >> {{name}}.txt'
+    ctl = [".control", "shell rm -f {name}.txt"]
+    if method == "dc":
+        start = T_LO + 5.0 * round((T_NOM - T_LO) / 5.0 - 0.5)          # the grid point below 27 C
+        vecs = f"v(vref{tag}) i(vdd{tag}) {va} {vb}"
+        ctl += ["set wr_singlescale", "set appendwrite",
+                f"dc temp {start:g} {T_HI:g} 5", f"wrdata {{name}}.txt {vecs}",
+                f"dc temp {start:g} {T_LO:g} -5", f"wrdata {{name}}.txt {vecs}",
+                f"set t = {T_NOM:g}", f"option temp={T_NOM:g}", "op", point]
+    else:
+        ctl += [f"foreach t {' '.join(f'{t:g}' for t in TEMPS)}", "option temp=$t", "op", point, "destroy all", "end"]
+    return "\n".join(lines + ctl + [".endc", ".end", ""])
 
 
 def psrr_deck(cell: str, include: Path, corner: Corner, code: int, vdds: tuple[float, ...], nodeset: bool,
               attempt: int = 0) -> str:
-    """AC on each supply (ideal source, AC 1 V) at 27 C; PSRR = -20 log10 |vref/vdd| at 1 kHz."""
+    """AC on each supply at 27 C: the source (AC 1 V) feeds the VDD pin through SUPPLY_R, the supply
+    model of the project's benches; PSRR = -20 log10 |vref/source| at 1 kHz."""
     lines = [_head(f"bandgap PSRR {corner.key} code {code}", corner, include, attempt)]
     ctl = [".control", f"option temp={T_NOM:g}", "op"]
     for i, vdd in enumerate(vdds):
         tag = f"{i}"
-        lines.append(f"VDD{tag} vdd{tag} 0 DC {vdd} AC 1")
+        lines += [f"VDD{tag} src{tag} 0 DC {vdd} AC 1", f"RSRC{tag} src{tag} vdd{tag} {SUPPLY_R:g}"]
         bits, src = _fixed_code(tag, code, f"vdd{tag}")
         lines += src
         lines.append(_dut(tag, f"vdd{tag}", f"vref{tag}", bits, cell))
@@ -169,7 +194,7 @@ def psrr_deck(cell: str, include: Path, corner: Corner, code: int, vdds: tuple[f
         ctl += [f"let opv{tag} = v(vref{tag})", f"print opv{tag}"]
         if nodeset:
             ctl += [f"let opdv{tag} = v(x{tag}.va)-v(x{tag}.vb)", f"print opdv{tag}"]
-    ctl += [f"ac dec 20 10 1e6"]
+    ctl += ["ac dec 20 10 1e6"]
     for i, _ in enumerate(vdds):
         ctl += [f"meas ac g{i} find vdb(vref{i}) at={PSRR_FREQ:g}"]
     ctl += [".endc", ".end", ""]
@@ -182,8 +207,8 @@ def startup_deck(cell: str, include: Path, corner: Corner, code: int, cases: lis
     lines = [_head(f"bandgap start-up {corner.key} code {code}", corner, include, attempt)]
     vecs = []
     tr_max = max(tr for tr, _ in cases)
-    tstop = tr_max + 150e-6
-    tmax = max(50e-9, tr_max / 1000.0)
+    tstop = tr_max + SETTLE_WINDOW
+    tmax = max(200e-9, tr_max / 500.0)      # the time step control resolves the edges; this only caps it
     for i, (tr, vdd) in enumerate(cases):
         tag = f"{i}"
         lines.append(f"VDD{tag} vdd{tag} 0 PWL(0 0 {tr:g} {vdd})")
@@ -267,6 +292,30 @@ def settle_time(t: list[float], vdd: list[float], vref: list[float], vdd_start: 
 
 
 # ---------------------------------------------------------------------------------------------- run
+
+LUMPED_NETS = ("VSS", "VDD")
+
+
+def supply_nets_lumped(netlist: Path, out: Path) -> Path:
+    """The extracted netlist with the wiring resistance of VSS and VDD lumped (their R-network nodes,
+    e.g. VSS.n12, joined to the net): Magic's R extraction splits the supply meshes of the rings
+    and taps into about 30,000 resistors, which made a bench deck run for over 15 minutes, while
+    the block draws 10 uA (1 ohm of supply wiring is 10 uV). Every other net keeps its resistance
+    and every net its capacitance. A netlist without such nodes (C-only extraction) is used as is."""
+    text = Path(netlist).read_text()
+    pattern = re.compile(r"\b(" + "|".join(LUMPED_NETS) + r")\.[A-Za-z]*\d+\b")
+    if not pattern.search(text):
+        return Path(netlist)
+    lines = []
+    for line in pattern.sub(lambda m: m.group(1), text).splitlines():
+        toks = line.split()
+        if toks and toks[0][:1] in "Rr" and len(toks) >= 4 and toks[1] == toks[2]:
+            continue                     # a resistor between two points of a lumped net
+        lines.append(line)
+    out.write_text("\n".join(lines) + "\n")
+    return out
+
+
 
 def _cols(path: Path, names: list[str]) -> dict[str, list[float]]:
     if not path.is_file():
@@ -354,7 +403,10 @@ def run_bandgap_benches(p: BandgapParams, netlist_path: Path | None, view: str, 
     unknown = set(benches) - set(allb)
     if unknown:
         raise ValueError(f"unknown bandgap benches {sorted(unknown)}; allowed {allb}")
+    workers = workers or WORKERS
     run_dir, include = bench_netlist(run_dir, p.name, write_netlist(p), netlist_path)
+    if netlist_path is not None:
+        include = supply_nets_lumped(include, run_dir / f"{p.name}_benched.spice")
     nodeset = True
     cs = [Corner(k) for k in (corners or (QUICK_CORNERS if quick else FULL_CORNERS))]
     vlo, vhi = supply_range()
@@ -391,7 +443,7 @@ def run_bandgap_benches(p: BandgapParams, netlist_path: Path | None, view: str, 
     if "mc" in benches:
         # seeds split into a few decks so they run in parallel; a deck with a failed seed is re-run.
         seeds = list(range(1, n_mc + 1))
-        chunk = max(1, math.ceil(n_mc / 4))
+        chunk = max(1, math.ceil(n_mc / MC_DECKS))
         for k in range(0, n_mc, chunk):
             ss = seeds[k:k + chunk]
             mc_units.append(_Unit("mc", None, lambda a, ss=ss: mc_deck(p.name, include, ss, VDD_NOM, a),
@@ -409,7 +461,7 @@ def run_bandgap_benches(p: BandgapParams, netlist_path: Path | None, view: str, 
             temps, v, iq = u.payload
             vdd = u.vdd
             add("tc", c.label(vdd), box_tc(temps, v),
-                f"box method {min(temps):g}..{max(temps):g} C in 1 C steps (covers the 5 C grid), code {code}; "
+                f"box method {min(temps):g}..{max(temps):g} C in 5 C steps, code {code}; "
                 f"VREF {min(v):.5f}..{max(v):.5f} V, {v[temps.index(T_NOM)]:.5f} V at 27 C")
             for t in IQ_TEMPS:
                 k = min(range(len(temps)), key=lambda j: abs(temps[j] - t))
@@ -417,32 +469,40 @@ def run_bandgap_benches(p: BandgapParams, netlist_path: Path | None, view: str, 
         elif u.kind == "psrr":
             for i, vdd in enumerate(vdds):
                 add("psrr_1k", c.label(vdd, T_NOM), u.payload[i],
-                    f"ideal AC source on VDD, VREF at the trim tap (no load), code {code}, {PSRR_FREQ:g} Hz")
+                    f"AC source into VDD through {SUPPLY_R:g} ohm, VREF at the trim tap (no load), code {code}, "
+                    f"{PSRR_FREQ:g} Hz")
         elif u.kind == "startup":
             for (tr, vdd), (ts, final, iq_end, st_end) in zip(u.cases, u.payload):
                 st = f", start-up node ST {st_end:.3g} V at the end (released)" if st_end is not None else ""
                 add("startup", c.label(vdd, T_NOM, f"ramp{tr * 1e6:g}us"), ts,
                     f"0 -> {vdd:g} V in {tr * 1e6:g} us from all nodes at 0 V; time from VDD = {vlo:g} V to VREF "
                     f"within 1 % of {final:.4f} V; Iq at the end {iq_end * 1e6:.2f} uA (no zero-current state){st}")
+    rows = {}
+    for u in mc_units:
+        rows.update(u.payload)
     if mc_units:
-        rows = {}
-        for u in mc_units:
-            rows.update(u.payload)
         _add_mc(add, rows, code, n_mc)
+    (run_dir / SUMMARY).write_text(json.dumps({"code": code, "mc": {str(k): v for k, v in sorted(rows.items())},
+                                               "measurements": [m.to_dict() for m in out]}, indent=1))
     return out
+
+
+def _echoed(path: Path) -> list[list[str]]:
+    """The lines a deck echoed into `path`, split into words."""
+    if not path.is_file():
+        raise BenchError(f"{path}: no data written (ngspice failed; see the log next to it)")
+    return [line.strip().strip('"').split() for line in path.read_text().splitlines()]
 
 
 def _parse_temp(what: str, nodeset: bool):
     def parse(d: Path, nm: str):
-        names = ["v", "iq", "dv"]
-        up, dn = _cols(d / f"{nm}_up.txt", names), _cols(d / f"{nm}_dn.txt", names)
-        temps = dn["x"][::-1] + up["x"][1:]
-        if not temps or min(temps) > T_LO + 0.5 or max(temps) < T_HI - 0.5:
-            raise BenchError(f"{what}: sweep incomplete")
-        v = dn["v"][::-1] + up["v"][1:]
-        iq = dn["iq"][::-1] + up["iq"][1:]
-        dv = dn["dv"][::-1] + up["dv"][1:]
-        # 1 C steps: a real bandgap moves far less than TEMP_JUMP per step
+        pts = {float(t[0]): [float(x) for x in t[1:]] for t in _echoed(d / f"{nm}.txt") if len(t) == 5}
+        temps = sorted(pts)
+        if [round(t, 3) for t in temps] != [round(t, 3) for t in TEMPS]:
+            raise BenchError(f"{what}: {len(temps)} of {len(TEMPS)} temperatures")
+        v = [pts[t][0] for t in temps]
+        iq = [-pts[t][1] for t in temps]
+        dv = [pts[t][2] - pts[t][3] for t in temps]
         _check_points(what, v, iq, dv if nodeset else None, max_jump=TEMP_JUMP)
         return temps, v, iq
     return parse
@@ -480,12 +540,8 @@ def _parse_startup(what: str, cases, vlo: float, nodeset: bool):
 
 def _parse_mc(seeds: list[int]):
     def parse(d: Path, nm: str):
-        path = d / f"{nm}.txt"
-        if not path.is_file():
-            raise BenchError(f"{path}: no Monte Carlo data")
         rows = {}
-        for line in path.read_text().splitlines():
-            toks = line.strip().strip('"').split()
+        for toks in _echoed(d / f"{nm}.txt"):
             if not toks or not toks[0].startswith("seed="):
                 continue
             seed = int(toks[0][5:])
@@ -529,5 +585,81 @@ def _add_mc(add, rows: dict[int, list[float]], code: int, n_runs: int) -> None:
         f"range {min(pre):.4f}..{max(pre):.4f} V")
 
 
-__all__ = ["run_bandgap_benches", "find_typical_code", "box_tc", "trim_figures", "settle_time", "BenchError",
+SUMMARY = "summary.json"       # per bench run: the typical code, the Monte Carlo sweeps, the measurements
+
+
+def characterize(p: BandgapParams, netlist_path: Path | None, view: str, corners: list[str] | None, quick: bool,
+                 run_dir: Path, out_dir: Path) -> list[dict]:
+    """Datasheet figures from the benches' own run (no new simulation): the Monte Carlo distribution
+    before and after trim with its histogram (a PNG written into out_dir), and our TC and PSRR beside
+    the specification and beside the public SKY130 bandgaps."""
+    bench = Path(run_dir).parent / f"bench_{view}" / SUMMARY
+    if not bench.is_file():
+        raise BenchError(f"{bench}: the benches of the {view} view wrote no summary")
+    data = json.loads(bench.read_text())
+    spec = load_spec()
+    facts = []
+
+    def fact(section: str, corner: str, quantity: str, value: float, unit: str, note: str, **extra) -> None:
+        facts.append(dict(section=section, cell=p.name, corner=corner, view=view, quantity=quantity,
+                          value=float(value), unit=unit, note=note, **extra))
+
+    code = data["code"]
+    runs = [v for _, v in sorted(data["mc"].items(), key=lambda kv: int(kv[0]))]
+    if runs:
+        pre = [v[code] for v in runs]
+        post = [v[trim_figures(v)["best"]] for v in runs]
+        sec = "Bandgap Monte Carlo before and after trim"
+        where = f"mc/{T_NOM:g}C/{VDD_NOM:g}V"
+        err = [(x / VREF_TARGET - 1) * 100 for x in post]
+        plot = f"{p.name}_mc_{view}.png"
+        _histogram(pre, post, code, Path(out_dir) / plot, f"{p.name} ({view}), {len(runs)} runs")
+        fact(sec, where, "VREF after trim: mean", statistics.fmean(post), "V", f"{len(runs)} runs, seeds 1..{len(runs)}")
+        fact(sec, where, "VREF after trim: 3 sigma", 3 * statistics.stdev(post) / VREF_TARGET * 100, "%",
+             f"for information; the row {spec.rows['vref_after_trim'].id} judges the largest error")
+        fact(sec, where, "VREF after trim: largest error", max(abs(e) for e in err), "%",
+             f"limit {spec.rows['vref_after_trim'].limit_text()}", plot=plot)
+        fact(sec, where, "VREF before trim (typical code): 3 sigma", 3 * statistics.stdev(pre) / VREF_TARGET * 100,
+             "%", f"code {code}; range {min(pre):.4f} to {max(pre):.4f} V; trim reach: the trim_range row")
+    sec = "Bandgap against the specification and public SKY130 bandgaps"
+    ms = [m for m in data["measurements"] if m["row"] in PUBLIC_SKY130]
+    for row, (public, unit, text) in PUBLIC_SKY130.items():
+        got = [m for m in ms if m["row"] == row]
+        if not got:
+            continue
+        worse = max if spec.rows[row].kind == "max" else min
+        worst = worse(got, key=lambda m: m["measured"])
+        typ = [m for m in got if m["corner"].startswith("tt")]
+        lim = f"spec {spec.rows[row].limit_text()}; public SKY130 {text}"
+        if typ:
+            t = worse(typ, key=lambda m: m["measured"])
+            fact(sec, t["corner"], f"{spec.rows[row].quantity} (typical corner)", t["measured"], unit, lim)
+        fact(sec, worst["corner"], f"{spec.rows[row].quantity} (worst of {len(got)})", worst["measured"], unit, lim)
+    return facts
+
+
+def _histogram(pre: list[float], post: list[float], code: int, path: Path, title: str) -> None:
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    fig, ax = plt.subplots(figsize=(6.4, 3.6))
+    pre_pc = [(v / VREF_TARGET - 1) * 100 for v in pre]
+    post_pc = [(v / VREF_TARGET - 1) * 100 for v in post]
+    lim = load_spec().rows["vref_after_trim"].limit
+    ax.hist(pre_pc, bins=20, alpha=0.5, label=f"before trim (code {code})")
+    ax.hist(post_pc, bins=20, alpha=0.8, label="after trim (each run at its best code)")
+    for x in (-lim, lim):
+        ax.axvline(x, color="k", ls="--", lw=0.8)
+    ax.set_xlabel("VREF error against 1.200 V (%)")
+    ax.set_ylabel("runs")
+    ax.set_title(title, fontsize=9)
+    ax.legend(fontsize=7)
+    fig.tight_layout()
+    path.parent.mkdir(parents=True, exist_ok=True)
+    fig.savefig(path, dpi=100)
+    plt.close(fig)
+
+
+__all__ = ["run_bandgap_benches", "characterize", "find_typical_code", "box_tc", "trim_figures", "settle_time", "BenchError",
            "QUICK_CORNERS", "FULL_CORNERS", "PORTS", "OPTION_SETS"]

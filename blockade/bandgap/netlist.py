@@ -6,6 +6,8 @@ ST (start-up sense), VTOP (output PMOS drain = ladder top), T0..T31 (ladder taps
 """
 from __future__ import annotations
 
+import math
+
 from blockade import pdk
 from blockade.bandgap.params import CODES, BandgapParams
 from blockade.spice import Subckt, fmt
@@ -30,23 +32,24 @@ def bandgap_subckt(p: BandgapParams) -> Subckt:
     rm = RES_MODEL[p.r_w]
     P, N = pdk.PFET_5V, pdk.NFET_5V
 
-    # PMOS mirror: MD diode (driven by MX), M1 -> VA, M2 -> VB, MO -> VTOP, MT -> amplifier tail.
-    def pmos(inst: str, d: str, g: str, units: int) -> None:
-        # `units` parallel fingers; p_series devices in series (shared gate) make the effective L longer.
-        nodes = ["VDD"] + [f"{inst}_s{k}" for k in range(1, p.p_series)] + [d]
-        for k in range(p.p_series):
-            name = inst if p.p_series == 1 else f"{inst}_{k}"
-            sc.mos(name, nodes[k + 1], g, nodes[k], "VDD", P, p.p_w * units, p.p_l, units)
-
-    pmos("MD", "PG", "PG", p.m_core)
-    pmos("M1", "VA", "PG", p.m_core)
-    pmos("M2", "VB", "PG", p.m_core)
-    pmos("MO", "VTOP", "PG", p.m_out)
-    pmos("MT", "TAIL", "PG", p.m_tail)
+    # PMOS mirror: MD diode (driven by MX), M1 -> VA, M2 -> VB, MO -> VTOP, MT -> amplifier tail. Every
+    # unit is its own device (a chain of p_series devices with a shared gate when p_series > 1), as drawn:
+    # one island per unit under the common gate PG.
+    for inst, d, units in mirror_units(p):
+        for u in range(units):
+            nodes = ["VDD"] + [f"{inst}_{u}_s{k}" for k in range(1, p.p_series)] + [d]
+            for k in range(p.p_series):
+                name = f"{inst}_{u}" if p.p_series == 1 else f"{inst}_{u}_{k}"
+                sc.mos(name, nodes[k + 1], "PG", nodes[k], "VDD", P, p.p_w, p.p_l, 1)
 
     # Core: Q1 at VA; R1 + Q2 (pnp_n devices) at VB; R3 from VA and from VB to VSS.
     sc.raw(f"XQ1 VSS VSS VA {pdk.PNP_W3P40} m=1")
     sc.raw(f"XQ2 VSS VSS QB {pdk.PNP_W3P40} m={p.pnp_n}")
+    # dummies: the ring of PNPs around the array, one dummy segment at each end of each resistor array
+    sc.raw(f"XQD VSS VSS VSS {pdk.PNP_W3P40} m={pnp_side(p) ** 2 - p.pnp_n - 1}")
+    for k in range(2):
+        sc.res(f"RDC{k}", "VSS", "VSS", "VSS", rm, p.r3_l)
+        sc.res(f"RDT{k}", "VSS", "VSS", "VSS", rm, p.trim_coarse_l)
     for j in range(p.r1_par):
         _string(sc, f"R1{'ABCD'[j]}_", "VB", "QB", [p.r1_l] * p.r1_n, rm)
     _string(sc, "R3A_", "VA", "VSS", [p.r3_l] * p.r3_n, rm)
@@ -81,8 +84,8 @@ def bandgap_subckt(p: BandgapParams) -> Subckt:
 
     # Trim inputs: one inverter per bit gives the complement.
     for b in range(BITS):
-        sc.mos(f"MIN{b}", f"TB{b}", f"TRIM{b}", "VSS", "VSS", N, p.inv_wn, p.inv_l, 1)
-        sc.mos(f"MIP{b}", f"TB{b}", f"TRIM{b}", "VDD", "VDD", P, p.inv_wp, p.inv_l, 1)
+        sc.mos(f"MIN{b}", f"TB{b}", f"TRIM{b}", "VSS", "VSS", N, p.inv_wn, p.inv_l, 2)
+        sc.mos(f"MIP{b}", f"TB{b}", f"TRIM{b}", "VDD", "VDD", P, p.inv_wp, p.inv_l, 2)
 
     # Binary NMOS switch tree: level b picks between the two halves selected by bit b (LSB first).
     level = [f"T{k}" if k < CODES - 1 else "VTOP" for k in range(CODES)]
@@ -97,6 +100,17 @@ def bandgap_subckt(p: BandgapParams) -> Subckt:
     return sc
 
 
+def mirror_units(p: BandgapParams) -> list[tuple[str, str, int]]:
+    """(instance, drain net, units) of the PMOS mirror devices, all with gate PG."""
+    return [("MD", "PG", p.m_core), ("M1", "VA", p.m_core), ("M2", "VB", p.m_core), ("MO", "VTOP", p.m_out),
+            ("MT", "TAIL", p.m_tail)]
+
+
+def pnp_side(p: BandgapParams) -> int:
+    """Devices per side of the PNP array: Q1 + Q2 in a square, one ring of dummies around it."""
+    return math.isqrt(p.pnp_n + 1) + 2
+
+
 def write_netlist(p: BandgapParams) -> str:
     return bandgap_subckt(p).text()
 
@@ -108,4 +122,4 @@ def code_bits(code: int) -> list[int]:
     return [(code >> b) & 1 for b in range(BITS)]
 
 
-__all__ = ["PORTS", "BITS", "bandgap_subckt", "write_netlist", "code_bits", "fmt"]
+__all__ = ["PORTS", "BITS", "bandgap_subckt", "write_netlist", "code_bits", "fmt", "mirror_units", "pnp_side"]

@@ -12,6 +12,7 @@ from blockade.params import ParamError, param
 
 GRID = 0.005  # manufacturing grid, um: libs.tech/magic/sky130A.tech "gridlimit"
 CODES = 32    # 5-bit trim
+HEAD_CLEAR = 2.7  # um: two resistor heads (2.16 um) plus a met1 link column apart, see check()
 
 
 @dataclass(frozen=True)
@@ -30,14 +31,14 @@ class BandgapParams:
     pnp_n: int = param(24, choices=(8, 24), doc="emitter-area ratio N (common-centroid 3x3 or 5x5 array)")
     # Resistors: res_xhigh_po of width r_w, as series unit segments.
     r_w: float = param(1.41, choices=(0.35, 0.69, 1.41), unit="um")
-    r1_l: float = param(28.45, lo=1.0, hi=100.0, grid=GRID, unit="um", doc="R1 (PTAT) segment length")
+    r1_l: float = param(28.35, lo=1.0, hi=100.0, grid=GRID, unit="um", doc="R1 (PTAT) segment length")
     r1_n: int = param(4, lo=1, hi=40, doc="R1 (PTAT) segments in series, per string")
     r1_par: int = param(2, lo=1, hi=4, doc="R1 strings in parallel")
-    r3_l: float = param(20.0, lo=1.0, hi=100.0, grid=GRID, unit="um", doc="R3 (CTAT) segment length")
-    r3_n: int = param(19, lo=1, hi=80, doc="R3 (CTAT) segments in series, each of the two")
-    rout_l: float = param(20.0, lo=1.0, hi=100.0, grid=GRID, unit="um", doc="output resistor segment below tap 0")
-    rout_n: int = param(17, lo=1, hi=120, doc="output resistor segments below tap 0")
-    rout_extra_l: float = param(5.2, lo=0.0, hi=100.0, grid=GRID, unit="um",
+    r3_l: float = param(38.0, lo=1.0, hi=100.0, grid=GRID, unit="um", doc="R3 (CTAT) segment length")
+    r3_n: int = param(10, lo=1, hi=80, doc="R3 (CTAT) segments in series, each of the two")
+    rout_l: float = param(38.0, lo=1.0, hi=100.0, grid=GRID, unit="um", doc="output resistor segment below tap 0")
+    rout_n: int = param(9, lo=1, hi=120, doc="output resistor segments below tap 0")
+    rout_extra_l: float = param(3.75, lo=0.0, hi=100.0, grid=GRID, unit="um",
                                 doc="one more segment below tap 0 to set VREF at the mid code (0 = none)")
     # Trim ladder: 31 steps between the 32 taps, each trim_coarse_l long (0.425 % of 1.2 V, under the
     # 0.44 % trim_step limit; 31 steps span 13.2 %). Optionally steps trim_fine_first .. +trim_fine_n-1 are
@@ -49,25 +50,25 @@ class BandgapParams:
     # Thick-oxide PMOS unit of the mirrors (MD, M1, M2, MO, amplifier tail).
     p_w: float = param(4.0, lo=0.42, hi=50.0, grid=GRID, unit="um")
     p_l: float = param(20.0, lo=0.5, hi=20.0, grid=GRID, unit="um")
-    p_series: int = param(2, lo=1, hi=4, doc="units in series in each mirror device (longer effective L)")
+    p_series: int = param(1, lo=1, hi=4, doc="units in series in each mirror device (longer effective L)")
     m_core: int = param(4, lo=1, hi=32, doc="parallel units in MD, M1 and M2 each")
     m_out: int = param(4, lo=1, hi=32, doc="units in the output PMOS MO")
     m_tail: int = param(2, lo=1, hi=32, doc="units in the amplifier tail PMOS")
     # Amplifier: PMOS input pair and NMOS mirror load.
-    amp_in_w: float = param(160.0, lo=0.42, hi=400.0, grid=GRID, unit="um")
-    amp_in_l: float = param(20.0, lo=0.5, hi=20.0, grid=GRID, unit="um")
-    amp_in_nf: int = param(8, lo=1, hi=20)
-    amp_load_w: float = param(8.0, lo=0.42, hi=100.0, grid=GRID, unit="um")
-    amp_load_l: float = param(20.0, lo=0.5, hi=20.0, grid=GRID, unit="um")
+    amp_in_w: float = param(40.0, lo=0.42, hi=400.0, grid=GRID, unit="um")
+    amp_in_l: float = param(10.0, lo=0.5, hi=20.0, grid=GRID, unit="um")
+    amp_in_nf: int = param(2, lo=1, hi=20)
+    amp_load_w: float = param(4.0, lo=0.42, hi=100.0, grid=GRID, unit="um")
+    amp_load_l: float = param(10.0, lo=0.5, hi=20.0, grid=GRID, unit="um")
     amp_load_nf: int = param(1, lo=1, hi=20)
     # Second stage NMOS MX (sinks MD's current).
     mx_w: float = param(6.4, lo=0.42, hi=50.0, grid=GRID, unit="um")
     mx_l: float = param(4.0, lo=0.5, hi=20.0, grid=GRID, unit="um")
     # Compensation: MIM capacitors (cap_mim_m3_1, over the devices in layout) from NG to VSS; NG is the
-    # dominant pole (loop gain 52 dB, unity gain near 76 kHz, phase margin near 58 deg at tt, measured).
+    # dominant pole (docs/hand-analysis.md section 4: loop gain, unity-gain frequency and phase margin).
     cc_w: float = param(30.0, lo=2.0, hi=30.0, grid=GRID, unit="um")
     cc_l: float = param(30.0, lo=2.0, hi=30.0, grid=GRID, unit="um")
-    cc_n: int = param(16, lo=1, hi=64, doc="MIM units in parallel")
+    cc_n: int = param(4, lo=1, hi=64, doc="MIM units in parallel")
     # Start-up: weak PMOS pull-up MSW (gate VSS), sense NMOS MSS (gate VTOP), kick NMOS MSK (ST -> NG).
     su_pull_w: float = param(0.42, lo=0.42, hi=10.0, grid=GRID, unit="um")
     su_pull_l: float = param(20.0, lo=0.5, hi=20.0, grid=GRID, unit="um")
@@ -90,9 +91,20 @@ class BandgapParams:
         if self.trim_fine_first + self.trim_fine_n > CODES - 1:
             raise ParamError(f"{where}trim_fine_first + trim_fine_n = {self.trim_fine_first + self.trim_fine_n}: "
                              f"the fine steps must lie within the {CODES - 1} ladder steps; allowed: at most {CODES - 1}")
-        if self.amp_in_w / self.amp_in_nf < 0.42:
-            raise ParamError(f"{where}amp_in_w / amp_in_nf = {self.amp_in_w / self.amp_in_nf:g} um: "
-                             "a finger must be at least 0.42 um wide")
+        for name, w, n in (("amp_in_w / amp_in_nf", self.amp_in_w, self.amp_in_nf),
+                           ("amp_load_w / amp_load_nf", self.amp_load_w, self.amp_load_nf),
+                           ("inv_wn / 2", self.inv_wn, 2), ("inv_wp / 2", self.inv_wp, 2)):
+            if w / n < 0.42:
+                raise ParamError(f"{where}{name} = {w / n:g} um: a finger (an island of the layout) must be at "
+                                 "least 0.42 um wide")
+        # The core resistor array shares head columns between strings of one length; strings of other
+        # lengths need their heads clear of those columns (layout.resistor.unit_array).
+        lengths = {"r1_l": self.r1_l, "r3_l": self.r3_l, "rout_l": self.rout_l}
+        for a, la in lengths.items():
+            for b, lb in lengths.items():
+                if a < b and 0 < abs(la - lb) < HEAD_CLEAR:
+                    raise ParamError(f"{where}{a} = {la:g} um, {b} = {lb:g} um: equal, or at least {HEAD_CLEAR} um "
+                                     "apart (the array's head columns would overlap)")
 
     def step_lengths(self) -> list[float]:
         """Length of each of the 31 ladder steps (between tap k and tap k+1), um."""

@@ -110,3 +110,14 @@ def tap_ring(inner: Box, kind: str, net: str, supply_side: str | None = None,
 
 def ring_outer(inner: Box) -> Box:
     return inner.grow(TAP_RING_W)
+
+
+def riser(sh: Shapes, inner: Box, net: str, top: int) -> Box:
+    """met1 over the ring's left side, from its supply strip (bottom) up to y = top, so the ring's
+    net can leave at the top edge with the other terminals; mcon on the side's contacts."""
+    outer = inner.grow(TAP_RING_W)
+    strap = sh.add(L.MET1, Box(outer.x0, outer.y0, outer.x0 + TAP_RING_W, top), net)
+    for c in [s.box for s in sh.items if s.layer == L.LICON and strap.x0 <= s.box.x0 and s.box.x1 <= strap.x1
+              and inner.y0 <= s.box.y0 and s.box.y1 <= inner.y1]:
+        sh.add(L.MCON, c, net)
+    return strap

@@ -131,7 +131,7 @@ def mos_array(spec: MosSpec, column_w: int) -> Mos:
         for k in range(nf + 1):
             sx = x + k * (sd + l)
             role = "S" if k % 2 == 0 else "D"
-            sds.append(_source_drain(sh, Box(sx, 0, sx + sd, w), role, src if role == "S" else drn,
+            sds.append(source_drain(sh, Box(sx, 0, sx + sd, w), role, src if role == "S" else drn,
                                      stripe_w, spec.stripe_layers))
             if k < nf:
                 sh.add(L.POLY, Box(sx + sd, BAR_POLY[0], sx + sd + l, w + nm(R.POLY_ENDCAP)), gate_net)
@@ -150,7 +150,8 @@ def mos_array(spec: MosSpec, column_w: int) -> Mos:
     return Mos(spec, sh, sds, diffs, columns, contacts)
 
 
-def _source_drain(sh: Shapes, region: Box, role: str, net: str, stripe_w: int, layers: int) -> SourceDrain:
+def source_drain(sh: Shapes, region: Box, role: str, net: str, stripe_w: int, layers: int) -> SourceDrain:
+    """Contacts (licon = mcon column), li and the metal stripe over one source/drain region."""
     cuts = cut_array(region.grow(-SD_CONTACT_ENC), LICON, CONTACT_SPACE)
     if not cuts:
         raise LayoutError(f"no contact fits source/drain {region}")

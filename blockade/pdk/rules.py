@@ -104,3 +104,28 @@ VIA4_M5_ENC = 0.31           # m5.3
 M5_W = 1.60                  # m5.1
 M5_SPACE = 1.60              # m5.2
 M5_AREA_MIN = 4.0            # m5.4
+
+# LV (no hvi) wells and diffusion, used by the PNP array.
+DIFF_SPACE_LV = 0.27         # diff/tap.3 diffusion (and tap) spacing
+NWELL_SPACE = 1.27           # nwell.2a
+NWELL_ENC_NTAP = 0.18        # diff/tap.10 N-well overlap of N-tap
+PTAP_TO_NWELL = 0.13         # diff/tap.11 P-tap spacing to N-well
+MV_TO_LV_NWELL = 2.0         # nwell.8 HV N-well to LV N-well
+MVDIFF_TO_LV_NWELL = 0.825   # hvi.5 + nsd/psd.5: MV diffusion to LV N-well
+HVI_TO_LV_NWELL = 0.70       # hvi.5
+# PNP device: libs.tech/magic/sky130A.tech "device msubcircuit sky130_fd_pr__pnp_05v5_W3p40L3p40 pnp
+# *pdiff pwell,space/w a1>11.55 a1<11.57": the emitter is 3.40 x 3.40 um.
+PNP_EMITTER = 3.40
+
+# MIM capacitor cap_mim_m3_1 (Magic: mimcap = met3 and CAPM; top plate met4 through via3).
+CAPM_W_MIN = 1.0             # capm.1
+CAPM_W_MAX = 30.0            # libs.tech/magic/sky130A.tcl cap_mim_m3_1 defaults "wmax 30.0 lmax 30.0"
+CAPM_SPACE = 0.84            # capm.2a
+M3_BOT_PLATE_SPACE = 1.2     # capm.2b [klayout]: capm grown by 0.14 (the bottom plates) apart by 1.2
+M3_ENC_CAPM = 0.14           # capm.3
+CAPM_ENC_VIA3 = 0.14         # capm.4 [klayout] (magic: mimcc 0.08 around via3 grown 0.06)
+CAPM_TO_M3 = 1.34            # magic capm.11 "MiM cap spacing to unrelated metal3" (klayout: 0.5)
+CAPM_TO_VIA2 = 0.10          # capm.8
+M3_W = 0.30                  # m3.1 [klayout]
+M3_SPACE = 0.30              # m3.2 [klayout]
+MV_DIFF_SPACE = 0.30         # diff/tap.15a MV diffusion spacing
