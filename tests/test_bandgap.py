@@ -144,8 +144,10 @@ def test_planted_fault_ptat_resistor_fails_tc():
     """R1 1.5 % short: the tc row fails at every corner; every other row keeps its (passing) state."""
     p = BandgapParams()
     fault = dataclasses.replace(p, r1_l=round(p.r1_l * FAULT_R1_SCALE / 0.005) * 0.005)
-    got = run_bandgap_benches(fault, None, "schematic", ["tt", "ss", "ff"], True,
-                              build_dir() / "test_bandgap" / "fault_r1", benches=("iq_tc", "trim", "psrr", "startup"))
+    # the rows the fault acts on at three corners; PSRR and start-up (no R1 in their path) at tt
+    run = build_dir() / "test_bandgap" / "fault_r1"
+    got = run_bandgap_benches(fault, None, "schematic", ["tt", "ss", "ff"], True, run, benches=("iq_tc", "trim"))
+    got += run_bandgap_benches(fault, None, "schematic", ["tt"], True, run / "tt_only", benches=("psrr", "startup"))
     spec = load_spec()
     tc = [m for m in got if m.row == "tc"]
     assert len(tc) == 6 and all(not passes(spec.rows["tc"], m.measured) for m in tc), \

@@ -65,6 +65,9 @@ NODESET = {"PG": lambda vdd: vdd - 1.6, "TAIL": lambda vdd: vdd - 1.2, "NG": lam
 
 # Temperature decks by attempt: (method, OPTION_SETS index).
 TEMP_METHODS = (("dc", 0), ("op", 0), ("op", 2))
+# Start-up decks by attempt: OPTION_SETS index. reltol 1e-4 first: the settling time moved by 0.2 us
+# of 7 us against reltol 1e-5 (measured, tt, 1 us ramp) at half the run time.
+STARTUP_OPTIONS = (1, 0, 2)
 
 # Solver settings, tried in order for a deck whose points fail the check (see module doc).
 OPTION_SETS = (
@@ -204,11 +207,11 @@ def psrr_deck(cell: str, include: Path, corner: Corner, code: int, vdds: tuple[f
 def startup_deck(cell: str, include: Path, corner: Corner, code: int, cases: list[tuple[float, float]],
                  nodeset: bool, attempt: int = 0) -> str:
     """One DUT per (ramp time, final supply); each supply ramps from 0 V (every node starts at 0)."""
-    lines = [_head(f"bandgap start-up {corner.key} code {code}", corner, include, attempt)]
+    lines = [_head(f"bandgap start-up {corner.key} code {code}", corner, include, STARTUP_OPTIONS[attempt])]
     vecs = []
     tr_max = max(tr for tr, _ in cases)
     tstop = tr_max + SETTLE_WINDOW
-    tmax = max(200e-9, tr_max / 500.0)      # the time step control resolves the edges; this only caps it
+    tmax = max(1e-6, tr_max / 500.0)        # the time step control resolves the edges; this only caps it
     for i, (tr, vdd) in enumerate(cases):
         tag = f"{i}"
         lines.append(f"VDD{tag} vdd{tag} 0 PWL(0 0 {tr:g} {vdd})")
@@ -405,8 +408,11 @@ def run_bandgap_benches(p: BandgapParams, netlist_path: Path | None, view: str, 
         raise ValueError(f"unknown bandgap benches {sorted(unknown)}; allowed {allb}")
     workers = workers or WORKERS
     run_dir, include = bench_netlist(run_dir, p.name, write_netlist(p), netlist_path)
+    lumped = ""
     if netlist_path is not None:
-        include = supply_nets_lumped(include, run_dir / f"{p.name}_benched.spice")
+        benched = supply_nets_lumped(include, run_dir / f"{p.name}_benched.spice")
+        lumped = "" if benched == include else f" [extracted R+C; wiring R of {', '.join(LUMPED_NETS)} lumped]"
+        include = benched
     nodeset = True
     cs = [Corner(k) for k in (corners or (QUICK_CORNERS if quick else FULL_CORNERS))]
     vlo, vhi = supply_range()
@@ -415,7 +421,7 @@ def run_bandgap_benches(p: BandgapParams, netlist_path: Path | None, view: str, 
     out: list[Measurement] = []
 
     def add(row: str, corner: str, value: float, note: str) -> None:
-        out.append(Measurement(BLOCK, row, corner, view, float(value), p.name, note))
+        out.append(Measurement(BLOCK, row, corner, view, float(value), p.name, note + lumped))
 
     units: list[_Unit] = []
     for c in cs:

@@ -427,72 +427,59 @@ N = 8 (`m=8`):
 
 So dVBE/dT = −1.875 mV/K and dΔVBE/dT = +0.1825 mV/K (ideal kT/q·ln 8 = 0.179 mV/K).
 
-**Topology.**
-- Classic amplifier-loop core: Q1 (1x) and Q2 (8x, a 3 × 3 array with a dummy-free centroid), R1 in
-  series with Q2, R2 from the output to both branches.
-- Two-stage thick-oxide OTA with a PMOS input pair (the inputs sit near VBE ≈ 0.5–0.8 V).
-- A start-up that injects current until the core draws current, then turns off.
-- VBG = VBE1 + K·ΔVBE with K = R2/R1.
-  - For zero first-order TC: K = 1.875/0.1825 = **10.3**, which gives VBG = 0.6977 + 10.3 × 0.05445
-    = **1.258 V**.
-- **Resistor-tap trim on an output divider:** VREF = α·VBG with α ≈ 0.954 and taps over ±6.5 %.
-  - A divider tap scales VBG but leaves its TC unchanged, so trim and TC are independent.
-  - The trim then cannot cancel a planted PTAT-resistor error; see below.
-  - It also leaves no ratio error in the core for the trim to convert into TC.
+**Topology (as built; `blockade/bandgap/netlist.py`).** A current-mode (Banba) core:
+- Q1 (1 × pnp_05v5_W3p40L3p40) at VA, Q2 (N = 24 in parallel) at QB, R1 (PTAT) from VB to QB, R3 from
+  VA and from VB to VSS. A PMOS mirror (MD, M1, M2, MO, MT, gate PG) feeds VA, VB, the ladder top VTOP
+  and the amplifier tail; the amplifier (PMOS pair in its own TAIL well, NMOS mirror load) drives MX,
+  which sinks MD's current, so the loop sets VA = VB.
+- Branch current I = VBE/R3 + ΔVBE/R1; VREF = tap resistance × I × (MO/M1). Zero first-order TC needs
+  R3/R1 = (dVBE/dT)/(dΔVBE/dT) ≈ 1.875/0.274 = 6.8 for N = 24 [hand]; the default R3/R1 = 380/56.7 =
+  6.70 (R1 two parallel strings of 4 × 28.35 um, R3 10 × 38 um, all res_xhigh_po 1.41 um) was set by
+  simulation so that the −40 °C and 125 °C ends of VREF(T) are equal (the box TC is then set by the
+  curvature alone).
+- Output: MO drives the ladder (RB 9 × 38 um + 3.75 um, then 31 steps of 1.55 um) to VSS; a 5-bit
+  binary NMOS switch tree (1/0.5 um, 62 switches) selects the tap, and five inverters make the
+  complements. A divider tap scales VREF without changing its TC, so trim and TC are independent,
+  and the trim cannot cancel a PTAT-resistor error (the planted fault below).
+- Start-up: a weak PMOS chain (4 × 0.42/20 um, gates on VSS) pulls ST up; ST turns on MSK (0.42/20 um),
+  which lifts NG; MSS (gate on VTOP, about 1.27 V when the core runs) pulls ST down and releases it.
 
-**Values [hand].**
+**Sizes and why [sim, 27 °C, 3.3 V unless stated].** The previous (wip) sizes passed every row but
+needed about 0.03 mm² for the amplifier pair (160/20 um × 2), the mirror (36 gates of 4/20 um) and
+16 MIM units (28.8 pF). They were resized with the benches and a 40-seed-class Monte Carlo check
+(8 fixed seeds per variant, σ of VREF at code 16, mismatch + process):
 
-| Element | Value | Size |
-|---|---|---|
-| I per branch | 2 uA | — |
-| R1 | ΔVBE/I = 27.2 kΩ | xhigh_po 0.35: 3.7 um; better 4 unit segments |
-| R2 | 10.3 × R1 = 280 kΩ | about 38 um |
-| Divider | 1.26 MΩ (1 uA), 32 taps | about 170 um of 0.35 um line |
+| Variant | Amp pair | Mirror unit | NMOS load | σ before trim |
+|---|---|---|---|---|
+| small | 16/4, 2 fingers | 2/10 | 4/10 | 2.2 % (3σ 6.7 %: the ±6.5 % trim would not cover it) |
+| B | 40/10 | 2/10 | 4/10 | 1.56 % |
+| D (**default**) | 40/10 | 4/20 | 4/10 | 1.16 % (3σ 3.5 %) |
+| G | 40/10 | 4/20 | 8/20 | 0.94 % |
 
-Build R1 and R2 from one unit segment, e.g. 0.35 × 4 um = 29.3 kΩ [hand from the model equation].
-Then K is set by unit counts: R1 = 4 units, R2 = 41 units gives K = 10.25.
+- Process alone (MC_MM_SWITCH = 0, variant D) moves VREF by σ ≈ 0.45 %; the rest is mismatch, mostly
+  the amplifier pair and the mirrors. D keeps 3σ at about half the trim range; G would buy 0.2 % of σ
+  for another 20 um of layout width, not taken.
+- Compensation: 4 MIM units (7.2 pF) on NG. Loop gain, broken at MX's gate
+  (`docs/hand/bandgap_loop.py`): 52.8 dB at DC, 47.7 dB at 1 kHz, unity gain 266–274 kHz, phase
+  margin 57° at all five corners.
+- Current: Iq 10.1–10.5 uA over corners, supply ends and −40/27/125 °C (limit 20 uA).
 
-Current budget [hand]:
+**Measured against the rows [sim, schematic, quick benches, tt/ss/ff].**
+- TC 22.2–22.9 ppm/°C (box, −40…125 °C in 5 °C steps, code 16). The bow of VBE's curvature (about
+  4.5 mV) sets it; the public SKY130 bandgaps quote about 19 ppm/°C, which a first-order core like this
+  one does not reach without curvature correction (not built).
+- Trim: code 0 −6.87…−6.94 %, code 31 +6.25…+6.33 %, LSB 0.426 % (limit 0.44 %), monotonic. The
+  centre sits 0.3 % low on purpose: the planted R1 fault moves VREF up by 0.7 %, and the trim must
+  still span ±6 % then.
+- PSRR at 1 kHz 68.9–70.6 dB with 10 Ω of supply source resistance (limit 50 dB; loop gain at 1 kHz
+  48 dB plus the mirror's output resistance against the ladder).
+- Start-up 6.5–8.7 us after a 1 us ramp, 0 after a 1 ms ramp (VREF settles while VDD ramps); ST ends
+  at about 1 mV (released).
 
-| Part | Current |
-|---|---|
-| Core | 2 × 2 uA = 4 uA |
-| Divider | 1.0 uA |
-| OTA | 2 + 3 uA |
-| Bias and start-up | 2 uA |
-| **Total** | **about 12 uA** < 20 uA (40 % margin; the corner spread of xhigh_po is ±4 % 1σ) |
-
-**Expected TC [hand].** After the first-order cancellation, VBE's curvature leaves a bow of typically
-2–3 mV over −40…125 °C, so about 10–15 ppm/°C by the box method. This is not simulated here; it is an
-estimate.
-- The 30 ppm/°C box limit allows 5.94 mV over 165 K at 1.2 V.
-- A K error δ tilts VREF by α·δ·1.875 mV/K = δ × 1.79 mV/K, i.e. δ × 1490 ppm/°C.
-  - With about 3 mV of curvature already used, δ ≥ about 2 % fails.
-  - Random mismatch of the R2/R1 ratio must stay below about 0.5 % (1σ). With the kit coefficient
-    4.64e-2/√(w·l), that needs about 86 um² per resistor (0.35 × 250 um). R2 is that long already.
-  - R1 in the 4-unit form is only 5.6 um², so make R1 from 4 units that each have their own
-    dummies, and check by Monte Carlo.
-
-**Planted fault: PTAT resistor mis-sized.** R1 +20 % gives K −16.7 %, a tilt of −0.30 mV/K and about
-250 ppm/°C, about 8× the limit. Even ±5 % (about 75 ppm/°C) fails. **Recommend R1 ×1.2 for the
-planted fault.**
-
-**PSRR at 1 kHz ≥ 50 dB.** The supply reaches VBG mainly through the OTA's output stage and the
-current-source mismatch. To first order, the suppression is the loop gain at 1 kHz times a
-feedback factor of about 1.
-- Need loop gain ≥ 60 dB at 1 kHz (10 dB margin): GBW ≥ 1 MHz at a dominant pole, and DC gain ≥ 70 dB.
-- [hand] A two-stage OTA with a 1 uA/side input pair in weak inversion gives gm ≈ 20–25 uS per uA
-  (the gm/I figure is estimated, not measured). With Cc = 1 pF, GBW ≈ gm/(2πCc) ≈ 3–4 MHz. DC gain is
-  about 70–80 dB with L ≥ 1 um.
-- Add an RC filter at VREF if the divider output is taken to the trim switches.
-
-**Start-up ≤ 50 us.** Slew-limited charging:
-- Cc = 1 pF by 1.2 V at 1 uA is 1.2 us;
-- the divider node (about 1 pF with the tap switches) is similar;
-- plus the start-up kick.
-
-So about 5 us is expected [hand], with a 10× margin. The 1 ms ramp starts up as the supply passes
-about 1.8 V.
+**Planted fault: PTAT resistor mis-sized [sim].** 1 % of R1 adds about 8 ppm/°C to the box TC (not the
+15 ppm/°C of a straight tilt: with balanced ends a tilt first moves the ends, then the peak). R1
+−1.5 % (28.35 → 27.925 um): TC 34.1–35.2 ppm/°C at tt/ss/ff (fails the 30 ppm/°C row by 4 ppm/°C or
+more), trim range 6.21–6.28 % (passes), every other row unchanged. A 10× error is not needed.
 
 **Trim error budget** (VREF = 1.200 V, window ±0.3 % = ±3.6 mV):
 
@@ -520,9 +507,14 @@ Each run is trimmed by the calibration search through the comparator model, so t
 is inside. For a Gaussian random part, the maximum of 40 samples is about its 2.2σ–2.5σ point. Report
 3σ of the random part beside it for information.
 
-PNP sigma from the notes: dVbe σ = 0.10 mV (W3p40). Before trim this moves VBG by K × 0.10 mV = 1 mV
-(0.09 % 1σ), which is trimmed out. The untrimmed spread is dominated by OTA offset × (1 + K): a 1 mV
-offset gives 11 mV, or 0.9 %. That is why the ±6 % span is needed.
+**Layout (`blockade/bandgap/layout.py`) [measured on the generated GDS].** One flat cell of
+16 890 um² (124.1 × 136.1 um): PNP array 7 × 7 at 6.44 um pitch (Q1 centre, Q2 the 5 × 5 square, 24
+dummies) 1 991 um²; core resistors (R3A, R3B, RB, R1A, R1B interleaved mirror-symmetrically, one dummy
+row at each end) 3 311 um²; ladder and switch tree 1 798 um²; the MOS stacks and the routing channel the
+rest; the MIM array sits on met3/met4 over the lower band. Magic full DRC 0, KLayout sky130A_mr.drc
+(feol, beol) 0, netgen LVS unique with sizes. The tile aim of 0.012 mm² is missed by 0.005 mm²: the
+mismatch-driven amplifier and mirror sizes (about 2 200 um² of gate) and the 42 um tall upper band
+are the levers.
 
 ### 4.1 Calibration: search, nearer code, comparator [hand + sim]
 
@@ -577,7 +569,7 @@ cannot both be met with g5v0d10v5 input devices at this LSB; see the report.
 | clamp_3v3 | NMOS 88 × 50 um at L 1 (pitch about 1.9 um → 167 × 52 um) + ring; chain about 700 um of W; R 8 × 45 um; C 340 um² | 0.012 mm² |
 | clamp_1v8 | same | 0.012 mm² |
 | trim_if | 5 bits × 2 nets × (driver, R1, GC pair, 2 gate R, level shifter, rings); diode pair | 0.006 mm² |
-| bandgap | 9 PNPs (about 10 × 10 um each with ring), R about 500 um of line, OTA, Cc 1 pF, 32-tap switches | 0.007 mm² |
+| bandgap | layout generated (section 4): 49 PNPs with dummies, 1.5 mm of xhigh_po line, mirror/amplifier stacks, 62 switches, MIM 7.2 pF on top | 0.0169 mm² (measured) |
 | calibration | 5-bit SAR / FSM in sky130_fd_sc_hd (about 80 cells) + comparator | 0.006 mm² |
 | routing, rings, spacing between domains (about 25 %) | | 0.011 mm² |
 | **Total** | | **about 0.054 mm²** against 0.06 mm² |
