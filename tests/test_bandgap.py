@@ -12,7 +12,7 @@ from pathlib import Path
 import pytest
 
 from blockade import cli
-from blockade.bandgap.benches import box_tc, run_bandgap_benches, settle_time, trim_figures
+from blockade.bandgap.benches import box_tc, run_bandgap_benches, settle_time, supply_nets_lumped, trim_figures
 from blockade.bandgap.layout import build_bandgap
 from blockade.bandgap.netlist import PORTS, code_bits, write_netlist
 from blockade.bandgap.params import BandgapParams
@@ -22,11 +22,11 @@ from blockade.spec import load_spec
 
 DEFAULT = str(Path(__file__).parent.parent / "params" / "default.toml")
 BANDGAP_ROWS = ("bg_iq", "vref_after_trim", "trim_range", "trim_step", "trim_monotonic", "tc", "psrr_1k", "startup")
-# Planted fault: R1 (the PTAT resistor) 1.5 % short (docs/hand-analysis.md, section 4, planted fault).
+# Planted fault: R1 (the PTAT resistor) 1.25 % short (docs/hand-analysis.md, section 4, planted fault).
 # The output tap scales VREF but not its TC, so the trim cannot undo an R1 error: measured, 1 % of R1
-# adds about 8 ppm/C to the box TC, so 1.5 % takes the 22-23 ppm/C design over the 30 ppm/C row by
-# 4 ppm/C or more at every corner, while its VREF shift (+0.7 %) stays inside the trim range's margin.
-FAULT_R1_SCALE = 0.985
+# adds about 8 ppm/C to the box TC, so 1.25 % takes the 22-23 ppm/C design over the 30 ppm/C row at
+# every corner (31.6 to 32.7 ppm/C), while its VREF shift (+0.6 %) stays inside the trim range's margin.
+FAULT_R1_SCALE = 0.9875
 
 
 def passes(row, value: float) -> bool:
@@ -78,6 +78,18 @@ def test_analysis_helpers():
     t = [0, 1, 2, 3, 4]
     ts, final = settle_time(t, [0, 3, 3, 3, 3], [0, 0.5, 1.19, 1.2, 1.2], 3.0)
     assert ts == 0 and final == 1.2
+
+
+def test_extracted_supply_meshes_are_lumped(tmp_path):
+    net = tmp_path / "ext.spice"
+    net.write_text(".subckt bandgap VDD VSS VREF\nR0 VSS.n1 VSS.t2 3.2\nR1 VDD.n0 VDD 1.5\nR2 VREF.n0 VREF 9.1\n"
+                   "C0 VSS.n1 VREF.n0 1f\nX0 VREF.n0 VSS.t2 VSS.n1 VDD.n0 model\n.ends\n")
+    text = supply_nets_lumped(net, tmp_path / "lumped.spice").read_text()
+    assert "VSS.n1" not in text and "VDD.n0" not in text and "R0 " not in text and "R1 " not in text
+    assert "R2 VREF.n0 VREF 9.1" in text and "C0 VSS VREF.n0 1f" in text and "X0 VREF.n0 VSS VSS VDD model" in text
+    plain = tmp_path / "c_only.spice"
+    plain.write_text(".subckt bandgap VDD VSS VREF\nC0 VSS VREF 1f\n.ends\n")
+    assert supply_nets_lumped(plain, tmp_path / "x.spice") == plain
 
 
 def test_layout_views_and_area():
@@ -141,7 +153,7 @@ def test_bandgap_signoff_quick(signoff_quick):
 
 @pytest.mark.tools
 def test_planted_fault_ptat_resistor_fails_tc():
-    """R1 1.5 % short: the tc row fails at every corner; every other row keeps its (passing) state."""
+    """R1 1.25 % short: the tc row fails at every corner; every other row keeps its (passing) state."""
     p = BandgapParams()
     fault = dataclasses.replace(p, r1_l=round(p.r1_l * FAULT_R1_SCALE / 0.005) * 0.005)
     # the rows the fault acts on at three corners; PSRR and start-up (no R1 in their path) at tt

@@ -5,11 +5,17 @@ Conditions come from spec/spec.toml (rows bg_iq, vref_after_trim, trim_range, tr
 tc, psrr_1k, startup, supply_3v3). Ideal sources exist only here, in the benches.
 
 Convergence: the kit's res_xhigh_po is a behavioural resistor with a voltage coefficient; a fresh
-operating point at some temperatures converged to non-physical solutions (e.g. the PNP nodes at -120 V).
-Every DC bench therefore (1) gives .nodeset hints on the named internal nets of the schematic, (2) sweeps
-by continuation (dc temp in 1 C steps from 27 C, dc over the code), and (3) checks every point
-(VREF in a plausible window, amplifier inputs equal within 5 mV, supply current positive and below
-200 uA); a point that fails the check raises BenchError instead of being reported.
+operating point at some temperatures converged to non-physical solutions (e.g. the PNP nodes at -120 V),
+and a dc temp continuation in 1 C steps once jumped between two solutions at -38 C. Every DC bench
+therefore (1) gives .nodeset hints on the named internal nets of the schematic, (2) checks every point
+(VREF in a plausible window, no jump between neighbouring points, amplifier inputs equal within 5 mV,
+supply current positive and below 200 uA), and (3) re-runs a deck whose points fail the check with the
+next solver settings (the temperature deck: a dc temp continuation from 25 C first, then a fresh
+operating point at each temperature); a deck that never passes raises BenchError instead of being
+reported.
+
+Extracted netlists: an R+C extraction's supply meshes are lumped (supply_nets_lumped); every note of
+such a run says so.
 """
 from __future__ import annotations
 
@@ -488,7 +494,10 @@ def run_bandgap_benches(p: BandgapParams, netlist_path: Path | None, view: str, 
         rows.update(u.payload)
     if mc_units:
         _add_mc(add, rows, code, n_mc)
-    (run_dir / SUMMARY).write_text(json.dumps({"code": code, "mc": {str(k): v for k, v in sorted(rows.items())},
+    sweeps = {"tt": tt_codes} if "trim" in benches else {}
+    sweeps.update({u.corner.key: u.payload for u in units if u.kind == "trim"})
+    (run_dir / SUMMARY).write_text(json.dumps({"code": code, "codes": sweeps,
+                                               "mc": {str(k): v for k, v in sorted(rows.items())},
                                                "measurements": [m.to_dict() for m in out]}, indent=1))
     return out
 
@@ -627,6 +636,10 @@ def characterize(p: BandgapParams, netlist_path: Path | None, view: str, corners
              f"limit {spec.rows['vref_after_trim'].limit_text()}", plot=plot)
         fact(sec, where, "VREF before trim (typical code): 3 sigma", 3 * statistics.stdev(pre) / VREF_TARGET * 100,
              "%", f"code {code}; range {min(pre):.4f} to {max(pre):.4f} V; trim reach: the trim_range row")
+    for key, v in data.get("codes", {}).items():
+        fact("Bandgap VREF at the nominal code", Corner(key).label(VDD_NOM, T_NOM), f"VREF at code {code}", v[code], "V",
+             f"code {code} trims the typical part (tt, 27 C, 3.3 V) nearest 1.200 V; codes 0 and 31: "
+             f"{v[0]:.4f} and {v[-1]:.4f} V")
     sec = "Bandgap against the specification and public SKY130 bandgaps"
     ms = [m for m in data["measurements"] if m["row"] in PUBLIC_SKY130]
     for row, (public, unit, text) in PUBLIC_SKY130.items():

@@ -38,13 +38,13 @@ class BandgapParams:
     r3_n: int = param(10, lo=1, hi=80, doc="R3 (CTAT) segments in series, each of the two")
     rout_l: float = param(38.0, lo=1.0, hi=100.0, grid=GRID, unit="um", doc="output resistor segment below tap 0")
     rout_n: int = param(9, lo=1, hi=120, doc="output resistor segments below tap 0")
-    rout_extra_l: float = param(3.75, lo=0.0, hi=100.0, grid=GRID, unit="um",
+    rout_extra_l: float = param(4.1, lo=0.0, hi=100.0, grid=GRID, unit="um",
                                 doc="one more segment below tap 0 to set VREF at the mid code (0 = none)")
-    # Trim ladder: 31 steps between the 32 taps, each trim_coarse_l long (0.425 % of 1.2 V, under the
-    # 0.44 % trim_step limit; 31 steps span 13.2 %). Optionally steps trim_fine_first .. +trim_fine_n-1 are
+    # Trim ladder: 31 steps between the 32 taps, each trim_coarse_l long (0.420 % of 1.2 V in the
+    # schematic, 0.437 % in the R+C extracted view, under the 0.44 % trim_step limit; 31 steps span 13 %). Optionally steps trim_fine_first .. +trim_fine_n-1 are
     # trim_fine_l long (finer steps where the untrimmed parts land); none by default.
     trim_fine_l: float = param(1.1, lo=0.5, hi=20.0, grid=GRID, unit="um")
-    trim_coarse_l: float = param(1.55, lo=0.5, hi=20.0, grid=GRID, unit="um")
+    trim_coarse_l: float = param(1.53, lo=0.5, hi=20.0, grid=GRID, unit="um")
     trim_fine_first: int = param(10, lo=0, hi=30)
     trim_fine_n: int = param(0, lo=0, hi=31)
     # Thick-oxide PMOS unit of the mirrors (MD, M1, M2, MO, amplifier tail).
