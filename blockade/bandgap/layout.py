@@ -43,8 +43,8 @@ def mux_tree(inputs: list[tuple[str, int]], gates: list[tuple[str, str]], out_ne
     them, arrive from the left at x < x0. Level b joins neighbour pairs: one island per pair with
     regions (input a, output, input b) under the gate columns gates[b] = (gate of a, gate of b).
     The output of the last level, and the tracks pass_through (net, y) arriving from the left,
-    continue as met2 tracks through the tree to met1 bus lines right of its ring, which end at the part's top edge with the
-    gate stubs."""
+    continue as met2 tracks through the tree to met1 bus lines right of its ring; those and the gate
+    stubs end at the part's top edge."""
     n = len(inputs)
     if n != 2 ** len(gates):
         raise LayoutError(f"{n} inputs need {n.bit_length() - 1} gate pairs, got {len(gates)}")

@@ -34,7 +34,9 @@ def _pad_x(b: Box) -> tuple[int, int]:
 
 
 def _overlap(a: Box, b: Box, space: int) -> bool:
-    return a.x0 < b.x1 + space and b.x0 < a.x1 + space
+    """Stubs a and b come closer than `space` somewhere (their via landings count: wider than a stub)."""
+    (a0, a1), (b0, b1) = _pad_x(a), _pad_x(b)
+    return a0 < b1 + space and b0 < a1 + space
 
 
 def route(below: list[tuple[str, Box]], above: list[tuple[str, Box]], y_low: int, x_left: int, x_right: int,
