@@ -17,7 +17,7 @@ from blockade.bandgap.layout import build_bandgap
 from blockade.bandgap.netlist import PORTS, code_bits, write_netlist
 from blockade.bandgap.params import BandgapParams
 from blockade.params import ParamError, from_dict
-from blockade.runners import build_dir, magic, netgen
+from blockade.runners import build_dir, klayout, magic, netgen
 from blockade.spec import load_spec
 
 DEFAULT = str(Path(__file__).parent.parent / "params" / "default.toml")
@@ -103,6 +103,22 @@ def test_layout_views_and_area():
 
 
 # ------------------------------------------------------------------------------- layout and LVS
+
+@pytest.mark.tools
+def test_layout_of_another_parameter_set_is_clean(tmp_path):
+    """The generator, not one drawing: a 3 x 3 PNP core, narrow resistors, series mirror units, fine
+    trim steps and a different MIM count must come out DRC-clean (Magic, KLayout) and LVS-clean."""
+    p = BandgapParams().with_(pnp_n=8, r_w=0.69, p_series=2, p_l=10.0, m_core=2, m_out=3, trim_fine_n=4,
+                              amp_in_nf=4, amp_load_nf=2, cc_n=2, su_pull_n=3)
+    gds = tmp_path / "bandgap.gds"
+    build_bandgap(p).library.write_gds(str(gds))
+    ref = tmp_path / "ref.spice"
+    ref.write_text(write_netlist(p))
+    assert magic.drc(gds, p.name, tmp_path / "mdrc").errors == 0
+    assert klayout.drc(gds, p.name, tmp_path / "kdrc", threads=2).errors == 0
+    res = netgen.lvs(magic.extract(gds, p.name, tmp_path / "ext", "lvs"), p.name, ref, p.name, tmp_path / "lvs")
+    assert res.passed, res.summary
+
 
 @pytest.mark.tools
 def test_lvs_catches_a_missized_ptat_resistor(tmp_path):

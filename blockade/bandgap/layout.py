@@ -64,6 +64,9 @@ def mux_tree(inputs: list[tuple[str, int]], gates: list[tuple[str, str]], out_ne
         islands = []
         for i in range(len(level) // 2):
             (na, ya), (nb, yb) = level[2 * i], level[2 * i + 1]
+            if yb - ya < 2 * (TRACK + nm(R.M2_SPACE)):
+                raise LayoutError(f"switch tree: inputs {na} and {nb} are {um(yb - ya):.2f} um apart; the output "
+                                  f"track between them needs {um(2 * (TRACK + nm(R.M2_SPACE))):.2f} um")
             out = out_net if len(level) == 2 else f"S{b}_{i}"
             mid = snap_down((ya + yb) // 2 + TRACK // 2) - TRACK // 2       # track of the output
             iy0 = snap_down(mid + TRACK // 2 - W // 2)
@@ -260,21 +263,25 @@ NAMED = ("PG", "TAIL", "NG", "NA", "VA", "VB", "QB", "ST", "VTOP")
 
 def _row(columns: list[list[Part]], x0: int, gap: int) -> list[Part]:
     """Columns left to right from x0, `gap` apart, their bottoms on y = 0. A column is a base part
-    and parts stacked on shelves above it (_shelves)."""
+    and parts stacked on shelves above it (_shelves); parts that find no room there become columns of
+    their own, right after it."""
     out = []
     x = x0
-    for col in columns:
-        placed = _shelves(col[0], col[1:], gap)
+    todo = [list(col) for col in columns]
+    while todo:
+        col = todo.pop(0)
+        placed, left = _shelves(col[0], col[1:], gap)
+        todo = [[prt] for prt in left] + todo
         box = bbox(prt.outer for prt in placed)
-        placed = [prt.moved(x - box.x0, -box.y0) for prt in placed]
-        out += placed
+        out += [prt.moved(x - box.x0, -box.y0) for prt in placed]
         x = x - box.x0 + box.x1 + gap
     return out
 
 
-def _shelves(base: Part, extras: list[Part], gap: int) -> list[Part]:
+def _shelves(base: Part, extras: list[Part], gap: int) -> tuple[list[Part], list[Part]]:
     """Stack `extras` on shelves over `base`, inside its width: a shelf's parts sit where no stub of a
-    lower part runs up (every terminal's stub rises to the channel above the band)."""
+    lower part runs up (every terminal's stub rises to the channel above the band). Returns the
+    placed parts (base first) and the parts that found no room."""
     placed = [base]
     todo = sorted(extras, key=lambda prt: -prt.outer.w)
     y = base.outer.y1 + gap
@@ -294,11 +301,10 @@ def _shelves(base: Part, extras: list[Part], gap: int) -> list[Part]:
                     todo.remove(prt)
                     break
         if not shelf:
-            raise LayoutError(f"no room over a part of width {um(base.outer.w):.1f} um for one of width "
-                              f"{um(todo[0].outer.w):.1f} um")
+            break
         placed += shelf
         y = max(prt.outer.y1 for prt in shelf) + gap
-    return placed
+    return placed, todo
 
 
 def build_bandgap(p: BandgapParams) -> BandgapLayout:

@@ -277,7 +277,10 @@ def tapped_string(width: float, lengths: list[float], nets: list[str], dummy_len
     if round(width, 3) not in R.XHRPO_WIDTHS:
         raise LayoutError(f"res_xhigh_po width {width} um: the kit models {R.XHRPO_WIDTHS}")
     w = nm(width)
-    pitch = w + nm(R.XHRPO_SPACE)
+    track = VIA1_PAD
+    # the end nodes sit half a pitch from their neighbours, and a switch tree takes a track between
+    # two neighbouring nodes: half a pitch holds two met2 track pitches
+    pitch = snap_up(max(w + nm(R.XHRPO_SPACE), 4 * (track + nm(R.M2_SPACE))))
     sh = Shapes()
     rows = [nm(dummy_length)] + [nm(v) for v in lengths] + [nm(dummy_length)]
     heads = [segment(sh, 0, i * pitch, w, body) for i, body in enumerate(rows)]
@@ -287,7 +290,6 @@ def tapped_string(width: float, lengths: list[float], nets: list[str], dummy_len
     poly = sh.bbox(L.POLY)
     inner = poly.grow(TAP_CLEARANCE)
     outer = guard.ring_outer(inner)
-    track = VIA1_PAD
     node_at: list[tuple[Box, int]] = []              # (li region holding the node, y of its track)
     first, last = 1, len(rows) - 2
     node_at.append((heads[first][0], heads[first][0].cy))
