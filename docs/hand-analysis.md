@@ -437,7 +437,7 @@ So dVBE/dT = −1.875 mV/K and dΔVBE/dT = +0.1825 mV/K (ideal kT/q·ln 8 = 0.17
   6.70 (R1 two parallel strings of 4 × 28.35 um, R3 10 × 38 um, all res_xhigh_po 1.41 um) was set by
   simulation so that the −40 °C and 125 °C ends of VREF(T) are equal (the box TC is then set by the
   curvature alone).
-- Output: MO drives the ladder (RB 9 × 38 um + 3.75 um, then 31 steps of 1.55 um) to VSS; a 5-bit
+- Output: MO drives the ladder (RB 9 × 38 um + 4.1 um, then 31 steps of 1.53 um) to VSS; a 5-bit
   binary NMOS switch tree (1/0.5 um, 62 switches) selects the tap, and five inverters make the
   complements. A divider tap scales VREF without changing its TC, so trim and TC are independent,
   and the trim cannot cancel a PTAT-resistor error (the planted fault below).
@@ -464,22 +464,35 @@ needed about 0.03 mm² for the amplifier pair (160/20 um × 2), the mirror (36 g
   margin 57° at all five corners.
 - Current: Iq 10.1–10.5 uA over corners, supply ends and −40/27/125 °C (limit 20 uA).
 
-**Measured against the rows [sim, schematic, quick benches, tt/ss/ff].**
-- TC 22.2–22.9 ppm/°C (box, −40…125 °C in 5 °C steps, code 16). The bow of VBE's curvature (about
-  4.5 mV) sets it; the public SKY130 bandgaps quote about 19 ppm/°C, which a first-order core like this
-  one does not reach without curvature correction (not built).
-- Trim: code 0 −6.87…−6.94 %, code 31 +6.25…+6.33 %, LSB 0.426 % (limit 0.44 %), monotonic. The
-  centre sits 0.3 % low on purpose: the planted R1 fault moves VREF up by 0.7 %, and the trim must
-  still span ±6 % then.
-- PSRR at 1 kHz 68.9–70.6 dB with 10 Ω of supply source resistance (limit 50 dB; loop gain at 1 kHz
-  48 dB plus the mirror's output resistance against the ladder).
-- Start-up 6.5–8.7 us after a 1 us ramp, 0 after a 1 ms ramp (VREF settles while VDD ramps); ST ends
-  at about 1 mV (released).
+**Measured against the rows [sim, `blockade signoff --block bandgap` full form: 5 corners, both
+supply ends, schematic and R+C extracted view, 40 Monte Carlo seeds].**
+- TC 22.2–23.6 ppm/°C schematic, 21.8–23.6 extracted (box, −40…125 °C in 5 °C steps, code 16). The
+  bow of VBE's curvature (about 4.5 mV) sets it; the public SKY130 bandgaps quote about 19 ppm/°C,
+  which this first-order core does not reach without curvature correction (not built).
+- Trim: LSB 0.420 % schematic and 0.437 % extracted (limit 0.44 %): the R+C extraction adds the poly
+  contacts' resistance (Magic `contact pc,xpc 152000` mΩ) on top of the heads the kit model already
+  holds, about 80 Ω per 2.4 kΩ step, so the step was shortened from 1.55 to 1.53 um. Range (smaller
+  excursion) 6.04–6.28 % schematic, 6.47–6.72 % extracted; the fast-NMOS/slow-PMOS corner is the
+  tight one (0.04 % of margin). Monotonic (5.0 mV smallest step). The centre sits about 0.25 % low
+  on purpose: the planted R1 fault moves VREF up by 0.6 % and the trim must still span ±6 % then.
+- PSRR at 1 kHz 68.9–70.6 dB schematic, 67.2–68.3 dB extracted, with 10 Ω of supply source
+  resistance (limit 50 dB; loop gain at 1 kHz 48 dB).
+- Start-up at most 8.7 us (schematic) and 9.6 us (extracted) after a 1 us ramp, 0 after a 1 ms ramp
+  (VREF is settled when VDD passes 3.0 V); ST ends at about 1 mV (released).
+- Monte Carlo, 40 seeds: before trim 3σ = 3.9 % (schematic; extracted 3.8 %, worst run −4.2 %),
+  inside the trim reach with more than 2 % to spare; after each run is trimmed to its best code, the
+  largest error is 0.198 % (schematic) and 0.213 % (extracted) against the 0.3 % row; 3σ of the
+  trimmed distribution is 0.40 % (for information: uniform quantisation, section 6).
+- Extracted view: the full form extracts R and C (`extresist`, about 36 600 resistors, 31 500 of them
+  in the VSS and VDD meshes of the rings and taps); the benches lump the VSS and VDD wiring resistance
+  (`benches.supply_nets_lumped`: at 10 uA, 1 Ω is 10 uV) and keep every other net's R and C, else one
+  temperature deck ran past its 15-minute limit. The quick (CI) form extracts C only.
 
 **Planted fault: PTAT resistor mis-sized [sim].** 1 % of R1 adds about 8 ppm/°C to the box TC (not the
 15 ppm/°C of a straight tilt: with balanced ends a tilt first moves the ends, then the peak). R1
-−1.5 % (28.35 → 27.925 um): TC 34.1–35.2 ppm/°C at tt/ss/ff (fails the 30 ppm/°C row by 4 ppm/°C or
-more), trim range 6.21–6.28 % (passes), every other row unchanged. A 10× error is not needed.
+−1.25 % (28.35 → 27.995 um): TC 31.6–32.7 ppm/°C at tt/ss/ff (fails the 30 ppm/°C row at every
+corner), trim range 6.22–6.30 % (passes), every other row unchanged (`tests/test_bandgap.py`). A
+larger error moves VREF out of the trim's ±6 % reach as well; a 10× error is not needed.
 
 **Trim error budget** (VREF = 1.200 V, window ±0.3 % = ±3.6 mV):
 
@@ -508,9 +521,9 @@ is inside. For a Gaussian random part, the maximum of 40 samples is about its 2.
 3σ of the random part beside it for information.
 
 **Layout (`blockade/bandgap/layout.py`) [measured on the generated GDS].** One flat cell of
-16 890 um² (124.1 × 136.1 um): PNP array 7 × 7 at 6.44 um pitch (Q1 centre, Q2 the 5 × 5 square, 24
+16 938 um² (124.5 × 136.1 um): PNP array 7 × 7 at 6.44 um pitch (Q1 centre, Q2 the 5 × 5 square, 24
 dummies) 1 991 um²; core resistors (R3A, R3B, RB, R1A, R1B interleaved mirror-symmetrically, one dummy
-row at each end) 3 311 um²; ladder and switch tree 1 798 um²; the MOS stacks and the routing channel the
+row at each end) 3 311 um²; ladder and switch tree 1 821 um²; the MOS stacks and the routing channel the
 rest; the MIM array sits on met3/met4 over the lower band. Magic full DRC 0, KLayout sky130A_mr.drc
 (feol, beol) 0, netgen LVS unique with sizes. The tile aim of 0.012 mm² is missed by 0.005 mm²: the
 mismatch-driven amplifier and mirror sizes (about 2 200 um² of gate) and the 42 um tall upper band
