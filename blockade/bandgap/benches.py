@@ -217,7 +217,7 @@ def startup_deck(cell: str, include: Path, corner: Corner, code: int, cases: lis
     vecs = []
     tr_max = max(tr for tr, _ in cases)
     tstop = tr_max + SETTLE_WINDOW
-    tmax = max(1e-6, tr_max / 500.0)        # the time step control resolves the edges; this only caps it
+    tmax = max(1e-6, tr_max / 200.0)        # the time step control resolves the edges; this only caps it
     for i, (tr, vdd) in enumerate(cases):
         tag = f"{i}"
         lines.append(f"VDD{tag} vdd{tag} 0 PWL(0 0 {tr:g} {vdd})")
