@@ -97,6 +97,10 @@ def test_layout_views_and_area():
     names = {c.name for c in lay.library.cells}
     assert names == {"bandgap"}, "one flat cell drawn by the project: no kit cell is instanced"
     assert set(lay.pins) == set(PORTS)
+    # the tile reaches every pin from above with met4: pins along the top edge, side by side
+    boxes = sorted((box for _, box in lay.pins.values()), key=lambda b: b.x0)
+    assert all(box.y1 > lay.boundary.y1 - 1000 for box in boxes)
+    assert all(a.x1 + 2000 <= b.x0 for a, b in zip(boxes, boxes[1:]))
     # Tile budget: 0.06 mm2 with two clamps of about 0.0093 mm2; the bandgap aims at 0.012 mm2 and is
     # 0.0169 mm2 now (docs/hand-analysis.md section 5): this guards against growth beyond that.
     assert lay.area_um2 < 17500, lay.area_um2

@@ -312,8 +312,8 @@ def build_bandgap(p: BandgapParams) -> BandgapLayout:
     p.check()
     over_pnp, over_res, upper = mos_parts(p)
     named = {"PNP array": pnp_part(p), "core resistors": core_resistors(p), "trim ladder and switches": trim_part(p)}
-    pins_left = ["VDD", "VSS", "VREF"] + [f"TRIM{b}" for b in range(BITS)]
-    pin_x = MARGIN + TRACK                      # the pins' met2 stubs, then the parts
+    pins_left = SIGNAL_PINS + SUPPLY_PINS       # their tracks run to the left end (the pins' risers start there)
+    pin_x = MARGIN + TRACK
     lower = _row([[named["trim ladder and switches"]], [named["PNP array"]] + over_pnp,
                   [named["core resistors"]] + over_res], pin_x + GAP_N, GAP_N)
     y_low = max(prt.outer.y1 for prt in lower)
@@ -323,9 +323,10 @@ def build_bandgap(p: BandgapParams) -> BandgapLayout:
     below = [t for prt in lower for t in prt.terminals]
     above = [t for prt in up for t in prt.terminals]
     x_right = max(prt.outer.x1 for prt in lower + up) + nm(R.CAPM_TO_M3) + 2 * nm(1.0)
-    probe = channel.route(below, [(n, b.moved(0, nm(1000))) for n, b in above], y_low, pin_x, x_right, pins_left, ["NG"])
+    right = ["NG"] + SUPPLY_PINS                 # NG to the MIM's top plate; the supplies to their pins
+    probe = channel.route(below, [(n, b.moved(0, nm(1000))) for n, b in above], y_low, pin_x, x_right, pins_left, right)
     lift = y_low + max(probe.height, CHANNEL_CLEAR)
-    ch = channel.route(below, [(n, b.moved(0, lift)) for n, b in above], y_low, pin_x, x_right, pins_left, ["NG"])
+    ch = channel.route(below, [(n, b.moved(0, lift)) for n, b in above], y_low, pin_x, x_right, pins_left, right)
     up = [prt.moved(0, lift) for prt in up]
     sh = Shapes()
     for prt in lower + up:
@@ -337,18 +338,49 @@ def build_bandgap(p: BandgapParams) -> BandgapLayout:
             sh.label(L.LABEL["met2"], net, b.x0 + TRACK // 2, b.cy)
     outline = bbox(prt.outer for prt in lower + up)
     boundary = Box(0, outline.y0 - MARGIN, x_right + MARGIN, outline.y1 + MARGIN)
-    sh.extend(_mim(p, boundary, ch.tracks["VSS"], ch.tracks["NG"]))
-    pins = {}
-    for net in pins_left:
-        tr = ch.tracks[net]
-        sh.add(L.MET2, Box(MARGIN, tr.y0, tr.x1, tr.y1), net)
-        pins[net] = ("met2", Box(MARGIN, tr.y0, MARGIN + TRACK, tr.y1))
-        pin(sh, "met2", pins[net][1], net)
+    mim_shapes = _mim(p, boundary, ch.tracks["VSS"], ch.tracks["NG"])
+    sh.extend(mim_shapes)
+    pins = _top_pins(sh, ch.tracks, boundary, bbox(mim_shapes.on(L.CAPM)), bbox(mim_shapes.on(L.MET4)))
     sh.add(L.BOUNDARY, boundary)
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = sh.to_cell(lib.new_cell(p.name))
     areas = {k: v.outer.area_um2 for k, v in named.items()}
     return BandgapLayout(p, lib, cell, boundary, pins, areas)
+
+
+SIGNAL_PINS = ["VREF"] + [f"TRIM{b}" for b in range(BITS)]
+SUPPLY_PINS = ["VSS", "VDD"]
+PIN_SIGNAL = nm(1.6)       # pin pad sides: a signal pad holds the tile's 1.5 um riser
+PIN_SUPPLY = nm(3.6)       # a supply pad holds the 50 via3 of the tile's 0.1 A branch (blockade.tile.power)
+PIN_GAP = nm(2.2)          # between pads (the tile's straps need about 2 um)
+MIM_X = nm(2.0)            # the MIM sheet starts this far right of the VSS track's left end (its via2 there)
+TONGUE_OVER = nm(0.5)      # the VSS tongue overlaps the sheet by this much
+
+
+def _top_pins(sh: Shapes, tracks: dict[str, Box], boundary: Box, capm: Box, mim_m4: Box) -> dict[str, tuple[str, Box]]:
+    """Pins on met3 along the top edge, side by side, each on a met3 riser from its channel track (via2;
+    met3 is free over everything but the MIM array). The tile reaches a pin from above with met4: the
+    signal pins sit left, the supply pins right of the MIM's met4, so a supply branch coming down from
+    a rail below the top edge never crosses it."""
+    pins = {}
+    top = boundary.y1 - MARGIN
+    x = tracks["VSS"].x0 + MIM_X + TONGUE_OVER + nm(R.M3_WIDE_SPACE)   # clear of the MIM sheet's VSS tongue
+    for net in SIGNAL_PINS + SUPPLY_PINS:
+        side = PIN_SUPPLY if net in SUPPLY_PINS else PIN_SIGNAL
+        if net == SUPPLY_PINS[0]:
+            x = max(x, mim_m4.x1 + nm(R.M4_SPACE) + nm(2.0))
+        tr = tracks[net]
+        if not tr.x0 <= x and x + side <= tr.x1:
+            raise LayoutError(f"pin {net}: its riser at x = {um(x)} um misses its track {tr}")
+        if tr.y0 - nm(R.VIA2_M2_ENC) < capm.y1 + nm(R.CAPM_TO_M3):
+            raise LayoutError(f"pin {net}: its riser would pass within {R.CAPM_TO_M3} um of the MIM array")
+        riser = sh.add(L.MET3, Box(x, tr.y0 - nm(R.VIA2_M2_ENC), x + side, top), net)
+        via2_array(sh, Box(riser.x0, tr.y0, riser.x1, tr.y1), net, enc=(nm(R.VIA2_ENC), nm(R.VIA2_M2_ENC)))
+        pad = Box(x, top - side, x + side, top)
+        pin(sh, "met3", pad, net)
+        pins[net] = ("met3", pad)
+        x += side + PIN_GAP
+    return pins
 
 
 def _mim(p: BandgapParams, boundary: Box, vss: Box, ng: Box) -> Shapes:
@@ -363,7 +395,7 @@ def _mim(p: BandgapParams, boundary: Box, vss: Box, ng: Box) -> Shapes:
     while nx > 1 and (nx - 1) * ny >= p.cc_n:
         nx -= 1
     arr = mim.mim_array(nx, ny, p.cc_w, p.cc_l, "NG", "VSS")
-    x0, y0 = vss.x0 + nm(2.0), boundary.y0 + MARGIN
+    x0, y0 = vss.x0 + MIM_X, boundary.y0 + MARGIN
     out = arr.shapes.moved(x0, y0)
     units = [u.moved(x0, y0) for u in arr.units][:p.cc_n]
     if len(arr.units) > p.cc_n:                      # a part-filled last row: drop the spare units
@@ -375,7 +407,7 @@ def _mim(p: BandgapParams, boundary: Box, vss: Box, ng: Box) -> Shapes:
     if sheet.y1 > boundary.y1 - MARGIN:
         raise LayoutError(f"MIM array ({nx} x {ny} units of {p.cc_w} x {p.cc_l} um) is taller than the block")
     # a met3 tongue from the sheet's left edge to the VSS track's left end, via2 there (off every capm)
-    tongue = out.add(L.MET3, Box(vss.x0, min(sheet.y0, vss.y0 - nm(0.1)), sheet.x0 + nm(0.5),
+    tongue = out.add(L.MET3, Box(vss.x0, min(sheet.y0, vss.y0 - nm(0.1)), sheet.x0 + TONGUE_OVER,
                                  max(sheet.y0 + nm(1.0), vss.y1 + nm(0.1))), "VSS")
     if min(u.x0 for u in units) - nm(R.CAPM_TO_VIA2) < tongue.x1 and min(u.y0 for u in units) < vss.y1 + nm(R.CAPM_TO_VIA2) \
             and max(u.y1 for u in units) > vss.y0 - nm(R.CAPM_TO_VIA2):
