@@ -524,7 +524,10 @@ is inside. For a Gaussian random part, the maximum of 40 samples is about its 2.
 16 938 um² (124.5 × 136.1 um): PNP array 7 × 7 at 6.44 um pitch (Q1 centre, Q2 the 5 × 5 square, 24
 dummies) 1 991 um²; core resistors (R3A, R3B, RB, R1A, R1B interleaved mirror-symmetrically, one dummy
 row at each end) 3 311 um²; ladder and switch tree 1 821 um²; the MOS stacks and the routing channel the
-rest; the MIM array sits on met3/met4 over the lower band. Magic full DRC 0, KLayout sky130A_mr.drc
+rest; the MIM array sits on met3/met4 over the lower band. Pins are met3 pads on the top edge, side
+by side (signals 1.6 um, supplies 3.6 um for the tile's 0.1 A branch via3), each on a met3 riser from
+its channel track; the supply pads sit right of the MIM's met4 so that a tile branch from a rail below
+passes no block met4. Magic full DRC 0, KLayout sky130A_mr.drc
 (feol, beol) 0, netgen LVS unique with sizes. The tile aim of 0.012 mm² is missed by 0.005 mm²: the
 mismatch-driven amplifier and mirror sizes (about 2 200 um² of gate) and the 42 um tall upper band
 are the levers.
