@@ -37,10 +37,10 @@ M1_SPACE = nm(R.M1_SPACE)
 TERMINALS = ("d", "g", "s", "b")
 # Keep-out to keep-out distance of two neighbours: N-wells of two PMOS (or a PMOS and an N-well
 # diode) apart by nwell.8; an N-well to a P+ ring by WELL_DIFF_TO_PTAP less the well's enclosure of
-# its tap; two P+ rings may even touch, spaced here for a met1 route between them.
+# its tap; two P+ rings by their implants' spacing (each implant overhangs its ring).
 NEIGHBOUR_GAP = {("p", "p"): nm(R.NWELL_MV_SPACE),
                  ("n", "p"): snap_up(nm(R.WELL_DIFF_TO_PTAP) - nm(R.NWELL_ENC_MV)),
-                 ("n", "n"): nm(0.5),
+                 ("n", "n"): nm(R.SDM_SPACE + 2 * R.SDM_ENC),
                  # a resistor's outline already holds its poly's spacing to taps; 0.5 um more clears
                  # its urpm/npc from a neighbour's implants and N-well
                  ("n", "r"): nm(0.5), ("p", "r"): nm(0.5), ("r", "r"): nm(0.5)}

@@ -69,6 +69,7 @@ M3_W = 0.30                  # met3.1 [klayout]
 M3_SPACE = 0.30              # met3.2 [klayout]
 VIA2_M3_ENC = 0.065          # m3.4 [klayout]: met3 enclosure of via2
 M3_WIDE_SPACE = 0.40         # met3.3d
+M3_MIN_AREA = 0.24           # met3.6 [klayout] (um2)
 WIDE_METAL = 3.0             # width above which the wide-metal spacing applies (met1.3b: 3.005 um)
 
 # Precision poly resistor res_xhigh_po (Magic layer uhrpoly: urpm + poly.res + poly + npc)

@@ -2,7 +2,7 @@
 
 * function: every channel, both levels and both edges, at both ends of each supply (4 instances in
   one transient, one deck per corner): rx_function (1 = every level right) and rx_delay (worst
-  D-to-T 50 % delay, loaded by one bandgap switch gate).
+  D-to-T 50 % delay), each instance's T loaded by a bandgap (its TRIM inputs, the real load).
 * static: DC supply current of each domain with every bit at 0 and at 1, at the row's temperatures
   (rx_static_current_3v3, rx_static_current_1v8: whole-block domain current / channels, so the shared
   bias stack and the diode pair are charged to the channels).
@@ -22,6 +22,7 @@ netlist must keep those labels (the layout labels every channel node it names).
 """
 from __future__ import annotations
 
+import math
 import os
 import re
 from concurrent.futures import ThreadPoolExecutor
@@ -30,6 +31,9 @@ from functools import partial
 from pathlib import Path
 
 from blockade import pdk
+from blockade.bandgap.netlist import BITS
+from blockade.bandgap.netlist import write_netlist as bandgap_netlist
+from blockade.bandgap.params import BandgapParams
 from blockade.clamp.benches import Corner, _eng, parse_corner
 from blockade.clamp.netlist import write_netlist as clamp_netlist
 from blockade.clamp.params import ClampParams, default_1v8
@@ -58,8 +62,12 @@ T_EDGE1 = 60e-9             # levels are sampled 5 ns before each edge; the dela
 T_EDGE2 = 120e-9
 T_STOP = 180e-9
 LEVEL_OK = 0.1          # a level is right within 10 % of the 3.3 V rail
-# Load of each T: the gate of one bandgap trim switch (nfet_g5v0d10v5, W/L below).
+# Load of each T in the function bench: the bandgap itself (its TRIM<k> input: the bit's inverter
+# and every switch gate of its level of the tree, 16 on TRIM0), default BandgapParams, on VDD2.
+# A T beyond the bandgap's bits, and the static and stress benches (no DC gate current, and the
+# stress model keeps the 3.3 V side small), take the gate of one switch (nfet_g5v0d10v5, W/L below).
 LOAD_W, LOAD_L = 2.0, 0.5
+BANDGAP_CELL = "bandgap"
 
 # Stress bench model (bench elements, not part of the block); reasons in docs/hand-analysis.md s. 3.
 R_PAD = 1.0             # ohm, bond pad to rail bus (metal), each supply pin. No series inductance:
@@ -170,8 +178,16 @@ def function_cases(spec: Spec) -> list[tuple[float, float]]:
     return [(v1, v2) for v1 in (v1lo, v1hi) for v2 in (v2lo, v2hi)]
 
 
-def function_deck(p: TrimIfParams, include: Path, corner: Corner, cases: list[tuple[float, float]]) -> str:
-    lines = _head(f"trim_if {p.name}: function at the supply ends, {corner.section}", corner, [include])
+def _bandgap_load(p: TrimIfParams, tag: str, vdd2: str, t: list[str]) -> list[str]:
+    """The bandgap on T0..T4 (its TRIM inputs), any further T on one switch gate."""
+    trim = [t[b] if b < p.channels else "0" for b in range(BITS)]
+    return [f"XBG{tag} {vdd2} 0 vref{tag} {' '.join(trim)} {BANDGAP_CELL}"] + _loads(tag, t[BITS:], "0")
+
+
+def function_deck(p: TrimIfParams, include: Path, corner: Corner, cases: list[tuple[float, float]],
+                  bandgap: Path) -> str:
+    lines = _head(f"trim_if {p.name}: function at the supply ends, loaded by the bandgap, {corner.section}",
+                  corner, [include, bandgap])
     for i, (v1, v2) in enumerate(cases):
         rails = {"VDD1": f"vdd1_{i}", "VSS1": "0", "VDD2": f"vdd2_{i}", "VSS2": "0"}
         lines += [f"V1_{i} vdd1_{i} 0 {fmt(v1)}", f"V2_{i} vdd2_{i} 0 {fmt(v2)}"]
@@ -182,7 +198,7 @@ def function_deck(p: TrimIfParams, include: Path, corner: Corner, cases: list[tu
             lines.append(f"VD{i}_{k} {d[k]} 0 PWL(0 {fmt(lo)} {fmt(T_EDGE1)} {fmt(lo)} {fmt(T_EDGE1 + EDGE)} "
                          f"{fmt(hi)} {fmt(T_EDGE2)} {fmt(hi)} {fmt(T_EDGE2 + EDGE)} {fmt(lo)})")
         lines.append(_inst(p, f"F{i}", rails, d, t))
-        lines += _loads(f"F{i}", t, "0")
+        lines += _bandgap_load(p, f"F{i}", f"vdd2_{i}", t)
     lines += [".control", f"option temp={corner.temp:g}", f"tran 0.1n {fmt(T_STOP)} 0 0.5n"]
     samples = (T_EDGE1 - 5e-9, T_EDGE2 - 5e-9, T_STOP - 5e-9)
     for i, (v1, v2) in enumerate(cases):
@@ -198,8 +214,8 @@ def function_deck(p: TrimIfParams, include: Path, corner: Corner, cases: list[tu
 
 
 def function_expect(p: TrimIfParams, n_cases: int) -> list[str]:
-    return [f"{q}{j}_{i}_{k}" for i in range(n_cases) for k in range(p.channels)
-            for q, js in (("lv", 3), ("dl", 2)) for j in range(js)]
+    """The levels; a delay is missing when its T did not switch (rx_function then fails, rx_delay is inf)."""
+    return [f"lv{j}_{i}_{k}" for i in range(n_cases) for k in range(p.channels) for j in range(3)]
 
 
 # ------------------------------------------------------------------------------------------ static
@@ -366,6 +382,8 @@ def run_trim_if_benches(p: TrimIfParams, netlist_path: Path | None, view: str, c
     run_dir, include = bench_netlist(run_dir, p.name, write_netlist(p), netlist_path)
     clamps = run_dir / "clamps.spice"
     clamps.write_text(clamp_netlist(default_1v8()) + clamp_netlist(ClampParams()))
+    bandgap = run_dir / "bandgap_load.spice"
+    bandgap.write_text(bandgap_netlist(BandgapParams()))
     cs = [parse_corner(c) for c in (corners or (QUICK_CORNERS if quick else FULL_CORNERS))]
     cases = function_cases(spec)
     v1lo, v1hi = _supply(spec, "supply_1v8")
@@ -379,22 +397,23 @@ def run_trim_if_benches(p: TrimIfParams, netlist_path: Path | None, view: str, c
     stressed: set[str] = set()
     for c in cs:
         cdir = run_dir / c.key.replace("/", "_") / f"{c.temp:g}C"
-        if "function" in benches:
-            deck = function_deck(p, include, c, cases)
-            tasks.append(partial(run_deck, deck, cdir, "function", p.name, function_expect(p, len(cases))))
-            kinds.append(("function", c))
+        if "function" in benches:     # one deck per supply case: four bandgaps in one deck lost the op
+            for i, case in enumerate(cases):
+                deck = function_deck(p, include, c, [case], bandgap)
+                tasks.append(partial(run_deck, deck, cdir, f"function_{i}", p.name, function_expect(p, 1)))
+                kinds.append(("function", c, case))
         if "static" in benches:
             exp = [f"i{d}_{i}b{b}_{_tkey(t)}" for i in range(2) for b in (0, 1) for t in temps for d in (1, 2)]
             deck = static_deck(p, include, c, temps, [v1lo, v1hi], v2hi)
             tasks.append(partial(run_deck, deck, cdir, "static", p.name, exp))
-            kinds.append(("static", c))
+            kinds.append(("static", c, None))
         if "stress" in benches and c.section not in stressed:
             stressed.add(c.section)          # ESD stress at its own temperature: once per process corner
             cs_t = Corner(c.key, c.section, c.name, t_stress)
             sdir = run_dir / c.key.replace("/", "_") / f"{t_stress:g}C"
             for ev in evs:
                 tasks.append(partial(run_stress, p, include, clamps, cs_t, ev, sdir, p.name))
-                kinds.append(("stress", cs_t))
+                kinds.append(("stress", cs_t, None))
     # the cores this process may use (taskset in CI), not the machine's
     with ThreadPoolExecutor(max_workers=workers or len(os.sched_getaffinity(0))) as pool:
         futures = [pool.submit(t) for t in tasks]
@@ -405,31 +424,31 @@ def run_trim_if_benches(p: TrimIfParams, netlist_path: Path | None, view: str, c
     def M(row: str, corner: str, value: float, note: str) -> None:
         out.append(Measurement(BLOCK, row, corner, view, float(value), p.name, note))
 
-    for (kind, c), r in zip(kinds, results):
+    for (kind, c, case), r in zip(kinds, results):
         if kind == "stress":
             _stress_rows(p, M, c, *r, rating)
             continue
         m = r.measurements
         if kind == "function":
-            for i, (v1, v2) in enumerate(cases):
-                bad, worst, wname = [], 0.0, ""
-                for k in range(p.channels):
-                    expect = [0, 1, 0] if k % 2 == 0 else [1, 0, 1]
-                    for j, e in enumerate(expect):
-                        lv = m[f"lv{j}_{i}_{k}"]
-                        ok = lv > (1 - LEVEL_OK) * v2 if e else lv < LEVEL_OK * v2
-                        if not ok:
-                            bad.append(f"T{k} = {lv:.3g} V, expected {e}")
-                    for j in range(2):
-                        dl = m[f"dl{j}_{i}_{k}"]
-                        if dl > worst:
-                            worst, wname = dl, f"T{k} edge {j + 1}"
-                label = f"{c.name}/{c.temp:g}C/VDD1={v1:g}V,VDD2={v2:g}V"
-                M("rx_function", label, 0.0 if bad else 1.0,
-                  f"{p.channels} channels x 2 edges x 3 levels; " + ("; ".join(bad) if bad else "every level right"
-                                                                   f" (within {LEVEL_OK:.0%} of the rail)"))
-                M("rx_delay", label, worst, f"worst D-to-T 50 % delay ({wname}), load: gate of one "
-                  f"nfet_g5v0d10v5 {LOAD_W:g}/{LOAD_L:g} um per T")
+            v1, v2 = case
+            bad, worst, wname = [], 0.0, ""
+            for k in range(p.channels):
+                expect = [0, 1, 0] if k % 2 == 0 else [1, 0, 1]
+                for j, e in enumerate(expect):
+                    lv = m[f"lv{j}_0_{k}"]
+                    ok = lv > (1 - LEVEL_OK) * v2 if e else lv < LEVEL_OK * v2
+                    if not ok:
+                        bad.append(f"T{k} = {lv:.3g} V, expected {e}")
+                for j in range(2):
+                    dl = m.get(f"dl{j}_0_{k}", math.inf)     # no crossing: T did not switch
+                    if dl > worst:
+                        worst, wname = dl, f"T{k} edge {j + 1}"
+            label = f"{c.name}/{c.temp:g}C/VDD1={v1:g}V,VDD2={v2:g}V"
+            M("rx_function", label, 0.0 if bad else 1.0,
+              f"{p.channels} channels x 2 edges x 3 levels; " + ("; ".join(bad) if bad else "every level right"
+                                                               f" (within {LEVEL_OK:.0%} of the rail)"))
+            M("rx_delay", label, worst, f"worst D-to-T 50 % delay ({wname}), load: the bandgap's TRIM inputs "
+              f"(default bandgap parameters, on VDD2)")
         elif kind == "static":
             for t in temps:
                 for dom, row in ((1, "rx_static_current_1v8"), (2, "rx_static_current_3v3")):

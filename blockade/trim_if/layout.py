@@ -1,12 +1,13 @@
 """Layout (GDS) and abstract (LEF) of the trim interface, drawn from plain layers.
 
 Floorplan (y up):
-    vb bus, VDD2 bus (met2)                                     T<k> pins at the top edge (met3)
-    3.3 V band: per channel a column of receiver devices; the shared vb bias column on the right
+    D<k> and T<k> pins: met3 pads on the top edge, over the two ends of channel k's track field
+    vb bus, VDD2 bus (met2)
+    3.3 V band: per channel a column of receiver devices in rows; the shared vb bias column on the right
     -- domain boundary: the 1.8 V band lies under a substrate-cut marker (areaid.substrateCut,
        Magic "isosub"), so its P+ rings extract as the separate ground VSS1 --
     1.8 V band: per channel the driver (blocking resistor, PMOS, NMOS)
-    VDD1 bus, VSS1 bus (met2)                                   D<k> pins on their tracks (met3)
+    VDD1 bus, VSS1 bus (met2)
     diode band: the pw2nd pair, DF (anode VSS1, inside the substrate cut) and DR (anode VSS2);
        VSS2 plate above the fingers' middle, VSS1 plate below it (met3, the VSS2 / VSS1 pins)
 
@@ -14,7 +15,10 @@ Every transistor sits in its own tap ring (blockade.layout.device), so the drive
 and every receiver and secondary-clamp device, are each fenced by a ring; every resistor is one
 upright res_xhigh_po segment. Routing: each terminal lands (via1) on a met2 stub that runs left to
 its net's vertical met3 track in the track field left of the column (via2); the device stack keeps
-every terminal at its own height, so stubs never meet. Supply tracks end on the buses or the plates.
+every terminal at its own height, and devices side by side in a row are lifted until their
+terminals are apart, so stubs never meet. Nets whose heights do not overlap share a track slot.
+Supply tracks end on the buses or the plates; D and T tracks run up to their pads, which the tile
+reaches from above with met4 (blockade.tile.assemble).
 
 ESD current: the VDD1-to-VSS2 and VDD1-to-VDD2 stress current crosses the block only through the
 diode pair (plate -> stripe -> finger -> tap -> stripe -> plate), held to the clamp's current rule
@@ -58,10 +62,21 @@ DIODE_GAP = nm(3.0)            # DF to DR: the substrate cut ends between them
 LV_HVI_GAP = nm(1.0)           # the 5 V (hvi) area to the diode band (standard-diffusion diodes)
 STRIPE_CURRENT_FRACTION = 0.5  # each stripe lands on its plate over half its length
 
-# Column order, bottom to top (prefix of the instance names of blockade.trim_if.netlist).
-D1_ORDER = ("RB", "MDP", "MDN")
-D2_ORDER = ("RI", "MGN", "RGN", "MGP", "RGP", "RSN", "M1", "RSD", "M2", "MPI", "RSP", "P1", "MON", "P2", "MOP")
+# Rows of each column, bottom to top (prefixes of the instance names of blockade.trim_if.netlist).
+# Devices of a row stand side by side, the first nearest the track field: the stubs of the others
+# pass over it on met2, at heights kept clear of its own terminals (place_row).
+D1_ROWS = (("RB", "MDP"), ("MDN",))
+D2_ROWS = (("RI", "M2"), ("RGN", "MGN"), ("RGP", "MGP"), ("RSN",), ("RSD", "M1", "MPI"), ("RSP",), ("P1",),
+           ("P2",), ("MOP", "MON"))
 FAULTS = ("no_driver_ring", "short", "open")
+# Signal pins: met3 pads on the top edge over the two ends of a channel's track field, each holding
+# the tile's 1.5 um met4 riser, a riser's width apart (blockade.tile.assemble).
+PIN_SIGNAL = nm(1.6)
+PIN_GAP = nm(1.6)
+PAD_SLOTS = -(-(2 * PIN_SIGNAL + PIN_GAP + nm(R.M3_SPACE)) // TRACK_PITCH)
+STUB_CLEAR = PAD + nm(R.M2_SPACE)      # two stubs of different nets whose x ranges overlap: centre to centre
+ROW_SHIFT_STEP = nm(0.05)
+MIN_TRACK_LEN = snap_up(-(-round(R.M3_MIN_AREA * 1e6) // TRACK_W))
 
 
 def _prefix(inst: str) -> str:
@@ -72,17 +87,6 @@ def element(x: Mos | Res) -> Device:
     if isinstance(x, Mos):
         return device.small_mos(x.inst, x.kind, x.w, x.l, x.nf, dict(d=x.d, g=x.g, s=x.s, b=x.b))
     return device.vertical_resistor(x.inst, x.width, x.length, (x.a, x.b))
-
-
-def stack(devs: list[Device], x0: int, y0: int) -> list[Device]:
-    """devs placed bottom to top, left edges of their keep-outs at x0, the first at y0."""
-    out, y, prev = [], y0, None
-    for d in devs:
-        if prev is not None:
-            y += device.gap(prev.kind, d.kind)
-        out.append(d.moved(x0 - d.keepout.x0, y - d.keepout.y0))
-        y, prev = out[-1].keepout.y1, d
-    return out
 
 
 def landings(d: Device) -> list[tuple[str, Box]]:
@@ -96,25 +100,151 @@ def landings(d: Device) -> list[tuple[str, Box]]:
     return out
 
 
+def _stubs_clash(a: Device, b: Device) -> bool:
+    """A terminal of b within a stub's reach (height) of a terminal of a, unless both are of one net
+    at one height (their stubs and via2 then coincide)."""
+    return any(0 < abs(la.y0 - lb.y0) < STUB_CLEAR or (na != nb and la.y0 == lb.y0)
+               for na, la in landings(a) for nb, lb in landings(b))
+
+
+def _gap(a: Device, b: Device) -> int:
+    """Keep-out gap of two neighbours; two PMOS on one body net share their N-well (keep-outs touch)."""
+    if a.kind == b.kind == "p" and a.nets["b"] == b.nets["b"]:
+        return 0
+    return device.gap(a.kind, b.kind)
+
+
+def place_row(devs: list[Device], y0: int) -> list[Device]:
+    """devs side by side from x = 0 (keep-out edges), bottoms at y0; a device whose stubs would meet
+    one of its left neighbours' is lifted in ROW_SHIFT_STEP steps until they clear."""
+    out: list[Device] = []
+    x = 0
+    for d in devs:
+        if out:
+            x = out[-1].keepout.x1 + _gap(out[-1], d)
+        base = d.moved(x - d.keepout.x0, y0 - d.keepout.y0)
+        for k in range(int(nm(10.0) // ROW_SHIFT_STEP)):
+            cand = base.moved(0, k * ROW_SHIFT_STEP)
+            if not any(_stubs_clash(o, cand) for o in out):
+                break
+        else:
+            raise LayoutError(f"{d.name}: no height in its row keeps its stubs off its neighbours'")
+        out.append(cand)
+    return out
+
+
+def _row_gap(lower: list[Device], upper: list[Device]) -> int:
+    """Keep-out gap between two rows: the largest neighbour gap of two devices that face each other."""
+    g = 0
+    for a in lower:
+        for b in upper:
+            need = _gap(a, b)
+            if a.keepout.x0 - need < b.keepout.x1 and b.keepout.x0 < a.keepout.x1 + need:
+                g = max(g, need)
+    return g
+
+
+def stack_rows(rows: list[list[Device]], y0: int) -> list[Device]:
+    """Rows placed bottom to top from y0, each device's keep-out left edge measured from x = 0."""
+    out: list[Device] = []
+    prev: list[Device] = []
+    y = y0
+    for row in rows:
+        if prev:
+            y = max(d.keepout.y1 for d in prev) + _row_gap(prev, place_row(row, 0))
+        placed = place_row(row, y)
+        _bridge_wells(prev, placed)
+        prev = placed
+        out += prev
+    return out
+
+
+def _bridge_wells(lower: list[Device], upper: list[Device]) -> None:
+    """Two PMOS on one body net facing each other across a row gap narrower than the N-well spacing
+    get their N-wells joined (one well), by an N-well strip over their common x range."""
+    for a in lower:
+        for b in upper:
+            if a.kind == b.kind == "p" and a.nets["b"] == b.nets["b"]:
+                x0, x1 = max(a.keepout.x0, b.keepout.x0), min(a.keepout.x1, b.keepout.x1)
+                if x0 < x1 and 0 < b.keepout.y0 - a.keepout.y1 < nm(R.NWELL_MV_SPACE):
+                    b.shapes.add(L.NWELL, Box(x0, a.keepout.y1, x1, b.keepout.y0))
+
+
+def _via_y(land: Box) -> int:
+    cy = land.y0 + PAD // 2
+    return snap_up(cy) if cy % 5 else cy
+
+
 @dataclass
 class Column:
-    """Devices of one column and the track field left of them."""
+    """Devices of one column and the track field left of them. Tracks of nets whose heights do not
+    overlap share a slot (an x position) of the field."""
     devices: list[Device]
-    tracks: dict[str, Box] = field(default_factory=dict)     # net -> met3 track (x range; y filled later)
+    tracks: dict[str, Box] = field(default_factory=dict)     # net -> met3 track
     stubs: list[tuple[str, Box, Box]] = field(default_factory=list)   # (net, landing, met2 stub)
+    x0: int = 0
+    field_x1: int = 0
 
 
-def column(devs: list[Device], x0: int, order: list[str]) -> tuple[Column, int]:
-    """Track field from x0 (one track per net, in `order` first, then by first use), then the devices
-    placed from its right edge; returns the column and the x where the next column may start."""
-    nets = list(dict.fromkeys(order + [n for d in devs for n, _ in landings(d)]))
-    used = {n for d in devs for n, _ in landings(d)} | set(order)
-    nets = [n for n in nets if n in used]
-    col = Column([])
-    for i, n in enumerate(nets):
+def net_spans(devs: list[Device], extend: dict[str, tuple[int, int]]) -> dict[str, tuple[int, int]]:
+    """Height range of each net's track: its via2 landings and the `extend` ranges of its nets."""
+    half = VIA2 // 2 + nm(R.VIA2_M3_ENC)
+    ys: dict[str, list[int]] = {}
+    for d in devs:
+        for net, land in landings(d):
+            ys.setdefault(net, []).extend([_via_y(land) - half, _via_y(land) + half])
+    for net in ys:
+        if net in extend:
+            ys[net] += list(extend[net])
+    spans = {}
+    for n, v in ys.items():      # a track at least met3's minimum area
+        lo, hi = min(v), max(v)
+        short = max(0, MIN_TRACK_LEN - (hi - lo))
+        spans[n] = (lo - snap_up(short // 2), hi + snap_up(short // 2))
+    return spans
+
+
+def pack_tracks(spans: dict[str, tuple[int, int]], first: str | None, last: str | None,
+                min_slots: int = 0) -> dict[str, int]:
+    """Slot of each net: left-edge packing (by lower end, each into the first slot whose last track
+    ends a wide met3 spacing below it); then the slot holding `first` moves to the left end of the
+    field and the one holding `last` to the right end (the pins' pads sit over them)."""
+    slots: list[list[str]] = []
+    ends: list[int] = []
+    for net in sorted(spans, key=lambda n: (spans[n][0], n)):
+        lo, hi = spans[net]
+        for i, e in enumerate(ends):
+            if e + nm(R.M3_WIDE_SPACE) <= lo:
+                slots[i].append(net)
+                ends[i] = hi
+                break
+        else:
+            slots.append([net])
+            ends.append(hi)
+    while len(slots) < min_slots:
+        slots.insert(len(slots) - 1 if last else len(slots), [])
+    order = list(range(len(slots)))
+    for net, pos in ((first, 0), (last, len(slots) - 1)):
+        if net is not None:
+            i = next(i for i, s in enumerate(slots) if net in s)
+            order.remove(i)
+            order.insert(pos, i)
+    return {net: order.index(i) for i, s in enumerate(slots) for net in s}
+
+
+def column(devs: list[Device], x0: int, extend: dict[str, tuple[int, int]], first: str | None = None,
+           last: str | None = None, min_slots: int = 0) -> tuple[Column, int]:
+    """Track field from x0, then the devices (already placed in y, keep-outs from x = 0) from its right
+    edge; returns the column and the x where the next column may start."""
+    spans = net_spans(devs, extend)
+    slot = pack_tracks(spans, first, last, min_slots)
+    n_slots = max(slot.values()) + 1
+    col = Column([], x0=x0)
+    for net, i in slot.items():
         tx = x0 + i * TRACK_PITCH
-        col.tracks[n] = Box(tx, 0, tx + TRACK_W, 0)
-    dev_x0 = x0 + len(nets) * TRACK_PITCH - nm(R.M3_SPACE) + FIELD_GAP
+        col.tracks[net] = Box(tx, spans[net][0], tx + TRACK_W, spans[net][1])
+    col.field_x1 = x0 + n_slots * TRACK_PITCH - nm(R.M3_SPACE)
+    dev_x0 = col.field_x1 + FIELD_GAP
     col.devices = [d.moved(dev_x0, 0) for d in devs]
     right = max(d.keepout.x1 for d in col.devices)
     return col, right
@@ -125,36 +255,30 @@ def _via2_on(track: Box, y: int) -> Box:
     return Box(x, y - VIA2 // 2, x + VIA2, y - VIA2 // 2 + VIA2)
 
 
-def route_column(sh: Shapes, col: Column, extend: dict[str, tuple[int, int]]) -> None:
-    """Stubs from every landing to its track, the tracks (spanning their stubs and `extend` ranges)."""
-    spans: dict[str, list[int]] = {}
+def route_column(sh: Shapes, col: Column) -> None:
+    """Stubs from every landing to its track, and the tracks."""
     for d in col.devices:
         for net, land in landings(d):
-            track = col.tracks[net]
-            cy = land.y0 + PAD // 2
-            via = _via2_on(track, snap_up(cy) if cy % 5 else cy)
+            via = _via2_on(col.tracks[net], _via_y(land))
             stub = Box(via.x0 - nm(R.VIA2_ENC), land.y0, land.x1, land.y1)
             sh.add(L.MET2, stub, net)
             via1_array(sh, land, net)
             sh.add(L.VIA2, via, net)
             col.stubs.append((net, land, stub))
-            spans.setdefault(net, []).extend([via.y0 - nm(R.VIA2_M3_ENC), via.y1 + nm(R.VIA2_M3_ENC)])
-    for net, (lo, hi) in extend.items():
-        if net in col.tracks:
-            spans.setdefault(net, []).extend([lo, hi])
-    for net, ys in spans.items():
-        t = col.tracks[net]
-        col.tracks[net] = Box(t.x0, min(ys), t.x1, max(ys))
-        sh.add(L.MET3, col.tracks[net], net)
+    for net, t in col.tracks.items():
+        sh.add(L.MET3, t, net)
     _check_stubs(col)
 
 
 def _check_stubs(col: Column) -> None:
     """No two stubs of different nets overlap or come closer than met2 spacing."""
     stubs = sorted(col.stubs, key=lambda s: s[2].y0)
-    for (n1, _, a), (n2, _, b) in zip(stubs, stubs[1:]):
-        if b.y0 - a.y1 < nm(R.M2_SPACE) and min(a.x1, b.x1) > max(a.x0, b.x0) and n1 != n2:
-            raise LayoutError(f"met2 stubs of {n1} and {n2} collide at y = {um(b.y0)} um")
+    for i, (n1, _, a) in enumerate(stubs):
+        for n2, _, b in stubs[i + 1:]:
+            if b.y0 - a.y1 >= nm(R.M2_SPACE):
+                break
+            if n1 != n2 and min(a.x1, b.x1) + nm(R.M2_SPACE) > max(a.x0, b.x0):
+                raise LayoutError(f"met2 stubs of {n1} and {n2} collide at y = {um(b.y0)} um")
 
 
 @dataclass
@@ -258,40 +382,40 @@ def build_trim_if(p: TrimIfParams, fault: str | None = None) -> TrimIfLayout:
     vss1_bus_y = (y, y + BUS_W)
     vdd1_bus_y = (y + BUS_W + BUS_SPACE, y + BUS_W + BUS_SPACE + PIN_BUS_W)
     d1_y0 = vdd1_bus_y[1] + BUS_SPACE + LV_HVI_GAP
-    chans, x = [], MARGIN
-    order = ["VSS2", "VSS1", "VDD1", "VDD2", "vb"]
-    all_devices: list[Device] = []
-    d1_top = d1_y0
+    # --- devices of every column placed in y (rows), then the buses above them
+    d1s, d2s = [], []
     for k in range(p.channels):
         by_prefix = {_prefix(x_.inst): x_ for x_ in driver_devices(p, k) + receiver_devices(p, k)
                      + channel_resistors(p, k)}
-        d1 = stack([element(by_prefix[n]) for n in D1_ORDER], 0, d1_y0)
-        d1_top = max(dv.keepout.y1 for dv in d1)
-        d2 = stack([element(by_prefix[n]) for n in D2_ORDER if n in by_prefix], 0, d1_top + DOMAIN_GAP)
+        d1 = stack_rows([[element(by_prefix[n]) for n in row] for row in D1_ROWS], d1_y0)
+        d1s.append(d1)
+        d2_y0 = max(dv.keepout.y1 for dv in d1) + DOMAIN_GAP
+        d2s.append(stack_rows([[element(by_prefix[n]) for n in row if n in by_prefix] for row in D2_ROWS], d2_y0))
         if fault == "no_driver_ring" and k == 0:
             for dv in d1:
                 if dv.name in ("MDP_0", "MDN_0"):
                     dv.shapes = Shapes([s for s in dv.shapes.items if s.layer != L.TAP], dv.shapes.labels)
-        col, right = column(d1 + d2, x, order + [f"D{k}", f"T{k}"])
-        chans.append(col)
-        x = right + nm(R.M3_SPACE) + FIELD_GAP
-    bias = stack([element(m) for m in bias_devices(p)], 0, d1_top + DOMAIN_GAP)
-    bias_col, right = column(bias, x, order)
-    cols = chans + [bias_col]
-    top_dev = max(dv.keepout.y1 for c in cols for dv in c.devices)
+    bias = stack_rows([[element(m)] for m in bias_devices(p)], d2_y0)
+    top_dev = max(dv.keepout.y1 for dv in [*bias, *(d for d2 in d2s for d in d2)])
     vdd2_bus_y = (top_dev + BUS_SPACE, top_dev + BUS_SPACE + PIN_BUS_W)
     vb_bus_y = (vdd2_bus_y[1] + BUS_SPACE, vdd2_bus_y[1] + BUS_SPACE + BUS_W)
-    H = vb_bus_y[1] + BUS_SPACE + MARGIN
-    W = max(right, dr.outer.x1) + MARGIN
-    # --- routing: tracks run to their buses / plates / pins
+    pad_y = (vb_bus_y[1] + nm(R.M3_WIDE_SPACE) + BUS_SPACE, vb_bus_y[1] + nm(R.M3_WIDE_SPACE) + BUS_SPACE + PIN_SIGNAL)
+    H = pad_y[1] + MARGIN
+    # --- columns in x: each track field (nets whose heights do not overlap share a slot), its devices
     plate_top = band_top
     buses = {"VSS1": vss1_bus_y, "VDD1": vdd1_bus_y, "VDD2": vdd2_bus_y, "vb": vb_bus_y}
-    extend = {net: span for net, span in buses.items()}
-    extend["VSS2"] = (split + PLATE_GAP // 2 + nm(0.5), split + PLATE_GAP // 2 + nm(1.0))
-    for k, col in enumerate(chans):
-        ext = dict(extend, **{f"T{k}": (H - MARGIN - nm(1.0), H)})
-        route_column(sh, col, ext)
-    route_column(sh, bias_col, extend)
+    extend = dict(buses, VSS2=(split + PLATE_GAP // 2 + nm(0.5), split + PLATE_GAP // 2 + nm(1.0)))
+    chans, x = [], MARGIN
+    for k in range(p.channels):
+        ext = dict(extend, **{f"D{k}": pad_y, f"T{k}": pad_y})
+        col, right = column(d1s[k] + d2s[k], x, ext, first=f"D{k}", last=f"T{k}", min_slots=PAD_SLOTS)
+        chans.append(col)
+        x = right              # the next track field: met3 and met2 stubs only, nothing of these devices
+    bias_col, right = column(bias, x, extend)
+    cols = chans + [bias_col]
+    W = max(right, dr.outer.x1) + MARGIN
+    for col in cols:
+        route_column(sh, col)
     x_left, x_right = MARGIN, W - MARGIN
     for net, (y0, y1) in buses.items():
         sh.add(L.MET2, Box(x_left, y0, x_right, y1), net)
@@ -314,11 +438,12 @@ def build_trim_if(p: TrimIfParams, fault: str | None = None) -> TrimIfLayout:
     via2_array(sh, Box(strap.x0, plates["VSS1"].y0, strap.x1, plates["VSS1"].y1), "VSS1",
                enc=(nm(R.VIA2_ENC), nm(R.VIA2_ENC)))
     # --- devices, substrate cut, thick oxide
+    all_devices: list[Device] = []
     for col in cols:
         for dv in col.devices:
             sh.extend(dv.shapes)
             all_devices.append(dv)
-    d1_devices = [dv for c in chans for dv in c.devices if _prefix(dv.name) in D1_ORDER]
+    d1_devices = [dv for c in chans for dv in c.devices if _prefix(dv.name) in {n for r in D1_ROWS for n in r}]
     cut = bbox([dv.keepout for dv in d1_devices]).grow(SUBCUT_ENC)
     cut = Box(x_left, min(cut.y0, vss1_bus_y[0]), cut.x1, cut.y1)
     sh.add(L.SUBCUT, cut)
@@ -329,10 +454,10 @@ def build_trim_if(p: TrimIfParams, fault: str | None = None) -> TrimIfLayout:
     pins: dict[str, tuple[str, Box]] = {"VDD1": ("met2", Box(x_left, vdd1_bus_y[0], x_right, vdd1_bus_y[1])),
                                         "VDD2": ("met2", Box(x_left, vdd2_bus_y[0], x_right, vdd2_bus_y[1])),
                                         "VSS1": ("met3", plates["VSS1"]), "VSS2": ("met3", plates["VSS2"])}
-    for k, col in enumerate(chans):
-        pins[f"D{k}"] = ("met3", col.tracks[f"D{k}"])
-        t = col.tracks[f"T{k}"]
-        pins[f"T{k}"] = ("met3", Box(t.x0, H - MARGIN - nm(1.0), t.x1, H))
+    for k, col in enumerate(chans):      # pads over the two ends of the track field, clear of every other track
+        d, t = col.tracks[f"D{k}"], col.tracks[f"T{k}"]
+        pins[f"D{k}"] = ("met3", sh.add(L.MET3, Box(d.x0, pad_y[0], d.x0 + PIN_SIGNAL, pad_y[1]), f"D{k}"))
+        pins[f"T{k}"] = ("met3", sh.add(L.MET3, Box(t.x1 - PIN_SIGNAL, pad_y[0], t.x1, pad_y[1]), f"T{k}"))
     for col in cols:
         for net, t in col.tracks.items():
             if net not in pins:
@@ -340,8 +465,8 @@ def build_trim_if(p: TrimIfParams, fault: str | None = None) -> TrimIfLayout:
     for name, (metal, box) in pins.items():
         pin(sh, metal, box, name)
     if fault == "short":        # M1_0's gate stub runs on to the VSS2 track: ar0 shorted to VSS2
-        net, land, stub = next(st for st in chans[0].stubs if st[0] == "ar0" and
-                               st[1].y0 >= next(dv for dv in chans[0].devices if dv.name == "M1_0").outer.y0)
+        gate = next(dv for dv in chans[0].devices if dv.name == "M1_0").terminals["g"]
+        net, land, stub = next(st for st in chans[0].stubs if (st[1].x0, st[1].y0) == (gate.x0, gate.y0))
         vss2 = chans[0].tracks["VSS2"]
         via = _via2_on(vss2, land.y0 + PAD // 2)
         sh.add(L.MET2, Box(via.x0 - nm(R.VIA2_ENC), stub.y0, stub.x1, stub.y1), "short")

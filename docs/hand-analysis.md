@@ -434,6 +434,21 @@ combined lib at tt (0.1 V across each).
 - Function [sim, schematic]: every level right at tt 27 C, ss -40 C and fastN/slowP 125 C at both
   ends of both supplies; worst delay 5.4 ns (ss, VDD1 1.62 V, VDD2 3.0 V); static current per channel
   (whole block / 5) at 27 and 85 C in the report, below the 100 nA row (thick-oxide leakage only).
+- Load of T in the function bench: the bandgap itself (its TRIM inputs: an inverter and up to 16
+  switch gates on TRIM0), not one switch gate. Worst delay with it [sim, schematic, one deck per
+  supply case]: 5.81 ns (ss -40 C, VDD1 1.62 V, VDD2 3.0 V); every level right at tt, ss -40 C and
+  ff 125 C. With the four supply cases and their four bandgaps in one deck the operating point
+  failed (singular bandgap nodes; gmin and source stepping failed, ngspice fell back to its
+  transient op), so each case now runs alone.
+- **Open: vb after power-up** [sim, schematic, VDD1/VDD2 ramped 0 -> 1.62/3.0 V in 1 us, `uic`]:
+  vb (target 0.4 VDD2 = 1.2 V) is 0.39 / 0.40 / 0.45 V at 10 us / 100 us / 1 ms at ss -40 C and
+  0.39 / 0.51 / 0.78 V at tt 27 C. The diode-connected stack runs 0.6 V per device, deep in weak
+  inversion: VDD2 draws 0.09 pA at ss -40 C [sim, op with gmin 1e-15], 9 pA at tt. Until vb is up,
+  M2 cannot pull y low and T does not follow D. This is what the calibration helper saw at ss -40 C
+  (their deck's op fails the same way, and the transient op is a slow power-up). A 3-device stack
+  (0.34 nA at ss -40 C, 53 nA at ff 85 C) puts vb at VDD2/3 = 1.0 V at VDD2 3.0 V, too low for M2
+  at ss -40 C [sim, function bench: every T stuck low at VDD2 3.0 V, right at 3.6 V]. The fix is
+  a biased vb (a diode NMOS fed from a current, mirroring into M2), not done yet.
 
 ### 3.5 Diode pair and the ESD current rule
 
@@ -461,12 +476,21 @@ combined lib at tt (0.1 V across each).
   the benches model that as R_sub.
 - The latch-up rule (`blockade/runners/latchup_rule.py`, run in sign-off on every block) reports
   every PMOS/NMOS pair not separated by a closed tap ring, by instance name and position.
-- Area: 126.3 x 140.6 um = 0.0178 mm2 (section 5 estimated 0.006 mm2 before layout). Where it goes:
-  the diode pair's band (2 x 47 um of fingers, sized by the current rule), a met3 track field of 18
-  nets per channel column (11 um of the 19 um column pitch: every terminal gets its own stub and
-  track), 2 um N-well spacing between PMOS of the column stack, and the 21 um wide vb stack PMOS
-  (L = 20 um). The first levers if the tile needs room: shared tracks for the supplies across
-  neighbouring columns, and the vb stack drawn upright.
+- Area [measured, layout]: 100.83 x 104.60 um = 0.0105 mm2 (was 126.3 x 140.6 um = 0.0178 mm2;
+  section 5 estimated 0.006 mm2 before layout). What took it down: (1) the tracks of a column's
+  track field share slots: nets whose heights do not overlap take the same x (left-edge packing),
+  10 slots where every net had its own (18); (2) devices stand side by side in rows (a narrow
+  resistor beside a transistor; their met2 stubs pass over the left neighbour at heights kept clear
+  of its terminals), so a column is 60 um of rows instead of 91 um of single devices; (3) two PMOS on
+  one body net share their N-well (P1, P2, MOP on VDD2: no 2 um well spacing between them); (4) a
+  column's devices abut the next column's track field (only met2/met3 there). Now set by the diode
+  pair's band (2 x 47 um of fingers, the current rule) and the vb stack's 22 um wide PMOS (L = 20 um).
+- Pins for the tile (blockade/tile/assemble.py reaches a pin from above with a 1.5 um met4 riser):
+  D<k> and T<k> are 1.6 um met3 pads on the top edge, over the two ends of their channel's track
+  field (the D track runs up the field's left slot, T's up its right slot); VDD1/VDD2 are the
+  2.5 um met2 buses (met3-free windows over every column's devices take a 4 um branch), VSS1/VSS2
+  the met3 diode plates. The default tile assembles with them (it did not with the old D pins inside
+  the block: the D riser covered the T pin of the same column).
 
 ## 4. Bandgap
 
