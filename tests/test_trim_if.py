@@ -117,7 +117,7 @@ def test_bad_fault_name():
 
 @pytest.mark.tools
 def test_fault_no_gc_nmos_fails_vdd1_to_vdd2():
-    """The same events pass on the intact block in test_trim_if_signoff_quick (every corner, both views)."""
+    """The same events pass on the intact block in test_trim_if_signoff_quick (schematic at every corner, extracted at tt)."""
     run = build_dir() / "test_trim_if"
     bad = run_trim_if_benches(dataclasses.replace(P, fault_no_gc_nmos=True), None, "schematic", ["tt"], True,
                               run / "fault_no_gc_nmos", benches=("stress",), events=FAULT_EVENTS, workers=2)
@@ -159,7 +159,8 @@ def test_layout_short_and_open_fail_lvs(fault):
 def test_trim_if_signoff_quick(tmp_path, capsys):
     """The block through `blockade signoff --block trim_if --quick`: Magic and KLayout DRC, the latch-up
     rule, LVS, extraction, and every trim_if row at tt and two extreme corners, schematic and
-    extracted; every stress event at every corner in both views; everything passes."""
+    extracted (function loaded by the bandgap); every stress event at every corner on the schematic,
+    at tt on the extracted netlist (the quick form); everything passes."""
     import json
     from pathlib import Path
 
@@ -176,7 +177,9 @@ def test_trim_if_signoff_quick(tmp_path, capsys):
         vrows = [r for r in rows if r["view"] == view]
         assert {r["row"] for r in vrows} == want, view
         assert len({r["corner"].split("/")[0] for r in vrows}) >= 3, view
-        assert len([r for r in vrows if r["row"] == "rx_vgs_stress"]) == 3 * len(stress_events()), view
+        # the quick form stresses the extracted netlist at tt only, the schematic at every corner
+        corners = 3 if view == "schematic" else 1
+        assert len([r for r in vrows if r["row"] == "rx_vgs_stress"]) == corners * len(stress_events()), view
     kinds = {(c["tool"], c["kind"]): c["result"] for c in report["checks"] if c["cell"] == P.name}
     assert kinds == {("magic", "drc"): "pass", ("klayout", "drc"): "pass", ("klayout", "latchup"): "pass",
                      ("netgen", "lvs"): "pass"}

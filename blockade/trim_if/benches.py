@@ -373,7 +373,9 @@ def run_trim_if_benches(p: TrimIfParams, netlist_path: Path | None, view: str, c
     holding subckt p.name with the same ports and channel node labels. corners: pdk.CORNERS keys,
     optionally '/<temp>'; None or empty: QUICK_CORNERS or FULL_CORNERS. benches: subset of BENCHES;
     events: stress events to run (default every event of stress_events(), and in the full form the
-    low-substrate-resistance sensitivity events too).
+    low-substrate-resistance sensitivity events too). The quick form's stress on an extracted
+    netlist runs at the first corner only (CI budget; the schematic runs every corner, and the full
+    form both views at every corner).
     """
     unknown = set(benches) - set(BENCHES)
     if unknown:
@@ -407,7 +409,8 @@ def run_trim_if_benches(p: TrimIfParams, netlist_path: Path | None, view: str, c
             deck = static_deck(p, include, c, temps, [v1lo, v1hi], v2hi)
             tasks.append(partial(run_deck, deck, cdir, "static", p.name, exp))
             kinds.append(("static", c, None))
-        if "stress" in benches and c.section not in stressed:
+        short_stress = quick and netlist_path is not None and c.section != cs[0].section
+        if "stress" in benches and c.section not in stressed and not short_stress:
             stressed.add(c.section)          # ESD stress at its own temperature: once per process corner
             cs_t = Corner(c.key, c.section, c.name, t_stress)
             sdir = run_dir / c.key.replace("/", "_") / f"{t_stress:g}C"

@@ -436,8 +436,8 @@ combined lib at tt (0.1 V across each).
   (whole block / 5) at 27 and 85 C in the report, below the 100 nA row (thick-oxide leakage only).
 - Load of T in the function bench: the bandgap itself (its TRIM inputs: an inverter and up to 16
   switch gates on TRIM0), not one switch gate. Worst delay with it [sim, schematic, one deck per
-  supply case]: 5.81 ns (ss -40 C, VDD1 1.62 V, VDD2 3.0 V); every level right at tt, ss -40 C and
-  ff 125 C. With the four supply cases and their four bandgaps in one deck the operating point
+  supply case]: 5.81 ns schematic, 13.6 ns extracted (C only) (ss -40 C, VDD1 1.62 V, VDD2 3.0 V);
+  every level right at tt, ss -40 C and ff 125 C in both views. With the four supply cases and their four bandgaps in one deck the operating point
   failed (singular bandgap nodes; gmin and source stepping failed, ngspice fell back to its
   transient op), so each case now runs alone.
 - **Open: vb after power-up** [sim, schematic, VDD1/VDD2 ramped 0 -> 1.62/3.0 V in 1 us, `uic`]:
