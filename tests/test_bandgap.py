@@ -160,7 +160,8 @@ def test_bandgap_signoff_quick(signoff_quick):
         corners = {r["corner"].split("/")[0] for r in rows if r["view"] == view and r["row"] == "tc"}
         assert corners >= {"tt", "ss", "ff"}, corners
     kinds = {(c["tool"], c["kind"]): c["result"] for c in report["checks"] if c["cell"] == "bandgap"}
-    assert kinds == {("magic", "drc"): "pass", ("klayout", "drc"): "pass", ("netgen", "lvs"): "pass"}
+    assert kinds == {("magic", "drc"): "pass", ("klayout", "drc"): "pass", ("netgen", "lvs"): "pass",
+                     ("klayout", "latchup"): "pass"}
     sheet = (out / "datasheet.md").read_text()
     plots = [f["plot"] for f in report["characterization"] if f.get("plot")]
     assert {f"bandgap_mc_{v}.png" for v in ("schematic", "extracted")} <= set(plots)
