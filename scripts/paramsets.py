@@ -39,26 +39,32 @@ def summary(report: dict) -> tuple[str, str, str]:
 def main() -> int:
     ap = argparse.ArgumentParser(description=__doc__)
     ap.add_argument("--out", help="write the markdown record here")
+    ap.add_argument("--sets", nargs="+", help="run only these sets (file stems); the record still lists every "
+                    "set that has a report from an earlier run")
     args = ap.parse_args()
+    times = {}
+    for case in GOOD:
+        if args.sets and case.stem not in args.sets:
+            continue
+        t0 = time.time()
+        proc = blockade("signoff", str(case), "-o", str(REPO / "build" / "paramsets" / case.stem), "--quick")
+        times[case.stem] = time.time() - t0
+        print(f"{case.stem}: exit {proc.returncode} after {times[case.stem]:.0f} s", flush=True)
+        if proc.returncode not in (0, 1):
+            print(proc.stdout[-3000:] + proc.stderr[-3000:], file=sys.stderr)
     lines = [f"# Whole-tile parameter sets ({time.strftime('%Y-%m-%d')}, {len(os.sched_getaffinity(0))} cores)", "",
              "`python scripts/paramsets.py --out docs/paramsets.md`: `blockade signoff <set> --quick` on each set.",
-             "Blocks not built yet are missing in every set (not listed as failures below).", "",
-             "| set | tile area (um2) | rows | checks | failed rows | time (s) |", "|---|---|---|---|---|---|"]
+             "Blocks not built yet are missing in every set (not counted below).", "",
+             "| set | tile area (um2) | rows | checks | failed rows |", "|---|---|---|---|---|"]
     for case in GOOD:
-        out = REPO / "build" / "paramsets" / case.stem
-        t0 = time.time()
-        proc = blockade("signoff", str(case), "-o", str(out), "--quick")
-        dt = time.time() - t0
-        report_file = out / "report.json"
+        report_file = REPO / "build" / "paramsets" / case.stem / "report.json"
         if not report_file.is_file():
-            print(proc.stdout[-3000:] + proc.stderr[-3000:], file=sys.stderr)
-            lines.append(f"| {case.stem} | - | no report (exit {proc.returncode}) | - | - | {dt:.0f} |")
+            lines.append(f"| {case.stem} | - | no report | - | - |")
             continue
         report = json.loads(report_file.read_text())
         rows, checks, failed = summary(report)
         area = report["areas_um2"].get(report["tile"], 0)
-        lines.append(f"| {case.stem} | {area:.0f} | {rows} | {checks} | {failed or '-'} | {dt:.0f} |")
-        print(lines[-1], flush=True)
+        lines.append(f"| {case.stem} | {area:.0f} | {rows} | {checks} | {failed or '-'} |")
     lines += ["", "Rejected by validation (exit 2, nothing written):", ""]
     for case in REJECTED:
         proc = blockade("build", str(case), "-o", str(REPO / "build" / "paramsets" / case.stem))

@@ -25,6 +25,11 @@ from blockade.tile.params import TileParams
 DEFAULT = Path(__file__).parent.parent / "params" / "default.toml"
 TP = load_params(str(DEFAULT))
 LIMIT_MM2 = load_spec().rows["tile_area"].limit
+# Measured on the default tile of main's blocks: 0.425 mm2, most of it the calibration comparator
+# (2239 x 42 um, 0.093 mm2, a one-row strip the row of blocks lies along); trim_if 0.018, bandgap 0.017,
+# clamps 0.0093 each. The comparator is being redrawn (target 0.003 mm2), trim_if and bandgap shrunk.
+AREA_XFAIL = ("tile area 0.42-0.44 mm2 > 0.06 mm2 (measured): the blocks alone are 0.15 mm2, the calibration "
+              "comparator 0.093 mm2 of it as a 2239 um long strip; blocks being shrunk (issue 7)")
 
 
 def with_standins(tp: TileParams = TP) -> list:
@@ -184,10 +189,7 @@ def test_area_report_names_every_block_and_the_limit(default_tile, capsys):
     assert f"limit {LIMIT_MM2} mm2" in lines[-1]
 
 
-@pytest.mark.xfail(strict=True, reason="the calibration comparator alone is about 0.08 mm2: its input pair is "
-                   "sized for the frozen comparator_offset row (0.9 mV, 3 sigma) and needs 2 x 14400 um2 of "
-                   "g5v0d10v5 gate; tile_area (0.06 mm2) and comparator_offset cannot both hold (calibration "
-                   "issue report)")
+@pytest.mark.xfail(strict=True, reason=AREA_XFAIL)
 def test_default_tile_within_the_area_limit(default_tile):
     assert default_tile.area_um2 / 1e6 <= LIMIT_MM2
 

@@ -44,7 +44,7 @@ import gdstk
 import numpy as np
 
 from blockade.layout import lef
-from blockade.layout.primitives import Box, LayoutError, Shapes, bbox, nm, pin, snap_down, snap_up
+from blockade.layout.primitives import Box, LayoutError, Shapes, nm, pin, snap_down, snap_up
 from blockade.params import ParamError
 from blockade.pdk import layers as L
 from blockade.pdk import rules as R
@@ -270,6 +270,33 @@ class Met4Plan:
                 why = reason
         raise LayoutError(f"no room for the met4 {what}: {why}")
 
+    def place_split(self, lo: int, hi: int, width: int, least: int, y0: int, y1: int, what: str,
+                    fits=lambda b: None) -> list[Box]:
+        """Vertical strips within [lo, hi] from y0 to y1, each at least `least` wide, together
+        `width` wide, in the free spans between what is already there (widest span first)."""
+        cuts = sorted((k.x0 - M4_KEEP, k.x1 + M4_KEEP) for k in self.keepout + self.boxes
+                      if k.y0 < y1 + M4_KEEP and y0 - M4_KEEP < k.y1)
+        spans, x = [], lo
+        for a, b in cuts:
+            if a > x:
+                spans.append((x, min(a, hi)))
+            x = max(x, b)
+        spans.append((x, hi))
+        spans = sorted(((snap_up(a), snap_down(b)) for a, b in spans if b - a >= least), key=lambda s: s[0] - s[1])
+        got: list[Box] = []
+        for a, b in spans:
+            left = width - sum(g.w for g in got)
+            if left <= 0:
+                break
+            strip = Box(a, y0, a + min(b - a, max(left, least)), y1)
+            if self.free(strip) and fits(strip) is None:
+                self.boxes.append(strip)
+                got.append(strip)
+        if sum(g.w for g in got) < width:
+            raise LayoutError(f"no room for the met4 {what}: {sum(g.w for g in got) / 1000:.2f} um of free "
+                              f"spans over the pin, {width / 1000:.2f} um needed")
+        return got
+
 
 def _candidates(lo: int, hi: int, width: int) -> list[int]:
     """Left edges of a strip of `width` inside [lo, hi] (or centred on it when wider), centre first."""
@@ -412,15 +439,32 @@ def branch(sh: Shapes, plan: Met4Plan, p: Placed, port: str, rail: Box) -> power
     width = max(power.strap_width_needed(current), nm(R.VIA4_W) + 2 * nm(R.VIA4_M5_ENC))
     width = max(width, min(pb.w, BRANCH_W))  # as wide as the pin allows, up to BRANCH_W
     lo, hi = max(pb.x0, p.boundary.x0), min(pb.x1, p.boundary.x1)
-    strap = plan.place(_candidates(lo, hi, width), width, min(rail.y0, pb.y0), max(rail.y1, pb.y1),
-                       f"branch {net} to {p.inst.cell}.{port}", lambda b: unreachable(b, metal, pb, net, p))
-    sh.add(L.MET4, strap, net)
-    counts = connect_down(sh, strap, metal, pb, net, p)
-    counts.update(power.via_stack(sh, _overlap(strap, rail), "met4", "met5", net))
+    y0, y1 = min(rail.y0, pb.y0), max(rail.y1, pb.y1)
+    what = f"branch {net} to {p.inst.cell}.{port}"
+    try:
+        straps = [plan.place(_candidates(lo, hi, width), width, y0, y1, what, lambda b: unreachable(b, metal, pb, net, p))]
+    except LayoutError:   # no single strap fits (the block's signal risers cross the pin): several side by side
+        straps = plan.place_split(lo, hi, width, nm(R.VIA4_W) + 2 * nm(R.VIA4_M5_ENC), y0, y1, what,
+                                  lambda b: unreachable(b, metal, pb, net, p))
+    counts: dict[str, int] = {}
+    for strap in straps:
+        sh.add(L.MET4, strap, net)
+        for via, n in {**connect_down(sh, strap, metal, pb, net, p),
+                       **power.via_stack(sh, _overlap(strap, rail), "met4", "met5", net)}.items():
+            counts[via] = counts.get(via, 0) + n
+    total = sum(b.w for b in straps)
     return power.StrapBudget(f"{net} rail -> {p.inst.cell}.{port}", current,
-                             power.capacity({"met4": strap.w / 1000}), f"met4 {strap.w / 1000:.2f} um",
+                             power.capacity({"met4": total / 1000}),
+                             f"met4 {' + '.join(f'{b.w / 1000:.2f}' for b in straps)} um",
                              counts.get("via3", 0), power.cuts_needed(current, "via3") if metal != "met4" else 0,
                              counts.get("via4", 0), power.cuts_needed(current, "via4"))
+
+
+def goes_down(p: Placed, port: str) -> bool:
+    """A signal pin in the lower half of its block is reached from below (a riser going up would
+    cross the block's pins above it, e.g. the trim interface's D<k> under its T<k>)."""
+    _, pb = max(p.pins[port], key=lambda mb: mb[1].area_um2)
+    return pb.cy < p.boundary.cy
 
 
 def build_tile(tp: TileParams, insts: list | None = None) -> TileLayout:
@@ -429,6 +473,10 @@ def build_tile(tp: TileParams, insts: list | None = None) -> TileLayout:
 
     insts = blocks.instances(tp) if insts is None else insts
     placed = floorplan(tp, [load_block(tp, i) for i in insts])
+    down = {(p.inst.cell, port) for p in placed if p.inst.block != "clamp"
+            for port, net in p.nets.items() if net not in SUPPLIES and goes_down(p, port)}
+    bottom = PIN_LEN + BLOCK_GAP if down else 0      # a strip for the pins on the bottom edge
+    placed = [move(p, 0, bottom) for p in placed]
     lib = gdstk.Library(tp.name)
     top = gdstk.Cell(tp.name)
     names: dict[str, str] = {}
@@ -474,6 +522,11 @@ def build_tile(tp: TileParams, insts: list | None = None) -> TileLayout:
                 signal.setdefault(net, []).append((p, port))
     routed = [n for n in (*SIGNAL_PINS, *sorted(signal)) if n in signal and (n in SIGNAL_PINS or len(signal[n]) > 1)]
     routed = list(dict.fromkeys(routed))
+    for net in routed:
+        below = [(p.inst.cell, port) in down for p, port in signal[net]]
+        if any(below) and (len(below) > 1 or net not in SIGNAL_PINS):
+            raise LayoutError(f"{net}: a pin reached from below ({signal[net][below.index(True)][0].inst.cell}) "
+                              "must be the net's only pin and a tile pin (only one channel, above the blocks)")
     tracked = [n for n in routed if len(signal[n]) > 1]
     ch0 = max(blocks_top, rail_top) + BLOCK_GAP
     track_y = {n: ch0 + k * (TRACK_W + TRACK_SPACE) for k, n in enumerate(tracked)}
@@ -484,15 +537,18 @@ def build_tile(tp: TileParams, insts: list | None = None) -> TileLayout:
         for k, (p, port) in enumerate(signal[net]):
             metal, pb = max(p.pins[port], key=lambda mb: mb[1].area_um2)
             goes_to_edge = net in SIGNAL_PINS and k == 0
-            y1 = height if goes_to_edge else track_y[net] + TRACK_W
+            y0, y1 = pb.y0, height if goes_to_edge else track_y[net] + TRACK_W
+            if (p.inst.cell, port) in down:
+                y0, y1 = 0, pb.y1
             r = plan.place(_candidates(max(pb.x0, p.boundary.x0), min(pb.x1, p.boundary.x1), RISER_W), RISER_W,
-                           pb.y0, y1, f"riser of {net} from {p.inst.cell}.{port}",
+                           y0, y1, f"riser of {net} from {p.inst.cell}.{port}",
                            lambda b: unreachable(b, metal, pb, net, p))
             sh.add(L.MET4, r, net)
             connect_down(sh, r, metal, pb, net, p)
             risers.append(r)
             if goes_to_edge:
-                pins[net] = ("met4", Box(r.x0, height - PIN_LEN, r.x1, height))
+                pins[net] = ("met4", Box(r.x0, 0, r.x1, PIN_LEN) if y0 == 0 else
+                             Box(r.x0, height - PIN_LEN, r.x1, height))
         if net in track_y:
             y = track_y[net]
             t = sh.add(L.MET3, Box(min(r.x0 for r in risers), y, max(r.x1 for r in risers), y + TRACK_W), net)
