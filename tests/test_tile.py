@@ -13,7 +13,7 @@ import standin_blocks as sb
 
 from blockade import blocks
 from blockade.cli import load_params
-from blockade.layout.primitives import GRID_NM, LayoutError
+from blockade.layout.primitives import GRID_NM, Box, LayoutError
 from blockade.params import ParamError, from_dict
 from blockade.pdk import layers as L
 from blockade.runners import density
@@ -116,11 +116,11 @@ def test_stress_budget_holds_and_can_fail(default_tile, standin_tile):
         assert lay.budget and all(b.ok for b in lay.budget), [b.text() for b in lay.budget if not b.ok]
     ground = [b for b in standin_tile.budget if b.what.startswith("VSSA rail beyond")]
     assert ground and ground[0].current == power.PEAK_CURRENT and ground[0].capacity >= power.PEAK_CURRENT
-    # a stand-in whose supply pin is too small for the via4 its current needs is reported
+    # a stand-in whose supply pin is too small for the via3 its current needs is reported
     small = dataclasses.replace(sb.BANDGAP, name="sb_small", pad=3.0)
     lay = assemble.build_tile(TP, blocks.instances(TP) + [sb.instance(small)])
     bad = [b for b in lay.budget if not b.ok]
-    assert [b.what for b in bad] == ["VDDA rail -> sb_small.VDD"] and bad[0].via4 < bad[0].via4_needed
+    assert [b.what for b in bad] == ["VDDA rail -> sb_small.VDD"] and bad[0].via3 < bad[0].via3_needed
 
 
 def test_a_narrow_pin_gets_a_pad_unless_block_metal_is_in_the_way():
@@ -194,13 +194,47 @@ def test_default_tile_within_the_area_limit(default_tile):
     assert default_tile.area_um2 / 1e6 <= LIMIT_MM2
 
 
+def scaled(p: assemble.Placed, w: float, h: float) -> assemble.Placed:
+    """A block of w x h um with its pins where they are, in proportion (a block redrawn smaller)."""
+    sx, sy = w * 1000 / p.boundary.w, h * 1000 / p.boundary.h
+
+    def on_grid(v):
+        return GRID_NM * round(v / GRID_NM)
+
+    def shrink(b):
+        x0, y0 = on_grid(b.x0 * sx), on_grid(b.y0 * sy)
+        return Box(x0, y0, max(on_grid(b.x1 * sx), x0 + b.w), max(on_grid(b.y1 * sy), y0 + b.h))
+    return assemble.Placed(p.inst, p.cell, p.library, Box(0, 0, round(w * 1000), round(h * 1000)),
+                           {k: [(m, shrink(b)) for m, b in v] for k, v in p.pins.items()}, p.nets,
+                           [shrink(b) for b in p.met4], {}, p.dx, p.dy)
+
+
+# the sizes given to the blocks' helpers as targets (um): trim_if <= 0.011 mm2, comparator <= 0.003,
+# bandgap <= 0.015, clamps 0.0093 each, unfolded and folded into two rows (the shapes are a guess)
+TARGETS = {"unfolded": {"calibration": (60, 50), "trim_if": (126, 87), "bandgap": (124, 121)},
+           "folded": {"calibration": (60, 50), "trim_if": (126, 87), "bandgap": (124, 121),
+                      "clamp": (90, 103)}}
+
+
+@pytest.mark.parametrize("case", TARGETS)
+def test_floorplan_of_target_sized_blocks_fits_the_area_row(case):
+    """The floorplan packs blocks at their target sizes (about 0.048 mm2 in all) into the tile_area
+    row, wasting less than a fifth of the tile."""
+    full = [assemble.load_block(TP, i) for i in blocks.instances(TP)]
+    sizes = TARGETS[case]
+    full = [scaled(p, *sizes[p.inst.block]) if p.inst.block in sizes else p for p in full]
+    best = assemble.floorplans(TP, full)[0]
+    used = sum(p.boundary.area_um2 for p in full)
+    assert best.area_um2 / 1e6 <= LIMIT_MM2 and used / best.area_um2 > 0.8, (best.area_um2, used, best.offsets)
+
+
 def test_rail_width_parameters_are_validated():
     need = power.rail_width_needed("ground")
     with pytest.raises(ParamError, match=r"ground_rail_w = 5\.0 um: too narrow"):
         from_dict(TileParams, {"ground_rail_w": 5.0})
     tp = from_dict(TileParams, {"ground_rail_w": round(need + 2, 2)})
     lay = assemble.build_tile(tp, with_standins(tp))
-    assert lay.rails["VSSA"].beyond.h == round((need + 2) * 1000)
+    assert lay.rails["VSSA"].beyond[0].h == round((need + 2) * 1000)
 
 
 def test_trim_width_must_match_the_bandgap():

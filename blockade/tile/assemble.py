@@ -1,41 +1,51 @@
 """Tile assembly: the SPICE netlist, GDS and LEF of the tile from the blocks registered in
 blockade.blocks (a block not built yet is absent, never half drawn).
 
-Floorplan (x right, y up):
+Floorplan (x right, y up), computed from the blocks' real boundaries and pins (`floorplans`): every
+order of the blocks is placed bottom-left (each at the lowest, then leftmost, free spot) within a range
+of tile widths, and the smallest tile whose routing succeeds is kept. A placement is refused where a
+block would lie on the path of another's signal riser over met4 of its own or over another riser, or
+where the two clamps' rails would meet. For example (blocks 2 um apart):
 
-    +----------------------------------------------------------------+  <- signal pins (met4) on the top edge
-    | channel: one met3 track per net joining two or more blocks      |
-    +------------+---------------------------------------------------+
-    | clamp_1v8  |  bandgap | comparator | trim interface ...          |  met5 rails VSSA VDDA VSSD VDDD
-    +------------+  (the other blocks in a row, bottom-aligned)        |  run across the whole width, over
-    | clamp_3v3  |                                                    |  every block (blocks use met4 at most)
-    +------------+---------------------------------------------------+
+    +-----------------------------------------+  <- signal pins (met4) on the top edge
+    |   met3 tracks, each above the blocks    |
+    |   under its own x-span                  |
+    +-------------+------------+--------------+
+    | comparator  | clamp_1v8  |              |   met5 rails VSSA VDDA VSSD VDDD run across the
+    +-------------+------------+  bandgap     |   whole tile over their clamp's plates (blocks
+    | trim_if     | clamp_3v3  |              |   use met4 at most)
+    +-------------+------------+--------------+  <- CODE<k> pins (met4) on the bottom edge
 
-Power: each supply rail (met5, the tile's supply pin) lies over its own clamp's met3 plate and is
-stitched to it along the clamp's width by via3/met4/via4 stacks. The other blocks reach a rail by a
-met4 branch from the rail straight up or down to their supply pin. Rails, branches and via stacks
-are sized for their stress current (blockade.tile.power states the rule and the currents), and the
-sizing is checked (`TileLayout.budget`), not assumed.
+Power: each supply rail (met5, the tile's supply pin over its clamp) lies over its own clamp's met3
+plate and is stitched to it along the clamp's width by via3/met4/via4 stacks. The other blocks reach a
+rail by a met4 branch from the rail straight up or down to their supply pin (across other blocks'
+area, which has no met4 there), split in several straps where signal risers cross the pin. Rails,
+branches and via stacks are sized for their stress current (blockade.tile.power states the rule and
+the currents), and the sizing is checked (`TileLayout.budget`), not assumed.
 
-Signals: every block pin of a signal net gets a met4 riser to the channel above the blocks; a net of
-two or more pins (VREF to the comparator, the trim bits) is joined by a met3 track there, and a net
-that is a tile pin (VREF, the external reference VEXT, the controller's ports CMP, HOLD and CODE<k>)
-ends in a met4 pin on the top edge. The controller itself is Verilog (blockade/calibration/calib_ctrl.v):
-its ports to the tile are the tile pins CODE<k> (trim code in), HOLD (track-and-hold in) and CMP
-(comparator out).
+Signals: every block pin of a signal net gets a met4 riser: up from a pin on the block's upper half,
+down to the tile's bottom edge from one on its lower half (the trim interface's D<k> lie under its
+T<k>). A net of two or more pins (VREF to the comparator, the trim bits) is joined by a met3 track
+above the blocks its track spans; a net that is a tile pin (VREF, the external reference VEXT, the
+controller's ports CMP, HOLD and CODE<k>) ends in a met4 pin on the top or bottom edge. The controller
+itself is Verilog (blockade/calibration/calib_ctrl.v): its ports to the tile are the tile pins CODE<k>
+(trim code in), HOLD (track-and-hold in) and CMP (comparator out).
 
 What the tile needs of a block's pins: a pin rectangle with its label on the pin datatype in the
-block's top cell, on met1 to met4, for every port of its netlist. The tile reaches each pin from above
-with a vertical met4 strap inside the pin's x-range, so two pins must not share an x-range unless
-the lower one's strap can pass over the upper one (pins along a block's top or bottom edge, side by
-side, suit it). A pin narrower than the strap gets a pad when the block's own metal leaves room.
+block's top cell, on met1 to met4, for every port of its netlist. The tile reaches each pin with a
+vertical met4 strap inside the pin's x-range, so two pins must not share an x-range unless one's
+strap can pass the other (pins along a block's top or bottom edge, side by side, suit it). A pin
+narrower than the strap gets a pad when the block's own metal leaves room.
 
 Grounds: VSSA and VSSD join only through the substrate. The 1.8 V clamp sits under a substrate-cut
 marker (blockade.pdk.layers.SUBCUT), so extraction sees its p-substrate as VSSD, not as the global
-substrate (VSSA). Blocks spanning both domains mark their own 1.8 V part.
+substrate (VSSA). Blocks spanning both domains mark their own 1.8 V part. Every block keeps each of
+its devices in a tap ring of its own, so blocks of the two domains may sit side by side, BLOCK_GAP
+apart (the latch-up rule runs on the whole tile).
 """
 from __future__ import annotations
 
+import itertools
 import re
 from dataclasses import dataclass, field
 from typing import Any
@@ -72,7 +82,6 @@ RAIL_KIND = {"VDDA": "supply", "VSSA": "ground", "VDDD": "supply", "VSSD": "grou
 SIGNAL_PINS = ("VREF", "VEXT", "CMP", "HOLD", *[f"CODE{k}" for k in range(TRIM_BITS)])
 PIN_DIRECTION = {"VREF": "OUTPUT", "VEXT": "INPUT", "CMP": "OUTPUT", "HOLD": "INPUT",
                  **{f"CODE{k}": "INPUT" for k in range(TRIM_BITS)}}
-ROW_ORDER = ("bandgap", "calibration", "trim_if")
 
 # Tile net of every port of a block ("<k>" stands for a bit index). Clamps: VDD/VSS of their domain.
 PORT_NETS = {
@@ -210,21 +219,162 @@ def move(p: Placed, dx: int, dy: int) -> Placed:
                   {m: [b.moved(dx, dy) for b in v] for m, v in p.metal.items()}, p.dx + dx, p.dy + dy)
 
 
-def floorplan(tp: TileParams, placed: list[Placed]) -> list[Placed]:
-    """Clamps stacked in the left column (3.3 V at the bottom), the other blocks in a row to its right."""
-    clamps = sorted((p for p in placed if p.inst.block == "clamp"), key=lambda p: domain(tp, p.inst))
-    row = sorted((p for p in placed if p.inst.block != "clamp"), key=lambda p: ROW_ORDER.index(p.inst.block))
-    out, y, right = [], 0, 0
-    for p in clamps:
-        q = move(p, -p.boundary.x0, y - p.boundary.y0)
-        out.append(q)
-        y, right = q.boundary.y1 + BLOCK_GAP, max(right, q.boundary.x1)
-    x = right + BLOCK_GAP if clamps else 0
-    for p in row:
-        q = move(p, x - p.boundary.x0, -p.boundary.y0)
-        out.append(q)
-        x = q.boundary.x1 + BLOCK_GAP
+def signal_ports(p: Placed) -> list[str]:
+    return [port for port, net in p.nets.items() if net not in SUPPLIES]
+
+
+def goes_down(p: Placed, port: str) -> bool:
+    """A signal pin in the lower half of its block is reached from below (a riser going up would
+    cross the block's pins above it, e.g. the trim interface's D<k> under its T<k>)."""
+    _, pb = max(p.pins[port], key=lambda mb: mb[1].area_um2)
+    return pb.cy < p.boundary.cy
+
+
+@dataclass
+class Floorplan:
+    """Where each block goes. The clamps' supply rails run across the whole tile over their plates,
+    so the two clamps sit at heights where their rails do not meet."""
+
+    offsets: dict[str, tuple[int, int]]    # cell -> where its boundary's lower left corner goes
+    order: list[str]                       # the order the blocks were placed in
+    width: int
+    height: int                            # blocks, tracks and edge pins (rails come on top when taller)
+    tracks: dict[str, Box]                 # net joining two or more blocks -> its met3 track
+
+    @property
+    def area_um2(self) -> float:
+        return self.width * self.height / 1e6
+
+
+def _pin_box(p: Placed, port: str) -> Box:
+    return max(p.pins[port], key=lambda mb: mb[1].area_um2)[1]
+
+
+def _meet(a: tuple, b: tuple) -> bool:
+    """Two (x0, y0, x1, y1) rectangles overlap."""
+    return a[0] < b[2] and b[0] < a[2] and a[1] < b[3] and b[1] < a[3]
+
+
+class Packing:
+    """What the floorplan needs of each block (at the origin), computed once: size, signal pins with
+    the way each is reached, its met4, and the heights of the clamps' rails. Rectangles are plain
+    (x0, y0, x1, y1) tuples here: thousands of placements are tried."""
+
+    def __init__(self, tp: TileParams, blocks: list[Placed]):
+        self.size = {p.inst.cell: (p.boundary.w, p.boundary.h) for p in blocks}
+        self.signals = {p.inst.cell: [(p.nets[s], _pin_box(p, s), goes_down(p, s)) for s in signal_ports(p)]
+                        for p in blocks}
+        # risers may run a riser's width either side of their pin: up from a pin reached from above,
+        # down to the tile's edge from one reached from below
+        self.risers = {c: [(pb.x0 - RISER_W, pb.x1 + RISER_W, pb.y1 if down else pb.y0, down)
+                           for _, pb, down in sigs] for c, sigs in self.signals.items()}
+        self.met4 = {p.inst.cell: [(b.x0 - M4_KEEP, b.y0 - M4_KEEP, b.x1 + M4_KEEP, b.y1 + M4_KEEP) for b in p.met4]
+                     for p in blocks}
+        self.rails = {p.inst.cell: rail_bands(tp, p) for p in blocks if p.inst.block == "clamp"}
+
+    def shadows(self, c: str, x: int, y: int) -> list[tuple]:
+        return [(x + a, 0, x + b, y + yy) if down else (x + a, y + yy, x + b, 10 ** 9)
+                for a, b, yy, down in self.risers[c]]
+
+    def place(self, order: list[str], width: int) -> dict[str, Box] | None:
+        """Bottom-left placement of the cells in `order` within `width`: each at the lowest, then
+        leftmost, spot where its risers and those of the blocks placed before cross no block's met4
+        nor each other, and the two clamps' rails do not meet."""
+        spans: dict[str, tuple] = {}
+        for c in order:
+            w, h = self.size[c]
+            spots = []
+            for x in sorted({0, *(s[2] + BLOCK_GAP for s in spans.values())}):
+                if x + w <= width:
+                    y = max((s[3] + BLOCK_GAP for s in spans.values() if s[0] < x + w and x < s[2]), default=0)
+                    spots.append((y, x))
+            for y, x in sorted(spots):
+                if self.fits(c, x, y, spans):
+                    spans[c] = (x, y, x + w, y + h)
+                    break
+            else:
+                return None
+        return {c: Box(*s) for c, s in spans.items()}
+
+    def fits(self, c: str, x: int, y: int, spans: dict[str, tuple]) -> bool:
+        mine = self.shadows(c, x, y)
+        my_m4 = [(a + x, b + y, cc + x, d + y) for a, b, cc, d in self.met4[c]]
+        for o, s in spans.items():
+            theirs = self.shadows(o, s[0], s[1])
+            if any(_meet(r, q) for r in mine for q in theirs):
+                return False
+            if any(_meet(r, (a + s[0], b + s[1], cc + s[0], d + s[1])) for r in mine for a, b, cc, d in self.met4[o]):
+                return False
+            if any(_meet(r, m) for r in theirs for m in my_m4):
+                return False
+            if c in self.rails and o in self.rails:
+                space = nm(R.M5_SPACE)
+                if any(a + y < b1 + s[1] + space and a1 + s[1] < b + y + space
+                       for a, b in self.rails[c] for a1, b1 in self.rails[o]):
+                    return False
+        return True
+
+    def plan(self, spans: dict[str, Box], order: list[str]) -> Floorplan:
+        """Tracks and edge pins around placed blocks: a track per net joining two or more blocks, above
+        the blocks under its x-span and clear of the other tracks; a tile pin reached from above lies
+        on the top edge, a gap and a pin length above its block."""
+        width, height = max(b.x1 for b in spans.values()), max(b.y1 for b in spans.values())
+        nets: dict[str, list[Box]] = {}
+        for c, sigs in self.signals.items():
+            for net, pb, down in sigs:
+                nets.setdefault(net, []).append(pb.moved(spans[c].x0, spans[c].y0))
+                if net in SIGNAL_PINS and not down:
+                    height = max(height, spans[c].y1 + BLOCK_GAP + PIN_LEN)
+        tracks: dict[str, Box] = {}
+        for net in sorted((n for n, v in nets.items() if len(v) > 1), key=lambda n: (min(b.x0 for b in nets[n]), n)):
+            x0, x1 = min(b.x0 for b in nets[net]), max(b.x1 for b in nets[net])
+            y = max(s.y1 for s in spans.values() if s.x0 < x1 and x0 < s.x1) + BLOCK_GAP
+            while True:
+                t = Box(x0, y, x1, y + TRACK_W)
+                clash = [o for o in tracks.values() if _overlap(o.grow(TRACK_SPACE), t)]
+                if not clash:
+                    break
+                y = max(o.y1 for o in clash) + TRACK_SPACE
+            tracks[net] = t
+            height = max(height, t.y1 + BLOCK_GAP)
+        return Floorplan({c: (b.x0, b.y0) for c, b in spans.items()}, order, width, height, tracks)
+
+
+def rail_bands(tp: TileParams, p: Placed) -> list[tuple[int, int]]:
+    """The heights (relative to the clamp) its two rails take at their widest."""
+    out = []
+    for port, net in p.nets.items():
+        plate = max((b for _, b in p.pins[port]), key=lambda b: b.area_um2)
+        w = nm(max(power.pin_rail_width_needed(plate.h / 1000), getattr(tp, f"{RAIL_KIND[net]}_rail_w")
+                   or power.rail_width_needed(RAIL_KIND[net])))
+        out.append((plate.cy - w // 2 - p.boundary.y0, plate.cy + w // 2 - p.boundary.y0))
     return out
+
+
+MAX_ORDERS = 120       # placement orders tried (all of them up to five blocks, the tile's)
+
+
+def floorplans(tp: TileParams, blocks: list[Placed]) -> list[Floorplan]:
+    """Bottom-left placements of the blocks in every order (largest first) within a range of tile
+    widths (sums of the blocks' widths), smallest tile area first."""
+    pack = Packing(tp, blocks)
+    cells = sorted(pack.size, key=lambda c: -pack.size[c][0] * pack.size[c][1])
+    widths = {sum(pack.size[c][0] + BLOCK_GAP for c in sub) - BLOCK_GAP
+              for k in range(1, len(cells) + 1) for sub in itertools.combinations(cells, k)}
+    widths = sorted(w for w in widths if w >= max(s[0] for s in pack.size.values()))
+    seen, plans = set(), []
+    for order in itertools.islice(itertools.permutations(cells), MAX_ORDERS):
+        for width in widths:
+            spans = pack.place(list(order), width)
+            if spans is None:
+                continue
+            key = tuple(sorted((c, b.x0, b.y0) for c, b in spans.items()))
+            if key not in seen:
+                seen.add(key)
+                plans.append(pack.plan(spans, list(order)))
+    if not plans:
+        raise LayoutError("no floorplan lets every block's signal risers reach their pins")
+    return sorted(plans, key=lambda f: (f.area_um2, f.height, sorted(f.offsets.items())))
 
 
 # ---------------------------------------------------------------- tile metal
@@ -238,6 +388,8 @@ class TileLayout:
     rails: dict[str, "Rail"]
     budget: list[power.StrapBudget]
     met4: list[Box] = field(default_factory=list)   # tile-level met4 (branches, risers, stitches)
+    order: list[str] = field(default_factory=list)           # the floorplan's placement order
+    block_met4: list[Box] = field(default_factory=list)      # the blocks' own met4
 
     @property
     def area_um2(self) -> float:
@@ -314,46 +466,44 @@ def _candidates(lo: int, hi: int, width: int) -> list[int]:
 
 @dataclass(frozen=True)
 class Rail:
-    """A supply rail (met5): over its clamp's plate (the tile pin) and beyond the clamp column."""
+    """A supply rail (met5): over its clamp's plate (the tile pin) and on across the tile."""
 
     net: str
-    pin: Box                       # over the clamps
-    beyond: Box | None             # over the other blocks
+    pin: Box                       # over the clamp
+    beyond: tuple[Box, ...]        # left and right of the clamp, to the tile's edges
 
     @property
     def boxes(self) -> list[Box]:
-        return [self.pin] + ([self.beyond] if self.beyond else [])
+        return [self.pin, *self.beyond]
 
 
-def place_rails(tp: TileParams, clamps: list[Placed], col_right: int, width: int) -> dict[str, Rail]:
-    """Each rail centred on its clamp's plate; rails pushed up where two would come too close."""
+def place_rails(tp: TileParams, clamps: list[Placed], width: int) -> dict[str, Rail]:
+    """Each rail centred on its clamp's plate, as wide as its current needs (wider beyond the clamp
+    than over it, where the plate carries part of it); rails pushed up where two would come too close."""
     want = []
     for p in clamps:
         for port, net in p.nets.items():
             plate = max((b for _, b in p.pins[port]), key=lambda b: b.area_um2)
             kind = RAIL_KIND[net]
             w = {"ground": tp.ground_rail_w, "supply": tp.supply_rail_w}[kind] or power.rail_width_needed(kind)
-            want.append((plate.cy, nm(power.pin_rail_width_needed(plate.h / 1000)), nm(round(w, 2)), net))
+            want.append((plate.cy, nm(power.pin_rail_width_needed(plate.h / 1000)), nm(round(w, 2)), net, p))
     rails, top = {}, EDGE - nm(R.M5_SPACE)
-    for cy, w_pin, w_beyond, net in sorted(want):
+    for cy, w_pin, w_beyond, net, p in sorted(want, key=lambda t: t[:4]):
         w = max(w_pin, w_beyond)
         y0 = max(snap_down(cy - w // 2), top + nm(R.M5_SPACE), EDGE)
         cy = y0 + w // 2
-        pin_box = Box(EDGE, snap_down(cy - w_pin // 2), col_right, snap_down(cy - w_pin // 2) + w_pin)
-        beyond = None
-        if width - EDGE > col_right:
-            beyond = Box(col_right, snap_down(cy - w_beyond // 2), width - EDGE,
-                         snap_down(cy - w_beyond // 2) + w_beyond)
-        else:
-            pin_box = Box(EDGE, pin_box.y0, width - EDGE, pin_box.y1)
-        rails[net] = Rail(net, pin_box, beyond)
+        pin_y0, beyond_y0 = snap_down(cy - w_pin // 2), snap_down(cy - w_beyond // 2)
+        x0, x1 = max(p.boundary.x0, EDGE), min(p.boundary.x1, width - EDGE)
+        beyond = tuple(Box(a, beyond_y0, b, beyond_y0 + w_beyond) for a, b in ((EDGE, x0), (x1, width - EDGE)) if b > a)
+        rails[net] = Rail(net, Box(x0, pin_y0, x1, pin_y0 + w_pin), beyond)
         top = y0 + w
     return rails
 
 
-def stitch_rail(sh: Shapes, rail: Box, plate: Box, net: str, what: str) -> list[power.StrapBudget]:
-    """A clamp's met3 plate into the rail over it: via3/met4/via4 stacks in strips across the plate.
-    Rail and plate then carry the pin's current side by side."""
+def stitch_rail(sh: Shapes, m4: Met4Plan, rail: Box, plate: Box, net: str, what: str) -> list[power.StrapBudget]:
+    """A clamp's met3 plate into the rail over it: via3/met4/via4 stacks in strips across the plate,
+    each moved aside (up to half a pitch) from tile met4 crossing there. Rail and plate then carry
+    the pin's current side by side."""
     ov = _overlap(rail, plate)
     counts = {"via3": 0, "via4": 0}
     if ov is not None and ov.w >= STITCH_W:
@@ -361,7 +511,13 @@ def stitch_rail(sh: Shapes, rail: Box, plate: Box, net: str, what: str) -> list[
         pitch = (ov.w - STITCH_W) // (n - 1) if n > 1 else 0
         for k in range(n):
             x = snap_down(ov.x0 + k * pitch)
-            for via, c in power.via_stack(sh, Box(x, ov.y0, x + STITCH_W, ov.y1), "met3", "met5", net).items():
+            lo, hi = max(ov.x0, x - STITCH_PITCH // 2), min(ov.x1, x + STITCH_W + STITCH_PITCH // 2)
+            spot = next((Box(c, ov.y0, c + STITCH_W, ov.y1) for c in [x] + _candidates(lo, hi, STITCH_W)
+                         if m4.free(Box(c, ov.y0, c + STITCH_W, ov.y1))), None)
+            if spot is None:
+                continue
+            m4.boxes.append(spot)
+            for via, c in power.via_stack(sh, spot, "met3", "met5", net).items():
                 counts[via] += c
     current = power.PEAK_CURRENT
     widths = {"met5": rail.h / 1000, "met3": plate.h / 1000}
@@ -429,16 +585,39 @@ def connect_down(sh: Shapes, m4: Box, pin_metal: str, pin_box: Box, net: str, p:
     return counts
 
 
-def branch(sh: Shapes, plan: Met4Plan, p: Placed, port: str, rail: Box) -> power.StrapBudget:
-    """met4 from the rail to a supply pin of a row block, sized for the pin's stress current."""
+def landing(plan: Met4Plan, strap: Box, rail: Box, via4: int) -> Box:
+    """Where a strap meets its rail: the strap itself when its overlap holds `via4` cuts, else a met4
+    pad around the strap across the rail, as wide as those cuts need (when the place is free)."""
+    ov = _overlap(strap, rail)
+    pitch = nm(R.VIA4_W + R.VIA4_SPACE)
+    rows = max(1, (ov.h - 2 * nm(R.VIA4_M5_ENC) + nm(R.VIA4_SPACE)) // pitch)
+    cols = -(-via4 // rows)
+    width = snap_up(cols * pitch - nm(R.VIA4_SPACE) + 2 * nm(R.VIA4_M5_ENC))
+    if width <= strap.w:
+        return strap
+    plan.boxes.remove(strap)
+    lo, hi = max(rail.x0, strap.x1 - width), min(rail.x1, strap.x0 + width)
+    pad = next((b for x in _candidates(lo, hi, width)
+                if plan.free(b := Box(x, ov.y0, x + width, ov.y1)) and b.x0 <= strap.x0 and strap.x1 <= b.x1), None)
+    plan.boxes.append(strap)
+    if pad is None:
+        return strap
+    plan.boxes.append(pad)
+    return pad
+
+
+def branch(sh: Shapes, plan: Met4Plan, p: Placed, port: str, rails: Rail) -> power.StrapBudget:
+    """met4 from the rail to a supply pin of a block, sized for the pin's stress current, from the
+    part of the rail (over the clamps or beyond) most of the pin lies along."""
     net = p.nets[port]
     current = power.PEAK_CURRENT if (p.inst.block, port) in PEAK_PORTS else power.SUPPLY_STRESS
     metal, pb = max(p.pins[port], key=lambda mb: mb[1].area_um2)
+    rail = max(rails.boxes, key=lambda r: min(r.x1, pb.x1) - max(r.x0, pb.x0))
     if metal not in ("met1", "met2", "met3", "met4"):
         raise LayoutError(f"{p.inst.cell}: supply pin {port} on {metal}; the tile reaches pins on met1 to met4")
     width = max(power.strap_width_needed(current), nm(R.VIA4_W) + 2 * nm(R.VIA4_M5_ENC))
     width = max(width, min(pb.w, BRANCH_W))  # as wide as the pin allows, up to BRANCH_W
-    lo, hi = max(pb.x0, p.boundary.x0), min(pb.x1, p.boundary.x1)
+    lo, hi = max(pb.x0, p.boundary.x0, rail.x0), min(pb.x1, p.boundary.x1, rail.x1)
     y0, y1 = min(rail.y0, pb.y0), max(rail.y1, pb.y1)
     what = f"branch {net} to {p.inst.cell}.{port}"
     try:
@@ -449,8 +628,11 @@ def branch(sh: Shapes, plan: Met4Plan, p: Placed, port: str, rail: Box) -> power
     counts: dict[str, int] = {}
     for strap in straps:
         sh.add(L.MET4, strap, net)
+        land = landing(plan, strap, rail, power.cuts_needed(current, "via4") if len(straps) == 1 else 0)
+        if land != strap:
+            sh.add(L.MET4, land, net)
         for via, n in {**connect_down(sh, strap, metal, pb, net, p),
-                       **power.via_stack(sh, _overlap(strap, rail), "met4", "met5", net)}.items():
+                       **power.via_stack(sh, _overlap(land, rail), "met4", "met5", net)}.items():
             counts[via] = counts.get(via, 0) + n
     total = sum(b.w for b in straps)
     return power.StrapBudget(f"{net} rail -> {p.inst.cell}.{port}", current,
@@ -460,23 +642,28 @@ def branch(sh: Shapes, plan: Met4Plan, p: Placed, port: str, rail: Box) -> power
                              counts.get("via4", 0), power.cuts_needed(current, "via4"))
 
 
-def goes_down(p: Placed, port: str) -> bool:
-    """A signal pin in the lower half of its block is reached from below (a riser going up would
-    cross the block's pins above it, e.g. the trim interface's D<k> under its T<k>)."""
-    _, pb = max(p.pins[port], key=lambda mb: mb[1].area_um2)
-    return pb.cy < p.boundary.cy
+TRIES = 6      # floorplans tried, smallest first, before giving up with the first one's reason
 
 
 def build_tile(tp: TileParams, insts: list | None = None) -> TileLayout:
-    """The tile of the registered blocks (or of `insts`, a list of blocks.Instance)."""
+    """The tile of the registered blocks (or of `insts`, a list of blocks.Instance) in the smallest
+    floorplan whose routing succeeds."""
     from blockade import blocks
 
     insts = blocks.instances(tp) if insts is None else insts
-    placed = floorplan(tp, [load_block(tp, i) for i in insts])
-    down = {(p.inst.cell, port) for p in placed if p.inst.block != "clamp"
-            for port, net in p.nets.items() if net not in SUPPLIES and goes_down(p, port)}
-    bottom = PIN_LEN + BLOCK_GAP if down else 0      # a strip for the pins on the bottom edge
-    placed = [move(p, 0, bottom) for p in placed]
+    full = [load_block(tp, i) for i in insts]
+    errors = []
+    for plan in floorplans(tp, full)[:TRIES]:
+        placed = [move(p, *plan.offsets[p.inst.cell]) for p in full]
+        try:
+            return route(tp, placed, plan)
+        except LayoutError as exc:
+            errors.append(exc)
+    raise errors[0]
+
+
+def route(tp: TileParams, placed: list[Placed], plan: Floorplan) -> TileLayout:
+    """Rails, branches, risers, tracks and pins of the tile around blocks placed by `plan`."""
     lib = gdstk.Library(tp.name)
     top = gdstk.Cell(tp.name)
     names: dict[str, str] = {}
@@ -490,47 +677,36 @@ def build_tile(tp: TileParams, insts: list | None = None) -> TileLayout:
         top.add(gdstk.Reference(p.cell, (p.dx / 1000.0, p.dy / 1000.0)))
     sh = Shapes()
     clamps = [p for p in placed if p.inst.block == "clamp"]
-    row = [p for p in placed if p.inst.block != "clamp"]
+    others = [p for p in placed if p.inst.block != "clamp"]
     for p in clamps:
         if domain(tp, p.inst) == "D":
             sh.add(L.SUBCUT, p.boundary)
-    blocks_top = max((p.boundary.y1 for p in placed), default=0)
-    width = max((p.boundary.x1 for p in placed), default=0)
-    col_right = max((p.boundary.x1 for p in clamps), default=0)
-    rails = place_rails(tp, clamps, col_right, width)
-    rail_top = max((b.y1 for r in rails.values() for b in r.boxes), default=0) + EDGE
+    width = plan.width
+    rails = place_rails(tp, clamps, width)
+    height = max(plan.height, max((b.y1 for r in rails.values() for b in r.boxes), default=0) + EDGE)
     budget = []
     for n, r in rails.items():
-        if r.beyond:
+        for b in r.beyond:
             kind = RAIL_KIND[n]
-            budget.append(power.StrapBudget(f"{n} rail beyond the clamps", power.RAIL_CURRENT[kind],
-                                            power.capacity({"met5": r.beyond.h / 1000}), f"met5 {r.beyond.h / 1000:.2f} um"))
-    for p in clamps:
-        for port, net in p.nets.items():
-            plate = max((b for _, b in p.pins[port]), key=lambda b: b.area_um2)
-            stitched = stitch_rail(sh, rails[net].pin, plate, net, f"{net} rail over {p.inst.cell}.{port}")
-            if not all(b.ok for b in stitched):
-                raise clamp_too_small(tp, p, port, plate, stitched)
-            budget += stitched
-    plan = Met4Plan([m for p in placed for m in p.met4])
-    # signals first (a signal pin leaves its riser little choice of place; a supply pin more):
-    # risers to the channel, tracks joining a net's risers, pins on the top edge
+            budget.append(power.StrapBudget(f"{n} rail beyond the clamp ({'left' if b.x1 <= r.pin.x0 else 'right'})",
+                                            power.RAIL_CURRENT[kind], power.capacity({"met5": b.h / 1000}),
+                                            f"met5 {b.h / 1000:.2f} um"))
+    m4 = Met4Plan([m for p in placed for m in p.met4])
+    # signals first (a signal pin leaves its riser little choice of place; a supply pin more, a rail
+    # stitch most): risers to the channel or to the tile's edge, tracks joining a net's risers
     signal: dict[str, list[tuple[Placed, str]]] = {}
-    for p in row:
-        for port, net in p.nets.items():
-            if net not in SUPPLIES:
-                signal.setdefault(net, []).append((p, port))
+    for p in others:
+        for port in signal_ports(p):
+            signal.setdefault(p.nets[port], []).append((p, port))
     routed = [n for n in (*SIGNAL_PINS, *sorted(signal)) if n in signal and (n in SIGNAL_PINS or len(signal[n]) > 1)]
     routed = list(dict.fromkeys(routed))
-    for net in routed:
-        below = [(p.inst.cell, port) in down for p, port in signal[net]]
-        if any(below) and (len(below) > 1 or net not in SIGNAL_PINS):
-            raise LayoutError(f"{net}: a pin reached from below ({signal[net][below.index(True)][0].inst.cell}) "
-                              "must be the net's only pin and a tile pin (only one channel, above the blocks)")
     tracked = [n for n in routed if len(signal[n]) > 1]
-    ch0 = max(blocks_top, rail_top) + BLOCK_GAP
-    track_y = {n: ch0 + k * (TRACK_W + TRACK_SPACE) for k, n in enumerate(tracked)}
-    height = (ch0 + len(tracked) * (TRACK_W + TRACK_SPACE) + PIN_LEN + BLOCK_GAP) if routed else max(blocks_top, rail_top)
+    for net in tracked:
+        below = [p.inst.cell for p, port in signal[net] if goes_down(p, port)]
+        if below:
+            raise LayoutError(f"{net}: its pin on {below[0]} is reached from below, but the net joins two "
+                              "blocks and its track runs in the channel above them")
+    track_y = {n: t.y0 for n, t in plan.tracks.items()}
     pins: dict[str, tuple[str, Box]] = {}
     for net in routed:
         risers = []
@@ -538,11 +714,11 @@ def build_tile(tp: TileParams, insts: list | None = None) -> TileLayout:
             metal, pb = max(p.pins[port], key=lambda mb: mb[1].area_um2)
             goes_to_edge = net in SIGNAL_PINS and k == 0
             y0, y1 = pb.y0, height if goes_to_edge else track_y[net] + TRACK_W
-            if (p.inst.cell, port) in down:
+            if goes_down(p, port):
                 y0, y1 = 0, pb.y1
-            r = plan.place(_candidates(max(pb.x0, p.boundary.x0), min(pb.x1, p.boundary.x1), RISER_W), RISER_W,
-                           y0, y1, f"riser of {net} from {p.inst.cell}.{port}",
-                           lambda b: unreachable(b, metal, pb, net, p))
+            r = m4.place(_candidates(max(pb.x0, p.boundary.x0), min(pb.x1, p.boundary.x1), RISER_W), RISER_W,
+                         y0, y1, f"riser of {net} from {p.inst.cell}.{port}",
+                         lambda b: unreachable(b, metal, pb, net, p))
             sh.add(L.MET4, r, net)
             connect_down(sh, r, metal, pb, net, p)
             risers.append(r)
@@ -554,10 +730,17 @@ def build_tile(tp: TileParams, insts: list | None = None) -> TileLayout:
             t = sh.add(L.MET3, Box(min(r.x0 for r in risers), y, max(r.x1 for r in risers), y + TRACK_W), net)
             for r in risers:
                 power.via_stack(sh, Box(r.x0, t.y0, r.x1, t.y1), "met3", "met4", net)
-    for p in row:
+    for p in others:
         for port, net in p.nets.items():
             if net in rails:
-                budget.append(branch(sh, plan, p, port, rails[net].beyond))
+                budget.append(branch(sh, m4, p, port, rails[net]))
+    for p in clamps:
+        for port, net in p.nets.items():
+            plate = max((b for _, b in p.pins[port]), key=lambda b: b.area_um2)
+            stitched = stitch_rail(sh, m4, rails[net].pin, plate, net, f"{net} rail over {p.inst.cell}.{port}")
+            if not all(b.ok for b in stitched):
+                raise clamp_too_small(tp, p, port, plate, stitched)
+            budget += stitched
     boundary = Box(0, 0, width, height)
     for net, r in rails.items():
         for b in r.boxes:
@@ -570,7 +753,8 @@ def build_tile(tp: TileParams, insts: list | None = None) -> TileLayout:
     sh.add(L.BOUNDARY, boundary)
     sh.to_cell(top)
     lib.add(top)
-    return TileLayout(lib, boundary, pins, {p.inst.cell: p.boundary for p in placed}, rails, budget, plan.boxes)
+    return TileLayout(lib, boundary, pins, {p.inst.cell: p.boundary for p in placed}, rails, budget, m4.boxes,
+                      plan.order, [m for p in placed for m in p.met4])
 
 
 def tile_lef(tp: TileParams, lay: TileLayout) -> str:
@@ -581,7 +765,8 @@ def tile_lef(tp: TileParams, lay: TileLayout) -> str:
         else:
             pins[name] = lef.Pin(PIN_DIRECTION[name], "SIGNAL", [(metal, box)])
     obs = {m: lay.boundary for m in ("li1", "met1", "met2", "met3")}
-    # met4: the blocks (they may use it) and the tile's own met4, short of the signal pins on the top edge
-    top = lay.boundary.y1 - PIN_LEN - M4_KEEP
-    obs["met4"] = list(lay.blocks.values()) + [Box(b.x0, b.y0, b.x1, min(b.y1, top)) for b in lay.met4]
+    # met4: the blocks' own and the tile's, short of the signal pins on the top and bottom edges
+    top, bottom = lay.boundary.y1 - PIN_LEN - M4_KEEP, PIN_LEN + M4_KEEP
+    obs["met4"] = lay.block_met4 + [Box(b.x0, max(b.y0, bottom) if b.y0 == 0 else b.y0, b.x1, min(b.y1, top))
+                                    for b in lay.met4]
     return lef.macro(tp.name, lay.boundary, pins, obs)

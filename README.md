@@ -104,12 +104,15 @@ share of the frozen 0.06 mm2. Parameter sets of whole tiles are in `tests/cases/
 
 What a block needs to slot into the tile: its `Instance` in `blockade/blocks.py`, a prBoundary, and for
 every port of its netlist a pin rectangle with its label on the pin datatype in its top cell, on met1 to
-met4; its ports named as in `PORT_NETS` of `blockade/tile/assemble.py`. The tile reaches each pin from
-above with a vertical met4 strap within the pin's x-range (a 1.5 um riser for a signal, a branch sized
-for its current for a supply), so pins should sit side by side (e.g. along the block's top or bottom
-edge), about 2 um apart in x, and supply pins should be wide enough for the via3 their current needs
-(50 for 0.1 A, 665 for the ground diodes' 1.33 A). A pin too narrow gets a pad when the block's own
-metal leaves room; otherwise the tile stops with the reason.
+met4; its ports named as in `PORT_NETS` of `blockade/tile/assemble.py`. The tile reaches each pin with
+a vertical met4 strap within the pin's x-range (a 1.5 um riser for a signal: up from a pin on the
+block's upper half, down to the tile's bottom edge from one on its lower half; a branch sized for its
+current from a rail for a supply), so pins should sit side by side (e.g. along the block's top or
+bottom edge), about 2 um apart in x, and supply pins should be wide enough for the via3 their current
+needs (50 for 0.1 A, 665 for the ground diodes' 1.33 A). A pin too narrow gets a pad when the block's
+own metal leaves room; otherwise the tile stops with the reason. The floorplan is computed from the
+blocks' boundaries, pins and met4: a block whose signal pins sit on one edge, with no met4 of its own
+over the paths of other blocks' risers, packs best.
 
 ## Performance
 
