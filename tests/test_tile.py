@@ -1,6 +1,6 @@
 """The assembled tile: netlist, layout, rails and their stress-current budget, pins, LEF; and (marked
 `tools`) the tile-level sign-off: Magic and KLayout DRC, fill and density, flat LVS, extraction and the
-LEF in OpenROAD and Magic, on the default tile and on a tile with stand-in blocks in the row."""
+LEF in OpenROAD and Magic, on the default tile of the registered blocks."""
 from __future__ import annotations
 
 import dataclasses
@@ -245,29 +245,26 @@ def test_trim_width_must_match_the_bandgap():
 # ---------------------------------------------------------------- real tool runs
 
 @pytest.mark.tools
-def test_tile_with_standins_signs_off(monkeypatch, tmp_path, capsys):
-    """The tile part of `blockade signoff` on the clamps plus stand-in blocks in the row (branches,
-    risers, channel tracks, top-edge pins): DRC zero in both decks, flat LVS clean, the LEF loads with
-    the right pins, the stress budget holds, densities measured, area printed with each block's share."""
+def test_default_tile_signs_off(tmp_path, capsys):
+    """The tile part of `blockade signoff` on the default tile of the registered blocks (branches,
+    split branches, risers up and down, tracks, pins on both edges): DRC zero in both decks, the
+    kit's fill and density checks pass, flat LVS clean, the latch-up rule holds, the LEF loads with
+    the right pins, the stress budget holds, area printed with each block's share."""
     from blockade import flow
     from blockade.runners import build_dir
 
-    registered = blocks.instances
-    monkeypatch.setattr(blocks, "instances", lambda tp, block=None: registered(tp, block) + (
-        [sb.instance(sb.BANDGAP), sb.instance(sb.COMPARATOR)] if block is None else []))
     checks, areas = [], {}
-    ms = flow._tile_signoff(TP, tmp_path, build_dir() / "test_tile" / "standins", True, load_spec(), checks, areas)
+    ms = flow._tile_signoff(TP, tmp_path, build_dir() / "test_tile" / "default", True, load_spec(), checks, areas)
     printed = capsys.readouterr().out
     result = {(c.tool, c.kind): c for c in checks}
     for key in (("magic", "drc"), ("klayout", "drc"), ("netgen", "lvs"), ("blockade", "lef"),
-                ("blockade", "esd-metal"), ("magic", "extract"), ("klayout", "latchup")):
+                ("blockade", "esd-metal"), ("magic", "extract"), ("klayout", "latchup"), ("magic", "density")):
         assert result[key].result == "pass", (key, result[key].details[:10])
     assert "VREF" in " ".join(result[("blockade", "lef")].details)
-    dens = result[("magic", "density")]
-    assert dens.result in ("pass", "fail") and len([d for d in dens.details if re.match(r"\w+_all \d", d)]) == 8
+    assert len([d for d in result[("magic", "density")].details if re.match(r"\w+_all \d", d)]) == 8
     assert ms[0].row == "tile_area" and ms[0].measured == pytest.approx(areas[TP.name] / 1e6)
-    for cell in ("clamp_3v3", "clamp_1v8", "sb_bandgap", "sb_comparator"):
-        assert re.search(rf"{cell} +\d+ +[\d.]+ %", printed), printed
+    for inst in blocks.instances(TP):
+        assert re.search(rf"{inst.cell} +\d+ +[\d.]+ %", printed), printed
     text = Path(result[("magic", "extract")].log).read_text()
     assert re.search(rf"^\.subckt {TP.name} ", text, re.M) and re.search(r"^C\d+ ", text, re.M)
 

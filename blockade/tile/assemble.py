@@ -46,6 +46,7 @@ apart (the latch-up rule runs on the whole tile).
 from __future__ import annotations
 
 import itertools
+import math
 import re
 from dataclasses import dataclass, field
 from typing import Any
@@ -79,8 +80,11 @@ PAD_KEEP = nm(0.3)            # length of a signal pin at the top edge
 
 SUPPLIES = ("VDDA", "VSSA", "VDDD", "VSSD")
 RAIL_KIND = {"VDDA": "supply", "VSSA": "ground", "VDDD": "supply", "VSSD": "ground"}
-SIGNAL_PINS = ("VREF", "VEXT", "CMP", "HOLD", *[f"CODE{k}" for k in range(TRIM_BITS)])
-PIN_DIRECTION = {"VREF": "OUTPUT", "VEXT": "INPUT", "CMP": "OUTPUT", "HOLD": "INPUT",
+# HOLD: the track-and-hold comparator's phase; AZ, SELA, SELB: the auto-zeroed comparator's (calibration
+# branch), whichever the registered comparator has
+PHASES = ("HOLD", "AZ", "SELA", "SELB")
+SIGNAL_PINS = ("VREF", "VEXT", "CMP", *PHASES, *[f"CODE{k}" for k in range(TRIM_BITS)])
+PIN_DIRECTION = {"VREF": "OUTPUT", "VEXT": "INPUT", "CMP": "OUTPUT", **{ph: "INPUT" for ph in PHASES},
                  **{f"CODE{k}": "INPUT" for k in range(TRIM_BITS)}}
 
 # Tile net of every port of a block ("<k>" stands for a bit index). Clamps: VDD/VSS of their domain.
@@ -88,7 +92,7 @@ PORT_NETS = {
     "trim_if": {"VDD1": "VDDD", "VSS1": "VSSD", "VDD2": "VDDA", "VSS2": "VSSA", "D<k>": "CODE<k>", "T<k>": "TRIM<k>"},
     "bandgap": {"VDD": "VDDA", "VSS": "VSSA", "VREF": "VREF", "TRIM<k>": "TRIM<k>"},
     "calibration": {"VDD2": "VDDA", "VSS2": "VSSA", "INP": "VREF", "INN": "VEXT", "VDD1": "VDDD", "VSS1": "VSSD",
-                    "HOLD": "HOLD", "OUT": "CMP"},
+                    **{ph: ph for ph in PHASES}, "OUT": "CMP"},
 }
 # Supply pins that carry the whole stress pulse: the ground diode pair of the trim interface.
 PEAK_PORTS = {("trim_if", "VSS1"), ("trim_if", "VSS2")}
@@ -345,8 +349,7 @@ def rail_bands(tp: TileParams, p: Placed) -> list[tuple[int, int]]:
     out = []
     for port, net in p.nets.items():
         plate = max((b for _, b in p.pins[port]), key=lambda b: b.area_um2)
-        w = nm(max(power.pin_rail_width_needed(plate.h / 1000), getattr(tp, f"{RAIL_KIND[net]}_rail_w")
-                   or power.rail_width_needed(RAIL_KIND[net])))
+        w = max(rail_widths(tp, plate, net))
         out.append((plate.cy - w // 2 - p.boundary.y0, plate.cy + w // 2 - p.boundary.y0))
     return out
 
@@ -477,6 +480,26 @@ class Rail:
         return [self.pin, *self.beyond]
 
 
+def stitch_count(plate: Box) -> int:
+    """Via stacks across a plate of this width."""
+    return max(1, (plate.w - STITCH_W) // STITCH_PITCH + 1)
+
+
+def rail_widths(tp: TileParams, plate: Box, net: str) -> tuple[int, int]:
+    """nm of met5 of a rail over its clamp's plate (with the plate it carries the full stress current,
+    and its via stacks across the plate hold the via4 that current needs, a quarter to spare for
+    stacks that tile met4 crossing the clamp displaces) and beyond the clamp (a parameter, or its
+    current alone)."""
+    kind = RAIL_KIND[net]
+    pitch = nm(R.VIA4_W + R.VIA4_SPACE)
+    cols = (STITCH_W - 2 * nm(R.VIA4_M5_ENC) + nm(R.VIA4_SPACE)) // pitch
+    rows = math.ceil(1.25 * power.cuts_needed(power.PEAK_CURRENT, "via4") / (cols * stitch_count(plate)))
+    over = max(nm(power.pin_rail_width_needed(plate.h / 1000)),
+               snap_up(rows * pitch - nm(R.VIA4_SPACE) + 2 * nm(R.VIA4_M5_ENC)))
+    beyond = {"ground": tp.ground_rail_w, "supply": tp.supply_rail_w}[kind] or power.rail_width_needed(kind)
+    return over, nm(round(beyond, 2))
+
+
 def place_rails(tp: TileParams, clamps: list[Placed], width: int) -> dict[str, Rail]:
     """Each rail centred on its clamp's plate, as wide as its current needs (wider beyond the clamp
     than over it, where the plate carries part of it); rails pushed up where two would come too close."""
@@ -484,12 +507,10 @@ def place_rails(tp: TileParams, clamps: list[Placed], width: int) -> dict[str, R
     for p in clamps:
         for port, net in p.nets.items():
             plate = max((b for _, b in p.pins[port]), key=lambda b: b.area_um2)
-            kind = RAIL_KIND[net]
-            w = {"ground": tp.ground_rail_w, "supply": tp.supply_rail_w}[kind] or power.rail_width_needed(kind)
-            want.append((plate.cy, nm(power.pin_rail_width_needed(plate.h / 1000)), nm(round(w, 2)), net, p))
+            want.append((plate.cy, *rail_widths(tp, plate, net), net, p))
     rails, top = {}, EDGE - nm(R.M5_SPACE)
     for cy, w_pin, w_beyond, net, p in sorted(want, key=lambda t: t[:4]):
-        w = max(w_pin, w_beyond)
+        w = w_pin = max(w_pin, w_beyond)     # over the clamp as wide as anywhere: more room for stitches
         y0 = max(snap_down(cy - w // 2), top + nm(R.M5_SPACE), EDGE)
         cy = y0 + w // 2
         pin_y0, beyond_y0 = snap_down(cy - w_pin // 2), snap_down(cy - w_beyond // 2)
@@ -519,6 +540,16 @@ def stitch_rail(sh: Shapes, m4: Met4Plan, rail: Box, plate: Box, net: str, what:
             m4.boxes.append(spot)
             for via, c in power.via_stack(sh, spot, "met3", "met5", net).items():
                 counts[via] += c
+        x = ov.x0     # more stacks wherever the plate is still free, while the via4 are too few
+        while counts["via4"] < power.cuts_needed(power.PEAK_CURRENT, "via4") and x + STITCH_W <= ov.x1:
+            spot = Box(x, ov.y0, x + STITCH_W, ov.y1)
+            if not m4.free(spot):
+                x += nm(0.5)
+                continue
+            m4.boxes.append(spot)
+            for via, c in power.via_stack(sh, spot, "met3", "met5", net).items():
+                counts[via] += c
+            x = spot.x1 + M4_KEEP
     current = power.PEAK_CURRENT
     widths = {"met5": rail.h / 1000, "met3": plate.h / 1000}
     return [power.StrapBudget(f"{what}: rail and plate", current, power.capacity(widths),
@@ -628,7 +659,8 @@ def branch(sh: Shapes, plan: Met4Plan, p: Placed, port: str, rails: Rail) -> pow
     counts: dict[str, int] = {}
     for strap in straps:
         sh.add(L.MET4, strap, net)
-        land = landing(plan, strap, rail, power.cuts_needed(current, "via4") if len(straps) == 1 else 0)
+        share = math.ceil(power.cuts_needed(current, "via4") * strap.w / sum(b.w for b in straps))
+        land = landing(plan, strap, rail, share)
         if land != strap:
             sh.add(L.MET4, land, net)
         for via, n in {**connect_down(sh, strap, metal, pb, net, p),

@@ -673,11 +673,21 @@ fallback in §2.7 (about −0.002 mm² per clamp).
 
 ### 5.1 Tile floorplan and supply rails [hand, checked by the tile's own budget]
 
-Floorplan (blockade/tile/assemble.py): the two clamps stacked on the left (3.3 V below), every other
-block in one row to their right, a met3 signal channel above the blocks, signal pins on the top edge.
-Measured with the clamps alone: each clamp 176.15 × 52.81 um = 9302 um² (15.5 % of the 0.06 mm² limit,
-against 0.012 mm² estimated above); tile 176.15 × 107.62 um = 18,957 um² (31.6 %). The row has about
-0.041 mm² left: at the column's height (108 um) that is a row about 370 um long.
+Floorplan (blockade/tile/assemble.py, `floorplans`): computed from the blocks' real boundaries, pins
+and met4. Every order of the blocks is placed bottom-left within a range of tile widths; a spot is
+refused where a block would lie on another's signal riser over its own met4 or over another riser, or
+where the two clamps' rails would meet; the smallest tile that routes is kept. Signal tracks (met3) run
+each above the blocks under its own span, so there is no channel across the whole tile.
+Measured (build only, 2 um between blocks):
+- main's blocks (comparator 2239 × 42 um, 0.093 mm²): 0.390 mm², a strip along the comparator.
+- with the calibration branch's comparator (70.5 × 76.0 um, 0.0054 mm²), main's other blocks: 325.2 ×
+  207.2 um = 0.0674 mm², blocks 0.0593 mm², 12 % of the tile between blocks, tracks and pins.
+- the same with the clamps folded into 2 rows (clamp branch, 86.6 × 106.6 um each): 0.0746 mm² (21 %
+  wasted: the taller clamps leave gaps beside the 136-141 um bandgap and trim interface).
+- blocks at the sizes targeted for the other blocks (trim_if 126 × 87, comparator 60 × 50, bandgap
+  124 × 121 um; tests/test_tile.py): 0.059 mm² with the clamps unfolded (19 % wasted), 0.055 mm²
+  with them folded (14 %).
+The tile meets the 0.06 mm² row only once trim_if and the bandgap reach about their targets.
 
 Stress currents (blockade/tile/power.py): the clamp's rule (0.05 A/um² for the 100 ns pulse, 1.33 A
 HBM peak) on the kit's thicknesses gives met5 63 mA/um, met3/met4 42 mA/um, via3 2.0 mA and via4 32 mA
@@ -686,8 +696,11 @@ per cut.
   stress: VDDD → clamp_1v8 → VSSD → diodes → VSSA): 1.33 A / 63 mA/um = 21.12 um of met5 beyond the
   clamps; the diode pair's two ground pins likewise (met4 branch 31.5 um, 665 via3, 42 via4 each).
 - Over its clamp each rail is the tile's supply pin and shares the pulse with the clamp's met3 plate
-  (25.8 um tall: 1.09 A), so 4.0 um of met5 (the floor RAIL_MIN) carries the rest; the stitches give
-  1500 via3 and 60 via4 per plate against 665 and 42 needed.
+  (25.8 um tall: 1.09 A), so 4.0 um of met5 (the floor RAIL_MIN) would carry the rest; the rail is
+  drawn over the clamp as wide as beyond it (no area: it lies over the clamp) and at least as tall as
+  the via4 rows its stitches need across the clamp's width with a quarter to spare, since tile met4
+  crossing the clamp (branches to blocks placed over it) displaces some stitches; more stitches fill
+  the free plate while the via4 are short of 42.
 - Supply rails beyond the clamps and every other supply pin: 0.1 A assumed (operating current plus
   secondary protection behind at least 100 ohm): 4 um of met5, 2.4 um of met4.
 A parameter set whose clamp plates cannot take their rail (e.g. clamp_3v3.clamp_finger_w = 20) is
