@@ -1,6 +1,6 @@
 """The assembled tile: netlist, layout, rails and their stress-current budget, pins, LEF; and (marked
 `tools`) the tile-level sign-off: Magic and KLayout DRC, fill and density, flat LVS, extraction and the
-LEF in OpenROAD and Magic, on the default tile and on a tile with stand-in blocks in the row."""
+LEF in OpenROAD and Magic, on the default tile of the registered blocks."""
 from __future__ import annotations
 
 import dataclasses
@@ -13,7 +13,7 @@ import standin_blocks as sb
 
 from blockade import blocks
 from blockade.cli import load_params
-from blockade.layout.primitives import GRID_NM, LayoutError
+from blockade.layout.primitives import GRID_NM, Box, LayoutError
 from blockade.params import ParamError, from_dict
 from blockade.pdk import layers as L
 from blockade.runners import density
@@ -25,6 +25,11 @@ from blockade.tile.params import TileParams
 DEFAULT = Path(__file__).parent.parent / "params" / "default.toml"
 TP = load_params(str(DEFAULT))
 LIMIT_MM2 = load_spec().rows["tile_area"].limit
+# Measured on the default tile of main's blocks: 0.425 mm2, most of it the calibration comparator
+# (2239 x 42 um, 0.093 mm2, a one-row strip the row of blocks lies along); trim_if 0.018, bandgap 0.017,
+# clamps 0.0093 each. The comparator is being redrawn (target 0.003 mm2), trim_if and bandgap shrunk.
+AREA_XFAIL = ("tile area 0.42-0.44 mm2 > 0.06 mm2 (measured): the blocks alone are 0.15 mm2, the calibration "
+              "comparator 0.093 mm2 of it as a 2239 um long strip; blocks being shrunk (issue 7)")
 
 
 def with_standins(tp: TileParams = TP) -> list:
@@ -111,11 +116,11 @@ def test_stress_budget_holds_and_can_fail(default_tile, standin_tile):
         assert lay.budget and all(b.ok for b in lay.budget), [b.text() for b in lay.budget if not b.ok]
     ground = [b for b in standin_tile.budget if b.what.startswith("VSSA rail beyond")]
     assert ground and ground[0].current == power.PEAK_CURRENT and ground[0].capacity >= power.PEAK_CURRENT
-    # a stand-in whose supply pin is too small for the via4 its current needs is reported
+    # a stand-in whose supply pin is too small for the via3 its current needs is reported
     small = dataclasses.replace(sb.BANDGAP, name="sb_small", pad=3.0)
     lay = assemble.build_tile(TP, blocks.instances(TP) + [sb.instance(small)])
     bad = [b for b in lay.budget if not b.ok]
-    assert [b.what for b in bad] == ["VDDA rail -> sb_small.VDD"] and bad[0].via4 < bad[0].via4_needed
+    assert [b.what for b in bad] == ["VDDA rail -> sb_small.VDD"] and bad[0].via3 < bad[0].via3_needed
 
 
 def test_a_narrow_pin_gets_a_pad_unless_block_metal_is_in_the_way():
@@ -184,12 +189,43 @@ def test_area_report_names_every_block_and_the_limit(default_tile, capsys):
     assert f"limit {LIMIT_MM2} mm2" in lines[-1]
 
 
-@pytest.mark.xfail(strict=True, reason="the calibration comparator alone is about 0.08 mm2: its input pair is "
-                   "sized for the frozen comparator_offset row (0.9 mV, 3 sigma) and needs 2 x 14400 um2 of "
-                   "g5v0d10v5 gate; tile_area (0.06 mm2) and comparator_offset cannot both hold (calibration "
-                   "issue report)")
+@pytest.mark.xfail(strict=True, reason=AREA_XFAIL)
 def test_default_tile_within_the_area_limit(default_tile):
     assert default_tile.area_um2 / 1e6 <= LIMIT_MM2
+
+
+def scaled(p: assemble.Placed, w: float, h: float) -> assemble.Placed:
+    """A block of w x h um with its pins where they are, in proportion (a block redrawn smaller)."""
+    sx, sy = w * 1000 / p.boundary.w, h * 1000 / p.boundary.h
+
+    def on_grid(v):
+        return GRID_NM * round(v / GRID_NM)
+
+    def shrink(b):
+        x0, y0 = on_grid(b.x0 * sx), on_grid(b.y0 * sy)
+        return Box(x0, y0, max(on_grid(b.x1 * sx), x0 + b.w), max(on_grid(b.y1 * sy), y0 + b.h))
+    return assemble.Placed(p.inst, p.cell, p.library, Box(0, 0, round(w * 1000), round(h * 1000)),
+                           {k: [(m, shrink(b)) for m, b in v] for k, v in p.pins.items()}, p.nets,
+                           [shrink(b) for b in p.met4], {}, p.dx, p.dy)
+
+
+# the sizes given to the blocks' helpers as targets (um): trim_if <= 0.011 mm2, comparator <= 0.003,
+# bandgap <= 0.015, clamps 0.0093 each, unfolded and folded into two rows (the shapes are a guess)
+TARGETS = {"unfolded": {"calibration": (60, 50), "trim_if": (126, 87), "bandgap": (124, 121)},
+           "folded": {"calibration": (60, 50), "trim_if": (126, 87), "bandgap": (124, 121),
+                      "clamp": (90, 103)}}
+
+
+@pytest.mark.parametrize("case", TARGETS)
+def test_floorplan_of_target_sized_blocks_fits_the_area_row(case):
+    """The floorplan packs blocks at their target sizes (about 0.048 mm2 in all) into the tile_area
+    row, wasting less than a fifth of the tile."""
+    full = [assemble.load_block(TP, i) for i in blocks.instances(TP)]
+    sizes = TARGETS[case]
+    full = [scaled(p, *sizes[p.inst.block]) if p.inst.block in sizes else p for p in full]
+    best = assemble.floorplans(TP, full)[0]
+    used = sum(p.boundary.area_um2 for p in full)
+    assert best.area_um2 / 1e6 <= LIMIT_MM2 and used / best.area_um2 > 0.8, (best.area_um2, used, best.offsets)
 
 
 def test_rail_width_parameters_are_validated():
@@ -198,7 +234,7 @@ def test_rail_width_parameters_are_validated():
         from_dict(TileParams, {"ground_rail_w": 5.0})
     tp = from_dict(TileParams, {"ground_rail_w": round(need + 2, 2)})
     lay = assemble.build_tile(tp, with_standins(tp))
-    assert lay.rails["VSSA"].beyond.h == round((need + 2) * 1000)
+    assert lay.rails["VSSA"].beyond[0].h == round((need + 2) * 1000)
 
 
 def test_trim_width_must_match_the_bandgap():
@@ -209,29 +245,26 @@ def test_trim_width_must_match_the_bandgap():
 # ---------------------------------------------------------------- real tool runs
 
 @pytest.mark.tools
-def test_tile_with_standins_signs_off(monkeypatch, tmp_path, capsys):
-    """The tile part of `blockade signoff` on the clamps plus stand-in blocks in the row (branches,
-    risers, channel tracks, top-edge pins): DRC zero in both decks, flat LVS clean, the LEF loads with
-    the right pins, the stress budget holds, densities measured, area printed with each block's share."""
+def test_default_tile_signs_off(tmp_path, capsys):
+    """The tile part of `blockade signoff` on the default tile of the registered blocks (branches,
+    split branches, risers up and down, tracks, pins on both edges): DRC zero in both decks, the
+    kit's fill and density checks pass, flat LVS clean, the latch-up rule holds, the LEF loads with
+    the right pins, the stress budget holds, area printed with each block's share."""
     from blockade import flow
     from blockade.runners import build_dir
 
-    registered = blocks.instances
-    monkeypatch.setattr(blocks, "instances", lambda tp, block=None: registered(tp, block) + (
-        [sb.instance(sb.BANDGAP), sb.instance(sb.COMPARATOR)] if block is None else []))
     checks, areas = [], {}
-    ms = flow._tile_signoff(TP, tmp_path, build_dir() / "test_tile" / "standins", True, load_spec(), checks, areas)
+    ms = flow._tile_signoff(TP, tmp_path, build_dir() / "test_tile" / "default", True, load_spec(), checks, areas)
     printed = capsys.readouterr().out
     result = {(c.tool, c.kind): c for c in checks}
     for key in (("magic", "drc"), ("klayout", "drc"), ("netgen", "lvs"), ("blockade", "lef"),
-                ("blockade", "esd-metal"), ("magic", "extract"), ("klayout", "latchup")):
+                ("blockade", "esd-metal"), ("magic", "extract"), ("klayout", "latchup"), ("magic", "density")):
         assert result[key].result == "pass", (key, result[key].details[:10])
     assert "VREF" in " ".join(result[("blockade", "lef")].details)
-    dens = result[("magic", "density")]
-    assert dens.result in ("pass", "fail") and len([d for d in dens.details if re.match(r"\w+_all \d", d)]) == 8
+    assert len([d for d in result[("magic", "density")].details if re.match(r"\w+_all \d", d)]) == 8
     assert ms[0].row == "tile_area" and ms[0].measured == pytest.approx(areas[TP.name] / 1e6)
-    for cell in ("clamp_3v3", "clamp_1v8", "sb_bandgap", "sb_comparator"):
-        assert re.search(rf"{cell} +\d+ +[\d.]+ %", printed), printed
+    for inst in blocks.instances(TP):
+        assert re.search(rf"{inst.cell} +\d+ +[\d.]+ %", printed), printed
     text = Path(result[("magic", "extract")].log).read_text()
     assert re.search(rf"^\.subckt {TP.name} ", text, re.M) and re.search(r"^C\d+ ", text, re.M)
 
