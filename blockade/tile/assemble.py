@@ -275,6 +275,13 @@ class Packing:
         self.met4 = {p.inst.cell: [(b.x0 - M4_KEEP, b.y0 - M4_KEEP, b.x1 + M4_KEEP, b.y1 + M4_KEEP) for b in p.met4]
                      for p in blocks}
         self.rails = {p.inst.cell: rail_bands(tp, p) for p in blocks if p.inst.block == "clamp"}
+        self.rail_of = {net: (p.inst.cell, k) for p in blocks if p.inst.block == "clamp"
+                        for k, net in enumerate(p.nets.values())}
+        self.supplies = {p.inst.cell: [(net, max(p.pins[port], key=lambda mb: mb[1].area_um2)[1],
+                                        power.strap_width_needed(power.PEAK_CURRENT if (p.inst.block, port) in PEAK_PORTS
+                                                                 else power.SUPPLY_STRESS))
+                                       for port, net in p.nets.items() if net in SUPPLIES]
+                         for p in blocks if p.inst.block != "clamp"}
 
     def shadows(self, c: str, x: int, y: int) -> list[tuple]:
         return [(x + a, 0, x + b, y + yy) if down else (x + a, y + yy, x + b, 10 ** 9)
@@ -315,6 +322,30 @@ class Packing:
                 space = nm(R.M5_SPACE)
                 if any(a + y < b1 + s[1] + space and a1 + s[1] < b + y + space
                        for a, b in self.rails[c] for a1, b1 in self.rails[o]):
+                    return False
+        return True
+
+    def branches_clear(self, spans: dict[str, Box]) -> bool:
+        """Whether each supply pin keeps, between itself and its rail, a free met4 span as wide as
+        its branch needs (or as the pin) beside every block's met4 on the way."""
+        for c, pins in self.supplies.items():
+            for net, pb, need in pins:
+                if net not in self.rail_of:
+                    continue
+                clamp, k = self.rail_of[net]
+                band = self.rails[clamp][k]
+                ry0, ry1 = spans[clamp].y0 + band[0], spans[clamp].y0 + band[1]
+                x0, x1 = spans[c].x0 + pb.x0, spans[c].x0 + pb.x1
+                y0, y1 = min(ry0, spans[c].y0 + pb.y0), max(ry1, spans[c].y0 + pb.y1)
+                cuts = sorted((a + spans[o].x0, cc + spans[o].x0) for o in self.met4 for a, b, cc, d in self.met4[o]
+                              if b + spans[o].y0 < y1 and y0 < d + spans[o].y0 and a + spans[o].x0 < x1
+                              and x0 < cc + spans[o].x0)
+                free, x = 0, x0
+                for a, b in cuts:
+                    free += max(0, min(a, x1) - x)
+                    x = max(x, b)
+                free += max(0, x1 - x)
+                if free < min(need, x1 - x0):
                     return False
         return True
 
@@ -369,14 +400,15 @@ def floorplans(tp: TileParams, blocks: list[Placed]) -> list[Floorplan]:
     for order in itertools.islice(itertools.permutations(cells), MAX_ORDERS):
         for width in widths:
             spans = pack.place(list(order), width)
-            if spans is None:
+            if spans is None or not pack.branches_clear(spans):
                 continue
             key = tuple(sorted((c, b.x0, b.y0) for c, b in spans.items()))
             if key not in seen:
                 seen.add(key)
                 plans.append(pack.plan(spans, list(order)))
     if not plans:
-        raise LayoutError("no floorplan lets every block's signal risers reach their pins")
+        raise LayoutError("no floorplan leaves every block's signal risers and supply branches a path to their "
+                          "pins clear of the blocks' met4 (no room for the met4 risers or branches)")
     return sorted(plans, key=lambda f: (f.area_um2, f.height, sorted(f.offsets.items())))
 
 
@@ -674,7 +706,7 @@ def branch(sh: Shapes, plan: Met4Plan, p: Placed, port: str, rails: Rail) -> pow
                              counts.get("via4", 0), power.cuts_needed(current, "via4"))
 
 
-TRIES = 6      # floorplans tried, smallest first, before giving up with the first one's reason
+TRIES = 12     # floorplans tried, smallest first, before giving up with the first one's reason
 
 
 def build_tile(tp: TileParams, insts: list | None = None) -> TileLayout:
@@ -689,7 +721,7 @@ def build_tile(tp: TileParams, insts: list | None = None) -> TileLayout:
         placed = [move(p, *plan.offsets[p.inst.cell]) for p in full]
         try:
             return route(tp, placed, plan)
-        except LayoutError as exc:
+        except (LayoutError, ParamError) as exc:   # this floorplan leaves too little room: the next one
             errors.append(exc)
     raise errors[0]
 
