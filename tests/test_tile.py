@@ -25,11 +25,11 @@ from blockade.tile.params import TileParams
 DEFAULT = Path(__file__).parent.parent / "params" / "default.toml"
 TP = load_params(str(DEFAULT))
 LIMIT_MM2 = load_spec().rows["tile_area"].limit
-# Measured on the default tile of main's blocks: 0.425 mm2, most of it the calibration comparator
-# (2239 x 42 um, 0.093 mm2, a one-row strip the row of blocks lies along); trim_if 0.018, bandgap 0.017,
-# clamps 0.0093 each. The comparator is being redrawn (target 0.003 mm2), trim_if and bandgap shrunk.
-AREA_XFAIL = ("tile area 0.42-0.44 mm2 > 0.06 mm2 (measured): the blocks alone are 0.15 mm2, the calibration "
-              "comparator 0.093 mm2 of it as a 2239 um long strip; blocks being shrunk (issue 7)")
+# Measured on the default tile of main's blocks: 0.380 mm2, most of it the calibration comparator
+# (2239 x 42 um, 0.093 mm2, a one-row strip); bandgap 0.017, trim_if 0.0105, clamps 0.0093 each. With the
+# calibration branch's comparator (0.005 mm2) the same floorplanner gives 0.0695 mm2.
+AREA_XFAIL = ("tile area 0.36-0.38 mm2 > 0.06 mm2 (measured): the calibration comparator on main is 0.093 mm2 as a "
+              "2239 um long strip; its redesign (0.005 mm2) gives 0.067-0.076 mm2, still over (issue 7)")
 
 
 def with_standins(tp: TileParams = TP) -> list:

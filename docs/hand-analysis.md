@@ -679,14 +679,16 @@ refused where a block would lie on another's signal riser over its own met4 or o
 where the two clamps' rails would meet; the smallest tile that routes is kept. Signal tracks (met3) run
 each above the blocks under its own span, so there is no channel across the whole tile.
 Measured (build only, 2 um between blocks):
-- main's blocks (comparator 2239 × 42 um, 0.093 mm²): 0.390 mm², a strip along the comparator.
-- with the calibration branch's comparator (70.5 × 76.0 um, 0.0054 mm²), main's other blocks: 325.2 ×
-  207.2 um = 0.0674 mm², blocks 0.0593 mm², 12 % of the tile between blocks, tracks and pins.
-- the same with the clamps folded into 2 rows (clamp branch, 86.6 × 106.6 um each): 0.0746 mm² (21 %
-  wasted: the taller clamps leave gaps beside the 136-141 um bandgap and trim interface).
+- main's blocks (comparator 2239 × 42 um, 0.093 mm²; trim_if 100.8 × 104.6 um): 0.380 mm², a strip
+  along the comparator.
+- with the calibration branch's comparator (66.9 × 75.0 um, 0.0050 mm²), main's other blocks: 304.2 ×
+  228.6 um = 0.0695 mm², blocks 0.0516 mm², 26 % of the tile between blocks, tracks and pins (the
+  136 um bandgap beside the 54 um clamps); the sets detector 0.0758, fingers 0.0665, large_clamp
+  0.0695 mm².
+- the same with the clamps folded into 2 rows (clamp branch, 86.6 × 106.6 um each): 0.0811 mm².
 - blocks at the sizes targeted for the other blocks (trim_if 126 × 87, comparator 60 × 50, bandgap
-  124 × 121 um; tests/test_tile.py): 0.059 mm² with the clamps unfolded (19 % wasted), 0.055 mm²
-  with them folded (14 %).
+  124 × 121 um; tests/test_tile.py): under 0.06 mm² with less than a fifth wasted, clamps unfolded or
+  folded.
 The tile meets the 0.06 mm² row only once trim_if and the bandgap reach about their targets.
 
 Stress currents (blockade/tile/power.py): the clamp's rule (0.05 A/um² for the 100 ns pulse, 1.33 A
