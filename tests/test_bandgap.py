@@ -12,7 +12,8 @@ from pathlib import Path
 import pytest
 
 from blockade import cli
-from blockade.bandgap.benches import box_tc, run_bandgap_benches, settle_time, supply_nets_lumped, trim_figures
+from blockade.bandgap.benches import (NODESET, TEMPS, BenchError, _parse_mc_tc, box_tc, named_nets_restored, run_bandgap_benches, settle_time,
+                                      supply_nets_lumped, trim_figures)
 from blockade.bandgap.layout import build_bandgap
 from blockade.bandgap.netlist import PORTS, code_bits, write_netlist
 from blockade.bandgap.params import BandgapParams
@@ -80,6 +81,26 @@ def test_analysis_helpers():
     assert ts == 0 and final == 1.2
 
 
+def test_monte_carlo_tc_lines_are_read_and_checked(tmp_path):
+    """The Monte Carlo TC deck's echo lines (dc sweeps up and down from 25 C, the 27 C point) give one
+    box TC per seed; a seed with a non-physical point is reported, not measured."""
+    up = [t for t in TEMPS if t >= 25 and t != 27]
+    down = sorted((t for t in TEMPS if t <= 25), reverse=True)
+    lines = []
+    for seed, jump in ((1, 0.0), (2, 0.5)):
+        vref = lambda t: 1.2 + 1e-6 * (t - 27) ** 2 + (jump if t == 125 else 0.0)
+        lines.append(f"seed={seed} pt 27 {vref(27)} 0.7 0.7")
+        for tag, ts in (("up", up), ("down", down)):
+            lines.append(f"seed={seed} {tag} 0 " + " ".join(str(vref(t)) for t in ts))
+            lines += [f"seed={seed} {tag} {k} " + " ".join("0.7" for _ in ts) for k in (1, 2)]
+    path = tmp_path / "mc_tc.txt"
+    path.write_text("\n".join(lines) + "\n")
+    good, bad = _parse_mc_tc(path)
+    temps = sorted(set(up) | set(down) | {27.0})
+    assert good.keys() == {1} and good[1] == pytest.approx(box_tc(temps, [1.2 + 1e-6 * (t - 27) ** 2 for t in temps]))
+    assert len(bad) == 1 and bad[0].startswith("seed 2")
+
+
 def test_extracted_supply_meshes_are_lumped(tmp_path):
     net = tmp_path / "ext.spice"
     net.write_text(".subckt bandgap VDD VSS VREF\nR0 VSS.n1 VSS.t2 3.2\nR1 VDD.n0 VDD 1.5\nR2 VREF.n0 VREF 9.1\n"
@@ -90,6 +111,22 @@ def test_extracted_supply_meshes_are_lumped(tmp_path):
     plain = tmp_path / "c_only.spice"
     plain.write_text(".subckt bandgap VDD VSS VREF\nC0 VSS VREF 1f\n.ends\n")
     assert supply_nets_lumped(plain, tmp_path / "x.spice") == plain
+
+
+def test_reduced_extraction_gets_its_named_nets_back(tmp_path):
+    """A reduced R+C netlist keeps device terminals only (VA.t0, VA.t1, no VA): one terminal per hinted
+    net takes the net's name, so the .nodeset hints and the amplifier-input check reach it."""
+    others = " ".join(n for n in NODESET if n != "VA")
+    net = tmp_path / "reduced.spice"
+    net.write_text(f".subckt bandgap VDD VSS VREF\nR0 VA.t1 VA.t0 12.5\nX0 VA.t0 {others} model\nX1 VA.t1 VSS model\n.ends\n")
+    text = named_nets_restored(net, tmp_path / "named.spice").read_text()
+    assert "R0 VA.t1 VA 12.5" in text and f"X0 VA {others} model" in text and "VA.t0" not in text
+    plain = tmp_path / "plain.spice"
+    plain.write_text(f".subckt bandgap VDD VSS VREF\nX0 VA {others} model\n.ends\n")
+    assert named_nets_restored(plain, tmp_path / "x.spice") == plain
+    net.write_text(".subckt bandgap VDD VSS VREF\nX0 VSS VDD model\n.ends\n")
+    with pytest.raises(BenchError, match="net PG"):
+        named_nets_restored(net, tmp_path / "y.spice")
 
 
 def test_layout_views_and_area():
@@ -160,7 +197,8 @@ def test_bandgap_signoff_quick(signoff_quick):
         corners = {r["corner"].split("/")[0] for r in rows if r["view"] == view and r["row"] == "tc"}
         assert corners >= {"tt", "ss", "ff"}, corners
     kinds = {(c["tool"], c["kind"]): c["result"] for c in report["checks"] if c["cell"] == "bandgap"}
-    assert kinds == {("magic", "drc"): "pass", ("klayout", "drc"): "pass", ("netgen", "lvs"): "pass"}
+    assert kinds == {("magic", "drc"): "pass", ("klayout", "drc"): "pass", ("klayout", "latchup"): "pass",
+                     ("netgen", "lvs"): "pass"}
     sheet = (out / "datasheet.md").read_text()
     plots = [f["plot"] for f in report["characterization"] if f.get("plot")]
     assert {f"bandgap_mc_{v}.png" for v in ("schematic", "extracted")} <= set(plots)

@@ -250,6 +250,28 @@ def mc_deck(cell: str, include: Path, seeds: list[int], vdd: float, attempt: int
     return "\n".join(lines) + "\n" + mc_control(seeds, body, "{name}.txt") + ".end\n"
 
 
+def mc_tc_deck(cell: str, include: Path, seeds: list[int], code: int, vdd: float, attempt: int = 0) -> str:
+    """Mismatch + process as mc_deck; per seed the temperature sweep of temp_deck at `code` (the
+    typical trim code, as the tc row). Attempt 0: dc temp continuation from 25 C up and down, one
+    line per direction and vector; later attempts: a fresh operating point per temperature."""
+    method, options = TEMP_METHODS[attempt]
+    lines = [f"* bandgap Monte Carlo temperature sweeps, {len(seeds)} seeds, code {code}", lib_include("mc"),
+             ".param MC_MM_SWITCH=1", f'.include "{include}"', OPTION_SETS[options], f"VDD vdd 0 {vdd}"]
+    bits, src = _fixed_code("1", code, "vdd")
+    lines += src + [_dut("1", "vdd", "vref", bits, cell), _nodeset("1", vdd)]
+    vecs = ("v(vref)", "v(x1.va)", "v(x1.vb)")
+    if method == "dc":
+        start = T_LO + 5.0 * round((T_NOM - T_LO) / 5.0 - 0.5)
+        body = [f"option temp={T_NOM:g}", "op", f'echo "seed={{seed}} pt {T_NOM:g} ' + " ".join(f"$&{v}" for v in vecs) + '" >> {outfile}']
+        for tag, stop, step in (("up", T_HI, 5), ("down", T_LO, -5)):
+            body.append(f"dc temp {start:g} {stop:g} {step:g}")
+            body += [f'echo "seed={{seed}} {tag} {k} $&{v}" >> {{outfile}}' for k, v in enumerate(vecs)]
+    else:
+        body = [f"foreach t {' '.join(f'{t:g}' for t in TEMPS)}", "option temp=$t", "op",
+                'echo "seed={seed} pt $t ' + " ".join(f"$&{v}" for v in vecs) + '" >> {outfile}', "end"]
+    return "\n".join(lines) + "\n" + mc_control(seeds, "\n".join(body), "{name}.txt") + ".end\n"
+
+
 # --------------------------------------------------------------------------------------- analysis
 
 def _check_points(what: str, vref: list[float], iq: list[float] | None, dv: list[float] | None,
@@ -324,6 +346,31 @@ def supply_nets_lumped(netlist: Path, out: Path) -> Path:
     out.write_text("\n".join(lines) + "\n")
     return out
 
+
+
+def named_nets_restored(netlist: Path, out: Path) -> Path:
+    """The netlist with every NODESET net present under its own name: the reduction of an R+C
+    extraction (runners.netreduce) keeps only device terminals and ports, so the labelled node VA
+    is gone and VA.t0, VA.t1, ... remain. One of them (the first by name) is renamed to VA: a
+    renaming, exact; the benches' .nodeset hints and the amplifier-input check then find the net
+    (its wiring drop to the other terminals is microvolts at these currents). A netlist that has
+    every net (schematic, LVS or C-only extraction) is used as is."""
+    text = Path(netlist).read_text()
+    tokens = set(text.split())
+    rename = {}
+    for net in NODESET:
+        if net in tokens:
+            continue
+        kept = sorted(t for t in tokens if re.fullmatch(rf"{net}\.[tn]\d+", t))
+        if not kept:
+            raise BenchError(f"{netlist}: net {net} (a .nodeset hint) is not in the netlist under any name")
+        rename[kept[0]] = net
+    if not rename:
+        return Path(netlist)
+    lines = [" ".join(rename.get(t, t) for t in line.split()) if any(t in rename for t in line.split()) else line
+             for line in text.splitlines()]
+    out.write_text("\n".join(lines) + "\n")
+    return out
 
 
 def _cols(path: Path, names: list[str]) -> dict[str, list[float]]:
@@ -418,7 +465,7 @@ def run_bandgap_benches(p: BandgapParams, netlist_path: Path | None, view: str, 
     if netlist_path is not None:
         benched = supply_nets_lumped(include, run_dir / f"{p.name}_benched.spice")
         lumped = "" if benched == include else f" [extracted R+C; wiring R of {', '.join(LUMPED_NETS)} lumped]"
-        include = benched
+        include = named_nets_restored(benched, run_dir / f"{p.name}_named.spice")
     nodeset = True
     cs = [Corner(k) for k in (corners or (QUICK_CORNERS if quick else FULL_CORNERS))]
     vlo, vhi = supply_range()
@@ -492,12 +539,16 @@ def run_bandgap_benches(p: BandgapParams, netlist_path: Path | None, view: str, 
     rows = {}
     for u in mc_units:
         rows.update(u.payload)
+    mc_tc = {}
     if mc_units:
         _add_mc(add, rows, code, n_mc)
+        if not quick:
+            mc_tc = run_mc_tc(p.name, include, sorted(rows), code, run_dir / "mc_tc", workers)
     sweeps = {"tt": tt_codes} if "trim" in benches else {}
     sweeps.update({u.corner.key: u.payload for u in units if u.kind == "trim"})
     (run_dir / SUMMARY).write_text(json.dumps({"code": code, "codes": sweeps,
                                                "mc": {str(k): v for k, v in sorted(rows.items())},
+                                               "mc_tc": {str(k): v for k, v in sorted(mc_tc.items())},
                                                "measurements": [m.to_dict() for m in out]}, indent=1))
     return out
 
@@ -571,6 +622,73 @@ def _parse_mc(seeds: list[int]):
     return parse
 
 
+def run_mc_tc(cell: str, include: Path, seeds: list[int], code: int, run_dir: Path,
+              workers: int | None = None) -> dict[int, float]:
+    """Box TC (-40..125 C) of each Monte Carlo run at the typical code: {seed: ppm/C}. Not a row of
+    the specification (its tc row is judged at the process corners); the datasheet shows the spread
+    the corners do not (mismatch). A seed whose sweep fails the point checks is run again with the
+    next TEMP_METHODS entry, alone with the other failed seeds; one that never passes raises BenchError."""
+    out: dict[int, float] = {}
+    errors: list[str] = []
+    todo = list(seeds)
+    for attempt in range(len(TEMP_METHODS)):
+        if not todo:
+            break
+        chunk = max(1, math.ceil(len(todo) / MC_DECKS))
+        jobs = []
+        for k in range(0, len(todo), chunk):
+            ss = todo[k:k + chunk]
+            nm = f"mc_tc_{ss[0]}_{ss[-1]}_a{attempt}"
+            jobs.append((mc_tc_deck(cell, include, ss, code, VDD_NOM, attempt).replace("{name}", nm), run_dir, nm, []))
+        try:
+            run_many(jobs, workers=workers, cell=cell)
+        except Exception as exc:       # read what each deck wrote; the missing seeds go round again
+            errors.append(f"attempt {attempt}: {exc}")
+        for _, _, nm, _ in jobs:
+            got, bad = _parse_mc_tc(run_dir / f"{nm}.txt")
+            out.update(got)
+            errors += [f"attempt {attempt}: {b}" for b in bad]
+        todo = [s for s in todo if s not in out]
+    if todo:
+        raise BenchError(f"Monte Carlo TC, seeds {todo}: no trustworthy sweep ({'; '.join(errors[-len(todo):])})")
+    return out
+
+
+def _parse_mc_tc(path: Path) -> tuple[dict[int, float], list[str]]:
+    """{seed: box TC} of the seeds whose points pass the checks, and what was wrong with the others."""
+    pts: dict[int, dict[float, tuple[float, float, float]]] = {}
+    sweeps: dict[tuple[int, str, int], list[float]] = {}
+    for toks in (_echoed(path) if path.is_file() else []):
+        if not toks or not toks[0].startswith("seed="):
+            continue
+        seed = int(toks[0][5:])
+        if toks[1] == "pt":
+            pts.setdefault(seed, {})[float(toks[2])] = tuple(float(x) for x in toks[3:6])
+        else:
+            sweeps[(seed, toks[1], int(toks[2]))] = [float(x) for x in toks[3:]]
+    start = T_LO + 5.0 * round((T_NOM - T_LO) / 5.0 - 0.5)
+    for (seed, tag, k), v in sweeps.items():
+        if k != 0:
+            continue
+        step = 5.0 if tag == "up" else -5.0
+        for i, vref in enumerate(v):
+            vecs = [sweeps.get((seed, tag, j), []) for j in (1, 2)]
+            if all(len(x) == len(v) for x in vecs):
+                pts.setdefault(seed, {})[start + step * i] = (vref, vecs[0][i], vecs[1][i])
+    good, bad = {}, []
+    for seed, by_t in sorted(pts.items()):
+        temps = sorted(by_t)
+        try:
+            if [round(t, 3) for t in temps] != [round(t, 3) for t in TEMPS]:
+                raise BenchError(f"{len(temps)} of {len(TEMPS)} temperatures")
+            v = [by_t[t][0] for t in temps]
+            _check_points(f"seed {seed}", v, None, [by_t[t][1] - by_t[t][2] for t in temps], max_jump=TEMP_JUMP)
+            good[seed] = box_tc(temps, v)
+        except BenchError as exc:
+            bad.append(f"seed {seed}: {exc}")
+    return good, bad
+
+
 def _add_trim(add, c: Corner, v: list[float], code: int) -> None:
     f = trim_figures(v)
     note = (f"27 C, {VDD_NOM:g} V: code 0 {v[0]:.4f} V ({f['lo']:+.2f} %), code 31 {v[-1]:.4f} V ({f['hi']:+.2f} %), "
@@ -636,6 +754,20 @@ def characterize(p: BandgapParams, netlist_path: Path | None, view: str, corners
              f"limit {spec.rows['vref_after_trim'].limit_text()}", plot=plot)
         fact(sec, where, "VREF before trim (typical code): 3 sigma", 3 * statistics.stdev(pre) / VREF_TARGET * 100,
              "%", f"code {code}; range {min(pre):.4f} to {max(pre):.4f} V; trim reach: the trim_range row")
+    tcs = {int(k): v for k, v in data.get("mc_tc", {}).items()}
+    if tcs:
+        sec = "Bandgap TC over the Monte Carlo runs"
+        where = f"mc/{VDD_NOM:g}V"
+        lim = spec.rows["tc"]
+        worst = max(tcs, key=tcs.get)
+        over = sorted(s for s, v in tcs.items() if v > lim.limit)
+        note = (f"{len(tcs)} runs (the seeds of the VREF Monte Carlo), code {code}, box method {T_LO:g}..{T_HI:g} C; "
+                f"not the tc row, which is judged at the process corners (at most {lim.limit:g} ppm/C)")
+        fact(sec, where, "TC: mean", statistics.fmean(tcs.values()), "ppm/C", note)
+        fact(sec, where, "TC: sigma", statistics.stdev(tcs.values()), "ppm/C", note)
+        fact(sec, where, f"TC: worst run (seed {worst})", tcs[worst], "ppm/C", note)
+        fact(sec, where, f"runs above {lim.limit:g} ppm/C", len(over), "runs",
+             f"of {len(tcs)}; seeds {', '.join(map(str, over)) or 'none'}")
     for key, v in data.get("codes", {}).items():
         fact("Bandgap VREF at the nominal code", Corner(key).label(VDD_NOM, T_NOM), f"VREF at code {code}", v[code], "V",
              f"code {code} trims the typical part (tt, 27 C, 3.3 V) nearest 1.200 V; codes 0 and 31: "
