@@ -4,13 +4,16 @@ planted mis-sized clamp NMOS that LVS must report."""
 from __future__ import annotations
 
 import dataclasses
+import functools
 import re
 from pathlib import Path
 
 import gdstk
+import numpy as np
 import pytest
 
-from blockade.clamp.layout import build_clamp, clamp_lef, write_clamp
+from blockade.clamp import layout
+from blockade.clamp.layout import clamp_lef, write_clamp
 from blockade.clamp.netlist import inverter_fingers, write_netlist
 from blockade.clamp.params import ClampParams, default_1v8
 from blockade.layout.primitives import GRID_NM
@@ -32,7 +35,17 @@ VARIANTS = {
     "tall_two_fingers": dataclasses.replace(BASE, clamp_finger_w=48.0, clamp_fingers=2),
     "short_clamp": dataclasses.replace(BASE, clamp_finger_w=10.0),
     "wide_inverters": dataclasses.replace(BASE, inv_wn=50.0, inv_wp=50.0, inv_taper=2),
+    "flat": dataclasses.replace(BASE, clamp_rows=1),
+    "folded_2": dataclasses.replace(BASE, clamp_rows=2),
+    "folded_3": dataclasses.replace(BASE, clamp_rows=3, clamp_fingers=90, inv_stages=5, inv_taper=2),
+    "folded_4_smallest": dataclasses.replace(BASE, clamp_rows=4, clamp_fingers=8, clamp_finger_w=2.0),
+    "folded_tall_detector": dataclasses.replace(BASE, clamp_rows=2, r_segments=40),
+    "folded_short_fingers": dataclasses.replace(BASE, clamp_rows=2, clamp_finger_w=10.0),
 }
+
+
+# Layouts are pure functions of frozen parameters: each is built once for the whole module.
+build_clamp = functools.lru_cache(maxsize=None)(layout.build_clamp)
 
 
 @pytest.fixture(scope="module", params=list(VARIANTS))
@@ -50,21 +63,25 @@ def test_geometry_on_grid_and_inside_boundary(variant):
     p, lay = variant
     assert lay.cell.name == p.name
     b = lay.boundary
-    for _, pts in _polygons(lay.cell):
-        for x, y in pts:
-            xn, yn = round(x * 1000), round(y * 1000)
-            assert abs(x * 1000 - xn) < 1e-3 and xn % GRID_NM == 0 and yn % GRID_NM == 0
-            assert b.x0 <= xn <= b.x1 and b.y0 <= yn <= b.y1
+    pts = np.concatenate([poly.points for poly in lay.cell.polygons]) * 1000
+    n = np.round(pts)
+    assert np.all(np.abs(pts - n) < 1e-3) and np.all(n % GRID_NM == 0)
+    assert n[:, 0].min() >= b.x0 and n[:, 0].max() <= b.x1 and n[:, 1].min() >= b.y0 and n[:, 1].max() <= b.y1
 
 
 def test_pins_are_met3_plates_with_labels(variant):
-    _, lay = variant
+    """One plate per half row, VSS and VDD in turn from the bottom, apart; each a pin with its label."""
+    p, lay = variant
     labels = {(lb.text, lb.layer, lb.texttype) for lb in lay.cell.labels}
     for net in ("VDD", "VSS"):
         assert (net, 70, 16) in labels and (net, 70, 5) in labels
     pins = [pts for (ld, pts) in _polygons(lay.cell) if ld == (70, 16)]
-    assert len(pins) == 2
-    assert lay.pins["VSS"].y1 < lay.pins["VDD"].y0          # VSS below, VDD above, apart
+    assert len(pins) == p.clamp_rows + 1
+    plates = sorted(((b, net) for net, bs in lay.plates.items() for b in bs), key=lambda t: t[0].y0)
+    nets = [net for _, net in plates]
+    assert all(a != b for a, b in zip(nets, nets[1:]))
+    assert all(a.y1 < b.y0 for (a, _), (b, _) in zip(plates, plates[1:]))
+    assert all(lay.pins[net] in lay.plates[net] for net in ("VDD", "VSS"))
 
 
 def test_hvi_covers_every_diffusion_and_the_well(variant):
@@ -102,14 +119,28 @@ def test_esd_budget_defaults():
 
 
 def test_default_area():
-    lay = build_clamp(BASE)
-    assert lay.area_um2 < 10_000
-    assert sum(lay.part_areas.values()) < lay.area_um2
+    """The default clamps (one row) within 0.0096 mm2; folded in two rows, within 0.0093 mm2 (the tile's
+    share for a clamp)."""
+    for p in (BASE, default_1v8()):
+        for rows, limit in ((1, 9600), (2, 9300)):
+            lay = build_clamp(dataclasses.replace(p, clamp_rows=rows))
+            assert lay.area_um2 <= limit, (p.name, rows, lay.area_um2)
+            assert sum(lay.part_areas.values()) < lay.area_um2
 
 
-def test_both_floorplans_are_exercised():
+def test_folding_keeps_the_device_and_squares_the_cell():
+    flat, folded = build_clamp(VARIANTS["flat"]), build_clamp(VARIANTS["folded_2"])
+    assert flat.boundary.w > 3 * flat.boundary.h
+    assert 0.7 < folded.boundary.w / folded.boundary.h < 1.2
+    assert folded.boundary.h < 115_000 and folded.area_um2 < flat.area_um2
+    for lay in (flat, folded):       # the same current per finger, within the metal rule
+        assert all(b.ok for b in lay.budget)
+        assert max(b.current for b in lay.budget) == pytest.approx(2 * 1.33 / BASE.clamp_fingers)
+
+
+def test_every_floorplan_is_exercised():
     plans = {name: build_clamp(p).floorplan for name, p in VARIANTS.items()}
-    assert set(plans.values()) == {"stacked", "side by side"}, plans
+    assert {"stacked", "side by side", "folded in 2 rows", "folded in 3 rows", "folded in 4 rows"} <= set(plans.values()), plans
 
 
 def test_layout_scales_with_parameters():
@@ -164,8 +195,11 @@ def _device_lines(spice: str, model: str) -> int:
 
 
 @pytest.mark.tools
+@pytest.mark.full
 @pytest.mark.parametrize("name", ["default", "default_1v8"])
 def test_signoff_drc_lvs(name):
+    """Device by device on the defaults (full form only: CI's quick sign-off, test_clamp_signoff_quick,
+    already runs Magic and KLayout DRC and netgen LVS with sizes on both default clamps)."""
     from blockade.runners import build_dir
     p = VARIANTS[name]
     res = _signoff(p, build_dir() / "test_layout_clamp" / name)
@@ -182,20 +216,38 @@ def test_signoff_drc_lvs(name):
 
 @pytest.mark.tools
 def test_signoff_extremes():
-    """Small and feedback variants: Magic and KLayout DRC clean and LVS clean."""
+    """A small flat variant and the feedback fault folded in two rows (24 fingers: the fault's extra cell
+    and the fold, at a fraction of a full clamp's DRC time): Magic and KLayout DRC clean, checked in one
+    run each on a cell holding both (a DRC run's fixed cost is most of it), and LVS clean."""
+    from concurrent.futures import ThreadPoolExecutor
+
     from blockade.runners import build_dir, klayout, magic, netgen
-    for name, p in (("small", dataclasses.replace(BASE, clamp_fingers=2, clamp_finger_w=5.0, r_segments=1,
-                                                  inv_stages=1)),
-                    ("feedback", VARIANTS["feedback"])):
-        run = build_dir() / "test_layout_clamp" / name
-        gds, _ = write_clamp(p, run)
-        assert magic.drc(gds, p.name, run).errors == 0
-        assert klayout.drc(gds, p.name, run).errors == 0
-        spice = magic.extract(gds, p.name, run)
-        ref = run / "ref.spice"
-        ref.write_text(write_netlist(p))
-        lvs = netgen.lvs(spice, p.name, ref, p.name, run)
-        assert lvs.passed and lvs.unique, (name, lvs.summary)
+    run = build_dir() / "test_layout_clamp" / "extremes"
+    both = gdstk.Library(unit=1e-6, precision=1e-9)
+    top = both.new_cell("clamp_extremes")
+    nets, x = {}, 0.0
+    for name, p in (("clamp_small", dataclasses.replace(BASE, clamp_fingers=2, clamp_finger_w=5.0, r_segments=1,
+                                                        inv_stages=1, clamp_rows=1)),
+                    ("clamp_fb_folded", dataclasses.replace(VARIANTS["feedback"], name="clamp_fb_folded",
+                                                            clamp_rows=2, clamp_fingers=24))):
+        p = dataclasses.replace(p, name=name)
+        gds, _ = write_clamp(p, run / name)
+        (run / name / "ref.spice").write_text(write_netlist(p))
+        lay = build_clamp(p)
+        both.add(lay.cell)
+        top.add(gdstk.Reference(lay.cell, (x, 0.0)))
+        x += lay.boundary.w / 1000 + 10.0
+        nets[name] = gds
+    both.write_gds(str(run / "extremes.gds"))
+    with ThreadPoolExecutor(max_workers=2) as pool:
+        mdrc = pool.submit(magic.drc, run / "extremes.gds", top.name, run / "drc")
+        kdrc = pool.submit(klayout.drc, run / "extremes.gds", top.name, run / "drc")
+        spice = {name: pool.submit(magic.extract, gds, name, run / name) for name, gds in nets.items()}
+        assert mdrc.result().errors == 0, mdrc.result().details
+        assert kdrc.result().errors == 0, kdrc.result().details
+        for name, f in spice.items():
+            lvs = netgen.lvs(f.result(), name, run / name / "ref.spice", name, run / name)
+            assert lvs.passed and lvs.unique, (name, lvs.summary)
 
 
 @pytest.mark.tools

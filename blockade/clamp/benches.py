@@ -16,9 +16,12 @@ parallel through runners.ngspice.run_deck with a per-deck time-out and an option
 """
 from __future__ import annotations
 
+import hashlib
 import math
 import os
 import re
+import shutil
+import threading
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass, replace
 from typing import Callable
@@ -374,6 +377,7 @@ class _Job:
     ladder: tuple[str, ...]      # transient options lines, tried in order on a time-out or failure
     solver: str = ""             # an extra options line (solver_for)
     timeout_scale: float = 1.0
+    include: Path | None = None  # the DUT netlist the deck includes (for _deck_key)
 
 
 # A reduced R+C extraction still holds about 20,000 resistors (runners.netreduce). ngspice's KLU solver ran
@@ -388,7 +392,38 @@ def solver_for(include: Path) -> tuple[str, float]:
     return ("option klu", 6.0) if n > KLU_ABOVE else ("", 1.0)
 
 
+# A deck equal to one already run in this process, up to the DUT's cell name and file paths, with a DUT
+# netlist equal up to that name, gives the same result: it is not run again, its folder is copied. This
+# happens for the default clamps (the 1.8 V one is the 3.3 V one's layout under another name; the stress
+# and capability decks do not depend on the supply range).
+_DONE: dict[str, tuple[SpiceResult, str]] = {}
+_DONE_LOCK = threading.Lock()
+
+
+def _deck_key(deck: str, job: _Job, cell: str) -> str | None:
+    if job.include is None or not cell:
+        return None
+    name = re.compile(rf"\b{re.escape(cell)}\b")
+    text = deck.replace(str(job.include), "<dut>").replace(str(job.run_dir), "<run>")
+    return hashlib.sha256((name.sub("<cell>", text) + name.sub("<cell>", job.include.read_text())).encode()).hexdigest()
+
+
 def _run_one(job: _Job, cell: str) -> tuple[SpiceResult, str]:
+    key = _deck_key(job.make(f"{job.solver}\n{job.ladder[0]}"), job, cell)
+    with _DONE_LOCK:
+        done = _DONE.get(key) if key else None
+    if done is not None:
+        res, opts = done
+        shutil.copytree(res.run_dir, job.run_dir, dirs_exist_ok=True)
+        return replace(res, run_dir=job.run_dir), opts
+    res, opts = _run_ladder(job, cell)
+    if key:
+        with _DONE_LOCK:
+            _DONE[key] = (res, opts)
+    return res, opts
+
+
+def _run_ladder(job: _Job, cell: str) -> tuple[SpiceResult, str]:
     errors: list[ToolError] = []
     ladder = job.ladder
     for k, opts in enumerate(ladder):
@@ -471,7 +506,7 @@ def run_clamp_benches(p: ClampParams, netlist_path: Path | None, view: str, corn
     def job(kind, c, case, make, name, expect, ladder):
         # one folder per deck: ngspice reads .spiceinit at start-up, and run_deck rewrites it
         jobs.append(_Job(make, run_dir / f"{c.name}_{_temp_tag(c.temp)}C" / name, name, expect, ladder,
-                         solver, scale))
+                         solver, scale, include))
         kinds.append((kind, c, case))
 
     for c in cs:
@@ -610,7 +645,7 @@ def characterize(p: ClampParams, netlist_path: Path | None, view: str, corners: 
     for c in cs if (view == "extracted" or not quick) else []:
         folder = run_dir / f"{c.name}_{_temp_tag(c.temp)}C"
         jobs.append(_Job(lambda o, c=c: capability_deck(p, include, c, t_stress, rating, "cap.txt", o),
-                         folder / "capability", "capability", ["done"], TRAN_LADDER, *solver_for(include)))
+                         folder / "capability", "capability", ["done"], TRAN_LADDER, *solver_for(include), include))
         kinds.append(("cap", c, folder / "capability" / "cap.txt"))
     fault = replace(p, fault_feedback=True)
     if view == "schematic":
@@ -624,7 +659,7 @@ def characterize(p: ClampParams, netlist_path: Path | None, view: str, corners: 
             for who, inc in (("fault", fault_inc), ("healthy", include)) if c.key == "tt" else (("fault", fault_inc),):
                 jobs.append(_Job(lambda o, c=c, inc=inc, who=who: eft_deck(p, inc, c, case, window, ileak_limit, o,
                                                                            wave=f"{who}.txt"),
-                                 folder / who, f"eft_{case.tag}", list(EFT_MEAS), EFT_LADDER, *solver_for(inc)))
+                                 folder / who, f"eft_{case.tag}", list(EFT_MEAS), EFT_LADDER, *solver_for(inc), inc))
                 kinds.append((who, c, folder / who / f"{who}.txt"))
     ran = _run_jobs(jobs, workers, p.name)
     out: list[dict] = []

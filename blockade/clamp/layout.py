@@ -5,14 +5,17 @@ Parts:
   inverter chain  NMOS row in a P+ ring, PMOS row in an N+ ring inside an N-well, met2 tracks in
                   the band between the rows (+ the feedback cell of the planted fault);
   clamp NMOS      multi-finger NMOS in a continuous P+ ring, tap columns for latch-up.
-Floorplan: "stacked" (det spine | chain with the detector above it | clamp NMOS) when the clamp
-NMOS is tall enough for the detector's VSS ring side to stay under the VSS plate, else
-"side by side" (detector | det spine | chain | clamp NMOS), every part on the bottom edge.
-
-Two met3 plates cover the cell: VSS on the lower part, VDD on the upper part, split at the
-middle of the clamp NMOS fingers. They are the VDD/VSS pins. The clamp's drain stripes reach the
-VDD plate and its source stripes the VSS plate through via2 along their own length, so each
-stripe carries at most about half of its finger pair's current.
+Floorplans (ClampParams.clamp_rows):
+  1 row, "stacked" (det spine | chain with the detector above it | clamp NMOS) when the clamp
+    NMOS is tall enough for the detector's VSS ring side to stay under the VSS plate, else
+    "side by side" (detector | det spine | chain | clamp NMOS), every part on the bottom edge;
+    two met3 plates: VSS on the lower part, VDD on the upper part, split at the middle of the fingers.
+  N rows, "folded": the same fingers in N rows (every other one mirrored, neighbours sharing a ring
+    side), the detector and chain turned a quarter in a column on their left (_build_folded);
+    N + 1 met3 plates, VSS and VDD in turn, split at the middle of each row.
+The plates are the VDD/VSS pins. The clamp's drain stripes reach a VDD plate and its source stripes
+a VSS plate through via2 along their own length, so each stripe carries at most about half of its
+finger pair's current.
 
 ESD current rule (the kit has no ESD metal or via rule, so this is an assumption, stated here):
   - Peak stress current PEAK_CURRENT = 1.33 A: 2 kV HBM into its 1.5 kOhm source.
@@ -33,7 +36,7 @@ from __future__ import annotations
 
 import bisect
 import math
-from dataclasses import dataclass, field
+from dataclasses import dataclass, field, replace
 from pathlib import Path
 
 import gdstk
@@ -71,6 +74,15 @@ assert LU_GROUP / 2 + 1.0 < R.LATCHUP_REACH and LU_TALL / 2 + 1.5 < R.LATCHUP_RE
 assert PLATE_GAP >= nm(R.M3_WIDE_SPACE)
 STRAP_W = VIA1_PAD           # met1 gate straps and drain risers of the control circuits
 PAD_HALF = STRAP_W // 2
+# Low-resistance drive of the clamp gate (measured on the R+C view, 2 kV HBM: the li gate bars of
+# the inverters, the narrow gate route and the chain's VDD feed each delayed the clamp's turn-on
+# enough to lift the rail peak by 0.3 to 0.5 V):
+BAR_STRAP_W = nm(0.6)        # met2 strap along every inverter gate bar, via1 to a pad over each source
+T0_W = nm(1.0)               # the chain's output track (det, inv1, inv2, gate) on met2
+RISER_W = nm(2.0)            # gate jog and chain VDD riser, met1 + met2, in the column left of the array
+RISER_CLEAR = nm(0.3)        # riser to the rings' metal on both sides
+VDD_BUS_W = nm(2.0)          # met2 bus over the chain's VDD ring strip
+GATE_STRAP_W = nm(1.5)       # met1 + met2 strap under the clamp NMOS gate bar
 
 
 @dataclass
@@ -83,9 +95,21 @@ class Part:
     meta: dict = field(default_factory=dict)       # position-free facts
 
     def moved(self, dx: int, dy: int) -> Part:
-        return Part(self.shapes.moved(dx, dy), self.outer.moved(dx, dy),
-                    {k: b.moved(dx, dy) for k, b in self.boxes.items()},
-                    {k: [b.moved(dx, dy) for b in v] for k, v in self.lists.items()}, self.meta)
+        return self._mapped(lambda b: b.moved(dx, dy), lambda x, y: (x + dx, y + dy))
+
+    def mirrored_y(self) -> Part:
+        """Mirror about y = 0."""
+        return self._mapped(Box.mirrored_y, lambda x, y: (x, -y))
+
+    def turned(self) -> Part:
+        """A quarter turn clockwise about the origin: (x, y) -> (y, -x)."""
+        return self._mapped(lambda b: Box(b.y0, -b.x1, b.y1, -b.x0), lambda x, y: (y, -x))
+
+    def _mapped(self, box_map, point_map) -> Part:
+        sh = Shapes([replace(s, box=box_map(s.box)) for s in self.shapes.items],
+                    [(lay, t, *point_map(x, y)) for lay, t, x, y in self.shapes.labels])
+        return Part(sh, box_map(self.outer), {k: box_map(b) for k, b in self.boxes.items()},
+                    {k: [box_map(b) for b in v] for k, v in self.lists.items()}, self.meta)
 
 
 @dataclass
@@ -113,11 +137,12 @@ class ClampLayout:
     library: gdstk.Library
     cell: gdstk.Cell
     boundary: Box
-    pins: dict[str, Box]
+    pins: dict[str, Box]           # the largest plate of each net
     obstructions: dict[str, Box]
     part_areas: dict[str, float]   # um^2 of each part's ring outline
     budget: list[StripeBudget]
-    floorplan: str                 # "stacked" (detector over the chain) or "side by side"
+    floorplan: str                 # "stacked" (detector over the chain), "side by side" or "folded in N rows"
+    plates: dict[str, list[Box]] = field(default_factory=dict)   # every met3 plate (pin) of each net
 
     @property
     def area_um2(self) -> float:
@@ -150,7 +175,8 @@ def clamp_stripe_width(p: ClampParams, finger_w: float) -> int:
     return max(mosfet.STRIPE_MIN, snap_up(math.ceil(width * 1000 / 10) * 10))
 
 
-def clamp_array(p: ClampParams, finger_w: float) -> Part:
+def clamp_array(p: ClampParams, finger_w: float, fingers: int) -> Part:
+    """`fingers` of the clamp NMOS in one row (the stripes are sized for the whole device's share)."""
     l = nm(p.clamp_l)
     stripe = clamp_stripe_width(p, finger_w)
     if finger_w > LU_TALL:
@@ -162,7 +188,7 @@ def clamp_array(p: ClampParams, finger_w: float) -> Part:
     space = nm(R.M1_WIDE_SPACE) if wide else nm(R.M1_SPACE)
     pitch = max(l + mosfet.SD_MIN, stripe + space)
     sd = pitch - l
-    groups = mosfet.split_groups(p.clamp_fingers, p.clamp_l, um(sd), LU_GROUP, even=True)
+    groups = mosfet.split_groups(fingers, p.clamp_l, um(sd), LU_GROUP, even=True)
     # Wide (> 3 um) stripes need 0.28 um to other met1: the gate then leaves from a pad left of
     # the first stripe instead of a strap under all of them.
     ext = snap_up(max(0, stripe - sd) // 2 + nm(R.M1_WIDE_SPACE) + STRAP_W) if wide else 0
@@ -174,8 +200,13 @@ def clamp_array(p: ClampParams, finger_w: float) -> Part:
     contacts = m.bar_contacts[:1] if wide else m.bar_contacts
     for c in contacts:
         sh.add(L.MCON, c, "gate")
+    if not wide:       # a wide met1 + met2 strap under the whole bar (nothing else runs below it)
+        y0 = y1 - GATE_STRAP_W
     strap = sh.add(L.MET1, Box(contacts[0].x0 - (STRAP_W - LICON) // 2, y0,
                                contacts[-1].x1 + (STRAP_W - LICON) // 2, y1), "gate")
+    if not wide:
+        sh.add(L.MET2, strap, "gate")
+        via1_array(sh, Box(strap.x0, strap.y0, strap.x1, y1 - STRAP_W - nm(R.VIA1_SPACE)), "gate")
     inner = guard.ring_inner(sh, "p", "bottom", "VSS")
     cols = [Box(x0, 0, x1, inner.y1) for x0, x1 in m.columns]
     sh.extend(guard.tap_ring(inner, "p", "VSS", "bottom", cols))
@@ -280,6 +311,23 @@ def _pad_on(contact: Box) -> Box:
     return contact.grow((STRAP_W - LICON) // 2)
 
 
+def _bar_strap(sh: Shapes, contacts: list[Box], sources: list[Box], span: tuple[int, int], net: str) -> None:
+    """A met2 strap along an inverter's gate bar (y in span), tied by via1 to a met1 pad on the bar
+    contact over each source (the drain risers cross the bar between them): the li bar alone
+    (12.8 ohm/sq) fed from one end was most of the chain's delay on the R+C view. The first
+    contact's pad (the input strap's) already carries mcon and met1."""
+    pads = []
+    for s in sources:
+        k = min(range(len(contacts)), key=lambda i: abs(contacts[i].cx - s.cx))
+        pad = _pad_on(contacts[k])
+        if k:
+            sh.add(L.MCON, contacts[k], net)
+            sh.add(L.MET1, pad, net)
+        via1_array(sh, pad, net)
+        pads.append(pad)
+    sh.add(L.MET2, Box(min(b.x0 for b in pads), span[0], max(b.x1 for b in pads), span[1]), net)
+
+
 def inverter_chain(p: ClampParams) -> Part:
     cells = _chain_cells(p)
     sh = Shapes()
@@ -303,19 +351,22 @@ def inverter_chain(p: ClampParams) -> Part:
     x_first = cells[0].x + min(keep_n[0].x0, keep_p[0].x0)
     # y placement of the PMOS row: rings apart by the tap-to-tap rule and a band for the tracks
     n_inner = Box(x_first, min(k.y0 for k in keep_n), x, max(k.y1 for k in keep_n))
-    ntracks = 3 if p.fault_feedback else 1
-    band_need = ntracks * TRACK + (ntracks + 1) * TRACK_SPACE
-    n_pad_top = max(nm(c.n.spec.w) - BAR_LICON[0] + PAD_HALF - LICON // 2 for c in cells)
+    names = ("T0", "T2", "T1") if p.fault_feedback else ("T0",)
+    widths = {"T0": T0_W, "T1": TRACK, "T2": TRACK}
+    band_need = sum(widths[n] for n in names) + (len(names) + 1) * TRACK_SPACE
+    # the bar straps (met2) reach from the bar pads into the band
+    n_strap_top = max(nm(c.n.spec.w) - BAR_LICON[0] + PAD_HALF - LICON // 2 for c in cells) + BAR_STRAP_W - STRAP_W
     p_pad_bot = BAR_LICON[0] - (STRAP_W - LICON) // 2          # relative to the PMOS diffusion bottom
+    p_strap_bot = p_pad_bot - (BAR_STRAP_W - STRAP_W)
     y_p = max(n_inner.y1 + 2 * TAP_RING_W + nm(R.WELL_DIFF_TO_PTAP) - min(k.y0 for k in keep_p),
-              n_pad_top + band_need - p_pad_bot)
+              n_strap_top + band_need - p_strap_bot)
     y_p = snap_up(y_p)
     p_inner = Box(x_first, y_p + min(k.y0 for k in keep_p), x, y_p + max(k.y1 for k in keep_p))
     tracks = {}
-    ty = n_pad_top + TRACK_SPACE
-    for name in (("T0", "T2", "T1") if p.fault_feedback else ("T0",)):
-        tracks[name] = (ty, ty + TRACK)
-        ty += TRACK + TRACK_SPACE
+    ty = n_strap_top + TRACK_SPACE
+    for name in names:
+        tracks[name] = (ty, ty + widths[name])
+        ty += widths[name] + TRACK_SPACE
 
     def track_box(name: str, xa: int, xb: int) -> Box:
         return Box(min(xa, xb), tracks[name][0], max(xa, xb), tracks[name][1])
@@ -349,6 +400,11 @@ def inverter_chain(p: ClampParams) -> Part:
             strap = sh.add(L.MET1, n_pad.union(p_pad), c.inp)
             info[f"in_{c.inp}"] = strap
             via_at("T0", strap)
+            n_bar = [b.mirrored_y().moved(c.x, wn) for b in c.n.bar_contacts]
+            p_bar = [b.moved(c.x, y_p) for b in c.p.bar_contacts]
+            sources = [ns_ for role, ns_ in n_sd if role == "S"]
+            _bar_strap(sh, n_bar, sources, (n_pad.y0, n_strap_top), c.inp)
+            _bar_strap(sh, p_bar, sources, (y_p + p_strap_bot, p_pad.y1), c.inp)
             for ns_, ps_ in drains:
                 riser = sh.add(L.MET1, Box(ns_.x0, ns_.y0, ns_.x1, ps_.y1), c.out)
                 via_at("T0", riser)
@@ -382,13 +438,19 @@ def inverter_chain(p: ClampParams) -> Part:
     p_ring = guard.tap_ring(p_inner, "n", "VDD", "top", p_cols)
     sh.extend(n_ring)
     sh.extend(p_ring)
-    part = Part(sh, guard.ring_outer(n_inner).union(guard.ring_outer(p_inner)))
+    # VDD feed of the PMOS row: a met2 bus over the ring's top strip (via1 all along), which the
+    # assembly extends to its riser
+    (vdd_strip,) = p_ring.on(L.MET1, "supply")
+    bus = sh.add(L.MET2, Box(vdd_strip.x0, vdd_strip.y0, vdd_strip.x1, vdd_strip.y0 + VDD_BUS_W), "VDD")
+    via1_array(sh, vdd_strip, "VDD")
+    part = Part(sh, guard.ring_outer(n_inner).union(guard.ring_outer(p_inner)).union(bus))
+    part.boxes["vdd_bus"] = bus
     part.boxes["det_in"] = info["in_det"]
     part.boxes["gate_from"] = Box(first_drain["gate"], tracks["T0"][0], first_drain["gate"], tracks["T0"][1])
     part.boxes["T0"] = Box(0, tracks["T0"][0], 0, tracks["T0"][1])
     part.lists["supply_vss"] = list(n_ring.on(L.MET1, "supply"))
     part.lists["supply_vdd"] = list(p_ring.on(L.MET1, "supply"))
-    part.meta["labels"] = {k[3:]: info[k] for k in info if k.startswith("in_")}
+    part.boxes.update({f"label_{k[3:]}": info[k] for k in info if k.startswith("in_")})
     return part
 
 
@@ -405,19 +467,70 @@ def _stack_to_plate(sh: Shapes, m1: Box, lo: int, hi: int, net: str) -> None:
     region = Box(riser.x0, max(riser.y0, lo), riser.x1, min(riser.y1, hi - nm(0.1)))
     sh.add(L.MET2, region, net)
     via1_array(sh, region, net)
-    # a narrow strip holds via2 with less met2 across it (via2.4: 0.04) and 0.085 along it
+    _via2_narrow(sh, region, net)
+
+
+def _via2_narrow(sh: Shapes, region: Box, net: str) -> int:
+    """via2 in a met2 strip that may be narrow: less met2 across it (via2.4: 0.04), 0.085 along it."""
     def enc(size: int) -> int:
         return max(nm(R.VIA2_M2_ENC), min(nm(R.VIA2_ENC), snap_down((size - VIA2) // 2)))
     ex, ey = enc(region.w), enc(region.h)
     if min(ex, ey) < nm(R.VIA2_ENC) and max(ex, ey) < nm(R.VIA2_ENC):
         raise LayoutError(f"no room for via2 in {region}")
-    via2_array(sh, region, net, enc=(ex, ey))
+    return via2_array(sh, region, net, enc=(ex, ey))
+
+
+def _overlap_y(b: Box, lo: int, hi: int) -> Box | None:
+    y0, y1 = max(b.y0, lo), min(b.y1, hi)
+    return Box(b.x0, y0, b.x1, y1) if y1 > y0 else None
+
+
+def _vertical(sh: Shapes, xc: int, ya: int, yb: int, net: str) -> Box:
+    return sh.add(L.MET1, Box(xc - STRAP_W // 2, min(ya, yb), xc - STRAP_W // 2 + STRAP_W, max(ya, yb)), net)
+
+
+def _wire_detector(sh: Shapes, det: Part, chain: Part, spine_x: int) -> Box:
+    """det: the cap gate and the resistor end to a met1 spine beside the detector, then the chain's
+    T0 track (met2) to the first inverter's input strap. Returns the spine."""
+    t0 = chain.boxes["T0"]
+    ends = [det.boxes["cap_pad"], det.boxes["res_b"], Box(0, t0.y0, 0, t0.y1)]
+    spine = _vertical(sh, spine_x, min(b.y0 for b in ends), max(b.y1 for b in ends), "det")
+    for pad in (det.boxes["cap_pad"], det.boxes["res_b"]):
+        sh.add(L.MET1, Box(min(pad.x0, spine.x0), pad.y0, max(pad.x1, spine.x1), pad.y1), "det")
+    sh.add(L.MET2, Box(min(spine.x0, chain.boxes["det_in"].x0), t0.y0,
+                       max(spine.x1, chain.boxes["det_in"].x1), t0.y1), "det")
+    via1_array(sh, Box(spine.x0, t0.y0, spine.x1, t0.y1), "det")
+    return spine
+
+
+def _net_labels(sh: Shapes, chain: Part, **more: Box) -> None:
+    """Net names for extraction (labels, not ports) on the inverter inputs, det and gate."""
+    names = {k[6:]: b for k, b in chain.boxes.items() if k.startswith("label_")}
+    names.update(more)
+    for net, b in names.items():
+        sh.label(L.LABEL["met1"], net, b.cx, b.cy)
+
+
+def _stripes_to_plates(sh: Shapes, stripes: list[tuple[str, Box]], plates: list[tuple[str, Box]]) -> None:
+    """Each clamp source (drain) stripe into the VSS (VDD) plates it runs under, via2 along it."""
+    for role, st in stripes:
+        net = "VDD" if role == "D" else "VSS"
+        for pnet, pb in plates:
+            region = _overlap_y(st, pb.y0, pb.y1) if pnet == net else None
+            if region is not None:
+                via2_array(sh, region, net, enc=(nm(R.VIA2_M2_ENC), nm(R.VIA2_ENC)))
 
 
 def build_clamp(p: ClampParams, layout_clamp_finger_w: float | None = None) -> ClampLayout:
     """The clamp of parameter set `p`. layout_clamp_finger_w draws the clamp NMOS fingers at
     another width than the netlist's (a planted fault that LVS must report)."""
-    arr = clamp_array(p, layout_clamp_finger_w or p.clamp_finger_w)
+    finger_w = layout_clamp_finger_w or p.clamp_finger_w
+    return _build_folded(p, finger_w) if p.clamp_rows > 1 else _build_flat(p, finger_w)
+
+
+def _build_flat(p: ClampParams, finger_w: float) -> ClampLayout:
+    """One row of clamp fingers, the control parts on its left (stacked or side by side)."""
+    arr = clamp_array(p, finger_w, p.clamp_fingers)
     chain = inverter_chain(p)
     arr = arr.moved(0, MARGIN - arr.outer.y0)
     y_split = arr.boxes["diff"].cy
@@ -439,63 +552,190 @@ def build_clamp(p: ClampParams, layout_clamp_finger_w: float | None = None) -> C
         chain = chain.moved(det.outer.x1 + GAP - chain.outer.x0, MARGIN - chain.outer.y0)
         spine_x = det.outer.x1 + GAP // 2
         right = chain.outer.x1
-    arr = arr.moved(right + GAP - arr.outer.x0, 0)
+    col = max(GAP, RISER_W + 2 * RISER_CLEAR)        # the riser column between the chain and the array
+    arr = arr.moved(right + col - arr.outer.x0, 0)
     for part in (det, chain, arr):
         sh.extend(part.shapes)
     top = max(det.outer.y1, chain.outer.y1, arr.outer.y1, vdd_bot + nm(0.5))
     W, H = arr.outer.x1 + MARGIN, top + MARGIN
     t0 = chain.boxes["T0"]
 
-    def vertical(xc: int, ya: int, yb: int, net: str) -> Box:
-        return sh.add(L.MET1, Box(xc - STRAP_W // 2, min(ya, yb), xc - STRAP_W // 2 + STRAP_W, max(ya, yb)), net)
+    def riser(ya: int, yb: int, net: str) -> Box:
+        """met1 + met2 in the column, via1 all along."""
+        b = Box(right + RISER_CLEAR, ya, right + RISER_CLEAR + RISER_W, yb)
+        sh.add(L.MET1, b, net)
+        sh.add(L.MET2, b, net)
+        via1_array(sh, b, net)
+        return b
 
-    # det: cap gate and resistor end to a spine beside the detector, then the T0 track to the
-    # first inverter's input strap.
-    ends = [det.boxes["cap_pad"], det.boxes["res_b"], Box(0, t0.y0, 0, t0.y1)]
-    spine = vertical(spine_x, min(b.y0 for b in ends), max(b.y1 for b in ends), "det")
-    for pad in (det.boxes["cap_pad"], det.boxes["res_b"]):
-        sh.add(L.MET1, Box(min(pad.x0, spine.x0), pad.y0, max(pad.x1, spine.x1), pad.y1), "det")
-    sh.add(L.MET2, Box(min(spine.x0, chain.boxes["det_in"].x0), t0.y0,
-                       max(spine.x1, chain.boxes["det_in"].x1), t0.y1), "det")
-    via1_array(sh, Box(spine.x0, t0.y0, spine.x1, t0.y1), "det")
-    # gate: last stage's T0 track to a jog between the chain and the array, into the gate strap.
+    spine = _wire_detector(sh, det, chain, spine_x)
+    # gate: last stage's T0 track to a jog in the column, into the gate strap.
     g = arr.boxes["gate_strap"]
-    jog_x = right + GAP // 2
-    jog = vertical(jog_x, g.y0, t0.y1, "gate")
-    sh.add(L.MET1, Box(jog.x0, g.y0, g.x0, g.y1), "gate")
-    sh.add(L.MET2, Box(chain.boxes["gate_from"].x0, t0.y0, jog.x1, t0.y1), "gate")
-    via1_array(sh, Box(jog.x0, t0.y0, jog.x1, t0.y1), "gate")
-    vdd_strips = chain.lists["supply_vdd"] + [det.boxes["res_a"]]
-    if stacked:
-        # The detector sits over the chain: the chain's VDD strip reaches the plate through a
-        # riser in the gap on the right (above the gate jog).
-        (strip,) = chain.lists["supply_vdd"]
-        sh.add(L.MET1, Box(strip.x0, strip.y0, jog.x1, strip.y1), "VDD")
-        vdd_strips = [vertical(jog_x, strip.y0, strip.y1, "VDD"), det.boxes["res_a"]]
-    # net names for extraction (labels, not ports)
-    names = dict(chain.meta["labels"], det=spine, gate=jog)
-    for net, b in names.items():
-        sh.label(L.LABEL["met1"], net, b.cx, b.cy)
+    jog = riser(g.y0, t0.y1, "gate")
+    for layer in (L.MET1, L.MET2):
+        sh.add(layer, Box(jog.x1, g.y0, g.x0, g.y1), "gate")
+    sh.add(L.MET2, Box(chain.boxes["gate_from"].x0, t0.y0, jog.x0, t0.y1), "gate")
+    # VDD of the chain: its bus (and ring strip) to a riser in the column up into the VDD plate
+    bus = chain.boxes["vdd_bus"]
+    (strip,) = chain.lists["supply_vdd"]
+    sh.add(L.MET1, Box(strip.x1, strip.y0, jog.x0, strip.y1), "VDD")
+    sh.add(L.MET2, Box(bus.x1, bus.y0, jog.x0, bus.y1), "VDD")
+    up = riser(bus.y0, max(bus.y1, vdd_bot + nm(1.0)), "VDD")
+    via2_array(sh, Box(up.x0, max(up.y0, vdd_bot), up.x1, up.y1), "VDD")
+    _net_labels(sh, chain, det=spine, gate=jog)
     # supplies: ring strips and the clamp stripes into the plates
     for strip in det.lists["supply_vss"] + chain.lists["supply_vss"] + arr.lists["supply_vss"]:
         _stack_to_plate(sh, strip, 0, vss_top, "VSS")
-    for strip in vdd_strips:
-        _stack_to_plate(sh, strip, vdd_bot, H, "VDD")
+    _stack_to_plate(sh, det.boxes["res_a"], vdd_bot, H, "VDD")
+    plates = [("VSS", Box(PLATE_INSET, PLATE_INSET, W - PLATE_INSET, vss_top)),
+              ("VDD", Box(PLATE_INSET, vdd_bot, W - PLATE_INSET, H - PLATE_INSET))]
     stripe_top = H - MARGIN
+    stripes = []
     for (role, _, _), st in zip(arr.meta["sd"], arr.lists["sd_stripes"]):
-        if role == "D":
-            if stripe_top > st.y1:
-                ext = Box(st.x0, st.y1, st.x1, stripe_top)
-                sh.add(L.MET1, ext, "VDD")
-                sh.add(L.MET2, ext, "VDD")
-                via1_array(sh, ext, "VDD")
-            region = Box(st.x0, max(st.y0, vdd_bot), st.x1, max(st.y1, stripe_top))
-        else:
-            region = Box(st.x0, st.y0, st.x1, min(st.y1, vss_top))
-        via2_array(sh, region, "VDD" if role == "D" else "VSS", enc=(nm(R.VIA2_M2_ENC), nm(R.VIA2_ENC)))
-    plates = {"VSS": Box(PLATE_INSET, PLATE_INSET, W - PLATE_INSET, vss_top),
-              "VDD": Box(PLATE_INSET, vdd_bot, W - PLATE_INSET, H - PLATE_INSET)}
-    for net, b in plates.items():
+        if role == "D" and stripe_top > st.y1:     # drains up to the top edge, under the whole VDD plate
+            ext = Box(st.x0, st.y1, st.x1, stripe_top)
+            sh.add(L.MET1, ext, "VDD")
+            sh.add(L.MET2, ext, "VDD")
+            via1_array(sh, ext, "VDD")
+            st = st.union(ext)
+        stripes.append((role, st))
+    _stripes_to_plates(sh, stripes, plates)
+    areas = {"detector (R + MOS cap)": det.outer.area_um2, "inverter chain": chain.outer.area_um2,
+             "clamp NMOS": arr.outer.area_um2}
+    return _finish(p, sh, W, H, plates, [arr], [(0, H)], areas, "stacked" if stacked else "side by side")
+
+
+def _control_block(p: ClampParams) -> Part:
+    """Detector | spine | chain side by side, wired, in their own frame (turned a quarter for the
+    folded floorplan). The gate leaves the last stage on T0 beyond the chain's right end; VSS is a
+    met2 strap along both rings' bottom strips; VDD is the chain's bus, joined by a met2 route to the
+    resistor's VDD end."""
+    det = detector_column(p, exits_left=False)
+    det = det.moved(-det.outer.x0, -det.outer.y0)
+    chain = inverter_chain(p)
+    chain = chain.moved(det.outer.x1 + GAP - chain.outer.x0, -chain.outer.y0)
+    sh = Shapes()
+    sh.extend(det.shapes)
+    sh.extend(chain.shapes)
+    spine = _wire_detector(sh, det, chain, det.outer.x1 + GAP // 2)
+    _net_labels(sh, chain, det=spine)
+    t0 = chain.boxes["T0"]
+    exit_x = chain.outer.x1 + nm(0.3) + T0_W
+    sh.add(L.MET2, Box(chain.boxes["gate_from"].x0, t0.y0, exit_x, t0.y1), "gate")
+    strips = det.lists["supply_vss"] + chain.lists["supply_vss"]
+    lo, hi = max(s.y0 for s in strips), min(s.y1 for s in strips)
+    bridge = sh.add(L.MET2, Box(min(s.x0 for s in strips), lo, max(s.x1 for s in strips), hi), "VSS")
+    for s in strips:
+        via1_array(sh, Box(s.x0, lo, s.x1, hi), "VSS")
+    a, bus = det.boxes["res_a"], chain.boxes["vdd_bus"]
+    pad = sh.add(L.MET1, Box(a.x0, a.y0, a.x1, max(a.y1, a.y0 + VIA1_PAD)), "VDD")
+    via1_array(sh, pad, "VDD")
+    top = max(bus.y1, det.outer.y1 + nm(0.3) + VDD_BUS_W)
+    route = [Box(pad.x0, pad.y0, pad.x1, top), Box(pad.x0, top - VDD_BUS_W, bus.x0 + VDD_BUS_W, top),
+             Box(bus.x0, bus.y0, bus.x0 + VDD_BUS_W, top)]
+    for b in route:
+        sh.add(L.MET2, b, "VDD")
+    outer = bbox([det.outer, chain.outer, Box(chain.outer.x1, t0.y0, exit_x, t0.y1), *route])
+    part = Part(sh, outer, {"gate_exit": Box(exit_x - T0_W, t0.y0, exit_x, t0.y1), "vss_bridge": bridge,
+                            "vdd_bus": bus})
+    part.meta["areas"] = {"detector (R + MOS cap)": det.outer.area_um2, "inverter chain": chain.outer.area_um2}
+    return part
+
+
+def _build_folded(p: ClampParams, finger_w: float) -> ClampLayout:
+    """The clamp fingers in p.clamp_rows rows, every other row mirrored, and the control block turned a
+    quarter in a column on their left (chain at the bottom, gate leaving downward, VSS strap on the
+    left, VDD bus on the right); a riser column (met1 + met2) takes the gate to every row's gate strap:
+
+        | det   |  | row 1               |   met3 plates, bottom to top: VDD | VSS | VDD | ..., split at
+        |       |  |== gate bars ========|   the middle of each row; rows 0 and 1 face each other with
+        | chain |  | row 0 (mirrored)    |   their gate bars, so one short riser feeds both (the far row's
+         gate -> riser                       strap was measured to cost 0.25 V of HBM rail peak on R+C)
+
+    When the chain's VDD bus would overlap the bottom (VDD) plate too little (short fingers), the rows turn
+    their gate bars outward instead (plates VSS | VDD | VSS ...) and the controls are lifted until the
+    bus overlaps the first VDD plate."""
+    n_rows = p.clamp_rows
+    row = clamp_array(p, finger_w, p.clamp_fingers // n_rows)
+    ctrl = _control_block(p).turned()
+    riser_x = MARGIN + ctrl.outer.w + RISER_CLEAR
+    arr_x = riser_x + RISER_W + RISER_CLEAR
+    bus = ctrl.boxes["vdd_bus"]
+    need = min(bus.h, nm(10.0))            # overlap of the chain's VDD bus with a VDD plate (via2 only)
+    for facing in (True, False):
+        # rows share the ring side between them (same tap, net and contacts: a mirrored row's side
+        # facing its neighbour is the mirror image of the neighbour's)
+        rows, y = [], MARGIN
+        for k in range(n_rows):
+            part = row.mirrored_y() if (k % 2 == 0) == facing else row
+            part = part.moved(arr_x - part.outer.x0, y - part.outer.y0)
+            rows.append(part)
+            y = part.outer.y1 - TAP_RING_W
+        centres = [r.boxes["diff"].cy for r in rows]
+        dy = MARGIN - ctrl.outer.y0
+        vdd0 = (PLATE_INSET, centres[0] - PLATE_GAP // 2) if facing else \
+            (centres[0] + PLATE_GAP // 2, (centres[1] if n_rows > 1 else 10 ** 9) - PLATE_GAP // 2)
+        if not facing:
+            dy += max(0, vdd0[0] + need - (bus.y1 + dy))
+        if min(bus.y1 + dy, vdd0[1]) - max(bus.y0 + dy, vdd0[0]) >= need:
+            break
+    ctrl = ctrl.moved(MARGIN - ctrl.outer.x0, dy)
+    W = rows[0].outer.x1 + MARGIN
+    H = max(rows[-1].outer.y1, ctrl.outer.y1) + MARGIN
+    plates = []
+    for k in range(n_rows + 1):
+        lo = PLATE_INSET if k == 0 else centres[k - 1] + PLATE_GAP // 2
+        hi = H - PLATE_INSET if k == n_rows else centres[k] - PLATE_GAP // 2
+        plates.append((("VSS", "VDD")[(k + facing) % 2], Box(PLATE_INSET, lo, W - PLATE_INSET, hi)))
+    sh = Shapes()
+    sh.extend(ctrl.shapes)
+    for r in rows:
+        sh.extend(r.shapes)
+    # controls' supplies: the VSS strap (from the bottom edge up into the first VSS plate at least) and
+    # the VDD bus into their plates
+    bridge = ctrl.boxes["vss_bridge"]
+    vss0 = next(pb for net, pb in plates if net == "VSS")
+    bridge = sh.add(L.MET2, Box(bridge.x0, MARGIN, bridge.x1, max(bridge.y1, vss0.y0 + nm(2.0))), "VSS")
+    bus = ctrl.boxes["vdd_bus"]
+    vdd_cuts = 0
+    for net, pb in plates:
+        region = _overlap_y(bridge if net == "VSS" else bus, pb.y0, pb.y1)
+        if region is not None and region.h > 2 * VIA1_PAD:
+            if net == "VSS":
+                _via2_narrow(sh, region, net)
+            else:
+                vdd_cuts += via2_array(sh, region, net)
+    if not vdd_cuts:
+        raise LayoutError("the chain's VDD bus reaches no VDD plate")
+    # gate: from the exit below the chain to a riser beside the rows, into every row's gate strap
+    exit_ = ctrl.boxes["gate_exit"]
+    straps = [r.boxes["gate_strap"] for r in rows]
+    riser = Box(riser_x, min(exit_.y0, *(g.y0 for g in straps)), riser_x + RISER_W,
+                max(exit_.y0 + T0_W, *(g.y1 for g in straps)))
+    for layer in (L.MET1, L.MET2):
+        sh.add(layer, riser, "gate")
+        for g in straps:
+            sh.add(layer, Box(riser.x1, g.y0, g.x0, g.y1), "gate")
+    via1_array(sh, riser, "gate")
+    sh.add(L.MET2, Box(exit_.x0, exit_.y0, riser.x1, exit_.y0 + T0_W), "gate")
+    sh.label(L.LABEL["met1"], "gate", riser.cx, riser.cy)
+    # the rows' ring strips and stripes into the plates
+    for r in rows:
+        for strip in r.lists["supply_vss"]:
+            lo, hi = max(((pb.y0, pb.y1) for net, pb in plates if net == "VSS"),
+                         key=lambda span: min(strip.y1, span[1]) - max(strip.y0, span[0]))
+            _stack_to_plate(sh, strip, lo, hi, "VSS")
+        _stripes_to_plates(sh, [(role, st) for (role, _, _), st in zip(r.meta["sd"], r.lists["sd_stripes"])], plates)
+    # each row counts the vias between the gaps to its neighbours
+    cuts = [MARGIN] + [snap_down((a.outer.y1 + b.outer.y0) // 2) for a, b in zip(rows, rows[1:])] + [H]
+    areas = dict(ctrl.meta["areas"], **{"clamp NMOS": sum(r.outer.area_um2 for r in rows)})
+    return _finish(p, sh, W, H, plates, rows, list(zip(cuts, cuts[1:])), areas, f"folded in {n_rows} rows")
+
+
+def _finish(p: ClampParams, sh: Shapes, W: int, H: int, plates: list[tuple[str, Box]], rows: list[Part],
+            spans: list[tuple[int, int]], areas: dict[str, float], floorplan: str) -> ClampLayout:
+    """Plates and pins, the thick-oxide marker, the boundary, the cell and its ESD budget."""
+    for net, b in plates:
         sh.add(L.MET3, b, net)
         pin(sh, "met3", b, net)
     # one thick-oxide marker over every diffusion, and over the whole N-well (nwell.9)
@@ -504,41 +744,43 @@ def build_clamp(p: ClampParams, layout_clamp_finger_w: float | None = None) -> C
     boundary = sh.add(L.BOUNDARY, Box(0, 0, W, H))
     lib = gdstk.Library(unit=1e-6, precision=1e-9)
     cell = sh.to_cell(lib.new_cell(p.name))
-    budget = esd_budget(arr, sh, vdd_bot, vss_top)
-    areas = {"detector (R + MOS cap)": det.outer.area_um2, "inverter chain": chain.outer.area_um2,
-             "clamp NMOS": arr.outer.area_um2}
+    budget = esd_budget(rows, spans, sh, plates)
+    by_net = {net: [b for n, b in plates if n == net] for net in ("VDD", "VSS")}
+    main = {net: max(bs, key=lambda b: b.area_um2) for net, bs in by_net.items()}
     obs = {"li1": boundary, "met1": boundary, "met2": boundary}
-    return ClampLayout(p, lib, cell, boundary, plates, obs, areas, budget,
-                       "stacked" if stacked else "side by side")
+    return ClampLayout(p, lib, cell, boundary, main, obs, areas, budget, floorplan, by_net)
 
 
-def esd_budget(arr: Part, sh: Shapes, vdd_bot: int, vss_top: int) -> list[StripeBudget]:
-    """Per source/drain stripe of the clamp NMOS: what it must carry and what it has."""
-    stripes = arr.lists["sd_stripes"]
-    nf = sum(a for _, _, a in arr.meta["sd"]) // 2
+def esd_budget(rows: list[Part], spans: list[tuple[int, int]], sh: Shapes,
+               plates: list[tuple[str, Box]]) -> list[StripeBudget]:
+    """Per source/drain stripe of the clamp NMOS (every row; row k counts the vias in y span k): what
+    it must carry and what it has. The stripe carries, along its length, the current of the part of
+    its diffusion that is not under a plate of its own net."""
+    nf = sum(a for r in rows for _, _, a in r.meta["sd"]) // 2
     per_finger = PEAK_CURRENT / nf
-    xs = sorted((b.x0, i) for i, b in enumerate(stripes))
-    counts = {lay: [0] * len(stripes) for lay in (L.VIA1, L.VIA2)}
-    keys = [x for x, _ in xs]
-    for s in sh.items:
-        if s.layer in counts:
-            k = bisect.bisect_right(keys, s.box.x0) - 1
-            if k >= 0:
-                i = xs[k][1]
-                if stripes[i].x0 <= s.box.x0 and s.box.x1 <= stripes[i].x1:
-                    counts[s.layer][i] += 1
     per_um = metal_current_per_um("met1") + metal_current_per_um("met2")
     out = []
-    for i, ((role, licons, adj), st, diff) in enumerate(zip(arr.meta["sd"], stripes, arr.lists["sd_diffs"])):
-        current = per_finger * adj
-        if role == "D":
-            frac = min(1.0, max(0.0, (vdd_bot - diff.y0) / diff.h))
-        else:
-            frac = min(1.0, max(0.0, (diff.y1 - vss_top) / diff.h))
-        out.append(StripeBudget(role, current, current * frac / per_um, um(st.w), licons,
-                                math.ceil(current / CUT_CURRENT["licon"]), counts[L.VIA1][i],
-                                math.ceil(current / CUT_CURRENT["via1"]), counts[L.VIA2][i],
-                                math.ceil(current / CUT_CURRENT["via2"])))
+    for arr, (ylo, yhi) in zip(rows, spans):
+        stripes = arr.lists["sd_stripes"]
+        xs = sorted((b.x0, i) for i, b in enumerate(stripes))
+        keys = [x for x, _ in xs]
+        counts = {lay: [0] * len(stripes) for lay in (L.VIA1, L.VIA2)}
+        for s in sh.items:
+            if s.layer in counts and ylo <= s.box.y0 and s.box.y1 <= yhi:
+                k = bisect.bisect_right(keys, s.box.x0) - 1
+                if k >= 0:
+                    i = xs[k][1]
+                    if stripes[i].x0 <= s.box.x0 and s.box.x1 <= stripes[i].x1:
+                        counts[s.layer][i] += 1
+        for i, ((role, licons, adj), st, diff) in enumerate(zip(arr.meta["sd"], stripes, arr.lists["sd_diffs"])):
+            current = per_finger * adj
+            net = "VDD" if role == "D" else "VSS"
+            own = sum(max(0, min(diff.y1, pb.y1) - max(diff.y0, pb.y0)) for n, pb in plates if n == net)
+            frac = min(1.0, max(0.0, 1.0 - own / diff.h))
+            out.append(StripeBudget(role, current, current * frac / per_um, um(st.w), licons,
+                                    math.ceil(current / CUT_CURRENT["licon"]), counts[L.VIA1][i],
+                                    math.ceil(current / CUT_CURRENT["via1"]), counts[L.VIA2][i],
+                                    math.ceil(current / CUT_CURRENT["via2"])))
     return out
 
 
@@ -560,6 +802,6 @@ def clamp_lef(p: ClampParams, layout: ClampLayout | None = None) -> str:
     """LEF abstract of the clamp: CLASS BLOCK, SIZE of the boundary, VDD/VSS power pins on met3,
     OBS on li1, met1 and met2."""
     lay = layout or build_clamp(p)
-    pins = {"VDD": lef.Pin("INOUT", "POWER", [("met3", lay.pins["VDD"])]),
-            "VSS": lef.Pin("INOUT", "GROUND", [("met3", lay.pins["VSS"])])}
+    pins = {"VDD": lef.Pin("INOUT", "POWER", [("met3", b) for b in lay.plates["VDD"]]),
+            "VSS": lef.Pin("INOUT", "GROUND", [("met3", b) for b in lay.plates["VSS"]])}
     return lef.macro(p.name, lay.boundary, pins, lay.obstructions)

@@ -47,6 +47,9 @@ class ClampParams:
     clamp_finger_w: float = param(50.0, lo=2.0, hi=50.0, grid=GRID, unit="um")
     clamp_fingers: int = param(88, lo=2, hi=200)
     clamp_l: float = param(1.0, lo=0.5, hi=2.0, grid=GRID, unit="um")
+    # Rows the clamp NMOS fingers are folded into (the same device: clamp_fingers / clamp_rows fingers
+    # of clamp_finger_w per row): 1 gives a long flat cell, 2 a near-square one (layout docstring).
+    clamp_rows: int = param(1, lo=1, hi=4)
     # Planted fault of the EFT paper's Fig. 2(c): NMOS+PMOS regenerative feedback. Never in a product.
     fault_feedback: bool = param(False)
     # Widths of that fault's pair (docs/hand-analysis.md section 2.8): MPFB must out-drive the first
@@ -59,6 +62,10 @@ class ClampParams:
         if self.clamp_fingers % 2:
             raise ParamError(f"{where}clamp_fingers = {self.clamp_fingers}: must be even (drains shared "
                              "between finger pairs, sources on both outer edges); allowed: even 2 to 200")
+        if self.clamp_fingers % (2 * self.clamp_rows):
+            raise ParamError(f"{where}clamp_rows = {self.clamp_rows}: clamp_fingers = {self.clamp_fingers} must "
+                             "split into rows of an even finger count; allowed: clamp_rows from 1 to 4 dividing "
+                             "clamp_fingers / 2")
         widest = max(self.inv_wn, self.inv_wp) * self.inv_taper ** (self.inv_stages - 1)
         if widest > 400.0:
             raise ParamError(f"{where}inv_wp * inv_taper**(inv_stages-1) = {widest:g} um: the last inverter "

@@ -1,0 +1,4 @@
+# expect: clamp_3v3.clamp_rows
+[clamp_3v3]
+clamp_fingers = 90
+clamp_rows = 2
