@@ -84,6 +84,19 @@ def test_pins_are_met3_plates_with_labels(variant):
     assert all(lay.pins[net] in lay.plates[net] for net in ("VDD", "VSS"))
 
 
+def test_plates_of_a_net_are_joined_in_met3(variant):
+    """Every VSS plate and every VDD plate is one met3 shape with the others of its net (folded rows: the
+    spines), so the tile's rail on one plate reaches them all. Magic merges same-named ports in
+    extraction, so LVS alone would not see an unjoined plate."""
+    _, lay = variant
+    met3 = [gdstk.Polygon(pts) for ld, pts in _polygons(lay.cell) if ld == (70, 20)]
+    merged = gdstk.boolean(met3, [], "or")
+    assert len(merged) == 2
+    for net, plates in lay.plates.items():
+        centres = [(b.cx / 1000, b.cy / 1000) for b in plates]
+        assert len({k for k, m in enumerate(merged) for c in centres if m.contain(c)}) == 1, net
+
+
 def test_hvi_covers_every_diffusion_and_the_well(variant):
     _, lay = variant
     hvi = [pts for ld, pts in _polygons(lay.cell) if ld == (75, 20)]

@@ -643,68 +643,78 @@ def _control_block(p: ClampParams) -> Part:
 
 
 def _build_folded(p: ClampParams, finger_w: float) -> ClampLayout:
-    """The clamp fingers in p.clamp_rows rows, every other row mirrored, and the control block turned a
-    quarter in a column on their left (chain at the bottom, gate leaving downward, VSS strap on the
-    left, VDD bus on the right); a riser column (met1 + met2) takes the gate to every row's gate strap:
+    """The clamp fingers in p.clamp_rows rows, every other row mirrored (gate bars outward, rows sharing
+    the ring side between them), and the control block turned a quarter in a column on their left
+    (chain at the bottom, gate leaving downward, VSS strap on the left, VDD bus on the right); a riser
+    column (met1 + met2) takes the gate to every row's gate strap:
 
-        | det   |  | row 1               |   met3 plates, bottom to top: VDD | VSS | VDD | ..., split at
-        |       |  |== gate bars ========|   the middle of each row; rows 0 and 1 face each other with
-        | chain |  | row 0 (mirrored)    |   their gate bars, so one short riser feeds both (the far row's
-         gate -> riser                       strap was measured to cost 0.25 V of HBM rail peak on R+C)
+        |VSS|  det  |  | row 1 (mirrored)  |    met3: N + 1 plates, VSS | VDD | VSS ... from the bottom,
+        |spi|-------|  |-------------------|    split at the middle of each row; the VSS plates joined by a
+        |ne | chain |  | row 0             |    spine over the control column, the VDD plates (3+ rows) by
+               gate -> riser                    one beyond the rows' right end
 
-    When the chain's VDD bus would overlap the bottom (VDD) plate too little (short fingers), the rows turn
-    their gate bars outward instead (plates VSS | VDD | VSS ...) and the controls are lifted until the
-    bus overlaps the first VDD plate."""
+    The spines are sized for the current of every plate of their net but the largest (where the tile's
+    rail lands): 0.67 A, 16 um of met3, for two rows. The controls are lifted when the chain's VDD bus
+    would overlap the first VDD plate too little (it reaches it by via2 alone)."""
     n_rows = p.clamp_rows
     row = clamp_array(p, finger_w, p.clamp_fingers // n_rows)
     ctrl = _control_block(p).turned()
-    riser_x = MARGIN + ctrl.outer.w + RISER_CLEAR
-    arr_x = riser_x + RISER_W + RISER_CLEAR
+    # the share of the clamp current each plate collects: half a row at the ends, a row inside
+    shares = [(1 if k in (0, n_rows) else 2) / (2 * n_rows) for k in range(n_rows + 1)]
+    nets = [("VSS", "VDD")[k % 2] for k in range(n_rows + 1)]
+
+    def spine_w(net: str) -> int:
+        mine = [sh_ for sh_, n in zip(shares, nets) if n == net]
+        amps = PEAK_CURRENT * (sum(mine) - max(mine))
+        return snap_up(math.ceil(amps / metal_current_per_um("met3") * 1000)) if amps > 0 else 0
+    vss_spine_w, vdd_spine_w = spine_w("VSS"), spine_w("VDD")
+    vdd_x0 = PLATE_INSET + vss_spine_w + PLATE_GAP     # where the VDD plates start
     bus = ctrl.boxes["vdd_bus"]
-    need = min(bus.h, nm(10.0))            # overlap of the chain's VDD bus with a VDD plate (via2 only)
-    for facing in (True, False):
-        # rows share the ring side between them (same tap, net and contacts: a mirrored row's side
-        # facing its neighbour is the mirror image of the neighbour's)
-        rows, y = [], MARGIN
-        for k in range(n_rows):
-            part = row.mirrored_y() if (k % 2 == 0) == facing else row
-            part = part.moved(arr_x - part.outer.x0, y - part.outer.y0)
-            rows.append(part)
-            y = part.outer.y1 - TAP_RING_W
-        centres = [r.boxes["diff"].cy for r in rows]
-        dy = MARGIN - ctrl.outer.y0
-        vdd0 = (PLATE_INSET, centres[0] - PLATE_GAP // 2) if facing else \
-            (centres[0] + PLATE_GAP // 2, (centres[1] if n_rows > 1 else 10 ** 9) - PLATE_GAP // 2)
-        if not facing:
-            dy += max(0, vdd0[0] + need - (bus.y1 + dy))
-        if min(bus.y1 + dy, vdd0[1]) - max(bus.y0 + dy, vdd0[0]) >= need:
-            break
-    ctrl = ctrl.moved(MARGIN - ctrl.outer.x0, dy)
-    W = rows[0].outer.x1 + MARGIN
+    shift = max(0, vdd_x0 - (MARGIN + bus.x0 - ctrl.outer.x0))
+    ctrl = ctrl.moved(MARGIN + shift - ctrl.outer.x0, 0)
+    riser_x = ctrl.outer.x1 + RISER_CLEAR
+    arr_x = riser_x + RISER_W + RISER_CLEAR
+    rows, y = [], MARGIN
+    for k in range(n_rows):
+        part = row if k % 2 == 0 else row.mirrored_y()
+        part = part.moved(arr_x - part.outer.x0, y - part.outer.y0)
+        rows.append(part)
+        y = part.outer.y1 - TAP_RING_W      # the same tap, net and contacts as the neighbour's side
+    centres = [r.boxes["diff"].cy for r in rows]
+    bus = ctrl.boxes["vdd_bus"]
+    need = min(bus.h, nm(10.0))
+    vdd0 = centres[0] + PLATE_GAP // 2
+    ctrl = ctrl.moved(0, MARGIN - ctrl.outer.y0 + max(0, vdd0 + need - (bus.y1 + MARGIN - ctrl.outer.y0)))
+    array_x1 = rows[0].outer.x1 + MARGIN - PLATE_INSET
+    W = rows[0].outer.x1 + MARGIN + (PLATE_GAP + vdd_spine_w if vdd_spine_w else 0)
     H = max(rows[-1].outer.y1, ctrl.outer.y1) + MARGIN
+    spines = {"VSS": Box(PLATE_INSET, PLATE_INSET, PLATE_INSET + vss_spine_w, H - PLATE_INSET)}
+    if vdd_spine_w:
+        spines["VDD"] = Box(W - PLATE_INSET - vdd_spine_w, PLATE_INSET, W - PLATE_INSET, H - PLATE_INSET)
     plates = []
-    for k in range(n_rows + 1):
+    for k, net in enumerate(nets):
         lo = PLATE_INSET if k == 0 else centres[k - 1] + PLATE_GAP // 2
         hi = H - PLATE_INSET if k == n_rows else centres[k] - PLATE_GAP // 2
-        plates.append((("VSS", "VDD")[(k + facing) % 2], Box(PLATE_INSET, lo, W - PLATE_INSET, hi)))
+        x0 = PLATE_INSET if net == "VSS" else vdd_x0
+        x1 = W - PLATE_INSET if net == "VDD" or not vdd_spine_w else array_x1
+        plates.append((net, Box(x0, lo, x1, hi)))
     sh = Shapes()
     sh.extend(ctrl.shapes)
     for r in rows:
         sh.extend(r.shapes)
-    # controls' supplies: the VSS strap (from the bottom edge up into the first VSS plate at least) and
-    # the VDD bus into their plates
+    for net, b in spines.items():
+        sh.add(L.MET3, b, net)
+    # controls' supplies: the VSS strap under the VSS spine, the VDD bus into the VDD plates
     bridge = ctrl.boxes["vss_bridge"]
-    vss0 = next(pb for net, pb in plates if net == "VSS")
-    bridge = sh.add(L.MET2, Box(bridge.x0, MARGIN, bridge.x1, max(bridge.y1, vss0.y0 + nm(2.0))), "VSS")
+    if bridge.x1 > spines["VSS"].x1 - nm(R.VIA2_ENC):
+        raise LayoutError(f"the controls' VSS strap {bridge} is not under the VSS spine {spines['VSS']}")
+    _via2_narrow(sh, _overlap_y(bridge, PLATE_INSET, H - PLATE_INSET), "VSS")
     bus = ctrl.boxes["vdd_bus"]
     vdd_cuts = 0
     for net, pb in plates:
-        region = _overlap_y(bridge if net == "VSS" else bus, pb.y0, pb.y1)
+        region = _overlap_y(bus, pb.y0, pb.y1) if net == "VDD" and pb.x0 <= bus.x0 else None
         if region is not None and region.h > 2 * VIA1_PAD:
-            if net == "VSS":
-                _via2_narrow(sh, region, net)
-            else:
-                vdd_cuts += via2_array(sh, region, net)
+            vdd_cuts += via2_array(sh, region, net)
     if not vdd_cuts:
         raise LayoutError("the chain's VDD bus reaches no VDD plate")
     # gate: from the exit below the chain to a riser beside the rows, into every row's gate strap

@@ -308,17 +308,49 @@ degree 16. Result: 20,175 resistors on 2,252 nodes, and 729 capacitors.
   KLU solver; without KLU it is 7×. So CI's quick form keeps the C-only view, and the full form uses
   the reduced R+C view.
 
-**Finding on the R+C view (open).** At tt, the HBM +2 kV rail peaks at **5.36 V** (gear and KLU; trap
-gave 5.40 V) against 4.06 V on the C-only and schematic views. The peak comes 0.58 ns into the edge,
-before the clamp is fully on.
-- Shorting the gate net alone brings it to 5.07 V.
-- Shorting VDD and VSS alone also brings it to 5.07 V.
-- Shorting VDD, VSS and gate gives 4.72 V; shorting every net gives 4.06 V.
+**Where the R+C view lost its margin, and the fix [sim].** On main's layout the HBM +2 kV rail peaked at
+**5.36 V** at tt on the R+C view (gear and KLU; trap 5.40 V) against 4.06 V on the C-only and schematic
+views, 0.58 ns into the edge, before the clamp is fully on. Measurements on that reduced R network
+(static: effective resistance between device terminals with the driving terminals shorted; dynamic: the
+same HBM deck with one net's resistors set to 0.1 mΩ):
 
-The distributed resistance of the chain and the gate thus delays turn-on by a fraction of a
-nanosecond, and the HBM edge charges the rail past 5 V in that time. On the R+C view the full form therefore fails
-`clamp_stress_vdd` (measured on that HBM deck at tt; the other corners were not run) until the layout strengthens the gate and chain wiring (both-end
-poly straps on the clamp fingers, wider chain tracks).
+| net | what | main's layout | now (one row) | folded in 2 rows |
+|---|---|---|---|---|
+| gate | last stage's drains to the 88 finger gates, all fingers sharing equally | 42.6 Ω | 19.1 Ω | 20.5 Ω |
+| gate | of that, each finger's own poly (Magic puts the gate terminal mid-finger: 1.25 kΩ per 50 um finger) | 14.2 Ω | 14.2 Ω | 14.2 Ω |
+| VDD | VDD pin to the last stage's PMOS sources | 18.5 Ω | 3.3 Ω | 2.3 Ω |
+| VDD | VDD pin to the clamp drains | 0.077 Ω | 0.077 Ω | 0.051 Ω |
+| VSS | VSS pin to the clamp sources | 0.092 Ω | 0.092 Ω | 0.053 Ω |
+
+- Main's layout, dynamic: gate net shorted 5.07 V; VDD and VSS shorted 5.07 V; VDD, VSS and gate 4.72 V;
+  every net 4.06 V. So the resistance was in the gate distribution (the 0.3 um li gate bars of the inverters
+  fed from one end, a 0.32 um met2 track and a met1 jog to the gate strap) and in the chain's VDD feed
+  (one met1 strip from the far end of the PMOS ring), not in the clamp's source/drain straps
+  (0.17 Ω together: 0.22 V at 1.33 A).
+- The fix (blockade/clamp/layout.py): a met2 strap along every inverter gate bar, via1 to a pad over each
+  source; the chain's output track T0 1.0 um wide; the gate jog and the chain's VDD riser 2 um of met1 + met2
+  in their own column; a 2 um met2 bus over the chain's VDD ring strip; a 1.5 um met1 + met2 strap under the
+  clamp NMOS gate bar. Main's layout also placed the chain's net labels in the chain's own frame, so
+  `inv1`/`inv2` came out as unnamed nets; they are now on the input straps.
+- Now, one row, tt HBM +2 kV: **4.40 V** on the R+C view (the row's full form, three corners in the table
+  below), 4.06 V C-only. What is left is mostly the finger poly: with the gate-finger resistors set to zero the
+  peak falls by about 0.09 V (measured on the one-row layout before the label fix). A gate contact at both ends
+  of every finger would quarter it; it needs the tap columns (which hang from the ring side opposite the gate
+  bar) rebuilt, and is not done.
+
+**Folded clamp NMOS (`clamp_rows`) [sim].** The same 88 × 50 um fingers in two rows of 44 (every other row
+mirrored, gate bars outward, the rows sharing the ring side between them), the detector and chain turned a
+quarter in a 22 um column on their left: 86.59 × 106.64 um = **9234 um² (0.0092 mm², 66 um² or 0.7 % under
+0.0093)** against 177.75 × 53.99 um = 9597 um² in one row. Three met3 plates, VSS | VDD | VSS; the two VSS
+plates are joined by a 16 um met3 spine over the control column (0.67 A, the current of the plate the tile's
+rail does not land on, at 42 mA/um). Magic merges same-named ports when it extracts, so without the spine LVS
+passed while one plate hung on nothing inside the cell: a test now checks that each net's plates are one met3
+shape. The source/drain paths shorten (pins to clamp drains and sources 0.051 + 0.053 Ω against 0.077 + 0.092
+Ω) while the gate reaches the far row over a 100 um riser. tt HBM +2 kV on the R+C view: **4.45 V** (one row
+4.40 V), 4.06 V C-only. Recommended default: 2 rows (0.04 V of the 0.6 V stress margin buys the area within the tile's share and a near-square cell for the
+tile's 140 um row). It stays at 1 in ClampParams until the tile takes it: the tile stitches its met5 rail to
+one clamp plate with via stacks at a 12 um pitch along the plate's width, and over an 86.6 um wide plate
+that gives 28 via4 where 1.33 A needs 42 (an 8 um pitch gives 44; checked on the stand-in tile).
 
 ## 3. Trim interface
 
