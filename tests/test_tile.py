@@ -114,8 +114,9 @@ def test_rails_are_the_supply_pins_over_their_clamps(default_tile):
 def test_stress_budget_holds_and_can_fail(default_tile, standin_tile):
     for lay in (default_tile, standin_tile):
         assert lay.budget and all(b.ok for b in lay.budget), [b.text() for b in lay.budget if not b.ok]
-    ground = [b for b in standin_tile.budget if b.what.startswith("VSSA rail beyond")]
-    assert ground and ground[0].current == power.PEAK_CURRENT and ground[0].capacity >= power.PEAK_CURRENT
+    # the ground rail carries the whole pulse, over its clamp and beyond it where the floorplan leaves room
+    ground = [b for b in standin_tile.budget if b.what.startswith(("VSSA rail beyond", "VSSA rail over"))]
+    assert ground and all(b.current == power.PEAK_CURRENT and b.capacity >= power.PEAK_CURRENT for b in ground)
     # a stand-in whose supply pin is too small for the via3 its current needs is reported
     small = dataclasses.replace(sb.BANDGAP, name="sb_small", pad=3.0)
     lay = assemble.build_tile(TP, blocks.instances(TP) + [sb.instance(small)])
