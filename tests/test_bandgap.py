@@ -82,21 +82,20 @@ def test_analysis_helpers():
 
 
 def test_monte_carlo_tc_lines_are_read_and_checked(tmp_path):
-    """The Monte Carlo TC deck's echo lines (dc sweeps up and down from 25 C, the 27 C point) give one
-    box TC per seed; a seed with a non-physical point is reported, not measured."""
-    up = [t for t in TEMPS if t >= 25 and t != 27]
-    down = sorted((t for t in TEMPS if t <= 25), reverse=True)
+    """The Monte Carlo TC deck's echo lines (dc sweeps from 25 C and from -40 C up, the 27 C point) give
+    one box TC per seed; a seed with a non-physical point is reported, not measured."""
+    halves = [[t for t in TEMPS if t >= 25 and t != 27], [t for t in TEMPS if t <= 25]]
     lines = []
     for seed, jump in ((1, 0.0), (2, 0.5)):
         vref = lambda t: 1.2 + 1e-6 * (t - 27) ** 2 + (jump if t == 125 else 0.0)
         lines.append(f"seed={seed} pt 27 {vref(27)} 0.7 0.7")
-        for tag, ts in (("up", up), ("down", down)):
-            lines.append(f"seed={seed} {tag} 0 " + " ".join(str(vref(t)) for t in ts))
-            lines += [f"seed={seed} {tag} {k} " + " ".join("0.7" for _ in ts) for k in (1, 2)]
+        for ts in halves:
+            lines.append(f"seed={seed} from{ts[0]:g} 0 " + " ".join(str(vref(t)) for t in ts))
+            lines += [f"seed={seed} from{ts[0]:g} {k} " + " ".join("0.7" for _ in ts) for k in (1, 2)]
     path = tmp_path / "mc_tc.txt"
     path.write_text("\n".join(lines) + "\n")
     good, bad = _parse_mc_tc(path)
-    temps = sorted(set(up) | set(down) | {27.0})
+    temps = sorted(set(halves[0]) | set(halves[1]) | {27.0})
     assert good.keys() == {1} and good[1] == pytest.approx(box_tc(temps, [1.2 + 1e-6 * (t - 27) ** 2 for t in temps]))
     assert len(bad) == 1 and bad[0].startswith("seed 2")
 
@@ -138,9 +137,10 @@ def test_layout_views_and_area():
     boxes = sorted((box for _, box in lay.pins.values()), key=lambda b: b.x0)
     assert all(box.y1 > lay.boundary.y1 - 1000 for box in boxes)
     assert all(a.x1 + 2000 <= b.x0 for a, b in zip(boxes, boxes[1:]))
-    # Tile budget: 0.06 mm2 with two clamps of about 0.0093 mm2; the bandgap aims at 0.012 mm2 and is
-    # 0.0169 mm2 now (docs/hand-analysis.md section 5): this guards against growth beyond that.
-    assert lay.area_um2 < 17500, lay.area_um2
+    # Tile budget: 0.06 mm2 with two clamps of about 0.0093 mm2; the bandgap aimed at 0.012-0.015 mm2 and
+    # is 0.01655 mm2 (docs/hand-analysis.md section 4, what bounds it): this guards against growth.
+    assert lay.area_um2 < 16600, lay.area_um2
+    assert lay.boundary.h <= 140_000, "the tile's row is about 140 um tall"
 
 
 # ------------------------------------------------------------------------------- layout and LVS

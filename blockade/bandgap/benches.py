@@ -57,6 +57,10 @@ MC_DECKS = 2                 # the seeds run in this many decks (each deck loads
 # Plausibility window of a converged DC point (see module doc); wide, only to catch non-physical solutions.
 VREF_OK = (0.9, 1.5)
 DV_OK = 5e-3
+# Monte Carlo runs hold VA - VB at the amplifier's own offset (seed 26 of the extracted view: -5.6 mV
+# at every temperature, VREF +4.5 % before trim; 1 mV of offset moves VREF by 0.67 %): their check
+# allows what the trim range could correct, and still rejects the hundreds of mV of a wrong solution.
+DV_OK_MC = 20e-3
 # tc row: -40 to 125 C in 5 C steps, and 27 C (the nominal point of the bg_iq row)
 TEMPS = sorted({T_LO + 5.0 * k for k in range(int((T_HI - T_LO) / 5) + 1)} | {T_NOM})
 TEMP_JUMP = 3e-3    # V between neighbouring points (the design moves about 0.15 mV per C at most)
@@ -69,11 +73,19 @@ NODESET = {"PG": lambda vdd: vdd - 1.6, "TAIL": lambda vdd: vdd - 1.2, "NG": lam
            "ST": lambda vdd: 0.0, "VTOP": lambda vdd: 1.29}
 
 
-# Temperature decks by attempt: (method, OPTION_SETS index).
+# Temperature decks by attempt: (method, OPTION_SETS index). The dc continuation runs upwards in two
+# halves, from 25 C and from -40 C (a fresh operating point there from the .nodeset hints): run
+# downwards from 25 C it hopped to a non-physical solution (VREF -0.7 V) at -35 or -40 C in some decks
+# (tt 3.0 V schematic, ss 3.0 V extracted) whatever the solver settings, and each such deck went round
+# again; upwards it passed at all five corners, both supplies, both views (measured).
 TEMP_METHODS = (("dc", 0), ("op", 0), ("op", 2))
-# Start-up decks by attempt: OPTION_SETS index. reltol 1e-4 first: the settling time moved by 0.2 us
-# of 7 us against reltol 1e-5 (measured, tt, 1 us ramp) at half the run time.
-STARTUP_OPTIONS = (1, 0, 2)
+TEMP_SPLIT = T_LO + 5.0 * round((T_NOM - T_LO) / 5.0 - 0.5)       # the grid point below 27 C
+TEMP_HALVES = ((TEMP_SPLIT, T_HI), (T_LO, TEMP_SPLIT))
+# Start-up decks by attempt: OPTION_SETS index, by ramp. 1 us ramp: reltol 1e-4 first (the settling
+# time moved by 0.2 us of 7 us against reltol 1e-5, at half the run time). 1 ms ramp: reltol 1e-5
+# first: with 1e-4 it ended on a non-physical point at ff (VREF 2.84 V) after twice the run time.
+STARTUP_OPTIONS = {"fast": (1, 0, 2), "slow": (0, 1, 2)}
+SLOW_RAMP = 100e-6
 
 # Solver settings, tried in order for a deck whose points fail the check (see module doc).
 OPTION_SETS = (
@@ -159,9 +171,10 @@ def code_deck(cell: str, include: Path, corner: Corner, vdd: float, nodeset: boo
 
 def temp_deck(cell: str, include: Path, corner: Corner, code: int, vdd: float, nodeset: bool,
               attempt: int = 0) -> str:
-    """One DUT at the typical trim code over TEMPS. First attempt: dc temp continuation from 25 C up
-    and down in 5 C steps (fast) and an operating point at 27 C; later attempts (when a point fails
-    the check): a fresh operating point at every temperature from the .nodeset hints."""
+    """One DUT at the typical trim code over TEMPS. First attempt: dc temp continuations in 5 C steps,
+    from 25 C up to 125 C and from -40 C up to 25 C (fast), and an operating point at 27 C; later
+    attempts (when a point fails the check): a fresh operating point at every temperature from the
+    .nodeset hints."""
     method, options = TEMP_METHODS[attempt]
     lines = [_head(f"bandgap temperature sweep {corner.label(vdd)} code {code}", corner, include, options)]
     tag = "0"
@@ -175,12 +188,11 @@ def temp_deck(cell: str, include: Path, corner: Corner, code: int, vdd: float, n
     point = f'echo "$t $&v(vref{tag}) $&i(vdd{tag}) $&{va} $&{vb}" >> {{name}}.txt'
     ctl = [".control", "shell rm -f {name}.txt"]
     if method == "dc":
-        start = T_LO + 5.0 * round((T_NOM - T_LO) / 5.0 - 0.5)          # the grid point below 27 C
         vecs = f"v(vref{tag}) i(vdd{tag}) {va} {vb}"
-        ctl += ["set wr_singlescale", "set appendwrite",
-                f"dc temp {start:g} {T_HI:g} 5", f"wrdata {{name}}.txt {vecs}",
-                f"dc temp {start:g} {T_LO:g} -5", f"wrdata {{name}}.txt {vecs}",
-                f"set t = {T_NOM:g}", f"option temp={T_NOM:g}", "op", point]
+        ctl += ["set wr_singlescale", "set appendwrite"]
+        for lo, hi in TEMP_HALVES:
+            ctl += [f"dc temp {lo:g} {hi:g} 5", f"wrdata {{name}}.txt {vecs}"]
+        ctl += [f"set t = {T_NOM:g}", f"option temp={T_NOM:g}", "op", point]
     else:
         ctl += [f"foreach t {' '.join(f'{t:g}' for t in TEMPS)}", "option temp=$t", "op", point, "destroy all", "end"]
     return "\n".join(lines + ctl + [".endc", ".end", ""])
@@ -213,9 +225,10 @@ def psrr_deck(cell: str, include: Path, corner: Corner, code: int, vdds: tuple[f
 def startup_deck(cell: str, include: Path, corner: Corner, code: int, cases: list[tuple[float, float]],
                  nodeset: bool, attempt: int = 0) -> str:
     """One DUT per (ramp time, final supply); each supply ramps from 0 V (every node starts at 0)."""
-    lines = [_head(f"bandgap start-up {corner.key} code {code}", corner, include, STARTUP_OPTIONS[attempt])]
-    vecs = []
     tr_max = max(tr for tr, _ in cases)
+    options = STARTUP_OPTIONS["slow" if tr_max >= SLOW_RAMP else "fast"][attempt]
+    lines = [_head(f"bandgap start-up {corner.key} code {code}", corner, include, options)]
+    vecs = []
     tstop = tr_max + SETTLE_WINDOW
     tmax = max(1e-6, tr_max / 200.0)        # the time step control resolves the edges; this only caps it
     for i, (tr, vdd) in enumerate(cases):
@@ -252,8 +265,9 @@ def mc_deck(cell: str, include: Path, seeds: list[int], vdd: float, attempt: int
 
 def mc_tc_deck(cell: str, include: Path, seeds: list[int], code: int, vdd: float, attempt: int = 0) -> str:
     """Mismatch + process as mc_deck; per seed the temperature sweep of temp_deck at `code` (the
-    typical trim code, as the tc row). Attempt 0: dc temp continuation from 25 C up and down, one
-    line per direction and vector; later attempts: a fresh operating point per temperature."""
+    typical trim code, as the tc row). Attempt 0: the dc temp continuations of TEMP_HALVES, one line
+    per half and vector (tagged with the half's start); later attempts: a fresh operating point per
+    temperature."""
     method, options = TEMP_METHODS[attempt]
     lines = [f"* bandgap Monte Carlo temperature sweeps, {len(seeds)} seeds, code {code}", lib_include("mc"),
              ".param MC_MM_SWITCH=1", f'.include "{include}"', OPTION_SETS[options], f"VDD vdd 0 {vdd}"]
@@ -261,11 +275,10 @@ def mc_tc_deck(cell: str, include: Path, seeds: list[int], code: int, vdd: float
     lines += src + [_dut("1", "vdd", "vref", bits, cell), _nodeset("1", vdd)]
     vecs = ("v(vref)", "v(x1.va)", "v(x1.vb)")
     if method == "dc":
-        start = T_LO + 5.0 * round((T_NOM - T_LO) / 5.0 - 0.5)
         body = [f"option temp={T_NOM:g}", "op", f'echo "seed={{seed}} pt {T_NOM:g} ' + " ".join(f"$&{v}" for v in vecs) + '" >> {outfile}']
-        for tag, stop, step in (("up", T_HI, 5), ("down", T_LO, -5)):
-            body.append(f"dc temp {start:g} {stop:g} {step:g}")
-            body += [f'echo "seed={{seed}} {tag} {k} $&{v}" >> {{outfile}}' for k, v in enumerate(vecs)]
+        for lo, hi in TEMP_HALVES:
+            body.append(f"dc temp {lo:g} {hi:g} 5")
+            body += [f'echo "seed={{seed}} from{lo:g} {k} $&{v}" >> {{outfile}}' for k, v in enumerate(vecs)]
     else:
         body = [f"foreach t {' '.join(f'{t:g}' for t in TEMPS)}", "option temp=$t", "op",
                 'echo "seed={seed} pt $t ' + " ".join(f"$&{v}" for v in vecs) + '" >> {outfile}', "end"]
@@ -275,7 +288,7 @@ def mc_tc_deck(cell: str, include: Path, seeds: list[int], code: int, vdd: float
 # --------------------------------------------------------------------------------------- analysis
 
 def _check_points(what: str, vref: list[float], iq: list[float] | None, dv: list[float] | None,
-                  max_jump: float | None = None) -> None:
+                  max_jump: float | None = None, dv_max: float = DV_OK) -> None:
     """Reject a non-physical DC point; max_jump: largest plausible VREF change between neighbouring points."""
     if max_jump is not None:
         for k in range(1, len(vref)):
@@ -288,7 +301,7 @@ def _check_points(what: str, vref: list[float], iq: list[float] | None, dv: list
             bad.append(f"VREF {v:.4g} V")
         if iq is not None and not IQ_OK[0] < iq[k] < IQ_OK[1]:
             bad.append(f"Iq {iq[k]:.3g} A")
-        if dv is not None and abs(dv[k]) > DV_OK:
+        if dv is not None and abs(dv[k]) > dv_max:
             bad.append(f"VA-VB {dv[k]:.3g} V")
         if bad:
             raise BenchError(f"{what}: point {k} is not a physical operating point ({', '.join(bad)}); "
@@ -666,26 +679,26 @@ def _parse_mc_tc(path: Path) -> tuple[dict[int, float], list[str]]:
             pts.setdefault(seed, {})[float(toks[2])] = tuple(float(x) for x in toks[3:6])
         else:
             sweeps[(seed, toks[1], int(toks[2]))] = [float(x) for x in toks[3:]]
-    start = T_LO + 5.0 * round((T_NOM - T_LO) / 5.0 - 0.5)
     for (seed, tag, k), v in sweeps.items():
         if k != 0:
             continue
-        step = 5.0 if tag == "up" else -5.0
+        start = float(tag[len("from"):])
         for i, vref in enumerate(v):
             vecs = [sweeps.get((seed, tag, j), []) for j in (1, 2)]
             if all(len(x) == len(v) for x in vecs):
-                pts.setdefault(seed, {})[start + step * i] = (vref, vecs[0][i], vecs[1][i])
+                pts.setdefault(seed, {})[start + 5.0 * i] = (vref, vecs[0][i], vecs[1][i])
     good, bad = {}, []
     for seed, by_t in sorted(pts.items()):
         temps = sorted(by_t)
         try:
             if [round(t, 3) for t in temps] != [round(t, 3) for t in TEMPS]:
-                raise BenchError(f"{len(temps)} of {len(TEMPS)} temperatures")
+                raise BenchError(f"seed {seed}: {len(temps)} of {len(TEMPS)} temperatures")
             v = [by_t[t][0] for t in temps]
-            _check_points(f"seed {seed}", v, None, [by_t[t][1] - by_t[t][2] for t in temps], max_jump=TEMP_JUMP)
+            _check_points(f"seed {seed}", v, None, [by_t[t][1] - by_t[t][2] for t in temps], max_jump=TEMP_JUMP,
+                          dv_max=DV_OK_MC)
             good[seed] = box_tc(temps, v)
         except BenchError as exc:
-            bad.append(f"seed {seed}: {exc}")
+            bad.append(str(exc))
     return good, bad
 
 

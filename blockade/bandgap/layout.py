@@ -13,8 +13,8 @@ Parts (each in its own guard ring):
 Floorplan: the lower band (PNP, resistors, trim, NMOS stacks) with terminals on its top edge, one
 routing channel (met2 tracks, met1 stubs; layout.channel), the upper band (PMOS stacks, mirrored
 so their terminals face the channel). VSS: a met3 sheet over the block (the MIM bottom plate too),
-reached from every VSS ring strip by via stacks; VDD: a met2 strap along the top over the PMOS
-rings. Signal pins on met2 at the left edge.
+reached from every VSS ring strip by via stacks; VDD: a channel track like every other net. Pins:
+met3 pads side by side on the top edge, each on a riser from its channel track (_top_pins).
 """
 from __future__ import annotations
 
@@ -234,8 +234,10 @@ def mos_parts(p: BandgapParams) -> tuple[list[Part], list[Part], list[Part]]:
             gates += [(f"TRIM{b}", p.inv_l)] * 2
         return stack.StackSpec(tuple(gates), (stack.Island(w / 2, tuple(regions)),))
 
-    over_pnp = [stack.part("n", "VSS", s) for s in (load, inverters("VSS", p.inv_wn), mx)]
-    over_res = [stack.part("n", "VSS", s) for s in (kick, sense)]
+    # the sense NMOS fits beside the others over the PNP array; over the (taller) resistors only the
+    # kick NMOS, which is too wide for the gaps between the PNP array's stubs, sets the band's height
+    over_pnp = [stack.part("n", "VSS", s) for s in (load, inverters("VSS", p.inv_wn), mx, sense)]
+    over_res = [stack.part("n", "VSS", s) for s in (kick,)]
     upper = [stack.part("p", "VDD", m) for m in mirrors] + [stack.part("p", "TAIL", amp)] + \
         [stack.part("p", "VDD", s) for s in (pull, inverters("VDD", p.inv_wp))]
     return over_pnp, over_res, upper
@@ -429,7 +431,7 @@ def _mim(p: BandgapParams, boundary: Box, vss: Box, ng: Box) -> Shapes:
 
 
 def bandgap_lef(p: BandgapParams, layout: BandgapLayout | None = None) -> str:
-    """LEF abstract: CLASS BLOCK, SIZE of the boundary, pins on met2 at the left edge, OBS over the
+    """LEF abstract: CLASS BLOCK, SIZE of the boundary, the met3 pins of the top edge, OBS over the
     whole cell on li1 to met4 (devices, routing, the MIM array)."""
     lay = layout or build_bandgap(p)
     kinds = {"VDD": ("INOUT", "POWER"), "VSS": ("INOUT", "GROUND"), "VREF": ("OUTPUT", "SIGNAL")}

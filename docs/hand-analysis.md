@@ -593,10 +593,46 @@ supply ends, schematic and R+C extracted view, 40 Monte Carlo seeds].**
   inside the trim reach with more than 2 % to spare; after each run is trimmed to its best code, the
   largest error is 0.198 % (schematic) and 0.213 % (extracted) against the 0.3 % row; 3σ of the
   trimmed distribution is 0.40 % (for information: uniform quantisation, section 6).
-- Extracted view: the full form extracts R and C (`extresist`, about 36 600 resistors, 31 500 of them
-  in the VSS and VDD meshes of the rings and taps); the benches lump the VSS and VDD wiring resistance
-  (`benches.supply_nets_lumped`: at 10 uA, 1 Ω is 10 uV) and keep every other net's R and C, else one
-  temperature deck ran past its 15-minute limit. The quick (CI) form extracts C only.
+- Extracted view: the full form extracts R and C (`extresist`, about 36 600 resistors, most of them in
+  the VSS and VDD meshes of the rings and taps), reduced exactly for DC by `runners/netreduce` (device
+  terminals and ports kept); the benches then lump the VSS and VDD wiring resistance
+  (`benches.supply_nets_lumped`: at 10 uA, 1 Ω is 10 uV) and give each hinted internal net (VA, VB,
+  PG, ...) its name back on one of its kept terminals (`benches.named_nets_restored`; the reduction
+  had removed the labelled nodes, and the .nodeset hints and the amplifier-input check need them).
+  The quick (CI) form extracts C only.
+
+**TC over the Monte Carlo runs [sim, full form, `benches.run_mc_tc`, datasheet section "Bandgap TC
+over the Monte Carlo runs"].** The tc row is judged at the process corners (22–24 ppm/°C); the same
+40 seeds as the VREF Monte Carlo (lib `mc`, mismatch on), each swept −40…125 °C at code 16, give:
+
+| Schematic, 40 seeds | Box TC |
+|---|---|
+| mean / σ | 29.9 / 6.8 ppm/°C |
+| worst (seed 17) | 51.0 ppm/°C |
+| runs above 30 ppm/°C | 16 of 40 |
+
+So TC is a Monte Carlo risk, not a corner risk: about 40 % of parts would miss 30 ppm/°C after a
+single-temperature trim. Where the spread comes from [sim, 20 seeds each, lib `mc`, mismatch left on
+in one group only (`mult=1e6` switches it off per instance)]:
+
+| Mismatch on in | Box TC mean / σ | σ added (in quadrature) |
+|---|---|---|
+| none (process only) | 24.1 / 1.7 | — |
+| amplifier pair | 24.1 / 1.8 | ≈ 0 (a constant offset moves VREF, not its slope) |
+| amplifier NMOS load | 24.8 / 2.1 | 1.1 |
+| resistors | 25.4 / 3.0 | 2.4 |
+| PMOS mirror | 26.9 / 3.5 | 3.1 |
+| PNPs | 26.6 / 4.1 | 3.7 (Q1 is one device) |
+
+The PNP and mirror errors act on ΔVBE (a current-density ratio error ε adds kT/q·ε, proportional
+to T), the resistor error on R3/R1 (1 % of R1 is 8–9 ppm/°C): both tilt VREF(T). Fitting a line to
+each run: tilt σ = 17.8 ppm/°C (mean −2.6), residual bow 18.6–28.2 ppm/°C. Curvature correction
+would remove the bow but not the tilt: with a perfect one, 3 of 40 runs (seeds 9, 17, 40) would
+still exceed 30 ppm/°C and 10 of 40 exceed 20. What would make the tail pass: about 2.5× less tilt
+σ (Q1 of several devices, its Is error falling as 1/√m, larger mirror and resistor area: roughly 6× the
+area of those parts) together with curvature correction, or a second trim at another temperature.
+Doubling the NMOS load (8/10 um in two fingers) was tried: σ 7.0, no gain (it is not the source).
+None of these is built; the block keeps its first-order core.
 
 **Planted fault: PTAT resistor mis-sized [sim].** 1 % of R1 adds about 8 ppm/°C to the box TC (not the
 15 ppm/°C of a straight tilt: with balanced ends a tilt first moves the ends, then the peak). R1
@@ -631,16 +667,38 @@ is inside. For a Gaussian random part, the maximum of 40 samples is about its 2.
 3σ of the random part beside it for information.
 
 **Layout (`blockade/bandgap/layout.py`) [measured on the generated GDS].** One flat cell of
-16 938 um² (124.5 × 136.1 um): PNP array 7 × 7 at 6.44 um pitch (Q1 centre, Q2 the 5 × 5 square, 24
+16 550 um² (124.5 × 133.0 um): PNP array 7 × 7 at 6.44 um pitch (Q1 centre, Q2 the 5 × 5 square, 24
 dummies) 1 991 um²; core resistors (R3A, R3B, RB, R1A, R1B interleaved mirror-symmetrically, one dummy
 row at each end) 3 311 um²; ladder and switch tree 1 821 um²; the MOS stacks and the routing channel the
 rest; the MIM array sits on met3/met4 over the lower band. Pins are met3 pads on the top edge, side
 by side (signals 1.6 um, supplies 3.6 um for the tile's 0.1 A branch via3), each on a met3 riser from
 its channel track; the supply pads sit right of the MIM's met4 so that a tile branch from a rail below
-passes no block met4. Magic full DRC 0, KLayout sky130A_mr.drc
-(feol, beol) 0, netgen LVS unique with sizes. The tile aim of 0.012 mm² is missed by 0.005 mm²: the
-mismatch-driven amplifier and mirror sizes (about 2 200 um² of gate) and the 42 um tall upper band
-are the levers.
+passes no block met4. Magic full DRC 0, KLayout sky130A_mr.drc (feol, beol) 0, latch-up rule 0,
+netgen LVS unique with sizes.
+
+**Area: what bounds it [measured with the generator].** The start-up sense NMOS moved from the shelf
+over the resistors to the one over the PNP array (16 938 → 16 550 um², −3.1 um of height). 0.015 mm²
+needs another 1 550 um²: at this height a width of 112.8 um (−11.7 um), or at this width a height of
+120.5 um (−12.5 um).
+- Width is the lower band: ladder and switch tree 27.7 + PNP array 45.0 + resistor array 44.1 um, two
+  1 um gaps, the pin-track column and the MIM's clearance (124.5 um). The upper band (two mirror
+  stacks and the amplifier, each about 24 um wide, then the pull-up chain and the PMOS inverters) is
+  about 117 um.
+- Height: resistor array 75.1 um (39 rows and 2 dummy rows at 1.83 um), the kick NMOS's shelf over it
+  4.3 um (23.2 um wide, L = 20 um: it finds no gap between the stubs over the PNP array or the ladder),
+  the channel about 9 um, the upper band 43.5 um (nine 4/20 um mirror units per stack).
+- Balanced bands (a mirror stack down, the PNP array up: about 108 and 101 um wide, about
+  0.0145 mm²) would meet the target if the seven small stacks (load, MX, start-up, inverters: 4–23 um
+  wide, 566 um² together) had a place: over a mirror stack its gate stub and bus lines leave gaps of
+  7–9 um, so they become columns of their own (196 um wide), and the channel router found a vertical
+  cycle (PG, VA, VDD, VSS) in the orders tried. Kick at L = 10 um fits over the PNP array but then
+  the NMOS inverters do not.
+- Fewer, longer resistor rows: r1_l and r3_l must be equal or 2.7 um apart (shared head columns),
+  which forces R3/R1 = 6.67 instead of 6.70 (about +4 ppm/°C at every corner) unless the core is
+  re-balanced; narrower resistors (r_w 0.69) would save about 1 900 um² but double the resistor
+  mismatch, which already adds 2.4 ppm/°C of σ to the Monte Carlo TC (above).
+So 0.015 mm² needs a floorplan with room for the small stacks (gate stubs at a column's end, or the
+small stacks folded to about 12 um), not a denser drawing of the same parts.
 
 ### 4.1 Calibration: search, nearer code, comparator [hand + sim]
 
@@ -695,7 +753,7 @@ cannot both be met with g5v0d10v5 input devices at this LSB; see the report.
 | clamp_3v3 | NMOS 88 × 50 um at L 1 (pitch about 1.9 um → 167 × 52 um) + ring; chain about 700 um of W; R 8 × 45 um; C 340 um² | 0.012 mm² |
 | clamp_1v8 | same | 0.012 mm² |
 | trim_if | 5 bits × 2 nets × (driver, R1, GC pair, 2 gate R, level shifter, rings); diode pair | 0.006 mm² |
-| bandgap | layout generated (section 4): 49 PNPs with dummies, 1.5 mm of xhigh_po line, mirror/amplifier stacks, 62 switches, MIM 7.2 pF on top | 0.0169 mm² (measured) |
+| bandgap | layout generated (section 4): 49 PNPs with dummies, 1.5 mm of xhigh_po line, mirror/amplifier stacks, 62 switches, MIM 7.2 pF on top | 0.01655 mm² (measured) |
 | calibration | 5-bit SAR / FSM in sky130_fd_sc_hd (about 80 cells) + comparator | 0.006 mm² |
 | routing, rings, spacing between domains (about 25 %) | | 0.011 mm² |
 | **Total** | | **about 0.054 mm²** against 0.06 mm² |
