@@ -585,13 +585,13 @@ supply ends, schematic and R+C extracted view, 40 Monte Carlo seeds].**
   excursion) 6.04–6.28 % schematic, 6.47–6.72 % extracted; the fast-NMOS/slow-PMOS corner is the
   tight one (0.04 % of margin). Monotonic (5.0 mV smallest step). The centre sits about 0.25 % low
   on purpose: the planted R1 fault moves VREF up by 0.6 % and the trim must still span ±6 % then.
-- PSRR at 1 kHz 68.9–70.6 dB schematic, 67.2–68.3 dB extracted, with 10 Ω of supply source
+- PSRR at 1 kHz 68.9–70.6 dB schematic, 66.9–68.0 dB extracted, with 10 Ω of supply source
   resistance (limit 50 dB; loop gain at 1 kHz 48 dB).
-- Start-up at most 8.7 us (schematic) and 9.6 us (extracted) after a 1 us ramp, 0 after a 1 ms ramp
+- Start-up at most 8.7 us (schematic) and 10.7 us (extracted) after a 1 us ramp, 0 after a 1 ms ramp
   (VREF is settled when VDD passes 3.0 V); ST ends at about 1 mV (released).
-- Monte Carlo, 40 seeds: before trim 3σ = 3.9 % (schematic; extracted 3.8 %, worst run −4.2 %),
+- Monte Carlo, 40 seeds: before trim 3σ = 3.9 % (schematic; extracted 4.5 %, runs −3.4 to +4.5 %),
   inside the trim reach with more than 2 % to spare; after each run is trimmed to its best code, the
-  largest error is 0.198 % (schematic) and 0.213 % (extracted) against the 0.3 % row; 3σ of the
+  largest error is 0.198 % (schematic) and 0.221 % (extracted) against the 0.3 % row; 3σ of the
   trimmed distribution is 0.40 % (for information: uniform quantisation, section 6).
 - Extracted view: the full form extracts R and C (`extresist`, about 36 600 resistors, most of them in
   the VSS and VDD meshes of the rings and taps), reduced exactly for DC by `runners/netreduce` (device
@@ -605,13 +605,16 @@ supply ends, schematic and R+C extracted view, 40 Monte Carlo seeds].**
 over the Monte Carlo runs"].** The tc row is judged at the process corners (22–24 ppm/°C); the same
 40 seeds as the VREF Monte Carlo (lib `mc`, mismatch on), each swept −40…125 °C at code 16, give:
 
-| Schematic, 40 seeds | Box TC |
-|---|---|
-| mean / σ | 29.9 / 6.8 ppm/°C |
-| worst (seed 17) | 51.0 ppm/°C |
-| runs above 30 ppm/°C | 16 of 40 |
+| 40 seeds | Schematic | Extracted (R+C) |
+|---|---|---|
+| mean / σ | 29.9 / 6.8 ppm/°C | 27.6 / 5.3 ppm/°C |
+| worst run | 51.0 ppm/°C (seed 17) | 42.4 ppm/°C (seed 29) |
+| runs above 30 ppm/°C | 16 of 40 | 11 of 40 |
 
-So TC is a Monte Carlo risk, not a corner risk: about 40 % of parts would miss 30 ppm/°C after a
+(The extracted netlist orders its devices otherwise, so a seed draws other numbers there; the two
+columns are two samples of the same spread.)
+
+So TC is a Monte Carlo risk, not a corner risk: 30–40 % of parts would miss 30 ppm/°C after a
 single-temperature trim. Where the spread comes from [sim, 20 seeds each, lib `mc`, mismatch left on
 in one group only (`mult=1e6` switches it off per instance)]:
 
@@ -638,7 +641,10 @@ None of these is built; the block keeps its first-order core.
 15 ppm/°C of a straight tilt: with balanced ends a tilt first moves the ends, then the peak). R1
 −1.25 % (28.35 → 27.995 um): TC 31.6–32.7 ppm/°C at tt/ss/ff (fails the 30 ppm/°C row at every
 corner), trim range 6.22–6.30 % (passes), every other row unchanged (`tests/test_bandgap.py`). A
-larger error moves VREF out of the trim's ±6 % reach as well; a 10× error is not needed.
+larger error moves VREF out of the trim's ±6 % reach as well; a 10× error is not needed. At all five
+corners (schematic): 30.9–34.8 ppm/°C, the slow-NMOS/fast-PMOS corner the nearest to the limit
+(30.9). The fault is a deterministic tilt of about +9 ppm/°C; the Monte Carlo tilt above has
+σ = 17.8 ppm/°C, so the row catches the fault at the corners, not in a population of parts.
 
 **Trim error budget** (VREF = 1.200 V, window ±0.3 % = ±3.6 mV):
 
