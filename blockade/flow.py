@@ -112,10 +112,43 @@ def match_port_order(extracted: Path, cell: str, reference: str) -> Path:
     return extracted
 
 
+def geometry_key(gds: Path, cell: str) -> str:
+    """A fingerprint of `cell`'s flattened shapes and labels (not its name): two instances with the same
+    key are the same layout under two names (the default 1.8 V and 3.3 V clamps)."""
+    import hashlib
+
+    import gdstk
+
+    top = next(c for c in gdstk.read_gds(str(gds)).cells if c.name == cell)
+    shapes = sorted((p.layer, p.datatype, p.points.round(4).tobytes()) for p in top.get_polygons())
+    labels = sorted((lb.text, lb.layer, lb.texttype, tuple(round(v, 4) for v in lb.origin)) for lb in top.get_labels())
+    return hashlib.sha256(repr((shapes, labels)).encode()).hexdigest()
+
+
+# Physical checks of a layout already checked in this process under another cell name (geometry_key,
+# sign-off form): their results hold for it too, so they are reused, not run again.
+_CHECKED: dict[tuple[str, bool], tuple[str, list[Check], Path]] = {}
+
+
 def _physical_checks(inst: blocks.Instance, views: dict[str, Path], run_root: Path,
                      quick: bool) -> tuple[list[Check], Path]:
     """Magic DRC, KLayout DRC, the latch-up rule, extraction + netgen LVS, then parasitic extraction
-    for the benches."""
+    for the benches (or those of an identical layout checked before, renamed)."""
+    key = (geometry_key(views["gds"], inst.cell), quick)
+    if key in _CHECKED:
+        cell, checks, extracted = _CHECKED[key]
+        same = f"same layout as {cell} (geometry identical up to the cell name): its checks hold"
+        mine = run_root / inst.cell / extracted.name.replace(cell, inst.cell)
+        mine.parent.mkdir(parents=True, exist_ok=True)
+        mine.write_text(re.sub(rf"\b{re.escape(cell)}\b", inst.cell, extracted.read_text()))
+        return [Check(inst.cell, c.tool, c.kind, c.errors, c.result, c.log, [same, *c.details]) for c in checks], mine
+    checks, extracted = _run_physical_checks(inst, views, run_root, quick)
+    _CHECKED[key] = (inst.cell, checks, extracted)
+    return checks, extracted
+
+
+def _run_physical_checks(inst: blocks.Instance, views: dict[str, Path], run_root: Path,
+                         quick: bool) -> tuple[list[Check], Path]:
     from blockade.runners import klayout, latchup, magic, netgen
 
     run = run_root / inst.cell

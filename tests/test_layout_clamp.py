@@ -270,3 +270,14 @@ def test_planted_missized_clamp_fails_lvs():
     lvs = res["lvs"]
     assert lvs.property_errors, lvs.summary
     assert not lvs.passed
+
+
+def test_geometry_key_tells_a_renamed_copy_from_another_layout(tmp_path):
+    """The sign-off reuses the physical checks of a layout already checked under another name (the
+    default 1.8 V clamp is the 3.3 V one's layout): only for geometry identical up to the name."""
+    from blockade.flow import geometry_key
+    keys = []
+    for p in (BASE, default_1v8(), dataclasses.replace(BASE, clamp_fingers=86)):
+        gds, _ = write_clamp(p, tmp_path / f"{p.name}_{p.clamp_fingers}")
+        keys.append(geometry_key(gds, p.name))
+    assert keys[0] == keys[1] != keys[2]
