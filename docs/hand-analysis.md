@@ -338,6 +338,26 @@ same HBM deck with one net's resistors set to 0.1 mΩ):
   of every finger would quarter it; it needs the tap columns (which hang from the ring side opposite the gate
   bar) rebuilt, and is not done.
 
+**Sign-off figures of the default clamps [sim: `blockade signoff params/default.toml --block clamp`, quick
+form (schematic, C) and full form with `--corners tt fast_n_slow_p ss` (schematic, R+C); both passed].**
+Stress unbiased at 27 °C; power-up, leakage (worst of 27 and 85 °C), on-time and EFT at the domain's top
+supply (EFT: worst of both supply ends and polarities in the full form). The two clamps are one layout, so
+their stress figures are the same.
+
+| cell | corner | view | HBM +2 kV rail | TLP 1.33 A rail | finger current | power-up | leakage | on-time | EFT recovery |
+|---|---|---|---|---|---|---|---|---|---|
+| clamp_3v3 | tt | sch / C / R+C | 4.06 / 4.06 / 4.40 V | 4.00 / 4.00 / 4.19 V | 0.29 / 0.30 / 0.29 mA/um | 31 / 48 / 55 nA | 18.5 / 19.0 / 19.0 nA | 1.71 / 1.76 / 1.78 us | 9 / 13 / 12 ns |
+| clamp_3v3 | fast N, slow P | sch / C / R+C | 4.04 / 4.01 / 4.39 V | 3.92 / 3.92 / 4.11 V | 0.29 / 0.30 / 0.29 | 318 / 331 / 335 nA | 57.2 / 58.7 / 58.7 nA | 1.75 / 1.62 / 1.82 us | 9 / 10 / 13 ns |
+| clamp_3v3 | ss | sch / C / R+C | 4.26 / 4.21 / 4.59 V | 4.05 / 4.05 / 4.25 V | 0.29 / 0.30 / 0.29 | 63 / 98 / 114 nA | 11.1 / 11.5 / 11.5 nA | 1.66 / 1.71 / 1.73 us | 12 / 10 / 12 ns |
+| clamp_1v8 | tt | sch / C / R+C | as clamp_3v3 | as clamp_3v3 | as clamp_3v3 | 16 / 24 / 28 nA | 16.8 / 17.1 / 17.1 nA | 1.27 / 1.31 / 1.33 us | 24 / 10 / 36 ns |
+| clamp_1v8 | fast N, slow P | sch / C / R+C | | | | 301 / 309 / 312 nA | 51.1 / 52.1 / 52.1 nA | 1.23 / 1.10 / 1.27 us | 11 / 14 / 16 ns |
+| clamp_1v8 | ss | sch / C / R+C | | | | 32 / 52 / 60 nA | 10.2 / 10.4 / 10.4 nA | 1.26 / 1.30 / 1.32 us | 162 / 91 / 15 ns |
+
+Limits: rail 5.0 V (worst margin 0.41 V, ss R+C), finger current 2 mA/um, power-up 10 uA, leakage 100 nA (worst
+41 nA margin, fast N 85 °C), EFT recovery 10 us. The schematic column is the full form's where the two forms
+differ (the quick form runs EFT at the top supply only and on-time at 27 °C only). Current capability (TLP
+current at a 5 V rail averaged over 70–90 % of the pulse, C view): 1.83 A tt, 1.88 A fast N, 1.79 A ss.
+
 **Folded clamp NMOS (`clamp_rows`) [sim].** The same 88 × 50 um fingers in two rows of 44 (every other row
 mirrored, gate bars outward, the rows sharing the ring side between them), the detector and chain turned a
 quarter in a 22 um column on their left: 86.59 × 106.64 um = **9234 um² (0.0092 mm², 66 um² or 0.7 % under
