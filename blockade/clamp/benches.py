@@ -412,7 +412,7 @@ def _run_one(job: _Job, cell: str) -> tuple[SpiceResult, str]:
     key = _deck_key(job.make(f"{job.solver}\n{job.ladder[0]}"), job, cell)
     with _DONE_LOCK:
         done = _DONE.get(key) if key else None
-    if done is not None:
+    if done is not None and done[0].run_dir.is_dir():     # (its folder may have been removed since)
         res, opts = done
         shutil.copytree(res.run_dir, job.run_dir, dirs_exist_ok=True)
         return replace(res, run_dir=job.run_dir), opts
