@@ -366,8 +366,8 @@ plates are joined by a 16 um met3 spine over the control column (0.67 A, the cur
 rail does not land on, at 42 mA/um). Magic merges same-named ports when it extracts, so without the spine LVS
 passed while one plate hung on nothing inside the cell: a test now checks that each net's plates are one met3
 shape. The source/drain paths shorten (pins to clamp drains and sources 0.051 + 0.053 Ω against 0.077 + 0.092
-Ω) while the gate reaches the far row over a 100 um riser. tt HBM +2 kV on the R+C view: **4.45 V** (one row
-4.40 V), 4.06 V C-only. Recommended default: 2 rows (0.04 V of the 0.6 V stress margin buys the area within the tile's share and a near-square cell for the
+Ω) while the gate reaches the far row over a 100 um riser. HBM +2 kV on the R+C view: **4.45 V** tt, 4.64 V ss, 4.42 V
+fast N (one row 4.40 / 4.59 / 4.39 V); 4.06 V C-only at tt. Recommended default: 2 rows (0.02–0.05 V of the 0.4–0.6 V stress margin buys the area within the tile's share and a near-square cell for the
 tile's 140 um row). It stays at 1 in ClampParams until the tile takes it: the tile stitches its met5 rail to
 one clamp plate with via stacks at a 12 um pitch along the plate's width, and over an 86.6 um wide plate
 that gives 28 via4 where 1.33 A needs 42 (an 8 um pitch gives 44; checked on the stand-in tile).
