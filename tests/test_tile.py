@@ -235,7 +235,9 @@ def test_rail_width_parameters_are_validated():
         from_dict(TileParams, {"ground_rail_w": 5.0})
     tp = from_dict(TileParams, {"ground_rail_w": round(need + 2, 2)})
     lay = assemble.build_tile(tp, with_standins(tp))
-    assert lay.rails["VSSA"].beyond[0].h == round((need + 2) * 1000)
+    # beyond the clamp the rail is as wide as asked; over it at least as wide (the floorplan may leave no "beyond")
+    rail, asked = lay.rails["VSSA"], round((need + 2) * 1000)
+    assert rail.pin.h >= asked and all(b.h == asked for b in rail.beyond)
 
 
 def test_trim_width_must_match_the_bandgap():
