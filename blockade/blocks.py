@@ -27,6 +27,8 @@ class Instance:
     characterize: Callable[..., list] | None = None
     # the block's own default corners, (quick) -> corner names, when the sign-off names none
     corners: Callable[[bool], list[str]] | None = None
+    # parasitic extraction of the full form: "rc" (R and C) or "c" where R+C extraction cannot run
+    full_extraction: str = "rc"
 
 
 BLOCK_NAMES = ("clamp", "trim_if", "bandgap", "calibration")
@@ -59,7 +61,8 @@ def instances(tp: TileParams, block: str | None = None) -> list[Instance]:
         from blockade.calibration import layout as cal_layout
         p = tp.calibration
         out.append(Instance("calibration", p.name, p, cal_netlist.write_netlist, cal_layout.build_comparator,
-                            cal_layout.comparator_lef, cal_benches.run_calibration_benches))
+                            cal_layout.comparator_lef, cal_benches.run_calibration_benches,
+                            full_extraction=cal_benches.FULL_EXTRACTION))
     if block in (None, "bandgap"):
         from blockade.bandgap import benches as bandgap_benches
         from blockade.bandgap import layout as bandgap_layout

@@ -125,7 +125,7 @@ def _physical_checks(inst: blocks.Instance, views: dict[str, Path], run_root: Pa
         f_kdrc = pool.submit(klayout.drc, views["gds"], inst.cell, run / "klayout_drc")
         f_lu = pool.submit(latchup.check, views["gds"], inst.cell, run / "latchup")
         f_lvs_net = pool.submit(magic.extract, views["gds"], inst.cell, run / "extract_lvs", "lvs")
-        mode = EXTRACTION[quick]
+        mode = EXTRACTION[quick] if quick else inst.full_extraction
         f_rc = pool.submit(magic.extract, views["gds"], inst.cell, run / f"extract_{mode}", mode)
         checks.append(magic.to_check(f_mdrc.result()))
         checks.append(klayout.to_check(f_kdrc.result()))

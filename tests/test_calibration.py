@@ -23,10 +23,11 @@ def test_params_and_netlist():
     text = write_netlist(p)
     assert f".subckt {p.name} {' '.join(PORTS)}" in text
     assert "sky130_fd_pr__nfet_g5v0d10v5" in text and "sky130_fd_pr__nfet_01v8" in text
-    with pytest.raises(ParamError, match="pair_w / pair_nf"):
-        from_dict(CalibrationParams, {"pair_w": 1.0, "pair_nf": 24, "hold_fingers": 12})
-    with pytest.raises(ParamError, match="hold_fingers"):
-        from_dict(CalibrationParams, {"pair_nf": 4})
+    assert "sky130_fd_pr__cap_mim_m3_1" in text and "sky130_fd_pr__pfet_01v8" in text
+    with pytest.raises(ParamError, match="pre_w / pre_nf"):
+        from_dict(CalibrationParams, {"pre_w": 1.0, "pre_nf": 4})
+    with pytest.raises(ParamError, match="cc_w x cc_l"):
+        from_dict(CalibrationParams, {"cc_l": 20.0, "cc_w": 20.0})
     with pytest.raises(ParamError, match="clock_period"):
         from_dict(CalibrationParams, {"clock_period": 1.0})
 
@@ -49,8 +50,8 @@ def test_deck_port_order(tmp_path):
     assert names == cosim.INPUTS + cosim.OUTPUTS
     deck = cosim.cosim_deck(CalibrationParams(), cosim.standin_analog(), tmp_path / "x.so", tmp_path / "c.spice",
                             "tt", 27.0, 3.3, 1.8, 5)
-    # the comparator's HOLD input comes from the controller's hold output
-    assert next(ln for ln in deck.splitlines() if ln.startswith("XCMP")).split()[7] == "hold"
+    # the comparator's phase inputs come from the controller's az, sela, selb outputs
+    assert next(ln for ln in deck.splitlines() if ln.startswith("XCMP")).split()[7:10] == ["az", "sela", "selb"]
     adut = next(ln for ln in deck.splitlines() if ln.startswith("ADUT"))
     assert adut.split("] [")[0].split() == ["ADUT", "[" + "d_clk"] + [f"d_{n}" for n in cosim.INPUTS[1:]]
     # start code 5 = 00101, MSB first
@@ -149,19 +150,18 @@ def test_cosim_standin_lands_on_nearer_code_and_fails_out_of_range(tmp_path):
 
 @pytest.mark.tools
 def test_midpoint_decision_sits_at_the_middle_of_the_bracket(tmp_path):
-    """The track-and-hold comparison (HOLD, then the other code) trips at the bracket's midpoint:
-    within 0.1 of a step, mean of both bracket orders (the comparator's own offset cancels), tt."""
+    """The nearer-code comparison (HOLD with VREF(X) on capacitor B, then MID with VREF(Y) on A)
+    trips where the bracket's midpoint crosses the reference: within 0.1 of a 5.1 mV step for both
+    bracket orders at tt. With B left on the reference in HOLD (a planted fault) MID compares
+    VREF(Y) alone and the threshold moves by a quarter step."""
     from blockade.calibration import benches
     p = CalibrationParams()
+    step = 5.1e-3
     inc = cosim.write_comparator(p, tmp_path)
-    fig = benches.run_midpoint(p, inc, tmp_path, ["tt"], workers=2)["tt"]
-    mean = (fig["frac_up"] + fig["frac_dn"]) / 2
-    assert abs(mean - 0.5) < 0.1, fig
-    # with the INP side split in two equal parts the drag of SA moves the threshold off the middle
-    half = dataclasses.replace(p, hold_fingers=p.pair_nf // 2)
-    inc = cosim.write_comparator(half, tmp_path / "half")
-    fig = benches.run_midpoint(half, inc, tmp_path / "half", ["tt"], workers=2)["tt"]
-    assert (fig["frac_up"] + fig["frac_dn"]) / 2 > 0.6, fig
+    fig = benches.run_midpoint(p, inc, tmp_path / "ok", ["tt"], step, workers=2)["tt"]
+    assert abs(fig["mid_up"]) < 0.1 * step and abs(fig["mid_dn"]) < 0.1 * step, fig
+    bad = benches.run_midpoint(p, inc, tmp_path / "fault", ["tt"], step, workers=2, hold_b=False)["tt"]
+    assert max(abs(bad["mid_up"]), abs(bad["mid_dn"])) > 0.2 * step, bad
 
 
 # ---------------------------------------------------------------- rows in CI's short form

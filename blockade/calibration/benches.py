@@ -14,6 +14,7 @@ from __future__ import annotations
 import math
 import os
 import statistics
+from dataclasses import dataclass
 from pathlib import Path
 
 from blockade.calibration import cosim
@@ -25,10 +26,15 @@ from blockade.spec import load_spec
 from blockade.spice import fmt
 
 BLOCK = "calibration"
+# Magic 8.3.629 `extract do resistance` merges the substrate island (isosub) of VSS1 into VSS2 ("Ports
+# VSS1 and VSS2 are electrically shorted") and `extresist all` then crashes (signal 11), flattened or
+# not; the full form therefore extracts parasitic C only. The block's R are its xhigh_po devices
+# (hundreds of kOhm); its wiring R (tens of Ohm) is far below what a comparator decision can see.
+FULL_EXTRACTION = "c"
 VREF_TARGET = 1.200           # brief: VREF after trim 1.20 V
-SWEEP_HALF = 10e-3            # offset sweep +-10 mV around the reference
-SWEEP_STEP = 50e-6            # 50 uV steps; `meas when` interpolates the (sharp) output edge
-OFFSET_SEEDS_PER_DECK = 10    # about 12 s of one core per deck: far from the runner's timeout on a busy machine
+SWEEP_HALF = 3e-3             # trip-point ramps +-3 mV around their centre over 80 % of a compare phase
+TRIP_STEPS = 400              # time steps per compare phase (finer steps moved no trip point by 1 uV)
+OFFSET_SEEDS_PER_DECK = 10    # decks stay far from the runner's timeout on a busy machine
 
 # corner key -> (lib section, name by what it measures, temperature C, VDD2, VDD1). The extremes pair
 # fast devices with heat and the top of both supplies, slow devices with cold and the bottom.
@@ -64,44 +70,116 @@ def corner_conditions(key: str) -> tuple[str, str, float, float, float]:
 
 # ------------------------------------------------------------------------------ comparator offset
 
-def offset_deck(p: CalibrationParams, include: Path, seeds: list[int], outfile: str,
-                vref: float = VREF_TARGET) -> str:
-    lo, hi = vref - SWEEP_HALF, vref + SWEEP_HALF
-    body = (f"dc VINP {fmt(lo)} {fmt(hi)} {fmt(SWEEP_STEP)}\n"
-            f"meas dc vtrip when v(out)={fmt(0.9)} cross=1\n"
-            'echo "seed={seed} vtrip=$&vtrip" >> {outfile}\n')
-    lines = [f"* {p.name}: input offset, mismatch Monte Carlo", lib_include("tt_mm"), f'.include "{include}"',
-             "VDD2 vdd2 0 3.3", "VDD1 vdd1 0 1.8", f"VINN inn 0 {fmt(vref)}", f"VINP inp 0 {fmt(vref)}",
-             f"XC vdd2 0 inp inn vdd1 0 0 out {p.name}", "", ".options temp=27",
-             mc_control(seeds, body, outfile), ".end"]
-    return "\n".join(lines) + "\n"
+@dataclass(frozen=True)
+class Phase:
+    """One stretch of the comparator's phase inputs (levels 0/1 of AZ, SELA, SELB)."""
+
+    length: float
+    az: int
+    sela: int
+    selb: int
+
+
+def decision_phases(p: CalibrationParams) -> list[Phase]:
+    """One decision cycle as the controller drives it: auto-zero, then compare, half a clock each."""
+    half = p.clock_period / 2
+    return [Phase(half, 1, 0, 0), Phase(half, 0, 1, 0)]
+
+
+def midpoint_phases(p: CalibrationParams, hold_b: bool = True) -> list[Phase]:
+    """A decision cycle (the comparator settles), HOLD (TB on VREF(X), auto-zero in the first half),
+    MID (TA on VREF(Y); TB back on INN half a clock later), as calib_ctrl.v drives them. hold_b =
+    False (a planted fault): TB stays on INN, so MID compares VREF(Y) alone."""
+    T = p.clock_period
+    b = int(hold_b)
+    return decision_phases(p) + [Phase(T / 2, 1, 0, b), Phase(T / 2, 0, 0, b), Phase(T / 2, 0, 1, b),
+                                 Phase(T / 2, 0, 1, 0)]
+
+
+def phase_sources(phases: list[Phase], vdd1: float) -> list[str]:
+    """PWL sources of AZ, SELA, SELB for the phases, edges of 1 % of the shortest phase."""
+    tr = min(ph.length for ph in phases) / 100
+    lines = []
+    for port in ("az", "sela", "selb"):
+        t, pts, level = 0.0, [], getattr(phases[0], port)
+        pts.append((0.0, level))
+        for ph in phases:
+            new = getattr(ph, port)
+            if new != level:
+                pts += [(t, level), (t + tr, new)]
+                level = new
+            t += ph.length
+        pts.append((t, level))
+        lines.append(f"V{port.upper()} {port} 0 PWL(" + " ".join(f"{fmt(x)} {fmt(v * vdd1)}" for x, v in pts) + ")")
+    return lines
+
+
+def trip_deck(p: CalibrationParams, include: Path, section: str, temp: float, vdd2: float, vdd1: float,
+              phases: list[Phase], inp_hold: float, inn: float, ramp: tuple[float, float], seeds: list[int] = (),
+              outfile: str = "") -> str:
+    """The comparator through `phases`; INP stays at inp_hold until the last phase, then ramps from
+    ramp[0] to ramp[1] over its middle 80 %; measured: INP where OUT last crosses VDD1/2 (vtrip).
+    With seeds: one run per seed (mismatch Monte Carlo, section *_mm), vtrip echoed to outfile."""
+    t_last = sum(ph.length for ph in phases[:-1])
+    length = phases[-1].length
+    t0, t1, t_end = t_last + 0.1 * length, t_last + 0.9 * length, t_last + length
+    tr = length / 1000
+    rising = ramp[1] > ramp[0]
+    lines = [f"* {p.name}: trip point after {len(phases)} phases, INP {'rising' if rising else 'falling'}",
+             lib_include(section), f'.include "{include}"',
+             f"VDD2 vdd2 0 {fmt(vdd2)}", f"VDD1 vdd1 0 {fmt(vdd1)}", f"VINN inn 0 {fmt(inn)}",
+             f"VINP inp 0 PWL(0 {fmt(inp_hold)} {fmt(t_last)} {fmt(inp_hold)} {fmt(t_last + tr)} {fmt(ramp[0])} "
+             f"{fmt(t0)} {fmt(ramp[0])} {fmt(t1)} {fmt(ramp[1])} {fmt(t_end)} {fmt(ramp[1])})",
+             *phase_sources(phases, vdd1),
+             f"XC vdd2 0 inp inn vdd1 0 az sela selb out {p.name}", "", f".options temp={fmt(temp)}"]
+    step = length / TRIP_STEPS
+    body = (f"tran {fmt(step)} {fmt(t_end)} 0 {fmt(step)}\n"
+            f"meas tran tx when v(out)={fmt(vdd1 / 2)} {'rise' if rising else 'fall'}=last from={fmt(t_last + tr)}\n"
+            "meas tran vtrip find v(inp) at=tx\n"
+            f"let trip_uv = (vtrip - {fmt(inn)}) * 1e6\n")
+    if seeds:
+        lines.append(mc_control(seeds, body + 'echo "seed={seed} trip_uv=$&trip_uv" >> {outfile}\n', outfile))
+    else:
+        lines += [".control", body.rstrip("\n"), ".endc"]
+    return "\n".join(lines + [".end"]) + "\n"
 
 
 def run_offset(p: CalibrationParams, include: Path, run_dir: Path, workers: int | None = None
                ) -> tuple[float, float, int]:
-    """(3 sigma, mean, runs) of the comparator's input offset, V: seeds 1..mc_runs, split in decks
-    of at most OFFSET_SEEDS_PER_DECK run in parallel (the same seed gives the same draw in any deck)."""
+    """(3 sigma, mean, runs) of the comparator's input offset after auto-zero, V: seeds 1..mc_runs,
+    each a decision cycle with INP ramping through INN in the compare half, once rising and once
+    falling (the trip point is their mean: the comparator's delay cancels). Decks of at most
+    OFFSET_SEEDS_PER_DECK seeds run in parallel (the same seed gives the same draw in any deck)."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     workers = workers or len(os.sched_getaffinity(0))
     seeds = list(range(1, p.mc_runs + 1))
-    chunk = min(math.ceil(len(seeds) / workers), OFFSET_SEEDS_PER_DECK)
-    parts = [seeds[k:k + chunk] for k in range(0, len(seeds), chunk)]
-    jobs = []
-    for part in parts:
-        name = f"offset_mc_{part[0]}_{part[-1]}"
-        (run_dir / f"{name}.txt").unlink(missing_ok=True)
-        jobs.append((offset_deck(p, include, part, f"{name}.txt"), run_dir, name, []))
+    chunk = min(math.ceil(2 * len(seeds) / workers), OFFSET_SEEDS_PER_DECK)
+    jobs, names = [], {}
+    for k in range(0, len(seeds), chunk):
+        part = seeds[k:k + chunk]
+        for way, ramp in (("up", (VREF_TARGET - SWEEP_HALF, VREF_TARGET + SWEEP_HALF)),
+                          ("dn", (VREF_TARGET + SWEEP_HALF, VREF_TARGET - SWEEP_HALF))):
+            name = f"offset_mc_{way}_{part[0]}_{part[-1]}"
+            (run_dir / f"{name}.txt").unlink(missing_ok=True)
+            deck = trip_deck(p, include, "tt_mm", 27.0, 3.3, 1.8, decision_phases(p), VREF_TARGET, VREF_TARGET,
+                             ramp, part, f"{name}.txt")
+            jobs.append((deck, run_dir, name, []))
+            names.setdefault(way, []).append(name)
     run_many(jobs, workers=workers, cell=p.name)
-    rows = []
-    for _, _, name, _ in jobs:
-        f = run_dir / f"{name}.txt"
-        rows += read_kv_lines(f) if f.is_file() else []
-    offs = [r["vtrip"] - VREF_TARGET for r in rows if "vtrip" in r]
-    if len(offs) < p.mc_runs:
+    trips: dict[str, dict[int, float]] = {}
+    for way, files in names.items():
+        for name in files:
+            f = run_dir / f"{name}.txt"
+            for r in read_kv_lines(f) if f.is_file() else []:
+                if "trip_uv" in r:
+                    trips.setdefault(way, {})[int(r["seed"])] = r["trip_uv"] * 1e-6
+    both = [s for s in seeds if s in trips.get("up", {}) and s in trips.get("dn", {})]
+    if len(both) < p.mc_runs:
         raise ToolError("ngspice", p.name, run_dir / f"{jobs[0][2]}.log",
-                        f"offset Monte Carlo: {len(offs)} of {p.mc_runs} seeds gave a trip point "
-                        f"(sweep +-{SWEEP_HALF * 1e3:g} mV)")
+                        f"offset Monte Carlo: {len(both)} of {p.mc_runs} seeds gave a trip point both ways "
+                        f"(ramp +-{SWEEP_HALF * 1e3:g} mV)")
+    offs = [(trips["up"][s] + trips["dn"][s]) / 2 for s in both]
     return 3 * statistics.stdev(offs), statistics.fmean(offs), len(offs)
 
 
@@ -255,53 +333,31 @@ def run_calibration_benches(p: CalibrationParams, netlist_path: Path | None, vie
 
 # ------------------------------------------------------------------------------ midpoint decision
 
-def midpoint_deck(p: CalibrationParams, include: Path, key: str, vx: float, vy: float, rising: bool) -> str:
-    """The comparator alone doing the nearer-code decision as the controller drives it: INP = vx
-    (HOLD low), HOLD rises (SA keeps vx), INP steps to vy, then INN ramps slowly through the bracket
-    (up or down). OUT flips where INN crosses the comparator's effective midpoint."""
-    section, _, temp, vdd2, vdd1 = corner_conditions(key)
-    t_hold, t_step, t_ramp, t_end = 20e-6, 30e-6, 50e-6, 450e-6
-    lo, hi = min(vx, vy) - 1e-3, max(vx, vy) + 1e-3
-    a, b = (lo, hi) if rising else (hi, lo)
-    tr = 200e-9
-    lines = [f"* nearer-code decision: vx {vx} vy {vy}, INN {'rising' if rising else 'falling'}",
-             lib_include(section), f'.include "{include}"',
-             f"VDD2 vdd2 0 {fmt(vdd2)}", f"VDD1 vdd1 0 {fmt(vdd1)}",
-             f"VINP inp 0 PWL(0 {fmt(vx)} {fmt(t_step)} {fmt(vx)} {fmt(t_step + tr)} {fmt(vy)})",
-             f"VHOLD hold 0 PWL(0 0 {fmt(t_hold)} 0 {fmt(t_hold + tr)} {fmt(vdd1)})",
-             f"VINN inn 0 PWL(0 {fmt(a)} {fmt(t_ramp)} {fmt(a)} {fmt(t_end)} {fmt(b)})",
-             f"XC vdd2 0 inp inn vdd1 0 hold out {p.name}",
-             ".control", f"option temp={fmt(temp)}",
-             f"tran 1e-7 {fmt(t_end)} 0 5e-7",
-             f"meas tran tx when v(out)={fmt(vdd1 / 2)} {'fall' if rising else 'rise'}=last",
-             "meas tran vth find v(inn) at=tx",
-             f"meas tran sahold find v(xc.sa) at={fmt(t_step - 1e-6)}",
-             f"meas tran samid find v(xc.sa) at={fmt(t_ramp)}",
-             ".endc", ".end"]
-    return "\n".join(lines) + "\n"
-
-
 def run_midpoint(p: CalibrationParams, include: Path, run_dir: Path, corners: list[str],
-                 step: float = 5.1e-3, workers: int | None = None) -> dict[str, dict[str, float]]:
-    """Per corner: where between X (0) and Y (1) the decision threshold sits (0.5 is the midpoint),
-    for both orders of the bracket (Y above and below X), the threshold being the mean of a rising
-    and a falling INN ramp (their comparator delays cancel); and SA's move when INP steps, as a
-    fraction of the step (charge coupling through the held half of the pair)."""
+                 step: float = 5.1e-3, workers: int | None = None, hold_b: bool = True) -> dict[str, dict[str, float]]:
+    """Per corner, the nearer-code decision as the controller drives it (a decision, HOLD with
+    VREF(X) on INP, MID with INP ramping through VREF(Y)): it should trip where VREF(Y) = 2 INN -
+    VREF(X), i.e. where the bracket's midpoint crosses INN. Returned per bracket order ("up": Y above
+    X, "dn"): mid_<order> = (VREF(X) + VREF(Y) at the trip) / 2 - INN in V (mean of a rising and a
+    falling ramp), and offset = a plain decision's trip point - INN, for comparison."""
     jobs, meta = [], []
     for key in corners:
-        for vx, vy in ((VREF_TARGET, VREF_TARGET + step), (VREF_TARGET + step, VREF_TARGET)):
-            for rising in (True, False):
-                name = f"mid_{key}_{'up' if vy > vx else 'dn'}_{'r' if rising else 'f'}"
-                jobs.append((midpoint_deck(p, include, key, vx, vy, rising), Path(run_dir), name,
-                             ["vth", "sahold", "samid"]))
-                meta.append((key, vx, vy))
+        section, _, temp, vdd2, vdd1 = corner_conditions(key)
+        for order, vx in (("up", VREF_TARGET - step / 2), ("dn", VREF_TARGET + step / 2)):
+            vy = 2 * VREF_TARGET - vx
+            for way, ramp in (("r", (vy - SWEEP_HALF, vy + SWEEP_HALF)), ("f", (vy + SWEEP_HALF, vy - SWEEP_HALF))):
+                jobs.append((trip_deck(p, include, section, temp, vdd2, vdd1, midpoint_phases(p, hold_b), vx, VREF_TARGET,
+                                       ramp), Path(run_dir), f"mid_{key}_{order}_{way}", ["vtrip"]))
+                meta.append((key, f"mid_{order}", vx))
+        for way, ramp in (("r", (VREF_TARGET - SWEEP_HALF, VREF_TARGET + SWEEP_HALF)),
+                          ("f", (VREF_TARGET + SWEEP_HALF, VREF_TARGET - SWEEP_HALF))):
+            jobs.append((trip_deck(p, include, section, temp, vdd2, vdd1, decision_phases(p), VREF_TARGET,
+                                   VREF_TARGET, ramp), Path(run_dir), f"dec_{key}_{way}", ["vtrip"]))
+            meta.append((key, "offset", None))
     res = run_many(jobs, workers=workers, cell=p.name)
     out: dict[str, dict[str, float]] = {}
     for k in range(0, len(res), 2):
-        key, vx, vy = meta[k]
-        th = (res[k]["vth"] + res[k + 1]["vth"]) / 2
-        tag = "up" if vy > vx else "dn"
-        d = out.setdefault(key, {})
-        d[f"frac_{tag}"] = (th - vx) / (vy - vx)
-        d[f"couple_{tag}"] = (res[k]["samid"] - res[k]["sahold"]) / (vy - vx)
+        key, what, vx = meta[k]
+        trip = (res[k]["vtrip"] + res[k + 1]["vtrip"]) / 2
+        out.setdefault(key, {})[what] = trip - VREF_TARGET if vx is None else (vx + trip) / 2 - VREF_TARGET
     return out

@@ -8,16 +8,25 @@
 //   SHRINK : after the first reversal the step halves at every reversal and never grows again.
 //            A reversal at a step of 1 LSB brackets the reference between the present code X and
 //            the previous code Y = X -+ 1.
-//   HOLD   : hold = 1 opens the comparator's track-and-hold switch: one half of its input pair keeps
-//            VREF(X), and the code stays X for this cycle so VREF does not move while the switch opens.
-//   MID    : code = Y; the other half of the pair sees VREF(Y), so the comparator answers
-//            cmp = 1 when (VREF(X) + VREF(Y)) / 2 is above the reference. Then the nearer code is the
+//   HOLD   : the code stays X; the comparator auto-zeroes in the first half with its second input
+//            capacitor on VREF(X) (selb = 1), and its inner nodes float in the second half, before
+//            the code (and VREF) moves on the next edge.
+//   MID    : code = Y; the first input capacitor moves onto VREF(Y), the second back onto the
+//            reference half a cycle later, so the comparator answers cmp = 1 when
+//            (VREF(X) + VREF(Y)) / 2 is above the reference. Then the nearer code is the
 //            lower-VREF one of the bracket when cmp = 1, the higher-VREF one when cmp = 0: the landing
 //            error is +-LSB/2 (plus comparator offset), not one-sided.
 //   A wanted move past code 0 or 31 from a code measured at that end means the reference is out of
 //   the trim range: FAIL, the code stays pinned at that end, fail = 1.
 // Every clock edge in GROW/SHRINK/MID is one decision: the comparator is sampled one full clock
 // period after the code it answers was applied (the analog settling time is the clock period).
+// Comparator phases (auto-zeroed comparator, blockade/calibration/comparator.py), from the clock:
+// outside HOLD and MID each cycle auto-zeroes while clk is high (the first half after the edge, while
+// the new code settles) and compares while clk is low (sela = 1: the first capacitor on VREF).
+//            az      sela     selb
+//   HOLD     clk     0        1
+//   MID      0       1        clk
+//   other    clk     ~clk     0
 // cmp = 1 when VREF (both pair halves) is above the reference. pol = 1 when a higher code raises VREF.
 // Two-state, no delays (d_cosim/Verilator). State encoding is on the `state` port.
 `timescale 1ns / 1ps
@@ -29,7 +38,10 @@ module calib_ctrl (
     input  wire       cmp,         // comparator: 1 = VREF above the reference
     input  wire [4:0] start_code,  // seed of the search
     output reg  [4:0] code,        // trim code to the trim interface
-    output wire       hold,        // 1: comparator track-and-hold holds VREF(X)
+    output wire       hold,        // 1: the nearer-code comparison (HOLD, MID) is under way
+    output wire       az,          // comparator auto-zero
+    output wire       sela,        // comparator input capacitor A: 1 on VREF, 0 on the reference
+    output wire       selb,        // comparator input capacitor B: 1 on VREF, 0 on the reference
     output wire       busy,
     output wire       done,
     output wire       fail,
@@ -57,7 +69,12 @@ module calib_ctrl (
     // In MID (code = Y): midpoint above the reference -> the lower-VREF code of the bracket.
     wire [4:0] nearer   = (cmp == x_above) ? code : x_code;
 
-    assign hold = (state == S_HOLD) || (state == S_MID);
+    wire s_hold = (state == S_HOLD);
+    wire s_mid  = (state == S_MID);
+    assign hold = s_hold || s_mid;
+    assign az   = !s_mid && clk;
+    assign sela = s_mid || (!s_hold && !clk);
+    assign selb = s_hold || (s_mid && clk);
     assign busy = (state == S_GROW) || (state == S_SHRINK) || hold;
     assign done = (state == S_DONE);
     assign fail = (state == S_FAIL);

@@ -37,7 +37,8 @@ BITS = 5
 STATES = {0: "IDLE", 1: "GROW", 2: "SHRINK", 3: "DONE", 4: "FAIL", 5: "HOLD", 6: "MID"}
 # calib_ctrl ports in declaration order (d_cosim order: inputs, then outputs; vectors MSB first).
 INPUTS = ["clk", "rst_n", "start", "pol", "cmp"] + [f"start_code{b}" for b in range(BITS - 1, -1, -1)]
-OUTPUTS = [f"code{b}" for b in range(BITS - 1, -1, -1)] + ["hold", "busy", "done", "fail", "state2", "state1", "state0"]
+OUTPUTS = [f"code{b}" for b in range(BITS - 1, -1, -1)] + ["hold", "az", "sela", "selb", "busy", "done", "fail", "state2",
+                                                             "state1", "state0"]
 # Upper bound of clock cycles from start to DONE/FAIL: see max_cycles(); the unit TB measures the real one.
 LOAD_FAIL_RE = re.compile(r"failed to load simulation binary|Cannot open shared library", re.I)
 
@@ -245,7 +246,7 @@ def cosim_deck(p: CalibrationParams, analog: AnalogSide, so: Path, comparator: P
         lines.append(f"VSC{b} start_code{b} 0 {fmt(vdd1 if (start_code >> b) & 1 else 0.0)}")
     lines += [
         "* comparator (transistor level, 3.3 V) with its down-shifter to the 1.8 V domain",
-        f"XCMP vdd2 0 vref vext vdd1 0 hold cmp {p.name}",
+        f"XCMP vdd2 0 vref vext vdd1 0 az sela selb cmp {p.name}",
         "* analog side",
         *analog.lines,
         "* bridges and the Verilator model",
@@ -258,7 +259,8 @@ def cosim_deck(p: CalibrationParams, analog: AnalogSide, so: Path, comparator: P
         f"[{' '.join(f'c{b}' for b in range(BITS - 1, -1, -1))}] dac_code",
         f".model dac_code dac_bridge(out_low=0 out_high="
         f"{fmt(vdd1 if analog.code_high == 'vdd1' else vdd2)} t_rise={fmt(tr)} t_fall={fmt(tr)})",
-        "AFLAG [d_hold d_busy d_done d_fail d_state2 d_state1 d_state0] [hold busy done fail st2 st1 st0] dac18",
+        "AFLAG [d_hold d_az d_sela d_selb d_busy d_done d_fail d_state2 d_state1 d_state0] "
+        "[hold az sela selb busy done fail st2 st1 st0] dac18",
         f".model dac18 dac_bridge(out_low=0 out_high={fmt(vdd1)} t_rise={fmt(tr)} t_fall={fmt(tr)})",
         "",
         ".control",

@@ -1,26 +1,26 @@
-"""Layout (GDS) and abstract (LEF) of the calibration comparator with its down-shifter.
+"""Layout (GDS) and abstract (LEF) of the auto-zeroed calibration comparator with its down-shifter.
 
-Floorplan: one row of devices, each inside its own tap ring (P+ ring around an NMOS or the bias
-resistor, N+ ring in its own N-well around a PMOS), and a routing channel above the row with one
-met3 track per net. Every device terminal has a met1 pad at its own x; a met2 riser goes straight
-up from the pad to its net's track (via1 at the pad, via2 at the track), so risers never cross one
-another and tracks only cross risers on other layers. Pins are 4 um met3 squares on the top edge
-over a pin zone left of the row (no device below), where a tile met4 branch or riser can land.
+Floorplan (y up):
+    pin row        one met3 pad per port on the top edge (the tile reaches it from above with met4)
+    bus rows       met2 lines joining the columns' tracks of every net that is in two or more columns
+    columns        devices stacked bottom to top, each column with its met3 track field on its left
+                   (blockade.trim_if.layout.column: every terminal lands at its own height on a met2
+                   stub that runs left to its net's track); MIM capacitors lie over the devices
 
-Zones along the row, left to right:
-    thick oxide (under hvi)  bias resistor, the 3.3 V devices, then the down-shifter (MP8 in a
-                             VDD1 N-well, MN8 on VSS1);
-    thin oxide               MN9, MP9 (1.8 V output inverter) and the track-and-hold switch MPS,
-                             kept hvi.5 / nwell.8 away from the thick zone.
-MN8 and MN9 sit on VSS1: the substrate under them is cut off from the rest (areaid.substrateCut,
-Magic "isosub") so that extraction keeps the two grounds apart, as the schematic does (the tile
-joins them only through the substrate and its diode pair).
+Every transistor sits in its own tap ring (blockade.layout.device.small_mos), every resistor is one
+upright res_xhigh_po segment. Columns by supply domain:
+    1.8 V columns  the down-shifter (thick oxide, under its own hvi), the output inverter, the phase
+                   logic and the capacitor switches (thin oxide: no hvi, ZONE_GAP from any hvi); the
+                   substrate under them is cut off (areaid.substrateCut, Magic "isosub") so that
+                   extraction keeps VSS1 apart from VSS2, as the schematic does;
+    3.3 V columns  bias, gain stages, OTA, inverter (thick oxide, one hvi per column) and the resistors.
 
-Device matching (common centroid of the input pair halves) is not drawn: the offset row is
-measured by the schematic's Monte Carlo; the extracted view only adds parasitics.
-
-Device cells: a private stop-gap (`mos_device`) until the shared small-device cell of
-blockade/layout/device.py lands on main.
+MIM capacitors over a column: the bottom plate (met3, the driven node) and the top plate (met4, the
+floating node) come down beside the column's devices: a via2 from the bottom plate, and from the
+top plate a met4 strap, via3, a met3 island and a via2, each onto a met1 landing that the column
+routes like a device terminal. Landings sit right of the devices, at heights where no device
+terminal is, so their stubs cross the devices on met2 without meeting another stub. The column
+keeps its tracks CAPM_TO_M3 from every capm.
 """
 from __future__ import annotations
 
@@ -32,125 +32,41 @@ import gdstk
 from blockade import pdk
 from blockade.calibration.comparator import PORTS, comparator_subckt
 from blockade.calibration.params import CalibrationParams
-from blockade.layout import guard, lef, mosfet, resistor
-from blockade.layout.guard import TAP_RING_W
-from blockade.layout.mosfet import MosSpec
-from blockade.layout.primitives import (MCON, VIA1, VIA1_PAD, VIA2, Box, LayoutError, Shapes, bbox, nm, pin,
-                                        snap_down, snap_up, um)
+from blockade.layout import device, lef
+from blockade.layout.device import PAD, Device
+from blockade.layout.primitives import (GRID_NM, VIA2, Box, LayoutError, Shapes, bbox, cut_array, nm, pin, snap_up, um,
+                                        via1_array, via2_array)
 from blockade.pdk import layers as L
 from blockade.pdk import rules as R
+from blockade.trim_if.layout import FIELD_GAP, TRACK_PITCH, TRACK_W, landings
 
-SD = nm(0.40)                 # source/drain width: stripe pitch >= pad + met1 space at L = 0.15
-PAD = VIA1_PAD                # met1 terminal pad: holds one via1
-RISER = VIA2 + 2 * nm(R.VIA2_ENC)            # met2 riser, holds a via2 at its top (0.37)
-RISER_PITCH = RISER + nm(R.M2_SPACE)
-TRACK = nm(0.40)              # met3 track (>= via2 + 2 x 0.065 met3 enclosure)
-TRACK_PITCH = nm(0.80)        # >= track + met3 space 0.3
-BAR_EXT = nm(0.60)            # gate bar reaches left of the diffusion: gate pad left of every stripe
-LU_GROUP = 22.0               # um: widest diffusion between tap columns (latch-up reach 15 um)
-CHANNEL_GAP = nm(1.0)         # row top to the first track
-MARGIN = nm(0.5)              # boundary to the outermost shapes
-PIN_PAD = nm(4.0)             # met3 pin square on the top edge: a tile met4 branch or riser lands on it
-PIN_PITCH = nm(6.0)           # pin pads side by side in the pin zone left of the row (met4 space between)
-ZONE_GAP = nm(3.0)            # thick zone (hvi) to the thin zone: hvi.5, nwell.8 and hvi to LV diffusion
-assert LU_GROUP / 2 + 1.0 < R.LATCHUP_REACH
+MARGIN = nm(0.5)
+ZONE_GAP = nm(3.0)             # thick (hvi) group to thin group in one column: hvi.5, nwell.8, hvi to LV diffusion
 assert ZONE_GAP >= nm(R.NWELL_MV_SPACE) + nm(R.HVI_ENC) and ZONE_GAP >= nm(R.MV_DIFF_TO_LV_NWELL) + nm(R.HVI_ENC)
-# Keep-out gaps between neighbouring rings, by ring kind: two N+ rings (N-wells) by nwell.8, an
-# N-well and a P+ ring by the well-to-P-tap rule less the well's enclosure.
-NEIGHBOUR_GAP = {("n", "n"): nm(R.NWELL_MV_SPACE),
-                 ("n", "p"): snap_up(nm(R.WELL_DIFF_TO_PTAP) - nm(R.NWELL_ENC_MV)),
-                 ("p", "p"): nm(R.SDM_SPACE) + 2 * nm(R.SDM_ENC)}   # psdm.1 between the two rings' implants
+COLUMN_GAP = nm(R.M3_SPACE) + FIELD_GAP     # a column's right edge to the next column's first track
+SUBCUT_ENC = nm(1.0)           # substrate cut around the 1.8 V devices
+BUS_W = VIA2 + 2 * nm(R.VIA2_ENC)          # met2 bus line holding a via2 (0.37)
+BUS_PITCH = BUS_W + nm(R.M2_SPACE)
+BUS_GAP = nm(0.6)              # devices' top to the first bus line; last bus line to the pin row
+# Pin pads (met3, on the top edge): a signal pad holds the tile's 1.5 um met4 riser, a supply pad the
+# 50 via3 of the tile's 0.1 A branch (blockade.tile.power); the tile's straps need 2.2 um between pads.
+PIN_SIGNAL = nm(1.6)
+PIN_SUPPLY = nm(3.6)
+PIN_GAP = nm(2.2)
+MIN_TRACK = nm(0.8)            # met3.6: a track of TRACK_W at least 0.24 um^2
+DROP_W = VIA2 + 2 * nm(R.VIA2_M3_ENC) + nm(0.05)   # met3 drop from a pad down to its bus line
+SUPPLIES = ("VDD2", "VSS2", "VDD1", "VSS1")
+# MIM capacitor overlay (column frame: x = 0 at the devices' left edge, the last track ends FIELD_GAP left of it)
+CAP_PLATE_X0 = snap_up(nm(R.CAPM_TO_M3) - FIELD_GAP - nm(R.M3_ENC_CAPM)) + nm(0.1)
+CAP_GAP = nm(R.M3_BOT_PLATE_SPACE) + nm(0.2)   # bottom plate to bottom plate of two caps in one column
+ISLAND = (nm(0.5), nm(1.1))    # met3 island under the top plate's strap: via2 in its lower, via3 in its upper part
+STRAP_H = nm(0.5)              # met4 strap from the top plate to the island
+# capm.8 (0.1 um) as Magic measures it: from its via2 contact type, the cut grown by 0.04 um
+# (measured: a via2 0.1 um from the capm was flagged 0.04 um short)
+CAPM_TO_VIA2 = nm(R.CAPM_TO_VIA2) + nm(0.05)
 
 
-@dataclass
-class Device:
-    """A device (or the bias resistor) in its own ring: shapes, ring outline, terminal pads."""
-
-    name: str
-    ring: str                                   # "p" (P+ ring, NMOS/resistor) or "n" (N+ ring + N-well)
-    shapes: Shapes
-    outer: Box
-    pads: list[tuple[str, Box]] = field(default_factory=list)   # (net, met1 pad) -> one riser each
-
-    @property
-    def keepout(self) -> Box:
-        return self.outer.grow(nm(R.NWELL_ENC_MV)) if self.ring == "n" else self.outer
-
-    def moved(self, dx: int, dy: int) -> Device:
-        return Device(self.name, self.ring, self.shapes.moved(dx, dy), self.outer.moved(dx, dy),
-                      [(n, b.moved(dx, dy)) for n, b in self.pads])
-
-
-def _pad_at(cx: int, cy: int) -> Box:
-    x0, y0 = snap_down(cx - PAD // 2), snap_down(cy - PAD // 2)
-    return Box(x0, y0, x0 + PAD, y0 + PAD)
-
-
-def free_x(lo: int, used: list[int]) -> int:
-    """The leftmost riser position from lo on at least a riser pitch from every used one."""
-    x = snap_up(lo)
-    for u in sorted(used):
-        if abs(x - u) < RISER_PITCH:
-            x = snap_up(u + RISER_PITCH)
-    return x
-
-
-def mos_device(name: str, kind: str, w: float, l: float, nf: int, d: str, g: str, s: str, b: str,
-               thick: bool = True) -> Device:
-    """nf fingers of total width w (um) in their own ring. Straps: drain below the gate bar, source
-    above the diffusion (joined to the ring when s == b), gate pad on the bar's first contact."""
-    fw = round(w / nf, 6)
-    if nm(fw) < nm(R.FET_W_MIN):
-        raise LayoutError(f"{name}: finger width {fw} um below {R.FET_W_MIN} um")
-    groups = mosfet.split_groups(nf, l, um(SD), LU_GROUP)
-    spec = MosSpec(kind, fw, l, groups, um(SD), um(PAD), 1, bar_ext_left=um(BAR_EXT), nets=(s, d, g),
-                   thick=thick)
-    m = mosfet.mos_array(spec, TAP_RING_W)
-    sh = m.shapes
-    c0 = m.bar_contacts[0]
-    sh.add(L.MCON, c0, g)
-    gpad = sh.add(L.MET1, _pad_at(c0.x0 + MCON // 2, c0.y0 + MCON // 2), g)
-    srcs = [sd.stripe for sd in m.sds if sd.role == "S"]
-    drns = [sd.stripe for sd in m.sds if sd.role == "D"]
-    dy1 = snap_down(gpad.y0 - nm(R.M1_SPACE))
-    dstrap = sh.add(L.MET1, Box(drns[0].x0, dy1 - PAD, drns[-1].x1, dy1), d)
-    for st in drns:
-        sh.add(L.MET1, Box(st.x0, dstrap.y0, st.x1, st.y0), d)
-    sy0 = nm(fw) + nm(R.M1_SPACE)
-    sstrap = sh.add(L.MET1, Box(srcs[0].x0, sy0, srcs[-1].x1, sy0 + PAD), s)
-    for st in srcs:
-        sh.add(L.MET1, Box(st.x0, st.y1, st.x1, sstrap.y1), s)
-    ring = "p" if kind == "n" else "n"
-    pads = [(g, gpad), (d, _pad_at(drns[0].cx, dstrap.cy))]
-    if s != b:
-        pads.append((s, _pad_at(srcs[0].cx, sstrap.cy)))
-    inner = guard.ring_inner(sh, ring, "top", b)
-    # body pad on the ring's top strip, a riser pitch from the others (the ring grows right if needed)
-    bx = free_x(inner.x0 - TAP_RING_W + PAD // 2, [p.cx for _, p in pads])
-    inner = Box(inner.x0, inner.y0, max(inner.x1, snap_up(bx + PAD // 2 - TAP_RING_W)), inner.y1)
-    cols = [Box(x0, 0, x1, inner.y1) for x0, x1 in m.columns]
-    sh.extend(guard.tap_ring(inner, ring, b, "top", cols))
-    outer = guard.ring_outer(inner)
-    if s == b:
-        sh.add(L.MET1, Box(sstrap.x0, sstrap.y0, sstrap.x0 + PAD, inner.y1), s)
-    pads.append((b, _pad_at(bx, outer.y1 - TAP_RING_W // 2)))
-    for net, p in pads:
-        sh.add(L.MET1, p, net)
-    return Device(name, ring, sh, outer, pads)
-
-
-def resistor_device(p: CalibrationParams, body: str) -> Device:
-    """The bias string (PB to VSS2) as a serpentine in a P+ ring on `body`."""
-    res = resistor.serpentine(0.35, p.bias_r_l, p.bias_r_n, ("PB", "VSS2"))
-    sh = res.shapes
-    # an even string has both free heads on one end: the pads take the two ends of their heads
-    pads = [("PB", sh.add(L.MET1, _pad_at(res.a_pad.x0 + PAD // 2, res.a_pad.cy), "PB")),
-            ("VSS2", sh.add(L.MET1, _pad_at(res.b_pad.x1 - PAD // 2, res.b_pad.cy), "VSS2"))]
-    inner = guard.ring_inner(sh, "p", "top", body, keep={L.POLY: resistor.TAP_CLEARANCE})
-    sh.extend(guard.tap_ring(inner, "p", body, "top"))
-    outer = guard.ring_outer(inner)
-    return Device("RB", "p", sh, outer, pads)
-
+# ------------------------------------------------------------------------------ devices
 
 def mos_instances(p: CalibrationParams) -> list[tuple[str, str, dict[str, str], float, float, int]]:
     """(name, model, terminals d/g/s/b, w, l, nf) of every MOS line of the schematic, so that layout
@@ -165,32 +81,154 @@ def mos_instances(p: CalibrationParams) -> list[tuple[str, str, dict[str, str], 
     return out
 
 
-def devices(p: CalibrationParams) -> tuple[list[Device], list[Device]]:
-    """(thick-oxide zone, thin-oxide zone) in row order. The VSS1 devices (on the substrate island)
-    end the thick zone and start the thin one, so one island covers both."""
-    thick, thin = [], []
-    for name, model, t, w, l, nf in mos_instances(p):
-        kind = "n" if "nfet" in model else "p"
-        is_thick = model in (pdk.NFET_5V, pdk.PFET_5V)
-        dev = mos_device(name, kind, w, l, nf, t["d"], t["g"], t["s"], t["b"], thick=is_thick)
-        (thick if is_thick else thin).append((t["b"] == "VSS1", dev))
-    thick = [resistor_device(p, "VSS2")] + [d for _, d in sorted(thick, key=lambda e: e[0])]
-    thin = [d for _, d in sorted(thin, key=lambda e: not e[0])]
-    return thick, thin
+def res_instances(p: CalibrationParams) -> list[tuple[str, str, str, float, float]]:
+    """(name, a, b, width, length) of every resistor segment of the schematic."""
+    out = []
+    for line in comparator_subckt(p).lines:
+        tok = line.split()
+        if tok[0].startswith("XR"):
+            kv = dict(t.split("=", 1) for t in tok[5:] if "=" in t)
+            width = float(tok[4].rsplit("_", 1)[1].replace("p", "."))
+            out.append((tok[0][1:], tok[1], tok[2], width, float(kv["l"])))
+    return out
 
 
-def place_row(devs: list[Device], x: int, y: int) -> tuple[list[Device], int]:
-    """Left to right from x, bottoms of the keep-outs on y, neighbours at their keep-out gaps."""
-    out, prev = [], None
-    for dev in devs:
+def cap_instances(p: CalibrationParams) -> dict[str, tuple[str, str, float, float]]:
+    """name -> (top net, bottom net, w, l) of every MIM capacitor of the schematic."""
+    out = {}
+    for line in comparator_subckt(p).lines:
+        tok = line.split()
+        if tok[0].startswith("XC"):
+            kv = dict(t.split("=", 1) for t in tok[4:] if "=" in t)
+            out[tok[0][1:]] = (tok[1], tok[2], float(kv["w"]), float(kv["l"]))
+    return out
+
+
+def mos_device(name: str, model: str, t: dict[str, str], w: float, l: float, nf: int) -> Device:
+    kind = "n" if "nfet" in model else "p"
+    return device.small_mos(name, kind, w, l, nf, t, thick=model in (pdk.NFET_5V, pdk.PFET_5V))
+
+
+@dataclass(frozen=True)
+class ColumnPlan:
+    """Instance names of one column, bottom to top: a thick-oxide group, then a thin-oxide group
+    (ZONE_GAP between them), then the MIM capacitors laid over the column. low_voltage: under the
+    substrate cut (VSS1)."""
+
+    thick: tuple[str, ...]
+    thin: tuple[str, ...] = ()
+    caps: tuple[str, ...] = ()
+    low_voltage: bool = False
+
+
+def plan(p: CalibrationParams) -> list[ColumnPlan]:
+    """Columns left to right. Nets that stay inside a column need no bus line: each gain stage with its
+    tail sits in one column, the resistors together, the capacitors over the switches and stages they
+    join."""
+    res = tuple(r[0] for r in res_instances(p))
+    return [
+        ColumnPlan(("MN8", "MP8"), ("MNSAA", "MNSAB", "MNSAP", "MNSB", "MNAZ", "MN9", "MP9", "MPAZ", "MPSB",
+                                    "MPSAP", "MPSAA", "MPSAB"), low_voltage=True),
+        ColumnPlan((), ("MSAR", "MSAE", "MSBR", "MSBE", "MZ1A", "MZ1B", "MZ2A", "MZ2B", "MZ3A", "MZ3B"),
+                   low_voltage=True),
+        ColumnPlan(("MN7", "MP7", "MPB", "MPT1", "MP1A", "MP1B", "MPT2", "MP2A", "MP2B")),
+        ColumnPlan(("MN4A", "MN4B", "MN5", "MP5", "MPT3", "MP3A", "MP3B", "MPT4", "MP4A", "MP4B"),
+                   caps=("C2A", "C2B", "C3A", "C3B")),
+        ColumnPlan(res, caps=("CA", "CB")),
+    ]
+
+
+def _stack(devs: list[Device], y0: int) -> list[Device]:
+    """devs bottom to top, left edges of their keep-outs at x = 0, the first at y0. Two PMOS on the
+    same body share their N-well (their keep-outs touch; the rings stay 2 x NWELL_ENC_MV apart)."""
+    out, y, prev = [], y0, None
+    for d in devs:
         if prev is not None:
-            x += NEIGHBOUR_GAP[tuple(sorted((prev.ring, dev.ring)))]
-        moved = dev.moved(x - dev.keepout.x0, y - dev.keepout.y0)
-        out.append(moved)
-        x = moved.keepout.x1
-        prev = moved
-    return out, x
+            same_well = prev.kind == d.kind == "p" and prev.nets["b"] == d.nets["b"]
+            y += 0 if same_well else device.gap(prev.kind, d.kind)
+        out.append(d.moved(-d.keepout.x0, y - d.keepout.y0))
+        y, prev = out[-1].keepout.y1, d
+    return out
 
+
+def _resistor_row(p: CalibrationParams, names: tuple[str, ...]) -> list[Device]:
+    """The resistor segments side by side at the poly spacing, under one urpm, psdm and npc, each
+    raised a stub pitch above its left neighbour so that no two heads (terminals) share a height."""
+    segs = {r[0]: r for r in res_instances(p)}
+    out, x = [], 0
+    step = PAD + nm(R.M2_SPACE)
+    for k, name in enumerate(names):
+        _, a, b, width, length = segs[name]
+        d = device.vertical_resistor(name, width, length, (a, b))
+        poly = d.shapes.bbox(L.POLY)
+        d = d.moved(x - poly.x0, k * step - d.keepout.y0)
+        out.append(d)
+        x += poly.w + nm(R.XHRPO_SPACE)
+    # one urpm, psdm and npc over the row: neighbours' implants merge instead of nearly touching
+    for layer in (L.URPM, L.PSDM, L.NPC):
+        out[0].shapes.add(layer, bbox(b for d in out for b in d.shapes.on(layer)))
+    return out
+
+
+# ------------------------------------------------------------------------------ MIM overlay
+
+def _busy_heights(devs: list[Device]) -> list[tuple[int, int]]:
+    """y ranges where a stub of a device terminal runs (a landing plus met2 spacing)."""
+    s = nm(R.M2_SPACE)
+    return [(b.y0 - s, b.y0 + PAD + s) for d in devs for _, b in landings(d)]
+
+
+def _free_y(lo: int, hi: int, busy: list[tuple[int, int]]) -> int:
+    """The lowest landing y in [lo, hi - PAD] clear of every busy range (which it then joins)."""
+    y = snap_up(lo)
+    for a, b in sorted(busy):
+        if y + PAD > a and y < b:
+            y = snap_up(b)
+    if y + PAD > hi:
+        raise LayoutError(f"no free landing height between {um(lo)} and {um(hi)} um")
+    busy.append((y - nm(R.M2_SPACE), y + PAD + nm(R.M2_SPACE)))
+    return y
+
+
+def _landing(sh: Shapes, x: int, y: int, net: str) -> Box:
+    """met1 landing (the column adds via1 and the stub) with a via2 up to met3 in its middle."""
+    land = sh.add(L.MET1, Box(x, y, x + PAD, y + PAD), net)
+    c = land.cx - VIA2 // 2, land.cy - VIA2 // 2
+    via = sh.add(L.VIA2, Box(c[0], c[1], c[0] + VIA2, c[1] + VIA2), net)
+    sh.add(L.MET2, Box(via.x0 - nm(R.VIA2_ENC), land.y0, via.x1 + nm(R.VIA2_ENC), land.y1), net)
+    return land
+
+
+def mim_overlay(name: str, top: str, bottom: str, w: float, l: float, y0: int, x_right: int,
+                busy: list[tuple[int, int]]) -> Device:
+    """A MIM unit of w x l um (w along x) with its bottom plate's lower edge at y0, over a column whose
+    devices end at x_right; landings right of x_right at free heights (busy grows)."""
+    sh = Shapes()
+    enc = nm(R.M3_ENC_CAPM)
+    capm = sh.add(L.CAPM, Box(CAP_PLATE_X0 + enc, y0 + enc, CAP_PLATE_X0 + enc + nm(w), y0 + enc + nm(l)), top)
+    for c in cut_array(capm.grow(-nm(R.CAPM_ENC_VIA3)), nm(R.VIA3_W), nm(R.VIA3_SPACE)):
+        sh.add(L.VIA3, c, top)
+    sh.add(L.MET4, capm, top)
+    # bottom plate landing right of the devices and CAPM_TO_VIA2 right of the capm
+    x1 = max(x_right + nm(R.M1_SPACE), capm.x1 + CAPM_TO_VIA2 - (PAD - VIA2) // 2)
+    y_b = _free_y(capm.y0, capm.y1, busy)
+    land_b = _landing(sh, x1, y_b, bottom)
+    plate = sh.add(L.MET3, Box(CAP_PLATE_X0, y0, max(capm.x1 + enc, land_b.x1 + nm(0.05)), capm.y1 + enc), bottom)
+    # top plate: met4 strap right onto a met3 island, via3 there, via2 down to its landing
+    ix0 = snap_up(max(plate.x1 + nm(R.M3_WIDE_SPACE), capm.x1 + nm(R.CAPM_TO_M3)))
+    y_t = _free_y(capm.y0, capm.y1 - ISLAND[1] + PAD, busy)
+    land_t = _landing(sh, ix0 + (ISLAND[0] - PAD) // 2, y_t, top)
+    island = sh.add(L.MET3, Box(ix0, land_t.y0 - (ISLAND[0] - PAD) // 2, ix0 + ISLAND[0],
+                                land_t.y0 - (ISLAND[0] - PAD) // 2 + ISLAND[1]), top)
+    strap = sh.add(L.MET4, Box(capm.x1 - STRAP_H, island.y1 - STRAP_H, island.x1, island.y1), top)
+    v3 = nm(R.VIA3_W)
+    vx, vy = island.cx - v3 // 2, strap.cy - v3 // 2
+    sh.add(L.VIA3, Box(vx, vy, vx + v3, vy + v3), top)
+    outer = bbox([plate, island]).grow(nm(R.M3_SPACE) // 2)
+    return Device(name, "c", sh, outer, {"t": land_t, "b": land_b}, {"t": top, "b": bottom})
+
+
+# ------------------------------------------------------------------------------ block
 
 @dataclass
 class ComparatorLayout:
@@ -199,7 +237,249 @@ class ComparatorLayout:
     cell: gdstk.Cell
     boundary: Box
     pins: dict[str, Box]
+    devices: list[Device]
     obstructions: dict[str, Box | list[Box]]
+
+    @property
+    def area_um2(self) -> float:
+        return self.boundary.area_um2
+
+
+def _column_devices(p: CalibrationParams, cp: ColumnPlan) -> tuple[list[Device], list[Box]]:
+    """Devices of one column (x = 0 at their left edge, bottom at MARGIN) and its hvi regions."""
+    mos = {m[0]: m for m in mos_instances(p)}
+    res = {r[0] for r in res_instances(p)}
+    y = MARGIN + max(nm(R.HVI_ENC), SUBCUT_ENC)
+    devs: list[Device] = []
+    hvi: list[Box] = []
+    if cp.thick:
+        if all(n in res for n in cp.thick):
+            group = _resistor_row(p, cp.thick)
+            group = [d.moved(0, y) for d in group]
+        else:
+            group = _stack([mos_device(*mos[n]) for n in cp.thick], y)
+        devs += group
+        region = bbox(d.keepout for d in group).grow(nm(R.HVI_ENC))
+        if not all(d.kind == "r" for d in group):
+            hvi.append(region)
+        y = region.y1 + ZONE_GAP
+    if cp.thin:
+        devs += _stack([mos_device(*mos[n]) for n in cp.thin], y)
+    return devs, hvi
+
+
+@dataclass
+class Field:
+    """A column's devices (x = 0 at their left edge until placed) and its track field."""
+
+    devices: list[Device]
+    lanes: int = 0
+    tracks: list[tuple[str, int, int, int]] = field(default_factory=list)   # (net, lane, y0, y1)
+    x0: int = 0                                   # left edge of the field once placed
+
+    def lane_x(self, lane: int) -> int:
+        return self.x0 + lane * TRACK_PITCH
+
+    @property
+    def device_x0(self) -> int:
+        return self.x0 + max(self.lanes, 1) * TRACK_PITCH - nm(R.M3_SPACE) + FIELD_GAP
+
+    def track(self, net: str, y: int) -> Box:
+        """The met3 track of net that covers height y."""
+        for n, lane, y0, y1 in self.tracks:
+            if n == net and y0 <= y <= y1:
+                return Box(self.lane_x(lane), y0, self.lane_x(lane) + TRACK_W, y1)
+        raise LayoutError(f"no track of {net} at y = {um(y)} um")
+
+
+def _via_span(cy: int) -> tuple[int, int]:
+    """y range a track needs around a via2 centred at cy."""
+    h = VIA2 // 2 + nm(R.VIA2_M3_ENC)
+    return cy - h, cy + h
+
+
+def _cross_lines(fields: list[Field], nets: list[str]) -> dict[str, list[tuple[int, int, int]]]:
+    """net -> [(y, first column, last column)]: met2 lines that join a net's tracks in neighbouring
+    columns across the device area, each at a height where no stub (nor another line) of the columns
+    it passes runs, as near the net's own stubs as possible."""
+    space = nm(R.M2_SPACE)
+    busy: list[list[tuple[int, int]]] = [[(b.y0 - space, b.y1 + space) for d in f.devices for _, b in landings(d)]
+                                         for f in fields]
+    top = max(d.keepout.y1 for f in fields for d in f.devices)
+    out: dict[str, list[tuple[int, int, int]]] = {}
+    for net in nets:
+        cols = [k for k, f in enumerate(fields) if any(n == net for d in f.devices for n, _ in landings(d))]
+        for a, b in zip(cols, cols[1:]):
+            ys = [l.cy for k in (a, b) for d in fields[k].devices for n, l in landings(d) if n == net]
+            want = sorted(ys)[len(ys) // 2]
+            taken = [iv for k in range(a, b + 1) for iv in busy[k]]
+            best = None
+            for y in range(MARGIN, top - BUS_W, 5):
+                if any(y < hi and y + BUS_W > lo for lo, hi in taken):
+                    continue
+                if best is None or abs(y + BUS_W // 2 - want) < abs(best + BUS_W // 2 - want):
+                    best = y
+            if best is None:
+                raise LayoutError(f"net {net}: no free height for a line from column {a} to column {b}")
+            for k in range(a, b + 1):
+                busy[k].append((best - space, best + BUS_W + space))
+            out.setdefault(net, []).append((best, a, b))
+    return out
+
+
+def _pack_lanes(f: Field, spans: dict[str, list[tuple[int, int]]]) -> None:
+    """Tracks of each net (one per group of heights closer than a track's reach) into lanes, first
+    fit by lower end; a lane holds tracks of different nets M3_SPACE apart."""
+    items = []
+    for net, ivs in spans.items():
+        lo, hi = min(a for a, _ in ivs), max(b for _, b in ivs)
+        if hi - lo < MIN_TRACK:
+            mid = (lo + hi) // 2
+            lo, hi = snap_up(mid - MIN_TRACK // 2), snap_up(mid - MIN_TRACK // 2) + MIN_TRACK
+        items.append((lo, hi, net))
+    ends: list[int] = []
+    for lo, hi, net in sorted(items):
+        lane = next((k for k, e in enumerate(ends) if e + nm(R.M3_SPACE) <= lo), None)
+        if lane is None:
+            ends.append(hi)
+            lane = len(ends) - 1
+        ends[lane] = hi
+        f.tracks.append((net, lane, lo, hi))
+    f.lanes = len(ends)
+
+
+def build_comparator(p: CalibrationParams) -> ComparatorLayout:
+    caps = cap_instances(p)
+    fields: list[Field] = []
+    hvi_of: list[list[Box]] = []
+    plans = plan(p)
+    for cp in plans:
+        devs, hvi = _column_devices(p, cp)
+        x_right = max(d.keepout.x1 for d in devs)
+        busy = _busy_heights(devs)
+        y = MARGIN
+        for name in cp.caps:
+            t, b, w, l = caps[name]
+            cap = mim_overlay(name, t, b, w, l, y, x_right, busy)
+            devs.append(cap)
+            y = cap.outer.y1 + CAP_GAP
+        fields.append(Field(devs))
+        hvi_of.append(hvi)
+    dev_top = max(d.keepout.y1 for f in fields for d in f.devices)
+    nets = list(dict.fromkeys(n for f in fields for d in f.devices for n, _ in landings(d)))
+    lines = _cross_lines(fields, [n for n in nets if n not in PORTS])
+    # ports: a bus row each above the devices, every track of the port rising to it
+    bus_y0 = dev_top + BUS_GAP
+    port_y = {n: bus_y0 + k * BUS_PITCH for k, n in enumerate(PORTS)}
+    pin_y0 = bus_y0 + len(PORTS) * BUS_PITCH + BUS_GAP
+    for k, f in enumerate(fields):
+        spans: dict[str, list[tuple[int, int]]] = {}
+        for d in f.devices:
+            for n, l in landings(d):
+                spans.setdefault(n, []).append(_via_span(l.cy))
+        for n, ls in lines.items():
+            for y, a, b in ls:
+                if k in (a, b):
+                    spans[n].append((y, y + BUS_W))
+        for n in PORTS:
+            if n in spans:
+                spans[n].append((port_y[n], port_y[n] + BUS_W))
+        _pack_lanes(f, spans)
+    x = MARGIN
+    for f in fields:
+        f.x0 = x
+        dx = f.device_x0
+        f.devices = [d.moved(dx, 0) for d in f.devices]
+        x = max(d.keepout.x1 for d in f.devices) + COLUMN_GAP
+    sh = Shapes()
+    all_devices: list[Device] = []
+    for f, cp, hvi in zip(fields, plans, hvi_of):
+        for d in f.devices:
+            sh.extend(d.shapes)
+        for h in hvi:
+            device.thick_oxide(sh, h.moved(f.device_x0, 0))
+        if cp.low_voltage:
+            sh.add(L.SUBCUT, bbox(d.keepout for d in f.devices if d.kind != "c").grow(SUBCUT_ENC))
+        all_devices += [d for d in f.devices if d.kind != "c"]
+        _route_field(sh, f)
+    lv = [f for f, cp in zip(fields, plans) if cp.low_voltage]
+    if len(lv) > 1:
+        sh.add(L.SUBCUT, bbox(d.keepout for f in lv for d in f.devices if d.kind != "c").grow(SUBCUT_ENC))
+    for n, ls in lines.items():
+        for y, a, b in ls:
+            ta, tb = fields[a].track(n, y), fields[b].track(n, y)
+            sh.add(L.MET2, Box(ta.x0, y, tb.x1, y + BUS_W), n)
+            for t in (ta, tb):
+                via2_array(sh, Box(t.x0, y, t.x1, y + BUS_W), n, enc=(nm(R.VIA2_M3_ENC), nm(R.VIA2_M2_ENC)))
+    # pin pads left to right, each with a met3 drop beside every track field down to its port row
+    field_boxes = [Box(f.x0, 0, f.lane_x(f.lanes - 1) + TRACK_W, 0) for f in fields]
+    drops = _pin_drops(field_boxes)
+    pin_boxes = {}
+    for net, (pad_x0, drop) in drops.items():
+        y = port_y[net]
+        stops = [f.track(net, y) for f in fields if any(n == net for n, *_ in f.tracks)] + [Box(drop.x0, y, drop.x1, y)]
+        sh.add(L.MET2, Box(min(t.x0 for t in stops), y, max(t.x1 for t in stops), y + BUS_W), net)
+        for t in stops:
+            via2_array(sh, Box(t.x0, y, t.x1, y + BUS_W), net, enc=(nm(R.VIA2_M3_ENC), nm(R.VIA2_M2_ENC)))
+        side = PIN_SUPPLY if net in SUPPLIES else PIN_SIGNAL
+        pad = sh.add(L.MET3, Box(pad_x0, pin_y0 + PIN_SUPPLY - side, pad_x0 + side, pin_y0 + PIN_SUPPLY), net)
+        sh.add(L.MET3, Box(drop.x0, y, drop.x1, pad.y0 + nm(R.M3_SPACE)), net)
+        pin(sh, "met3", pad, net)
+        pin_boxes[net] = pad
+    for f in fields:
+        for net, lane, y0, y1 in f.tracks:
+            if net not in pin_boxes:
+                sh.label(L.LABEL["met3"], net, f.lane_x(lane) + TRACK_W // 2, (y0 + y1) // 2)
+    top = pin_y0 + PIN_SUPPLY
+    assert top % GRID_NM == 0
+    right = max(max(b.x1 for b in sh.on(L.MET3)), max(d.keepout.x1 for f in fields for d in f.devices)) + MARGIN
+    boundary = sh.add(L.BOUNDARY, Box(0, 0, snap_up(right), snap_up(top)))
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    cell = sh.to_cell(lib.new_cell(p.name))
+    device.name_devices(cell, all_devices)
+    inner = [s.box for s in sh.items if s.layer == L.MET3 and s.box not in pin_boxes.values()]
+    obs = {"li1": boundary, "met1": boundary, "met2": boundary, "met3": inner, "met4": list(sh.on(L.MET4))}
+    return ComparatorLayout(p, lib, cell, boundary, pin_boxes, all_devices, obs)
+
+
+def _route_field(sh: Shapes, f: Field) -> None:
+    """The field's tracks; from every landing a met2 stub left to its net's track (via1 at the
+    landing, via2 at the track)."""
+    for net, lane, y0, y1 in f.tracks:
+        sh.add(L.MET3, Box(f.lane_x(lane), y0, f.lane_x(lane) + TRACK_W, y1), net)
+    stubs = []
+    for d in f.devices:
+        for net, land in landings(d):
+            t = f.track(net, land.cy)
+            vx, vy = t.x0 + (TRACK_W - VIA2) // 2, land.cy - VIA2 // 2
+            via = sh.add(L.VIA2, Box(vx, vy, vx + VIA2, vy + VIA2), net)
+            stub = sh.add(L.MET2, Box(via.x0 - nm(R.VIA2_ENC), land.y0, land.x1, land.y1), net)
+            via1_array(sh, land, net)
+            stubs.append((net, stub))
+    stubs.sort(key=lambda s: s[1].y0)
+    for (n1, a), (n2, b) in zip(stubs, stubs[1:]):
+        if n1 != n2 and b.y0 - a.y1 < nm(R.M2_SPACE) and min(a.x1, b.x1) > max(a.x0, b.x0):
+            raise LayoutError(f"met2 stubs of {n1} and {n2} collide at y = {um(b.y0)} um")
+
+
+def _pin_drops(fields: list[Box]) -> dict[str, tuple[int, Box]]:
+    """Port -> (x of its pad's left edge, x range of its met3 drop). Pads in PORTS order from the left,
+    PIN_GAP apart; a drop (DROP_W wide, inside its pad's x range) keeps met3 spacing from every track
+    field (the tracks rise into the bus rows), the pad moving right until its drop fits."""
+    out: dict[str, tuple[int, Box]] = {}
+    x = MARGIN
+    space = nm(R.M3_SPACE)
+    for net in PORTS:
+        side = PIN_SUPPLY if net in SUPPLIES else PIN_SIGNAL
+        while True:
+            d0 = x + (side - DROP_W) // 2
+            hit = [f for f in fields if d0 < f.x1 + space and f.x0 < d0 + DROP_W + space]
+            if not hit:
+                break
+            x = max(x, max(f.x1 for f in hit) + space - (side - DROP_W) // 2)
+        out[net] = (x, Box(d0, 0, d0 + DROP_W, 0))
+        x += side + PIN_GAP
+    return out
 
 
 def write_gds(p: CalibrationParams, path: Path) -> Path:
@@ -210,73 +490,10 @@ def write_gds(p: CalibrationParams, path: Path) -> Path:
     return path
 
 
-def build_comparator(p: CalibrationParams) -> ComparatorLayout:
-    thick, thin = devices(p)
-    # pin zone: the first len(PORTS) * PIN_PITCH at the left, no devices under it
-    zone = MARGIN + len(PORTS) * PIN_PITCH
-    x0, y0 = zone + nm(R.HVI_ENC), MARGIN + nm(R.HVI_ENC)
-    thick, x = place_row(thick, x0, y0)
-    thin, x_end = place_row(thin, x + ZONE_GAP, y0)
-    sh = Shapes()
-    for dev in thick + thin:
-        sh.extend(dev.shapes)
-    hvi = bbox(dev.keepout for dev in thick).grow(nm(R.HVI_ENC))
-    sh.add(L.HVI, hvi)
-    # VSS1 substrate island: the VSS1 rings (MN8 thick, MN9 thin) and the zone gap between them.
-    vss1 = [dev.outer for dev in thick + thin if dev.ring == "p" and any(n == "VSS1" for n, _ in dev.pads)]
-    if vss1:
-        sh.add(L.SUBCUT, bbox(vss1).grow(nm(0.1)))
-    # Routing channel: one track per net, in order of first use; risers up from every pad.
-    row_top = max(dev.keepout.y1 for dev in thick + thin)
-    risers = sorted(((pad.cx, net, pad) for dev in thick + thin for net, pad in dev.pads), key=lambda r: r[0])
-    for (xa, na, _), (xb, nb, _) in zip(risers, risers[1:]):
-        if xb - xa < RISER_PITCH:
-            raise LayoutError(f"risers of {na} and {nb} {um(xb - xa)} um apart (< {um(RISER_PITCH)} um)")
-    nets = list(dict.fromkeys(PORTS + [n for _, n, _ in risers]))
-    base = row_top + CHANNEL_GAP
-    track_y = {n: base + i * TRACK_PITCH for i, n in enumerate(nets)}
-    top = base + len(nets) * TRACK_PITCH
-    pins: dict[str, Box] = {}
-    for net in nets:
-        xs = [cx for cx, n, _ in risers if n == net]
-        if not xs:
-            raise LayoutError(f"net {net} has no terminal in the layout")
-        y = track_y[net]
-        tx0 = MARGIN if net in PORTS else min(xs) - RISER // 2
-        sh.add(L.MET3, Box(tx0, y, max(xs) + RISER // 2, y + TRACK), net)
-    # Pins: a PIN_PAD square per port above the channel, joined to its track by a met2 strap with
-    # a via2 at each end (the straps stand in the pin zone, where no riser is).
-    for k, net in enumerate(PORTS):
-        px = MARGIN + k * PIN_PITCH
-        pbox = sh.add(L.MET3, Box(px, top, px + PIN_PAD, top + PIN_PAD), net)
-        pin(sh, "met3", pbox, net)
-        pins[net] = pbox
-        cx = px + PIN_PAD // 2
-        y = track_y[net]
-        sh.add(L.MET2, Box(cx - RISER // 2, y + TRACK // 2 - RISER // 2, cx - RISER // 2 + RISER, top + RISER), net)
-        for vy in (snap_down(y + TRACK // 2 - VIA2 // 2), top + (RISER - VIA2) // 2):
-            sh.add(L.VIA2, Box(cx - VIA2 // 2, vy, cx - VIA2 // 2 + VIA2, vy + VIA2), net)
-    for cx, net, pad in risers:
-        y = track_y[net]
-        rx0 = snap_down(cx - RISER // 2)
-        sh.add(L.MET2, Box(rx0, pad.y0 - (RISER - PAD) // 2, rx0 + RISER, y + TRACK // 2 + RISER // 2), net)
-        c1 = snap_down(cx - VIA1 // 2)
-        sh.add(L.VIA1, Box(c1, snap_down(pad.cy - VIA1 // 2), c1 + VIA1, snap_down(pad.cy - VIA1 // 2) + VIA1), net)
-        c2 = snap_down(cx - VIA2 // 2)
-        v2y = snap_down(y + TRACK // 2 - VIA2 // 2)
-        sh.add(L.VIA2, Box(c2, v2y, c2 + VIA2, v2y + VIA2), net)
-    right = max(x_end, max(b.x1 for b in sh.on(L.MET3))) + MARGIN
-    boundary = sh.add(L.BOUNDARY, Box(0, 0, snap_up(right), snap_up(top + PIN_PAD + MARGIN)))
-    lib = gdstk.Library(unit=1e-6, precision=1e-9)
-    cell = sh.to_cell(lib.new_cell(p.name))
-    inner_tracks = [s.box for s in sh.items if s.layer == L.MET3 and s.box not in pins.values()]
-    obs = {"li1": boundary, "met1": boundary, "met2": boundary, "met3": inner_tracks}
-    return ComparatorLayout(p, lib, cell, boundary, pins, obs)
-
-
 DIRECTIONS = {"VDD2": ("INOUT", "POWER"), "VDD1": ("INOUT", "POWER"), "VSS2": ("INOUT", "GROUND"),
               "VSS1": ("INOUT", "GROUND"), "INP": ("INPUT", "SIGNAL"), "INN": ("INPUT", "SIGNAL"),
-              "HOLD": ("INPUT", "SIGNAL"), "OUT": ("OUTPUT", "SIGNAL")}
+              "AZ": ("INPUT", "SIGNAL"), "SELA": ("INPUT", "SIGNAL"), "SELB": ("INPUT", "SIGNAL"),
+              "OUT": ("OUTPUT", "SIGNAL")}
 
 
 def comparator_lef(p: CalibrationParams, layout: ComparatorLayout | None = None) -> str:

@@ -1,10 +1,11 @@
 // Unit test bench of calib_ctrl (Verilator --binary --timing). A monotonic, non-uniform trim model
 // (fine steps in the middle, coarse at the ends, like a tap ladder) and an ideal comparator with a
-// track-and-hold on one half of its input pair stand for the analog side. For both polarities, every
+// auto-zero model driven by the controller's phase outputs az, sela, selb stand for the analog side. For both polarities, every
 // start code and targets at 1/4 and 3/4 between every pair of adjacent codes (and 1 uV off each level)
 // plus targets beyond both ends, it checks: the search ends; DONE holds the code NEAREST the target;
-// FAIL pins the code at the right end; states visited; reset mid-search; DONE holds while start is
-// high and returns to IDLE when it drops; a restart from DONE works.
+// FAIL pins the code at the right end; the phase outputs in every state and clock half; states
+// visited; reset mid-search; DONE holds while start is high and returns to IDLE when it drops; a
+// restart from DONE works.
 // Prints "TB PASS" and the cycle counts, or stops with $fatal.
 `timescale 1ns / 1ps
 module tb_calib_ctrl;
@@ -15,16 +16,36 @@ module tb_calib_ctrl;
     reg  [4:0] start_code = 5'd0;
     integer    target = 0;                 // external reference, uV
     wire [4:0] code;
-    wire       hold, busy, done, fail;
+    wire       hold, az, sela, selb, busy, done, fail;
     wire [2:0] state;
-    // Track-and-hold half of the pair: follows VREF while hold = 0, keeps it while hold = 1.
-    integer    held = 0;
-    wire [31:0] half_a = hold ? held : vref(code);
-    wire       cmp = (half_a + vref(code)) > 2 * target;
-    always @(posedge clk) if (!hold) held <= vref(code);
+    // Auto-zeroed comparator: input capacitor A sees VREF when sela = 1 and az = 0 (the comparator
+    // gates it by az), B sees VREF when selb = 1, else each the reference. The levels during
+    // auto-zero are stored; after it the output tells whether the sum of both moves is positive:
+    //   cmp = (ta - ta0) - (tb - tb0) > 0. A 1 ns delay stands for the analog decision time.
+    integer    ta, tb, ta0 = 0, tb0 = 0;
+    always @(*) begin
+        ta = (sela && !az) ? vref(code) : target;
+        tb = selb ? vref(code) : target;
+        if (az) begin
+            ta0 = ta;
+            tb0 = tb;
+        end
+    end
+    wire       cmp_now = (ta - ta0) - (tb - tb0) > 0;
+    reg        cmp = 1'b0;
+    always @(cmp_now) cmp <= #1 cmp_now;
+    // Phase outputs by state and clock half, checked 1 ns after every clock edge.
+    always @(clk) begin : phases
+        reg [2:0] want_ph;
+        #1;
+        want_ph = (state == 3'd5) ? {clk, 2'b01} : (state == 3'd6) ? {2'b01, clk} : {clk, ~clk, 1'b0};
+        if ({az, sela, selb} != want_ph)
+            $fatal(1, "phases az sela selb = %b%b%b in state %0d, clk %0d; want %b", az, sela, selb, state, clk, want_ph);
+    end
 
     calib_ctrl dut (.clk(clk), .rst_n(rst_n), .start(start), .pol(pol), .cmp(cmp),
-                    .start_code(start_code), .code(code), .hold(hold), .busy(busy), .done(done), .fail(fail),
+                    .start_code(start_code), .code(code), .hold(hold), .az(az), .sela(sela),
+                    .selb(selb), .busy(busy), .done(done), .fail(fail),
                     .state(state));
 
     always #5 clk = ~clk;

@@ -40,7 +40,8 @@ TERMINALS = ("d", "g", "s", "b")
 # its tap; two P+ rings may even touch, spaced here for a met1 route between them.
 NEIGHBOUR_GAP = {("p", "p"): nm(R.NWELL_MV_SPACE),
                  ("n", "p"): snap_up(nm(R.WELL_DIFF_TO_PTAP) - nm(R.NWELL_ENC_MV)),
-                 ("n", "n"): nm(0.5),
+                 # two P+ rings: their psdm (SDM_ENC around each tap) apart by psdm.1
+                 ("n", "n"): max(nm(0.5), 2 * nm(R.SDM_ENC) + nm(R.SDM_SPACE)),
                  # a resistor's outline already holds its poly's spacing to taps; 0.5 um more clears
                  # its urpm/npc from a neighbour's implants and N-well
                  ("n", "r"): nm(0.5), ("p", "r"): nm(0.5), ("r", "r"): nm(0.5)}
@@ -75,9 +76,10 @@ class Device:
                       [b.moved(dx, dy) for b in self.diffs])
 
 
-def small_mos(name: str, kind: str, w: float, l: float, nf: int, nets: dict[str, str]) -> Device:
+def small_mos(name: str, kind: str, w: float, l: float, nf: int, nets: dict[str, str], thick: bool = True) -> Device:
     """An nf-finger MOS of total width w (um) in its own ring. nets maps "d", "g", "s", "b" to net
-    names; when nets["s"] == nets["b"] the source stripes run straight into the ring's met1 strip."""
+    names; when nets["s"] == nets["b"] the source stripes run straight into the ring's met1 strip.
+    thick = False: a thin-oxide device (nfet_01v8 / pfet_01v8), which the caller keeps outside hvi."""
     if kind not in ("n", "p"):
         raise LayoutError(f"{name}: kind {kind!r}; use 'n' or 'p'")
     if set(nets) != set(TERMINALS):
@@ -89,9 +91,14 @@ def small_mos(name: str, kind: str, w: float, l: float, nf: int, nets: dict[str,
         nm(wf)
     except LayoutError:
         raise LayoutError(f"{name}: finger width {w}/{nf} = {wf} um is off the {R.GRID} um grid") from None
-    sd = mosfet.SD_MIN
-    m = mosfet.mos_array(MosSpec(kind, wf, l, (nf,), um(sd), um(PAD), 1,
-                                 nets=(nets["s"], nets["d"], nets["g"])), guard.TAP_RING_W)
+    # source/drain regions wide enough that the met1 stripes over them keep their spacing across a
+    # short gate
+    sd = max(mosfet.SD_MIN, PAD + M1_SPACE - nm(l))
+    # a short (thin-oxide) gate leaves no room for the gate pad beside the first drain: the bar then
+    # reaches a pad's width left of the diffusion and the pad sits there
+    bar_ext = 0 if thick else um(PAD + M1_SPACE)
+    m = mosfet.mos_array(MosSpec(kind, wf, l, (nf,), um(sd), um(PAD), 1, bar_ext_left=bar_ext,
+                                 nets=(nets["s"], nets["d"], nets["g"]), thick=thick), guard.TAP_RING_W)
     sh = m.shapes
     sources = [s.stripe for s in m.sds if s.role == "S"]
     drains = [s.stripe for s in m.sds if s.role == "D"]
