@@ -122,17 +122,18 @@ class ColumnPlan:
 
 
 def plan(p: CalibrationParams) -> list[ColumnPlan]:
-    """Columns left to right. Nets that stay inside a column need no bus line: each gain stage with its
-    tail sits in one column, the resistors together, the capacitors over the switches and stages they
-    join."""
+    """Columns left to right: the phase logic and down-shifter, the capacitor switches (both 1.8 V),
+    bias and the first two gain stages, the third stage and the decision OTA, the resistors. The
+    order inside a column is the best of 300 shuffles for the fewest track lanes (a port's track
+    rises to the top, every other track spans only its own terminals)."""
     res = tuple(r[0] for r in res_instances(p))
     return [
-        ColumnPlan(("MN8", "MP8"), ("MNSAA", "MNSAB", "MNSAP", "MNSB", "MNAZ", "MN9", "MP9", "MPAZ", "MPSB",
-                                    "MPSAP", "MPSAA", "MPSAB"), low_voltage=True),
-        ColumnPlan((), ("MSAR", "MSAE", "MSBR", "MSBE", "MZ1A", "MZ1B", "MZ2A", "MZ2B", "MZ3A", "MZ3B"),
+        ColumnPlan(("MP8", "MN8"), ("MN9", "MPSAB", "MPSB", "MP9", "MNAZ", "MNSB", "MNSAP", "MPAZ", "MPSAP", "MPSAA",
+                                    "MNSAA", "MNSAB"), low_voltage=True),
+        ColumnPlan((), ("MSAE", "MZ1B", "MSAR", "MZ3A", "MZ2B", "MZ1A", "MZ2A", "MZ3B", "MSBR", "MSBE"),
                    low_voltage=True),
-        ColumnPlan(("MN7", "MP7", "MPB", "MPT1", "MP1A", "MP1B", "MPT2", "MP2A", "MP2B")),
-        ColumnPlan(("MN4A", "MN4B", "MN5", "MP5", "MPT3", "MP3A", "MP3B", "MPT4", "MP4A", "MP4B"),
+        ColumnPlan(("MPT1", "MPT2", "MPB", "MP1A", "MP1B", "MP2B", "MP2A", "MN7", "MP7")),
+        ColumnPlan(("MP3B", "MP3A", "MP4A", "MPT3", "MPT4", "MP5", "MP4B", "MN4A", "MN5", "MN4B"),
                    caps=("C2A", "C2B", "C3A", "C3B")),
         ColumnPlan(res, caps=("CA", "CB")),
     ]
@@ -310,14 +311,21 @@ def _cross_lines(fields: list[Field], nets: list[str]) -> dict[str, list[tuple[i
     for net in nets:
         cols = [k for k, f in enumerate(fields) if any(n == net for d in f.devices for n, _ in landings(d))]
         for a, b in zip(cols, cols[1:]):
-            ys = [l.cy for k in (a, b) for d in fields[k].devices for n, l in landings(d) if n == net]
-            want = sorted(ys)[len(ys) // 2]
+            ranges = []
+            for k in (a, b):
+                ys = [l.cy for d in fields[k].devices for n, l in landings(d) if n == net]
+                ranges.append((min(ys), max(ys)))
+
+            def cost(y: int) -> int:
+                """How far the two tracks must grow to reach a line at y."""
+                c = y + BUS_W // 2
+                return sum(max(0, lo - c, c - hi) for lo, hi in ranges)
             taken = [iv for k in range(a, b + 1) for iv in busy[k]]
             best = None
             for y in range(MARGIN, top - BUS_W, 5):
                 if any(y < hi and y + BUS_W > lo for lo, hi in taken):
                     continue
-                if best is None or abs(y + BUS_W // 2 - want) < abs(best + BUS_W // 2 - want):
+                if best is None or cost(y) < cost(best):
                     best = y
             if best is None:
                 raise LayoutError(f"net {net}: no free height for a line from column {a} to column {b}")
@@ -368,10 +376,9 @@ def build_comparator(p: CalibrationParams) -> ComparatorLayout:
     dev_top = max(d.keepout.y1 for f in fields for d in f.devices)
     nets = list(dict.fromkeys(n for f in fields for d in f.devices for n, _ in landings(d)))
     lines = _cross_lines(fields, [n for n in nets if n not in PORTS])
-    # ports: a bus row each above the devices, every track of the port rising to it
+    # ports: every track of a port rises above the devices to the port's bus row (its height is set
+    # once the pads are placed; nothing else is up there)
     bus_y0 = dev_top + BUS_GAP
-    port_y = {n: bus_y0 + k * BUS_PITCH for k, n in enumerate(PORTS)}
-    pin_y0 = bus_y0 + len(PORTS) * BUS_PITCH + BUS_GAP
     for k, f in enumerate(fields):
         spans: dict[str, list[tuple[int, int]]] = {}
         for d in f.devices:
@@ -383,7 +390,7 @@ def build_comparator(p: CalibrationParams) -> ComparatorLayout:
                     spans[n].append((y, y + BUS_W))
         for n in PORTS:
             if n in spans:
-                spans[n].append((port_y[n], port_y[n] + BUS_W))
+                spans[n].append((bus_y0, bus_y0 + BUS_W))
         _pack_lanes(f, spans)
     x = MARGIN
     for f in fields:
@@ -401,7 +408,6 @@ def build_comparator(p: CalibrationParams) -> ComparatorLayout:
         if cp.low_voltage:
             sh.add(L.SUBCUT, bbox(d.keepout for d in f.devices if d.kind != "c").grow(SUBCUT_ENC))
         all_devices += [d for d in f.devices if d.kind != "c"]
-        _route_field(sh, f)
     lv = [f for f, cp in zip(fields, plans) if cp.low_voltage]
     if len(lv) > 1:
         sh.add(L.SUBCUT, bbox(d.keepout for f in lv for d in f.devices if d.kind != "c").grow(SUBCUT_ENC))
@@ -411,9 +417,27 @@ def build_comparator(p: CalibrationParams) -> ComparatorLayout:
             sh.add(L.MET2, Box(ta.x0, y, tb.x1, y + BUS_W), n)
             for t in (ta, tb):
                 via2_array(sh, Box(t.x0, y, t.x1, y + BUS_W), n, enc=(nm(R.VIA2_M3_ENC), nm(R.VIA2_M2_ENC)))
-    # pin pads left to right, each with a met3 drop beside every track field down to its port row
+    # pin pads left to right in the order of their tracks, each with a met3 drop beside every track
+    # field down to its port's bus row; the rows packed left edge first
     field_boxes = [Box(f.x0, 0, f.lane_x(f.lanes - 1) + TRACK_W, 0) for f in fields]
-    drops = _pin_drops(field_boxes)
+    port_tracks = {n: [f.track(n, bus_y0) for f in fields if any(m == n for m, *_ in f.tracks)] for n in PORTS}
+    order = sorted(PORTS, key=lambda n: sum(t.cx for t in port_tracks[n]) / len(port_tracks[n]))
+    drops = _pin_drops(field_boxes, order)
+    rows: list[int] = []
+    port_y = {}
+    for n in sorted(PORTS, key=lambda n: min(t.x0 for t in port_tracks[n] + [drops[n][1]])):
+        x0 = min(t.x0 for t in port_tracks[n] + [drops[n][1]])
+        r = next((k for k, end in enumerate(rows) if end + nm(R.M2_SPACE) <= x0), None)
+        if r is None:
+            rows.append(0)
+            r = len(rows) - 1
+        rows[r] = max(t.x1 for t in port_tracks[n] + [drops[n][1]])
+        port_y[n] = bus_y0 + r * BUS_PITCH
+    pin_y0 = bus_y0 + len(rows) * BUS_PITCH + BUS_GAP
+    for f in fields:
+        f.tracks = [(n, lane, y0, port_y[n] + BUS_W if n in PORTS and y1 == bus_y0 + BUS_W else y1)
+                    for n, lane, y0, y1 in f.tracks]
+        _route_field(sh, f)
     pin_boxes = {}
     for net, (pad_x0, drop) in drops.items():
         y = port_y[net]
@@ -462,14 +486,14 @@ def _route_field(sh: Shapes, f: Field) -> None:
             raise LayoutError(f"met2 stubs of {n1} and {n2} collide at y = {um(b.y0)} um")
 
 
-def _pin_drops(fields: list[Box]) -> dict[str, tuple[int, Box]]:
-    """Port -> (x of its pad's left edge, x range of its met3 drop). Pads in PORTS order from the left,
+def _pin_drops(fields: list[Box], order: list[str]) -> dict[str, tuple[int, Box]]:
+    """Port -> (x of its pad's left edge, x range of its met3 drop). Pads in `order` from the left,
     PIN_GAP apart; a drop (DROP_W wide, inside its pad's x range) keeps met3 spacing from every track
     field (the tracks rise into the bus rows), the pad moving right until its drop fits."""
     out: dict[str, tuple[int, Box]] = {}
     x = MARGIN
     space = nm(R.M3_SPACE)
-    for net in PORTS:
+    for net in order:
         side = PIN_SUPPLY if net in SUPPLIES else PIN_SIGNAL
         while True:
             d0 = x + (side - DROP_W) // 2
