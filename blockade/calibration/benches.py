@@ -144,22 +144,28 @@ def trip_deck(p: CalibrationParams, include: Path, section: str, temp: float, vd
     return "\n".join(lines + [".end"]) + "\n"
 
 
-def run_offset(p: CalibrationParams, include: Path, run_dir: Path, workers: int | None = None
-               ) -> tuple[float, float, int]:
+RAMPS = {"up": (VREF_TARGET - SWEEP_HALF, VREF_TARGET + SWEEP_HALF),
+         "dn": (VREF_TARGET + SWEEP_HALF, VREF_TARGET - SWEEP_HALF)}
+
+
+def run_offset(p: CalibrationParams, include: Path, run_dir: Path, workers: int | None = None,
+               ways: tuple[str, ...] = ("up", "dn")) -> tuple[float, float, int]:
     """(3 sigma, mean, runs) of the comparator's input offset after auto-zero, V: seeds 1..mc_runs,
-    each a decision cycle with INP ramping through INN in the compare half, once rising and once
-    falling (the trip point is their mean: the comparator's delay cancels). Decks of at most
-    OFFSET_SEEDS_PER_DECK seeds run in parallel (the same seed gives the same draw in any deck)."""
+    each a decision cycle with INP ramping through INN in the compare half, rising ("up") and falling
+    ("dn"): the trip point is their mean (the comparator's delay cancels). With one way only (the CI
+    form, half the runs) the mean includes the delay, a shift common to all seeds (measured 55 uV
+    rising, -41 uV falling over the 40 seeds), and sigma is that of the one-way trip points. Decks of
+    at most OFFSET_SEEDS_PER_DECK seeds run in parallel (the same seed gives the same draw in any deck)."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
     workers = workers or len(os.sched_getaffinity(0))
     seeds = list(range(1, p.mc_runs + 1))
-    chunk = min(math.ceil(2 * len(seeds) / workers), OFFSET_SEEDS_PER_DECK)
+    chunk = min(math.ceil(len(ways) * len(seeds) / workers), OFFSET_SEEDS_PER_DECK)
     jobs, names = [], {}
     for k in range(0, len(seeds), chunk):
         part = seeds[k:k + chunk]
-        for way, ramp in (("up", (VREF_TARGET - SWEEP_HALF, VREF_TARGET + SWEEP_HALF)),
-                          ("dn", (VREF_TARGET + SWEEP_HALF, VREF_TARGET - SWEEP_HALF))):
+        for way in ways:
+            ramp = RAMPS[way]
             name = f"offset_mc_{way}_{part[0]}_{part[-1]}"
             (run_dir / f"{name}.txt").unlink(missing_ok=True)
             deck = trip_deck(p, include, "tt_mm", 27.0, 3.3, 1.8, decision_phases(p), VREF_TARGET, VREF_TARGET,
@@ -174,12 +180,12 @@ def run_offset(p: CalibrationParams, include: Path, run_dir: Path, workers: int 
             for r in read_kv_lines(f) if f.is_file() else []:
                 if "trip_uv" in r:
                     trips.setdefault(way, {})[int(r["seed"])] = r["trip_uv"] * 1e-6
-    both = [s for s in seeds if s in trips.get("up", {}) and s in trips.get("dn", {})]
+    both = [s for s in seeds if all(s in trips.get(w, {}) for w in ways)]
     if len(both) < p.mc_runs:
         raise ToolError("ngspice", p.name, run_dir / f"{jobs[0][2]}.log",
-                        f"offset Monte Carlo: {len(both)} of {p.mc_runs} seeds gave a trip point both ways "
-                        f"(ramp +-{SWEEP_HALF * 1e3:g} mV)")
-    offs = [(trips["up"][s] + trips["dn"][s]) / 2 for s in both]
+                        f"offset Monte Carlo: {len(both)} of {p.mc_runs} seeds gave a trip point ({', '.join(ways)}; "
+                        f"ramp +-{SWEEP_HALF * 1e3:g} mV)")
+    offs = [statistics.fmean(trips[w][s] for w in ways) for s in both]
     return 3 * statistics.stdev(offs), statistics.fmean(offs), len(offs)
 
 
@@ -293,13 +299,14 @@ def _ranges(xs: list[int]) -> str:
 # Which runs each form makes (corners tt, ff, ss unless "corners" says less). Full form: the offset
 # Monte Carlo on both views, all 32 start codes and the 40 Monte Carlo seeds on the schematic, three
 # start codes per corner on the extracted comparator. Quick (CI) form: the offset Monte Carlo on the
-# schematic (the extracted view only adds capacitance, which a DC trip point does not see), one start
-# code per corner, one Monte Carlo seed, and one run on the extracted comparator at tt. Start codes
-# next to the landing code keep the CI runs short; the landing code does not depend on the start code
-# (the bracket of a monotonic ladder is unique, hand analysis section 4.1): the start code changes the
-# path and the cycle count, which the unit bench covers for every start code.
+# schematic with rising ramps only (half the runs), one start code per corner, one Monte Carlo seed,
+# and one run on the extracted comparator at tt (the closed loop is where the extracted view's
+# parasitics show: a systematic offset moves the landing). Start codes next to the landing code keep
+# the CI runs short; the landing code does not depend on the start code (the bracket of a monotonic
+# ladder is unique, hand analysis section 4.1): the start code changes the path and the cycle count,
+# which the unit bench covers for every start code.
 FORMS = {
-    ("quick", "schematic"): {"offset": True, "codes": [17], "mc_seeds": [1], "mc_codes": [16]},
+    ("quick", "schematic"): {"offset": True, "ramps": ("up",), "codes": [17], "mc_seeds": [1], "mc_codes": [16]},
     ("quick", "extracted"): {"offset": False, "codes": [15], "mc_seeds": [], "mc_codes": [], "corners": ["tt"]},
     ("full", "schematic"): {"offset": True, "codes": list(range(32)), "mc_seeds": list(range(1, 41)),
                             "mc_codes": [0]},
@@ -320,10 +327,12 @@ def run_calibration_benches(p: CalibrationParams, netlist_path: Path | None, vie
     keys = [c for c in (corners or QUICK_CORNERS) if c in CORNERS and c in form.get("corners", CORNERS)]
     out = []
     if form["offset"]:
-        three_sigma, mean, n = run_offset(p, include, run_dir / "offset", workers)
+        ways = form.get("ramps", ("up", "dn"))
+        three_sigma, mean, n = run_offset(p, include, run_dir / "offset", workers, ways)
+        how = "rising ramp only (mean includes the decision delay)" if ways == ("up",) else "mean of rising and falling ramps"
         out.append(Measurement(BLOCK, "comparator_offset", "tt_mm/27C/3.3V/1.8V", view, three_sigma, cell=p.name,
-                               note=f"3 sigma of the trip point - INN over {n} fixed seeds 1..{n}; "
-                                    f"mean {mean * 1e3:.3f} mV"))
+                               note=f"3 sigma of the trip point - INN after auto-zero over {n} fixed seeds 1..{n}, "
+                                    f"{how}; mean {mean * 1e3:.3f} mV"))
     lands, _ = run_cal_lands(p, run_dir / "cosim", keys, analog=analog, start_codes=form["codes"],
                              workers=workers, mc_seeds=form["mc_seeds"], mc_codes=form["mc_codes"],
                              comparator=include, view=view)

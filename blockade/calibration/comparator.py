@@ -33,6 +33,10 @@ from blockade.calibration.params import CalibrationParams
 from blockade.spice import Subckt, fmt
 
 PORTS = ["VDD2", "VSS2", "INP", "INN", "VDD1", "VSS1", "AZ", "SELA", "SELB", "OUT"]
+# The gain stages' inputs, floating after auto-zero: charge coupled into them is offset (the layout
+# keeps switching nets away from them).
+FLOATING_PAIRS = (("P", "N"), ("Q", "R"), ("U", "V"))
+FLOATING = tuple(n for pr in FLOATING_PAIRS for n in pr)
 RES_0P35 = "sky130_fd_pr__res_xhigh_po_0p35"
 
 

@@ -30,7 +30,7 @@ from pathlib import Path
 import gdstk
 
 from blockade import pdk
-from blockade.calibration.comparator import PORTS, comparator_subckt
+from blockade.calibration.comparator import FLOATING, FLOATING_PAIRS, PORTS, comparator_subckt
 from blockade.calibration.params import CalibrationParams
 from blockade.layout import device, lef
 from blockade.layout.device import PAD, Device
@@ -53,6 +53,11 @@ BUS_GAP = nm(0.6)              # devices' top to the first bus line; last bus li
 PIN_SIGNAL = nm(1.6)
 PIN_SUPPLY = nm(3.6)
 PIN_GAP = nm(2.2)
+# Floating nodes (the stages' auto-zeroed inputs) pick up any charge coupled from a switching net:
+# their met2 (stubs and lines) keeps FLOAT_CLEAR beyond met2 spacing from other met2 at the same
+# level, and their tracks sit beside quiet ones only (SHIELDS: the first one a column has fences them).
+FLOAT_CLEAR = nm(0.5)
+SHIELDS = ("VSS2", "VSS1", "VDD1", "VDD2")
 MIN_TRACK = nm(0.8)            # met3.6: a track of TRACK_W at least 0.24 um^2
 DROP_W = VIA2 + 2 * nm(R.VIA2_M3_ENC) + nm(0.05)   # met3 drop from a pad down to its bus line
 SUPPLIES = ("VDD2", "VSS2", "VDD1", "VSS1")
@@ -125,15 +130,17 @@ def plan(p: CalibrationParams) -> list[ColumnPlan]:
     """Columns left to right: the phase logic and down-shifter, the capacitor switches (both 1.8 V),
     bias and the first two gain stages, the third stage and the decision OTA, the resistors. The
     order inside a column is the best of 300 shuffles for the fewest track lanes (a port's track
-    rises to the top, every other track spans only its own terminals)."""
+    rises to the top, every other track spans only its own terminals), then the two halves of each
+    differential pair (switches, input devices, capacitors) put side by side, so that the wiring of
+    each floating node matches its partner's."""
     res = tuple(r[0] for r in res_instances(p))
     return [
         ColumnPlan(("MP8", "MN8"), ("MN9", "MPSAB", "MPSB", "MP9", "MNAZ", "MNSB", "MNSAP", "MPAZ", "MPSAP", "MPSAA",
                                     "MNSAA", "MNSAB"), low_voltage=True),
-        ColumnPlan((), ("MSAE", "MZ1B", "MSAR", "MZ3A", "MZ2B", "MZ1A", "MZ2A", "MZ3B", "MSBR", "MSBE"),
+        ColumnPlan((), ("MSAE", "MSAR", "MZ1A", "MZ1B", "MZ2A", "MZ2B", "MZ3A", "MZ3B", "MSBR", "MSBE"),
                    low_voltage=True),
-        ColumnPlan(("MPT1", "MPT2", "MPB", "MP1A", "MP1B", "MP2B", "MP2A", "MN7", "MP7")),
-        ColumnPlan(("MP3B", "MP3A", "MP4A", "MPT3", "MPT4", "MP5", "MP4B", "MN4A", "MN5", "MN4B"),
+        ColumnPlan(("MPT1", "MPT2", "MPB", "MP1A", "MP1B", "MP2A", "MP2B", "MN7", "MP7")),
+        ColumnPlan(("MP3A", "MP3B", "MP4A", "MPT3", "MPT4", "MP5", "MP4B", "MN4A", "MN5", "MN4B"),
                    caps=("C2A", "C2B", "C3A", "C3B")),
         ColumnPlan(res, caps=("CA", "CB")),
     ]
@@ -179,15 +186,16 @@ def _busy_heights(devs: list[Device]) -> list[tuple[int, int]]:
     return [(b.y0 - s, b.y0 + PAD + s) for d in devs for _, b in landings(d)]
 
 
-def _free_y(lo: int, hi: int, busy: list[tuple[int, int]]) -> int:
-    """The lowest landing y in [lo, hi - PAD] clear of every busy range (which it then joins)."""
+def _free_y(lo: int, hi: int, busy: list[tuple[int, int]], clear: int = 0) -> int:
+    """The lowest landing y in [lo, hi - PAD] at least `clear` more than met2 spacing from every busy
+    range (which it then joins, with that clearance)."""
     y = snap_up(lo)
     for a, b in sorted(busy):
-        if y + PAD > a and y < b:
-            y = snap_up(b)
+        if y + PAD + clear > a and y - clear < b:
+            y = snap_up(b + clear)
     if y + PAD > hi:
         raise LayoutError(f"no free landing height between {um(lo)} and {um(hi)} um")
-    busy.append((y - nm(R.M2_SPACE), y + PAD + nm(R.M2_SPACE)))
+    busy.append((y - nm(R.M2_SPACE) - clear, y + PAD + nm(R.M2_SPACE) + clear))
     return y
 
 
@@ -217,7 +225,7 @@ def mim_overlay(name: str, top: str, bottom: str, w: float, l: float, y0: int, x
     plate = sh.add(L.MET3, Box(CAP_PLATE_X0, y0, max(capm.x1 + enc, land_b.x1 + nm(0.05)), capm.y1 + enc), bottom)
     # top plate: met4 strap right onto a met3 island, via3 there, via2 down to its landing
     ix0 = snap_up(max(plate.x1 + nm(R.M3_WIDE_SPACE), capm.x1 + nm(R.CAPM_TO_M3)))
-    y_t = _free_y(capm.y0, capm.y1 - ISLAND[1] + PAD, busy)
+    y_t = _free_y(capm.y0, capm.y1 - ISLAND[1] + PAD, busy, FLOAT_CLEAR if top in FLOATING else 0)
     land_t = _landing(sh, ix0 + (ISLAND[0] - PAD) // 2, y_t, top)
     island = sh.add(L.MET3, Box(ix0, land_t.y0 - (ISLAND[0] - PAD) // 2, ix0 + ISLAND[0],
                                 land_t.y0 - (ISLAND[0] - PAD) // 2 + ISLAND[1]), top)
@@ -321,39 +329,64 @@ def _cross_lines(fields: list[Field], nets: list[str]) -> dict[str, list[tuple[i
                 c = y + BUS_W // 2
                 return sum(max(0, lo - c, c - hi) for lo, hi in ranges)
             taken = [iv for k in range(a, b + 1) for iv in busy[k]]
+            clear = FLOAT_CLEAR if net in FLOATING else 0
             best = None
-            for y in range(MARGIN, top - BUS_W, 5):
-                if any(y < hi and y + BUS_W > lo for lo, hi in taken):
+            # above the devices every height is free but for other lines: a net finds a line there at worst
+            for y in range(MARGIN, top + 20 * BUS_PITCH, 5):
+                if any(y - clear < hi and y + BUS_W + clear > lo for lo, hi in taken):
                     continue
                 if best is None or cost(y) < cost(best):
                     best = y
-            if best is None:
-                raise LayoutError(f"net {net}: no free height for a line from column {a} to column {b}")
             for k in range(a, b + 1):
-                busy[k].append((best - space, best + BUS_W + space))
+                busy[k].append((best - space - clear, best + BUS_W + space + clear))
             out.setdefault(net, []).append((best, a, b))
     return out
 
 
-def _pack_lanes(f: Field, spans: dict[str, list[tuple[int, int]]]) -> None:
-    """Tracks of each net (one per group of heights closer than a track's reach) into lanes, first
-    fit by lower end; a lane holds tracks of different nets M3_SPACE apart."""
-    items = []
-    for net, ivs in spans.items():
-        lo, hi = min(a for a, _ in ivs), max(b for _, b in ivs)
-        if hi - lo < MIN_TRACK:
-            mid = (lo + hi) // 2
-            lo, hi = snap_up(mid - MIN_TRACK // 2), snap_up(mid - MIN_TRACK // 2) + MIN_TRACK
-        items.append((lo, hi, net))
+def _first_fit(items: list[tuple[int, int, str]], first_lane: int) -> list[tuple[str, int, int, int]]:
+    """(lo, hi, net) into lanes from first_lane on, first fit by lower end, M3_SPACE between tracks."""
     ends: list[int] = []
+    out = []
     for lo, hi, net in sorted(items):
         lane = next((k for k, e in enumerate(ends) if e + nm(R.M3_SPACE) <= lo), None)
         if lane is None:
             ends.append(hi)
             lane = len(ends) - 1
         ends[lane] = hi
-        f.tracks.append((net, lane, lo, hi))
-    f.lanes = len(ends)
+        out.append((net, first_lane + lane, lo, hi))
+    return out
+
+
+def _pack_lanes(f: Field, spans: dict[str, list[tuple[int, int]]], top: int) -> None:
+    """One track per net over its heights, packed into lanes. A column with floating nodes gives each
+    differential pair of them two lanes of its own next to the devices (their stubs stay short), both
+    tracks over the same heights, and fences every pair on both sides with a track of the column's
+    quiet ground from the bottom to `top` (it joins the ground's bus row): a floating node has only its
+    partner and quiet metal beside it, and the same capacitance to them as its partner (measured: a
+    layout whose pairs differed by up to 5 fF to the quiet nets had a 0.74 mV offset, 59 uV once the
+    extracted capacitances to quiet nets were made equal)."""
+    items = []
+    for net, ivs in spans.items():
+        lo, hi = min(a for a, _ in ivs), max(b for _, b in ivs)
+        if hi - lo < MIN_TRACK:
+            lo = snap_up((lo + hi) // 2 - MIN_TRACK // 2)
+            hi = lo + MIN_TRACK
+        items.append((lo, hi, net))
+    pairs = [pr for pr in FLOATING_PAIRS if any(it[2] in pr for it in items)]
+    shield = next((g for g in SHIELDS if g in spans), None)
+    if not pairs or shield is None:
+        f.tracks = _first_fit(items, 0)
+    else:
+        f.tracks = _first_fit([it for it in items if not any(it[2] in pr for pr in pairs)], 0)
+        lane = 1 + max((t[1] for t in f.tracks), default=-1)
+        for pr in pairs:
+            f.tracks.append((shield, lane, MARGIN, top))
+            ivs = [(lo, hi) for lo, hi, n in items if n in pr]
+            lo, hi = min(a for a, _ in ivs), max(b for _, b in ivs)
+            f.tracks += [(net, lane + 1 + k, lo, hi) for k, net in enumerate(pr)]
+            lane += 3
+        f.tracks.append((shield, lane, MARGIN, top))
+    f.lanes = 1 + max(t[1] for t in f.tracks)
 
 
 def build_comparator(p: CalibrationParams) -> ComparatorLayout:
@@ -373,9 +406,11 @@ def build_comparator(p: CalibrationParams) -> ComparatorLayout:
             y = cap.outer.y1 + CAP_GAP
         fields.append(Field(devs))
         hvi_of.append(hvi)
-    dev_top = max(d.keepout.y1 for f in fields for d in f.devices)
     nets = list(dict.fromkeys(n for f in fields for d in f.devices for n, _ in landings(d)))
-    lines = _cross_lines(fields, [n for n in nets if n not in PORTS])
+    # floating nets first: they need the widest free heights
+    lines = _cross_lines(fields, sorted((n for n in nets if n not in PORTS), key=lambda n: n not in FLOATING))
+    dev_top = max([d.keepout.y1 for f in fields for d in f.devices] +
+                  [y + BUS_W + nm(R.M2_SPACE) for ls in lines.values() for y, _, _ in ls])
     # ports: every track of a port rises above the devices to the port's bus row (its height is set
     # once the pads are placed; nothing else is up there)
     bus_y0 = dev_top + BUS_GAP
@@ -391,7 +426,7 @@ def build_comparator(p: CalibrationParams) -> ComparatorLayout:
         for n in PORTS:
             if n in spans:
                 spans[n].append((bus_y0, bus_y0 + BUS_W))
-        _pack_lanes(f, spans)
+        _pack_lanes(f, spans, bus_y0 + BUS_W)
     x = MARGIN
     for f in fields:
         f.x0 = x
@@ -441,7 +476,8 @@ def build_comparator(p: CalibrationParams) -> ComparatorLayout:
     pin_boxes = {}
     for net, (pad_x0, drop) in drops.items():
         y = port_y[net]
-        stops = [f.track(net, y) for f in fields if any(n == net for n, *_ in f.tracks)] + [Box(drop.x0, y, drop.x1, y)]
+        stops = [Box(f.lane_x(lane), y0, f.lane_x(lane) + TRACK_W, y1) for f in fields
+                 for n, lane, y0, y1 in f.tracks if n == net and y0 <= y <= y1] + [Box(drop.x0, y, drop.x1, y)]
         sh.add(L.MET2, Box(min(t.x0 for t in stops), y, max(t.x1 for t in stops), y + BUS_W), net)
         for t in stops:
             via2_array(sh, Box(t.x0, y, t.x1, y + BUS_W), net, enc=(nm(R.VIA2_M3_ENC), nm(R.VIA2_M2_ENC)))

@@ -26,7 +26,12 @@ class CalibrationParams:
     bias_r_n: int = param(2, lo=1, hi=40)
     bias_w: float = param(2.0, lo=0.42, hi=50.0, grid=GRID, unit="um", doc="bias PMOS unit width")
     bias_l: float = param(2.0, lo=0.5, hi=20.0, grid=GRID, unit="um")
-    tail_m: int = param(1, lo=1, hi=8, doc="tail of each gain stage = tail_m bias units")
+    # Each gain stage's tail and loads: 2 bias units into 2 x 28 um of xhigh_po per side (I R = 0.8 V).
+    # The stages' output time constant (load R times the extracted capacitance there) must stay well
+    # under the half-clock phases: 1 unit into 56 um left a 1.2 mV systematic offset on the extracted
+    # view (static threshold, tt), 2 units into 28 um 0.29 mV, 4 units into 14 um -0.29 mV (schematic
+    # 12 uV each); mismatch 3 sigma 0.32 mV (1 unit) and 0.38 mV (2 units), 40 seeds.
+    tail_m: int = param(2, lo=1, hi=8, doc="tail of each gain stage = tail_m bias units")
     ota_m: int = param(2, lo=2, hi=16, doc="tail of the OTA = ota_m bias units (even: the second stage's source "
                        "is half of it)")
     # MIM capacitors, one unit each, w along x: they lie over the devices of a column (layout.plan),
@@ -42,7 +47,7 @@ class CalibrationParams:
     pre_w: float = param(10.0, lo=0.42, hi=50.0, grid=GRID, unit="um")
     pre_l: float = param(0.5, lo=0.5, hi=10.0, grid=GRID, unit="um")
     pre_nf: int = param(2, lo=1, hi=16)
-    pre_r_l: float = param(56.0, lo=2.0, hi=100.0, grid=GRID, unit="um")
+    pre_r_l: float = param(28.0, lo=2.0, hi=100.0, grid=GRID, unit="um")
     pre_r_n: int = param(1, lo=1, hi=20)
     # The third stage's pair: its offset is not stored (it feeds the OTA directly), only divided by
     # the first two stages' gain (40 seeds: 40/2 um and 10/1 um pairs, with pre 20 and 10 um, gave

@@ -601,36 +601,48 @@ midpoint comparison:
   step above code 15. For a monotonic ladder the bracket is unique, so the landing code does not depend
   on the start code; only the path does.
 - Nearer code: bracketing alone tells on which side of the reference each code lies, not which is
-  nearer, so a plain search lands one-sided (0..1 LSB). The controller holds VREF(X) on part of the
-  comparator's input pair (track-and-hold on SA, HOLD state), moves to Y (MID state) and asks whether
-  the mean (VREF(X) + VREF(Y))/2 is above the reference; it keeps the lower-VREF code of the bracket if
-  so, the higher one if not. Two more cycles; the quantisation error is then ±LSB/2.
+  nearer, so a plain search lands one-sided (0..1 LSB). The controller keeps VREF(X) on the
+  comparator's second input capacitor (HOLD state), moves to Y (MID state) and asks whether the mean
+  (VREF(X) + VREF(Y))/2 is above the reference; it keeps the lower-VREF code of the bracket if so, the
+  higher one if not. Two more cycles; the quantisation error is then ±LSB/2.
 - Cannot reach: a move wanted past code 0 or 31 from that end gives FAIL with the code pinned there.
 
-**Midpoint accuracy [sim, `benches.run_midpoint`].** SA is not a perfect hold: when INP steps, the
-tail follows and drags SA through the held device's gate-source capacitance (0.3-0.4 of the step).
-With the INP side split in equal parts the threshold sat at 0.68 of the bracket; with 16 of the 24
-fingers on SA it sits at 0.48-0.51 as the mean of both bracket orders, and 0.43-0.55 for one order
-(the rest is the comparator's own offset, which moves every decision alike), at tt, ff 125 °C and
-ss −40 °C; each figure is the mean of a rising and a falling reference ramp (their delays cancel).
-So the nearer-code decision adds at most 0.07 LSB (0.4 mV) to LSB/2.
+**Comparator: auto-zero instead of area [hand + sim].** The first comparator met the 0.9 mV offset
+row by size alone (a 720 um input pair, 0.093 mm², more than the tile's whole 0.06 mm²). The
+comparator now cancels its offset: input capacitors CA, CB (MIM) whose top plates the switches put on
+INP (VREF) or INN, three resistor-loaded PMOS gain stages joined by coupling capacitors, and a
+decision OTA. During auto-zero (AZ = 1) thin-oxide switches tie every stage's inputs (P/N, Q/R, U/V)
+to INN: the offset of stages 1 and 2 (times their gain) is stored on the coupling capacitors after
+them; stage 3's and the OTA's are divided by the gain before them. Then the inner nodes float and
+the comparator sees only the move of its top plates: V(P) − V(N) ∝ ΔTA − ΔTB.
+- Phases, from calib_ctrl.v's clock and state: a decision auto-zeroes while clk is high (the first
+  half-period after the edge, while the new code settles) and compares while it is low (SELA = 1: CA
+  on VREF). HOLD auto-zeroes with CB on VREF(X) and releases the inner nodes half a clock before the
+  code moves; MID puts CA on VREF(Y) and CB back on INN half a clock later:
+  V(P) − V(N) ∝ VREF(Y) + VREF(X) − 2 INN (the capacitors are linear: only the end points count).
+  The first version released the inner nodes on the same edge that moved the code: VREF moved while
+  the auto-zero switches were still turning off, and the stand-in loop landed on the far code of the
+  bracket (start 31, reference 0.3 of a step above code 16: code 17).
+- Order of the switches: CA's switches are gated by a NAND of SELA and AZN, so CA leaves INN only
+  after the inner nodes float (bottom-plate sampling), however the phase edges skew.
+- Residual offset (what auto-zero leaves): the mismatch of the switches' charge injection and of the
+  capacitors, and stage 3 + OTA offsets divided by the gain before them. Monte Carlo (tt_mm, 40 fixed
+  seeds, trip point = mean of a rising and a falling ramp through INN): input capacitors 484 um² with
+  coupling capacitors 144 um²: 0.18 mV 3σ; 256/64 um²: 0.32-0.34 mV, whatever the pairs (20 or 10 um
+  wide first stages, 40/2 or 10/1 um third stage): the injection, not the pairs, sets it. The
+  defaults are 255.6/63.9 um² (9 × 28.4 and 6.8 × 9.4 um, shaped to the columns they lie over).
+- kT/C (not in the Monte Carlo): C ≈ 0.55 pF on each input node (MIM about 2 fF/um² plus the
+  gate and wiring), sqrt(kT/C) = 87 uV per node, 123 uV rms differential, 0.37 mV at 3σ; with the
+  mismatch part sqrt(0.37² + 0.32²) = 0.49 mV.
 
-**Comparator offset [sim, 40 seeds, tt_mm].** The pair sets it: pair 240 um / load 32 um (L 20 um)
-gave 1.12 mV (3σ); 480 um / 96 um 0.80 mV on the schematic but 0.99 mV on the extracted netlist (the
-layout's 48 one-finger devices draw other random numbers; 40 seeds estimate σ to about ±11 %). So the
-pair is 720 um (36 fingers of 20/20 um, 24 of them on SA): 0.70 mV. A second stage with the load's
-W/L at the load's current removes the systematic part (mean 0.55 mV → 0.01 mV). It must stay small:
-its gate loads the first stage's output, and a 96/20 um one made a 5 mV decision take longer than the
-20 us clock (seen in the closed loop on the extracted comparator).
+**Midpoint accuracy [sim, `benches.run_midpoint`, schematic].** MIDPOINT_LINE
 
-**Area.** The pair and the loads are 2 × 14400 + 2 × 1920 um² of gate; drawn in one row with their
-rings and a routing channel the comparator is about 0.08 mm², more than the whole tile's 0.06 mm²
-budget (section 5 assumed 0.006 mm² for the calibration block). The offset row and the area row
-cannot both be met with g5v0d10v5 input devices at this LSB; see the report.
+**Extracted view [sim].** EXTRACTED_LINE
 
-**Budget again.** LSB 0.425 % (5.1 mV, bandgap trim_coarse_l): 0.2125 % + 0.4 mV (0.03 %, midpoint)
-+ 0.7 mV (0.06 %, offset 3σ) = 0.30 % if all three add at their worst at once. The measured rows are in the report
-(cal_lands).
+**Area [layout].** AREA_LINE
+
+**Budget again.** LSB 0.425 % (5.1 mV, bandgap trim_coarse_l): 0.2125 % + midpoint error + offset.
+BUDGET_LINE The measured rows are in the report (cal_lands).
 
 ## 5. Tile area budget [hand; estimates before layout]
 
