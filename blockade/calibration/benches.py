@@ -21,7 +21,7 @@ from blockade.calibration import cosim
 from blockade.calibration.params import CalibrationParams
 from blockade.report import Measurement
 from blockade.runners import ToolError
-from blockade.runners.ngspice import lib_include, mc_control, read_kv_lines, run_many
+from blockade.runners.ngspice import lib_include, mc_control, read_kv_lines, run_deck, run_many
 from blockade.spec import load_spec
 from blockade.spice import fmt
 
@@ -33,6 +33,8 @@ BLOCK = "calibration"
 FULL_EXTRACTION = "c"
 VREF_TARGET = 1.200           # brief: VREF after trim 1.20 V
 SWEEP_HALF = 3e-3             # trip-point ramps +-3 mV around their centre over 80 % of a compare phase
+STATIC_SPAN = 4e-3            # static-offset bisection over +-4 mV ...
+STATIC_STEPS = 8              # ... to 31 uV
 TRIP_STEPS = 400              # time steps per compare phase (finer steps moved no trip point by 1 uV)
 OFFSET_SEEDS_PER_DECK = 10    # decks stay far from the runner's timeout on a busy machine
 
@@ -142,6 +144,41 @@ def trip_deck(p: CalibrationParams, include: Path, section: str, temp: float, vd
     else:
         lines += [".control", body.rstrip("\n"), ".endc"]
     return "\n".join(lines + [".end"]) + "\n"
+
+
+def decision_deck(p: CalibrationParams, include: Path, key: str, v: float) -> str:
+    """One decision cycle at corner `key` with INP = INN + v throughout (the comparator connects INP
+    only in the compare half); measured: OUT at the end (vo)."""
+    section, _, temp, vdd2, vdd1 = corner_conditions(key)
+    T = p.clock_period
+    lines = [f"* {p.name}: one decision, INP = INN {v * 1e6:+.0f} uV, {key}", lib_include(section), f'.include "{include}"',
+             f"VDD2 vdd2 0 {fmt(vdd2)}", f"VDD1 vdd1 0 {fmt(vdd1)}", f"VINN inn 0 {fmt(VREF_TARGET)}",
+             f"VINP inp 0 {fmt(VREF_TARGET + v)}", *phase_sources(decision_phases(p), vdd1),
+             f"XC vdd2 0 inp inn vdd1 0 az sela selb out {p.name}",
+             ".control", f"option temp={fmt(temp)}", f"tran {fmt(T / 400)} {fmt(T)} 0 {fmt(T / 400)}",
+             f"meas tran vo find v(out) at={fmt(0.999 * T)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def run_static_offset(p: CalibrationParams, include: Path, run_dir: Path, corners: list[str],
+                      steps: int = STATIC_STEPS, workers: int | None = None) -> dict[str, float]:
+    """Per corner (no mismatch), the input step v = INP - INN at which a decision flips, by bisection
+    over +-STATIC_SPAN (steps decisions, each a deck of its own; corners in parallel): the offset the
+    closed loop sees. On the extracted view it is the layout's systematic offset (the ramp bench sees
+    hysteresis there)."""
+    from concurrent.futures import ThreadPoolExecutor
+    run_dir = Path(run_dir)
+
+    def one(key: str) -> float:
+        lo, hi = -STATIC_SPAN, STATIC_SPAN
+        for k in range(steps):
+            mid = (lo + hi) / 2
+            vo = run_deck(decision_deck(p, include, key, mid), run_dir / key, f"step{k}", cell=p.name,
+                          expect=["vo"])["vo"]
+            lo, hi = (lo, mid) if vo > corner_conditions(key)[4] / 2 else (mid, hi)
+        return (lo + hi) / 2
+    with ThreadPoolExecutor(workers or len(os.sched_getaffinity(0))) as pool:
+        return dict(zip(corners, pool.map(one, corners)))
 
 
 RAMPS = {"up": (VREF_TARGET - SWEEP_HALF, VREF_TARGET + SWEEP_HALF),
@@ -297,20 +334,22 @@ def _ranges(xs: list[int]) -> str:
 
 
 # Which runs each form makes (corners tt, ff, ss unless "corners" says less). Full form: the offset
-# Monte Carlo on both views, all 32 start codes and the 40 Monte Carlo seeds on the schematic, three
-# start codes per corner on the extracted comparator. Quick (CI) form: the offset Monte Carlo on the
-# schematic with rising ramps only (half the runs), one start code per corner, one Monte Carlo seed,
-# and one run on the extracted comparator at tt (the closed loop is where the extracted view's
-# parasitics show: a systematic offset moves the landing). Start codes next to the landing code keep
-# the CI runs short; the landing code does not depend on the start code (the bracket of a monotonic
-# ladder is unique, hand analysis section 4.1): the start code changes the path and the cycle count,
-# which the unit bench covers for every start code.
+# Monte Carlo on the schematic, all 32 start codes and the 40 Monte Carlo seeds on the schematic; on
+# the extracted comparator the static offset at tt, ff, ss and three start codes per corner. Quick (CI)
+# form: the offset Monte Carlo on the schematic with rising ramps only (half the runs), one start code
+# per corner, one Monte Carlo seed; on the extracted comparator the static offset at tt (the layout's
+# systematic offset; a closed-loop run on the extracted view takes several times a schematic one, too
+# long for CI). Start codes next to the landing code keep the CI runs short; the landing code does not
+# depend on the start code (the bracket of a monotonic ladder is unique, hand analysis section 4.1):
+# the start code changes the path and the cycle count, which the unit bench covers for every start code.
 FORMS = {
     ("quick", "schematic"): {"offset": True, "ramps": ("up",), "codes": [17], "mc_seeds": [1], "mc_codes": [16]},
-    ("quick", "extracted"): {"offset": False, "codes": [15], "mc_seeds": [], "mc_codes": [], "corners": ["tt"]},
+    ("quick", "extracted"): {"offset": False, "static": ["tt"], "codes": [], "mc_seeds": [], "mc_codes": [],
+                             "corners": ["tt"]},
     ("full", "schematic"): {"offset": True, "codes": list(range(32)), "mc_seeds": list(range(1, 41)),
                             "mc_codes": [0]},
-    ("full", "extracted"): {"offset": True, "codes": [0, 16, 31], "mc_seeds": [], "mc_codes": []},
+    ("full", "extracted"): {"offset": False, "static": ["tt", "ff", "ss"], "codes": [0, 16, 31], "mc_seeds": [],
+                            "mc_codes": []},
 }
 
 
@@ -333,10 +372,16 @@ def run_calibration_benches(p: CalibrationParams, netlist_path: Path | None, vie
         out.append(Measurement(BLOCK, "comparator_offset", "tt_mm/27C/3.3V/1.8V", view, three_sigma, cell=p.name,
                                note=f"3 sigma of the trip point - INN after auto-zero over {n} fixed seeds 1..{n}, "
                                     f"{how}; mean {mean * 1e3:.3f} mV"))
-    lands, _ = run_cal_lands(p, run_dir / "cosim", keys, analog=analog, start_codes=form["codes"],
-                             workers=workers, mc_seeds=form["mc_seeds"], mc_codes=form["mc_codes"],
-                             comparator=include, view=view)
-    out += lands
+    static = [c for c in form.get("static", []) if c in keys]
+    for key, off in run_static_offset(p, include, run_dir / "static", static, workers=workers).items():
+        out.append(Measurement(BLOCK, "comparator_offset", corner_conditions(key)[1], view, abs(off), cell=p.name,
+                               note=f"systematic offset {off * 1e3:+.3f} mV (static threshold by bisection, no "
+                                    "mismatch); add the schematic Monte Carlo's 3 sigma for the total"))
+    if form["codes"] or form["mc_seeds"]:
+        lands, _ = run_cal_lands(p, run_dir / "cosim", keys, analog=analog, start_codes=form["codes"],
+                                 workers=workers, mc_seeds=form["mc_seeds"], mc_codes=form["mc_codes"],
+                                 comparator=include, view=view)
+        out += lands
     return out
 
 

@@ -637,9 +637,30 @@ the comparator sees only the move of its top plates: V(P) − V(N) ∝ ΔTA − 
 
 **Midpoint accuracy [sim, `benches.run_midpoint`, schematic].** MIDPOINT_LINE
 
-**Extracted view [sim].** EXTRACTED_LINE
+**Extracted view [sim, static threshold at tt].** After auto-zero the stages' inputs float, so the
+layout must give each half of a pair the same capacitance to everything that moves: the first
+layout (tracks packed without regard to them) put 0.9 mV of systematic offset on the extracted
+comparator (schematic: 12 uV), with 1-5 fF more on one side than the other (the auto-zero clock
+AZN, the OTA output N2 beside Q). The router now fences each floating pair (P/N, Q/R, U/V) on both
+sides with a quiet ground track, gives both halves tracks over the same heights, keeps their met2
+0.5 um further from other met2, and puts each pair's switches, devices and capacitors side by side.
+Then the pairs matched within 0.5 fF to the quiet nets, but the offset stayed 1.2 mV with one bias
+unit into 56 um loads: the stages' outputs settle with R_load x C (320 kOhm x about 40 fF extracted,
+13 us) against 10 us half-periods, so what is left of the common-mode transients at the end of a
+phase depends on each side's wiring. With 2 units into 28 um (half the time constant) the offset is
++0.29 mV, with 4 units into 14 um -0.29 mV; the defaults take 2 units (+15 uA in all). The offset
+moves with the floorplan (the same circuit with CA/CB over the first-stage column: +0.62 mV). Static
+threshold = bisection of the input step the decision flips at; the ramp bench used for the Monte
+Carlo sees hysteresis on the extracted view (rising +0.17 mV, falling -0.77 mV for the 1.2 mV
+layout), so the extracted figures here are static ones.
 
-**Area [layout].** AREA_LINE
+**Area [layout].** 82.4 x 71.8 um = 5915 um² (0.0059 mm²), from 0.093 mm² before auto-zero; the
+brief's 0.003 mm² for this cell is not met. Five columns (1.8 V logic and down-shifter, 1.8 V
+switches, bias and stages 1-2, stage 3 and OTA, resistors with CA/CB over them; C2/C3 over the stage
+3 column), each with its met3 track field; the fields are about 45 % of the width (66 lanes of
+0.63 um), 12 of them the fences of the floating pairs. Same-body PMOS share their N-well. What
+would reach 0.003 mm²: devices of one kind in shared rings (the 16 thin-oxide PMOS each have their own
+ring and well), and a floorplan drawn for the pairs' symmetry instead of lanes packed net by net.
 
 **Budget again.** LSB 0.425 % (5.1 mV, bandgap trim_coarse_l): 0.2125 % + midpoint error + offset.
 BUDGET_LINE The measured rows are in the report (cal_lands).
