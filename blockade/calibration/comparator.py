@@ -13,7 +13,8 @@ When AZ falls the inner nodes float; then a top plate that moves carries its ste
     V(P) - V(N) = dV(TA) - dV(TB)   (times the capacitive divider).
 SELA puts TA on INP (1) or INN (0), SELB puts TB on INP (1) or INN (0). The controller's phases:
     decision: first half AZ = 1, TA = TB = INN; second half AZ = 0, TA = INP: OUT = VREF > INN.
-    HOLD:     AZ = 1 all cycle, TB = INP = VREF(X) (the code X still applied), TA = INN.
+    HOLD:     TB = INP = VREF(X) (the code X still applied), TA = INN; AZ = 1 in the first half only,
+              so the inner nodes float before the code (and VREF) moves on the next edge.
     MID:      AZ = 0 all cycle, TA = INP = VREF(Y) (the next code); TB on INP for the first half, on
               INN for the second: P - N = (VREF(Y) - INN) + (VREF(X) - INN) (the capacitors are
               linear: only the end points count), so OUT = 1 when the bracket's midpoint is above INN.

@@ -1,11 +1,14 @@
 """Layout (GDS) and abstract (LEF) of the auto-zeroed calibration comparator with its down-shifter.
 
 Floorplan (y up):
-    pin row        one met3 pad per port on the top edge (the tile reaches it from above with met4)
-    bus rows       met2 lines joining the columns' tracks of every net that is in two or more columns
-    columns        devices stacked bottom to top, each column with its met3 track field on its left
-                   (blockade.trim_if.layout.column: every terminal lands at its own height on a met2
-                   stub that runs left to its net's track); MIM capacitors lie over the devices
+    pin row        one met3 pad per port on the top edge (the tile reaches it from above with met4),
+                   each with a met3 drop to its port's bus row
+    bus rows       met2 lines, one per port (packed), joining every track of the port
+    columns        devices stacked bottom to top, each column with its met3 track field on its left:
+                   every terminal lands at its own height on a met2 stub that runs left to its net's
+                   track; tracks span only their net's heights and share lanes (first fit), a net in
+                   several columns crosses between them on a met2 line at a height free of stubs;
+                   MIM capacitors lie over the devices
 
 Every transistor sits in its own tap ring (blockade.layout.device.small_mos), every resistor is one
 upright res_xhigh_po segment. Columns by supply domain:

@@ -19,9 +19,9 @@ sizing is checked (`TileLayout.budget`), not assumed.
 
 Signals: every block pin of a signal net gets a met4 riser to the channel above the blocks; a net of
 two or more pins (VREF to the comparator, the trim bits) is joined by a met3 track there, and a net
-that is a tile pin (VREF, the external reference VEXT, the controller's ports CMP, HOLD and CODE<k>)
+that is a tile pin (VREF, the external reference VEXT, the controller's ports CMP, AZ, SELA, SELB and CODE<k>)
 ends in a met4 pin on the top edge. The controller itself is Verilog (blockade/calibration/calib_ctrl.v):
-its ports to the tile are the tile pins CODE<k> (trim code in), HOLD (track-and-hold in) and CMP
+its ports to the tile are the tile pins CODE<k> (trim code in), AZ, SELA, SELB (comparator phases in) and CMP
 (comparator out).
 
 What the tile needs of a block's pins: a pin rectangle with its label on the pin datatype in the
@@ -69,8 +69,8 @@ PAD_KEEP = nm(0.3)            # length of a signal pin at the top edge
 
 SUPPLIES = ("VDDA", "VSSA", "VDDD", "VSSD")
 RAIL_KIND = {"VDDA": "supply", "VSSA": "ground", "VDDD": "supply", "VSSD": "ground"}
-SIGNAL_PINS = ("VREF", "VEXT", "CMP", "HOLD", *[f"CODE{k}" for k in range(TRIM_BITS)])
-PIN_DIRECTION = {"VREF": "OUTPUT", "VEXT": "INPUT", "CMP": "OUTPUT", "HOLD": "INPUT",
+SIGNAL_PINS = ("VREF", "VEXT", "CMP", "AZ", "SELA", "SELB", *[f"CODE{k}" for k in range(TRIM_BITS)])
+PIN_DIRECTION = {"VREF": "OUTPUT", "VEXT": "INPUT", "CMP": "OUTPUT", "AZ": "INPUT", "SELA": "INPUT", "SELB": "INPUT",
                  **{f"CODE{k}": "INPUT" for k in range(TRIM_BITS)}}
 ROW_ORDER = ("bandgap", "calibration", "trim_if")
 
@@ -79,7 +79,7 @@ PORT_NETS = {
     "trim_if": {"VDD1": "VDDD", "VSS1": "VSSD", "VDD2": "VDDA", "VSS2": "VSSA", "D<k>": "CODE<k>", "T<k>": "TRIM<k>"},
     "bandgap": {"VDD": "VDDA", "VSS": "VSSA", "VREF": "VREF", "TRIM<k>": "TRIM<k>"},
     "calibration": {"VDD2": "VDDA", "VSS2": "VSSA", "INP": "VREF", "INN": "VEXT", "VDD1": "VDDD", "VSS1": "VSSD",
-                    "HOLD": "HOLD", "OUT": "CMP"},
+                    "AZ": "AZ", "SELA": "SELA", "SELB": "SELB", "OUT": "CMP"},
 }
 # Supply pins that carry the whole stress pulse: the ground diode pair of the trim interface.
 PEAK_PORTS = {("trim_if", "VSS1"), ("trim_if", "VSS2")}

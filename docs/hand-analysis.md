@@ -649,7 +649,10 @@ unit into 56 um loads: the stages' outputs settle with R_load x C (320 kOhm x ab
 13 us) against 10 us half-periods, so what is left of the common-mode transients at the end of a
 phase depends on each side's wiring. With 2 units into 28 um (half the time constant) the offset is
 +0.29 mV, with 4 units into 14 um -0.29 mV; the defaults take 2 units (+15 uA in all). The offset
-moves with the floorplan (the same circuit with CA/CB over the first-stage column: +0.62 mV). Static
+moves with the floorplan (the same circuit with CA/CB over the first-stage column: +0.62 mV). Final
+layout (`benches.run_static_offset`, no mismatch): **tt +0.27 mV, ff 125 °C −0.27 mV, ss −40 °C
++1.05 mV** — slow devices when cold lengthen the settling, and at ss the systematic part alone exceeds
+the 0.9 mV row. Open: a floorplan drawn for symmetry (mirrored halves) or a longer auto-zero phase. Static
 threshold = bisection of the input step the decision flips at; the ramp bench used for the Monte
 Carlo sees hysteresis on the extracted view (rising +0.17 mV, falling -0.77 mV for the 1.2 mV
 layout), so the extracted figures here are static ones.
@@ -663,7 +666,11 @@ would reach 0.003 mm²: devices of one kind in shared rings (the 16 thin-oxide P
 ring and well), and a floorplan drawn for the pairs' symmetry instead of lanes packed net by net.
 
 **Budget again.** LSB 0.425 % (5.1 mV, bandgap trim_coarse_l): 0.2125 % + midpoint error + offset.
-BUDGET_LINE The measured rows are in the report (cal_lands).
+Offset: extracted systematic 0.27 mV (tt) to 1.05 mV (ss), plus the mismatch 0.38 mV 3σ (schematic
+Monte Carlo, 2-unit stages) and kT/C 0.37 mV 3σ (root-sum-square with the mismatch: 0.53 mV). At tt:
+0.2125 % + (0.27 + 0.53) mV / 1.2 V = 0.279 %, inside 0.3 % only if the midpoint error stays under
+0.02 % (0.25 mV); at ss the offset alone takes 0.13 %, and the window is not guaranteed by analysis.
+The measured rows are in the report (cal_lands).
 
 ## 5. Tile area budget [hand; estimates before layout]
 
