@@ -127,15 +127,16 @@ def _standin_vref(code: int, run_dir: Path) -> float:
 @pytest.mark.tools
 @needs_verilator
 def test_cosim_standin_lands_on_nearer_code_and_fails_out_of_range(tmp_path):
-    """Closed loop with the stand-in (real comparator with its track-and-hold, real switches and
-    ladder): a reference 0.3 of the step from VREF(16) to VREF(17) lands on 16 (a search that keeps
-    the code above the reference would give 17), 0.7 of it on 17, from both ends of the code range; a
-    reference above the ladder gives FAIL with the code pinned at 31."""
+    """Closed loop with the stand-in (real auto-zeroed comparator, real switches and ladder): a
+    reference 0.3 of the step from VREF(16) to VREF(17) lands on 16 (a search that keeps the code above
+    the reference would give 17) searching down from code 18, 0.7 of it on 17 searching up from 14 (the
+    unit bench covers every start code); a reference above the ladder gives FAIL with the code pinned
+    at 31."""
     from concurrent.futures import ThreadPoolExecutor
     p = CalibrationParams()
     so = cosim.build_model()
     v16, v17 = _standin_vref(16, tmp_path), _standin_vref(17, tmp_path)
-    cases = {(31, 0.3): v16 + 0.3 * (v17 - v16), (0, 0.7): v16 + 0.7 * (v17 - v16), (16, "out"): 1.35}
+    cases = {(18, 0.3): v16 + 0.3 * (v17 - v16), (14, 0.7): v16 + 0.7 * (v17 - v16), (16, "out"): 1.35}
     with ThreadPoolExecutor(3) as pool:
         futs = {k: pool.submit(cosim.run_one, p, cosim.standin_analog(), tmp_path / f"{k[0]}_{k[1]}", k[0],
                                vext=v, so=so) for k, v in cases.items()}
@@ -158,10 +159,11 @@ def test_midpoint_decision_sits_at_the_middle_of_the_bracket(tmp_path):
     p = CalibrationParams()
     step = 5.1e-3
     inc = cosim.write_comparator(p, tmp_path)
-    fig = benches.run_midpoint(p, inc, tmp_path / "ok", ["tt"], step, workers=2)["tt"]
+    fig = benches.run_midpoint(p, inc, tmp_path / "ok", ["tt"], step, workers=2, with_offset=False)["tt"]
     assert abs(fig["mid_up"]) < 0.1 * step and abs(fig["mid_dn"]) < 0.1 * step, fig
-    bad = benches.run_midpoint(p, inc, tmp_path / "fault", ["tt"], step, workers=2, hold_b=False)["tt"]
-    assert max(abs(bad["mid_up"]), abs(bad["mid_dn"])) > 0.2 * step, bad
+    bad = benches.run_midpoint(p, inc, tmp_path / "fault", ["tt"], step, workers=2, hold_b=False,
+                               orders=("up",))["tt"]
+    assert abs(bad["mid_up"]) > 0.2 * step, bad
 
 
 # ---------------------------------------------------------------- rows in CI's short form

@@ -388,7 +388,8 @@ def run_calibration_benches(p: CalibrationParams, netlist_path: Path | None, vie
 # ------------------------------------------------------------------------------ midpoint decision
 
 def run_midpoint(p: CalibrationParams, include: Path, run_dir: Path, corners: list[str],
-                 step: float = 5.1e-3, workers: int | None = None, hold_b: bool = True) -> dict[str, dict[str, float]]:
+                 step: float = 5.1e-3, workers: int | None = None, hold_b: bool = True,
+                 orders: tuple[str, ...] = ("up", "dn"), with_offset: bool = True) -> dict[str, dict[str, float]]:
     """Per corner, the nearer-code decision as the controller drives it (a decision, HOLD with
     VREF(X) on INP, MID with INP ramping through VREF(Y)): it should trip where VREF(Y) = 2 INN -
     VREF(X), i.e. where the bracket's midpoint crosses INN. Returned per bracket order ("up": Y above
@@ -397,14 +398,14 @@ def run_midpoint(p: CalibrationParams, include: Path, run_dir: Path, corners: li
     jobs, meta = [], []
     for key in corners:
         section, _, temp, vdd2, vdd1 = corner_conditions(key)
-        for order, vx in (("up", VREF_TARGET - step / 2), ("dn", VREF_TARGET + step / 2)):
+        for order in orders:
+            vx = VREF_TARGET - step / 2 if order == "up" else VREF_TARGET + step / 2
             vy = 2 * VREF_TARGET - vx
             for way, ramp in (("r", (vy - SWEEP_HALF, vy + SWEEP_HALF)), ("f", (vy + SWEEP_HALF, vy - SWEEP_HALF))):
                 jobs.append((trip_deck(p, include, section, temp, vdd2, vdd1, midpoint_phases(p, hold_b), vx, VREF_TARGET,
                                        ramp), Path(run_dir), f"mid_{key}_{order}_{way}", ["vtrip"]))
                 meta.append((key, f"mid_{order}", vx))
-        for way, ramp in (("r", (VREF_TARGET - SWEEP_HALF, VREF_TARGET + SWEEP_HALF)),
-                          ("f", (VREF_TARGET + SWEEP_HALF, VREF_TARGET - SWEEP_HALF))):
+        for way, ramp in (("r", RAMPS["up"]), ("f", RAMPS["dn"])) if with_offset else ():
             jobs.append((trip_deck(p, include, section, temp, vdd2, vdd1, decision_phases(p), VREF_TARGET,
                                    VREF_TARGET, ramp), Path(run_dir), f"dec_{key}_{way}", ["vtrip"]))
             meta.append((key, "offset", None))
