@@ -635,7 +635,12 @@ the comparator sees only the move of its top plates: V(P) − V(N) ∝ ΔTA − 
   gate and wiring), sqrt(kT/C) = 87 uV per node, 123 uV rms differential, 0.37 mV at 3σ; with the
   mismatch part sqrt(0.37² + 0.32²) = 0.49 mV.
 
-**Midpoint accuracy [sim, `benches.run_midpoint`, schematic].** MIDPOINT_LINE
+**Midpoint accuracy [sim, `benches.run_midpoint`, schematic].** The HOLD/MID sequence as the
+controller drives it, a 5.1 mV bracket either way round, the trip point the mean of a rising and a
+falling ramp of VREF(Y): the decision flips where (VREF(X) + VREF(Y))/2 crosses INN within 1 uV at
+tt, ff 125 °C and ss −40 °C (the capacitors are linear; what is left is the comparator's own offset,
+the same for every decision). With capacitor B left on INN in HOLD (planted fault) MID compares
+VREF(Y) alone and the threshold moves by a quarter step; the CI test catches it.
 
 **Extracted view [sim, static threshold at tt].** After auto-zero the stages' inputs float, so the
 layout must give each half of a pair the same capacitance to everything that moves: the first
@@ -668,8 +673,8 @@ ring and well), and a floorplan drawn for the pairs' symmetry instead of lanes p
 **Budget again.** LSB 0.425 % (5.1 mV, bandgap trim_coarse_l): 0.2125 % + midpoint error + offset.
 Offset: extracted systematic 0.27 mV (tt) to 1.05 mV (ss), plus the mismatch 0.38 mV 3σ (schematic
 Monte Carlo, 2-unit stages) and kT/C 0.37 mV 3σ (root-sum-square with the mismatch: 0.53 mV). At tt:
-0.2125 % + (0.27 + 0.53) mV / 1.2 V = 0.279 %, inside 0.3 % only if the midpoint error stays under
-0.02 % (0.25 mV); at ss the offset alone takes 0.13 %, and the window is not guaranteed by analysis.
+0.2125 % + (0.27 + 0.53) mV / 1.2 V = 0.279 %, inside 0.3 % (the midpoint error is a few uV); at
+ss the offset alone takes 0.13 % and the sum 0.34 %: the window is not guaranteed by analysis there.
 The measured rows are in the report (cal_lands).
 
 ## 5. Tile area budget [hand; estimates before layout]
