@@ -741,36 +741,81 @@ midpoint comparison:
   step above code 15. For a monotonic ladder the bracket is unique, so the landing code does not depend
   on the start code; only the path does.
 - Nearer code: bracketing alone tells on which side of the reference each code lies, not which is
-  nearer, so a plain search lands one-sided (0..1 LSB). The controller holds VREF(X) on part of the
-  comparator's input pair (track-and-hold on SA, HOLD state), moves to Y (MID state) and asks whether
-  the mean (VREF(X) + VREF(Y))/2 is above the reference; it keeps the lower-VREF code of the bracket if
-  so, the higher one if not. Two more cycles; the quantisation error is then ±LSB/2.
+  nearer, so a plain search lands one-sided (0..1 LSB). The controller keeps VREF(X) on the
+  comparator's second input capacitor (HOLD state), moves to Y (MID state) and asks whether the mean
+  (VREF(X) + VREF(Y))/2 is above the reference; it keeps the lower-VREF code of the bracket if so, the
+  higher one if not. Two more cycles; the quantisation error is then ±LSB/2.
 - Cannot reach: a move wanted past code 0 or 31 from that end gives FAIL with the code pinned there.
 
-**Midpoint accuracy [sim, `benches.run_midpoint`].** SA is not a perfect hold: when INP steps, the
-tail follows and drags SA through the held device's gate-source capacitance (0.3-0.4 of the step).
-With the INP side split in equal parts the threshold sat at 0.68 of the bracket; with 16 of the 24
-fingers on SA it sits at 0.48-0.51 as the mean of both bracket orders, and 0.43-0.55 for one order
-(the rest is the comparator's own offset, which moves every decision alike), at tt, ff 125 °C and
-ss −40 °C; each figure is the mean of a rising and a falling reference ramp (their delays cancel).
-So the nearer-code decision adds at most 0.07 LSB (0.4 mV) to LSB/2.
+**Comparator: auto-zero instead of area [hand + sim].** The first comparator met the 0.9 mV offset
+row by size alone (a 720 um input pair, 0.093 mm², more than the tile's whole 0.06 mm²). The
+comparator now cancels its offset: input capacitors CA, CB (MIM) whose top plates the switches put on
+INP (VREF) or INN, three resistor-loaded PMOS gain stages joined by coupling capacitors, and a
+decision OTA. During auto-zero (AZ = 1) thin-oxide switches tie every stage's inputs (P/N, Q/R, U/V)
+to INN: the offset of stages 1 and 2 (times their gain) is stored on the coupling capacitors after
+them; stage 3's and the OTA's are divided by the gain before them. Then the inner nodes float and
+the comparator sees only the move of its top plates: V(P) − V(N) ∝ ΔTA − ΔTB.
+- Phases, from calib_ctrl.v's clock and state: a decision auto-zeroes while clk is high (the first
+  half-period after the edge, while the new code settles) and compares while it is low (SELA = 1: CA
+  on VREF). HOLD auto-zeroes with CB on VREF(X) and releases the inner nodes half a clock before the
+  code moves; MID puts CA on VREF(Y) and CB back on INN half a clock later:
+  V(P) − V(N) ∝ VREF(Y) + VREF(X) − 2 INN (the capacitors are linear: only the end points count).
+  The first version released the inner nodes on the same edge that moved the code: VREF moved while
+  the auto-zero switches were still turning off, and the stand-in loop landed on the far code of the
+  bracket (start 31, reference 0.3 of a step above code 16: code 17).
+- Order of the switches: CA's switches are gated by a NAND of SELA and AZN, so CA leaves INN only
+  after the inner nodes float (bottom-plate sampling), however the phase edges skew.
+- Residual offset (what auto-zero leaves): the mismatch of the switches' charge injection and of the
+  capacitors, and stage 3 + OTA offsets divided by the gain before them. Monte Carlo (tt_mm, 40 fixed
+  seeds, trip point = mean of a rising and a falling ramp through INN): input capacitors 484 um² with
+  coupling capacitors 144 um²: 0.18 mV 3σ; 256/64 um²: 0.32-0.34 mV, whatever the pairs (20 or 10 um
+  wide first stages, 40/2 or 10/1 um third stage): the injection, not the pairs, sets it. The
+  defaults are 255.6/63.9 um² (9 × 28.4 and 6.8 × 9.4 um, shaped to the columns they lie over).
+- kT/C (not in the Monte Carlo): C ≈ 0.55 pF on each input node (MIM about 2 fF/um² plus the
+  gate and wiring), sqrt(kT/C) = 87 uV per node, 123 uV rms differential, 0.37 mV at 3σ; with the
+  mismatch part sqrt(0.37² + 0.32²) = 0.49 mV.
 
-**Comparator offset [sim, 40 seeds, tt_mm].** The pair sets it: pair 240 um / load 32 um (L 20 um)
-gave 1.12 mV (3σ); 480 um / 96 um 0.80 mV on the schematic but 0.99 mV on the extracted netlist (the
-layout's 48 one-finger devices draw other random numbers; 40 seeds estimate σ to about ±11 %). So the
-pair is 720 um (36 fingers of 20/20 um, 24 of them on SA): 0.70 mV. A second stage with the load's
-W/L at the load's current removes the systematic part (mean 0.55 mV → 0.01 mV). It must stay small:
-its gate loads the first stage's output, and a 96/20 um one made a 5 mV decision take longer than the
-20 us clock (seen in the closed loop on the extracted comparator).
+**Midpoint accuracy [sim, `benches.run_midpoint`, schematic].** The HOLD/MID sequence as the
+controller drives it, a 5.1 mV bracket either way round, the trip point the mean of a rising and a
+falling ramp of VREF(Y): the decision flips where (VREF(X) + VREF(Y))/2 crosses INN within 1 uV at
+tt, ff 125 °C and ss −40 °C (the capacitors are linear; what is left is the comparator's own offset,
+the same for every decision). With capacitor B left on INN in HOLD (planted fault) MID compares
+VREF(Y) alone and the threshold moves by a quarter step; the CI test catches it.
 
-**Area.** The pair and the loads are 2 × 14400 + 2 × 1920 um² of gate; drawn in one row with their
-rings and a routing channel the comparator is about 0.08 mm², more than the whole tile's 0.06 mm²
-budget (section 5 assumed 0.006 mm² for the calibration block). The offset row and the area row
-cannot both be met with g5v0d10v5 input devices at this LSB; see the report.
+**Extracted view [sim, static threshold at tt].** After auto-zero the stages' inputs float, so the
+layout must give each half of a pair the same capacitance to everything that moves: the first
+layout (tracks packed without regard to them) put 0.9 mV of systematic offset on the extracted
+comparator (schematic: 12 uV), with 1-5 fF more on one side than the other (the auto-zero clock
+AZN, the OTA output N2 beside Q). The router now fences each floating pair (P/N, Q/R, U/V) on both
+sides with a quiet ground track, gives both halves tracks over the same heights, keeps their met2
+0.5 um further from other met2, and puts each pair's switches, devices and capacitors side by side.
+Then the pairs matched within 0.5 fF to the quiet nets, but the offset stayed 1.2 mV with one bias
+unit into 56 um loads: the stages' outputs settle with R_load x C (320 kOhm x about 40 fF extracted,
+13 us) against 10 us half-periods, so what is left of the common-mode transients at the end of a
+phase depends on each side's wiring. With 2 units into 28 um (half the time constant) the offset is
++0.29 mV, with 4 units into 14 um -0.29 mV; the defaults take 2 units (+15 uA in all). The offset
+moves with the floorplan (the same circuit with CA/CB over the first-stage column: +0.62 mV). Final
+layout (`benches.run_static_offset`, no mismatch): **tt +0.27 mV, ff 125 °C −0.27 mV, ss −40 °C
++1.05 mV** — slow devices when cold lengthen the settling, and at ss the systematic part alone exceeds
+the 0.9 mV row. Open: a floorplan drawn for symmetry (mirrored halves) or a longer auto-zero phase. Static
+threshold = bisection of the input step the decision flips at; the ramp bench used for the Monte
+Carlo sees hysteresis on the extracted view (rising +0.17 mV, falling -0.77 mV for the 1.2 mV
+layout), so the extracted figures here are static ones.
 
-**Budget again.** LSB 0.425 % (5.1 mV, bandgap trim_coarse_l): 0.2125 % + 0.4 mV (0.03 %, midpoint)
-+ 0.7 mV (0.06 %, offset 3σ) = 0.30 % if all three add at their worst at once. The measured rows are in the report
-(cal_lands).
+**Area [layout].** 82.4 x 71.8 um = 5915 um² (0.0059 mm²), from 0.093 mm² before auto-zero; the
+brief's 0.003 mm² for this cell is not met. Five columns (1.8 V logic and down-shifter, 1.8 V
+switches, bias and stages 1-2, stage 3 and OTA, resistors with CA/CB over them; C2/C3 over the stage
+3 column), each with its met3 track field; the fields are about 45 % of the width (66 lanes of
+0.63 um), 12 of them the fences of the floating pairs. Same-body PMOS share their N-well. What
+would reach 0.003 mm²: devices of one kind in shared rings (the 16 thin-oxide PMOS each have their own
+ring and well), and a floorplan drawn for the pairs' symmetry instead of lanes packed net by net.
+
+**Budget again.** LSB 0.425 % (5.1 mV, bandgap trim_coarse_l): 0.2125 % + midpoint error + offset.
+Offset: extracted systematic 0.27 mV (tt) to 1.05 mV (ss), plus the mismatch 0.38 mV 3σ (schematic
+Monte Carlo, 2-unit stages) and kT/C 0.37 mV 3σ (root-sum-square with the mismatch: 0.53 mV). At tt:
+0.2125 % + (0.27 + 0.53) mV / 1.2 V = 0.279 %, inside 0.3 % (the midpoint error is a few uV); at
+ss the offset alone takes 0.13 % and the sum 0.34 %: the window is not guaranteed by analysis there.
+The measured rows are in the report (cal_lands).
 
 ## 5. Tile area budget [hand; estimates before layout]
 
