@@ -5,6 +5,8 @@
   draws the same devices, each in its own tap ring, with the diode pair's ESD current budget met;
 * GC-NMOS deleted: the VDD1-to-VDD2 bench reports a receiver gate-source voltage over the 5 V rating
   (the intact block stays under it in the sign-off test);
+* the vb bias starved (its PMOS each diode-connected: a weak-inversion stack like the bias this block
+  had before): the power-up bench reports T following D later than the 50 us row at ss -40 C;
 * the ring between channel 0's driver PMOS and NMOS removed: the latch-up rule names both and where;
 * a net shorted (ar0 to VSS2) and a route cut (M1_0's gate) in the layout: netgen LVS fails, where the
   intact layout passes (the sign-off test runs the intact block, tests/test_signoff.py).
@@ -127,6 +129,21 @@ def test_fault_no_gc_nmos_fails_vdd1_to_vdd2():
     assert worst.measured > 5.0, worst.note
     assert "MPI_" in worst.note or "P1_" in worst.note or "MOP_" in worst.note, worst.note   # a receiver PMOS
     assert not all(j["pass"] for j in checker.judge(SPEC, vgs))
+
+
+@pytest.mark.tools
+def test_starved_vb_bias_fails_powerup(tmp_path):
+    """The intact bias passes rx_powerup at ss -40 C in test_trim_if_signoff_quick."""
+    text = re.sub(r"^(XMBP\d+) (\S+) vb ", r"\1 \2 \2 ", write_netlist(P), flags=re.M)
+    assert text.count(" vb ") < write_netlist(P).count(" vb ")
+    weak = tmp_path / "weak_vb.spice"
+    weak.write_text(text)
+    rows = run_trim_if_benches(P, weak, "schematic", ["ss"], True, build_dir() / "test_trim_if" / "fault_weak_vb",
+                               benches=("powerup",), workers=2)
+    assert rows and {m.row for m in rows} == {"rx_powerup"}
+    worst = max(rows, key=lambda m: m.measured)
+    assert worst.measured > SPEC.rows["rx_powerup"].limit, worst.note
+    assert not all(j["pass"] for j in checker.judge(SPEC, rows))
 
 
 @pytest.mark.tools

@@ -5,7 +5,12 @@
   D-to-T 50 % delay), each instance's T loaded by a bandgap (its TRIM inputs, the real load).
 * static: DC supply current of each domain with every bit at 0 and at 1, at the row's temperatures
   (rx_static_current_3v3, rx_static_current_1v8: whole-block domain current / channels, so the shared
-  bias stack and the diode pair are charged to the channels).
+  vb bias and the diode pair are charged to the channels).
+* powerup: both supplies ramped from 0 together (1 us, and in the full form 1 ms), to both ends of
+  each supply, D held by a register on VDD1 (even bits 0, odd bits VDD1), every T on one switch
+  gate: rx_powerup, the time from both supplies inside their operating ranges until every T equals D
+  and stays so (the odd bits need vb up: M2 pulls their y low). One deck per ramp, the four supply
+  cases side by side.
 * stress: the whole ESD network of both domains (the real clamp_1v8 and clamp_3v3 netlists from
   blockade.clamp, the block with its diode pair, the substrate resistance between the grounds of
   hand analysis s. 3, pad-to-rail parasitics, the register driving D, a switch gate on every T).
@@ -14,7 +19,8 @@
   supply-pin pairs), HBM and TLP, both polarities; and the ND mode with the MM model: VSS1 zapped
   negative with VDD1 and VDD2 grounded together (the paper's test board shorts the VDDs). The full
   form adds VDD1-to-VDD2 HBM at the low substrate resistance. Peak |Vgs|, |Vgd|, |Vgb| of every
-  3.3 V-side transistor of every channel against the 5 V gate rating; the note names the event,
+  3.3 V-side transistor of every channel against the 5 V gate rating (the shared vb bias: its gate
+  against both rails, in the note); the note names the event,
   the device and the peak currents of each path.
 
 The stress benches probe internal nodes by the subckt's own names (<inst>.ar0, ...); an extracted
@@ -43,11 +49,11 @@ from blockade.runners.ngspice import bench_netlist, lib_include, run_deck
 from blockade.spec import Spec, load_spec
 from blockade.spice import fmt
 from blockade.stress import Stress, mm_level, spec_stresses, stress_temperature
-from blockade.trim_if.netlist import ports, receiver_devices, write_netlist
+from blockade.trim_if.netlist import Mos, ports, receiver_devices, write_netlist
 from blockade.trim_if.params import TrimIfParams
 
 BLOCK = "trim_if"
-BENCHES = ("function", "static", "stress")
+BENCHES = ("function", "static", "powerup", "stress")
 QUICK_CORNERS = ["tt", "ss", "ff"]          # tt/27 C, slow at -40 C, fast at 125 C (stress: each at 27 C)
 FULL_CORNERS = ["tt", "ff", "ss", "fast_n_slow_p", "slow_n_fast_p", "tt/125", "tt/-40"]
 
@@ -68,6 +74,14 @@ LEVEL_OK = 0.1          # a level is right within 10 % of the 3.3 V rail
 # stress model keeps the 3.3 V side small), take the gate of one switch (nfet_g5v0d10v5, W/L below).
 LOAD_W, LOAD_L = 2.0, 0.5
 BANDGAP_CELL = "bandgap"
+
+# Power-up: supply ramp times (as the bandgap's startup row), and the window simulated after both
+# supplies are in range: twice the row's limit, so a T that never settles reports inf. The quick form
+# runs the 1 us ramp only: the bias has the least time there (with the 1 ms ramp every T was right
+# before the supplies were in range, at tt, ss -40 C and ff 125 C, both views: hand analysis s. 3.4).
+POWERUP_RAMPS = (1e-6, 1e-3)
+POWERUP_RAMPS_QUICK = (1e-6,)
+POWERUP_WINDOW_X = 2.0
 
 # Stress bench model (bench elements, not part of the block); reasons in docs/hand-analysis.md s. 3.
 R_PAD = 1.0             # ohm, bond pad to rail bus (metal), each supply pin. No series inductance:
@@ -252,7 +266,60 @@ def _tkey(temp: float) -> str:
     return f"{temp:g}".replace("-", "m").replace(".", "p")
 
 
+# ----------------------------------------------------------------------------------------- powerup
+
+def powerup_in_range(cases: list[tuple[float, float]], v1lo: float, v2lo: float, ramp: float) -> list[float]:
+    """Per supply case, the time both linear ramps (0 at t = 0, final at t = ramp) are in range."""
+    return [ramp * max(v1lo / v1, v2lo / v2) for v1, v2 in cases]
+
+
+def powerup_deck(p: TrimIfParams, include: Path, corner: Corner, cases: list[tuple[float, float]],
+                 t_in: list[float], ramp: float, window: float) -> str:
+    """One instance per supply case, every node from 0 V (uic); per case the last time some T is on
+    the wrong side of its band (high: > 90 % of VDD2, low: < 10 %), as 'late<i>', and the level
+    check at the end, as 'end<i>' (the number of wrong T there)."""
+    lines = _head(f"trim_if {p.name}: power-up, supplies ramped in {_eng(ramp, 's')}, {corner.section}",
+                  corner, [include])
+    t_stop = max(t_in) + window
+    for i, (v1, v2) in enumerate(cases):
+        rails = {"VDD1": f"vdd1_{i}", "VSS1": "0", "VDD2": f"vdd2_{i}", "VSS2": "0"}
+        lines += [f"V1_{i} vdd1_{i} 0 PWL(0 0 {fmt(ramp)} {fmt(v1)})",
+                  f"V2_{i} vdd2_{i} 0 PWL(0 0 {fmt(ramp)} {fmt(v2)})"]
+        d = [("0" if k % 2 == 0 else f"vdd1_{i}") for k in range(p.channels)]   # the register's outputs
+        t = [f"t{i}_{k}" for k in range(p.channels)]
+        lines.append(_inst(p, f"U{i}", rails, d, t))
+        lines += _loads(f"U{i}", t, "0")
+    lines += [".control", f"option temp={corner.temp:g}",
+              # the PWL corners are breakpoints, so the step may grow to t_stop / 500 once the ramp is over
+              f"tran {fmt(ramp / 100)} {fmt(t_stop)} 0 {fmt(t_stop / 500)} uic"]
+    for i in range(len(cases)):
+        wrong = [f"(v(t{i}_{k}) lt 0.9 * v(vdd2_{i}))" if k % 2 else f"(v(t{i}_{k}) gt 0.1 * v(vdd2_{i}))"
+                 for k in range(p.channels)]
+        lines += [f"let bad{i} = {' + '.join(wrong)}",
+                  f"let late{i} = vecmax(time * (bad{i} gt 0))",
+                  f"let end{i} = bad{i}[length(bad{i}) - 1]", f"print late{i} end{i}"]
+    lines += ["let t_last = vecmax(time)", "print t_last", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def powerup_settle(late: float, wrong_at_end: float, t_in: float, t_last: float, window: float) -> float:
+    """Time from the supplies in range until every T is right for good; inf when some T is still wrong
+    at the end of the window (or ngspice stopped short of it)."""
+    if wrong_at_end > 0 or t_last < t_in + 0.99 * window:
+        return math.inf
+    return max(0.0, late - t_in)
+
+
 # ------------------------------------------------------------------------------------------ stress
+
+def judged_devices(p: TrimIfParams) -> list[Mos]:
+    """The transistors the stress rows judge: every channel's receiver and secondary clamps. The
+    shared vb bias is reported in the note by its gate against the rails (|vb - VDD2|, |vb - VSS2|):
+    the inner nodes of its series PMOS swung to -22 V in the model when vb fell 5 V in 10 ns (a
+    quasi-static charge-partition artifact of a 20 um channel on a node of a few fF; hand analysis
+    s. 3.4), so their readings would judge the model, not the oxide."""
+    return [dv for k in range(p.channels) for dv in receiver_devices(p, k)]
+
 
 def stress_circuit(p: TrimIfParams, ev: StressEvent, tag: str = "e") -> tuple[list[str], list[str]]:
     """(netlist lines, .control lines) of one stress event; every node, element and result name
@@ -300,19 +367,20 @@ def stress_circuit(p: TrimIfParams, ev: StressEvent, tag: str = "e") -> tuple[li
         return f"v({node.get(name, f'xdut_{tag}.{name}')})"
 
     ctl = []
-    for k in range(p.channels):
-        for dv in receiver_devices(p, k):
-            base = f"{tag}_{dv.inst.lower()}"
-            for q, other in (("gs", dv.s), ("gd", dv.d), ("gb", dv.b)):
-                ctl.append(f"let v{q}_{base} = vecmax(abs({v(dv.g)} - {v(other)}))")
-            ctl.append(f"print vgs_{base} vgd_{base} vgb_{base}")
+    for dv in judged_devices(p):
+        base = f"{tag}_{dv.inst.lower()}"
+        for q, other in (("gs", dv.s), ("gd", dv.d), ("gb", dv.b)):
+            ctl.append(f"let v{q}_{base} = vecmax(abs({v(dv.g)} - {v(other)}))")
+        ctl.append(f"print vgs_{base} vgd_{base} vgb_{base}")
     for name, vec in (("i_clamp1", f"v({n('vdd1')},{n('c1v')})/{fmt(R_SENSE)}"),
                       ("i_clamp2", f"v({n('vdd2')},{n('c2v')})/{fmt(R_SENSE)}"),
                       ("i_sub", f"v({n('vss1')},{n('sub1')})/{fmt(R_SENSE)}"),
                       ("i_blk_vss1", f"v({n('vss1')},{n('b_vss1')})/{fmt(R_SENSE)}"),
                       ("i_zap", f"i(vstr_{tag})")):
         ctl += [f"let {name}_{tag} = vecmax(abs({vec}))", f"print {name}_{tag}"]
-    ctl += [f"let v_vss1_vss2_{tag} = vecmax(abs(v({n('vss1')}) - v({n('vss2')})))", f"print v_vss1_vss2_{tag}",
+    ctl += [f"let v_vb_vdd2_{tag} = vecmax(abs({v('vb')} - {v('VDD2')}))", f"print v_vb_vdd2_{tag}",
+            f"let v_vb_vss2_{tag} = vecmax(abs({v('vb')} - {v('VSS2')}))", f"print v_vb_vss2_{tag}",
+            f"let v_vss1_vss2_{tag} = vecmax(abs(v({n('vss1')}) - v({n('vss2')})))", f"print v_vss1_vss2_{tag}",
             f"let v_pad_{tag} = vecmax(abs(v({n('pad_' + pad.lower())})))", f"print v_pad_{tag}"]
     return lines, ctl
 
@@ -333,10 +401,10 @@ def stress_deck(p: TrimIfParams, include: Path, clamps: Path, corner: Corner, ev
 
 def stress_expect(p: TrimIfParams) -> list[str]:
     out = ["t_last"]
-    for k in range(p.channels):
-        for dv in receiver_devices(p, k):
-            out += [f"v{q}_e_{dv.inst.lower()}" for q in ("gs", "gd", "gb")]
-    return out + [f"{q}_e" for q in ("i_clamp1", "i_clamp2", "i_sub", "i_blk_vss1", "i_zap", "v_vss1_vss2", "v_pad")]
+    for dv in judged_devices(p):
+        out += [f"v{q}_e_{dv.inst.lower()}" for q in ("gs", "gd", "gb")]
+    return out + [f"{q}_e" for q in ("i_clamp1", "i_clamp2", "i_sub", "i_blk_vss1", "i_zap", "v_vb_vdd2", "v_vb_vss2",
+                                      "v_vss1_vss2", "v_pad")]
 
 
 def run_stress(p: TrimIfParams, include: Path, clamps: Path, corner: Corner, ev: StressEvent,
@@ -389,7 +457,8 @@ def run_trim_if_benches(p: TrimIfParams, netlist_path: Path | None, view: str, c
     cs = [parse_corner(c) for c in (corners or (QUICK_CORNERS if quick else FULL_CORNERS))]
     cases = function_cases(spec)
     v1lo, v1hi = _supply(spec, "supply_1v8")
-    _, v2hi = _supply(spec, "supply_3v3")
+    v2lo, v2hi = _supply(spec, "supply_3v3")
+    window = POWERUP_WINDOW_X * spec.rows["rx_powerup"].limit
     temps = sorted(set(_temps(spec, "rx_static_current_3v3")) | set(_temps(spec, "rx_static_current_1v8")))
     evs = events if events is not None else stress_events() + ([] if quick else sensitivity_events())
     t_stress = stress_temperature()
@@ -409,6 +478,13 @@ def run_trim_if_benches(p: TrimIfParams, netlist_path: Path | None, view: str, c
             deck = static_deck(p, include, c, temps, [v1lo, v1hi], v2hi)
             tasks.append(partial(run_deck, deck, cdir, "static", p.name, exp))
             kinds.append(("static", c, None))
+        if "powerup" in benches:
+            for ramp in POWERUP_RAMPS_QUICK if quick else POWERUP_RAMPS:
+                t_in = powerup_in_range(cases, v1lo, v2lo, ramp)
+                deck = powerup_deck(p, include, c, cases, t_in, ramp, window)
+                tasks.append(partial(run_deck, deck, cdir, f"powerup_{ramp:g}", p.name,
+                                     [f"late{i}" for i in range(len(cases))] + ["t_last"]))
+                kinds.append(("powerup", c, (ramp, t_in)))
         short_stress = quick and netlist_path is not None and c.section != cs[0].section
         if "stress" in benches and c.section not in stressed and not short_stress:
             stressed.add(c.section)          # ESD stress at its own temperature: once per process corner
@@ -452,6 +528,15 @@ def run_trim_if_benches(p: TrimIfParams, netlist_path: Path | None, view: str, c
                                                                f" (within {LEVEL_OK:.0%} of the rail)"))
             M("rx_delay", label, worst, f"worst D-to-T 50 % delay ({wname}), load: the bandgap's TRIM inputs "
               f"(default bandgap parameters, on VDD2)")
+        elif kind == "powerup":
+            ramp, t_in = case
+            for i, (v1, v2) in enumerate(cases):
+                settle = powerup_settle(m[f"late{i}"], m.get(f"end{i}", 1.0), t_in[i], m["t_last"], window)
+                M("rx_powerup", f"{c.name}/{c.temp:g}C/VDD1={v1:g}V,VDD2={v2:g}V,ramp {_eng(ramp, 's')}", settle,
+                  f"both supplies 0 -> VDD1, VDD2 in {_eng(ramp, 's')}, in range at {_eng(t_in[i], 's')}; D even "
+                  f"bits 0, odd bits VDD1; time until every T equals D for good (last wrong at "
+                  f"{_eng(m[f'late{i}'], 's')} from the ramp's start)" +
+                  ("" if math.isfinite(settle) else f": some T still wrong {_eng(window, 's')} after"))
         elif kind == "static":
             for t in temps:
                 for dom, row in ((1, "rx_static_current_1v8"), (2, "rx_static_current_3v3")):
@@ -472,17 +557,17 @@ def _stress_rows(p: TrimIfParams, M, c: Corner, ev: StressEvent, m: dict[str, fl
     """rx_vgs_stress and rx_vgd_vgb_stress of one event: the worst device, the path currents."""
     for q, row in (("gs", "rx_vgs_stress"), ("gd", "rx_vgd_vgb_stress")):
         best = (-1.0, "")
-        for k in range(p.channels):
-            for dv in receiver_devices(p, k):
-                base = dv.inst.lower()
-                cand = [(m[f"vgs_{base}"], "Vgs")] if q == "gs" else \
-                       [(m[f"vgd_{base}"], "Vgd"), (m[f"vgb_{base}"], "Vgb")]
-                for val, what in cand:
-                    if val > best[0]:
-                        best = (val, f"{what} of {dv.inst} ({dv.role})")
+        for dv in judged_devices(p):
+            base = dv.inst.lower()
+            cand = [(m[f"vgs_{base}"], "Vgs")] if q == "gs" else \
+                   [(m[f"vgd_{base}"], "Vgd"), (m[f"vgb_{base}"], "Vgb")]
+            for val, what in cand:
+                if val > best[0]:
+                    best = (val, f"{what} of {dv.inst} ({dv.role})")
         paths = (f"peak currents: zap {_eng(m['i_zap'], 'A')}, clamp_1v8 {_eng(m['i_clamp1'], 'A')}, "
                  f"clamp_3v3 {_eng(m['i_clamp2'], 'A')}, block VSS1 port (diode pair + drivers) "
-                 f"{_eng(m['i_blk_vss1'], 'A')}, substrate {_eng(m['i_sub'], 'A')}; |VSS1-VSS2| peak "
+                 f"{_eng(m['i_blk_vss1'], 'A')}, substrate {_eng(m['i_sub'], 'A')}; vb bias gate peaks "
+                 f"|vb-VDD2| {m['v_vb_vdd2']:.3g} V, |vb-VSS2| {m['v_vb_vss2']:.3g} V; |VSS1-VSS2| peak "
                  f"{m['v_vss1_vss2']:.3g} V; pad peak {m['v_pad']:.3g} V")
         value = best[0] if done else float("nan")
         why = "" if done else (f"INCOMPLETE: ngspice stopped at {_eng(m['t_last'], 's')} of "

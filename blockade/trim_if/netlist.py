@@ -17,15 +17,16 @@ Secondary clamps (paper Fig. 13), both off in operation, each discharging into a
     MPI (g=ar, n-well on sp) in series with P1 (g=y) pulls x high from sp (RSP: VDD2 -> sp)
     P2  (g=x) pulls y high from sp;  M2 (g=vb, source sd -RSD- ar) pulls y low when ar is low
     output inverter MON/MOP: T = not y
-Shared: vb from a stack of diode-connected PMOS between VDD2 and VSS2 (gate only: no DC load) and
-its holding capacitor MBC; the bidirectional pw2nd diode pair between VSS1 and VSS2.
+Shared: vb, the gate voltage of a diode-connected NMOS (MBN) fed by a long diode-connected PMOS from
+VDD2 (a current of about 0.1-0.3 uA, so vb is up within microseconds of power-up), M2 its mirror, and
+vb's holding capacitor MBC; the bidirectional pw2nd diode pair between VSS1 and VSS2.
 
 Why the level shifter is built so (hand analysis): the receiver sees one wire at 0 or VDD1
 (1.62..1.98 V) and must give 0/VDD2 (3.0..3.6 V). An inverter on that wire has its PMOS at
 Vgs = VDD1 - VDD2 <= -1.0 V (on) when the input is high. M2's gate sits at vb, between its Vth
 (so it conducts with its source at 0 V) and VDD1min + Vth (so it is off with its source at VDD1):
-it gives the complement without a second wire and without a low supply in the 3.3 V domain; vb
-only feeds gates, so its generator can run on nanoamps. MPI opens the x pull-up only when the input
+it gives the complement without a second wire and without a low supply in the 3.3 V domain. vb is
+MBN's gate-source voltage at the bias current, so M2's threshold tracks process and temperature. MPI opens the x pull-up only when the input
 is low; in each static state one device of every VDD2-to-VSS2 path is off.
 
 Source pumping: the clamp current that MGP sinks from ar flows through RSN and lifts sn, M1's
@@ -125,11 +126,14 @@ def channel_resistors(p: TrimIfParams, k: int) -> list[Res]:
 
 
 def bias_devices(p: TrimIfParams) -> list[Mos]:
-    """The vb stack (diode-connected PMOS, bulk on own source, VDD2 at the top) and its capacitor."""
-    nodes = ["VDD2"] + [f"bs{i}" for i in range(1, p.bias_stack)] + ["VSS2"]
-    nodes[p.bias_stack - p.bias_tap] = "vb"
-    out = [Mos(f"MB{i}", "p", nodes[i + 1], nodes[i + 1], nodes[i], nodes[i], p.bias_w, p.bias_l, 1,
-               "vb stack PMOS") for i in range(p.bias_stack)]
+    """vb: the series PMOS MBP<i> (gates on vb, N-well on VDD2) feed their current into the diode
+    NMOS MBN; then vb's holding capacitor."""
+    nodes = ["VDD2"] + [f"bs{i}" for i in range(1, p.bias_src_n)] + ["vb"]
+    out = [Mos(f"MBP{i}", "p", nodes[i + 1], "vb", nodes[i], "VDD2", p.bias_wp, p.bias_lp, 1,
+               "vb current source PMOS") for i in range(p.bias_src_n)]
+    # One diode device: two in series (a longer diode, vb 80 mV higher) made the block's operating
+    # point fail to converge at ff 125 C (measured, ngspice 45).
+    out.append(Mos("MBN", "n", "vb", "vb", "VSS2", "VSS2", p.bias_wn, p.bias_ln, 1, "vb diode NMOS (M2 mirrors it)"))
     out.append(Mos("MBC", "n", "VSS2", "vb", "VSS2", "VSS2", p.bias_cap_w, p.bias_cap_l, 1, "vb holding capacitor"))
     return out
 
@@ -160,7 +164,7 @@ def trim_if_subckt(p: TrimIfParams) -> Subckt:
             mos(m)
         for r in channel_resistors(p, k):
             res(r)
-    sc.raw("* gate bias of the source-driven NMOS: diode-connected PMOS stack, tap vb, holding capacitor")
+    sc.raw("* gate bias of the source-driven NMOS: PMOS current source into the diode NMOS, holding capacitor")
     for m in bias_devices(p):
         mos(m)
     sc.raw("* bidirectional diode pair between the grounds")

@@ -65,14 +65,20 @@ class TrimIfParams:
     r_spn_l: float = _rl(0.6, "source pumping, NMOS side")
     r_spp_w: float = _rw(5.73, "source pumping, PMOS side")
     r_spp_l: float = _rl(0.6, "source pumping, PMOS side")
-    # Gate bias of the source-driven NMOS: a stack of diode-connected PMOS (each bulk on its own
-    # source) from VDD2 to VSS2, tapped bias_tap devices above VSS2. Shared by all channels.
-    bias_stack: int = param(5, lo=2, hi=8)
-    bias_tap: int = param(2, lo=1, hi=7)
-    bias_w: float = param(0.42, lo=0.42, hi=5.0, grid=GRID, unit="um")
-    bias_l: float = param(20.0, lo=0.5, hi=50.0, grid=GRID, unit="um")
-    # vb holding capacitor (thick-oxide NMOS, gate on vb, rest on VSS2): the nA stack cannot restore
-    # vb after the M2 gate-source capacitances of all channels kick it on an input edge.
+    # Gate bias of the source-driven NMOS (shared by all channels): a current set by a long
+    # diode-connected PMOS (bias_src_n series devices, gates and last drain on vb, N-well on VDD2)
+    # flows into a diode-connected NMOS (MBN) whose gate-source voltage is vb; M2 mirrors it. Strong
+    # inversion in the PMOS (|Vgs| = VDD2 - vb, about 2 V), so the current, and vb's charging time at
+    # power-up, hold at every corner (hand analysis s. 3.4). L at most 20 um: the kit's largest
+    # pfet_g5v0d10v5 bin (lmax 20.005 um in its model file).
+    bias_src_n: int = param(3, lo=1, hi=8, doc="series PMOS of the bias current source")
+    bias_wp: float = param(0.42, lo=0.42, hi=5.0, grid=GRID, unit="um")
+    bias_lp: float = param(20.0, lo=0.5, hi=20.0, grid=GRID, unit="um")
+    bias_wn: float = param(0.42, lo=0.42, hi=5.0, grid=GRID, unit="um", doc="vb diode NMOS")
+    bias_ln: float = param(20.0, lo=0.5, hi=20.0, grid=GRID, unit="um")
+    # vb holding capacitor (thick-oxide NMOS, gate on vb, rest on VSS2): holds vb while the M2
+    # gate-source capacitances of all channels kick it on an input edge (MBN's 1/gm at 0.1 uA is
+    # about 0.4 Mohm).
     bias_cap_w: float = param(10.0, lo=1.0, hi=50.0, grid=GRID, unit="um")
     bias_cap_l: float = param(10.0, lo=1.0, hi=50.0, grid=GRID, unit="um")
 
@@ -96,9 +102,6 @@ class TrimIfParams:
 
     def check(self, path: str = "") -> None:
         where = f"{path}." if path else ""
-        if self.bias_tap >= self.bias_stack:
-            raise ParamError(f"{where}bias_tap = {self.bias_tap}: must be below bias_stack = "
-                             f"{self.bias_stack}; allowed: 1 to bias_stack - 1")
         for name, nf in (("gc_wp", self.gc_fingers), ("gc_wn", self.gc_fingers), ("rx_wn_sd", self.rx_nf_sd)):
             w = getattr(self, name)
             wf = w / nf

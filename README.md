@@ -63,7 +63,7 @@ the machine runs the kit's DRC deck and the project's own layout rule checks.
 | block | netlist | layout, DRC, LVS | benches | in sign-off |
 |---|---|---|---|---|
 | clamp (clamp_3v3, clamp_1v8) | yes | yes: Magic and KLayout DRC clean, netgen LVS with sizes | power-up, leakage, HBM/TLP stress, on-time, EFT recovery; planted faults | yes |
-| trim_if | yes | yes: Magic and KLayout DRC clean, netgen LVS with sizes, latch-up rule clean | function, delay, static currents; two-domain stress (both clamps, diode pair, substrate, 5 channels): HBM/TLP both polarities on VDD1-VSS2 and VDD1-VDD2, ND-mode MM; planted faults (GC-NMOS deleted, driver ring removed, layout short and open) | yes |
+| trim_if | yes | yes: Magic and KLayout DRC clean, netgen LVS with sizes, latch-up rule clean | function, delay, static currents, power-up (both supplies ramped: time until T follows D); two-domain stress (both clamps, diode pair, substrate, 5 channels): HBM/TLP both polarities on VDD1-VSS2 and VDD1-VDD2, ND-mode MM; planted faults (GC-NMOS deleted, driver ring removed, layout short and open) | yes |
 | bandgap | yes | yes: Magic and KLayout DRC clean, netgen LVS with sizes; 0.0169 mm² | Iq, trim range/step/monotonicity, TC, PSRR, start-up, Monte Carlo after trim (histogram in the datasheet); planted PTAT-resistor fault | yes |
 | calibration (cal_comparator) | Verilog controller (calib_ctrl.v), comparator with track-and-hold and down-shifter | yes: Magic and KLayout DRC clean, netgen LVS with sizes | Verilator lint, unit bench; comparator offset Monte Carlo; closed loop in ngspice (d_cosim + Verilator) with trim_if, bandgap and comparator as transistor netlists (CI: a subset of start codes and one Monte Carlo seed; `signoff` without `--quick`: all 32 start codes and 40 seeds) | yes |
 | tile | yes (blocks built so far) | yes: full Magic and KLayout DRC, flat netgen LVS, the kit's fill and density checks, LEF in OpenROAD and Magic; planted spacing cut, short, open and mis-sized device | the blocks' benches; tile-level reruns come with the blocks | yes (latch-up rule check: missing) |

@@ -462,25 +462,71 @@ combined lib at tt (0.1 V across each).
   input held 2.35 V above VSS2 (MGP, VDD1-VSS2 positive) and 0.6-0.75 V below it (MGN, VDD1-VDD2
   negative) [sim, table above]; MGN 10 -> 20 um took 0.06 V off the worst peak.
 - Level shifter: M1 2/0.5, MPI 2/0.5, M2 10/0.5 (2 fingers), P1/P2 0.42/4, output inverter 1/0.5 and
-  2/0.5, bias stack 5 x PMOS 0.42/20 tapped 2 above VSS2, vb holding capacitor NMOS 10/10.
+  2/0.5, vb bias: 3 series PMOS 0.42/20 (gates on vb) into the diode NMOS MBN 0.42/20, vb holding
+  capacitor NMOS 10/10 (the vb bias below).
 - Function [sim, schematic]: every level right at tt 27 C, ss -40 C and fastN/slowP 125 C at both
   ends of both supplies; worst delay 5.4 ns (ss, VDD1 1.62 V, VDD2 3.0 V); static current per channel
   (whole block / 5) at 27 and 85 C in the report, below the 100 nA row (thick-oxide leakage only).
 - Load of T in the function bench: the bandgap itself (its TRIM inputs: an inverter and up to 16
   switch gates on TRIM0), not one switch gate. Worst delay with it [sim, schematic, one deck per
-  supply case]: 5.81 ns schematic, 13.6 ns extracted (C only) (ss -40 C, VDD1 1.62 V, VDD2 3.0 V);
+  supply case]: 5.84 ns schematic, 16.5 ns extracted (C only) (ss -40 C, VDD1 1.62 V, VDD2 3.0 V;
+  with the old vb stack 5.81 / 13.6 ns);
   every level right at tt, ss -40 C and ff 125 C in both views. With the four supply cases and their four bandgaps in one deck the operating point
   failed (singular bandgap nodes; gmin and source stepping failed, ngspice fell back to its
   transient op), so each case now runs alone.
-- **Open: vb after power-up** [sim, schematic, VDD1/VDD2 ramped 0 -> 1.62/3.0 V in 1 us, `uic`]:
-  vb (target 0.4 VDD2 = 1.2 V) is 0.39 / 0.40 / 0.45 V at 10 us / 100 us / 1 ms at ss -40 C and
-  0.39 / 0.51 / 0.78 V at tt 27 C. The diode-connected stack runs 0.6 V per device, deep in weak
-  inversion: VDD2 draws 0.09 pA at ss -40 C [sim, op with gmin 1e-15], 9 pA at tt. Until vb is up,
-  M2 cannot pull y low and T does not follow D. This is what the calibration helper saw at ss -40 C
-  (their deck's op fails the same way, and the transient op is a slow power-up). A 3-device stack
-  (0.34 nA at ss -40 C, 53 nA at ff 85 C) puts vb at VDD2/3 = 1.0 V at VDD2 3.0 V, too low for M2
-  at ss -40 C [sim, function bench: every T stuck low at VDD2 3.0 V, right at 3.6 V]. The fix is
-  a biased vb (a diode NMOS fed from a current, mirroring into M2), not done yet.
+- **vb bias and power-up** (was open: the old bias, a stack of five diode-connected PMOS 0.42/20
+  tapped two above VSS2, ran each device at 0.6 V, deep in weak inversion: 0.09 pA at ss -40 C,
+  9 pA at tt [sim, op with gmin 1e-15], so after a 1 us ramp vb was 0.39 V at 10 us and 0.45 V (ss
+  -40 C) / 0.78 V (tt) at 1 ms; until vb is up M2 cannot pull y low and T does not follow D. A
+  3-device stack is fast but puts vb at VDD2/3 = 1.0 V, and every T stayed low at VDD2 3.0 V, ss
+  -40 C).
+  - **What vb must be.** M2 conducts with its source at 0 through RSD + RI + the driver NMOS (5 +
+    2 kohm + the driver's Ron, tens of kohm at ss -40 C with VDD1 1.62 V on its gate): its current is
+    about (vb - Vth2)/R_s, and it must beat P2 (0.42/4 at |Vgs| = VDD2: 6.5 uA at ss -40 C, 3.0 V
+    [sim]). So vb - Vth2 >= about 0.2 V where Vth2 is highest (ss -40 C: Vth2 = 0.95 V [sim: M2 10/0.5
+    draws 4 uA at Vgs 0.9 V, 28 uA at 1.0 V]). And M2 must be off with its source at VDD1min =
+    1.62 V: vb < 1.62 V + Vth2 (body effect raises it) with margin. A fixed fraction of VDD2 cannot
+    track Vth2; a diode NMOS at a set current can.
+  - **Circuit.** vb is the gate-source voltage of a diode-connected NMOS MBN (0.42/20) fed by a
+    current from VDD2 through three series PMOS 0.42/20 whose gates are on vb (one diode-connected
+    PMOS of L = 60 um; the kit's pfet_g5v0d10v5 has no bin above L = 20 um). The PMOS run in strong
+    inversion (|Vgs| = VDD2 - vb, about 1.9-2.5 V, against |Vtp| about 0.9-1.1 V), so the current
+    moves with (VDD2 - vb - |Vtp|)^2 and mobility, not exponentially: 76-116 nA at VDD2 3.0 V,
+    151-233 nA at 3.6 V over tt 27, ss -40, ff 27/85/125, slowN -40, fastN 125 and ss 125 C [sim, op,
+    block with every D at 0]. MBN's L = 20 um puts it at about 4-5 uA/square, vb = 1.00-1.22 V at
+    3.0 V and 1.17-1.37 V at 3.6 V (ss -40 C: 1.17 / 1.32 V; slowN -40 C: 1.22 V; fastN 125 C:
+    1.00 V). MBN 0.42/4 (vb 1.03 V at ss -40 C, 3.0 V) left the receiver failing there (T stuck at VDD1
+    1.62 V, 43 ns delay at 1.98 V [sim, function bench]); L = 20 um gave 5.8 ns. Two MBN in series (vb
+    80 mV higher) made the block's operating point fail to converge at ff 125 C [sim, ngspice 45: gmin
+    and source stepping failed], so one device. No ideal element: every part is a kit transistor.
+  - **Static current.** The bias is shared: its whole current is charged to the five channels in
+    rx_static_current_3v3 (VDD2 block current / 5): 46.5 nA per channel worst (ff 27 C, 3.6 V;
+    33-47 nA over tt/ss/ff at 27 and 85 C, both views; the receivers' own leakage is 0.04-2.4 nA)
+    against 100 nA [sim, quick sign-off].
+  - **Power-up.** At the start vb = 0 and the PMOS have their whole VDD2 across them (about four
+    times the settled current); vb's node is about 0.4 pF (MBC 100 um2, five M2 gates, the bias
+    gates; hand: 160 um2 x 2.5 fF/um2), so C vb / I is a few us at worst, and M2 pulls y low once vb
+    passes Vth2, before vb settles. **Requirement (rx_powerup): 50 us.** The trim code is only
+    useful once the bandgap it trims has started, and the bandgap's start-up limit (row startup) is
+    50 us from the supply ramp; a trim code that arrives later would make the system's start-up
+    longer than that row allows, and one that arrives earlier gains nothing. **Bench**
+    (`benches.powerup_deck`): both supplies ramped together from 0 (every node at 0, `uic`) in 1 us
+    and in 1 ms, to both ends of each supply (four cases side by side), D from a register on VDD1
+    (even bits 0, odd bits VDD1: the odd bits need M2), each T on one switch gate; measured: the time
+    from both supplies inside their ranges until every T is within 10 % of its rail on the side D
+    asks for and stays so; a T still wrong 100 us (twice the limit) after reports inf.
+    [sim, quick sign-off run with both ramps] worst 54 ns (schematic, ss -40 C, 1 us ramp, VDD2 3.0 V
+    and 3.6 V); 0 in every other case of both views (every T right before both supplies are in
+    range), and 0 in every case of the 1 ms ramp, so the quick form runs the 1 us ramp only. The same bench on the old bias
+    [sim, schematic, main before this change]: inf at ss -40 C with VDD2 3.0 V (both ramps), 135 us
+    at 3.6 V with the 1 ms ramp, 34 us with the 1 us ramp, 1.5-3.7 us at tt: it catches the failure.
+  - **Stress.** The bias gates sit between the rails: the stress note reports |vb - VDD2| and
+    |vb - VSS2| (MBP0's and the PMOS bodies' gate voltage, MBN's and MBC's): at most 3.88 V and
+    1.29 V [sim, quick sign-off, every event, ss/tt/ff]. The inner nodes of the
+    series PMOS are not judged: with vb falling 5.2 V in 10 ns and VDD2 at 0 the model drove them to
+    -22 V [sim, tt, the three PMOS alone], a quasi-static charge-partition artifact (the channel
+    charge of a 20 um gate, about 60 fC per side, pushed onto a diffusion node of a few fF, with no
+    transit time); the real node is held by its P+/N-well junction and the channel.
 
 ### 3.5 Diode pair and the ESD current rule
 
@@ -508,7 +554,7 @@ combined lib at tt (0.1 V across each).
   the benches model that as R_sub.
 - The latch-up rule (`blockade/runners/latchup_rule.py`, run in sign-off on every block) reports
   every PMOS/NMOS pair not separated by a closed tap ring, by instance name and position.
-- Area [measured, layout]: 100.83 x 104.60 um = 0.0105 mm2 (was 126.3 x 140.6 um = 0.0178 mm2;
+- Area [measured, layout]: 101.46 x 104.60 um = 0.0106 mm2 (100.83 um wide with the old vb stack; was 126.3 x 140.6 um = 0.0178 mm2;
   section 5 estimated 0.006 mm2 before layout). What took it down: (1) the tracks of a column's
   track field share slots: nets whose heights do not overlap take the same x (left-edge packing),
   10 slots where every net had its own (18); (2) devices stand side by side in rows (a narrow
@@ -516,7 +562,8 @@ combined lib at tt (0.1 V across each).
   of its terminals), so a column is 60 um of rows instead of 91 um of single devices; (3) two PMOS on
   one body net share their N-well (P1, P2, MOP on VDD2: no 2 um well spacing between them); (4) a
   column's devices abut the next column's track field (only met2/met3 there). Now set by the diode
-  pair's band (2 x 47 um of fingers, the current rule) and the vb stack's 22 um wide PMOS (L = 20 um).
+  pair's band (2 x 47 um of fingers, the current rule) and the vb bias column's 22 um wide devices
+  (L = 20 um).
 - Pins for the tile (blockade/tile/assemble.py reaches a pin from above with a 1.5 um met4 riser):
   D<k> and T<k> are 1.6 um met3 pads on the top edge, over the two ends of their channel's track
   field (the D track runs up the field's left slot, T's up its right slot); VDD1/VDD2 are the
@@ -763,5 +810,6 @@ that hand analysis sets or changes.
 | rx_vgs_stress, rx_vgd_vgb_stress | 5.0 V (kept); add ND-mode MM 100 V; R_sub = 200 Ω in the bench (and 20 Ω as a sensitivity run) | §3. |
 | rx_delay | 50 ns (kept) | Expected about 1–2 ns (driver Ron × 40 fF, plus the level shifter); static code. |
 | rx_static_current_3v3 / _1v8 | 100 nA per channel (kept) | CMOS with no static path; leakage is pA per um. |
+| rx_powerup (new row, implied) | 50 us | §3.4: the trim code must reach the bandgap by the time the bandgap has started (row startup, 50 us); the old vb bias took milliseconds and never settled at ss −40 °C. |
 | supply_1v8 | 1.62–1.98 V (kept) | 1.8 V ± 10 %. |
 | tile_area | 0.06 mm² (kept) | §5: about 0.054 mm² estimated. |
