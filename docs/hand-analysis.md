@@ -517,7 +517,11 @@ combined lib at tt (0.1 V across each).
     asks for and stays so; a T still wrong 100 us (twice the limit) after reports inf.
     [sim, quick sign-off run with both ramps] worst 54 ns (schematic, ss -40 C, 1 us ramp, VDD2 3.0 V
     and 3.6 V); 0 in every other case of both views (every T right before both supplies are in
-    range), and 0 in every case of the 1 ms ramp, so the quick form runs the 1 us ramp only. The same bench on the old bias
+    range), and 0 in every case of the 1 ms ramp, so the quick form runs the 1 us ramp only.
+    Every full-form corner (tt, ff, ss, fastN/slowP, slowN/fastP, tt 125 C, tt -40 C; both ramps,
+    four supply cases, schematic): worst 69 ns (slowN/fastP -40 C, 1 us ramp, VDD1 1.62 V, VDD2
+    3.0 V) [sim]. Planted fault (test): the three bias PMOS each diode-connected, a weak-inversion
+    stack like the old bias: 93 us at ss -40 C, VDD2 3.0 V, 1 us ramp [sim], over the row. The same bench on the old bias
     [sim, schematic, main before this change]: inf at ss -40 C with VDD2 3.0 V (both ramps), 135 us
     at 3.6 V with the 1 ms ramp, 34 us with the 1 us ramp, 1.5-3.7 us at tt: it catches the failure.
   - **Stress.** The bias gates sit between the rails: the stress note reports |vb - VDD2| and
