@@ -207,16 +207,9 @@ def test_comparator_offset_row(quick_rows):
     assert ext and all(r["pass"] for r in ext), ext
 
 
-# At ss/-40C/3.0V/1.62V the trim interface's outputs do not switch in a transient when its inputs
-# step (they stay at 0 V from code 0 to 31; the DC operating point at code 31 does give 3.0 V), so
-# VREF never moves and the search ends in FAIL at code 31. The comparator and controller land there
-# (0.03 % with the bandgap's TRIM inputs driven straight by the bridges): a trim_if finding (issue 6).
-SS_TRIM_IF = pytest.mark.xfail(strict=True, reason="trim_if outputs do not switch in a transient at ss/-40C/1.62V")
-
-
 @pytest.mark.tools
 @needs_verilator
-@pytest.mark.parametrize("corner", ["tt", "ff", pytest.param("ss", marks=SS_TRIM_IF), "mc"])
+@pytest.mark.parametrize("corner", ["tt", "ff", "ss", "mc"])
 def test_cal_lands_row(quick_rows, corner):
     for r in _rows(quick_rows, "cal_lands", corner):
         assert r["pass"] and "NOT DONE" not in r["note"], r
