@@ -44,7 +44,7 @@ def run_tile_stage(stage: str, params: str, work: Path) -> None:
         ts.extract_flat(views["gds"], cell, work / "extract_c", "c")
     elif stage == "density":
         b = assemble.cell_boundary(next(c for c in gdstk.read_gds(str(views["gds"])).cells if c.name == cell))
-        density.fill_and_density(views["gds"], cell, (b.w / 1000, b.h / 1000), work / "density", True)
+        density.density_checks(views["gds"], cell, (b.w / 1000, b.h / 1000), work / "density", True)
     elif stage == "lef":
         ts.lef_check(views, cell, work / "lef")
 

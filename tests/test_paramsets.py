@@ -1,5 +1,6 @@
 """Whole-tile parameter sets of tests/cases/tiles/: each builds, fits the frozen tile area and carries its
-stress currents, and (marked `tools`) its tile is DRC clean in Magic and KLayout and LVS clean.
+stress currents, and (marked `tools`) its tile is DRC clean in Magic and KLayout and LVS clean (in CI
+for one set, CI_SET; for every set under the `full` marker).
 
 Their benches (every clamp row at three corners, schematic and extracted) run through
 `blockade signoff <set> --quick` in scripts/paramsets.py, outside CI; docs/paramsets.md records the run.
@@ -24,7 +25,7 @@ LIMIT_MM2 = load_spec().rows["tile_area"].limit
 
 
 def test_there_are_at_least_three_sets():
-    assert len(SETS) >= 3
+    assert len(SETS) >= 3 and CI_SET in {c.stem for c in SETS}
 
 
 @pytest.fixture(scope="module")
@@ -56,13 +57,19 @@ def test_set_within_the_area_limit(case, built):
     assert lay.area_um2 / 1e6 <= LIMIT_MM2
 
 
+# DRC and LVS of a whole tile take minutes on two cores: CI checks one set, the others run under the
+# `full` marker (pytest -m full).
+CI_SET = "fingers"
+
+
 @pytest.mark.tools
-@pytest.mark.parametrize("case", SETS, ids=[c.stem for c in SETS])
-def test_set_is_drc_and_lvs_clean(case):
+@pytest.mark.parametrize("case", [c if c.stem == CI_SET else pytest.param(c, marks=pytest.mark.full) for c in SETS],
+                         ids=[c.stem for c in SETS])
+def test_set_is_drc_and_lvs_clean(case, built):
     tp = load_params(str(case))
     run = build_dir() / "test_paramsets" / case.stem
     run.mkdir(parents=True, exist_ok=True)
-    views, _ = tile_signoff.write_views(tp, run)
+    views, _ = built(case)
     gds, cell = views["gds"], tp.name
     with ThreadPoolExecutor(max_workers=2) as pool:
         f_lvs = pool.submit(lambda: netgen.lvs(tile_signoff.extract_flat(gds, cell, run / "ext"), cell,

@@ -16,9 +16,9 @@ from blockade.cli import load_params
 from blockade.layout.primitives import GRID_NM, Box, LayoutError
 from blockade.params import ParamError, from_dict
 from blockade.pdk import layers as L
-from blockade.runners import density
+from blockade.runners import density, magic
 from blockade.spec import load_spec
-from blockade.tile import assemble, power
+from blockade.tile import assemble, fill, power
 from blockade.tile import signoff as tile_signoff
 from blockade.tile.params import TileParams
 
@@ -201,12 +201,13 @@ def scaled(p: assemble.Placed, w: float, h: float) -> assemble.Placed:
     def on_grid(v):
         return GRID_NM * round(v / GRID_NM)
 
-    def shrink(b):
+    def shrink(b, keep_size=True):     # a pin keeps its size, the block's met4 shrinks with the block
         x0, y0 = on_grid(b.x0 * sx), on_grid(b.y0 * sy)
-        return Box(x0, y0, max(on_grid(b.x1 * sx), x0 + b.w), max(on_grid(b.y1 * sy), y0 + b.h))
+        x1, y1 = on_grid(b.x1 * sx), on_grid(b.y1 * sy)
+        return Box(x0, y0, max(x1, x0 + b.w), max(y1, y0 + b.h)) if keep_size else Box(x0, y0, x1, y1)
     return assemble.Placed(p.inst, p.cell, p.library, Box(0, 0, round(w * 1000), round(h * 1000)),
                            {k: [(m, shrink(b)) for m, b in v] for k, v in p.pins.items()}, p.nets,
-                           [shrink(b) for b in p.met4], {}, p.dx, p.dy)
+                           [shrink(b, False) for b in p.met4], {}, p.dx, p.dy)
 
 
 # the sizes given to the blocks' helpers as targets (um): trim_if <= 0.011 mm2, comparator <= 0.003,
@@ -226,6 +227,58 @@ def test_floorplan_of_target_sized_blocks_fits_the_area_row(case):
     best = assemble.floorplans(TP, full)[0]
     used = sum(p.boundary.area_um2 for p in full)
     assert best.area_um2 / 1e6 <= LIMIT_MM2 and used / best.area_um2 > 0.8, (best.area_um2, used, best.offsets)
+
+
+def test_fill_lifts_every_thin_layer_and_only_those(default_tile):
+    """Each layer under the kit's minimum density is filled to at least it (not past its maximum);
+    a layer at or over its minimum gets no fill."""
+    f = default_tile.fill
+    assert set(f.drawn) == {r.cover for r in fill.RULES}
+    for layer, drawn in f.drawn.items():
+        lo, hi = density.LIMITS[layer]
+        if drawn >= lo:
+            assert f.added[layer] == 0, layer
+        else:
+            assert lo <= drawn + f.added[layer] <= hi, (layer, drawn, f.added[layer])
+    placed = {s.layer for s in f.shapes.items}
+    assert placed == {r.fill for r in fill.RULES if f.added[r.cover] > 0}
+
+
+def test_fill_touches_no_drawn_shape(default_tile):
+    """Every fill square keeps its rule's smallest keep-out from the drawn layer (li fill also from
+    diffusion and poly) and is apart from the other squares: the fill is floating."""
+    top = top_cell(default_tile)
+    for rule in fill.RULES:
+        boxes = list(default_tile.fill.shapes.on(rule.fill))
+        if not boxes:
+            continue
+        keep = min(p.keep for p in rule.passes) - 0.001
+        grown = [gdstk.rectangle((b.x0 / 1000 - keep, b.y0 / 1000 - keep), (b.x1 / 1000 + keep, b.y1 / 1000 + keep))
+                 for b in boxes]
+        drawn = [p for lay in rule.drawn for p in top.get_polygons(layer=lay.layer, datatype=lay.datatype)]
+        assert not gdstk.boolean(grown, drawn, "and"), rule.cover
+        if rule.avoid:
+            near = rule.avoid[1] - 0.001
+            others = [p for lay in rule.avoid[0] for p in top.get_polygons(layer=lay.layer, datatype=lay.datatype)]
+            grown = [gdstk.rectangle((b.x0 / 1000 - near, b.y0 / 1000 - near), (b.x1 / 1000 + near, b.y1 / 1000 + near))
+                     for b in boxes]
+            assert not gdstk.boolean(grown, others, "and"), rule.cover
+        union = gdstk.boolean([gdstk.rectangle((b.x0 / 1000, b.y0 / 1000), (b.x1 / 1000, b.y1 / 1000)) for b in boxes],
+                              [], "or")
+        assert len(union) == len(boxes), rule.cover
+
+
+def test_fill_stops_at_its_target():
+    """A thin layer is filled to its minimum plus the margin, no further."""
+    b = Box(0, 0, 40_000, 40_000)
+    cell = gdstk.Cell("thin")
+    cell.add(gdstk.rectangle((0, 0), (40, 40 * 0.3), layer=L.MET1.layer, datatype=L.MET1.datatype))
+    res = fill.FillResult()
+    rule = next(r for r in fill.RULES if r.cover == "m1_all")
+    fill.fill_layer(rule, cell, b, res)
+    lo = density.LIMITS["m1_all"][0]
+    assert res.drawn["m1_all"] == pytest.approx(0.3)
+    assert lo <= res.drawn["m1_all"] + res.added["m1_all"] <= lo + fill.MARGIN + 0.01
 
 
 def test_rail_width_parameters_are_validated():
@@ -279,8 +332,25 @@ def test_density_limits_are_the_kits():
 
 
 @pytest.mark.tools
+def test_magic_drc_checks_the_fill(tmp_path):
+    """A met1 fill square 0.1 um from drawn met1 (met1.2: 0.14 um) is a Magic DRC error: the tile's
+    DRC holds its fill to its layer's rules."""
+    cell = gdstk.Cell("near_fill")
+    cell.add(gdstk.rectangle((0, 0), (10, 10), layer=L.BOUNDARY.layer, datatype=L.BOUNDARY.datatype))
+    cell.add(gdstk.rectangle((1, 1), (4, 4), layer=L.MET1.layer, datatype=L.MET1.datatype))
+    fill_layer = L.FILL["met1"]
+    cell.add(gdstk.rectangle((4.1, 1), (6, 3), layer=fill_layer.layer, datatype=fill_layer.datatype))
+    lib = gdstk.Library(unit=1e-6, precision=1e-9)
+    lib.add(cell)
+    gds = tmp_path / "near_fill.gds"
+    lib.write_gds(str(gds))
+    res = magic.drc(gds, "near_fill", tmp_path / "magic")
+    assert res.errors > 0 and any("Metal1 spacing" in d for d in res.details), res.details
+
+
+@pytest.mark.tools
 def test_density_checks_catch_a_dense_layer(tmp_path):
-    """A 40 um cell whose met1 covers 90 % of it: the kit's fill cannot help, both density checks fail on met1."""
+    """A 40 um cell whose met1 covers 90 % of it: both density checks fail on met1."""
     cell = gdstk.Cell("dense")
     cell.add(gdstk.rectangle((0, 0), (40, 40), layer=L.BOUNDARY.layer, datatype=L.BOUNDARY.datatype))
     cell.add(gdstk.rectangle((2, 2), (38, 38), layer=L.MET1.layer, datatype=L.MET1.datatype))
@@ -288,6 +358,6 @@ def test_density_checks_catch_a_dense_layer(tmp_path):
     lib.add(cell)
     gds = tmp_path / "dense.gds"
     lib.write_gds(str(gds))
-    checks = {c.tool: c for c in density.fill_and_density(gds, "dense", (40.0, 40.0), tmp_path, True)}
+    checks = {c.tool: c for c in density.density_checks(gds, "dense", (40.0, 40.0), tmp_path, True)}
     assert checks["magic"].result == "fail" and any(d.startswith("m1_all density 0.8") for d in checks["magic"].details)
     assert checks["klayout"].result == "fail" and any(d.startswith("m1.pd.1d") for d in checks["klayout"].details)

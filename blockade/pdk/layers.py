@@ -52,6 +52,14 @@ DIODE = Layer("areaid.diode", 81, 23)      # marks the diffusion of a junction d
 # substrate, so two grounds that join only through the substrate stay two nets in extraction.
 SUBCUT = Layer("areaid.substrateCut", 81, 53)
 
+# Fill shapes: libs.tech/magic/sky130A.tech cifoutput, style wafflefill, "layer FOMFILL ... calma 23 28",
+# LIFILL 56 28, MET1FILL 36 28, MET2FILL 41 28, MET3FILL 34 28, MET4FILL 51 28, MET5FILL 59 28 (the
+# same pairs libs.tech/klayout/drc/met_min_ca_density.lydrc counts as "<layer>fill_wildcard"). Magic
+# reads them as fomfill, lifill, m1fill ... m5fill, with the width and spacing rules of their layer.
+FILL = {"diff": Layer("fomfill", 23, 28), "li1": Layer("lifill", 56, 28), "met1": Layer("m1fill", 36, 28),
+        "met2": Layer("m2fill", 41, 28), "met3": Layer("m3fill", 34, 28), "met4": Layer("m4fill", 51, 28),
+        "met5": Layer("m5fill", 59, 28)}
+
 # Pin shapes and labels: "<metal>.pin - L/16" and "<metal>.label - L/5".
 PIN = {"li1": Layer("li1.pin", 67, 16), "met1": Layer("met1.pin", 68, 16),
        "met2": Layer("met2.pin", 69, 16), "met3": Layer("met3.pin", 70, 16),

@@ -1,24 +1,21 @@
-"""Fill and density of a finished tile, as the kit defines them.
+"""Density of a finished tile, as the kit defines it.
 
-Fill: libs.tech/magic/generate_fill.py writes the flattened layout with Magic's CIF output style
-"wafflefill" (libs.tech/magic/sky130A.tech, "style wafflefill variants (),(tiled)"), which outputs
-the fill shapes only (fomfill 23/28, polyfill 28/28, lifill 56/28, m1fill 36/28, ... m5fill 59/28),
-kept clear of the drawn layout by the style's own rules. The script cuts a chip into 700 um steps
-(variant "tiled"); a tile is smaller than one step, so the whole-layout variant "wafflefill()" is used.
+The tile carries its own fill (blockade.tile.fill, on the kit's fill layers); the checks run on the
+tile's GDS as it is. (The kit's fill script, libs.tech/magic/generate_fill.py with Magic's
+"wafflefill" style, fills every layer wherever there is room: it pushed the tile's met3 over its
+maximum while leaving li under its minimum.)
 
 Density: libs.tech/magic/check_density.py measures `cif list cover` of the CIF style "density"
 (fom_all = alldiff + fomfill, li_all = allli + lifill, m1_all ... m5_all) and holds it to the limits
 below. Its 700 um sliding window does not fit in a tile (the script stops below 700 x 700 um), so
-its whole-layout form ("Whole-chip density results") is applied to the tile with its fill. The
-maximum-density deck libs.tech/klayout/drc/met_min_ca_density.lydrc (clear area of li1 and met1-4
-at least 0.4, met5 at least 0.24, over the prBoundary) is run too (`klayout_density`).
+its whole-layout form ("Whole-chip density results") is applied to the tile. The maximum-density deck
+libs.tech/klayout/drc/met_min_ca_density.lydrc (clear area of li1 and met1-4 at least 0.4, met5 at
+least 0.24, over the prBoundary; fill layers counted) is run too (`klayout_density`).
 """
 from __future__ import annotations
 
 import re
 from pathlib import Path
-
-import gdstk
 
 from blockade import pdk
 from blockade.report import Check
@@ -31,39 +28,6 @@ KLAYOUT_DENSITY = "libs.tech/klayout/drc/met_min_ca_density.lydrc"
 LIMITS = {"fom_all": (0.33, 0.57), "poly_all": (None, None), "li_all": (0.35, 0.60), "m1_all": (0.35, 0.60),
           "m2_all": (0.35, 0.60), "m3_all": (0.35, 0.60), "m4_all": (0.35, 0.60), "m5_all": (0.45, 0.76)}
 _MARK = "BLOCKADE"
-
-
-def fill(gds: Path, cell: str, run_dir: Path, timeout: float = 1200) -> Path:
-    """The kit's fill for `cell`: run_dir/<cell>_fill.gds holding one cell <cell>_fill."""
-    out = Path(run_dir).resolve() / f"{cell}_fill.gds"
-    out.unlink(missing_ok=True)
-    script = "drc off\n" + magic._load(gds, cell) + f"""flatten -nolabels {{{cell}_fill}}
-load {{{cell}_fill}}
-select top cell
-cif ostyle wafflefill()
-gds write {{{out}}}
-puts "{_MARK}_DONE"
-quit -noprompt
-"""
-    text, log = magic._magic(script, run_dir, f"{cell}_fill", cell, timeout)
-    if f"{_MARK}_DONE" not in text or not out.is_file():
-        raise ToolError(magic.TOOL, cell, log, "fill generation wrote no GDS")
-    return out
-
-
-def with_fill(gds: Path, cell: str, fill_gds: Path, out: Path) -> tuple[Path, str]:
-    """A GDS whose top cell <cell>_filled holds the tile and its fill."""
-    lib = gdstk.read_gds(str(gds))
-    fill_lib = gdstk.read_gds(str(fill_gds))
-    top = next(c for c in lib.cells if c.name == cell)
-    filled = gdstk.Cell(f"{cell}_filled")
-    filled.add(gdstk.Reference(top))
-    for c in fill_lib.cells:
-        lib.add(c)
-        filled.add(gdstk.Reference(c))
-    lib.add(filled)
-    lib.write_gds(str(out))
-    return out, filled.name
 
 
 def magic_density(gds: Path, cell: str, boundary_um: tuple[float, float], run_dir: Path,
@@ -118,19 +82,18 @@ def klayout_density(gds: Path, cell: str, run_dir: Path, timeout: float = 1800) 
     return DrcResult(cell, "klayout", n, details, log)
 
 
-def fill_and_density(gds: Path, cell: str, boundary_um: tuple[float, float], run_dir: Path,
-                     with_klayout: bool) -> list[Check]:
-    """The kit's fill on the tile, then its density checks on tile + fill."""
+def density_checks(gds: Path, cell: str, boundary_um: tuple[float, float], run_dir: Path,
+                   with_klayout: bool) -> list[Check]:
+    """The kit's density checks on the tile with its fill."""
     run_dir = Path(run_dir)
     run_dir.mkdir(parents=True, exist_ok=True)
-    filled, top = with_fill(gds, cell, fill(gds, cell, run_dir), run_dir / f"{cell}_filled.gds")
-    cover = magic_density(filled, top, boundary_um, run_dir)
+    cover = magic_density(gds, cell, boundary_um, run_dir)
     bad = judge(cover)
     details = bad + [f"{k} {v:.3f}" for k, v in cover.items()]
     checks = [Check(cell, "magic", "density", len(bad), "fail" if bad else "pass",
                     str(run_dir / f"{cell}_density.log"), details)]
     if with_klayout:
-        r = klayout_density(filled, top, run_dir)
+        r = klayout_density(gds, cell, run_dir)
         checks.append(Check(cell, "klayout", "density", r.errors, "fail" if r.errors else "pass", str(r.log),
                             list(r.details)))
     return checks

@@ -59,7 +59,7 @@ from blockade.layout.primitives import Box, LayoutError, Shapes, nm, pin, snap_d
 from blockade.params import ParamError
 from blockade.pdk import layers as L
 from blockade.pdk import rules as R
-from blockade.tile import power
+from blockade.tile import fill, power
 from blockade.tile.params import TRIM_BITS, TileParams
 
 BLOCK_GAP = nm(2.0)          # between block boundaries (their outer rings sit 0.5 um inside them)
@@ -425,6 +425,7 @@ class TileLayout:
     met4: list[Box] = field(default_factory=list)   # tile-level met4 (branches, risers, stitches)
     order: list[str] = field(default_factory=list)           # the floorplan's placement order
     block_met4: list[Box] = field(default_factory=list)      # the blocks' own met4
+    fill: fill.FillResult | None = None                     # the tile's fill and the densities it lifts
 
     @property
     def area_um2(self) -> float:
@@ -720,10 +721,22 @@ def build_tile(tp: TileParams, insts: list | None = None) -> TileLayout:
     for plan in floorplans(tp, full)[:TRIES]:
         placed = [move(p, *plan.offsets[p.inst.cell]) for p in full]
         try:
-            return route(tp, placed, plan)
+            lay = route(tp, placed, plan)
         except (LayoutError, ParamError) as exc:   # this floorplan leaves too little room: the next one
             errors.append(exc)
+            continue
+        add_fill(tp, lay)
+        return lay
     raise errors[0]
+
+
+def add_fill(tp: TileParams, lay: TileLayout) -> None:
+    """The tile's fill (blockade.tile.fill) in a cell of its own under the top cell."""
+    top = next(c for c in lay.library.cells if c.name == tp.name)
+    lay.fill = fill.tile_fill(top, lay.boundary)
+    cell = lay.fill.shapes.to_cell(gdstk.Cell(f"{tp.name}_fill"))
+    lay.library.add(cell)
+    top.add(gdstk.Reference(cell))
 
 
 def route(tp: TileParams, placed: list[Placed], plan: Floorplan) -> TileLayout:
@@ -833,4 +846,9 @@ def tile_lef(tp: TileParams, lay: TileLayout) -> str:
     top, bottom = lay.boundary.y1 - PIN_LEN - M4_KEEP, PIN_LEN + M4_KEEP
     obs["met4"] = lay.block_met4 + [Box(b.x0, max(b.y0, bottom) if b.y0 == 0 else b.y0, b.x1, min(b.y1, top))
                                     for b in lay.met4]
+    if lay.fill:    # fill squares of met4 and met5, a row of them as one rectangle
+        for metal in ("met4", "met5"):
+            rows = fill.rows(list(lay.fill.shapes.on(L.FILL[metal])))
+            if rows:
+                obs[metal] = obs.get(metal, []) + rows
     return lef.macro(tp.name, lay.boundary, pins, obs)

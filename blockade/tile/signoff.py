@@ -1,4 +1,4 @@
-"""Sign-off of the assembled tile: full Magic and KLayout DRC, the kit's fill and density checks,
+"""Sign-off of the assembled tile: full Magic and KLayout DRC, the tile's fill and the kit's density checks,
 flat extraction with netgen LVS against the tile netlist, parasitic extraction, the stress-current
 budget of the rails, and the LEF (loaded by OpenROAD and Magic, pins against GDS and netlist).
 
@@ -182,7 +182,7 @@ def tile_checks(tp: TileParams, lay: assemble.TileLayout, views: dict[str, Path]
             "lvs": pool.submit(lambda: netgen.lvs(extract_flat(gds, cell, run / "extract_lvs", "lvs"), cell,
                                                   views["spice"], cell, run / "lvs")),
             "extract": pool.submit(extract_flat, gds, cell, run / "extract_c", "c"),
-            "density": pool.submit(density.fill_and_density, gds, cell, wh, run / "density", not quick),
+            "density": pool.submit(density.density_checks, gds, cell, wh, run / "density", not quick),
             "lef": pool.submit(lef_check, views, cell, run / "lef"),
             "latchup": pool.submit(latchup_check, gds, cell, run),
         }

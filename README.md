@@ -66,7 +66,7 @@ the machine runs the kit's DRC deck and the project's own layout rule checks.
 | trim_if | yes | yes: Magic and KLayout DRC clean, netgen LVS with sizes, latch-up rule clean | function, delay, static currents; two-domain stress (both clamps, diode pair, substrate, 5 channels): HBM/TLP both polarities on VDD1-VSS2 and VDD1-VDD2, ND-mode MM; planted faults (GC-NMOS deleted, driver ring removed, layout short and open) | yes |
 | bandgap | yes | yes: Magic and KLayout DRC clean, netgen LVS with sizes; 0.0169 mm² | Iq, trim range/step/monotonicity, TC, PSRR, start-up, Monte Carlo after trim (histogram in the datasheet); planted PTAT-resistor fault | yes |
 | calibration (cal_comparator) | Verilog controller (calib_ctrl.v), comparator with track-and-hold and down-shifter | yes: Magic and KLayout DRC clean, netgen LVS with sizes | Verilator lint, unit bench; comparator offset Monte Carlo; closed loop in ngspice (d_cosim + Verilator) with trim_if, bandgap and comparator as transistor netlists (CI: a subset of start codes and one Monte Carlo seed; `signoff` without `--quick`: all 32 start codes and 40 seeds) | yes |
-| tile | yes (blocks built so far) | yes: full Magic and KLayout DRC, flat netgen LVS, the kit's fill and density checks, LEF in OpenROAD and Magic; planted spacing cut, short, open and mis-sized device | the blocks' benches; tile-level reruns come with the blocks | yes (latch-up rule check: missing) |
+| tile | yes (blocks built so far) | yes: full Magic and KLayout DRC, flat netgen LVS, the tile's fill and the kit's density checks, LEF in OpenROAD and Magic; planted spacing cut, short, open and mis-sized device | the blocks' benches; tile-level reruns come with the blocks | yes (latch-up rule check: missing) |
 
 Blocks marked missing are reported as missing by `signoff`, never as passing. Their tests carry the
 `wip` marker and run with `pytest -m wip`; `make test` (CI) runs everything else.
@@ -93,8 +93,9 @@ extraction keeps VSSD apart from VSSA (they join only through the substrate). A 
 simply absent; a parameter set whose clamps cannot carry the rails is rejected (exit 2) before any run.
 
 `signoff.py` (run by `blockade signoff` on the whole tile): Magic drc(full) and KLayout sky130A_mr.drc
-(feol, beol, offgrid) on the tile; the kit's fill (Magic style `wafflefill` of libs.tech/magic/sky130A.tech,
-as libs.tech/magic/generate_fill.py uses it) and density (libs.tech/magic/check_density.py limits, in
+(feol, beol, offgrid) on the tile with its own fill (`fill.py`: floating squares on the kit's fill layers,
+on the layers below the kit's minimum density only, to the minimum plus 0.05, with the sizes and
+keep-outs of the kit's `wafflefill` style) and the kit's density checks (libs.tech/magic/check_density.py limits, in
 its whole-layout form, since its 700 um window is larger than a tile; and, in the full form, the
 maximum-density deck libs.tech/klayout/drc/met_min_ca_density.lydrc); flat extraction and netgen LVS
 against the tile netlist (no black box: every block's devices are compared); parasitic extraction;

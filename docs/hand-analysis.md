@@ -690,6 +690,14 @@ Measured (build only, 2 um between blocks):
   124 × 121 um; tests/test_tile.py): under 0.06 mm² with less than a fifth wasted, clamps unfolded or
   folded.
 The tile meets the 0.06 mm² row only once trim_if and the bandgap reach about their targets.
+- the calibration branch's newer comparator (commit 1d157d2: 82.4 × 71.8 um, 0.0059 mm², ten pins on
+  its top edge) with main's other blocks: 311.7 × 226.2 um = 0.0705 mm²; with the other blocks at their
+  targets and the comparator scaled to 60 × 50 um, 0.0611 mm² (unfolded clamps) and 0.0633 mm² (folded),
+  over the row: tests/test_tile.py::test_floorplan_of_target_sized_blocks_fits_the_area_row fails with
+  it. Of the 0.0611 mm², 0.003 mm² is the met3 track channel above the blocks (252 um × 12 um: five
+  TRIM tracks and VREF) and 0.0045 mm² the strip over trim_if under the 176 um wide clamps.
+- blocks mirrored left to right (tried, not kept): 0.0675 mm² with trim_if mirrored, but none of those
+  floorplans routes: trim_if's VSS2 branch (peak current, 31.5 um of met4) finds 20.4 to 30.4 um free.
 
 Stress currents (blockade/tile/power.py): the clamp's rule (0.05 A/um² for the 100 ns pulse, 1.33 A
 HBM peak) on the kit's thicknesses gives met5 63 mA/um, met3/met4 42 mA/um, via3 2.0 mA and via4 32 mA
@@ -707,6 +715,44 @@ per cut.
   secondary protection behind at least 100 ohm): 4 um of met5, 2.4 um of met4.
 A parameter set whose clamp plates cannot take their rail (e.g. clamp_3v3.clamp_finger_w = 20) is
 rejected by validation, naming the field.
+
+### 5.2 Density and fill [measured: Magic `cif list cover`, style "density", over the tile boundary]
+
+Measured on the tile with the calibration branch's comparator (commit 6cda341, 0.0050 mm2; main's
+other blocks; 302.6 x 226.2 um = 0.0685 mm2), drawn layers only, against libs.tech/magic/check_density.py:
+
+| layer | fom | li | met1 | met2 | met3 | met4 | met5 |
+|---|---|---|---|---|---|---|---|
+| drawn | 0.296 | 0.076 | 0.122 | 0.121 | 0.417 | 0.332 | 0.221 |
+| with the kit's wafflefill | 0.497 | **0.314** | 0.460 | 0.470 | **0.651** | 0.591 | 0.576 |
+| with the tile's fill (`blockade/tile/fill.py`) | 0.380 | 0.400 | 0.400 | 0.400 | 0.417 | 0.400 | 0.500 |
+| kit window | 0.33-0.57 | 0.35-0.60 | 0.35-0.60 | 0.35-0.60 | 0.35-0.60 | 0.35-0.60 | 0.45-0.76 |
+
+Drawn met3 is 0.417, inside its window: the 0.651 came from the kit's fill, which fills every layer
+wherever there is room (it added 0.234 of met3). The tile's own fill is drawn only on the layers under
+their minimum and only up to minimum + 0.05, so met3 gets none. li is the hard layer: diffusion and
+poly (kept 0.2 um off) and drawn li (kept 0.5 um off) leave 0.53 of the tile; the kit's square sizes at
+their own keep-outs (3 um from li for the big squares) fill 0.238 of it, 0.4 um spacing between squares
+(li.3: 0.17 um) 0.324. Both density decks pass on the filled tile (KLayout met_min_ca_density: clear
+area li 0.60, met1-met4 0.58-0.60, met5 0.50); Magic and KLayout DRC, flat LVS, extraction, latch-up
+and LEF pass with the fill in the tile (49,000 squares, each a floating net with no device).
+
+Met3 of each block (drawn met3 over the block's boundary) and its share of the tile:
+
+| block | area um2 | met3 density | met3 of the tile |
+|---|---|---|---|
+| clamp_3v3, clamp_1v8 (each) | 9302 | 0.981 (the plates) | 0.133 |
+| trim_if | 10547 | 0.261 | 0.040 |
+| cal_comparator (6cda341) | 5015 | 0.288 | 0.021 |
+| bandgap | 16938 | 0.285 (MIM bottom plates) | 0.070 |
+| tile tracks and pads | | | 0.020 |
+
+What each block must reduce: nothing, with the fill above. The tile's met3 stays at most 0.55 (0.05
+under the maximum) on a 0.06 mm2 tile while the blocks' met3 stays under 33,000 um2 in all; the other
+blocks and the tile's tracks hold about 10,300 um2 (10,700 with the comparator of commit 1d157d2,
+5915 um2 at 0.312), so each clamp may carry about 11,100 um2 of met3,
+more than its whole area (9,302 um2): the clamp's plates need no slots, and the bandgap's MIM plates
+none either. Even blocks packed with no gap at all (0.0516 mm2) give met3 0.55.
 
 ## 6. Specification revisions
 

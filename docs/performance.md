@@ -6,7 +6,8 @@ assembled tile in a child process of its own and reports its wall time and peak 
 then KLayout sky130A_mr.drc), lvs (Magic extraction + netgen), extract (full R+C extraction), simulate
 (the block's benches in their short form, tt/ss/ff, schematic netlist). Tile stages: generate, drc (Magic
 and KLayout on the whole tile), lvs (flat extraction + netgen), extract (flat, parasitic C), density
-(the kit's fill, then its density checks: Magic and the KLayout maximum-density deck), lef (OpenROAD and
+(the kit's density checks on the tile with its fill: Magic and the KLayout maximum-density deck; the
+runs below used the kit's fill, replaced since by the tile's own, built with the tile), lef (OpenROAD and
 Magic read it; pins against GDS and netlist).
 
 Machine: 8 cores (`os.cpu_count()`), each run pinned to 2 of them with `taskset -c 3,4`. The machine was
@@ -72,3 +73,13 @@ share of `make test`), same shared machine (load average about 25): 28 min wall,
 tile 1262 s (of which the tile sign-off with stand-in blocks 932 s; 151 s when the machine was quieter),
 parameter sets 371 s, planted faults 46 s. Since then the tile geometry test went from 94 s to 10 s.
 Every run of `make test` prints this table for all stages at its end.
+
+### The CI form on the small tile (2026-12-16, calibration branch's comparator)
+
+The same three modules on the tile with the calibration branch's comparator (0.0685-0.0705 mm2, the
+tile's own fill in it; one parameter set, `fingers`, DRC+LVS in CI, the other two under `full`),
+`taskset -c 0,1`, on the shared machine: 633 s wall / 651 s CPU at load average 19; 1645 s wall /
+593 s CPU at load average 35-38 (other sessions' ngspice jobs on the same two cores). The CPU time
+(user + sys of the run and its tool children) bounds the wall time on two idle cores: 300 to 650 s,
+inside the tile's 15 min budget. Per module at load 19: tile 362 s (sign-off 225 s), parameter sets
+231 s (DRC+LVS of `fingers` 181 s), planted faults 39 s.
