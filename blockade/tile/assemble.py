@@ -27,9 +27,9 @@ Signals: every block pin of a signal net gets a met4 riser: up from a pin on the
 down to the tile's bottom edge from one on its lower half (the trim interface's D<k> lie under its
 T<k>). A net of two or more pins (VREF to the comparator, the trim bits) is joined by a met3 track
 above the blocks its track spans; a net that is a tile pin (VREF, the external reference VEXT, the
-controller's ports CMP, HOLD and CODE<k>) ends in a met4 pin on the top or bottom edge. The controller
+controller's ports CMP, AZ, SELA, SELB and CODE<k>) ends in a met4 pin on the top or bottom edge. The controller
 itself is Verilog (blockade/calibration/calib_ctrl.v): its ports to the tile are the tile pins CODE<k>
-(trim code in), HOLD (track-and-hold in) and CMP (comparator out).
+(trim code in), AZ, SELA, SELB (comparator phases in) and CMP (comparator out).
 
 What the tile needs of a block's pins: a pin rectangle with its label on the pin datatype in the
 block's top cell, on met1 to met4, for every port of its netlist. The tile reaches each pin with a
@@ -80,11 +80,8 @@ PAD_KEEP = nm(0.3)            # length of a signal pin at the top edge
 
 SUPPLIES = ("VDDA", "VSSA", "VDDD", "VSSD")
 RAIL_KIND = {"VDDA": "supply", "VSSA": "ground", "VDDD": "supply", "VSSD": "ground"}
-# HOLD: the track-and-hold comparator's phase; AZ, SELA, SELB: the auto-zeroed comparator's (calibration
-# branch), whichever the registered comparator has
-PHASES = ("HOLD", "AZ", "SELA", "SELB")
-SIGNAL_PINS = ("VREF", "VEXT", "CMP", *PHASES, *[f"CODE{k}" for k in range(TRIM_BITS)])
-PIN_DIRECTION = {"VREF": "OUTPUT", "VEXT": "INPUT", "CMP": "OUTPUT", **{ph: "INPUT" for ph in PHASES},
+SIGNAL_PINS = ("VREF", "VEXT", "CMP", "AZ", "SELA", "SELB", *[f"CODE{k}" for k in range(TRIM_BITS)])
+PIN_DIRECTION = {"VREF": "OUTPUT", "VEXT": "INPUT", "CMP": "OUTPUT", "AZ": "INPUT", "SELA": "INPUT", "SELB": "INPUT",
                  **{f"CODE{k}": "INPUT" for k in range(TRIM_BITS)}}
 
 # Tile net of every port of a block ("<k>" stands for a bit index). Clamps: VDD/VSS of their domain.
@@ -92,7 +89,7 @@ PORT_NETS = {
     "trim_if": {"VDD1": "VDDD", "VSS1": "VSSD", "VDD2": "VDDA", "VSS2": "VSSA", "D<k>": "CODE<k>", "T<k>": "TRIM<k>"},
     "bandgap": {"VDD": "VDDA", "VSS": "VSSA", "VREF": "VREF", "TRIM<k>": "TRIM<k>"},
     "calibration": {"VDD2": "VDDA", "VSS2": "VSSA", "INP": "VREF", "INN": "VEXT", "VDD1": "VDDD", "VSS1": "VSSD",
-                    **{ph: ph for ph in PHASES}, "OUT": "CMP"},
+                    "AZ": "AZ", "SELA": "SELA", "SELB": "SELB", "OUT": "CMP"},
 }
 # Supply pins that carry the whole stress pulse: the ground diode pair of the trim interface.
 PEAK_PORTS = {("trim_if", "VSS1"), ("trim_if", "VSS2")}

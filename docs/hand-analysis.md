@@ -308,17 +308,69 @@ degree 16. Result: 20,175 resistors on 2,252 nodes, and 729 capacitors.
   KLU solver; without KLU it is 7×. So CI's quick form keeps the C-only view, and the full form uses
   the reduced R+C view.
 
-**Finding on the R+C view (open).** At tt, the HBM +2 kV rail peaks at **5.36 V** (gear and KLU; trap
-gave 5.40 V) against 4.06 V on the C-only and schematic views. The peak comes 0.58 ns into the edge,
-before the clamp is fully on.
-- Shorting the gate net alone brings it to 5.07 V.
-- Shorting VDD and VSS alone also brings it to 5.07 V.
-- Shorting VDD, VSS and gate gives 4.72 V; shorting every net gives 4.06 V.
+**Where the R+C view lost its margin, and the fix [sim].** On main's layout the HBM +2 kV rail peaked at
+**5.36 V** at tt on the R+C view (gear and KLU; trap 5.40 V) against 4.06 V on the C-only and schematic
+views, 0.58 ns into the edge, before the clamp is fully on. Measurements on that reduced R network
+(static: effective resistance between device terminals with the driving terminals shorted; dynamic: the
+same HBM deck with one net's resistors set to 0.1 mΩ):
 
-The distributed resistance of the chain and the gate thus delays turn-on by a fraction of a
-nanosecond, and the HBM edge charges the rail past 5 V in that time. On the R+C view the full form therefore fails
-`clamp_stress_vdd` (measured on that HBM deck at tt; the other corners were not run) until the layout strengthens the gate and chain wiring (both-end
-poly straps on the clamp fingers, wider chain tracks).
+| net | what | main's layout | now (one row) | folded in 2 rows |
+|---|---|---|---|---|
+| gate | last stage's drains to the 88 finger gates, all fingers sharing equally | 42.6 Ω | 19.1 Ω | 20.5 Ω |
+| gate | of that, each finger's own poly (Magic puts the gate terminal mid-finger: 1.25 kΩ per 50 um finger) | 14.2 Ω | 14.2 Ω | 14.2 Ω |
+| VDD | VDD pin to the last stage's PMOS sources | 18.5 Ω | 3.3 Ω | 2.3 Ω |
+| VDD | VDD pin to the clamp drains | 0.077 Ω | 0.077 Ω | 0.051 Ω |
+| VSS | VSS pin to the clamp sources | 0.092 Ω | 0.092 Ω | 0.053 Ω |
+
+- Main's layout, dynamic: gate net shorted 5.07 V; VDD and VSS shorted 5.07 V; VDD, VSS and gate 4.72 V;
+  every net 4.06 V. So the resistance was in the gate distribution (the 0.3 um li gate bars of the inverters
+  fed from one end, a 0.32 um met2 track and a met1 jog to the gate strap) and in the chain's VDD feed
+  (one met1 strip from the far end of the PMOS ring), not in the clamp's source/drain straps
+  (0.17 Ω together: 0.22 V at 1.33 A).
+- The fix (blockade/clamp/layout.py): a met2 strap along every inverter gate bar, via1 to a pad over each
+  source; the chain's output track T0 1.0 um wide; the gate jog and the chain's VDD riser 2 um of met1 + met2
+  in their own column; a 2 um met2 bus over the chain's VDD ring strip; a 1.5 um met1 + met2 strap under the
+  clamp NMOS gate bar. Main's layout also placed the chain's net labels in the chain's own frame, so
+  `inv1`/`inv2` came out as unnamed nets; they are now on the input straps.
+- Now, one row, tt HBM +2 kV: **4.40 V** on the R+C view (the row's full form, three corners in the table
+  below), 4.06 V C-only. What is left is mostly the finger poly: with the gate-finger resistors set to zero the
+  peak falls by about 0.09 V (measured on the one-row layout before the label fix). A gate contact at both ends
+  of every finger would quarter it; it needs the tap columns (which hang from the ring side opposite the gate
+  bar) rebuilt, and is not done.
+
+**Sign-off figures of the default clamps [sim: `blockade signoff params/default.toml --block clamp`, quick
+form (schematic, C) and full form with `--corners tt fast_n_slow_p ss` (schematic, R+C); both passed].**
+Stress unbiased at 27 °C; power-up, leakage (worst of 27 and 85 °C), on-time and EFT at the domain's top
+supply (EFT: worst of both supply ends and polarities in the full form). The two clamps are one layout, so
+their stress figures are the same.
+
+| cell | corner | view | HBM +2 kV rail | TLP 1.33 A rail | finger current | power-up | leakage | on-time | EFT recovery |
+|---|---|---|---|---|---|---|---|---|---|
+| clamp_3v3 | tt | sch / C / R+C | 4.06 / 4.06 / 4.40 V | 4.00 / 4.00 / 4.19 V | 0.29 / 0.30 / 0.29 mA/um | 31 / 48 / 55 nA | 18.5 / 19.0 / 19.0 nA | 1.71 / 1.76 / 1.78 us | 9 / 13 / 12 ns |
+| clamp_3v3 | fast N, slow P | sch / C / R+C | 4.04 / 4.01 / 4.39 V | 3.92 / 3.92 / 4.11 V | 0.29 / 0.30 / 0.29 | 318 / 331 / 335 nA | 57.2 / 58.7 / 58.7 nA | 1.75 / 1.62 / 1.82 us | 9 / 10 / 13 ns |
+| clamp_3v3 | ss | sch / C / R+C | 4.26 / 4.21 / 4.59 V | 4.05 / 4.05 / 4.25 V | 0.29 / 0.30 / 0.29 | 63 / 98 / 114 nA | 11.1 / 11.5 / 11.5 nA | 1.66 / 1.71 / 1.73 us | 12 / 10 / 12 ns |
+| clamp_1v8 | tt | sch / C / R+C | as clamp_3v3 | as clamp_3v3 | as clamp_3v3 | 16 / 24 / 28 nA | 16.8 / 17.1 / 17.1 nA | 1.27 / 1.31 / 1.33 us | 24 / 10 / 36 ns |
+| clamp_1v8 | fast N, slow P | sch / C / R+C | | | | 301 / 309 / 312 nA | 51.1 / 52.1 / 52.1 nA | 1.23 / 1.10 / 1.27 us | 11 / 14 / 16 ns |
+| clamp_1v8 | ss | sch / C / R+C | | | | 32 / 52 / 60 nA | 10.2 / 10.4 / 10.4 nA | 1.26 / 1.30 / 1.32 us | 162 / 91 / 15 ns |
+
+Limits: rail 5.0 V (worst margin 0.41 V, ss R+C), finger current 2 mA/um, power-up 10 uA, leakage 100 nA (worst
+41 nA margin, fast N 85 °C), EFT recovery 10 us. The schematic column is the full form's where the two forms
+differ (the quick form runs EFT at the top supply only and on-time at 27 °C only). Current capability (TLP
+current at a 5 V rail averaged over 70–90 % of the pulse, C view): 1.83 A tt, 1.88 A fast N, 1.79 A ss.
+
+**Folded clamp NMOS (`clamp_rows`) [sim].** The same 88 × 50 um fingers in two rows of 44 (every other row
+mirrored, gate bars outward, the rows sharing the ring side between them), the detector and chain turned a
+quarter in a 22 um column on their left: 86.59 × 106.64 um = **9234 um² (0.0092 mm², 66 um² or 0.7 % under
+0.0093)** against 177.75 × 53.99 um = 9597 um² in one row. Three met3 plates, VSS | VDD | VSS; the two VSS
+plates are joined by a 16 um met3 spine over the control column (0.67 A, the current of the plate the tile's
+rail does not land on, at 42 mA/um). Magic merges same-named ports when it extracts, so without the spine LVS
+passed while one plate hung on nothing inside the cell: a test now checks that each net's plates are one met3
+shape. The source/drain paths shorten (pins to clamp drains and sources 0.051 + 0.053 Ω against 0.077 + 0.092
+Ω) while the gate reaches the far row over a 100 um riser. HBM +2 kV on the R+C view: **4.45 V** tt, 4.64 V ss, 4.42 V
+fast N (one row 4.40 / 4.59 / 4.39 V); 4.06 V C-only at tt. Recommended default: 2 rows (0.02–0.05 V of the 0.4–0.6 V stress margin buys the area within the tile's share and a near-square cell for the
+tile's 140 um row). It stays at 1 in ClampParams until the tile takes it: the tile stitches its met5 rail to
+one clamp plate with via stacks at a 12 um pitch along the plate's width, and over an 86.6 um wide plate
+that gives 28 via4 where 1.33 A needs 42 (an 8 um pitch gives 44; checked on the stand-in tile).
 
 ## 3. Trim interface
 
@@ -430,25 +482,75 @@ combined lib at tt (0.1 V across each).
   input held 2.35 V above VSS2 (MGP, VDD1-VSS2 positive) and 0.6-0.75 V below it (MGN, VDD1-VDD2
   negative) [sim, table above]; MGN 10 -> 20 um took 0.06 V off the worst peak.
 - Level shifter: M1 2/0.5, MPI 2/0.5, M2 10/0.5 (2 fingers), P1/P2 0.42/4, output inverter 1/0.5 and
-  2/0.5, bias stack 5 x PMOS 0.42/20 tapped 2 above VSS2, vb holding capacitor NMOS 10/10.
+  2/0.5, vb bias: 3 series PMOS 0.42/20 (gates on vb) into the diode NMOS MBN 0.42/20, vb holding
+  capacitor NMOS 10/10 (the vb bias below).
 - Function [sim, schematic]: every level right at tt 27 C, ss -40 C and fastN/slowP 125 C at both
   ends of both supplies; worst delay 5.4 ns (ss, VDD1 1.62 V, VDD2 3.0 V); static current per channel
   (whole block / 5) at 27 and 85 C in the report, below the 100 nA row (thick-oxide leakage only).
 - Load of T in the function bench: the bandgap itself (its TRIM inputs: an inverter and up to 16
   switch gates on TRIM0), not one switch gate. Worst delay with it [sim, schematic, one deck per
-  supply case]: 5.81 ns schematic, 13.6 ns extracted (C only) (ss -40 C, VDD1 1.62 V, VDD2 3.0 V);
+  supply case]: 5.84 ns schematic, 16.5 ns extracted (C only) (ss -40 C, VDD1 1.62 V, VDD2 3.0 V;
+  with the old vb stack 5.81 / 13.6 ns);
   every level right at tt, ss -40 C and ff 125 C in both views. With the four supply cases and their four bandgaps in one deck the operating point
   failed (singular bandgap nodes; gmin and source stepping failed, ngspice fell back to its
   transient op), so each case now runs alone.
-- **Open: vb after power-up** [sim, schematic, VDD1/VDD2 ramped 0 -> 1.62/3.0 V in 1 us, `uic`]:
-  vb (target 0.4 VDD2 = 1.2 V) is 0.39 / 0.40 / 0.45 V at 10 us / 100 us / 1 ms at ss -40 C and
-  0.39 / 0.51 / 0.78 V at tt 27 C. The diode-connected stack runs 0.6 V per device, deep in weak
-  inversion: VDD2 draws 0.09 pA at ss -40 C [sim, op with gmin 1e-15], 9 pA at tt. Until vb is up,
-  M2 cannot pull y low and T does not follow D. This is what the calibration helper saw at ss -40 C
-  (their deck's op fails the same way, and the transient op is a slow power-up). A 3-device stack
-  (0.34 nA at ss -40 C, 53 nA at ff 85 C) puts vb at VDD2/3 = 1.0 V at VDD2 3.0 V, too low for M2
-  at ss -40 C [sim, function bench: every T stuck low at VDD2 3.0 V, right at 3.6 V]. The fix is
-  a biased vb (a diode NMOS fed from a current, mirroring into M2), not done yet.
+- **vb bias and power-up** (was open: the old bias, a stack of five diode-connected PMOS 0.42/20
+  tapped two above VSS2, ran each device at 0.6 V, deep in weak inversion: 0.09 pA at ss -40 C,
+  9 pA at tt [sim, op with gmin 1e-15], so after a 1 us ramp vb was 0.39 V at 10 us and 0.45 V (ss
+  -40 C) / 0.78 V (tt) at 1 ms; until vb is up M2 cannot pull y low and T does not follow D. A
+  3-device stack is fast but puts vb at VDD2/3 = 1.0 V, and every T stayed low at VDD2 3.0 V, ss
+  -40 C).
+  - **What vb must be.** M2 conducts with its source at 0 through RSD + RI + the driver NMOS (5 +
+    2 kohm + the driver's Ron, tens of kohm at ss -40 C with VDD1 1.62 V on its gate): its current is
+    about (vb - Vth2)/R_s, and it must beat P2 (0.42/4 at |Vgs| = VDD2: 6.5 uA at ss -40 C, 3.0 V
+    [sim]). So vb - Vth2 >= about 0.2 V where Vth2 is highest (ss -40 C: Vth2 = 0.95 V [sim: M2 10/0.5
+    draws 4 uA at Vgs 0.9 V, 28 uA at 1.0 V]). And M2 must be off with its source at VDD1min =
+    1.62 V: vb < 1.62 V + Vth2 (body effect raises it) with margin. A fixed fraction of VDD2 cannot
+    track Vth2; a diode NMOS at a set current can.
+  - **Circuit.** vb is the gate-source voltage of a diode-connected NMOS MBN (0.42/20) fed by a
+    current from VDD2 through three series PMOS 0.42/20 whose gates are on vb (one diode-connected
+    PMOS of L = 60 um; the kit's pfet_g5v0d10v5 has no bin above L = 20 um). The PMOS run in strong
+    inversion (|Vgs| = VDD2 - vb, about 1.9-2.5 V, against |Vtp| about 0.9-1.1 V), so the current
+    moves with (VDD2 - vb - |Vtp|)^2 and mobility, not exponentially: 76-116 nA at VDD2 3.0 V,
+    151-233 nA at 3.6 V over tt 27, ss -40, ff 27/85/125, slowN -40, fastN 125 and ss 125 C [sim, op,
+    block with every D at 0]. MBN's L = 20 um puts it at about 4-5 uA/square, vb = 1.00-1.22 V at
+    3.0 V and 1.17-1.37 V at 3.6 V (ss -40 C: 1.17 / 1.32 V; slowN -40 C: 1.22 V; fastN 125 C:
+    1.00 V). MBN 0.42/4 (vb 1.03 V at ss -40 C, 3.0 V) left the receiver failing there (T stuck at VDD1
+    1.62 V, 43 ns delay at 1.98 V [sim, function bench]); L = 20 um gave 5.8 ns. Two MBN in series (vb
+    80 mV higher) made the block's operating point fail to converge at ff 125 C [sim, ngspice 45: gmin
+    and source stepping failed], so one device. No ideal element: every part is a kit transistor.
+  - **Static current.** The bias is shared: its whole current is charged to the five channels in
+    rx_static_current_3v3 (VDD2 block current / 5): 46.5 nA per channel worst (ff 27 C, 3.6 V;
+    33-47 nA over tt/ss/ff at 27 and 85 C, both views; the receivers' own leakage is 0.04-2.4 nA)
+    against 100 nA [sim, quick sign-off].
+  - **Power-up.** At the start vb = 0 and the PMOS have their whole VDD2 across them (about four
+    times the settled current); vb's node is about 0.4 pF (MBC 100 um2, five M2 gates, the bias
+    gates; hand: 160 um2 x 2.5 fF/um2), so C vb / I is a few us at worst, and M2 pulls y low once vb
+    passes Vth2, before vb settles. **Requirement (rx_powerup): 50 us.** The trim code is only
+    useful once the bandgap it trims has started, and the bandgap's start-up limit (row startup) is
+    50 us from the supply ramp; a trim code that arrives later would make the system's start-up
+    longer than that row allows, and one that arrives earlier gains nothing. **Bench**
+    (`benches.powerup_deck`): both supplies ramped together from 0 (every node at 0, `uic`) in 1 us
+    and in 1 ms, to both ends of each supply (four cases side by side), D from a register on VDD1
+    (even bits 0, odd bits VDD1: the odd bits need M2), each T on one switch gate; measured: the time
+    from both supplies inside their ranges until every T is within 10 % of its rail on the side D
+    asks for and stays so; a T still wrong 100 us (twice the limit) after reports inf.
+    [sim, quick sign-off run with both ramps] worst 54 ns (schematic, ss -40 C, 1 us ramp, VDD2 3.0 V
+    and 3.6 V); 0 in every other case of both views (every T right before both supplies are in
+    range), and 0 in every case of the 1 ms ramp, so the quick form runs the 1 us ramp only.
+    Every full-form corner (tt, ff, ss, fastN/slowP, slowN/fastP, tt 125 C, tt -40 C; both ramps,
+    four supply cases, schematic): worst 69 ns (slowN/fastP -40 C, 1 us ramp, VDD1 1.62 V, VDD2
+    3.0 V) [sim]. Planted fault (test): the three bias PMOS each diode-connected, a weak-inversion
+    stack like the old bias: 93 us at ss -40 C, VDD2 3.0 V, 1 us ramp [sim], over the row. The same bench on the old bias
+    [sim, schematic, main before this change]: inf at ss -40 C with VDD2 3.0 V (both ramps), 135 us
+    at 3.6 V with the 1 ms ramp, 34 us with the 1 us ramp, 1.5-3.7 us at tt: it catches the failure.
+  - **Stress.** The bias gates sit between the rails: the stress note reports |vb - VDD2| and
+    |vb - VSS2| (MBP0's and the PMOS bodies' gate voltage, MBN's and MBC's): at most 3.88 V and
+    1.29 V [sim, quick sign-off, every event, ss/tt/ff]. The inner nodes of the
+    series PMOS are not judged: with vb falling 5.2 V in 10 ns and VDD2 at 0 the model drove them to
+    -22 V [sim, tt, the three PMOS alone], a quasi-static charge-partition artifact (the channel
+    charge of a 20 um gate, about 60 fC per side, pushed onto a diffusion node of a few fF, with no
+    transit time); the real node is held by its P+/N-well junction and the channel.
 
 ### 3.5 Diode pair and the ESD current rule
 
@@ -476,7 +578,7 @@ combined lib at tt (0.1 V across each).
   the benches model that as R_sub.
 - The latch-up rule (`blockade/runners/latchup_rule.py`, run in sign-off on every block) reports
   every PMOS/NMOS pair not separated by a closed tap ring, by instance name and position.
-- Area [measured, layout]: 100.83 x 104.60 um = 0.0105 mm2 (was 126.3 x 140.6 um = 0.0178 mm2;
+- Area [measured, layout]: 101.46 x 104.60 um = 0.0106 mm2 (100.83 um wide with the old vb stack; was 126.3 x 140.6 um = 0.0178 mm2;
   section 5 estimated 0.006 mm2 before layout). What took it down: (1) the tracks of a column's
   track field share slots: nets whose heights do not overlap take the same x (left-edge packing),
   10 slots where every net had its own (18); (2) devices stand side by side in rows (a narrow
@@ -484,7 +586,8 @@ combined lib at tt (0.1 V across each).
   of its terminals), so a column is 60 um of rows instead of 91 um of single devices; (3) two PMOS on
   one body net share their N-well (P1, P2, MOP on VDD2: no 2 um well spacing between them); (4) a
   column's devices abut the next column's track field (only met2/met3 there). Now set by the diode
-  pair's band (2 x 47 um of fingers, the current rule) and the vb stack's 22 um wide PMOS (L = 20 um).
+  pair's band (2 x 47 um of fingers, the current rule) and the vb bias column's 22 um wide devices
+  (L = 20 um).
 - Pins for the tile (blockade/tile/assemble.py reaches a pin from above with a 1.5 um met4 riser):
   D<k> and T<k> are 1.6 um met3 pads on the top edge, over the two ends of their channel's track
   field (the D track runs up the field's left slot, T's up its right slot); VDD1/VDD2 are the
@@ -553,24 +656,66 @@ supply ends, schematic and R+C extracted view, 40 Monte Carlo seeds].**
   excursion) 6.04–6.28 % schematic, 6.47–6.72 % extracted; the fast-NMOS/slow-PMOS corner is the
   tight one (0.04 % of margin). Monotonic (5.0 mV smallest step). The centre sits about 0.25 % low
   on purpose: the planted R1 fault moves VREF up by 0.6 % and the trim must still span ±6 % then.
-- PSRR at 1 kHz 68.9–70.6 dB schematic, 67.2–68.3 dB extracted, with 10 Ω of supply source
+- PSRR at 1 kHz 68.9–70.6 dB schematic, 66.9–68.0 dB extracted, with 10 Ω of supply source
   resistance (limit 50 dB; loop gain at 1 kHz 48 dB).
-- Start-up at most 8.7 us (schematic) and 9.6 us (extracted) after a 1 us ramp, 0 after a 1 ms ramp
+- Start-up at most 8.7 us (schematic) and 10.7 us (extracted) after a 1 us ramp, 0 after a 1 ms ramp
   (VREF is settled when VDD passes 3.0 V); ST ends at about 1 mV (released).
-- Monte Carlo, 40 seeds: before trim 3σ = 3.9 % (schematic; extracted 3.8 %, worst run −4.2 %),
+- Monte Carlo, 40 seeds: before trim 3σ = 3.9 % (schematic; extracted 4.5 %, runs −3.4 to +4.5 %),
   inside the trim reach with more than 2 % to spare; after each run is trimmed to its best code, the
-  largest error is 0.198 % (schematic) and 0.213 % (extracted) against the 0.3 % row; 3σ of the
+  largest error is 0.198 % (schematic) and 0.221 % (extracted) against the 0.3 % row; 3σ of the
   trimmed distribution is 0.40 % (for information: uniform quantisation, section 6).
-- Extracted view: the full form extracts R and C (`extresist`, about 36 600 resistors, 31 500 of them
-  in the VSS and VDD meshes of the rings and taps); the benches lump the VSS and VDD wiring resistance
-  (`benches.supply_nets_lumped`: at 10 uA, 1 Ω is 10 uV) and keep every other net's R and C, else one
-  temperature deck ran past its 15-minute limit. The quick (CI) form extracts C only.
+- Extracted view: the full form extracts R and C (`extresist`, about 36 600 resistors, most of them in
+  the VSS and VDD meshes of the rings and taps), reduced exactly for DC by `runners/netreduce` (device
+  terminals and ports kept); the benches then lump the VSS and VDD wiring resistance
+  (`benches.supply_nets_lumped`: at 10 uA, 1 Ω is 10 uV) and give each hinted internal net (VA, VB,
+  PG, ...) its name back on one of its kept terminals (`benches.named_nets_restored`; the reduction
+  had removed the labelled nodes, and the .nodeset hints and the amplifier-input check need them).
+  The quick (CI) form extracts C only.
+
+**TC over the Monte Carlo runs [sim, full form, `benches.run_mc_tc`, datasheet section "Bandgap TC
+over the Monte Carlo runs"].** The tc row is judged at the process corners (22–24 ppm/°C); the same
+40 seeds as the VREF Monte Carlo (lib `mc`, mismatch on), each swept −40…125 °C at code 16, give:
+
+| 40 seeds | Schematic | Extracted (R+C) |
+|---|---|---|
+| mean / σ | 29.9 / 6.8 ppm/°C | 27.6 / 5.3 ppm/°C |
+| worst run | 51.0 ppm/°C (seed 17) | 42.4 ppm/°C (seed 29) |
+| runs above 30 ppm/°C | 16 of 40 | 11 of 40 |
+
+(The extracted netlist orders its devices otherwise, so a seed draws other numbers there; the two
+columns are two samples of the same spread.)
+
+So TC is a Monte Carlo risk, not a corner risk: 30–40 % of parts would miss 30 ppm/°C after a
+single-temperature trim. Where the spread comes from [sim, 20 seeds each, lib `mc`, mismatch left on
+in one group only (`mult=1e6` switches it off per instance)]:
+
+| Mismatch on in | Box TC mean / σ | σ added (in quadrature) |
+|---|---|---|
+| none (process only) | 24.1 / 1.7 | — |
+| amplifier pair | 24.1 / 1.8 | ≈ 0 (a constant offset moves VREF, not its slope) |
+| amplifier NMOS load | 24.8 / 2.1 | 1.1 |
+| resistors | 25.4 / 3.0 | 2.4 |
+| PMOS mirror | 26.9 / 3.5 | 3.1 |
+| PNPs | 26.6 / 4.1 | 3.7 (Q1 is one device) |
+
+The PNP and mirror errors act on ΔVBE (a current-density ratio error ε adds kT/q·ε, proportional
+to T), the resistor error on R3/R1 (1 % of R1 is 8–9 ppm/°C): both tilt VREF(T). Fitting a line to
+each run: tilt σ = 17.8 ppm/°C (mean −2.6), residual bow 18.6–28.2 ppm/°C. Curvature correction
+would remove the bow but not the tilt: with a perfect one, 3 of 40 runs (seeds 9, 17, 40) would
+still exceed 30 ppm/°C and 10 of 40 exceed 20. What would make the tail pass: about 2.5× less tilt
+σ (Q1 of several devices, its Is error falling as 1/√m, larger mirror and resistor area: roughly 6× the
+area of those parts) together with curvature correction, or a second trim at another temperature.
+Doubling the NMOS load (8/10 um in two fingers) was tried: σ 7.0, no gain (it is not the source).
+None of these is built; the block keeps its first-order core.
 
 **Planted fault: PTAT resistor mis-sized [sim].** 1 % of R1 adds about 8 ppm/°C to the box TC (not the
 15 ppm/°C of a straight tilt: with balanced ends a tilt first moves the ends, then the peak). R1
 −1.25 % (28.35 → 27.995 um): TC 31.6–32.7 ppm/°C at tt/ss/ff (fails the 30 ppm/°C row at every
 corner), trim range 6.22–6.30 % (passes), every other row unchanged (`tests/test_bandgap.py`). A
-larger error moves VREF out of the trim's ±6 % reach as well; a 10× error is not needed.
+larger error moves VREF out of the trim's ±6 % reach as well; a 10× error is not needed. At all five
+corners (schematic): 30.9–34.8 ppm/°C, the slow-NMOS/fast-PMOS corner the nearest to the limit
+(30.9). The fault is a deterministic tilt of about +9 ppm/°C; the Monte Carlo tilt above has
+σ = 17.8 ppm/°C, so the row catches the fault at the corners, not in a population of parts.
 
 **Trim error budget** (VREF = 1.200 V, window ±0.3 % = ±3.6 mV):
 
@@ -599,16 +744,38 @@ is inside. For a Gaussian random part, the maximum of 40 samples is about its 2.
 3σ of the random part beside it for information.
 
 **Layout (`blockade/bandgap/layout.py`) [measured on the generated GDS].** One flat cell of
-16 938 um² (124.5 × 136.1 um): PNP array 7 × 7 at 6.44 um pitch (Q1 centre, Q2 the 5 × 5 square, 24
+16 550 um² (124.5 × 133.0 um): PNP array 7 × 7 at 6.44 um pitch (Q1 centre, Q2 the 5 × 5 square, 24
 dummies) 1 991 um²; core resistors (R3A, R3B, RB, R1A, R1B interleaved mirror-symmetrically, one dummy
 row at each end) 3 311 um²; ladder and switch tree 1 821 um²; the MOS stacks and the routing channel the
 rest; the MIM array sits on met3/met4 over the lower band. Pins are met3 pads on the top edge, side
 by side (signals 1.6 um, supplies 3.6 um for the tile's 0.1 A branch via3), each on a met3 riser from
 its channel track; the supply pads sit right of the MIM's met4 so that a tile branch from a rail below
-passes no block met4. Magic full DRC 0, KLayout sky130A_mr.drc
-(feol, beol) 0, netgen LVS unique with sizes. The tile aim of 0.012 mm² is missed by 0.005 mm²: the
-mismatch-driven amplifier and mirror sizes (about 2 200 um² of gate) and the 42 um tall upper band
-are the levers.
+passes no block met4. Magic full DRC 0, KLayout sky130A_mr.drc (feol, beol) 0, latch-up rule 0,
+netgen LVS unique with sizes.
+
+**Area: what bounds it [measured with the generator].** The start-up sense NMOS moved from the shelf
+over the resistors to the one over the PNP array (16 938 → 16 550 um², −3.1 um of height). 0.015 mm²
+needs another 1 550 um²: at this height a width of 112.8 um (−11.7 um), or at this width a height of
+120.5 um (−12.5 um).
+- Width is the lower band: ladder and switch tree 27.7 + PNP array 45.0 + resistor array 44.1 um, two
+  1 um gaps, the pin-track column and the MIM's clearance (124.5 um). The upper band (two mirror
+  stacks and the amplifier, each about 24 um wide, then the pull-up chain and the PMOS inverters) is
+  about 117 um.
+- Height: resistor array 75.1 um (39 rows and 2 dummy rows at 1.83 um), the kick NMOS's shelf over it
+  4.3 um (23.2 um wide, L = 20 um: it finds no gap between the stubs over the PNP array or the ladder),
+  the channel about 9 um, the upper band 43.5 um (nine 4/20 um mirror units per stack).
+- Balanced bands (a mirror stack down, the PNP array up: about 108 and 101 um wide, about
+  0.0145 mm²) would meet the target if the seven small stacks (load, MX, start-up, inverters: 4–23 um
+  wide, 566 um² together) had a place: over a mirror stack its gate stub and bus lines leave gaps of
+  7–9 um, so they become columns of their own (196 um wide), and the channel router found a vertical
+  cycle (PG, VA, VDD, VSS) in the orders tried. Kick at L = 10 um fits over the PNP array but then
+  the NMOS inverters do not.
+- Fewer, longer resistor rows: r1_l and r3_l must be equal or 2.7 um apart (shared head columns),
+  which forces R3/R1 = 6.67 instead of 6.70 (about +4 ppm/°C at every corner) unless the core is
+  re-balanced; narrower resistors (r_w 0.69) would save about 1 900 um² but double the resistor
+  mismatch, which already adds 2.4 ppm/°C of σ to the Monte Carlo TC (above).
+So 0.015 mm² needs a floorplan with room for the small stacks (gate stubs at a column's end, or the
+small stacks folded to about 12 um), not a denser drawing of the same parts.
 
 ### 4.1 Calibration: search, nearer code, comparator [hand + sim]
 
@@ -625,36 +792,81 @@ midpoint comparison:
   step above code 15. For a monotonic ladder the bracket is unique, so the landing code does not depend
   on the start code; only the path does.
 - Nearer code: bracketing alone tells on which side of the reference each code lies, not which is
-  nearer, so a plain search lands one-sided (0..1 LSB). The controller holds VREF(X) on part of the
-  comparator's input pair (track-and-hold on SA, HOLD state), moves to Y (MID state) and asks whether
-  the mean (VREF(X) + VREF(Y))/2 is above the reference; it keeps the lower-VREF code of the bracket if
-  so, the higher one if not. Two more cycles; the quantisation error is then ±LSB/2.
+  nearer, so a plain search lands one-sided (0..1 LSB). The controller keeps VREF(X) on the
+  comparator's second input capacitor (HOLD state), moves to Y (MID state) and asks whether the mean
+  (VREF(X) + VREF(Y))/2 is above the reference; it keeps the lower-VREF code of the bracket if so, the
+  higher one if not. Two more cycles; the quantisation error is then ±LSB/2.
 - Cannot reach: a move wanted past code 0 or 31 from that end gives FAIL with the code pinned there.
 
-**Midpoint accuracy [sim, `benches.run_midpoint`].** SA is not a perfect hold: when INP steps, the
-tail follows and drags SA through the held device's gate-source capacitance (0.3-0.4 of the step).
-With the INP side split in equal parts the threshold sat at 0.68 of the bracket; with 16 of the 24
-fingers on SA it sits at 0.48-0.51 as the mean of both bracket orders, and 0.43-0.55 for one order
-(the rest is the comparator's own offset, which moves every decision alike), at tt, ff 125 °C and
-ss −40 °C; each figure is the mean of a rising and a falling reference ramp (their delays cancel).
-So the nearer-code decision adds at most 0.07 LSB (0.4 mV) to LSB/2.
+**Comparator: auto-zero instead of area [hand + sim].** The first comparator met the 0.9 mV offset
+row by size alone (a 720 um input pair, 0.093 mm², more than the tile's whole 0.06 mm²). The
+comparator now cancels its offset: input capacitors CA, CB (MIM) whose top plates the switches put on
+INP (VREF) or INN, three resistor-loaded PMOS gain stages joined by coupling capacitors, and a
+decision OTA. During auto-zero (AZ = 1) thin-oxide switches tie every stage's inputs (P/N, Q/R, U/V)
+to INN: the offset of stages 1 and 2 (times their gain) is stored on the coupling capacitors after
+them; stage 3's and the OTA's are divided by the gain before them. Then the inner nodes float and
+the comparator sees only the move of its top plates: V(P) − V(N) ∝ ΔTA − ΔTB.
+- Phases, from calib_ctrl.v's clock and state: a decision auto-zeroes while clk is high (the first
+  half-period after the edge, while the new code settles) and compares while it is low (SELA = 1: CA
+  on VREF). HOLD auto-zeroes with CB on VREF(X) and releases the inner nodes half a clock before the
+  code moves; MID puts CA on VREF(Y) and CB back on INN half a clock later:
+  V(P) − V(N) ∝ VREF(Y) + VREF(X) − 2 INN (the capacitors are linear: only the end points count).
+  The first version released the inner nodes on the same edge that moved the code: VREF moved while
+  the auto-zero switches were still turning off, and the stand-in loop landed on the far code of the
+  bracket (start 31, reference 0.3 of a step above code 16: code 17).
+- Order of the switches: CA's switches are gated by a NAND of SELA and AZN, so CA leaves INN only
+  after the inner nodes float (bottom-plate sampling), however the phase edges skew.
+- Residual offset (what auto-zero leaves): the mismatch of the switches' charge injection and of the
+  capacitors, and stage 3 + OTA offsets divided by the gain before them. Monte Carlo (tt_mm, 40 fixed
+  seeds, trip point = mean of a rising and a falling ramp through INN): input capacitors 484 um² with
+  coupling capacitors 144 um²: 0.18 mV 3σ; 256/64 um²: 0.32-0.34 mV, whatever the pairs (20 or 10 um
+  wide first stages, 40/2 or 10/1 um third stage): the injection, not the pairs, sets it. The
+  defaults are 255.6/63.9 um² (9 × 28.4 and 6.8 × 9.4 um, shaped to the columns they lie over).
+- kT/C (not in the Monte Carlo): C ≈ 0.55 pF on each input node (MIM about 2 fF/um² plus the
+  gate and wiring), sqrt(kT/C) = 87 uV per node, 123 uV rms differential, 0.37 mV at 3σ; with the
+  mismatch part sqrt(0.37² + 0.32²) = 0.49 mV.
 
-**Comparator offset [sim, 40 seeds, tt_mm].** The pair sets it: pair 240 um / load 32 um (L 20 um)
-gave 1.12 mV (3σ); 480 um / 96 um 0.80 mV on the schematic but 0.99 mV on the extracted netlist (the
-layout's 48 one-finger devices draw other random numbers; 40 seeds estimate σ to about ±11 %). So the
-pair is 720 um (36 fingers of 20/20 um, 24 of them on SA): 0.70 mV. A second stage with the load's
-W/L at the load's current removes the systematic part (mean 0.55 mV → 0.01 mV). It must stay small:
-its gate loads the first stage's output, and a 96/20 um one made a 5 mV decision take longer than the
-20 us clock (seen in the closed loop on the extracted comparator).
+**Midpoint accuracy [sim, `benches.run_midpoint`, schematic].** The HOLD/MID sequence as the
+controller drives it, a 5.1 mV bracket either way round, the trip point the mean of a rising and a
+falling ramp of VREF(Y): the decision flips where (VREF(X) + VREF(Y))/2 crosses INN within 1 uV at
+tt, ff 125 °C and ss −40 °C (the capacitors are linear; what is left is the comparator's own offset,
+the same for every decision). With capacitor B left on INN in HOLD (planted fault) MID compares
+VREF(Y) alone and the threshold moves by a quarter step; the CI test catches it.
 
-**Area.** The pair and the loads are 2 × 14400 + 2 × 1920 um² of gate; drawn in one row with their
-rings and a routing channel the comparator is about 0.08 mm², more than the whole tile's 0.06 mm²
-budget (section 5 assumed 0.006 mm² for the calibration block). The offset row and the area row
-cannot both be met with g5v0d10v5 input devices at this LSB; see the report.
+**Extracted view [sim, static threshold at tt].** After auto-zero the stages' inputs float, so the
+layout must give each half of a pair the same capacitance to everything that moves: the first
+layout (tracks packed without regard to them) put 0.9 mV of systematic offset on the extracted
+comparator (schematic: 12 uV), with 1-5 fF more on one side than the other (the auto-zero clock
+AZN, the OTA output N2 beside Q). The router now fences each floating pair (P/N, Q/R, U/V) on both
+sides with a quiet ground track, gives both halves tracks over the same heights, keeps their met2
+0.5 um further from other met2, and puts each pair's switches, devices and capacitors side by side.
+Then the pairs matched within 0.5 fF to the quiet nets, but the offset stayed 1.2 mV with one bias
+unit into 56 um loads: the stages' outputs settle with R_load x C (320 kOhm x about 40 fF extracted,
+13 us) against 10 us half-periods, so what is left of the common-mode transients at the end of a
+phase depends on each side's wiring. With 2 units into 28 um (half the time constant) the offset is
++0.29 mV, with 4 units into 14 um -0.29 mV; the defaults take 2 units (+15 uA in all). The offset
+moves with the floorplan (the same circuit with CA/CB over the first-stage column: +0.62 mV). Final
+layout (`benches.run_static_offset`, no mismatch): **tt +0.27 mV, ff 125 °C −0.27 mV, ss −40 °C
++1.05 mV** — slow devices when cold lengthen the settling, and at ss the systematic part alone exceeds
+the 0.9 mV row. Open: a floorplan drawn for symmetry (mirrored halves) or a longer auto-zero phase. Static
+threshold = bisection of the input step the decision flips at; the ramp bench used for the Monte
+Carlo sees hysteresis on the extracted view (rising +0.17 mV, falling -0.77 mV for the 1.2 mV
+layout), so the extracted figures here are static ones.
 
-**Budget again.** LSB 0.425 % (5.1 mV, bandgap trim_coarse_l): 0.2125 % + 0.4 mV (0.03 %, midpoint)
-+ 0.7 mV (0.06 %, offset 3σ) = 0.30 % if all three add at their worst at once. The measured rows are in the report
-(cal_lands).
+**Area [layout].** 82.4 x 71.8 um = 5915 um² (0.0059 mm²), from 0.093 mm² before auto-zero; the
+brief's 0.003 mm² for this cell is not met. Five columns (1.8 V logic and down-shifter, 1.8 V
+switches, bias and stages 1-2, stage 3 and OTA, resistors with CA/CB over them; C2/C3 over the stage
+3 column), each with its met3 track field; the fields are about 45 % of the width (66 lanes of
+0.63 um), 12 of them the fences of the floating pairs. Same-body PMOS share their N-well. What
+would reach 0.003 mm²: devices of one kind in shared rings (the 16 thin-oxide PMOS each have their own
+ring and well), and a floorplan drawn for the pairs' symmetry instead of lanes packed net by net.
+
+**Budget again.** LSB 0.425 % (5.1 mV, bandgap trim_coarse_l): 0.2125 % + midpoint error + offset.
+Offset: extracted systematic 0.27 mV (tt) to 1.05 mV (ss), plus the mismatch 0.38 mV 3σ (schematic
+Monte Carlo, 2-unit stages) and kT/C 0.37 mV 3σ (root-sum-square with the mismatch: 0.53 mV). At tt:
+0.2125 % + (0.27 + 0.53) mV / 1.2 V = 0.279 %, inside 0.3 % (the midpoint error is a few uV); at
+ss the offset alone takes 0.13 % and the sum 0.34 %: the window is not guaranteed by analysis there.
+The measured rows are in the report (cal_lands).
 
 ## 5. Tile area budget [hand; estimates before layout]
 
@@ -663,7 +875,7 @@ cannot both be met with g5v0d10v5 input devices at this LSB; see the report.
 | clamp_3v3 | NMOS 88 × 50 um at L 1 (pitch about 1.9 um → 167 × 52 um) + ring; chain about 700 um of W; R 8 × 45 um; C 340 um² | 0.012 mm² |
 | clamp_1v8 | same | 0.012 mm² |
 | trim_if | 5 bits × 2 nets × (driver, R1, GC pair, 2 gate R, level shifter, rings); diode pair | 0.006 mm² |
-| bandgap | layout generated (section 4): 49 PNPs with dummies, 1.5 mm of xhigh_po line, mirror/amplifier stacks, 62 switches, MIM 7.2 pF on top | 0.0169 mm² (measured) |
+| bandgap | layout generated (section 4): 49 PNPs with dummies, 1.5 mm of xhigh_po line, mirror/amplifier stacks, 62 switches, MIM 7.2 pF on top | 0.01655 mm² (measured) |
 | calibration | 5-bit SAR / FSM in sky130_fd_sc_hd (about 80 cells) + comparator | 0.006 mm² |
 | routing, rings, spacing between domains (about 25 %) | | 0.011 mm² |
 | **Total** | | **about 0.054 mm²** against 0.06 mm² |
@@ -777,5 +989,6 @@ that hand analysis sets or changes.
 | rx_vgs_stress, rx_vgd_vgb_stress | 5.0 V (kept); add ND-mode MM 100 V; R_sub = 200 Ω in the bench (and 20 Ω as a sensitivity run) | §3. |
 | rx_delay | 50 ns (kept) | Expected about 1–2 ns (driver Ron × 40 fF, plus the level shifter); static code. |
 | rx_static_current_3v3 / _1v8 | 100 nA per channel (kept) | CMOS with no static path; leakage is pA per um. |
+| rx_powerup (new row, implied) | 50 us | §3.4: the trim code must reach the bandgap by the time the bandgap has started (row startup, 50 us); the old vb bias took milliseconds and never settled at ss −40 °C. |
 | supply_1v8 | 1.62–1.98 V (kept) | 1.8 V ± 10 %. |
 | tile_area | 0.06 mm² (kept) | §5: about 0.054 mm² estimated. |
