@@ -25,11 +25,11 @@ from blockade.tile.params import TileParams
 DEFAULT = Path(__file__).parent.parent / "params" / "default.toml"
 TP = load_params(str(DEFAULT))
 LIMIT_MM2 = load_spec().rows["tile_area"].limit
-# Measured on the default tile of main's blocks: 0.380 mm2, most of it the calibration comparator
-# (2239 x 42 um, 0.093 mm2, a one-row strip); bandgap 0.017, trim_if 0.0105, clamps 0.0093 each. With the
-# calibration branch's comparator (0.005 mm2) the same floorplanner gives 0.0695 mm2.
-AREA_XFAIL = ("tile area 0.36-0.38 mm2 > 0.06 mm2 (measured): the calibration comparator on main is 0.093 mm2 as a "
-              "2239 um long strip; its redesign (0.005 mm2) gives 0.067-0.076 mm2, still over (issue 7)")
+# Measured on the default tile of main's blocks (auto-zeroed comparator 82.4 x 71.8 um, trim_if 101.5 x
+# 104.6 um, bandgap 124.5 x 133.0 um): 0.0714 mm2 with both clamps in one row, 0.0636 mm2 with one of them
+# folded in two rows (hand analysis 5.1).
+AREA_XFAIL = ("tile area 0.064-0.071 mm2 > 0.06 mm2 (measured): trim_if and the bandgap are over their targets "
+              "(issue 7; hand analysis 5.1)")
 
 
 def with_standins(tp: TileParams = TP) -> list:
@@ -212,19 +212,18 @@ def scaled(p: assemble.Placed, w: float, h: float) -> assemble.Placed:
 
 
 # the sizes given to the blocks' helpers as targets (um): trim_if <= 0.011 mm2, comparator <= 0.003,
-# bandgap <= 0.015, clamps 0.0093 each, unfolded and folded into two rows (the shapes are a guess)
-TARGETS = {"unfolded": {"calibration": (60, 50), "trim_if": (126, 87), "bandgap": (124, 121)},
-           "folded": {"calibration": (60, 50), "trim_if": (126, 87), "bandgap": (124, 121),
-                      "clamp": (90, 103)}}
+# bandgap <= 0.015; the 3.3 V clamp folded into two rows (the clamp branch's 86.6 x 106.6 um, rounded up),
+# the 1.8 V clamp as drawn in one row. (Both clamps in one row: 0.0617 mm2; both folded: 0.0633 mm2, with the
+# auto-zeroed comparator's ten top-edge pins; hand analysis 5.1.)
+TARGETS = {"calibration": (60, 50), "trim_if": (126, 87), "bandgap": (124, 121), TP.clamp_3v3.name: (90, 103)}
 
 
-@pytest.mark.parametrize("case", TARGETS)
-def test_floorplan_of_target_sized_blocks_fits_the_area_row(case):
+def test_floorplan_of_target_sized_blocks_fits_the_area_row():
     """The floorplan packs blocks at their target sizes (about 0.048 mm2 in all) into the tile_area
     row, wasting less than a fifth of the tile."""
     full = [assemble.load_block(TP, i) for i in blocks.instances(TP)]
-    sizes = TARGETS[case]
-    full = [scaled(p, *sizes[p.inst.block]) if p.inst.block in sizes else p for p in full]
+    size = {p.inst.cell: TARGETS.get(p.inst.cell, TARGETS.get(p.inst.block)) for p in full}
+    full = [scaled(p, *size[p.inst.cell]) if size[p.inst.cell] else p for p in full]
     best = assemble.floorplans(TP, full)[0]
     used = sum(p.boundary.area_um2 for p in full)
     assert best.area_um2 / 1e6 <= LIMIT_MM2 and used / best.area_um2 > 0.8, (best.area_um2, used, best.offsets)

@@ -900,14 +900,20 @@ Measured (build only, 2 um between blocks):
 - the same with the clamps folded into 2 rows (clamp branch, 86.6 × 106.6 um each): 0.0811 mm².
 - blocks at the sizes targeted for the other blocks (trim_if 126 × 87, comparator 60 × 50, bandgap
   124 × 121 um; tests/test_tile.py): under 0.06 mm² with less than a fifth wasted, clamps unfolded or
-  folded.
+  folded, with the track-and-hold comparator's pins (before the calibration merge; see below).
 The tile meets the 0.06 mm² row only once trim_if and the bandgap reach about their targets.
 - the calibration branch's newer comparator (commit 1d157d2: 82.4 × 71.8 um, 0.0059 mm², ten pins on
   its top edge) with main's other blocks: 311.7 × 226.2 um = 0.0705 mm²; with the other blocks at their
-  targets and the comparator scaled to 60 × 50 um, 0.0611 mm² (unfolded clamps) and 0.0633 mm² (folded),
-  over the row: tests/test_tile.py::test_floorplan_of_target_sized_blocks_fits_the_area_row fails with
-  it. Of the 0.0611 mm², 0.003 mm² is the met3 track channel above the blocks (252 um × 12 um: five
-  TRIM tracks and VREF) and 0.0045 mm² the strip over trim_if under the 176 um wide clamps.
+  targets and the comparator scaled to 60 × 50 um, 0.0611-0.0617 mm² (both clamps in one row) and 0.0633
+  mm² (both folded), over the row; with only the 3.3 V clamp folded, **0.0582 mm²** (82 % blocks), the
+  case tests/test_tile.py::test_floorplan_of_target_sized_blocks_fits_the_area_row now holds. Of the
+  0.0611 mm² unfolded, 0.003 mm² is the met3 track channel above the blocks (252 um × 12 um: five TRIM
+  tracks and VREF) and 0.0045 mm² the strip over trim_if under the 176 um wide clamps.
+- main after the calibration and trim interface merges (comparator 82.4 × 71.8 um, trim_if 101.5 ×
+  104.6 um, bandgap 124.5 × 133.0 um), by the clamps' `clamp_rows` (3.3 V, 1.8 V): (1, 1) 312.3 ×
+  228.6 um = 0.0714 mm²; (2, 2) 0.0692 mm²; (1, 2) or (2, 1) 316.5 × 201.0 um = **0.0636 mm²** (one
+  strip clamp across the top, the folded one beside the other blocks). Densities with the fill are the
+  same in all four (met3 0.41-0.45, every layer inside its window).
 - blocks mirrored left to right (tried, not kept): 0.0675 mm² with trim_if mirrored, but none of those
   floorplans routes: trim_if's VSS2 branch (peak current, 31.5 um of met4) finds 20.4 to 30.4 um free.
 

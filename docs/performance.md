@@ -83,3 +83,6 @@ tile's own fill in it; one parameter set, `fingers`, DRC+LVS in CI, the other tw
 (user + sys of the run and its tool children) bounds the wall time on two idle cores: 300 to 650 s,
 inside the tile's 15 min budget. Per module at load 19: tile 362 s (sign-off 225 s), parameter sets
 231 s (DRC+LVS of `fingers` 181 s), planted faults 39 s.
+After main's calibration and trim interface merges (the small tile is main's default now), the same
+three modules plus tests/test_params.py, `taskset -c 0,1`, load average about 7.5: 335 s wall / 480 s
+CPU; tile 200 s (sign-off 119 s), parameter sets 105 s (DRC+LVS of `fingers` 69 s), planted faults 28 s.
