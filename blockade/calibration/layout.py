@@ -41,7 +41,7 @@ from blockade.layout.primitives import (GRID_NM, VIA2, Box, LayoutError, Shapes,
                                         via1_array, via2_array)
 from blockade.pdk import layers as L
 from blockade.pdk import rules as R
-from blockade.trim_if.layout import FIELD_GAP, TRACK_PITCH, TRACK_W, landings
+from blockade.layout.device import FIELD_GAP, TRACK_PITCH, TRACK_W, landings
 
 MARGIN = nm(0.5)
 ZONE_GAP = nm(3.0)             # thick (hvi) group to thin group in one column: hvi.5, nwell.8, hvi to LV diffusion

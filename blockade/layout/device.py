@@ -26,13 +26,16 @@ import gdstk
 
 from blockade.layout import guard, mosfet, resistor
 from blockade.layout.mosfet import MosSpec
-from blockade.layout.primitives import (LICON, VIA1_PAD, Box, LayoutError, Shapes, bbox, nm, pin, snap_up,
+from blockade.layout.primitives import (LICON, VIA1_PAD, VIA2, Box, LayoutError, Shapes, bbox, nm, pin, snap_up,
                                         um)
 from blockade.pdk import layers as L
 from blockade.pdk import rules as R
 
 PROP_NAME = 1                                  # GDS property attribute holding the instance name
 PAD = VIA1_PAD                                 # terminal strap/pad width: holds one via1
+TRACK_W = VIA2 + 2 * nm(R.VIA2_M3_ENC)        # a met3 track holding a via2 (blocks route terminals on these)
+TRACK_PITCH = TRACK_W + nm(R.M3_SPACE)
+FIELD_GAP = nm(0.6)            # a track field to the devices of its column
 M1_SPACE = nm(R.M1_SPACE)
 TERMINALS = ("d", "g", "s", "b")
 # Keep-out to keep-out distance of two neighbours: N-wells of two PMOS (or a PMOS and an N-well
@@ -206,3 +209,13 @@ def mos_cell(dev: Device, cell_name: str) -> gdstk.Library:
     name_devices(cell, [dev])
     return lib
 
+
+def landings(d: Device) -> list[tuple[str, Box]]:
+    """(net, met1 landing square) of each terminal; a source that is the body lands once."""
+    out, seen = [], set()
+    for t, box in d.terminals.items():
+        if (box.x0, box.y0) in seen:
+            continue
+        seen.add((box.x0, box.y0))
+        out.append((d.nets[t], Box(box.x0, box.y0, box.x0 + PAD, box.y0 + PAD)))
+    return out

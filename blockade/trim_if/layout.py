@@ -35,7 +35,7 @@ import gdstk
 
 from blockade.clamp.layout import CUT_CURRENT, PEAK_CURRENT, metal_current_per_um
 from blockade.layout import device, lef
-from blockade.layout.device import PAD, Device
+from blockade.layout.device import FIELD_GAP, PAD, TRACK_PITCH, TRACK_W, Device, landings
 from blockade.layout.diode import Diode, junction_diode
 from blockade.layout.primitives import (VIA2, Box, LayoutError, Shapes, bbox, nm, pin, snap_up, um,
                                         via1_array, via2_array)
@@ -45,15 +45,12 @@ from blockade.trim_if.netlist import (DIODES, Mos, Res, bias_devices, channel_re
                                       driver_devices, receiver_devices)
 from blockade.trim_if.params import TrimIfParams
 
-TRACK_W = VIA2 + 2 * nm(R.VIA2_M3_ENC)             # a met3 track holding a via2
-TRACK_PITCH = TRACK_W + nm(R.M3_SPACE)
 BUS_W = nm(1.0)                                     # met2 buses inside the block (VSS1, vb)
 # The VDD1 and VDD2 buses are the block's supply pins: the tile lands a 4 um met4 strap on them with
 # the via3 that 0.1 A needs (50 at the tile's rule, README "slot into the tile"), five rows deep.
 PIN_BUS_W = nm(2.5)
 BUS_SPACE = nm(0.5)
 MARGIN = nm(0.5)
-FIELD_GAP = nm(0.6)            # track field to its column's devices
 DOMAIN_GAP = nm(3.0)           # 1.8 V band to 3.3 V band; the substrate cut's edge runs in the middle
 SUBCUT_ENC = nm(1.0)           # substrate cut around the 1.8 V devices and DF
 PLATE_GAP = nm(0.5)            # VSS1 plate to VSS2 plate (>= met3.3d 0.4)
@@ -87,17 +84,6 @@ def element(x: Mos | Res) -> Device:
     if isinstance(x, Mos):
         return device.small_mos(x.inst, x.kind, x.w, x.l, x.nf, dict(d=x.d, g=x.g, s=x.s, b=x.b))
     return device.vertical_resistor(x.inst, x.width, x.length, (x.a, x.b))
-
-
-def landings(d: Device) -> list[tuple[str, Box]]:
-    """(net, met1 landing square) of each terminal; a source that is the body lands once."""
-    out, seen = [], set()
-    for t, box in d.terminals.items():
-        if (box.x0, box.y0) in seen:
-            continue
-        seen.add((box.x0, box.y0))
-        out.append((d.nets[t], Box(box.x0, box.y0, box.x0 + PAD, box.y0 + PAD)))
-    return out
 
 
 def _stubs_clash(a: Device, b: Device) -> bool:
