@@ -18,9 +18,9 @@ from blockade.clamp.netlist import inverter_fingers, write_netlist
 from blockade.clamp.params import ClampParams, default_1v8
 from blockade.layout.primitives import GRID_NM
 
-BASE = ClampParams()
+BASE = ClampParams(clamp_rows=1)     # the one-row floorplan, which most variants explore
 VARIANTS = {
-    "default": BASE,
+    "default": ClampParams(),
     "default_1v8": default_1v8(),
     "fingers_2": dataclasses.replace(BASE, clamp_fingers=2),
     "fingers_200": dataclasses.replace(BASE, clamp_fingers=200),
@@ -124,7 +124,7 @@ def test_device_counts_match_the_netlist(variant):
 
 def test_esd_budget_defaults():
     """Every clamp source/drain stripe meets the stated current rule on the sign-off sets."""
-    for p in (BASE, default_1v8()):
+    for p in (ClampParams(), default_1v8(), BASE):
         budget = build_clamp(p).budget
         assert all(b.ok for b in budget), [b for b in budget if not b.ok][:3]
         worst = max(budget, key=lambda b: b.current)
@@ -132,13 +132,12 @@ def test_esd_budget_defaults():
 
 
 def test_default_area():
-    """The default clamps (one row) within 0.0096 mm2; folded in two rows, within 0.0093 mm2 (the tile's
-    share for a clamp)."""
-    for p in (BASE, default_1v8()):
-        for rows, limit in ((1, 9600), (2, 9300)):
-            lay = build_clamp(dataclasses.replace(p, clamp_rows=rows))
-            assert lay.area_um2 <= limit, (p.name, rows, lay.area_um2)
-            assert sum(lay.part_areas.values()) < lay.area_um2
+    """The default clamps as drawn (3.3 V: 88 x 50 um folded in two rows; 1.8 V: 104 x 42.5 um in one
+    row) within 0.0093 mm2, the tile's share for a clamp; the 3.3 V NMOS in one row within 0.0096 mm2."""
+    for p, limit in ((ClampParams(), 9300), (default_1v8(), 9300), (BASE, 9600)):
+        lay = build_clamp(p)
+        assert lay.area_um2 <= limit, (p.name, p.clamp_rows, lay.area_um2)
+        assert sum(lay.part_areas.values()) < lay.area_um2
 
 
 def test_folding_keeps_the_device_and_squares_the_cell():
@@ -273,11 +272,11 @@ def test_planted_missized_clamp_fails_lvs():
 
 
 def test_geometry_key_tells_a_renamed_copy_from_another_layout(tmp_path):
-    """The sign-off reuses the physical checks of a layout already checked under another name (the
-    default 1.8 V clamp is the 3.3 V one's layout): only for geometry identical up to the name."""
+    """The sign-off reuses the physical checks of a layout already checked under another name (a
+    parameter set whose two clamps share one layout): only for geometry identical up to the name."""
     from blockade.flow import geometry_key
     keys = []
-    for p in (BASE, default_1v8(), dataclasses.replace(BASE, clamp_fingers=86)):
+    for p in (BASE, dataclasses.replace(BASE, name="clamp_copy"), dataclasses.replace(BASE, clamp_fingers=86)):
         gds, _ = write_clamp(p, tmp_path / f"{p.name}_{p.clamp_fingers}")
         keys.append(geometry_key(gds, p.name))
     assert keys[0] == keys[1] != keys[2]

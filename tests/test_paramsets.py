@@ -17,7 +17,6 @@ from blockade.cli import load_params
 from blockade.runners import build_dir, klayout, magic, netgen
 from blockade.spec import load_spec
 from blockade.tile import signoff as tile_signoff
-from test_tile import AREA_XFAIL
 
 SETS = sorted((Path(__file__).parent / "cases" / "tiles").glob("*.toml"))
 DEFAULT = Path(__file__).parent.parent / "params" / "default.toml"
@@ -50,11 +49,10 @@ def test_set_builds_within_budget(case, built):
     assert {p.name for p in (tp.clamp_3v3, tp.clamp_1v8)} & set(lay.blocks)
 
 
-@pytest.mark.xfail(strict=True, reason=AREA_XFAIL)
 @pytest.mark.parametrize("case", SETS, ids=[c.stem for c in SETS])
 def test_set_within_the_area_limit(case, built):
     _, lay = built(case)
-    assert lay.area_um2 / 1e6 <= LIMIT_MM2
+    assert lay.area_um2 / 1e6 <= LIMIT_MM2, (case.stem, lay.boundary)
 
 
 # DRC and LVS of a whole tile take minutes on two cores: CI checks one set, the others run under the

@@ -25,7 +25,7 @@ from blockade.tile.params import TileParams
 
 pytestmark = pytest.mark.tools
 
-SMALL = dict(clamp_fingers=4, clamp_finger_w=30.0, r_segments=1, c_fingers=1, inv_stages=1)
+SMALL = dict(clamp_fingers=4, clamp_finger_w=30.0, r_segments=1, c_fingers=1, inv_stages=1, clamp_rows=1)
 TP = from_dict(TileParams, {"clamp_3v3": SMALL, "clamp_1v8": SMALL})
 CELL = TP.name
 

@@ -49,7 +49,9 @@ class ClampParams:
     clamp_l: float = param(1.0, lo=0.5, hi=2.0, grid=GRID, unit="um")
     # Rows the clamp NMOS fingers are folded into (the same device: clamp_fingers / clamp_rows fingers
     # of clamp_finger_w per row): 1 gives a long flat cell, 2 a near-square one (layout docstring).
-    clamp_rows: int = param(1, lo=1, hi=4)
+    # Default 2: the 3.3 V clamp's 86.6 x 106.6 um cell stands beside the comparator in the tile's
+    # floorplan (hand analysis 2.9, 5.1).
+    clamp_rows: int = param(2, lo=1, hi=4)
     # Planted fault of the EFT paper's Fig. 2(c): NMOS+PMOS regenerative feedback. Never in a product.
     fault_feedback: bool = param(False)
     # Widths of that fault's pair (docs/hand-analysis.md section 2.8): MPFB must out-drive the first
@@ -93,4 +95,7 @@ class ClampParams:
 
 
 def default_1v8() -> ClampParams:
-    return ClampParams(name="clamp_1v8", vdd_max=1.98)
+    """The 1.8 V clamp: the same NMOS width in one row of 104 fingers of 42.5 um (4420 um against
+    88 x 50 um), a 199.8 x 46.5 um strip that lies across the tile's trim interface and bandgap
+    (hand analysis 2.9, 5.1)."""
+    return ClampParams(name="clamp_1v8", vdd_max=1.98, clamp_fingers=104, clamp_finger_w=42.5, clamp_rows=1)

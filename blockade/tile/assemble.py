@@ -67,8 +67,11 @@ EDGE = nm(R.M5_SPACE) // 2   # tile metal stays half a met5 spacing inside the b
 STITCH_W = nm(4.0)           # met4 patch of a rail-to-plate via stack (two via4 columns)
 STITCH_PITCH = nm(12.0)
 RISER_W = nm(1.5)            # met4 signal riser: holds a via3 pad and a via4 pad
-TRACK_W = nm(1.0)            # met3 channel track
-TRACK_SPACE = nm(0.4)        # >= met3.2 (0.3)
+# met3 channel track: a via3 with its 0.09 um met3 enclosure (via3.5) under a riser, 0.06 um to spare;
+# the tracks carry signals only
+TRACK_W = nm(0.5)
+TRACK_SPACE = nm(R.M3_SPACE)
+TRACK_GAP = nm(0.5)          # block boundary to the first track (blocks keep their met3 inside the boundary)
 M4_KEEP = nm(R.M4_WIDE_SPACE)
 BRANCH_W = nm(4.0)           # met4 branch width when its current needs less and the pin is wider
 PIN_LEN = nm(2.0)
@@ -348,19 +351,20 @@ class Packing:
 
     def plan(self, spans: dict[str, Box], order: list[str]) -> Floorplan:
         """Tracks and edge pins around placed blocks: a track per net joining two or more blocks, above
-        the blocks under its x-span and clear of the other tracks; a tile pin reached from above lies
-        on the top edge, a gap and a pin length above its block."""
+        the blocks under its x-span (TRACK_GAP above them) and clear of the other tracks; a tile pin
+        reached from above lies on the top edge, at least EDGE above its block (the pin is the top
+        PIN_LEN of its riser)."""
         width, height = max(b.x1 for b in spans.values()), max(b.y1 for b in spans.values())
         nets: dict[str, list[Box]] = {}
         for c, sigs in self.signals.items():
             for net, pb, down in sigs:
                 nets.setdefault(net, []).append(pb.moved(spans[c].x0, spans[c].y0))
                 if net in SIGNAL_PINS and not down:
-                    height = max(height, spans[c].y1 + BLOCK_GAP + PIN_LEN)
+                    height = max(height, spans[c].y1 + EDGE)
         tracks: dict[str, Box] = {}
         for net in sorted((n for n, v in nets.items() if len(v) > 1), key=lambda n: (min(b.x0 for b in nets[n]), n)):
             x0, x1 = min(b.x0 for b in nets[net]), max(b.x1 for b in nets[net])
-            y = max(s.y1 for s in spans.values() if s.x0 < x1 and x0 < s.x1) + BLOCK_GAP
+            y = max(s.y1 for s in spans.values() if s.x0 < x1 and x0 < s.x1) + TRACK_GAP
             while True:
                 t = Box(x0, y, x1, y + TRACK_W)
                 clash = [o for o in tracks.values() if _overlap(o.grow(TRACK_SPACE), t)]
@@ -368,7 +372,7 @@ class Packing:
                     break
                 y = max(o.y1 for o in clash) + TRACK_SPACE
             tracks[net] = t
-            height = max(height, t.y1 + BLOCK_GAP)
+            height = max(height, t.y1 + EDGE)
         return Floorplan({c: (b.x0, b.y0) for c, b in spans.items()}, order, width, height, tracks)
 
 

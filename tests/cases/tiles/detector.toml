@@ -1,15 +1,16 @@
-# Another detector: the resistor in the 0.69 um wide xhigh_po (twice as wide, twice as long: 8 x 90 um,
-# the same number of squares as 8 x 45 um at 0.35 um) on both clamps, the capacitor unchanged.
-# (Half the resistor with twice the capacitor, the same RC, failed EFT recovery at ss/-40C in the
-# extracted view: 29.9 us; docs/paramsets.md.)
+# Another detector: the same 0.35 um xhigh_po resistor of 360 um (the same squares) drawn as 12 segments of
+# 30 um instead of 8 of 45 um, on both clamps: a lower serpentine, wider detectors.
+# (The 0.69 um resistor at twice the length, 8 x 90 um, made the folded 3.3 V clamp 144.7 um tall: a
+# 0.0857 mm2 tile, over the area row; half the resistor with twice the capacitor, the same RC, failed EFT
+# recovery at ss/-40C in the extracted view: 29.9 us.)
 name = "tile_detector"
 
 [clamp_3v3]
 name = "clamp_3v3_det"
-r_width = 0.69
-r_segment_length = 90.0
+r_segments = 12
+r_segment_length = 30.0
 
 [clamp_1v8]
 name = "clamp_1v8_det"
-r_width = 0.69
-r_segment_length = 90.0
+r_segments = 12
+r_segment_length = 30.0

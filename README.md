@@ -62,18 +62,18 @@ the machine runs the kit's DRC deck and the project's own layout rule checks.
 
 | block | netlist | layout, DRC, LVS | benches | in sign-off |
 |---|---|---|---|---|
-| clamp (clamp_3v3, clamp_1v8) | yes | yes: Magic and KLayout DRC clean, netgen LVS with sizes | power-up, leakage, HBM/TLP stress, on-time, EFT recovery; planted faults | yes |
+| clamp (clamp_3v3: 88 x 50 um fingers folded in 2 rows, 86.6 x 106.6 um; clamp_1v8: 104 x 42.5 um in one row, 199.8 x 46.5 um) | yes | yes: Magic and KLayout DRC clean, netgen LVS with sizes | power-up, leakage, HBM/TLP stress, on-time, EFT recovery; planted faults | yes |
 | trim_if | yes | yes: Magic and KLayout DRC clean, netgen LVS with sizes, latch-up rule clean | function, delay, static currents, power-up (both supplies ramped: time until T follows D); two-domain stress (both clamps, diode pair, substrate, 5 channels): HBM/TLP both polarities on VDD1-VSS2 and VDD1-VDD2, ND-mode MM; planted faults (GC-NMOS deleted, driver ring removed, layout short and open) | yes |
 | bandgap | yes | yes: Magic and KLayout DRC clean, netgen LVS with sizes; 0.01655 mm² | Iq, trim range/step/monotonicity, TC, PSRR, start-up, Monte Carlo after trim (histogram in the datasheet) and TC per Monte Carlo run (full form); planted PTAT-resistor fault | yes |
 | calibration (cal_comparator) | Verilog controller (calib_ctrl.v, also drives the comparator's phases AZ, SELA, SELB), auto-zeroed comparator (MIM capacitors, thin-oxide switches) and down-shifter | yes: Magic and KLayout DRC clean, netgen LVS with sizes | Verilator lint, unit bench; comparator offset Monte Carlo; closed loop in ngspice (d_cosim + Verilator) with trim_if, bandgap and comparator as transistor netlists (CI: a subset of start codes and one Monte Carlo seed; `signoff` without `--quick`: all 32 start codes and 40 seeds) | yes |
-| tile | yes (all four blocks) | yes: full Magic and KLayout DRC, flat netgen LVS, latch-up rule, the tile's fill and the kit's density checks, LEF in OpenROAD and Magic; planted spacing cut, short, open, mis-sized device and fill spacing | the blocks' benches; tile-level reruns come with the blocks | yes |
+| tile | yes (all four blocks) | yes: full Magic and KLayout DRC, flat netgen LVS, latch-up rule, the tile's fill and the kit's density checks, LEF in OpenROAD and Magic; planted spacing cut, short, open, mis-sized device and fill spacing; 316.5 x 187.3 um = 0.0593 mm² (row: 0.06 mm²) | the blocks' benches on each block's own netlists (schematic and extracted); the tile's flat parasitic extraction is made and checked, not simulated yet | yes |
 
 Known misses (measured; the sign-off report and docs/hand-analysis.md carry the figures):
-- tile_area: the default tile is 0.0714 mm² against 0.06 mm² (the blocks alone are 0.052 mm²); the
-  area tests are strict xfails naming the measured figure.
 - bandgap TC over Monte Carlo: every corner passes (21.8-23.6 ppm/°C), but 16 of 40 schematic runs
   (11 of 40 extracted) exceed 30 ppm/°C; full form only, datasheet section "Bandgap TC over the
   Monte Carlo runs".
+- issue 7's tile-level reruns: the bandgap, clamp, cross-domain stress and calibration benches run on
+  each block's own netlists (schematic and block extraction), not on the extracted tile.
 - comparator_offset on the extracted comparator at ss/−40 °C: +1.05 mV systematic against 0.9 mV
   (CI checks the extracted offset at tt only).
 
@@ -90,7 +90,9 @@ planted feedback fault's latched rail and current, with a plot (PNG beside datas
 ## The tile
 
 `blockade/tile/`: `assemble.py` places every block registered in `blockade/blocks.py` from the one parameter
-set (clamps stacked on the left, 3.3 V below 1.8 V; the other blocks in a row to their right), lays
+set (the smallest floorplan that routes, computed from the blocks' sizes, pins and met4; the default tile:
+bandgap and trim interface in a row under the 1.8 V clamp's 104-finger strip, the comparator under the
+folded 3.3 V clamp beside them; docs/hand-analysis.md 5.1), lays
 the four supply rails in met5 over everything (each one the tile's supply pin over its own clamp,
 stitched to the clamp's met3 plate), reaches the other blocks' supply pins with met4 branches and their
 signal pins with met4 risers to a met3 channel above the blocks, and puts the signal pins (VREF, the

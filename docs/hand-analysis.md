@@ -368,9 +368,23 @@ passed while one plate hung on nothing inside the cell: a test now checks that e
 shape. The source/drain paths shorten (pins to clamp drains and sources 0.051 + 0.053 Ω against 0.077 + 0.092
 Ω) while the gate reaches the far row over a 100 um riser. HBM +2 kV on the R+C view: **4.45 V** tt, 4.64 V ss, 4.42 V
 fast N (one row 4.40 / 4.59 / 4.39 V); 4.06 V C-only at tt. Recommended default: 2 rows (0.02–0.05 V of the 0.4–0.6 V stress margin buys the area within the tile's share and a near-square cell for the
-tile's 140 um row). It stays at 1 in ClampParams until the tile takes it: the tile stitches its met5 rail to
-one clamp plate with via stacks at a 12 um pitch along the plate's width, and over an 86.6 um wide plate
-that gives 28 via4 where 1.33 A needs 42 (an 8 um pitch gives 44; checked on the stand-in tile).
+tile's 140 um row). **Now the ClampParams default** (the 3.3 V clamp of the default tile): the tile's
+rail stitches (12 um pitch) leave 28 via4 over the 86.6 um plate, and the tile adds stacks wherever the
+plate is still free while the via4 are short of 42: 48 via4 and 900 via3 on VDDA, 130 / 2600 on VSSA
+[measured, tile budget].
+
+**The 1.8 V clamp of the default tile (default_1v8): 104 fingers of 42.5 um in one row** (4420 um, 0.5 %
+more than 88 x 50 um): 199.76 x 46.49 um = 9287 um², a strip the tile lays across its trim interface
+and bandgap (section 5.1); at 42.5 um the detector still sits above the chain ("stacked"), at 41.5 um
+the clamp goes side by side (247.7 um long). Per finger 2 x 1.33 A / 104 = 25.6 mA, within the stripe
+budget. Quick sign-off (`blockade signoff params/default.toml --block clamp --quick`, schematic / C,
+both clamps, every row passed): clamp_1v8 stressed rail (worst of HBM and TLP) 4.05 / 4.05 V tt,
+4.04 / 4.01 V fast N, 4.26 / 4.21 V ss (sch / C; the folded 3.3 V clamp 4.06 / 4.06, 4.04 / 4.00, 4.26 /
+4.21 V); finger current 291 uA/um; power-up 15.9 / 24.3 nA tt, 302 / 311 nA fast N 125 C, 32 / 52 nA ss
+-40 C; leakage at 85 C 16.9 / 17.2 nA tt, 51.4 / 52.4 nA fast N; on-time 1.07-1.31 us; EFT recovery at
+most 44 ns (ss schematic). The trim interface's stress bench
+uses both clamps' netlists: its worst receiver gate-source voltage is unchanged, 4.776 V tt, 4.842 V ss,
+4.710 V ff (schematic), 4.767 V tt (C) [quick sign-off of trim_if, every row passed].
 
 ## 3. Trim interface
 
@@ -890,32 +904,77 @@ and met4. Every order of the blocks is placed bottom-left within a range of tile
 refused where a block would lie on another's signal riser over its own met4 or over another riser, or
 where the two clamps' rails would meet; the smallest tile that routes is kept. Signal tracks (met3) run
 each above the blocks under its own span, so there is no channel across the whole tile.
-Measured (build only, 2 um between blocks):
-- main's blocks (comparator 2239 × 42 um, 0.093 mm²; trim_if 100.8 × 104.6 um): 0.380 mm², a strip
-  along the comparator.
-- with the calibration branch's comparator (66.9 × 75.0 um, 0.0050 mm²), main's other blocks: 304.2 ×
-  228.6 um = 0.0695 mm², blocks 0.0516 mm², 26 % of the tile between blocks, tracks and pins (the
-  136 um bandgap beside the 54 um clamps); the sets detector 0.0758, fingers 0.0665, large_clamp
-  0.0695 mm².
-- the same with the clamps folded into 2 rows (clamp branch, 86.6 × 106.6 um each): 0.0811 mm².
-- blocks at the sizes targeted for the other blocks (trim_if 126 × 87, comparator 60 × 50, bandgap
-  124 × 121 um; tests/test_tile.py): under 0.06 mm² with less than a fifth wasted, clamps unfolded or
-  folded, with the track-and-hold comparator's pins (before the calibration merge; see below).
-The tile meets the 0.06 mm² row only once trim_if and the bandgap reach about their targets.
-- the calibration branch's newer comparator (commit 1d157d2: 82.4 × 71.8 um, 0.0059 mm², ten pins on
-  its top edge) with main's other blocks: 311.7 × 226.2 um = 0.0705 mm²; with the other blocks at their
-  targets and the comparator scaled to 60 × 50 um, 0.0611-0.0617 mm² (both clamps in one row) and 0.0633
-  mm² (both folded), over the row; with only the 3.3 V clamp folded, **0.0582 mm²** (82 % blocks), the
-  case tests/test_tile.py::test_floorplan_of_target_sized_blocks_fits_the_area_row now holds. Of the
-  0.0611 mm² unfolded, 0.003 mm² is the met3 track channel above the blocks (252 um × 12 um: five TRIM
-  tracks and VREF) and 0.0045 mm² the strip over trim_if under the 176 um wide clamps.
-- main after the calibration and trim interface merges (comparator 82.4 × 71.8 um, trim_if 101.5 ×
-  104.6 um, bandgap 124.5 × 133.0 um), by the clamps' `clamp_rows` (3.3 V, 1.8 V): (1, 1) 312.3 ×
-  228.6 um = 0.0714 mm²; (2, 2) 0.0692 mm²; (1, 2) or (2, 1) 316.5 × 201.0 um = **0.0636 mm²** (one
-  strip clamp across the top, the folded one beside the other blocks). Densities with the fill are the
-  same in all four (met3 0.41-0.45, every layer inside its window).
-- blocks mirrored left to right (tried, not kept): 0.0675 mm² with trim_if mirrored, but none of those
-  floorplans routes: trim_if's VSS2 branch (peak current, 31.5 um of met4) finds 20.4 to 30.4 um free.
+**The default tile [measured, layout; Magic/KLayout DRC, flat LVS, density, LEF, latch-up: tests/test_tile.py
+`test_default_tile_signs_off`]: 316.5 x 187.3 um = 0.05927 mm² against 0.06 mm² (98.8 % of the row).**
+
+    y 187.3 +--------------------------------------------------------------------------+ signal pins (met4)
+            | met3 tracks TRIM0..4, VREF (5.8 um)                                      |
+    y 181.5 +-------------------------------------------------------+                  |
+            | clamp_1v8: one row, 104 x 42.5 um fingers             |  clamp_3v3       |
+            | 199.8 x 46.5 (VSSD, VDDD rails across the tile)       |  folded, 2 rows  |
+    y 135.0 +--------------------------+----------------------------+  86.6 x 106.6    |
+            | bandgap                  |                            |  (VSSA, VDDA     |
+            | 124.5 x 133.0            | trim_if 101.5 x 104.6      |   rails across)  |
+            |                          |                            +------------------+ y 71.8
+            |                          |                            |  cal_comparator  |
+            |                          |                            |  82.4 x 71.8     |
+    y 0     +--------------------------+----------------------------+------------------+
+           x 0                      124.5                        229.9              316.5
+
+| block | size um | area um² | share of the 0.06 mm² row |
+|---|---|---|---|
+| clamp_3v3 (88 x 50 um fingers, 2 rows) | 86.59 x 106.64 | 9234 | 15.4 % |
+| clamp_1v8 (104 x 42.5 um fingers, 1 row) | 199.76 x 46.49 | 9287 | 15.5 % |
+| trim_if | 101.46 x 104.60 | 10613 | 17.7 % |
+| cal_comparator | 82.40 x 71.78 | 5915 | 9.9 % |
+| bandgap | 124.46 x 132.98 | 16550 | 27.6 % |
+| blocks | | 51599 | 86.0 % |
+| tile (gaps, the 5.8 um track channel, edge) | 316.51 x 187.27 | 59272 | 98.8 % |
+
+What took the tile from 0.0714 mm² (both clamps in one row of 88 x 50 um, 312.3 x 228.6 um) to 0.0593:
+1. **The 3.3 V clamp folded (`clamp_rows = 2`, now the ClampParams default)**: a near-square 86.6 x 106.6 um
+   cell that stands on the comparator beside the other blocks (180.4 um, the height of the rest). With
+   the 1.8 V clamp still 88 x 50 um in one row: 316.5 x 201.0 um = 0.0636 mm².
+2. **The track channel**: tracks 0.5 um wide at met3's 0.3 um spacing (a via3 with its 0.09 um
+   enclosure under a riser; they carry signals only), 0.5 um above the blocks, the tile's edge 0.8 um
+   (EDGE) above the last track or a block with top-edge pins: 5.8 um for six tracks where it took 12 um
+   (1 um tracks at 0.4 um, 2 um gaps, a 2 um pin length above the blocks): 316.5 x 194.8 um = 0.0616 mm².
+3. **The 1.8 V clamp reshaped (default_1v8: 104 fingers of 42.5 um, 4420 um against 4400 um, one row)**:
+   its strip lies across the trim interface and the bandgap (228 um) on the bandgap's 133 um; 42.5 um
+   fingers make it 7.5 um lower than 50 um ones (46.5 against 54.0 um), and it still holds the detector
+   above the chain ("stacked" floorplan; at 41.5 um or less the clamp goes side by side, 248 um long).
+   Result 316.5 x 187.3 um.
+Both clamps folded, both in one row and the other combinations: (2, 2) 0.0677, (1, 1) 0.0671 mm² (with
+the 1.8 V clamp's 104 x 42.5 um fingers; 0.0692 / 0.0714 mm² before the channel change). Folding the
+1.8 V clamp as well does not pay: the two folded clamps' rails cannot share heights, and 88 x 50 um in two
+rows is 99 um of control column tall either way.
+
+What bounds it now (measured on mocks of the blocks, `floorplans` only): the row under the 1.8 V clamp
+is trim_if + bandgap = 228 um wide, the 3.3 V clamp and the comparator beside it 86.6 um. A guillotine
+search over the present block shapes (both clamp forms) finds nothing below 0.0598 mm² before the channel,
+so the layout is within 1 % of what these blocks allow in this tile style. The next levers:
+- trim_if narrower. Its width is set twice over: by the diode pair (2 x 24 fingers side by side, 99 um)
+  and by the five channels plus the vb bias column with its 20 um long devices (99.5 um). Moving the
+  bias devices in rows above the channels and drawing the diodes with 22 fingers of 0.94 x 17.4 um (which
+  pass the diode current budget, `diode_budget`, at 93.4 um) would give about 94 um; a mock trim_if of
+  94 x 122 um gives 309.0 x 187.3 um = 0.0579 mm², one of 85 x 125 um 0.0562 mm² (its height is free up to
+  the bandgap's 133 um). Side by side the diode pair cannot go much below 92 um (fewer, longer fingers
+  need wider stripes and a wider pitch); stacked, one of its grounds splits into two plates. Not done.
+- the bandgap and the comparator at their targets (124 x 121 um, 60 x 50 um): 316.1 x 175.3 um =
+  0.0554 mm², 85 % blocks (tests/test_tile.py `test_floorplan_packs_smaller_blocks_tighter` holds that a
+  tile of these is smaller than today's with less than a fifth of it between the blocks).
+
+Parameter sets of whole tiles (tests/cases/tiles, tests/test_paramsets.py: each within the row, its
+stress budget held; `fingers` DRC+LVS in CI, all three under `full`): detector (both detectors' 360 um
+resistor as 12 segments of 30 um) 319.3 x 187.3 um = 0.0598 mm²; fingers (1.8 V clamp 100 x 44 um, detector
+capacitor 8 x 5 um) 316.5 x 188.8 um = 0.0598 mm²; large_clamp (1.8 V clamp of 120 fingers of 42.5 um)
+316.5 x 187.3 um = 0.0593 mm². The sets as they were (0.69 um detector resistor 8 x 90 um; 1.8 V clamp 110
+x 40 um; 3.3 V clamp of 120 fingers) give 0.0857, 0.0631 and 0.0634 mm² with today's blocks.
+
+History of the floorplan (build only): main's first blocks (comparator 2239 x 42 um) 0.380 mm²; the
+calibration branch's first comparator 0.0695 mm²; blocks mirrored left to right (tried, not kept): none
+of those floorplans routes (trim_if's VSS2 branch, peak current, 31.5 um of met4, finds 20.4 to 30.4 um
+free).
 
 Stress currents (blockade/tile/power.py): the clamp's rule (0.05 A/um² for the 100 ns pulse, 1.33 A
 HBM peak) on the kit's thicknesses gives met5 63 mA/um, met3/met4 42 mA/um, via3 2.0 mA and via4 32 mA
