@@ -27,10 +27,14 @@ TP = load_params(str(DEFAULT))
 LIMIT_MM2 = load_spec().rows["tile_area"].limit
 
 
+def with_clamps(extra: list, tp: TileParams = TP) -> list:
+    """The clamps and `extra` (stand-ins), whatever else is registered: a small tile that builds in seconds."""
+    return blocks.instances(tp, "clamp") + extra
+
 
 def with_standins(tp: TileParams = TP) -> list:
-    """The clamps and the two stand-ins (whatever else is registered: the stand-in tile stays small)."""
-    return blocks.instances(tp, "clamp") + [sb.instance(sb.BANDGAP), sb.instance(sb.COMPARATOR)]
+    """The clamps and the two stand-ins."""
+    return with_clamps([sb.instance(sb.BANDGAP), sb.instance(sb.COMPARATOR)], tp)
 
 
 @pytest.fixture(scope="module")
@@ -115,14 +119,14 @@ def test_stress_budget_holds_and_can_fail(default_tile, standin_tile):
     assert ground and all(b.current == power.PEAK_CURRENT and b.capacity >= power.PEAK_CURRENT for b in ground)
     # a stand-in whose supply pin is too small for the via3 its current needs is reported
     small = dataclasses.replace(sb.BANDGAP, name="sb_small", pad=3.0)
-    lay = assemble.build_tile(TP, blocks.instances(TP) + [sb.instance(small)])
+    lay = assemble.build_tile(TP, with_clamps([sb.instance(small)]))
     bad = [b for b in lay.budget if not b.ok]
     assert [b.what for b in bad] == ["VDDA rail -> sb_small.VDD"] and bad[0].via3 < bad[0].via3_needed
 
 
 def test_a_narrow_pin_gets_a_pad_unless_block_metal_is_in_the_way():
     narrow = dataclasses.replace(sb.BANDGAP, name="sb_narrow", pad=0.3)
-    lay = assemble.build_tile(TP, blocks.instances(TP) + [sb.instance(narrow)])
+    lay = assemble.build_tile(TP, with_clamps([sb.instance(narrow)]))
     assert "VREF" in lay.pins
 
     def crowded(p):
@@ -135,7 +139,7 @@ def test_a_narrow_pin_gets_a_pad_unless_block_metal_is_in_the_way():
 
     inst = dataclasses.replace(sb.instance(narrow), layout=crowded)
     with pytest.raises(LayoutError, match="too small for the tile to reach: its via stack would touch"):
-        assemble.build_tile(TP, blocks.instances(TP) + [inst])
+        assemble.build_tile(TP, with_clamps([inst]))
 
 
 def test_wider_pin_rail_needed_over_a_smaller_plate():
@@ -165,7 +169,7 @@ def test_tile_met4_keeps_off_the_blocks_met4():
 
     blocked = dataclasses.replace(blocked, layout=layout_with_m4)
     with pytest.raises(LayoutError, match="no room for the met4"):
-        assemble.build_tile(TP, blocks.instances(TP) + [blocked])
+        assemble.build_tile(TP, with_clamps([blocked]))
 
 
 def test_lef_matches_layout(default_tile, standin_tile):

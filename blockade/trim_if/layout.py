@@ -3,7 +3,9 @@
 Floorplan (y up):
     D<k> and T<k> pins: met3 pads on the top edge, over the two ends of channel k's track field
     vb bus, VDD2 bus (met2)
-    3.3 V band: per channel a column of receiver devices in rows; the shared vb bias column on the right
+    vb bias: each series PMOS in a row of its own over the channels, then its holding capacitor and
+       diode NMOS (routed in channel 0's track field)
+    3.3 V band: per channel a column of receiver devices in rows
     -- domain boundary: the 1.8 V band lies under a substrate-cut marker (areaid.substrateCut,
        Magic "isosub"), so its P+ rings extract as the separate ground VSS1 --
     1.8 V band: per channel the driver (blocking resistor, PMOS, NMOS)
@@ -65,6 +67,7 @@ STRIPE_CURRENT_FRACTION = 0.5  # each stripe lands on its plate over half its le
 D1_ROWS = (("RB", "MDP"), ("MDN",))
 D2_ROWS = (("RI", "M2"), ("RGN", "MGN"), ("RGP", "MGP"), ("RSN",), ("RSD", "M1", "MPI"), ("RSP",), ("P1",),
            ("P2",), ("MOP", "MON"))
+BIAS_GAP = max(device.NEIGHBOUR_GAP.values())   # the channels' top row to the bias rows, whatever faces them
 FAULTS = ("no_driver_ring", "short", "open")
 # Signal pins: met3 pads on the top edge over the two ends of a channel's track field, each holding
 # the tile's 1.5 um met4 riser, a riser's width apart (blockade.tile.assemble).
@@ -381,8 +384,18 @@ def build_trim_if(p: TrimIfParams, fault: str | None = None) -> TrimIfLayout:
             for dv in d1:
                 if dv.name in ("MDP_0", "MDN_0"):
                     dv.shapes = Shapes([s for s in dv.shapes.items if s.layer != L.TAP], dv.shapes.labels)
-    bias = stack_rows([[element(m)] for m in bias_devices(p)], d2_y0)
-    top_dev = max(dv.keepout.y1 for dv in [*bias, *(d for d2 in d2s for d in d2)])
+    # the shared vb bias in rows above every channel (its 20 um long devices span the channels' width);
+    # its stubs run left to channel 0's track field, whose slots its nets share
+    ch_top = max(dv.keepout.y1 for d2 in d2s for dv in d2)
+    # (each series PMOS in a row of its own, so that the stubs of their inner nodes stay as short as the
+    # device: side by side, MBP2's ran 80 um over its neighbours, and the 15-24 fF that put on the inner
+    # nodes, which the model drives far beyond the rails under stress (section 3.4), stalled the
+    # extracted VDD1-to-VDD2 TLP bench at 1 ns; then the holding capacitor and the diode NMOS)
+    mos = {m.inst: element(m) for m in bias_devices(p)}
+    bias = stack_rows([*([d] for d in mos.values() if d.kind == "p"), [mos["MBC"], mos["MBN"]]],
+                      ch_top + BIAS_GAP)
+    bias_names = set(mos)
+    top_dev = max(dv.keepout.y1 for dv in bias)
     vdd2_bus_y = (top_dev + BUS_SPACE, top_dev + BUS_SPACE + PIN_BUS_W)
     vb_bus_y = (vdd2_bus_y[1] + BUS_SPACE, vdd2_bus_y[1] + BUS_SPACE + BUS_W)
     pad_y = (vb_bus_y[1] + nm(R.M3_WIDE_SPACE) + BUS_SPACE, vb_bus_y[1] + nm(R.M3_WIDE_SPACE) + BUS_SPACE + PIN_SIGNAL)
@@ -391,14 +404,16 @@ def build_trim_if(p: TrimIfParams, fault: str | None = None) -> TrimIfLayout:
     plate_top = band_top
     buses = {"VSS1": vss1_bus_y, "VDD1": vdd1_bus_y, "VDD2": vdd2_bus_y, "vb": vb_bus_y}
     extend = dict(buses, VSS2=(split + PLATE_GAP // 2 + nm(0.5), split + PLATE_GAP // 2 + nm(1.0)))
-    chans, x = [], MARGIN
+    chans, x, right = [], MARGIN, 0
     for k in range(p.channels):
         ext = dict(extend, **{f"D{k}": pad_y, f"T{k}": pad_y})
-        col, right = column(d1s[k] + d2s[k], x, ext, first=f"D{k}", last=f"T{k}", min_slots=PAD_SLOTS)
+        col, _ = column(d1s[k] + d2s[k] + (bias if k == 0 else []), x, ext, first=f"D{k}", last=f"T{k}",
+                        min_slots=PAD_SLOTS)
         chans.append(col)
-        x = right              # the next track field: met3 and met2 stubs only, nothing of these devices
-    bias_col, right = column(bias, x, extend)
-    cols = chans + [bias_col]
+        right = max([right] + [dv.keepout.x1 for dv in col.devices])
+        # the next track field (met3 and met2 stubs only) right of this channel's own devices
+        x = max(dv.keepout.x1 for dv in col.devices if dv.name not in bias_names)
+    cols = chans
     W = max(right, dr.outer.x1) + MARGIN
     for col in cols:
         route_column(sh, col)

@@ -93,9 +93,10 @@ class TrimIfParams:
     r_gate_l: float = _rl(1.6, "GC gate resistor")
 
     # --- bidirectional pw2nd diode pair between VSS1 and VSS2 (one diode each way): N+ fingers
-    diode_fingers: int = param(24, lo=1, hi=64)
-    diode_finger_w: float = param(0.9, lo=0.29, hi=5.0, grid=GRID, unit="um")
-    diode_finger_l: float = param(16.0, lo=1.0, hi=50.0, grid=GRID, unit="um")
+    # (22 fingers side by side, each diode 43 um wide: the block's width is the pair's; hand analysis 3.5)
+    diode_fingers: int = param(22, lo=1, hi=64)
+    diode_finger_w: float = param(0.94, lo=0.29, hi=5.0, grid=GRID, unit="um")
+    diode_finger_l: float = param(16.8, lo=1.0, hi=50.0, grid=GRID, unit="um")
 
     # Planted fault of the brief: delete the gate-controlled NMOS. Never in a product.
     fault_no_gc_nmos: bool = param(False)

@@ -66,7 +66,7 @@ the machine runs the kit's DRC deck and the project's own layout rule checks.
 | trim_if | yes | yes: Magic and KLayout DRC clean, netgen LVS with sizes, latch-up rule clean | function, delay, static currents, power-up (both supplies ramped: time until T follows D); two-domain stress (both clamps, diode pair, substrate, 5 channels): HBM/TLP both polarities on VDD1-VSS2 and VDD1-VDD2, ND-mode MM; planted faults (GC-NMOS deleted, driver ring removed, layout short and open) | yes |
 | bandgap | yes | yes: Magic and KLayout DRC clean, netgen LVS with sizes; 0.01655 mm² | Iq, trim range/step/monotonicity, TC, PSRR, start-up, Monte Carlo after trim (histogram in the datasheet) and TC per Monte Carlo run (full form); planted PTAT-resistor fault | yes |
 | calibration (cal_comparator) | Verilog controller (calib_ctrl.v, also drives the comparator's phases AZ, SELA, SELB), auto-zeroed comparator (MIM capacitors, thin-oxide switches) and down-shifter | yes: Magic and KLayout DRC clean, netgen LVS with sizes | Verilator lint, unit bench; comparator offset Monte Carlo; closed loop in ngspice (d_cosim + Verilator) with trim_if, bandgap and comparator as transistor netlists (CI: a subset of start codes and one Monte Carlo seed; `signoff` without `--quick`: all 32 start codes and 40 seeds) | yes |
-| tile | yes (all four blocks) | yes: full Magic and KLayout DRC, flat netgen LVS, latch-up rule, the tile's fill and the kit's density checks, LEF in OpenROAD and Magic; planted spacing cut, short, open, mis-sized device and fill spacing; 316.5 x 187.3 um = 0.0593 mm² (row: 0.06 mm²) | the blocks' benches on each block's own netlists (schematic and extracted); the tile's flat parasitic extraction is made and checked, not simulated yet | yes |
+| tile | yes (all four blocks) | yes: full Magic and KLayout DRC, flat netgen LVS, latch-up rule, the tile's fill and the kit's density checks, LEF in OpenROAD and Magic; planted spacing cut, short, open, mis-sized device and fill spacing; 309.0 x 187.3 um = 0.0579 mm² (row: 0.06 mm²) | the blocks' benches on each block's own netlists (schematic and extracted); the tile's flat parasitic extraction is made and checked, not simulated yet | yes |
 
 Known misses (measured; the sign-off report and docs/hand-analysis.md carry the figures):
 - bandgap TC over Monte Carlo: every corner passes (21.8-23.6 ppm/°C), but 16 of 40 schematic runs

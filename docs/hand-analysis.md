@@ -382,7 +382,11 @@ both clamps, every row passed): clamp_1v8 stressed rail (worst of HBM and TLP) 4
 4.04 / 4.01 V fast N, 4.26 / 4.21 V ss (sch / C; the folded 3.3 V clamp 4.06 / 4.06, 4.04 / 4.00, 4.26 /
 4.21 V); finger current 291 uA/um; power-up 15.9 / 24.3 nA tt, 302 / 311 nA fast N 125 C, 32 / 52 nA ss
 -40 C; leakage at 85 C 16.9 / 17.2 nA tt, 51.4 / 52.4 nA fast N; on-time 1.07-1.31 us; EFT recovery at
-most 44 ns (ss schematic). The trim interface's stress bench
+most 44 ns (ss schematic). Full form with R+C extraction [sim, `blockade signoff params/default.toml --block
+clamp --corners tt fast_n_slow_p ss`, every row passed]: stressed rail clamp_1v8 4.464 V tt, 4.428 V fast N,
+4.653 V ss (one row of 88 x 50 um: 4.40 / 4.39 / 4.59 V), clamp_3v3 folded 4.445 / 4.415 / 4.638 V; EFT
+recovery at most 24 ns (R+C), power-up at most 313 nA, leakage at most 58.7 nA (fast N 85 C), on-time
+1.27-1.83 us. The trim interface's stress bench
 uses both clamps' netlists: its worst receiver gate-source voltage is unchanged, 4.776 V tt, 4.842 V ss,
 4.710 V ff (schematic), 4.767 V tt (C) [quick sign-off of trim_if, every row passed].
 
@@ -571,14 +575,22 @@ combined lib at tt (0.1 V across each).
 - One diode per direction. n diodes keep the grounds apart up to about n x 0.5 V of ground bounce;
   the bounce here comes from a 5-bit register and a small FSM, mA peaks on a few ohm and nH, so
   tens of mV [hand]. Each extra diode adds about 0.93 V at 1.33 A to the VDD1-to-VSS2 path.
-- pw2nd_05v5 in 24 N+ fingers of 0.9 x 16 um hanging from a 0.5 um N+ spine, between P+ tap
-  columns (area 368 um2, perimeter 859 um; 0.93 V at 1.33 A [sim, tt]). One piece of diffusion, so
+- pw2nd_05v5 in 22 N+ fingers of 0.94 x 16.8 um hanging from a 0.5 um N+ spine, between P+ tap
+  columns (area 368 um2, perimeter 824 um; was 24 fingers of 0.9 x 16 um, 368 um2, 859 um, 0.93 V at
+  1.33 A [sim, tt]). The pair is 93.4 um wide instead of 99.2 um, which sets the block's width (section
+  3.6); fewer, longer fingers need a wider stripe than the pitch holds: at 22 fingers the 0.84 um stripe
+  just fits the 1.96 um pitch, at 21 it does not. 16.8 um is the shortest finger whose stripes keep
+  their via1, via2 and contact counts (`diode_budget`). A first try at 17.4 um (381 um2, 851 um) stalled
+  the extracted VDD1-to-VDD2 TLP+ event at tt under every option set (the time step stuck near 1 ns of
+  118 ns), while the same deck ran through with the diode's area or perimeter moved by 3 %
+  (368 / 851, 365 / 851, 381 / 859 um2 / um) [sim, ngspice 45]: a numerical fragility of that
+  event, not a property of the diode. One piece of diffusion, so
   one element each way, in the netlist and in the extraction alike: 24 separate finger diodes in
   parallel cost the ND-mode bench 6x the Newton iterations of one element of the same area
   [sim: 12721 against 2103 iterations on the extracted netlist, same peak within 8 mV]. The
   fingers' length is set by the clamp block's current rule (J_ESD = 0.05 A/um2 per conductor and per
-  cut, `blockade.clamp.layout`): 1.33 A over 24 fingers, half of each stripe's current along its
-  met1 + met2 stripe (0.78 um wide), the rest through via2 straight into the VSS1 plate (lower half)
+  cut, `blockade.clamp.layout`): 1.33 A over 22 fingers, half of each stripe's current along its
+  met1 + met2 stripe (0.84 um wide), the rest through via2 straight into the VSS1 plate (lower half)
   and the VSS2 plate (upper half), which are the block's VSS1 and VSS2 pins. `diode_budget` checks
   every stripe's width, via1, via2 and contact counts; a test shows it fails for short fingers.
 
@@ -592,16 +604,32 @@ combined lib at tt (0.1 V across each).
   the benches model that as R_sub.
 - The latch-up rule (`blockade/runners/latchup_rule.py`, run in sign-off on every block) reports
   every PMOS/NMOS pair not separated by a closed tap ring, by instance name and position.
-- Area [measured, layout]: 101.46 x 104.60 um = 0.0106 mm2 (100.83 um wide with the old vb stack; was 126.3 x 140.6 um = 0.0178 mm2;
+- Area [measured, layout]: 93.92 x 129.54 um = 0.0122 mm2, drawn for the tile (section 5.1): narrower and
+  taller than the 101.46 x 104.60 um = 0.0106 mm2 before, since the tile has room up to the bandgap's
+  133 um beside it and none across. The vb bias's 20 um long devices left a 25 um column right of the
+  channels, mostly empty; they now lie in rows over the channels (each series PMOS in a row of its own,
+  then the holding capacitor beside the diode NMOS), their met2 stubs running left over the channels to
+  channel 0's track field, whose slots their nets share (the D/T and bus tracks of the other channels
+  pass over them on met3). The three PMOS side by side were 7 um lower, but MBP2's stubs then ran 80 um
+  over its neighbours and put 15 / 24 fF on the inner nodes bs1 / bs2 (one per row: 6.0 / 5.7 fF; the old
+  column 4.8 / 4.2 fF) [Magic C extraction]; with them the extracted VDD1-to-VDD2 TLP+ event stalled at
+  1 ns (the same deck with those capacitors removed ran through) [sim]. The diode pair of 22 fingers
+  (3.5) then sets
+  the width. Before: 101.46 x 104.60 um (100.83 um wide with the old vb stack; was 126.3 x 140.6 um = 0.0178 mm2;
   section 5 estimated 0.006 mm2 before layout). What took it down: (1) the tracks of a column's
   track field share slots: nets whose heights do not overlap take the same x (left-edge packing),
   10 slots where every net had its own (18); (2) devices stand side by side in rows (a narrow
   resistor beside a transistor; their met2 stubs pass over the left neighbour at heights kept clear
   of its terminals), so a column is 60 um of rows instead of 91 um of single devices; (3) two PMOS on
   one body net share their N-well (P1, P2, MOP on VDD2: no 2 um well spacing between them); (4) a
-  column's devices abut the next column's track field (only met2/met3 there). Now set by the diode
-  pair's band (2 x 47 um of fingers, the current rule) and the vb bias column's 22 um wide devices
-  (L = 20 um).
+  column's devices abut the next column's track field (only met2/met3 there). That layout was set by
+  the diode pair's band (2 x 47 um of fingers, the current rule) and the vb bias column's 22 um wide
+  devices (L = 20 um).
+- Quick sign-off of the 93.92 x 129.54 um layout [sim, `blockade signoff params/default.toml --block
+  trim_if --quick`: Magic and KLayout DRC 0, latch-up rule clean, LVS clean, every row passed]: worst
+  receiver gate-source voltage 4.775 / 4.767 V tt (schematic / C), 4.840 V ss, 4.710 V ff (before: 4.776
+  / 4.767, 4.842, 4.710 V); delay at most 5.84 ns schematic, 16.9 ns C (ss; before 16.5 ns); 3.3 V static
+  current at most 46.6 nA per channel (ff); power-up at most 54 ns (ss, schematic).
 - Pins for the tile (blockade/tile/assemble.py reaches a pin from above with a 1.5 um met4 riser):
   D<k> and T<k> are 1.6 um met3 pads on the top edge, over the two ends of their channel's track
   field (the D track runs up the field's left slot, T's up its right slot); VDD1/VDD2 are the
@@ -905,33 +933,33 @@ refused where a block would lie on another's signal riser over its own met4 or o
 where the two clamps' rails would meet; the smallest tile that routes is kept. Signal tracks (met3) run
 each above the blocks under its own span, so there is no channel across the whole tile.
 **The default tile [measured, layout; Magic/KLayout DRC, flat LVS, density, LEF, latch-up: tests/test_tile.py
-`test_default_tile_signs_off`]: 316.5 x 187.3 um = 0.05927 mm² against 0.06 mm² (98.8 % of the row).**
+`test_default_tile_signs_off`]: 308.97 x 187.27 um = 0.05786 mm² against 0.06 mm² (96.4 % of the row).**
 
-    y 187.3 +--------------------------------------------------------------------------+ signal pins (met4)
-            | met3 tracks TRIM0..4, VREF (5.8 um)                                      |
-    y 181.5 +-------------------------------------------------------+                  |
-            | clamp_1v8: one row, 104 x 42.5 um fingers             |  clamp_3v3       |
-            | 199.8 x 46.5 (VSSD, VDDD rails across the tile)       |  folded, 2 rows  |
-    y 135.0 +--------------------------+----------------------------+  86.6 x 106.6    |
-            | bandgap                  |                            |  (VSSA, VDDA     |
-            | 124.5 x 133.0            | trim_if 101.5 x 104.6      |   rails across)  |
-            |                          |                            +------------------+ y 71.8
-            |                          |                            |  cal_comparator  |
-            |                          |                            |  82.4 x 71.8     |
-    y 0     +--------------------------+----------------------------+------------------+
-           x 0                      124.5                        229.9              316.5
+    y 187.3 +------------------------------------------------------------------------+ signal pins (met4)
+            | met3 tracks TRIM0..4, VREF (5.8 um)                                    |
+    y 181.5 +-------------------------------------------------------+                |
+            | clamp_1v8: one row, 104 x 42.5 um fingers             | clamp_3v3      |
+            | 199.8 x 46.5 (VSSD, VDDD rails across the tile)       | folded, 2 rows |
+    y 135.0 +--------------------------+-----------------------+----+ 86.6 x 106.6   |
+            | bandgap                  | trim_if 93.9 x 129.5  |    | (VSSA, VDDA    |
+            | 124.5 x 133.0            |                       |    |  rails across) |
+            |                          |                       |    +----------------+ y 71.8
+            |                          |                       |    | cal_comparator |
+            |                          |                       |    | 82.4 x 71.8    |
+    y 0     +--------------------------+-----------------------+----+----------------+
+           x 0                      124.5                    220.4  222.4          309.0
 
 | block | size um | area um² | share of the 0.06 mm² row |
 |---|---|---|---|
 | clamp_3v3 (88 x 50 um fingers, 2 rows) | 86.59 x 106.64 | 9234 | 15.4 % |
 | clamp_1v8 (104 x 42.5 um fingers, 1 row) | 199.76 x 46.49 | 9287 | 15.5 % |
-| trim_if | 101.46 x 104.60 | 10613 | 17.7 % |
+| trim_if | 93.92 x 129.54 | 12166 | 20.3 % |
 | cal_comparator | 82.40 x 71.78 | 5915 | 9.9 % |
 | bandgap | 124.46 x 132.98 | 16550 | 27.6 % |
-| blocks | | 51599 | 86.0 % |
-| tile (gaps, the 5.8 um track channel, edge) | 316.51 x 187.27 | 59272 | 98.8 % |
+| blocks | | 53152 | 88.6 % |
+| tile (gaps, the 5.8 um track channel, edge) | 308.97 x 187.27 | 57860 | 96.4 % |
 
-What took the tile from 0.0714 mm² (both clamps in one row of 88 x 50 um, 312.3 x 228.6 um) to 0.0593:
+What took the tile from 0.0714 mm² (both clamps in one row of 88 x 50 um, 312.3 x 228.6 um) to 0.0579:
 1. **The 3.3 V clamp folded (`clamp_rows = 2`, now the ClampParams default)**: a near-square 86.6 x 106.6 um
    cell that stands on the comparator beside the other blocks (180.4 um, the height of the rest). With
    the 1.8 V clamp still 88 x 50 um in one row: 316.5 x 201.0 um = 0.0636 mm².
@@ -940,36 +968,36 @@ What took the tile from 0.0714 mm² (both clamps in one row of 88 x 50 um, 312.3
    (EDGE) above the last track or a block with top-edge pins: 5.8 um for six tracks where it took 12 um
    (1 um tracks at 0.4 um, 2 um gaps, a 2 um pin length above the blocks): 316.5 x 194.8 um = 0.0616 mm².
 3. **The 1.8 V clamp reshaped (default_1v8: 104 fingers of 42.5 um, 4420 um against 4400 um, one row)**:
-   its strip lies across the trim interface and the bandgap (228 um) on the bandgap's 133 um; 42.5 um
-   fingers make it 7.5 um lower than 50 um ones (46.5 against 54.0 um), and it still holds the detector
-   above the chain ("stacked" floorplan; at 41.5 um or less the clamp goes side by side, 248 um long).
-   Result 316.5 x 187.3 um.
-Both clamps folded, both in one row and the other combinations: (2, 2) 0.0677, (1, 1) 0.0671 mm² (with
-the 1.8 V clamp's 104 x 42.5 um fingers; 0.0692 / 0.0714 mm² before the channel change). Folding the
-1.8 V clamp as well does not pay: the two folded clamps' rails cannot share heights, and 88 x 50 um in two
-rows is 99 um of control column tall either way.
+   its strip lies across the trim interface and the bandgap on the bandgap's 133 um; 42.5 um fingers
+   make it 7.5 um lower than 50 um ones (46.5 against 54.0 um), and it still holds the detector above
+   the chain ("stacked" floorplan; at 41.5 um or less the clamp goes side by side, 248 um long):
+   316.5 x 187.3 um = 0.0593 mm².
+4. **The trim interface narrower, taller (section 3.6)**: 93.9 x 129.5 um instead of 101.5 x 104.6 um (its
+   height is free up to the bandgap's 133 um beside it): 309.0 x 187.3 um = 0.0579 mm².
+Both clamps folded, both in one row and the other combinations (before step 4): (2, 2) 0.0677, (1, 1)
+0.0671 mm² (with the 1.8 V clamp's 104 x 42.5 um fingers; 0.0692 / 0.0714 mm² before the channel
+change). Folding the 1.8 V clamp as well does not pay: the two folded clamps' rails cannot share
+heights, and 88 x 50 um in two rows is 99 um of control column tall either way.
 
 What bounds it now (measured on mocks of the blocks, `floorplans` only): the row under the 1.8 V clamp
-is trim_if + bandgap = 228 um wide, the 3.3 V clamp and the comparator beside it 86.6 um. A guillotine
-search over the present block shapes (both clamp forms) finds nothing below 0.0598 mm² before the channel,
-so the layout is within 1 % of what these blocks allow in this tile style. The next levers:
-- trim_if narrower. Its width is set twice over: by the diode pair (2 x 24 fingers side by side, 99 um)
-  and by the five channels plus the vb bias column with its 20 um long devices (99.5 um). Moving the
-  bias devices in rows above the channels and drawing the diodes with 22 fingers of 0.94 x 17.4 um (which
-  pass the diode current budget, `diode_budget`, at 93.4 um) would give about 94 um; a mock trim_if of
-  94 x 122 um gives 309.0 x 187.3 um = 0.0579 mm², one of 85 x 125 um 0.0562 mm² (its height is free up to
-  the bandgap's 133 um). Side by side the diode pair cannot go much below 92 um (fewer, longer fingers
-  need wider stripes and a wider pitch); stacked, one of its grounds splits into two plates. Not done.
-- the bandgap and the comparator at their targets (124 x 121 um, 60 x 50 um): 316.1 x 175.3 um =
-  0.0554 mm², 85 % blocks (tests/test_tile.py `test_floorplan_packs_smaller_blocks_tighter` holds that a
-  tile of these is smaller than today's with less than a fifth of it between the blocks).
+is trim_if + bandgap = 220 um wide, the 3.3 V clamp and the comparator beside it 86.6 um; the 1.8 V clamp
+above them. The next levers:
+- trim_if narrower still: its width is now the diode pair's (2 x 22 fingers side by side, 93.4 um); side
+  by side the pair cannot go much below 92 um (fewer, longer fingers need wider stripes and a wider
+  pitch), stacked one of its grounds splits into two plates. A mock trim_if of 85 x 125 um gives 300.0
+  x 187.3 um = 0.0562 mm².
+- the bandgap and the comparator at their targets (124 x 121 um, 60 x 50 um), the other blocks as now:
+  308.5 x 183.0 um = 0.0565 mm², 86 % blocks (the 1.8 V clamp along the bottom under the comparator,
+  trim_if and bandgap above it); tests/test_tile.py `test_floorplan_packs_smaller_blocks_tighter` holds
+  that such a tile is smaller than today's with less than a fifth of it between the blocks. The trim
+  interface's 129.5 um then sets a row's height: a lower one pays once the bandgap is lower.
 
 Parameter sets of whole tiles (tests/cases/tiles, tests/test_paramsets.py: each within the row, its
 stress budget held; `fingers` DRC+LVS in CI, all three under `full`): detector (both detectors' 360 um
-resistor as 12 segments of 30 um) 319.3 x 187.3 um = 0.0598 mm²; fingers (1.8 V clamp 100 x 44 um, detector
-capacitor 8 x 5 um) 316.5 x 188.8 um = 0.0598 mm²; large_clamp (1.8 V clamp of 120 fingers of 42.5 um)
-316.5 x 187.3 um = 0.0593 mm². The sets as they were (0.69 um detector resistor 8 x 90 um; 1.8 V clamp 110
-x 40 um; 3.3 V clamp of 120 fingers) give 0.0857, 0.0631 and 0.0634 mm² with today's blocks.
+resistor as 12 segments of 30 um) 311.8 x 187.3 um = 0.0584 mm²; fingers (1.8 V clamp 100 x 44 um, detector
+capacitor 8 x 5 um) 308.5 x 188.8 um = 0.0582 mm²; large_clamp (1.8 V clamp of 120 fingers of 42.5 um)
+309.0 x 187.3 um = 0.0579 mm². The sets as they were (0.69 um detector resistor 8 x 90 um; 1.8 V clamp 110
+x 40 um; 3.3 V clamp of 120 fingers) gave 0.0857, 0.0631 and 0.0634 mm² (with the 101.5 um trim interface).
 
 History of the floorplan (build only): main's first blocks (comparator 2239 x 42 um) 0.380 mm²; the
 calibration branch's first comparator 0.0695 mm²; blocks mirrored left to right (tried, not kept): none
