@@ -245,12 +245,14 @@ Not simulated here: the EFT recovery. The reasoning in §2.1 only sets the upper
 | inv_wp | 24.0 | 24.0 |
 | inv_l | 0.5 | 0.5 |
 | inv_taper | 4 | 4 |
-| clamp_finger_w | 50.0 | 50.0 |
-| clamp_fingers | 88 | 88 |
+| clamp_finger_w | 50.0 | 42.5 (was 50.0) |
+| clamp_fingers | 88 | 104 (was 88) |
 | clamp_l | 1.0 | 1.0 |
+| clamp_rows | 2 (was 1) | 1 |
 
-Both pass `ClampParams.check()`: the last stage is 24 × 16 = 384 ≤ 400 um, and 88 fingers is even.
-R = 2.65 MΩ, C ≈ 1.0 pF, τ ≈ 2.7 us, clamp W = 4400 um at L = 1 um.
+Both pass `ClampParams.check()`: the last stage is 24 × 16 = 384 ≤ 400 um, and the finger counts are even
+(and 88 splits into two rows of 44). R = 2.65 MΩ, C ≈ 1.0 pF, τ ≈ 2.7 us, clamp W = 4400 um (1.8 V: 4420 um)
+at L = 1 um. The rows and the 1.8 V clamp's fingers are the tile's choice (2.9, 5.1).
 
 Fallback if area is short: clamp_l 0.8 with 80 fingers × 50 um.
 - Leakage 86 nA at sf 85 °C [hand, from 21.6 pA/um], so only 14 % margin.
@@ -338,7 +340,7 @@ same HBM deck with one net's resistors set to 0.1 mΩ):
   of every finger would quarter it; it needs the tap columns (which hang from the ring side opposite the gate
   bar) rebuilt, and is not done.
 
-**Sign-off figures of the default clamps [sim: `blockade signoff params/default.toml --block clamp`, quick
+**Sign-off figures of the earlier default clamps, both 88 x 50 um in one row (today's defaults: folded 3.3 V clamp and 104 x 42.5 um 1.8 V clamp, figures below the folding paragraph) [sim: `blockade signoff params/default.toml --block clamp`, quick
 form (schematic, C) and full form with `--corners tt fast_n_slow_p ss` (schematic, R+C); both passed].**
 Stress unbiased at 27 °C; power-up, leakage (worst of 27 and 85 °C), on-time and EFT at the domain's top
 supply (EFT: worst of both supply ends and polarities in the full form). The two clamps are one layout, so
