@@ -998,7 +998,11 @@ Parameter sets of whole tiles (tests/cases/tiles, tests/test_paramsets.py: each 
 stress budget held; `fingers` DRC+LVS in CI, all three under `full`): detector (both detectors' 360 um
 resistor as 12 segments of 30 um) 311.8 x 187.3 um = 0.0584 mm²; fingers (1.8 V clamp 100 x 44 um, detector
 capacitor 8 x 5 um) 308.5 x 188.8 um = 0.0582 mm²; large_clamp (1.8 V clamp of 120 fingers of 42.5 um)
-309.0 x 187.3 um = 0.0579 mm². The sets as they were (0.69 um detector resistor 8 x 90 um; 1.8 V clamp 110
+309.0 x 187.3 um = 0.0579 mm². Their clamps' quick sign-off [sim, `blockade signoff <set> --block clamp
+--quick`, DRC/LVS/latch-up clean, every row passed]: fingers: worst stressed rail 4.26 / 4.21 V (sch / C,
+ss), EFT recovery at most 93 ns; detector: 4.26 / 4.22 V, at most 95 ns; large_clamp: 4.30 / 4.19 V, at most
+20 ns (a first run at load average 50 reported 29.9 us at tt, C view: its first two option sets timed out and
+the looser third one left a noisy end current; the first option set run alone recovered in 20 ns). The sets as they were (0.69 um detector resistor 8 x 90 um; 1.8 V clamp 110
 x 40 um; 3.3 V clamp of 120 fingers) gave 0.0857, 0.0631 and 0.0634 mm² (with the 101.5 um trim interface).
 
 History of the floorplan (build only): main's first blocks (comparator 2239 x 42 um) 0.380 mm²; the
