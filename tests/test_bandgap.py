@@ -12,8 +12,8 @@ from pathlib import Path
 import pytest
 
 from blockade import cli
-from blockade.bandgap.benches import (NODESET, TEMPS, BenchError, _parse_mc_tc, box_tc, named_nets_restored, run_bandgap_benches, settle_time,
-                                      supply_nets_lumped, trim_figures)
+from blockade.bandgap.benches import (NODESET, TEMPS, BenchError, _parse_mc_tc, box_tc, mc_tc_deck, named_nets_restored,
+                                      run_bandgap_benches, settle_time, supply_nets_lumped, trim_figures)
 from blockade.bandgap.layout import build_bandgap
 from blockade.bandgap.netlist import PORTS, code_bits, write_netlist
 from blockade.bandgap.params import BandgapParams
@@ -28,6 +28,9 @@ BANDGAP_ROWS = ("bg_iq", "vref_after_trim", "trim_range", "trim_step", "trim_mon
 # adds about 8 ppm/C to the box TC, so 1.25 % takes the 22-23 ppm/C design over the 30 ppm/C row at
 # every corner (31.6 to 32.7 ppm/C), while its VREF shift (+0.6 %) stays inside the trim range's margin.
 FAULT_R1_SCALE = 0.9875
+# Rows that miss today (a known miss, named in the README and the hand analysis): (row, corner prefix).
+# test_bandgap_tc_over_monte_carlo is a strict xfail on them, so it fails once they pass.
+KNOWN_MISSES = {("tc", "mc")}
 
 
 def passes(row, value: float) -> bool:
@@ -62,11 +65,11 @@ def test_netlist_devices_and_ports():
     # every element is a kit device (X calls); no ideal R, C, V, I, E, G, B in the block
     assert all(ln.startswith("X") for ln in body), [ln for ln in body if not ln.startswith("X")]
     assert not any("01v8" in ln for ln in body), "no 1.8 V devices on the 3.3 V domain"
-    assert any("pnp_05v5_W3p40L3p40" in ln and f"m={p.pnp_n}" in ln for ln in body)
+    assert sum(1 for ln in body if re.match(r"^XQ2_\d+ VSS VSS QB \S*pnp_05v5_W3p40L3p40 m=1$", ln)) == p.pnp_n
     assert any(re.search(r"^XQD VSS VSS VSS \S+ m=24$", ln) for ln in body), "the ring of 24 dummy PNPs"
     assert sum(1 for ln in body if "res_xhigh_po" in ln and ln.split()[1:4] == ["VSS"] * 3) == 4, "dummy segments"
     # one device per mirror unit (as drawn), 5-bit binary switch tree: 32 + 16 + 8 + 4 + 2 switches
-    assert sum(1 for ln in body if re.match(r"XM[D12OT]_\d+ ", ln)) == 3 * p.m_core + p.m_out + p.m_tail
+    assert sum(1 for ln in body if re.match(r"XM[D12OT]_\d+[_ ]", ln)) == (3 * p.m_core + p.m_out + p.m_tail) * p.p_series
     assert sum(1 for ln in body if re.match(r"XMS\d_", ln)) == 62
     assert code_bits(16) == [0, 0, 0, 0, 1]
 
@@ -98,6 +101,19 @@ def test_monte_carlo_tc_lines_are_read_and_checked(tmp_path):
     temps = sorted(set(halves[0]) | set(halves[1]) | {27.0})
     assert good.keys() == {1} and good[1] == pytest.approx(box_tc(temps, [1.2 + 1e-6 * (t - 27) ** 2 for t in temps]))
     assert len(bad) == 1 and bad[0].startswith("seed 2")
+
+
+def test_monte_carlo_tc_deck_sets_each_runs_own_code():
+    """The Monte Carlo TC deck re-sets the trim inputs to each seed's own code after its mismatch is drawn
+    (the tc row's corner mc judges every run at the code its trim found)."""
+    deck = mc_tc_deck("bandgap", Path("bg.spice"), {3: 0b10110, 5: 0b00001}, 3.3)
+    per_seed = deck.split("setseed ")[1:]
+    assert [blk.split()[0] for blk in per_seed] == ["3", "5"]
+    for blk, code in zip(per_seed, (0b10110, 0b00001)):
+        head = blk[:blk.index("op")]
+        assert head.index("mc_source") < head.index("alter")
+        got = {int(m[0]): float(m[1]) for m in re.findall(r"alter vtr1(\d) = (\S+)", head)}
+        assert got == {b: 3.3 * ((code >> b) & 1) for b in range(5)}, (code, got)
 
 
 def test_extracted_supply_meshes_are_lumped(tmp_path):
@@ -147,9 +163,9 @@ def test_layout_views_and_area():
 
 @pytest.mark.tools
 def test_layout_of_another_parameter_set_is_clean(tmp_path):
-    """The generator, not one drawing: a 3 x 3 PNP core, narrow resistors, series mirror units, fine
+    """The generator, not one drawing: a 3 x 3 PNP core, narrow resistors, single-gate mirror units, fine
     trim steps and a different MIM count must come out DRC-clean (Magic, KLayout) and LVS-clean."""
-    p = BandgapParams().with_(pnp_n=8, r_w=0.69, p_series=2, p_l=10.0, m_core=2, m_out=3, trim_fine_n=4,
+    p = BandgapParams().with_(pnp_n=8, r_w=0.69, p_w=4.0, p_series=1, p_l=10.0, m_core=2, m_out=3, trim_fine_n=4,
                               amp_in_nf=4, amp_load_nf=2, cc_n=2, su_pull_n=3)
     gds = tmp_path / "bandgap.gds"
     build_bandgap(p).library.write_gds(str(gds))
@@ -195,7 +211,7 @@ def test_bandgap_signoff_quick(signoff_quick):
         measured = {r["row"] for r in rows if r["view"] == view}
         assert set(BANDGAP_ROWS) <= measured, f"{view}: missing {set(BANDGAP_ROWS) - measured}"
         corners = {r["corner"].split("/")[0] for r in rows if r["view"] == view and r["row"] == "tc"}
-        assert corners >= {"tt", "ss", "ff"}, corners
+        assert corners >= {"tt", "ss", "ff", "mc"}, corners        # mc: the worst fixed-seed Monte Carlo run
     kinds = {(c["tool"], c["kind"]): c["result"] for c in report["checks"] if c["cell"] == "bandgap"}
     assert kinds == {("magic", "drc"): "pass", ("klayout", "drc"): "pass", ("klayout", "latchup"): "pass",
                      ("netgen", "lvs"): "pass"}
@@ -204,9 +220,22 @@ def test_bandgap_signoff_quick(signoff_quick):
     assert {f"bandgap_mc_{v}.png" for v in ("schematic", "extracted")} <= set(plots)
     assert all((out / p).is_file() and f"]({p})" in sheet for p in plots)
     assert "public SKY130" in sheet
-    failed = [r for r in rows if not r["pass"]]
+    failed = [r for r in rows if not r["pass"] and (r["row"], r["corner"].split("/")[0]) not in KNOWN_MISSES]
     assert failed == [], "\n".join(f"{r['row']} {r['corner']} {r['view']}: {r['measured_text']}" for r in failed)
-    assert code == 0
+    missed = [r for r in rows if not r["pass"]]
+    assert code == (1 if missed else 0)
+
+
+@pytest.mark.tools
+@pytest.mark.xfail(strict=True, reason="known miss: the worst TC of the CI Monte Carlo runs (seeds 1..4, each at its own "
+                   "trimmed code) measured 37.8 ppm/C schematic (seed 4; 27.5 extracted) against 30 ppm/C; full form "
+                   "44.8 ppm/C, 13 of 40 runs above 30 (docs/hand-analysis.md section 4, TC over the Monte Carlo runs)")
+def test_bandgap_tc_over_monte_carlo(signoff_quick):
+    """The tc row's corner mc (the worst run of the CI Monte Carlo) passes in both views."""
+    _, _, report = signoff_quick
+    rows = [r for r in report["rows"] if r["cell"] == "bandgap" and r["row"] == "tc" and r["corner"].startswith("mc")]
+    failed = [f"{r['view']}: {r['measured_text']}" for r in rows if not r["pass"]]
+    assert not failed, failed
 
 
 @pytest.mark.tools

@@ -1,5 +1,5 @@
 """ngspice benches of the trimmable bandgap: Iq, trim (range, step, monotonicity), TC, PSRR, start-up,
-Monte Carlo after trim.
+Monte Carlo after trim, and TC per Monte Carlo run at its own trimmed code (the tc row's corner mc).
 
 Conditions come from spec/spec.toml (rows bg_iq, vref_after_trim, trim_range, trim_step, trim_monotonic,
 tc, psrr_1k, startup, supply_3v3). Ideal sources exist only here, in the benches.
@@ -47,11 +47,12 @@ WORKERS = 3                  # ngspice jobs at once (the machines are shared)
 PUBLIC_SKY130 = {"tc": (19.0, "ppm/C", "about 19 ppm/C typical after layout"),
                  "psrr_1k": (25.0, "dB", "near 25 dB")}
 SETTLE_TOL = 0.01            # startup row: VREF within +-1 % of its settled value
-RAMPS = (1e-6, 1e-3)         # startup row: 1 us and 1 ms supply ramps
+RAMPS = (1e-6, 1e-3)         # startup row: 1 us and 1 ms supply ramps (CI form: 1 ms at tt only)
 SETTLE_WINDOW = 100e-6       # simulated after each ramp: twice the 50 us limit
 QUICK_CORNERS = ["tt", "ss", "ff"]
 FULL_CORNERS = ["tt", "ss", "ff", "fast_n_slow_p", "slow_n_fast_p"]
 MC_RUNS_QUICK = 8
+MC_TC_RUNS_QUICK = 4         # CI form: the TC Monte Carlo on the first 4 of those seeds (full form: all 40)
 MC_RUNS_FULL = 40            # vref_after_trim row: 40 runs, seeds 1..40
 MC_DECKS = 2                 # the seeds run in this many decks (each deck loads the model lib once)
 # Plausibility window of a converged DC point (see module doc); wide, only to catch non-physical solutions.
@@ -263,16 +264,17 @@ def mc_deck(cell: str, include: Path, seeds: list[int], vdd: float, attempt: int
     return "\n".join(lines) + "\n" + mc_control(seeds, body, "{name}.txt") + ".end\n"
 
 
-def mc_tc_deck(cell: str, include: Path, seeds: list[int], code: int, vdd: float, attempt: int = 0) -> str:
-    """Mismatch + process as mc_deck; per seed the temperature sweep of temp_deck at `code` (the
-    typical trim code, as the tc row). Attempt 0: the dc temp continuations of TEMP_HALVES, one line
-    per half and vector (tagged with the half's start); later attempts: a fresh operating point per
-    temperature."""
+def mc_tc_deck(cell: str, include: Path, codes: dict[int, int], vdd: float, attempt: int = 0) -> str:
+    """Mismatch + process as mc_deck; per seed the temperature sweep of temp_deck at that run's own
+    trimmed code (codes: {seed: code}; the trim inputs are re-set per seed after its mismatch is drawn).
+    Attempt 0: the dc temp continuations of TEMP_HALVES, one line per half and vector (tagged with the
+    half's start); later attempts: a fresh operating point per temperature."""
     method, options = TEMP_METHODS[attempt]
-    lines = [f"* bandgap Monte Carlo temperature sweeps, {len(seeds)} seeds, code {code}", lib_include("mc"),
+    seeds = sorted(codes)
+    lines = [f"* bandgap Monte Carlo temperature sweeps, {len(seeds)} seeds, each at its trimmed code", lib_include("mc"),
              ".param MC_MM_SWITCH=1", f'.include "{include}"', OPTION_SETS[options], f"VDD vdd 0 {vdd}"]
-    bits, src = _fixed_code("1", code, "vdd")
-    lines += src + [_dut("1", "vdd", "vref", bits, cell), _nodeset("1", vdd)]
+    bits = [f"tr1{b}" for b in range(BITS)]
+    lines += [f"V{n} {n} 0 0" for n in bits] + [_dut("1", "vdd", "vref", bits, cell), _nodeset("1", vdd)]
     vecs = ("v(vref)", "v(x1.va)", "v(x1.vb)")
     if method == "dc":
         body = [f"option temp={T_NOM:g}", "op", f'echo "seed={{seed}} pt {T_NOM:g} ' + " ".join(f"$&{v}" for v in vecs) + '" >> {outfile}']
@@ -282,7 +284,11 @@ def mc_tc_deck(cell: str, include: Path, seeds: list[int], code: int, vdd: float
     else:
         body = [f"foreach t {' '.join(f'{t:g}' for t in TEMPS)}", "option temp=$t", "op",
                 'echo "seed={seed} pt $t ' + " ".join(f"$&{v}" for v in vecs) + '" >> {outfile}', "end"]
-    return "\n".join(lines) + "\n" + mc_control(seeds, "\n".join(body), "{name}.txt") + ".end\n"
+    ctl = mc_control(seeds, "{code}\n" + "\n".join(body), "{name}.txt")
+    for seed in seeds:         # the trim inputs of each seed's own code, set after its mismatch is drawn
+        alters = "\n".join(f"alter v{n} = {vdd if bit else 0:g}" for n, bit in zip(bits, code_bits(codes[seed])))
+        ctl = ctl.replace("{code}", alters, 1)
+    return "\n".join(lines) + "\n" + ctl + ".end\n"
 
 
 # --------------------------------------------------------------------------------------- analysis
@@ -463,7 +469,8 @@ def run_bandgap_benches(p: BandgapParams, netlist_path: Path | None, view: str, 
 
     netlist_path None: the schematic of write_netlist(p); otherwise an extracted netlist holding subckt
     p.name with the same ports (and the named internal nets of NODESET). corners: pdk.CORNERS keys
-    (None: QUICK_CORNERS or FULL_CORNERS). quick: 8 Monte Carlo runs instead of 40. benches: subset of
+    (None: QUICK_CORNERS or FULL_CORNERS). quick: 8 Monte Carlo runs instead of 40 (VREF after trim)
+    and the TC of the first 4 of them at their trimmed codes instead of all 40 (the tc row's corner mc). benches: subset of
     ("iq_tc", "trim", "psrr", "startup", "mc"); None = all. The typical trim code (tt, 27 C, 3.3 V,
     closest to 1.200 V) is found first; TC, Iq, PSRR and start-up run at that code at every corner.
     """
@@ -504,7 +511,9 @@ def run_bandgap_benches(p: BandgapParams, netlist_path: Path | None, view: str, 
             units.append(_Unit("psrr", c, lambda a, c=c: psrr_deck(p.name, include, c, code, vdds, nodeset, a),
                                d, "psrr", _parse_psrr(f"{c.key} PSRR", len(vdds), nodeset)))
         if "startup" in benches:
-            for tr in RAMPS:
+            # CI form: the 1 ms ramp at tt only (VREF is settled before VDD reaches 3.0 V at every corner
+            # of the full form); its time pays for the Monte Carlo TC decks
+            for tr in (RAMPS if not quick or c.key == "tt" else RAMPS[:1]):
                 cases = [(tr, v) for v in vdds]
                 units.append(_Unit("startup", c,
                                    lambda a, c=c, cases=cases: startup_deck(p.name, include, c, code, cases, nodeset, a),
@@ -555,8 +564,10 @@ def run_bandgap_benches(p: BandgapParams, netlist_path: Path | None, view: str, 
     mc_tc = {}
     if mc_units:
         _add_mc(add, rows, code, n_mc)
-        if not quick:
-            mc_tc = run_mc_tc(p.name, include, sorted(rows), code, run_dir / "mc_tc", workers)
+        tc_seeds = sorted(rows)[:MC_TC_RUNS_QUICK] if quick else sorted(rows)
+        trimmed = {seed: trim_figures(rows[seed])["best"] for seed in tc_seeds}
+        mc_tc = run_mc_tc(p.name, include, trimmed, run_dir / "mc_tc", workers)
+        _add_mc_tc(add, mc_tc, trimmed)
     sweeps = {"tt": tt_codes} if "trim" in benches else {}
     sweeps.update({u.corner.key: u.payload for u in units if u.kind == "trim"})
     (run_dir / SUMMARY).write_text(json.dumps({"code": code, "codes": sweeps,
@@ -635,15 +646,15 @@ def _parse_mc(seeds: list[int]):
     return parse
 
 
-def run_mc_tc(cell: str, include: Path, seeds: list[int], code: int, run_dir: Path,
+def run_mc_tc(cell: str, include: Path, codes: dict[int, int], run_dir: Path,
               workers: int | None = None) -> dict[int, float]:
-    """Box TC (-40..125 C) of each Monte Carlo run at the typical code: {seed: ppm/C}. Not a row of
-    the specification (its tc row is judged at the process corners); the datasheet shows the spread
-    the corners do not (mismatch). A seed whose sweep fails the point checks is run again with the
-    next TEMP_METHODS entry, alone with the other failed seeds; one that never passes raises BenchError."""
+    """Box TC (-40..125 C) of each Monte Carlo run at its own trimmed code (codes: {seed: code}, the
+    seeds of the VREF Monte Carlo): {seed: ppm/C}. The tc row's corner "mc" is the worst of them. A seed
+    whose sweep fails the point checks is run again with the next TEMP_METHODS entry, alone with the
+    other failed seeds; one that never passes raises BenchError."""
     out: dict[int, float] = {}
     errors: list[str] = []
-    todo = list(seeds)
+    todo = sorted(codes)
     for attempt in range(len(TEMP_METHODS)):
         if not todo:
             break
@@ -652,7 +663,8 @@ def run_mc_tc(cell: str, include: Path, seeds: list[int], code: int, run_dir: Pa
         for k in range(0, len(todo), chunk):
             ss = todo[k:k + chunk]
             nm = f"mc_tc_{ss[0]}_{ss[-1]}_a{attempt}"
-            jobs.append((mc_tc_deck(cell, include, ss, code, VDD_NOM, attempt).replace("{name}", nm), run_dir, nm, []))
+            deck = mc_tc_deck(cell, include, {s: codes[s] for s in ss}, VDD_NOM, attempt)
+            jobs.append((deck.replace("{name}", nm), run_dir, nm, []))
         try:
             run_many(jobs, workers=workers, cell=cell)
         except Exception as exc:       # read what each deck wrote; the missing seeds go round again
@@ -709,6 +721,20 @@ def _add_trim(add, c: Corner, v: list[float], code: int) -> None:
     add("trim_range", c.label(VDD_NOM, T_NOM), f["range"], note)
     add("trim_step", c.label(VDD_NOM, T_NOM), f["step"], "largest |step| over the 32 codes, % of 1.200 V")
     add("trim_monotonic", c.label(VDD_NOM, T_NOM), f["monotonic"], "smallest step VREF(k+1)-VREF(k), V")
+
+
+def _add_mc_tc(add, tcs: dict[int, float], codes: dict[int, int]) -> None:
+    """tc row, corner mc: the worst box TC of the Monte Carlo runs, each at its own trimmed code."""
+    limit = load_spec().rows["tc"].limit
+    worst = max(tcs, key=tcs.get)
+    over = sorted(s for s, v in tcs.items() if v > limit)
+    vals = list(tcs.values())
+    add("tc", f"mc/{VDD_NOM:g}V", tcs[worst],
+        f"worst of {len(tcs)} runs (seed {worst}), seeds {min(tcs)}..{max(tcs)}, mismatch + process (lib mc with "
+        f"MC_MM_SWITCH=1), each at its own trimmed code ({min(codes.values())}..{max(codes.values())}); box method "
+        f"{T_LO:g}..{T_HI:g} C in 5 C steps; mean {statistics.fmean(vals):.1f}, sigma "
+        f"{statistics.stdev(vals) if len(vals) > 1 else 0.0:.1f} ppm/C; runs above {limit:g}: "
+        f"{len(over)}{' (seeds ' + ', '.join(map(str, over)) + ')' if over else ''}")
 
 
 def _add_mc(add, rows: dict[int, list[float]], code: int, n_runs: int) -> None:
@@ -774,8 +800,8 @@ def characterize(p: BandgapParams, netlist_path: Path | None, view: str, corners
         lim = spec.rows["tc"]
         worst = max(tcs, key=tcs.get)
         over = sorted(s for s, v in tcs.items() if v > lim.limit)
-        note = (f"{len(tcs)} runs (the seeds of the VREF Monte Carlo), code {code}, box method {T_LO:g}..{T_HI:g} C; "
-                f"not the tc row, which is judged at the process corners (at most {lim.limit:g} ppm/C)")
+        note = (f"{len(tcs)} runs (the seeds of the VREF Monte Carlo), each at its own trimmed code, box method "
+                f"{T_LO:g}..{T_HI:g} C; the worst run is the tc row's corner mc (at most {lim.limit:g} ppm/C)")
         fact(sec, where, "TC: mean", statistics.fmean(tcs.values()), "ppm/C", note)
         fact(sec, where, "TC: sigma", statistics.stdev(tcs.values()), "ppm/C", note)
         fact(sec, where, f"TC: worst run (seed {worst})", tcs[worst], "ppm/C", note)

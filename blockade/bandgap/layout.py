@@ -203,11 +203,16 @@ def mos_parts(p: BandgapParams) -> tuple[list[Part], list[Part], list[Part]]:
     mids = [f"s{k}" for k in range(1, p.p_series)]
 
     def mirror(units: list[tuple[int, str]]) -> stack.StackSpec:
-        # every unit an island under the common gate PG, same orientation (VDD left)
-        return stack.StackSpec(
-            tuple(("PG", p.p_l) for _ in range(p.p_series)),
-            tuple(stack.Island(p.p_w, ("VDD", *[f"{inst}{i}{m}" for m in mids], drain[inst])) for i, inst in units),
-            frozenset(f"{inst}{i}{m}" for i, inst in units for m in mids))
+        # every unit under the common gate PG, same orientation; a unit of p_series devices is a
+        # serpentine of p_series islands under one gate column (VDD, series nodes, drain), so every
+        # source/drain region sits at the column's edge, next to the ring (latch-up rule LU.3)
+        islands, internal = [], set()
+        for i, inst in units:
+            chain = ["VDD"] + [f"{inst}{i}{m}" for m in mids] + [drain[inst]]
+            internal.update(chain[1:-1])
+            islands += [stack.Island(p.p_w, (chain[k], chain[k + 1]) if k % 2 == 0 else (chain[k + 1], chain[k]))
+                        for k in range(p.p_series)]
+        return stack.StackSpec((("PG", p.p_l),), tuple(islands), frozenset(internal))
 
     # two stacks side by side (each half of the mirror-symmetric order), so the band stays low
     numbered = list(enumerate(order))

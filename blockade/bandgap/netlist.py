@@ -43,8 +43,11 @@ def bandgap_subckt(p: BandgapParams) -> Subckt:
                 sc.mos(name, nodes[k + 1], "PG", nodes[k], "VDD", P, p.p_w, p.p_l, 1)
 
     # Core: Q1 at VA; R1 + Q2 (pnp_n devices) at VB; R3 from VA and from VB to VSS.
+    # Q2 as pnp_n devices, as drawn: each draws its own mismatch in a Monte Carlo run (one instance with
+    # m = pnp_n draws one error for all of them, as large as Q1's)
     sc.raw(f"XQ1 VSS VSS VA {pdk.PNP_W3P40} m=1")
-    sc.raw(f"XQ2 VSS VSS QB {pdk.PNP_W3P40} m={p.pnp_n}")
+    for k in range(p.pnp_n):
+        sc.raw(f"XQ2_{k} VSS VSS QB {pdk.PNP_W3P40} m=1")
     # dummies: the ring of PNPs around the array, one dummy segment at each end of each resistor array
     sc.raw(f"XQD VSS VSS VSS {pdk.PNP_W3P40} m={pnp_side(p) ** 2 - p.pnp_n - 1}")
     for k in range(2):

@@ -31,14 +31,14 @@ class BandgapParams:
     pnp_n: int = param(24, choices=(8, 24), doc="emitter-area ratio N (common-centroid 3x3 or 5x5 array)")
     # Resistors: res_xhigh_po of width r_w, as series unit segments.
     r_w: float = param(1.41, choices=(0.35, 0.69, 1.41), unit="um")
-    r1_l: float = param(28.35, lo=1.0, hi=100.0, grid=GRID, unit="um", doc="R1 (PTAT) segment length")
+    r1_l: float = param(28.4, lo=1.0, hi=100.0, grid=GRID, unit="um", doc="R1 (PTAT) segment length")
     r1_n: int = param(4, lo=1, hi=40, doc="R1 (PTAT) segments in series, per string")
     r1_par: int = param(2, lo=1, hi=4, doc="R1 strings in parallel")
     r3_l: float = param(38.0, lo=1.0, hi=100.0, grid=GRID, unit="um", doc="R3 (CTAT) segment length")
     r3_n: int = param(10, lo=1, hi=80, doc="R3 (CTAT) segments in series, each of the two")
     rout_l: float = param(38.0, lo=1.0, hi=100.0, grid=GRID, unit="um", doc="output resistor segment below tap 0")
     rout_n: int = param(9, lo=1, hi=120, doc="output resistor segments below tap 0")
-    rout_extra_l: float = param(4.1, lo=0.0, hi=100.0, grid=GRID, unit="um",
+    rout_extra_l: float = param(2.4, lo=0.0, hi=100.0, grid=GRID, unit="um",
                                 doc="one more segment below tap 0 to set VREF at the mid code (0 = none)")
     # Trim ladder: 31 steps between the 32 taps, each trim_coarse_l long (0.420 % of 1.2 V in the
     # schematic, 0.437 % in the R+C extracted view, under the 0.44 % trim_step limit; 31 steps span 13 %). Optionally steps trim_fine_first .. +trim_fine_n-1 are
@@ -47,10 +47,13 @@ class BandgapParams:
     trim_coarse_l: float = param(1.53, lo=0.5, hi=20.0, grid=GRID, unit="um")
     trim_fine_first: int = param(10, lo=0, hi=30)
     trim_fine_n: int = param(0, lo=0, hi=31)
-    # Thick-oxide PMOS unit of the mirrors (MD, M1, M2, MO, amplifier tail).
-    p_w: float = param(4.0, lo=0.42, hi=50.0, grid=GRID, unit="um")
+    # Thick-oxide PMOS unit of the mirrors (MD, M1, M2, MO, amplifier tail): p_series devices of p_w/p_l
+    # in series. Default 1.5/20 + 1.5/20 (1.5/40): strong inversion (gm/Id about 2.4 /V against 4.6 of a
+    # 4/20 unit), so a threshold mismatch makes about half the current error; the mirror's errors tilt
+    # VREF(T) (docs/hand-analysis.md section 4, TC over the Monte Carlo runs).
+    p_w: float = param(1.5, lo=0.42, hi=50.0, grid=GRID, unit="um")
     p_l: float = param(20.0, lo=0.5, hi=20.0, grid=GRID, unit="um")
-    p_series: int = param(1, lo=1, hi=4, doc="units in series in each mirror device (longer effective L)")
+    p_series: int = param(2, lo=1, hi=4, doc="units in series in each mirror device (longer effective L)")
     m_core: int = param(4, lo=1, hi=32, doc="parallel units in MD, M1 and M2 each")
     m_out: int = param(4, lo=1, hi=32, doc="units in the output PMOS MO")
     m_tail: int = param(2, lo=1, hi=32, doc="units in the amplifier tail PMOS")
@@ -68,7 +71,7 @@ class BandgapParams:
     # dominant pole (docs/hand-analysis.md section 4: loop gain, unity-gain frequency and phase margin).
     cc_w: float = param(30.0, lo=2.0, hi=30.0, grid=GRID, unit="um")
     cc_l: float = param(30.0, lo=2.0, hi=30.0, grid=GRID, unit="um")
-    cc_n: int = param(4, lo=1, hi=64, doc="MIM units in parallel")
+    cc_n: int = param(6, lo=1, hi=64, doc="MIM units in parallel")
     # Start-up: weak PMOS pull-up MSW (gate VSS), sense NMOS MSS (gate VTOP), kick NMOS MSK (ST -> NG).
     su_pull_w: float = param(0.42, lo=0.42, hi=10.0, grid=GRID, unit="um")
     su_pull_l: float = param(20.0, lo=0.5, hi=20.0, grid=GRID, unit="um")

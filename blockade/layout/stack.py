@@ -8,7 +8,9 @@ current mirror: every unit in one orientation), series chains, or differential p
 devices are what Magic extracts: one transistor per island and gate column.
 
 Connections:
-  - a region of the ring's net (the supply) runs in met1 down into the ring's supply strip;
+  - a region of the ring's net (the supply) runs in met1 down into the ring's supply strip (a column of
+    the supply alone, or the bottom island's region); in a column it shares with other nets, the supply's
+    regions above the bottom island leave like the others, to a bus line of their own;
   - every other region reaches a met1 bus line right of the ring through a met2 exit in the gap
     below its island (one exit per net and island; a region net shared by every island of a column
     runs in met1 over the column and leaves once);
@@ -175,9 +177,7 @@ def part(kind: str, ring_net: str, spec: StackSpec) -> Part:
                 supply_stripes.append(sh.add(L.MET1, col, ring_net))
                 continue
             owners = [(0, col)]
-        elif ring_net in nets[1:]:
-            raise LayoutError(f"stack: the ring net {ring_net} shares a region column with other nets above island 0")
-        else:
+        else:        # the ring net above island 0 (a column it shares) leaves like any other net
             owners = []
             for i, n in enumerate(nets):
                 if n in spec.internal:
