@@ -64,16 +64,18 @@ the machine runs the kit's DRC deck and the project's own layout rule checks.
 |---|---|---|---|---|
 | clamp (clamp_3v3, clamp_1v8) | yes | yes: Magic and KLayout DRC clean, netgen LVS with sizes | power-up, leakage, HBM/TLP stress, on-time, EFT recovery; planted faults | yes |
 | trim_if | yes | yes: Magic and KLayout DRC clean, netgen LVS with sizes, latch-up rule clean | function, delay, static currents, power-up (both supplies ramped: time until T follows D); two-domain stress (both clamps, diode pair, substrate, 5 channels): HBM/TLP both polarities on VDD1-VSS2 and VDD1-VDD2, ND-mode MM; planted faults (GC-NMOS deleted, driver ring removed, layout short and open) | yes |
-| bandgap | yes | yes: Magic and KLayout DRC clean, netgen LVS with sizes; 0.01655 mm² | Iq, trim range/step/monotonicity, TC, PSRR, start-up, Monte Carlo after trim (histogram in the datasheet) and TC per Monte Carlo run (full form); planted PTAT-resistor fault | yes |
+| bandgap | yes | yes: Magic and KLayout DRC clean, netgen LVS with sizes, latch-up rule clean; 0.01649 mm² | Iq, trim range/step/monotonicity, TC at the corners and over the fixed-seed Monte Carlo (the tc row's corner mc: each run at its own trimmed code; CI seeds 1..4, full form 40), PSRR, start-up, Monte Carlo after trim (histogram in the datasheet); planted PTAT-resistor fault | yes |
 | calibration (cal_comparator) | Verilog controller (calib_ctrl.v, also drives the comparator's phases AZ, SELA, SELB), auto-zeroed comparator (MIM capacitors, thin-oxide switches) and down-shifter | yes: Magic and KLayout DRC clean, netgen LVS with sizes | Verilator lint, unit bench; comparator offset Monte Carlo; closed loop in ngspice (d_cosim + Verilator) with trim_if, bandgap and comparator as transistor netlists (CI: a subset of start codes and one Monte Carlo seed; `signoff` without `--quick`: all 32 start codes and 40 seeds) | yes |
 | tile | yes (all four blocks) | yes: full Magic and KLayout DRC, flat netgen LVS, latch-up rule, the tile's fill and the kit's density checks, LEF in OpenROAD and Magic; planted spacing cut, short, open, mis-sized device and fill spacing | the blocks' benches; tile-level reruns come with the blocks | yes |
 
 Known misses (measured; the sign-off report and docs/hand-analysis.md carry the figures):
 - tile_area: the default tile is 0.0714 mm² against 0.06 mm² (the blocks alone are 0.052 mm²); the
   area tests are strict xfails naming the measured figure.
-- bandgap TC over Monte Carlo: every corner passes (21.8-23.6 ppm/°C), but 16 of 40 schematic runs
-  (11 of 40 extracted) exceed 30 ppm/°C; full form only, datasheet section "Bandgap TC over the
-  Monte Carlo runs".
+- bandgap tc, corner mc (the worst TC of the fixed-seed Monte Carlo runs, each at its own trimmed
+  code): every process corner passes (22.1-24.6 ppm/°C schematic, 21.9-24.5 extracted), but the worst
+  of 40 runs is 44.8 ppm/°C schematic (13 of 40 above 30) and 40.4 extracted (8 of 40); CI (seeds
+  1..4): 37.8 schematic, 27.5 extracted; the CI test is a strict xfail naming these figures. Why and
+  what it would take: docs/hand-analysis.md section 4, "TC over the Monte Carlo runs".
 - comparator_offset on the extracted comparator at ss/−40 °C: +1.05 mV systematic against 0.9 mV
   (CI checks the extracted offset at tt only).
 

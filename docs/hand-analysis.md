@@ -614,11 +614,11 @@ So dVBE/dT = −1.875 mV/K and dΔVBE/dT = +0.1825 mV/K (ideal kT/q·ln 8 = 0.17
   and the amplifier tail; the amplifier (PMOS pair in its own TAIL well, NMOS mirror load) drives MX,
   which sinks MD's current, so the loop sets VA = VB.
 - Branch current I = VBE/R3 + ΔVBE/R1; VREF = tap resistance × I × (MO/M1). Zero first-order TC needs
-  R3/R1 = (dVBE/dT)/(dΔVBE/dT) ≈ 1.875/0.274 = 6.8 for N = 24 [hand]; the default R3/R1 = 380/56.7 =
-  6.70 (R1 two parallel strings of 4 × 28.35 um, R3 10 × 38 um, all res_xhigh_po 1.41 um) was set by
-  simulation so that the −40 °C and 125 °C ends of VREF(T) are equal (the box TC is then set by the
-  curvature alone).
-- Output: MO drives the ladder (RB 9 × 38 um + 4.1 um, then 31 steps of 1.53 um) to VSS; a 5-bit
+  R3/R1 = (dVBE/dT)/(dΔVBE/dT) ≈ 1.875/0.274 = 6.8 for N = 24 [hand]; the default R3/R1 = 380/56.8 =
+  6.69 (R1 two parallel strings of 4 × 28.40 um, R3 10 × 38 um, all res_xhigh_po 1.41 um) was set by
+  simulation so that the line fitted to VREF(T) at tt is flat (+0.3 ppm/°C; the box TC is then set by
+  the curvature alone).
+- Output: MO drives the ladder (RB 9 × 38 um + 2.4 um, then 31 steps of 1.53 um) to VSS; a 5-bit
   binary NMOS switch tree (1/0.5 um, 62 switches) selects the tap, and five inverters make the
   complements. A divider tap scales VREF without changing its TC, so trim and TC are independent,
   and the trim cannot cancel a PTAT-resistor error (the planted fault below).
@@ -640,82 +640,145 @@ needed about 0.03 mm² for the amplifier pair (160/20 um × 2), the mirror (36 g
 - Process alone (MC_MM_SWITCH = 0, variant D) moves VREF by σ ≈ 0.45 %; the rest is mismatch, mostly
   the amplifier pair and the mirrors. D keeps 3σ at about half the trim range; G would buy 0.2 % of σ
   for another 20 um of layout width, not taken.
-- Compensation: 4 MIM units (7.2 pF) on NG. Loop gain, broken at MX's gate
-  (`docs/hand/bandgap_loop.py`): 52.8 dB at DC, 47.7 dB at 1 kHz, unity gain 266–274 kHz, phase
-  margin 57° at all five corners.
+- Mirror unit: since the Monte Carlo TC study below, 1.5/20 + 1.5/20 um in series (1.5/40, gate area
+  60 um² against 80 of the 4/20 unit of variant D), drawn as two islands under one gate column.
+- Compensation: 6 MIM units (10.8 pF) on NG. Loop gain, broken at MX's gate
+  (`docs/hand/bandgap_loop.py`): 52.8 dB at DC, 45.0–45.2 dB at 1 kHz, unity gain 171–176 kHz, phase
+  margin 54° at all five corners. (With the 1.5/40 mirror MD's gm is about 2.5 times lower and the PG
+  pole moves down: 4 units, as before, left 43–44°; 5 units 49–50°.)
 - Current: Iq 10.1–10.5 uA over corners, supply ends and −40/27/125 °C (limit 20 uA).
 
 **Measured against the rows [sim, `blockade signoff --block bandgap` full form: 5 corners, both
-supply ends, schematic and R+C extracted view, 40 Monte Carlo seeds].**
-- TC 22.2–23.6 ppm/°C schematic, 21.8–23.6 extracted (box, −40…125 °C in 5 °C steps, code 16). The
-  bow of VBE's curvature (about 4.5 mV) sets it; the public SKY130 bandgaps quote about 19 ppm/°C,
-  which this first-order core does not reach without curvature correction (not built).
-- Trim: LSB 0.420 % schematic and 0.437 % extracted (limit 0.44 %): the R+C extraction adds the poly
-  contacts' resistance (Magic `contact pc,xpc 152000` mΩ) on top of the heads the kit model already
-  holds, about 80 Ω per 2.4 kΩ step, so the step was shortened from 1.55 to 1.53 um. Range (smaller
-  excursion) 6.04–6.28 % schematic, 6.47–6.72 % extracted; the fast-NMOS/slow-PMOS corner is the
-  tight one (0.04 % of margin). Monotonic (5.0 mV smallest step). The centre sits about 0.25 % low
-  on purpose: the planted R1 fault moves VREF up by 0.6 % and the trim must still span ±6 % then.
-- PSRR at 1 kHz 68.9–70.6 dB schematic, 66.9–68.0 dB extracted, with 10 Ω of supply source
-  resistance (limit 50 dB; loop gain at 1 kHz 48 dB).
-- Start-up at most 8.7 us (schematic) and 10.7 us (extracted) after a 1 us ramp, 0 after a 1 ms ramp
-  (VREF is settled when VDD passes 3.0 V); ST ends at about 1 mV (released).
-- Monte Carlo, 40 seeds: before trim 3σ = 3.9 % (schematic; extracted 4.5 %, runs −3.4 to +4.5 %),
-  inside the trim reach with more than 2 % to spare; after each run is trimmed to its best code, the
-  largest error is 0.198 % (schematic) and 0.221 % (extracted) against the 0.3 % row; 3σ of the
-  trimmed distribution is 0.40 % (for information: uniform quantisation, section 6).
+supply ends, schematic and R+C extracted view, 40 Monte Carlo seeds; this revision: 1.5/40 mirror, 6 MIM
+units].**
+- TC at the process corners 22.1–24.6 ppm/°C schematic, 21.9–24.5 extracted (box, −40…125 °C in 5 °C
+  steps, code 16; the fast-NMOS/slow-PMOS corner the highest). The bow of VBE's curvature sets it; the
+  public SKY130 bandgaps quote about 19 ppm/°C typical, which this first-order core does not reach
+  (curvature correction measured and not taken, below).
+- TC, corner mc (worst of the 40 runs, each at its own trimmed code): **44.8 ppm/°C schematic (seed
+  24; mean 28.8, σ 6.1, 13 of 40 above 30), 40.4 extracted (seed 10; mean 26.4, σ 4.5, 8 of 40 above
+  30): the row misses** (below). CI (seeds 1..4): 37.8 schematic (seed 4), 27.5 extracted.
+- Trim: LSB 0.421–0.422 % schematic and 0.436–0.437 % extracted (limit 0.44 %): the R+C extraction
+  adds the poly contacts' resistance (Magic `contact pc,xpc 152000` mΩ) on top of the heads the kit
+  model already holds, about 80 Ω per 2.4 kΩ step, so the step was shortened from 1.55 to 1.53 um.
+  Range (smaller excursion) 6.02–6.27 % schematic, 6.46–6.71 % extracted; the fast-NMOS/slow-PMOS
+  corner is the tight one (0.02 % of margin). Monotonic (5.06 mV smallest step). The centre sits about
+  0.1 % low on purpose (1.1985 V at code 16, tt): the planted R1 fault moves VREF up by 0.6 % and the
+  trim must still span ±6 % then.
+- PSRR at 1 kHz 68.0–71.2 dB schematic, 66.5–69.0 dB extracted, with 10 Ω of supply source
+  resistance (limit 50 dB; loop gain at 1 kHz 45 dB).
+- Start-up at most 13.2 us (schematic) and 15.8 us (extracted) after a 1 us ramp (ss, 3.0 V; the two
+  extra MIM units slow it by about 3 us), 0 after a 1 ms ramp (VREF is settled when VDD passes
+  3.0 V); ST ends at about 1 mV (released).
+- Iq 10.1–10.5 uA (both views, every corner, supply end and −40/27/125 °C).
+- Monte Carlo, 40 seeds: before trim 3σ = 4.0 % (schematic and extracted; runs −2.5 to +3.0 %),
+  inside the trim reach with 2 % to spare; after each run is trimmed to its best code, the largest
+  error is 0.219 % (schematic) and 0.204 % (extracted) against the 0.3 % row (for information: uniform
+  quantisation, section 6).
 - Extracted view: the full form extracts R and C (`extresist`, about 36 600 resistors, most of them in
   the VSS and VDD meshes of the rings and taps), reduced exactly for DC by `runners/netreduce` (device
   terminals and ports kept); the benches then lump the VSS and VDD wiring resistance
   (`benches.supply_nets_lumped`: at 10 uA, 1 Ω is 10 uV) and give each hinted internal net (VA, VB,
   PG, ...) its name back on one of its kept terminals (`benches.named_nets_restored`; the reduction
   had removed the labelled nodes, and the .nodeset hints and the amplifier-input check need them).
-  The quick (CI) form extracts C only.
+  The quick (CI) form extracts C only. The full sign-off of the block took 41 min here (57 min of CPU)
+on a shared machine.
 
-**TC over the Monte Carlo runs [sim, full form, `benches.run_mc_tc`, datasheet section "Bandgap TC
-over the Monte Carlo runs"].** The tc row is judged at the process corners (22–24 ppm/°C); the same
-40 seeds as the VREF Monte Carlo (lib `mc`, mismatch on), each swept −40…125 °C at code 16, give:
+**TC over the Monte Carlo runs: the tc row's corner mc [sim, `benches.run_mc_tc`; full form 40 seeds, CI
+8 seeds].** The tc row is judged at the process corners and, since this revision, at the corner `mc`:
+the worst box TC of the fixed-seed Monte Carlo runs (lib `mc`, mismatch on, the seeds of the VREF
+Monte Carlo), each run swept −40…125 °C at its own trimmed code (the deck re-sets the trim inputs per
+seed after its mismatch is drawn). The datasheet section "Bandgap TC over the Monte Carlo runs" lists
+mean, σ, worst run and the runs above 30 ppm/°C. CI runs seeds 1..4 (two decks of two seeds; the
+first four of the VREF Monte Carlo's eight) and, to pay for them, the 1 ms start-up ramp at tt only
+(it gives 0 us at every corner of the full form): the block's CI sign-off took 10.1 min wall and 13.3 min
+of CPU here, against 15.4 and 19.9 with eight TC seeds and every ramp (same shared machine, load about
+35 on 8 cores; the figures of an idle 2-core CI machine were not measured).
 
-| 40 seeds | Schematic | Extracted (R+C) |
+*Where the spread comes from [sim, 40 seeds, schematic, code 16; `mult=1e6` on an instance switches
+its mismatch off; a straight line fitted to each run gives its tilt (ppm/°C), the rest is its bow].*
+Q2 was one instance with `m=24`, which draws one mismatch for all 24 devices, as large as Q1's; it is
+now written as 24 devices (as drawn). With that, mismatch on in one group at a time, per-seed tilt
+difference against the process-only runs (same seeds):
+
+| Mismatch on in | tilt σ added | notes |
 |---|---|---|
-| mean / σ | 29.9 / 6.8 ppm/°C | 27.6 / 5.3 ppm/°C |
-| worst run | 51.0 ppm/°C (seed 17) | 42.4 ppm/°C (seed 29) |
-| runs above 30 ppm/°C | 16 of 40 | 11 of 40 |
+| none (process only) | 4.5 (σ of the tilt itself) | box TC 24.1 mean, 1.9 σ |
+| PNPs | 6.1 | Q1 alone 6.0 |
+| PMOS mirror (4/20 units) | 8.8 | M1/M2 7.0, MO/MD 4.7 |
+| resistors | 7.2 | |
+| amplifier pair and NMOS load | 4.3 | |
+| all | 15.6 (tilt σ 15.7, mean −4.6) | box 29.2 mean, 6.0 σ, worst 52.4 |
 
-(The extracted netlist orders its devices otherwise, so a seed draws other numbers there; the two
-columns are two samples of the same spread.)
+- PNP: one pnp_05v5_W3p40L3p40 has a VEB mismatch of 0.38 % of kT/q at 27 and 125 °C and 0.6 % at
+  −40 °C (60 seeds, 0.04–10 uA, nearly independent of current), not the 0.22 % of the model's `mm_is`
+  alone: the kit scales XTI = 5·(1 + mm_is) and bf, ise, vaf with `mm_bf` (models_bjt.spice), so the
+  error is not proportional to T and tilts VREF. Q1's Is +1 % tilts it by −5.7 ppm/°C.
+  Lead 2 (Q1 of several devices): the error that counts is σ·√(1/m1 + 1/m2)/ln(m2/m1); with the 25
+  inner sites of the 7 × 7 array, 1 + 24 gives 0.32 σ and 4 + 20 gives 0.34 σ: no gain without more
+  devices (an 8 × 8 array with 4 + 32 inside its dummy ring gives 0.255 σ for about 6.4 um more width,
+  about 860 um²).
+- Mirror (lead 1): the 4/20 unit is not in weak inversion: at 0.54 uA its gm/Id is 4.6 /V (tt, 27 °C;
+  5.3 at ss −40 °C, 4.1 at ff 125 °C), Vsg − Vth 0.41 V. The PNP branch amplification is real: a 1 mV
+  gate shift on M2 tilts VREF by −10.3 ppm/°C, on M1 by +2.9, on MO by +7.6 (the output mirror's
+  error changes with gm/Id over temperature); on MD by 0. At about the same gate area a 1.5/40 unit (two
+  1.5/20 in series, 60 um² against 80) runs at gm/Id about 1.8 /V (1 mV on MO moves VREF by −0.18 %,
+  against −0.45 % with 4/20): 1 mV then tilts VREF by +1.4 ppm/°C on M1, −5.2 on M2, +3.8 on MO. Headroom at ss, −40 °C, 3.0 V: Vsg 2.01 V, PG 0.98 V, the tail PMOS keeps
+  0.97 V across it against a saturation voltage of 0.71 V (two series devices).
+- Resistors: 1 % of R1 tilts VREF by 15.9 ppm/°C, 1 % of R3A by −5.3; R1 is 8 segments of 1.41 × 28.4 um
+  (σ about 0.26 %).
+- Amplifier: the kit gives the thick-oxide MOS a threshold mismatch only; the input pair's offset is
+  then nearly constant (trimmed out); a load current error of 1 % (input pair in weak inversion) is a
+  PTAT offset and tilts by 9.8 ppm/°C. A 4/20 load cut the all-mismatch tilt σ from 14.0 to 12.8 but
+  widens the block to 169 um (it no longer fits over the PNP array): not taken.
+- Bow: the kit's XTI = 5 against a PNP current that grows as T/R(T) (res_xhigh_po tc1 −1470 ppm/°C)
+  leaves the VBE curvature that sets 22 ppm/°C at every corner; a box TC under 30 ppm/°C then needs a
+  tilt under about 14 ppm/°C (box ≈ bow + t/2 + t²/(16·bow) for a parabola of box bow and a tilt t).
 
-So TC is a Monte Carlo risk, not a corner risk: 30–40 % of parts would miss 30 ppm/°C after a
-single-temperature trim. Where the spread comes from [sim, 20 seeds each, lib `mc`, mismatch left on
-in one group only (`mult=1e6` switches it off per instance)]:
+*Curvature correction (lead 3), measured and not taken.* Malcovati's current-mode correction (M3, four
+mirror units, into Q3, two PNPs; R4A from VA and R4B from VB to Q3's emitter, 76 um each; R1 re-set to
+33.7 um for zero tilt) removes most of the bow at tt: 22 → 10.3 ppm/°C residual, box about 10–14 ppm/°C.
+Over the 40 seeds it doubles the spread: tilt σ 25.7 (Q3 one instance) and 26.3 (Q3 as two devices),
+worst run 54 and 70 ppm/°C, 13 and 11 runs above 30; the process-only tilt σ grows from 4.5 to 9.3.
+Why: Q1's VBE error enters the PTAT loop (through ΔVBE) and the correction current (VBE1 − VBE3)/R4 with
+the same sign, about (1 + R1/R4) = 1.9 times its old weight, and Q3 and M3 add their own; the kit's
+XTI = 5 needs a strong correction (R4 about R1). Taking the PTAT-biased VBE from Q2's averaged emitter
+instead (R4 from QB to a Q3 of 24 ring devices fed by two mirror units) keeps Q1 out of it but reached
+a bow of 16 ppm/°C only (R4 20–80 um). A correction that pays off needs the PTAT-loop errors down first.
 
-| Mismatch on in | Box TC mean / σ | σ added (in quadrature) |
-|---|---|---|
-| none (process only) | 24.1 / 1.7 | — |
-| amplifier pair | 24.1 / 1.8 | ≈ 0 (a constant offset moves VREF, not its slope) |
-| amplifier NMOS load | 24.8 / 2.1 | 1.1 |
-| resistors | 25.4 / 3.0 | 2.4 |
-| PMOS mirror | 26.9 / 3.5 | 3.1 |
-| PNPs | 26.6 / 4.1 | 3.7 (Q1 is one device) |
+*What was built [sim, 40 seeds, schematic, code 16, same decks as the bench]:*
 
-The PNP and mirror errors act on ΔVBE (a current-density ratio error ε adds kT/q·ε, proportional
-to T), the resistor error on R3/R1 (1 % of R1 is 8–9 ppm/°C): both tilt VREF(T). Fitting a line to
-each run: tilt σ = 17.8 ppm/°C (mean −2.6), residual bow 18.6–28.2 ppm/°C. Curvature correction
-would remove the bow but not the tilt: with a perfect one, 3 of 40 runs (seeds 9, 17, 40) would
-still exceed 30 ppm/°C and 10 of 40 exceed 20. What would make the tail pass: about 2.5× less tilt
-σ (Q1 of several devices, its Is error falling as 1/√m, larger mirror and resistor area: roughly 6× the
-area of those parts) together with curvature correction, or a second trim at another temperature.
-Doubling the NMOS load (8/10 um in two fingers) was tried: σ 7.0, no gain (it is not the source).
-None of these is built; the block keeps its first-order core.
+| Variant | TC mean / σ | worst (seed) | runs > 30 | tilt mean / σ |
+|---|---|---|---|---|
+| before (4/20 units; Q2 one instance) | 29.7 / 6.8 | 51.0 (17) | 15 of 39 | −3.2 / 17.6 |
+| Q2 as 24 devices | 29.2 / 6.0 | 52.4 (12) | 14 of 38 | −4.6 / 15.7 |
+| + mirror units 2/40 | 28.8 / 4.9 | 41.2 (29) | 12 of 40 | +3.6 / 14.0 |
+| **default: 1.5/40 units, R1 28.40 um** (4 MIM units) | 28.7 / 4.7 | 39.9 (29) | 13 of 40 | +1.0 / 14.2 |
+| default, sign-off bench (6 MIM units, each run at its own code) | 28.8 / 6.1 | 44.8 (24) | 13 of 40 | |
+| the same, extracted R+C | 26.4 / 4.5 | 40.4 (10) | 8 of 40 | |
 
-**Planted fault: PTAT resistor mis-sized [sim].** 1 % of R1 adds about 8 ppm/°C to the box TC (not the
-15 ppm/°C of a straight tilt: with balanced ends a tilt first moves the ends, then the peak). R1
-−1.25 % (28.35 → 27.995 um): TC 31.6–32.7 ppm/°C at tt/ss/ff (fails the 30 ppm/°C row at every
-corner), trim range 6.22–6.30 % (passes), every other row unchanged (`tests/test_bandgap.py`). A
-larger error moves VREF out of the trim's ±6 % reach as well; a 10× error is not needed. At all five
-corners (schematic): 30.9–34.8 ppm/°C, the slow-NMOS/fast-PMOS corner the nearest to the limit
-(30.9). The fault is a deterministic tilt of about +9 ppm/°C; the Monte Carlo tilt above has
-σ = 17.8 ppm/°C, so the row catches the fault at the corners, not in a population of parts.
+(Seeds that missed: 7 in the first row, 2 and 7 in the second, in this study's own retries; the bench
+has a third solver set and reports every seed. Two more MIM units in the netlist change the order in
+which the devices draw their mismatch, so a seed is another sample there: 39.9 and 44.8 are two
+samples of one spread. Before this revision the extracted view gave 27.6 / 5.3, worst 42.4, 11 of 40.) The default's corner TC is 22.3 ppm/°C at tt
+(tilt +0.3). So the Monte Carlo worst run fell from 51 to 40 ppm/°C, and the row still misses: the bow
+(22) plus a tilt σ of 14 leaves about a third of the runs above 30. What would make every run pass:
+tilt σ under about 10 together with a curvature correction that adds no PTAT-loop error (box ≈ tilt +
+residual bow): a larger PNP array (Q1 of 4 + Q2 of 32), R1 of twice the area, a longer amplifier load,
+then a correction whose PTAT-biased VBE comes from averaged devices; each costs layout area that this
+block does not have at 0.0165 mm² (below).
+
+**Planted fault: PTAT resistor mis-sized [sim].** 1 % of R1 tilts VREF(T) by about 16 ppm/°C and adds
+about 8.5 ppm/°C to the box TC (with a bow of 22 ppm/°C a tilt t adds about t/2 + t²/(16·22)). Recomputed
+for the 1.5/40 mirror and R1 = 28.40 um [sim, schematic, 3.3 V, an operating point every 5 °C]: R1 −1 %
+(28.115 um) gives 29.75 ppm/°C at the slow-NMOS/fast-PMOS corner, under the limit, so it is not
+enough; R1 −1.25 % (28.40 → 28.045 um, `FAULT_R1_SCALE` in tests/test_bandgap.py) gives 33.3 (tt),
+32.7 (ss), 33.8 (ff), 35.8 (fast NMOS/slow PMOS), 32.1 (slow NMOS/fast PMOS) ppm/°C: fails the
+30 ppm/°C row at every corner, while VREF moves by +0.6 % only (the trim range keeps its ±6 %). A
+larger error moves VREF out of the trim's reach as well; a 10× error is not needed. The test runs the
+fault at tt/ss/ff at both supply ends (TC, Iq, trim rows) and at tt (PSRR, start-up): the tc row fails
+at each, every other row keeps its state. The fault is a deterministic tilt of about +20 ppm/°C; the
+Monte Carlo tilt σ is 14 ppm/°C, so the row catches it at the corners, not in a population of parts.
 
 **Trim error budget** (VREF = 1.200 V, window ±0.3 % = ±3.6 mV):
 
@@ -744,26 +807,33 @@ is inside. For a Gaussian random part, the maximum of 40 samples is about its 2.
 3σ of the random part beside it for information.
 
 **Layout (`blockade/bandgap/layout.py`) [measured on the generated GDS].** One flat cell of
-16 550 um² (124.5 × 133.0 um): PNP array 7 × 7 at 6.44 um pitch (Q1 centre, Q2 the 5 × 5 square, 24
-dummies) 1 991 um²; core resistors (R3A, R3B, RB, R1A, R1B interleaved mirror-symmetrically, one dummy
-row at each end) 3 311 um²; ladder and switch tree 1 821 um²; the MOS stacks and the routing channel the
-rest; the MIM array sits on met3/met4 over the lower band. Pins are met3 pads on the top edge, side
+16 486 um² (124.0 × 132.9 um; 16 550 um², 124.5 × 133.0, before the 1.5/40 mirror): PNP array 7 × 7 at
+6.44 um pitch (Q1 centre, Q2 the 5 × 5 square, 24 dummies) 1 991 um²; core resistors (R3A, R3B, RB,
+R1A, R1B interleaved mirror-symmetrically, one dummy row at each end) 3 311 um²; ladder and switch tree
+1 709 um²; two mirror stacks of 24.9 × 39.5 um (each unit of two series devices is a serpentine of two
+1.5 um islands under the one 20 um gate column, so every source/drain region lies at the column's edge,
+within the 15 um of the latch-up rule LU.3 from the N-tap ring: drawn as two gate columns, the series
+node of the middle units was 22 um from it and Magic reported 5 LU.3 errors; the VDD regions above the
+bottom island leave on a bus line of their own, `layout/stack.py`); the other MOS stacks and the
+routing channel the rest; the MIM array sits on met3/met4 over the lower band. Pins are met3 pads on the top edge, side
 by side (signals 1.6 um, supplies 3.6 um for the tile's 0.1 A branch via3), each on a met3 riser from
 its channel track; the supply pads sit right of the MIM's met4 so that a tile branch from a rail below
 passes no block met4. Magic full DRC 0, KLayout sky130A_mr.drc (feol, beol) 0, latch-up rule 0,
 netgen LVS unique with sizes.
 
 **Area: what bounds it [measured with the generator].** The start-up sense NMOS moved from the shelf
-over the resistors to the one over the PNP array (16 938 → 16 550 um², −3.1 um of height). 0.015 mm²
-needs another 1 550 um²: at this height a width of 112.8 um (−11.7 um), or at this width a height of
-120.5 um (−12.5 um).
+over the resistors to the one over the PNP array (16 938 → 16 550 um², −3.1 um of height); the 1.5/40
+mirror and the shorter output resistor took it to 16 486 um². 0.015 mm² needs another 1 490 um²: at
+this height a width of 112.8 um (−11.2 um), or at this width a height of 121.0 um (−11.9 um). The Monte
+Carlo TC study above asks for more area (PNPs, R1, amplifier load), not less.
 - Width is the lower band: ladder and switch tree 27.7 + PNP array 45.0 + resistor array 44.1 um, two
   1 um gaps, the pin-track column and the MIM's clearance (124.5 um). The upper band (two mirror
   stacks and the amplifier, each about 24 um wide, then the pull-up chain and the PMOS inverters) is
   about 117 um.
 - Height: resistor array 75.1 um (39 rows and 2 dummy rows at 1.83 um), the kick NMOS's shelf over it
   4.3 um (23.2 um wide, L = 20 um: it finds no gap between the stubs over the PNP array or the ladder),
-  the channel about 9 um, the upper band 43.5 um (nine 4/20 um mirror units per stack).
+  the channel about 9 um, the upper band 43.5 um (the amplifier pair in its TAIL well; the mirror
+  stacks are 39.5 um).
 - Balanced bands (a mirror stack down, the PNP array up: about 108 and 101 um wide, about
   0.0145 mm²) would meet the target if the seven small stacks (load, MX, start-up, inverters: 4–23 um
   wide, 566 um² together) had a place: over a mirror stack its gate stub and bus lines leave gaps of
@@ -773,7 +843,7 @@ needs another 1 550 um²: at this height a width of 112.8 um (−11.7 um), or at
 - Fewer, longer resistor rows: r1_l and r3_l must be equal or 2.7 um apart (shared head columns),
   which forces R3/R1 = 6.67 instead of 6.70 (about +4 ppm/°C at every corner) unless the core is
   re-balanced; narrower resistors (r_w 0.69) would save about 1 900 um² but double the resistor
-  mismatch, which already adds 2.4 ppm/°C of σ to the Monte Carlo TC (above).
+  mismatch, which already adds 7.2 ppm/°C of tilt σ to the Monte Carlo TC (above).
 So 0.015 mm² needs a floorplan with room for the small stacks (gate stubs at a column's end, or the
 small stacks folded to about 12 um), not a denser drawing of the same parts.
 
