@@ -154,8 +154,8 @@ def test_layout_views_and_area():
     assert all(box.y1 > lay.boundary.y1 - 1000 for box in boxes)
     assert all(a.x1 + 2000 <= b.x0 for a, b in zip(boxes, boxes[1:]))
     # Tile budget: 0.06 mm2 with two clamps of about 0.0093 mm2; the bandgap aimed at 0.012-0.015 mm2 and
-    # is 0.01655 mm2 (docs/hand-analysis.md section 4, what bounds it): this guards against growth.
-    assert lay.area_um2 < 16600, lay.area_um2
+    # is 0.01649 mm2 (docs/hand-analysis.md section 4, what bounds it): this guards against growth.
+    assert lay.area_um2 <= 16550.1, lay.area_um2      # not beyond 124.5 x 133.0 um while the tile is re-floorplanned
     assert lay.boundary.h <= 140_000, "the tile's row is about 140 um tall"
 
 
