@@ -23,6 +23,7 @@ import json
 import math
 import re
 import statistics
+from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
 from pathlib import Path
 
@@ -455,11 +456,15 @@ def _parse_codes(what: str, nodeset: bool):
 def find_typical_code(p: BandgapParams, include: Path, run_dir: Path, nodeset: bool = True,
                       workers: int | None = None) -> tuple[int, list[float]]:
     """The code that trims the typical part (tt, 27 C, 3.3 V) closest to 1.200 V, and VREF per code."""
-    c = Corner("tt")
-    u = _Unit("trim", c, lambda a: code_deck(p.name, include, c, VDD_NOM, nodeset, a), run_dir / "tt", "code",
-              _parse_codes("tt code sweep", nodeset))
+    u = _typical_code_unit(p, include, run_dir, nodeset)
     _run_units([u], p.name, workers)
     return trim_figures(u.payload)["best"], u.payload
+
+
+def _typical_code_unit(p: BandgapParams, include: Path, run_dir: Path, nodeset: bool) -> _Unit:
+    c = Corner("tt")
+    return _Unit("trim", c, lambda a: code_deck(p.name, include, c, VDD_NOM, nodeset, a), run_dir / "tt", "code",
+                 _parse_codes("tt code sweep", nodeset))
 
 
 def run_bandgap_benches(p: BandgapParams, netlist_path: Path | None, view: str, corners: list[str] | None,
@@ -472,7 +477,8 @@ def run_bandgap_benches(p: BandgapParams, netlist_path: Path | None, view: str, 
     (None: QUICK_CORNERS or FULL_CORNERS). quick: 8 Monte Carlo runs instead of 40 (VREF after trim)
     and the TC of the first 4 of them at their trimmed codes instead of all 40 (the tc row's corner mc). benches: subset of
     ("iq_tc", "trim", "psrr", "startup", "mc"); None = all. The typical trim code (tt, 27 C, 3.3 V,
-    closest to 1.200 V) is found first; TC, Iq, PSRR and start-up run at that code at every corner.
+    closest to 1.200 V) is found first, beside the VREF Monte Carlo; TC, Iq, PSRR and start-up then run at
+    that code at every corner, beside the Monte Carlo TC decks.
     """
     allb = ("iq_tc", "trim", "psrr", "startup", "mc")
     benches = tuple(benches or allb)
@@ -490,7 +496,24 @@ def run_bandgap_benches(p: BandgapParams, netlist_path: Path | None, view: str, 
     cs = [Corner(k) for k in (corners or (QUICK_CORNERS if quick else FULL_CORNERS))]
     vlo, vhi = supply_range()
     vdds = (vlo, vhi)
-    code, tt_codes = find_typical_code(p, include, run_dir, nodeset, workers)
+    # Phase 1: the typical code (tt code sweep) beside the VREF Monte Carlo, which needs no code.
+    n_mc = MC_RUNS_QUICK if quick else MC_RUNS_FULL
+    mc_units = []
+    if "mc" in benches:
+        # seeds split into a few decks so they run in parallel; a deck with a failed seed is re-run.
+        seeds = list(range(1, n_mc + 1))
+        chunk = max(1, math.ceil(n_mc / MC_DECKS))
+        for k in range(0, n_mc, chunk):
+            ss = seeds[k:k + chunk]
+            mc_units.append(_Unit("mc", None, lambda a, ss=ss: mc_deck(p.name, include, ss, VDD_NOM, a),
+                                  run_dir / "mc", f"mc_{ss[0]}_{ss[-1]}", _parse_mc(ss)))
+    tt_unit = _typical_code_unit(p, include, run_dir, nodeset)
+    _run_units([tt_unit] + mc_units, p.name, workers)
+    tt_codes = tt_unit.payload
+    code = trim_figures(tt_codes)["best"]
+    rows = {}
+    for u in mc_units:
+        rows.update(u.payload)
     out: list[Measurement] = []
 
     def add(row: str, corner: str, value: float, note: str) -> None:
@@ -519,18 +542,14 @@ def run_bandgap_benches(p: BandgapParams, netlist_path: Path | None, view: str, 
                                    lambda a, c=c, cases=cases: startup_deck(p.name, include, c, code, cases, nodeset, a),
                                    d, f"startup_{tr * 1e6:g}us", _parse_startup(f"{c.key} start-up", cases, vlo, nodeset)))
                 units[-1].cases = cases
-    n_mc = MC_RUNS_QUICK if quick else MC_RUNS_FULL
-    mc_units = []
-    if "mc" in benches:
-        # seeds split into a few decks so they run in parallel; a deck with a failed seed is re-run.
-        seeds = list(range(1, n_mc + 1))
-        chunk = max(1, math.ceil(n_mc / MC_DECKS))
-        for k in range(0, n_mc, chunk):
-            ss = seeds[k:k + chunk]
-            mc_units.append(_Unit("mc", None, lambda a, ss=ss: mc_deck(p.name, include, ss, VDD_NOM, a),
-                                  run_dir / "mc", f"mc_{ss[0]}_{ss[-1]}", _parse_mc(ss)))
-        units += mc_units
-    _run_units(units, p.name, workers)
+    # Phase 2: the corner decks at the typical code beside the Monte Carlo TC decks (each run at its own
+    # trimmed code), so neither waits for the other.
+    tc_seeds = sorted(rows)[:MC_TC_RUNS_QUICK] if quick else sorted(rows)
+    trimmed = {seed: trim_figures(rows[seed])["best"] for seed in tc_seeds}
+    with ThreadPoolExecutor(max_workers=1) as pool:
+        mc_tc_job = pool.submit(run_mc_tc, p.name, include, trimmed, run_dir / "mc_tc", MC_DECKS) if trimmed else None
+        _run_units(units, p.name, workers)
+        mc_tc = mc_tc_job.result() if mc_tc_job else {}
 
     if "trim" in benches and any(c.key == "tt" for c in cs):
         _add_trim(add, Corner("tt"), tt_codes, code)
@@ -558,15 +577,8 @@ def run_bandgap_benches(p: BandgapParams, netlist_path: Path | None, view: str, 
                 add("startup", c.label(vdd, T_NOM, f"ramp{tr * 1e6:g}us"), ts,
                     f"0 -> {vdd:g} V in {tr * 1e6:g} us from all nodes at 0 V; time from VDD = {vlo:g} V to VREF "
                     f"within 1 % of {final:.4f} V; Iq at the end {iq_end * 1e6:.2f} uA (no zero-current state){st}")
-    rows = {}
-    for u in mc_units:
-        rows.update(u.payload)
-    mc_tc = {}
     if mc_units:
         _add_mc(add, rows, code, n_mc)
-        tc_seeds = sorted(rows)[:MC_TC_RUNS_QUICK] if quick else sorted(rows)
-        trimmed = {seed: trim_figures(rows[seed])["best"] for seed in tc_seeds}
-        mc_tc = run_mc_tc(p.name, include, trimmed, run_dir / "mc_tc", workers)
         _add_mc_tc(add, mc_tc, trimmed)
     sweeps = {"tt": tt_codes} if "trim" in benches else {}
     sweeps.update({u.corner.key: u.payload for u in units if u.kind == "trim"})

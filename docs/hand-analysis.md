@@ -690,10 +690,13 @@ the worst box TC of the fixed-seed Monte Carlo runs (lib `mc`, mismatch on, the 
 Monte Carlo), each run swept −40…125 °C at its own trimmed code (the deck re-sets the trim inputs per
 seed after its mismatch is drawn). The datasheet section "Bandgap TC over the Monte Carlo runs" lists
 mean, σ, worst run and the runs above 30 ppm/°C. CI runs seeds 1..4 (two decks of two seeds; the
-first four of the VREF Monte Carlo's eight) and, to pay for them, the 1 ms start-up ramp at tt only
-(it gives 0 us at every corner of the full form): the block's CI sign-off took 10.1 min wall and 13.3 min
-of CPU here, against 15.4 and 19.9 with eight TC seeds and every ramp (same shared machine, load about
-35 on 8 cores; the figures of an idle 2-core CI machine were not measured).
+first four of the VREF Monte Carlo's eight) beside the corner decks (the VREF Monte Carlo runs beside the
+typical-code sweep, so no phase waits), and the 1 ms start-up ramp at tt only (it gives 0 us at every
+corner of the full form). Measured side by side on this shared machine (`signoff --block bandgap
+--quick`, the commit before this revision and this one started together): 7.1 min wall for both; CPU
+10.9 min before, 13.7 min now (the TC decks and the larger netlist: 36 mirror devices, Q2 as 24, six
+MIM units). On a 2-core CI machine, where the CPU sets the time, expect about 1.4 min more; not measured
+there. Fewer CI TC seeds (2) would take back about half of it.
 
 *Where the spread comes from [sim, 40 seeds, schematic, code 16; `mult=1e6` on an instance switches
 its mismatch off; a straight line fitted to each run gives its tilt (ppm/°C), the rest is its bow].*
