@@ -15,7 +15,7 @@ from blockade.layout.primitives import GRID_NM
 from blockade.pdk import layers as L
 
 P = CalibrationParams()
-AREA_LIMIT_UM2 = 6000.0      # measured 5500 um2; the brief aims at 3000 um2 for this cell (not met, see the hand analysis)
+AREA_LIMIT_UM2 = 5000.0      # measured 4972 um2; the tile asks 3000 um2 of this cell (not met, see the hand analysis)
 
 
 @pytest.fixture(scope="module")
@@ -46,6 +46,8 @@ def test_pins_are_the_subckt_ports_on_met3_along_the_top_edge(lay):
 
 
 def test_thin_devices_outside_hvi_and_vss1_on_its_own_substrate(lay):
+    """Thick-oxide devices under hvi, thin ones outside it; every device on VSS1 (its body or ring)
+    inside the substrate cut, every one on VSS2 outside it (VDD1's N-wells may sit in either)."""
     hvi = _boxes(lay, L.HVI)
     cuts = _boxes(lay, L.SUBCUT)
     inside = lambda d, boxes: any(h[0] <= d[0] and d[2] <= h[2] and h[1] <= d[1] and d[3] <= h[3] for h in boxes)
@@ -55,8 +57,10 @@ def test_thin_devices_outside_hvi_and_vss1_on_its_own_substrate(lay):
             continue
         box = (dev.outer.x0 / 1000, dev.outer.y0 / 1000, dev.outer.x1 / 1000, dev.outer.y1 / 1000)
         assert inside(box, hvi) != (dev.name in thin), dev.name
-        on_vss1 = dev.nets["b"] in ("VSS1", "VDD1")
-        assert inside(box, cuts) == on_vss1, dev.name
+        if dev.nets["b"] in ("VSS1", "VSS2"):
+            assert inside(box, cuts) == (dev.nets["b"] == "VSS1"), dev.name
+        if dev.nets["b"] == "VDD2":
+            assert not inside(box, cuts), dev.name
 
 
 def test_mim_capacitors_and_area(lay):

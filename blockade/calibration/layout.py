@@ -117,64 +117,160 @@ def mos_device(name: str, model: str, t: dict[str, str], w: float, l: float, nf:
     return device.small_mos(name, kind, w, l, nf, t, thick=model in (pdk.NFET_5V, pdk.PFET_5V))
 
 
+Row = str | tuple[str, str]     # one device, or two side by side (the right one's stubs cross the left one)
+
+
 @dataclass(frozen=True)
 class ColumnPlan:
-    """Instance names of one column, bottom to top: a thick-oxide group, then a thin-oxide group
-    (ZONE_GAP between them), then the MIM capacitors laid over the column. low_voltage: under the
-    substrate cut (VSS1)."""
+    """Rows of one column, bottom to top: a thick-oxide group, then a thin-oxide group (ZONE_GAP
+    between them), then the MIM capacitors laid over the column. A row is one instance name or two
+    side by side. low_voltage: under the substrate cut (the VSS1 devices)."""
 
-    thick: tuple[str, ...]
-    thin: tuple[str, ...] = ()
+    thick: tuple[Row, ...]
+    thin: tuple[Row, ...] = ()
     caps: tuple[str, ...] = ()
     low_voltage: bool = False
 
+    def names(self, group: tuple[Row, ...]) -> list[str]:
+        return [n for row in group for n in ((row,) if isinstance(row, str) else row)]
+
 
 def plan(p: CalibrationParams) -> list[ColumnPlan]:
-    """Columns left to right: the phase logic and down-shifter, the capacitor switches (both 1.8 V),
-    bias and the first two gain stages, the third stage and the decision OTA, the resistors. The
-    order inside a column is the best of 300 shuffles for the fewest track lanes (a port's track
-    rises to the top, every other track spans only its own terminals), then the two halves of each
-    differential pair (switches, input devices, capacitors) put side by side, so that the wiring of
-    each floating node matches its partner's."""
+    """Columns left to right, in the signal's order backwards, so that each stage's outputs reach the
+    next one in the neighbouring column: the 1.8 V phase logic, down-shifter and the input
+    capacitors' switches; the decision OTA, its reset, the common source and the 3.3 V inverter;
+    bias, tails and the third stage with its auto-zero switches and C3A/C3B over them; the first two
+    stages with their switches and C2A/C2B; the resistors with CA/CB over them. The OTA's output N2
+    and the common source's O1 (full-swing, high-gain nodes) stay two columns away from the first
+    stages' floating nodes. The two halves of each differential pair (switches, input devices,
+    capacitors) sit one above the other, so that the wiring of each floating node matches its
+    partner's; devices that carry no floating node go two to a row."""
     res = tuple(r[0] for r in res_instances(p))
     return [
-        ColumnPlan(("MP8", "MN8"), ("MN9", "MPSAB", "MPSB", "MP9", "MNAZ", "MNSB", "MNSAP", "MPAZ", "MPSAP", "MPSAA",
-                                    "MNSAA", "MNSAB"), low_voltage=True),
-        ColumnPlan((), ("MSAE", "MSAR", "MZ1A", "MZ1B", "MZ2A", "MZ2B", "MZ3A", "MZ3B", "MSBR", "MSBE"),
+        ColumnPlan(("MP8", "MN8"), (("MN9", "MP9"), ("MNAZ", "MPAZ"), ("MNSB", "MPSB"), ("MNSAA", "MNSAB"),
+                                    ("MPSAA", "MPSAB"), ("MNSAP", "MPSAP")),
                    low_voltage=True),
-        ColumnPlan(("MPT1", "MPT2", "MPB", "MP1A", "MP1B", "MP2A", "MP2B", "MN7", "MP7")),
-        ColumnPlan(("MP3A", "MP3B", "MP4A", "MPT3", "MPT4", "MP5", "MP4B", "MN4A", "MN5", "MN4B"),
-                   caps=("C2A", "C2B", "C3A", "C3B")),
+        ColumnPlan((("MN7", "MP7"), ("MN5", "MNR"), ("MN4A", "MN4B"), ("MP4A", "MP4B"), ("MPT4", "MP5")),
+                   (("MSAE", "MSAR"), ("MSBR", "MSBE"))),
+        ColumnPlan(("MPB", "MPT1", "MPT2", "MPT3", "MP3A", "MP3B"), ("MZ3A", "MZ3B"), caps=("C3A", "C3B")),
+        ColumnPlan(("MP1A", "MP1B", "MP2A", "MP2B"), ("MZ1A", "MZ1B", "MZ2A", "MZ2B"), caps=("C2A", "C2B")),
         ColumnPlan(res, caps=("CA", "CB")),
     ]
 
 
-def _stack(devs: list[Device], y0: int) -> list[Device]:
-    """devs bottom to top, left edges of their keep-outs at x = 0, the first at y0. Two PMOS on the
-    same body share their N-well (their keep-outs touch; the rings stay 2 x NWELL_ENC_MV apart)."""
-    out, y, prev = [], y0, None
-    for d in devs:
-        if prev is not None:
-            same_well = prev.kind == d.kind == "p" and prev.nets["b"] == d.nets["b"]
-            y += 0 if same_well else device.gap(prev.kind, d.kind)
-        out.append(d.moved(-d.keepout.x0, y - d.keepout.y0))
-        y, prev = out[-1].keepout.y1, d
+def _side_gap(a: Device, b: Device) -> int:
+    """Keep-out gap between two neighbours; two PMOS on the same body share their N-well."""
+    return 0 if a.kind == b.kind == "p" and a.nets["b"] == b.nets["b"] else device.gap(a.kind, b.kind)
+
+
+def _clear_of(d: Device, busy: list[tuple[int, int]]) -> bool:
+    s = nm(R.M2_SPACE)
+    return all(b.y1 + s <= lo or b.y0 - s >= hi for _, b in landings(d) for lo, hi in busy)
+
+
+def _stack(rows: list[list[Device]], y0: int, thick: bool) -> list[Device]:
+    """Rows bottom to top, left edges of their keep-outs at x = 0, the first at y0. A row of two
+    makes two stacks side by side: the right one's stubs run left over the left one, so no terminal
+    of one stack shares a height with one of the other (each device rises until it is clear); a
+    single device spans both stacks. Two PMOS on the same body share their N-well (their keep-outs
+    touch; the rings stay 2 x NWELL_ENC_MV apart)."""
+    right_x = max((r[0].keepout.w + _side_gap(r[0], r[1]) for r in rows if len(r) == 2), default=0)
+    out: list[Device] = []
+    tops: list[Device | None] = [None, None]        # last device of the left and the right stack
+
+    def floor(d: Device, below: list[Device | None]) -> int:
+        return max([y0] + [q.keepout.y1 + _side_gap(q, d) for q in below if q is not None])
+
+    for row in rows:
+        if len(row) == 1:
+            d = row[0]
+            m = d.moved(-d.keepout.x0, floor(d, tops) - d.keepout.y0)
+            out.append(m)
+            tops = [m, m]
+            continue
+        for side, d in enumerate(row):
+            dy = floor(d, [tops[side]])
+            other = [(b.y0, b.y1) for q in out for _, b in landings(q)]
+            while True:
+                m = d.moved(side * right_x - d.keepout.x0, dy - d.keepout.y0)
+                if _clear_of(m, other):
+                    break
+                dy += GRID_NM
+            out.append(m)
+            tops[side] = m
+    _merge_wells(out, thick)
     return out
+
+
+def _merge_wells(devs: list[Device], thick: bool) -> None:
+    """Two PMOS on the same body that came closer than the N-well spacing (a device of one stack
+    rose to clear the other's terminals) get their wells joined by a bridge: across the gap, as wide
+    as both wells together where one sits above the other, as tall as their common part side by side."""
+    wells = [(d, d.shapes.bbox(L.NWELL)) for d in devs if d.kind == "p"]
+    for k, (a, wa) in enumerate(wells):
+        for b, wb in wells[k + 1:]:
+            if a.nets["b"] != b.nets["b"]:
+                continue
+            space = nm(R.NWELL_MV_SPACE) if thick else nm(R.NWELL_SPACE)
+            gx = max(wa.x0, wb.x0) - min(wa.x1, wb.x1)       # > 0: apart in x
+            gy = max(wa.y0, wb.y0) - min(wa.y1, wb.y1)
+            if gx >= space or gy >= space or (gx <= 0 and gy <= 0):
+                continue
+            if gx > 0 and gy > 0:
+                raise LayoutError(f"N-wells of {a.name} and {b.name} {um(gx)} / {um(gy)} um apart diagonally")
+            lo, hi = (wa, wb) if (wa.y1 <= wb.y0 if gy > 0 else wa.x1 <= wb.x0) else (wb, wa)
+            if gy > 0:
+                bridge = Box(min(wa.x0, wb.x0), lo.y1, max(wa.x1, wb.x1), hi.y0)
+            else:
+                bridge = Box(lo.x1, max(wa.y0, wb.y0), hi.x0, min(wa.y1, wb.y1))
+            a.shapes.add(L.NWELL, bridge)
+
+
 
 
 def _resistor_row(p: CalibrationParams, names: tuple[str, ...]) -> list[Device]:
     """The resistor segments side by side at the poly spacing, under one urpm, psdm and npc, each
-    raised a stub pitch above its left neighbour so that no two heads (terminals) share a height."""
+    raised a stub pitch above its left neighbour so that no two heads (terminals) share a height.
+    Heads that need no track are joined in met1 where they are: a string's inner node (the segments
+    alternate in direction, so that it joins two neighbouring heads at one end) and the heads of a
+    net that several neighbours end on at their tops (the loads' VSS2), which then lands once."""
     segs = {r[0]: r for r in res_instances(p)}
+    count: dict[str, int] = {}
+    for _, a, b, _, _ in segs.values():
+        count[a], count[b] = count.get(a, 0) + 1, count.get(b, 0) + 1
+    elsewhere = {n for line in comparator_subckt(p).lines if not line.split()[0].startswith("XR")
+                 for n in line.split()[1:5]}
     out, x = [], 0
     step = PAD + nm(R.M2_SPACE)
+    prev: tuple[str, str] | None = None            # (bottom, top) nets of the left neighbour
     for k, name in enumerate(names):
         _, a, b, width, length = segs[name]
+        # a net shared with the left neighbour goes to the same end as there; else a supply to the top
+        shared = prev is not None and bool({a, b} & set(prev) - set(SUPPLIES))
+        if (shared and (a == prev[1] or b == prev[0])) or (not shared and a in SUPPLIES):
+            a, b = b, a
         d = device.vertical_resistor(name, width, length, (a, b))
         poly = d.shapes.bbox(L.POLY)
         d = d.moved(x - poly.x0, k * step - d.keepout.y0)
         out.append(d)
+        prev = (a, b)
         x += poly.w + nm(R.XHRPO_SPACE)
+    # joins: neighbours' heads at the same end on one net that no device outside the row has, or
+    # that is a supply (VSS2 lands once)
+    for end in ("a", "b"):
+        k = 0
+        while k < len(out):
+            net = out[k].nets[end]
+            j = k
+            while j + 1 < len(out) and out[j + 1].nets[end] == net:
+                j += 1
+            local = net not in elsewhere and count[net] == j - k + 1
+            if j > k and (local or net in SUPPLIES):
+                heads = [out[i].terminals[end] for i in range(k, j + 1)]
+                out[k].shapes.add(L.MET1, bbox(heads), net)
+                for i in range(k + 1 if not local else k, j + 1):
+                    del out[i].terminals[end]
+            k = j + 1
     # one urpm, psdm and npc over the row: neighbours' implants merge instead of nearly touching
     for layer in (L.URPM, L.PSDM, L.NPC):
         out[0].shapes.add(layer, bbox(b for d in out for b in d.shapes.on(layer)))
@@ -264,19 +360,20 @@ def _column_devices(p: CalibrationParams, cp: ColumnPlan) -> tuple[list[Device],
     y = MARGIN + max(nm(R.HVI_ENC), SUBCUT_ENC)
     devs: list[Device] = []
     hvi: list[Box] = []
+    rows = lambda group: [[mos_device(*mos[n]) for n in ((r,) if isinstance(r, str) else r)] for r in group]
     if cp.thick:
-        if all(n in res for n in cp.thick):
+        if all(n in res for n in cp.names(cp.thick)):
             group = _resistor_row(p, cp.thick)
             group = [d.moved(0, y) for d in group]
         else:
-            group = _stack([mos_device(*mos[n]) for n in cp.thick], y)
+            group = _stack(rows(cp.thick), y, thick=True)
         devs += group
         region = bbox(d.keepout for d in group).grow(nm(R.HVI_ENC))
         if not all(d.kind == "r" for d in group):
             hvi.append(region)
         y = region.y1 + ZONE_GAP
     if cp.thin:
-        devs += _stack([mos_device(*mos[n]) for n in cp.thin], y)
+        devs += _stack(rows(cp.thin), y, thick=False)
     return devs, hvi
 
 
@@ -404,7 +501,17 @@ def build_comparator(p: CalibrationParams) -> ComparatorLayout:
         y = MARGIN
         for name in cp.caps:
             t, b, w, l = caps[name]
-            cap = mim_overlay(name, t, b, w, l, y, x_right, busy)
+            cap = None
+            for _ in range(200):        # up in 0.1 um steps until both landings find free heights
+                trial = list(busy)
+                try:
+                    cap = mim_overlay(name, t, b, w, l, y, x_right, trial)
+                    break
+                except LayoutError:
+                    y += nm(0.1)
+            if cap is None:
+                raise LayoutError(f"{name}: no free landing heights beside the devices of its column")
+            busy[:] = trial
             devs.append(cap)
             y = cap.outer.y1 + CAP_GAP
         fields.append(Field(devs))
@@ -507,16 +614,23 @@ def build_comparator(p: CalibrationParams) -> ComparatorLayout:
 
 def _route_field(sh: Shapes, f: Field) -> None:
     """The field's tracks; from every landing a met2 stub left to its net's track (via1 at the
-    landing, via2 at the track)."""
+    landing, via2 at the track). A floating node's stub runs on to its pair's farther track, so that
+    both halves' stubs are equally long beside their devices' other stubs (measured: the 0.63 um
+    more of one half's stub along its switch's gate stub was 0.05-0.08 fF more from AZN, a 0.25 mV
+    offset on the first stage's inputs)."""
     for net, lane, y0, y1 in f.tracks:
         sh.add(L.MET3, Box(f.lane_x(lane), y0, f.lane_x(lane) + TRACK_W, y1), net)
+    partner = {a: b for pr in FLOATING_PAIRS for a, b in (pr, pr[::-1])}
     stubs = []
     for d in f.devices:
         for net, land in landings(d):
             t = f.track(net, land.cy)
             vx, vy = t.x0 + (TRACK_W - VIA2) // 2, land.cy - VIA2 // 2
             via = sh.add(L.VIA2, Box(vx, vy, vx + VIA2, vy + VIA2), net)
-            stub = sh.add(L.MET2, Box(via.x0 - nm(R.VIA2_ENC), land.y0, land.x1, land.y1), net)
+            x0 = via.x0 - nm(R.VIA2_ENC)
+            if net in partner and any(n == partner[net] for n, *_ in f.tracks):
+                x0 = min(x0, f.track(partner[net], land.cy).x0 + (TRACK_W - VIA2) // 2 - nm(R.VIA2_ENC))
+            stub = sh.add(L.MET2, Box(x0, land.y0, land.x1, land.y1), net)
             via1_array(sh, land, net)
             stubs.append((net, stub))
     stubs.sort(key=lambda s: s[1].y0)

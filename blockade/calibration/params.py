@@ -22,8 +22,8 @@ class CalibrationParams:
     name: str = param("cal_comparator", doc="cell name of the comparator + down-shifter")
     # Bias: a diode PMOS (bias unit) into a res_xhigh_po_0p35 string to VSS2; every tail and the
     # loads scale with it, so the stages' output level I * R tracks the bias resistor.
-    bias_r_l: float = param(40.0, lo=2.0, hi=100.0, grid=GRID, unit="um")
-    bias_r_n: int = param(2, lo=1, hi=40)
+    bias_r_l: float = param(20.0, lo=2.0, hi=100.0, grid=GRID, unit="um")
+    bias_r_n: int = param(4, lo=1, hi=40)
     bias_w: float = param(2.0, lo=0.42, hi=50.0, grid=GRID, unit="um", doc="bias PMOS unit width")
     bias_l: float = param(2.0, lo=0.5, hi=20.0, grid=GRID, unit="um")
     # Each gain stage's tail and loads: 2 bias units into 2 x 28 um of xhigh_po per side (I R = 0.8 V).
@@ -38,15 +38,15 @@ class CalibrationParams:
     # as wide as its devices. Input capacitors: kT/C and the switches' charge set their area (hand
     # analysis 4.2; 40 seeds: 484 um2 with 144 um2 coupling capacitors gave 0.18 mV 3 sigma, 256 um2
     # with 64 um2 0.32-0.34 mV).
-    cin_w: float = param(9.0, lo=2.0, hi=30.0, grid=GRID, unit="um")
-    cin_l: float = param(28.4, lo=2.0, hi=30.0, grid=GRID, unit="um")
+    cin_w: float = param(14.2, lo=2.0, hi=30.0, grid=GRID, unit="um")
+    cin_l: float = param(18.0, lo=2.0, hi=30.0, grid=GRID, unit="um")
     # Coupling capacitors between the stages.
     cc_w: float = param(6.8, lo=2.0, hi=30.0, grid=GRID, unit="um")
     cc_l: float = param(9.4, lo=2.0, hi=30.0, grid=GRID, unit="um")
     # Gain stages (three alike but for the last pair's size): PMOS pair, xhigh_po loads (pre_r_n segments of pre_r_l um) to VSS2.
     pre_w: float = param(10.0, lo=0.42, hi=50.0, grid=GRID, unit="um")
     pre_l: float = param(0.5, lo=0.5, hi=10.0, grid=GRID, unit="um")
-    pre_nf: int = param(2, lo=1, hi=16)
+    pre_nf: int = param(4, lo=1, hi=16)
     pre_r_l: float = param(28.0, lo=2.0, hi=100.0, grid=GRID, unit="um")
     pre_r_n: int = param(1, lo=1, hi=20)
     # The third stage's pair: its offset is not stored (it feeds the OTA directly), only divided by
@@ -54,13 +54,19 @@ class CalibrationParams:
     # the same 3 sigma within the seeds' spread, 0.34 and 0.32 mV).
     last_w: float = param(10.0, lo=0.42, hi=100.0, grid=GRID, unit="um")
     last_l: float = param(1.0, lo=0.5, hi=10.0, grid=GRID, unit="um")
-    last_nf: int = param(2, lo=1, hi=16)
+    last_nf: int = param(4, lo=1, hi=16)
     # Decision OTA: PMOS pair, NMOS mirror; then an NMOS common source of the mirror's W/L at half the
     # OTA's tail current (PMOS source of ota_m / 2 units): it trips where the OTA is balanced.
     ota_w: float = param(4.0, lo=0.42, hi=50.0, grid=GRID, unit="um")
     ota_l: float = param(1.0, lo=0.5, hi=10.0, grid=GRID, unit="um")
     load_w: float = param(2.0, lo=0.42, hi=50.0, grid=GRID, unit="um")
     load_l: float = param(2.0, lo=0.5, hi=10.0, grid=GRID, unit="um")
+    # OTA reset (thick NMOS, gate on AZ): holds the OTA's output low while the stages auto-zero. Left
+    # free there, a balanced OTA and common source sit at full gain, and 1 fF from their output to a
+    # stage output closed a loop that oscillated through the auto-zero switches (extracted view, ss
+    # -40 C: +-30 mV on the third stage's outputs, a 1 mV offset left at the end of the phase).
+    rst_w: float = param(1.0, lo=0.42, hi=10.0, grid=GRID, unit="um")
+    rst_l: float = param(0.5, lo=0.5, hi=4.0, grid=GRID, unit="um")
     # Switches (pfet_01v8, body VDD1): they pass 1.1-1.3 V with the gate at VSS1.
     sw_w: float = param(0.42, lo=0.42, hi=5.0, grid=GRID, unit="um")
     sw_l: float = param(0.15, lo=0.15, hi=2.0, grid=GRID, unit="um")
