@@ -477,15 +477,19 @@ def _pack_lanes(f: Field, spans: dict[str, list[tuple[int, int]]], top: int) -> 
     if not pairs or shield is None:
         f.tracks = _first_fit(items, 0)
     else:
-        f.tracks = _first_fit([it for it in items if not any(it[2] in pr for pr in pairs)], 0)
+        # the fences carry the quiet net's own terminals too (the one next to the devices first: the
+        # shortest stubs)
+        f.tracks = _first_fit([it for it in items if it[2] != shield and not any(it[2] in pr for pr in pairs)], 0)
         lane = 1 + max((t[1] for t in f.tracks), default=-1)
+        fences = []
         for pr in pairs:
-            f.tracks.append((shield, lane, MARGIN, top))
+            fences.append((shield, lane, MARGIN, top))
             ivs = [(lo, hi) for lo, hi, n in items if n in pr]
             lo, hi = min(a for a, _ in ivs), max(b for _, b in ivs)
             f.tracks += [(net, lane + 1 + k, lo, hi) for k, net in enumerate(pr)]
             lane += 3
-        f.tracks.append((shield, lane, MARGIN, top))
+        fences.append((shield, lane, MARGIN, top))
+        f.tracks = fences[::-1] + f.tracks
     f.lanes = 1 + max(t[1] for t in f.tracks)
 
 
