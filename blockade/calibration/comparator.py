@@ -3,11 +3,12 @@
 Ports: VDD2 VSS2 (3.3 V analog domain), INP (VREF), INN (external reference), VDD1 VSS1 (1.8 V
 domain), AZ SELA SELB (1.8 V phases from the controller), OUT (1.8 V logic).
 
-Auto-zero (offset cancellation, hand analysis section 4.2). Input capacitors CA (top plate TA,
+Auto-zero (offset cancellation, hand analysis section 4.1). Input capacitors CA (top plate TA,
 inner plate P) and CB (TB, N) feed a PMOS gain stage; its outputs D1A/D1B reach the second stage
 through coupling capacitors (inner nodes Q/R), the second stage's outputs D2A/D2B the third stage
 through two more (U/V); the third stage drives the decision OTA directly; MNR holds the OTA's output
-low while AZ = 1 (no high-gain loop through the parasitics while the stages auto-zero). While AZ = 1 the switches
+low except while the comparator compares (no high-gain loop through the parasitics while the chain's
+input is zero). While AZ = 1 the switches
 MZ* tie P, N, Q, R, U, V to INN: the first two stages' offsets (times their gain) sit on the
 coupling capacitors after them; the third stage's and the OTA's are divided by the gain before them.
 When AZ falls the inner nodes float; then a top plate that moves carries its step to the stage:
@@ -113,9 +114,11 @@ def comparator_subckt(p: CalibrationParams) -> Subckt:
     sc.mos("MN4B", "N1", "N1", "VSS2", "VSS2", N, p.load_w, p.load_l, 1)
     # Common source (O1 low when INP > INN): trips where N2 = N1, so the OTA's balance point is the
     # decision point whatever its gain.
-    # While AZ = 1 the reset holds N2 low (O1 high): the OTA and the common source leave their
-    # high-gain region, so no coupling from them back into the stages can oscillate during auto-zero.
-    sc.mos("MNR", "N2", "AZ", "VSS2", "VSS2", N, p.rst_w, p.rst_l, 1)
+    # Unless the comparator compares (SAN low: TA on INP, inner nodes floating), the reset holds N2
+    # low (O1 high): the OTA and the common source leave their high-gain region whenever the chain's
+    # input is zero (auto-zero, and HOLD's second half), so no coupling from them back into the
+    # stages or the shared bias can oscillate there.
+    sc.mos("MNR", "N2", "SAN", "VSS2", "VSS2", N, p.rst_w, p.rst_l, 1)
     sc.mos("MN5", "O1", "N2", "VSS2", "VSS2", N, p.load_w, p.load_l, 1)
     sc.mos("MP5", "O1", "PB", "VDD2", "VDD2", P, p.bias_w * p.ota_m // 2, p.bias_l, p.ota_m // 2)
     # 3.3 V inverter (O2 high when INP > INN), down-shifter, 1.8 V output inverter.

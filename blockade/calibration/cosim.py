@@ -264,6 +264,9 @@ def cosim_deck(p: CalibrationParams, analog: AnalogSide, so: Path, comparator: P
         f".model dac18 dac_bridge(out_low=0 out_high={fmt(vdd1)} t_rise={fmt(tr)} t_fall={fmt(tr)})",
         "",
         ".control",
+        # KLU: the same time points and results, 17 % less CPU than the default sparse solver
+        # (measured: tt, start code 17, 1535 equations: 92 s against 110 s)
+        "option klu",
         f"option temp={fmt(temp)}",
     ]
     if seed is not None:

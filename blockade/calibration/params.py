@@ -17,7 +17,7 @@ class CalibrationParams:
     resistor-loaded PMOS gain stages and a PMOS-input decision OTA, each behind coupling capacitors
     whose inner nodes the auto-zero switches tie to INN; then a 3.3 V inverter, the down-shifter (a
     thick-oxide inverter on the 1.8 V rails) and a 1.8 V inverter. OUT (1.8 V) is high when the
-    compared input is above INN. Hand analysis section 4.2 derives the sizes."""
+    compared input is above INN. Hand analysis section 4.1 derives the sizes."""
 
     name: str = param("cal_comparator", doc="cell name of the comparator + down-shifter")
     # Bias: a diode PMOS (bias unit) into a res_xhigh_po_0p35 string to VSS2; every tail and the
@@ -26,11 +26,12 @@ class CalibrationParams:
     bias_r_n: int = param(4, lo=1, hi=40)
     bias_w: float = param(2.0, lo=0.42, hi=50.0, grid=GRID, unit="um", doc="bias PMOS unit width")
     bias_l: float = param(2.0, lo=0.5, hi=20.0, grid=GRID, unit="um")
-    # Each gain stage's tail and loads: 2 bias units into 2 x 28 um of xhigh_po per side (I R = 0.8 V).
-    # The stages' output time constant (load R times the extracted capacitance there) must stay well
-    # under the half-clock phases: 1 unit into 56 um left a 1.2 mV systematic offset on the extracted
-    # view (static threshold, tt), 2 units into 28 um 0.29 mV, 4 units into 14 um -0.29 mV (schematic
-    # 12 uV each); mismatch 3 sigma 0.32 mV (1 unit) and 0.38 mV (2 units), 40 seeds.
+    # Each gain stage's tail and loads: 2 bias units (2.9 uA each at tt) into 28 um of xhigh_po per
+    # side (230 kOhm, I R = 0.67 V): the stages' outputs settle in R x C = 230 kOhm x (35 fF wiring +
+    # the 128 fF coupling capacitor), under 40 ns, against 10 us phases.
+    # Raising the current k-fold with R / k (4 units into 14 um, 8 into 7 um) did not move the
+    # extracted offset at ss -40 C (-0.86, -1.05 mV): that was an oscillation, not slow settling
+    # (see rst_w). Comparator current (AZ high): 29 uA at tt, 23 uA at ss -40 C, 36 uA at ff 125 C.
     tail_m: int = param(2, lo=1, hi=8, doc="tail of each gain stage = tail_m bias units")
     ota_m: int = param(2, lo=2, hi=16, doc="tail of the OTA = ota_m bias units (even: the second stage's source "
                        "is half of it)")
@@ -43,7 +44,8 @@ class CalibrationParams:
     # Coupling capacitors between the stages.
     cc_w: float = param(6.8, lo=2.0, hi=30.0, grid=GRID, unit="um")
     cc_l: float = param(9.4, lo=2.0, hi=30.0, grid=GRID, unit="um")
-    # Gain stages (three alike but for the last pair's size): PMOS pair, xhigh_po loads (pre_r_n segments of pre_r_l um) to VSS2.
+    # Gain stages (three alike but for the last pair's size; 4 fingers: 5.5 um tall instead of 8 with 2,
+    # the mismatch 3 sigma 0.54 mV instead of 0.46, 40 seeds): PMOS pair, xhigh_po loads (pre_r_n segments of pre_r_l um) to VSS2.
     pre_w: float = param(10.0, lo=0.42, hi=50.0, grid=GRID, unit="um")
     pre_l: float = param(0.5, lo=0.5, hi=10.0, grid=GRID, unit="um")
     pre_nf: int = param(4, lo=1, hi=16)
@@ -61,10 +63,12 @@ class CalibrationParams:
     ota_l: float = param(1.0, lo=0.5, hi=10.0, grid=GRID, unit="um")
     load_w: float = param(2.0, lo=0.42, hi=50.0, grid=GRID, unit="um")
     load_l: float = param(2.0, lo=0.5, hi=10.0, grid=GRID, unit="um")
-    # OTA reset (thick NMOS, gate on AZ): holds the OTA's output low while the stages auto-zero. Left
-    # free there, a balanced OTA and common source sit at full gain, and 1 fF from their output to a
-    # stage output closed a loop that oscillated through the auto-zero switches (extracted view, ss
-    # -40 C: +-30 mV on the third stage's outputs, a 1 mV offset left at the end of the phase).
+    # OTA reset (thick NMOS, gate on SAN): holds the OTA's output low unless the comparator compares.
+    # Left free while the chain's input is zero, a balanced OTA and common source sit at full gain:
+    # 1 fF from their output to a stage output closed a loop that oscillated through the auto-zero
+    # switches (extracted view, ss -40 C: +-30 mV on the third stage's outputs, a 1 mV offset left at
+    # the end of the phase); gated by AZ alone, the loop through the shared bias PB (2.7 fF from O1)
+    # still oscillated at 11 MHz in HOLD's second half (extracted closed loop, tt).
     rst_w: float = param(1.0, lo=0.42, hi=10.0, grid=GRID, unit="um")
     rst_l: float = param(0.5, lo=0.5, hi=4.0, grid=GRID, unit="um")
     # Switches (pfet_01v8, body VDD1): they pass 1.1-1.3 V with the gate at VSS1.
