@@ -816,57 +816,92 @@ the comparator sees only the move of its top plates: V(P) − V(N) ∝ ΔTA − 
   bracket (start 31, reference 0.3 of a step above code 16: code 17).
 - Order of the switches: CA's switches are gated by a NAND of SELA and AZN, so CA leaves INN only
   after the inner nodes float (bottom-plate sampling), however the phase edges skew.
+- OTA reset (MNR, a thick NMOS from N2 to VSS2, gate SAN): the OTA's output is held low, and the
+  common source's O1 high, unless the comparator compares (SAN low: CA on INP, inner nodes
+  floating). While the chain's input is zero (auto-zero, HOLD's second half) a balanced OTA and
+  common source sit at full gain, and the extracted layout oscillated there (see Extracted view).
 - Residual offset (what auto-zero leaves): the mismatch of the switches' charge injection and of the
   capacitors, and stage 3 + OTA offsets divided by the gain before them. Monte Carlo (tt_mm, 40 fixed
   seeds, trip point = mean of a rising and a falling ramp through INN): input capacitors 484 um² with
   coupling capacitors 144 um²: 0.18 mV 3σ; 256/64 um²: 0.32-0.34 mV, whatever the pairs (20 or 10 um
   wide first stages, 40/2 or 10/1 um third stage): the injection, not the pairs, sets it. The
-  defaults are 255.6/63.9 um² (9 × 28.4 and 6.8 × 9.4 um, shaped to the columns they lie over).
-- kT/C (not in the Monte Carlo): C ≈ 0.55 pF on each input node (MIM about 2 fF/um² plus the
-  gate and wiring), sqrt(kT/C) = 87 uV per node, 123 uV rms differential, 0.37 mV at 3σ; with the
-  mismatch part sqrt(0.37² + 0.32²) = 0.49 mV.
+  defaults are 255.6/63.9 um² (14.2 × 18.0 and 6.8 × 9.4 um, shaped to the columns they lie over;
+  9 × 28.4 um gave the same 3σ to the uV, 40 seeds). Final circuit: **0.542 mV 3σ**, mean +16 uV;
+  the gain stages' pairs in 4 fingers (5.5 um tall instead of 8, for the area) cost that against
+  0.457 mV with 2 fingers (same seeds; the earlier 0.38 mV had other draws: the seeds draw per
+  device, and the circuit has more devices now).
+- kT/C (not in the Monte Carlo): C ≈ 0.57 pF on each input node (MIM about 2 fF/um² plus the
+  gate and wiring), sqrt(kT/C) = 85 uV per node, 120 uV rms differential, 0.36 mV at 3σ; with the
+  mismatch part sqrt(0.36² + 0.54²) = 0.65 mV.
 
 **Midpoint accuracy [sim, `benches.run_midpoint`, schematic].** The HOLD/MID sequence as the
 controller drives it, a 5.1 mV bracket either way round, the trip point the mean of a rising and a
-falling ramp of VREF(Y): the decision flips where (VREF(X) + VREF(Y))/2 crosses INN within 1 uV at
-tt, ff 125 °C and ss −40 °C (the capacitors are linear; what is left is the comparator's own offset,
-the same for every decision). With capacitor B left on INN in HOLD (planted fault) MID compares
-VREF(Y) alone and the threshold moves by a quarter step; the CI test catches it.
+falling ramp of VREF(Y): the decision flips where (VREF(X) + VREF(Y))/2 crosses INN within 0.3 uV at tt, ff 125 °C and ss −40 °C
+(the capacitors are linear; what is left is the comparator's own offset, the same for every
+decision). With capacitor B left on INN in HOLD (planted fault) MID compares VREF(Y) alone and the
+threshold moves by a quarter step; the CI test catches it.
 
-**Extracted view [sim, static threshold at tt].** After auto-zero the stages' inputs float, so the
-layout must give each half of a pair the same capacitance to everything that moves: the first
-layout (tracks packed without regard to them) put 0.9 mV of systematic offset on the extracted
-comparator (schematic: 12 uV), with 1-5 fF more on one side than the other (the auto-zero clock
-AZN, the OTA output N2 beside Q). The router now fences each floating pair (P/N, Q/R, U/V) on both
-sides with a quiet ground track, gives both halves tracks over the same heights, keeps their met2
-0.5 um further from other met2, and puts each pair's switches, devices and capacitors side by side.
-Then the pairs matched within 0.5 fF to the quiet nets, but the offset stayed 1.2 mV with one bias
-unit into 56 um loads: the stages' outputs settle with R_load x C (320 kOhm x about 40 fF extracted,
-13 us) against 10 us half-periods, so what is left of the common-mode transients at the end of a
-phase depends on each side's wiring. With 2 units into 28 um (half the time constant) the offset is
-+0.29 mV, with 4 units into 14 um -0.29 mV; the defaults take 2 units (+15 uA in all). The offset
-moves with the floorplan (the same circuit with CA/CB over the first-stage column: +0.62 mV). Final
-layout (`benches.run_static_offset`, no mismatch): **tt +0.27 mV, ff 125 °C −0.27 mV, ss −40 °C
-+1.05 mV** — slow devices when cold lengthen the settling, and at ss the systematic part alone exceeds
-the 0.9 mV row. Open: a floorplan drawn for symmetry (mirrored halves) or a longer auto-zero phase. Static
-threshold = bisection of the input step the decision flips at; the ramp bench used for the Monte
-Carlo sees hysteresis on the extracted view (rising +0.17 mV, falling -0.77 mV for the 1.2 mV
-layout), so the extracted figures here are static ones.
+**Extracted view [sim, parasitic C; static threshold = bisection of the input step at which a
+decision flips, no mismatch].** After auto-zero the stages' inputs float, so each half of a pair
+must see the same capacitance to everything that moves. The router fences each floating pair (P/N,
+Q/R, U/V) on both sides with a quiet track, gives both halves tracks over the same heights and keeps
+their met2 0.5 um further from other met2 (the first layout, without this: 0.9 mV).
+- The earlier layout's **+1.05 mV at ss −40 °C** (tt +0.27, ff −0.27 mV) was not slow settling but
+  an oscillation during auto-zero: with both inputs tied, the OTA and the common source sit balanced
+  at full gain, and 1.06 fF from O1 to D2B closed a loop through C3B and the auto-zero switch into
+  the third stage (D3A − D3B ±30 mV at ss, ±0.8 mV at tt, from the operating point on); the decision
+  depended on where the oscillation stood when AZ fell. Removing the O1 capacitances from the
+  extracted netlist stopped it (D3 within 1 nV), so did a reset of the OTA's output (then tt −0.20,
+  ff +0.08, ss +0.08 mV on the same layout). The lead of raising the stages' current k-fold with R/k
+  (the gain I R / (n VT) kept, the time constant / k) did not move it: 4 units into 14 um −0.86 mV,
+  8 units into 7 um −1.05 mV at ss. The settling is in fact fast: 230 kOhm × (35 fF of wiring + the
+  128 fF coupling capacitor) < 40 ns against 10 us phases (the bias unit is 2.9 uA at tt, the loads
+  230 kOhm for 28 um).
+- The reset first gated by AZ left one more loop: in the closed loop the extracted comparator
+  oscillated at 11 MHz in HOLD's second half (AZ = 0, SELA = 0, zero input: O1 and O2 rail to rail,
+  all stages' common mode ±65 mV) through the shared bias line PB (2.7 fF from O1, PB ±34 mV) and
+  the tails: 5.5 times the schematic's time points (8661 against 1582, start code 17, tt). Gated by
+  SAN the reset holds whenever the comparator does not compare.
+- New floorplan (signal order, O1 and N2 two columns from the first stages' floating nodes) and the
+  AZN coupling: P's stub to its track ran 0.63 um further along its switch's gate stub (AZN) than
+  N's, 0.08 fF more from AZN, which swings 1.8 V onto 0.57 pF when the inner nodes let go: 0.25 mV
+  (measured −0.23 mV at tt; 16 uV with the P/N capacitances to moving nets removed). Each floating
+  node's stub now runs on to its partner's track: the same length beside the same stubs.
+- Final layout (`benches.run_static_offset`): **tt −0.078 mV, ff 125 °C −0.047 mV, ss −40 °C −0.078 mV**
+  (bisection step 31 uV; schematic +16 uV at all three). The ramp bench sees a little hysteresis on
+  the extracted view (rising −19 uV, falling −150 uV at tt), so the extracted figures are static ones.
 
-**Area [layout].** 82.4 x 71.8 um = 5915 um² (0.0059 mm²), from 0.093 mm² before auto-zero; the
-brief's 0.003 mm² for this cell is not met. Five columns (1.8 V logic and down-shifter, 1.8 V
-switches, bias and stages 1-2, stage 3 and OTA, resistors with CA/CB over them; C2/C3 over the stage
-3 column), each with its met3 track field; the fields are about 45 % of the width (66 lanes of
-0.63 um), 12 of them the fences of the floating pairs. Same-body PMOS share their N-well. What
-would reach 0.003 mm²: devices of one kind in shared rings (the 16 thin-oxide PMOS each have their own
-ring and well), and a floorplan drawn for the pairs' symmetry instead of lanes packed net by net.
+**Area [layout].** 95.0 × 52.0 um = **4939 um² (0.0049 mm²)**, from 5915 um²; the 0.003 mm² asked
+for this cell is not met. Five columns in the signal's order backwards: 1.8 V phase logic and
+down-shifter; OTA, its reset, common source, 3.3 V inverter and CA/CB's switches; bias, tails and the
+third stage with its auto-zero switches (C3A/C3B over them); the first two stages with theirs
+(C2A/C2B); the resistors with CA/CB over them. What came off: the switch column (its 10 lanes of
+floating-pair fences: the auto-zero switches sit with their stages), devices that carry no floating
+node two to a row (the right one rises until its terminals clear the left one's), the gain stages'
+pairs in 4 fingers, the bias string in 4 × 20 um segments and the resistor strings' inner nodes and
+the loads' VSS2 joined in met1 where they are (no track), CA/CB 14.2 × 18.0 um over a 10-segment
+resistor row, the fences carrying the quiet net's own terminals. The met3 track fields are still
+about 40 % of the width (56 lanes): every terminal goes to a track of its column's field. What would
+reach 0.003 mm²: multi-device parts in shared rings with terminals on one edge and a routing channel
+between rows (as the bandgap's layout.stack + layout.channel), instead of one ring and one track
+per terminal.
+
+**Comparator current [sim, schematic op, AZ high].** IDD2 29 uA at tt, 23 uA at ss −40 °C / 3.0 V,
+36 uA at ff 125 °C / 3.6 V (10 bias units: bias, 3 × 2 stage tails, 2 OTA, 1 common source; the
+inverters draw only while they switch), IDD1 below 1 nA. Not a row; the bandgap row is 20 uA. The
+earlier circuit drew the same bias, but with a balanced OTA (no offset, as in the extracted view) its
+common source sat mid-rail and the 3.3 V inverter drew 57 uA more (86 uA at tt): the reset also
+removes that.
 
 **Budget again.** LSB 0.425 % (5.1 mV, bandgap trim_coarse_l): 0.2125 % + midpoint error + offset.
-Offset: extracted systematic 0.27 mV (tt) to 1.05 mV (ss), plus the mismatch 0.38 mV 3σ (schematic
-Monte Carlo, 2-unit stages) and kT/C 0.37 mV 3σ (root-sum-square with the mismatch: 0.53 mV). At tt:
-0.2125 % + (0.27 + 0.53) mV / 1.2 V = 0.279 %, inside 0.3 % (the midpoint error is a few uV); at
-ss the offset alone takes 0.13 % and the sum 0.34 %: the window is not guaranteed by analysis there.
-The measured rows are in the report (cal_lands).
+Offset: extracted systematic 0.08 mV at every corner, plus the mismatch 0.54 mV 3σ (schematic Monte
+Carlo) and kT/C 0.36 mV 3σ (root-sum-square with the mismatch: 0.65 mV): 0.2125 % + 0.73 mV / 1.2 V
+= 0.273 % at tt, ff and ss, inside 0.3 % (the midpoint error is a few uV).
+
+**Closed loop [sim, `benches.run_cal_lands`, schematic comparator, trim interface and bandgap as
+transistor netlists].** {FULL}
+
+**Extracted closed loop.** {EXTCL}
 
 ## 5. Tile area budget [hand; estimates before layout]
 
