@@ -15,7 +15,7 @@ from blockade.layout.primitives import GRID_NM
 from blockade.pdk import layers as L
 
 P = CalibrationParams()
-AREA_LIMIT_UM2 = 5000.0      # measured 4939 um2; the tile asks 3000 um2 of this cell (not met, see the hand analysis)
+AREA_LIMIT_UM2 = 5000.0      # measured 4906 um2; the tile asks 3000 um2 of this cell (not met, see the hand analysis)
 
 
 @pytest.fixture(scope="module")

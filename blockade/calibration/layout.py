@@ -217,6 +217,8 @@ def _merge_wells(devs: list[Device], thick: bool) -> None:
             if gx >= space or gy >= space or (gx <= 0 and gy <= 0):
                 continue
             if gx > 0 and gy > 0:
+                if gx * gx + gy * gy >= space * space:
+                    continue
                 raise LayoutError(f"N-wells of {a.name} and {b.name} {um(gx)} / {um(gy)} um apart diagonally")
             lo, hi = (wa, wb) if (wa.y1 <= wb.y0 if gy > 0 else wa.x1 <= wb.x0) else (wb, wa)
             if gy > 0:
@@ -224,8 +226,6 @@ def _merge_wells(devs: list[Device], thick: bool) -> None:
             else:
                 bridge = Box(lo.x1, max(wa.y0, wb.y0), hi.x0, min(wa.y1, wb.y1))
             a.shapes.add(L.NWELL, bridge)
-
-
 
 
 def _resistor_row(p: CalibrationParams, names: tuple[str, ...]) -> list[Device]:

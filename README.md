@@ -65,7 +65,7 @@ the machine runs the kit's DRC deck and the project's own layout rule checks.
 | clamp (clamp_3v3, clamp_1v8) | yes | yes: Magic and KLayout DRC clean, netgen LVS with sizes | power-up, leakage, HBM/TLP stress, on-time, EFT recovery; planted faults | yes |
 | trim_if | yes | yes: Magic and KLayout DRC clean, netgen LVS with sizes, latch-up rule clean | function, delay, static currents, power-up (both supplies ramped: time until T follows D); two-domain stress (both clamps, diode pair, substrate, 5 channels): HBM/TLP both polarities on VDD1-VSS2 and VDD1-VDD2, ND-mode MM; planted faults (GC-NMOS deleted, driver ring removed, layout short and open) | yes |
 | bandgap | yes | yes: Magic and KLayout DRC clean, netgen LVS with sizes; 0.01655 mm² | Iq, trim range/step/monotonicity, TC, PSRR, start-up, Monte Carlo after trim (histogram in the datasheet) and TC per Monte Carlo run (full form); planted PTAT-resistor fault | yes |
-| calibration (cal_comparator) | Verilog controller (calib_ctrl.v, also drives the comparator's phases AZ, SELA, SELB), auto-zeroed comparator (MIM capacitors, thin-oxide switches, OTA held in reset unless it compares) and down-shifter | yes: Magic and KLayout DRC clean, netgen LVS with sizes, latch-up rule clean; 95.0 x 52.0 um (0.0049 mm²) | Verilator lint, unit bench; comparator offset Monte Carlo; closed loop in ngspice (d_cosim + Verilator) with trim_if, bandgap and comparator as transistor netlists (CI: a subset of start codes and one Monte Carlo seed; `signoff` without `--quick`: all 32 start codes and 40 seeds) | yes |
+| calibration (cal_comparator) | Verilog controller (calib_ctrl.v, also drives the comparator's phases AZ, SELA, SELB), auto-zeroed comparator (MIM capacitors, thin-oxide switches, OTA held in reset unless it compares) and down-shifter | yes: Magic and KLayout DRC clean, netgen LVS with sizes, latch-up rule clean; 94.4 x 52.0 um (0.0049 mm²) | Verilator lint, unit bench; comparator offset Monte Carlo; closed loop in ngspice (d_cosim + Verilator) with trim_if, bandgap and comparator as transistor netlists (CI: a subset of start codes and one Monte Carlo seed; `signoff` without `--quick`: all 32 start codes and 40 seeds) | yes |
 | tile | yes (all four blocks) | yes: full Magic and KLayout DRC, flat netgen LVS, latch-up rule, the tile's fill and the kit's density checks, LEF in OpenROAD and Magic; planted spacing cut, short, open, mis-sized device and fill spacing | the blocks' benches; tile-level reruns come with the blocks | yes |
 
 Known misses (measured; the sign-off report and docs/hand-analysis.md carry the figures):
@@ -76,7 +76,7 @@ Known misses (measured; the sign-off report and docs/hand-analysis.md carry the 
   (11 of 40 extracted) exceed 30 ppm/°C; full form only, datasheet section "Bandgap TC over the
   Monte Carlo runs".
 - cal_comparator area: 0.0049 mm² against the 0.003 mm² the tile's budget asks of it (hand analysis
-  4.1: every terminal goes to a met3 track of its column, the track fields are about 40 % of the width).
+  4.1: every terminal goes to a met3 track of its column, the track fields are about 37 % of the width).
 
 Blocks marked missing are reported as missing by `signoff`, never as passing. Their tests carry the
 `wip` marker and run with `pytest -m wip`; `make test` (CI) runs everything else.

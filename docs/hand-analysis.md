@@ -871,7 +871,7 @@ their met2 0.5 um further from other met2 (the first layout, without this: 0.9 m
   (bisection step 31 uV; schematic +16 uV at all three). The ramp bench sees a little hysteresis on
   the extracted view (rising −19 uV, falling −150 uV at tt), so the extracted figures are static ones.
 
-**Area [layout].** 95.0 × 52.0 um = **4939 um² (0.0049 mm²)**, from 5915 um²; the 0.003 mm² asked
+**Area [layout].** 94.4 × 52.0 um = **4906 um² (0.0049 mm²)**, from 5915 um²; the 0.003 mm² asked
 for this cell is not met. Five columns in the signal's order backwards: 1.8 V phase logic and
 down-shifter; OTA, its reset, common source, 3.3 V inverter and CA/CB's switches; bias, tails and the
 third stage with its auto-zero switches (C3A/C3B over them); the first two stages with theirs
@@ -881,7 +881,7 @@ node two to a row (the right one rises until its terminals clear the left one's)
 pairs in 4 fingers, the bias string in 4 × 20 um segments and the resistor strings' inner nodes and
 the loads' VSS2 joined in met1 where they are (no track), CA/CB 14.2 × 18.0 um over a 10-segment
 resistor row, the fences carrying the quiet net's own terminals. The met3 track fields are still
-about 40 % of the width (56 lanes): every terminal goes to a track of its column's field. What would
+about 37 % of the width (55 lanes): every terminal goes to a track of its column's field. What would
 reach 0.003 mm²: multi-device parts in shared rings with terminals on one edge and a routing channel
 between rows (as the bandgap's layout.stack + layout.channel), instead of one ring and one track
 per terminal.
