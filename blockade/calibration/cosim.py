@@ -264,9 +264,9 @@ def cosim_deck(p: CalibrationParams, analog: AnalogSide, so: Path, comparator: P
         f".model dac18 dac_bridge(out_low=0 out_high={fmt(vdd1)} t_rise={fmt(tr)} t_fall={fmt(tr)})",
         "",
         ".control",
-        # KLU: the same time points and results, 17 % less CPU than the default sparse solver
-        # (measured: tt, start code 17, 1535 equations: 92 s against 110 s)
-        "option klu",
+        # Not KLU: 17 % less CPU at tt (92 s against 110 s, start code 17, the same time points), but at
+        # ss -40 C 7 of 27 runs stopped with "timestep too small" in the bandgap's switch tree, which the
+        # default solver ran through (start code 1: DONE, VREF 1.200375 V).
         f"option temp={fmt(temp)}",
     ]
     if seed is not None:
