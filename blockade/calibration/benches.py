@@ -282,22 +282,34 @@ def run_cal_lands(p: CalibrationParams, run_dir: Path, corners: list[str] | None
     for seed in mc_seeds:
         cases += [("mc", mc_label, "mc", 27.0, sup["supply_3v3"][1], sup["supply_1v8"][1], sc, seed)
                   for sc in mc_codes]
-    jobs = []
-    for key, label, section, temp, vdd2, vdd1, sc, seed in cases:
-        deck = cosim.cosim_deck(p, side, so, cmp_path, section, temp, vdd2, vdd1, sc, VREF_TARGET, seed=seed)
-        name = f"cosim_{sc:02d}" if seed is None else f"cosim_s{seed:02d}_{sc:02d}"
-        jobs.append((deck, run_dir / f"{analog}_{view}_{key}", name, cosim.EXPECT))
-    results = run_many(jobs, workers=workers, cell=p.name)
+    def job(case: tuple, rung: int) -> tuple[str, Path, str, list[str]]:
+        key, _, section, temp, vdd2, vdd1, sc, seed = case
+        opts = cosim.ABORT_LADDER[rung - 1] if rung else ""
+        deck = cosim.cosim_deck(p, side, so, cmp_path, section, temp, vdd2, vdd1, sc, VREF_TARGET, seed=seed,
+                                options=opts)
+        name = (f"cosim_{sc:02d}" if seed is None else f"cosim_s{seed:02d}_{sc:02d}") + (f"_r{rung}" if rung else "")
+        return deck, run_dir / f"{analog}_{view}_{key}", name, cosim.EXPECT
+
+    results = run_many([job(c, 0) for c in cases], workers=workers, cell=p.name)
+    reran: set[int] = set()
+    for rung in range(1, len(cosim.ABORT_LADDER) + 1):
+        again = [k for k, r in enumerate(results) if cosim.ABORTED in r.log.read_text(errors="replace")]
+        if not again:
+            break
+        reran.update(again)
+        for k, r in zip(again, run_many([job(cases[k], rung) for k in again], workers=workers, cell=p.name)):
+            results[k] = r
     out: list[Measurement] = []
     all_runs: list[cosim.CosimResult] = []
     groups: dict[str, list[tuple[cosim.CosimResult, int | None]]] = {}
-    labels = {}
-    for res, (key, label, _, _, vdd2, vdd1, sc, seed) in zip(results, cases):
+    labels, reran_in = {}, {}
+    for k, (res, (key, label, _, _, vdd2, vdd1, sc, seed)) in enumerate(zip(results, cases)):
         high = vdd1 if side.code_high == "vdd1" else vdd2
         r = cosim.parse_cosim(res, p, sc, high, vdd1)
         all_runs.append(r)
         groups.setdefault(key, []).append((r, seed))
         labels[key] = label
+        reran_in[key] = reran_in.get(key, 0) + (k in reran)
     for key, pairs in groups.items():
         runs = [r for r, _ in pairs]
         errs = [abs(r.vref - VREF_TARGET) / VREF_TARGET * 100 if r.done else math.inf for r in runs]
@@ -314,6 +326,9 @@ def run_cal_lands(p: CalibrationParams, run_dir: Path, corners: list[str] | None
                 f"min {min(cyc) if cyc else '-'} max {max(cyc) if cyc else '-'} (clock {p.clock_period * 1e6:g} us)")
         if bad:
             note += f"; NOT DONE from {bad}"
+        if reran_in[key]:
+            note += (f"; {reran_in[key]} run(s) aborted by ngspice ({cosim.ABORTED}) ran again with "
+                     f"{' / '.join(cosim.ABORT_LADDER)}")
         if side.name == "standin":
             note = "BENCH STAND-IN, not the tile; " + note
         out.append(Measurement(BLOCK, "cal_lands", labels[key], view, worst,

@@ -218,9 +218,10 @@ def timing(p: CalibrationParams) -> Timing:
 
 def cosim_deck(p: CalibrationParams, analog: AnalogSide, so: Path, comparator: Path, section: str,
                temp: float, vdd2: float, vdd1: float, start_code: int, vext: float = 1.200,
-               seed: int | None = None) -> str:
+               seed: int | None = None, options: str = "") -> str:
     """One closed-loop run. seed: a Monte Carlo run (section must then be the lib's `mc`, process and
-    mismatch, as the bandgap's Monte Carlo): `setseed seed; mc_source` before the transient."""
+    mismatch, as the bandgap's Monte Carlo): `setseed seed; mc_source` before the transient. options:
+    an ngspice `option` line (a rung of ABORT_LADDER)."""
     if not 0 <= start_code < 2 ** BITS:
         raise ValueError(f"start code {start_code}: allowed 0..{2 ** BITS - 1}")
     tm = timing(p)
@@ -265,8 +266,9 @@ def cosim_deck(p: CalibrationParams, analog: AnalogSide, so: Path, comparator: P
         "",
         ".control",
         # Not KLU: 17 % less CPU at tt (92 s against 110 s, start code 17, the same time points), but at
-        # ss -40 C 7 of 27 runs stopped with "timestep too small" in the bandgap's switch tree, which the
-        # default solver ran through (start code 1: DONE, VREF 1.200375 V).
+        # ss -40 C 7 of 27 runs stopped with "timestep too small" in the bandgap's switch tree (the
+        # default solver ran 5 of them through; ABORT_LADDER takes the others).
+        *([options] if options else []),
         f"option temp={fmt(temp)}",
     ]
     if seed is not None:
@@ -326,6 +328,10 @@ def parse_cosim(res: SpiceResult, p: CalibrationParams, start_code: int, code_hi
 
 
 EXPECT = ["vfinal", "vstart", "donef", "failf"] + [f"code{b}f" for b in range(BITS)]
+# A run that ngspice aborted ("timestep too small", seen at ss -40 C on nodes of the bandgap's trim
+# switch tree when a code bit switches) is run again with the next rung; the note counts them.
+ABORTED = "Timestep too small"
+ABORT_LADDER = ("option method=gear", "option method=gear itl4=1000 reltol=2e-3")
 
 
 def write_comparator(p: CalibrationParams, run_dir: Path) -> Path:
