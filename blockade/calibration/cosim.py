@@ -290,7 +290,6 @@ def cosim_deck(p: CalibrationParams, analog: AnalogSide, so: Path, comparator: P
         f"let tmeas = time[length(time) - 1] - {fmt(0.25 * T)}",
         f"meas tran tdone when v(done)={half} rise=1",
         "meas tran vfinal find v(vref) at=$&tmeas",
-        f"meas tran vstart find v(vref) at={fmt(tm.t_start)}",
         "meas tran donef find v(done) at=$&tmeas",
         "meas tran failf find v(fail) at=$&tmeas",
     ]
@@ -327,7 +326,7 @@ def parse_cosim(res: SpiceResult, p: CalibrationParams, start_code: int, code_hi
                        res.log)
 
 
-EXPECT = ["vfinal", "vstart", "donef", "failf"] + [f"code{b}f" for b in range(BITS)]
+EXPECT = ["vfinal", "donef", "failf"] + [f"code{b}f" for b in range(BITS)]
 # A run that ngspice aborted ("timestep too small", seen at ss -40 C on nodes of the bandgap's trim
 # switch tree when a code bit switches) is run again with the next rung; the note counts them.
 ABORTED = "Timestep too small"

@@ -901,7 +901,14 @@ Carlo) and kT/C 0.36 mV 3σ (root-sum-square with the mismatch: 0.65 mV): 0.2125
 **Closed loop [sim, `benches.run_cal_lands`, schematic comparator, trim interface and bandgap as
 transistor netlists].** {FULL}
 
-**Extracted closed loop.** {EXTCL}
+**Extracted closed loop.** The extracted comparator (parasitic C; Magic's R+C extraction of this cell
+still stops in `extresist`, signal 11, on the new layout too) in the loop with the trim interface and
+the bandgap as schematic netlists, tt, start codes 0, 16 and 31 (the full form's set): DONE in 16, 6
+and 14 cycles, all on code 16, VREF 1.199004, 1.199003 and 1.199003 V (worst 0.083 %; the schematic
+loop gives 1.199005 V), 520 s of CPU for the three on the shared machine (load about 50). Before the
+reset was gated by SAN, the run from code 17 took 8661 time points against the schematic's 1582 (the
+11 MHz oscillation in HOLD), and the one from code 0 did not finish in the runner's 900 s; now 1898.
+ff and ss on the extracted view were not run in this session (the full form runs them).
 
 ## 5. Tile area budget [hand; estimates before layout]
 
