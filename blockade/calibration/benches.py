@@ -284,9 +284,9 @@ def run_cal_lands(p: CalibrationParams, run_dir: Path, corners: list[str] | None
                   for sc in mc_codes]
     def job(case: tuple, rung: int) -> tuple[str, Path, str, list[str]]:
         key, _, section, temp, vdd2, vdd1, sc, seed = case
-        opts = cosim.ABORT_LADDER[rung - 1] if rung else ""
+        opts, ramp = cosim.ABORT_LADDER[rung - 1] if rung else ("", 100)
         deck = cosim.cosim_deck(p, side, so, cmp_path, section, temp, vdd2, vdd1, sc, VREF_TARGET, seed=seed,
-                                options=opts)
+                                options=opts, code_ramp=ramp)
         name = (f"cosim_{sc:02d}" if seed is None else f"cosim_s{seed:02d}_{sc:02d}") + (f"_r{rung}" if rung else "")
         return deck, run_dir / f"{analog}_{view}_{key}", name, cosim.EXPECT
 
@@ -328,7 +328,7 @@ def run_cal_lands(p: CalibrationParams, run_dir: Path, corners: list[str] | None
             note += f"; NOT DONE from {bad}"
         if reran_in[key]:
             note += (f"; {reran_in[key]} run(s) aborted by ngspice ({cosim.ABORTED}) ran again with "
-                     f"{' / '.join(cosim.ABORT_LADDER)}")
+                     + " / ".join(f"{o or 'default'}, code ramp T/{n}" for o, n in cosim.ABORT_LADDER))
         if side.name == "standin":
             note = "BENCH STAND-IN, not the tile; " + note
         out.append(Measurement(BLOCK, "cal_lands", labels[key], view, worst,

@@ -218,10 +218,11 @@ def timing(p: CalibrationParams) -> Timing:
 
 def cosim_deck(p: CalibrationParams, analog: AnalogSide, so: Path, comparator: Path, section: str,
                temp: float, vdd2: float, vdd1: float, start_code: int, vext: float = 1.200,
-               seed: int | None = None, options: str = "") -> str:
+               seed: int | None = None, options: str = "", code_ramp: int = 100) -> str:
     """One closed-loop run. seed: a Monte Carlo run (section must then be the lib's `mc`, process and
     mismatch, as the bandgap's Monte Carlo): `setseed seed; mc_source` before the transient. options:
-    an ngspice `option` line (a rung of ABORT_LADDER)."""
+    an ngspice `option` line; code_ramp: the code bits rise and fall in period / code_ramp (a rung of
+    ABORT_LADDER)."""
     if not 0 <= start_code < 2 ** BITS:
         raise ValueError(f"start code {start_code}: allowed 0..{2 ** BITS - 1}")
     tm = timing(p)
@@ -259,7 +260,7 @@ def cosim_deck(p: CalibrationParams, analog: AnalogSide, so: Path, comparator: P
         f"ACODE [{' '.join(f'd_code{b}' for b in range(BITS - 1, -1, -1))}] "
         f"[{' '.join(f'c{b}' for b in range(BITS - 1, -1, -1))}] dac_code",
         f".model dac_code dac_bridge(out_low=0 out_high="
-        f"{fmt(vdd1 if analog.code_high == 'vdd1' else vdd2)} t_rise={fmt(tr)} t_fall={fmt(tr)})",
+        f"{fmt(vdd1 if analog.code_high == 'vdd1' else vdd2)} t_rise={fmt(T / code_ramp)} t_fall={fmt(T / code_ramp)})",
         "AFLAG [d_hold d_az d_sela d_selb d_busy d_done d_fail d_state2 d_state1 d_state0] "
         "[hold az sela selb busy done fail st2 st1 st0] dac18",
         f".model dac18 dac_bridge(out_low=0 out_high={fmt(vdd1)} t_rise={fmt(tr)} t_fall={fmt(tr)})",
@@ -327,10 +328,13 @@ def parse_cosim(res: SpiceResult, p: CalibrationParams, start_code: int, code_hi
 
 
 EXPECT = ["vfinal", "donef", "failf"] + [f"code{b}f" for b in range(BITS)]
-# A run that ngspice aborted ("timestep too small", seen at ss -40 C on nodes of the bandgap's trim
-# switch tree when a code bit switches) is run again with the next rung; the note counts them.
+# A run that ngspice aborted ("timestep too small", seen at ss -40 C and in Monte Carlo runs on nodes of
+# the bandgap's trim switch tree and the trim interface, at the end of a code bit's ramp) is run again
+# with the next rung, (option line, code ramp = period / n); the note counts them. Three Monte Carlo
+# seeds stopped at the same instant whatever the method (gear, itl4, reltol, rshunt, gmin); with the
+# code bits ramping in 0.4 us instead of 0.2 us seed 1 ran through.
 ABORTED = "Timestep too small"
-ABORT_LADDER = ("option method=gear", "option method=gear itl4=1000 reltol=2e-3")
+ABORT_LADDER = (("option method=gear", 100), ("option method=gear itl4=1000 reltol=2e-3", 100), ("", 50))
 
 
 def write_comparator(p: CalibrationParams, run_dir: Path) -> Path:
