@@ -899,7 +899,28 @@ Carlo) and kT/C 0.36 mV 3σ (root-sum-square with the mismatch: 0.65 mV): 0.2125
 = 0.273 % at tt, ff and ss, inside 0.3 % (the midpoint error is a few uV).
 
 **Closed loop [sim, `benches.run_cal_lands`, schematic comparator, trim interface and bandgap as
-transistor netlists].** {FULL}
+transistor netlists].** Full form: all 32 start codes at tt (27 °C, 3.3 / 1.8 V), ff
+(125 °C, 3.6 / 1.98 V) and ss (−40 °C, 3.0 / 1.62 V), and start code 0 for the Monte Carlo seeds 1..40
+(lib `mc`: process and mismatch of every device, 27 °C). Every one of the 136 runs reaches DONE inside
+±0.3 % (**cal_lands: worst 0.222 %**); tt lands on code 16
+from every start code (worst 0.083 %, VREF 1.199005 V), ff on code 17 (worst 0.058 %, 1.199302 V), ss
+on code 17 (worst 0.031 %, 1.200376 V); the 40 Monte Carlo seeds on codes 11 to 22, worst **0.222 %**
+(seed 6, VREF 1.197338 V); 6 to 17 clock
+cycles from start to DONE (20 us clock: at most 340 us). One run takes 90-120 s of CPU at tt (about 1700 time points of 1535 equations; start code
+0 twice start code 17). ngspice aborted some runs at ss and in the Monte Carlo with "timestep too
+small" on nodes of the bandgap's trim switch tree (ss: start codes 3, 4 and 7 with the default solver,
+7 of 27 with KLU, which is why KLU is not used; Monte Carlo seeds 1, 19 and 35 with every option tried,
+at the end of a code bit's 0.2 us ramp: gear, itl4, reltol, gmin, rshunt); `run_cal_lands` runs an
+aborted deck again with `method=gear`, then gear with itl4 = 1000 and reltol = 2e-3, then with the
+code bits ramping in T/50 = 0.4 us, and says so in the note: ss start code 3 with gear lands on code
+17 at 1.200375 V like its neighbours; seed 2 run again with rshunt gave the same VREF to 1 uV.
+How this session ran it (the shared machine at load 35-60,
+4-7 workers): in parts through `run_cal_lands`, about 3.5 h of wall time in all. tt start codes 8-31
+(but 15, 23, 29-31) and ff 0-28 (but 15) come from a run of the same schematic whose reset was still
+gated by AZ; it differs only in HOLD's second half, whose comparator output the controller does not
+use, and tt codes 0-7 run with both gates gave the same VREF to 1 uV and the same DONE times. Every
+other run is of the final circuit; 25 of the ss runs used KLU (it gives the same time points where it
+converges).
 
 **Extracted closed loop.** The extracted comparator (parasitic C; Magic's R+C extraction of this cell
 still stops in `extresist`, signal 11, on the new layout too) in the loop with the trim interface and
