@@ -218,9 +218,11 @@ def timing(p: CalibrationParams) -> Timing:
 
 def cosim_deck(p: CalibrationParams, analog: AnalogSide, so: Path, comparator: Path, section: str,
                temp: float, vdd2: float, vdd1: float, start_code: int, vext: float = 1.200,
-               seed: int | None = None) -> str:
+               seed: int | None = None, options: str = "", code_ramp: int = 100) -> str:
     """One closed-loop run. seed: a Monte Carlo run (section must then be the lib's `mc`, process and
-    mismatch, as the bandgap's Monte Carlo): `setseed seed; mc_source` before the transient."""
+    mismatch, as the bandgap's Monte Carlo): `setseed seed; mc_source` before the transient. options:
+    an ngspice `option` line; code_ramp: the code bits rise and fall in period / code_ramp (a rung of
+    ABORT_LADDER)."""
     if not 0 <= start_code < 2 ** BITS:
         raise ValueError(f"start code {start_code}: allowed 0..{2 ** BITS - 1}")
     tm = timing(p)
@@ -258,12 +260,16 @@ def cosim_deck(p: CalibrationParams, analog: AnalogSide, so: Path, comparator: P
         f"ACODE [{' '.join(f'd_code{b}' for b in range(BITS - 1, -1, -1))}] "
         f"[{' '.join(f'c{b}' for b in range(BITS - 1, -1, -1))}] dac_code",
         f".model dac_code dac_bridge(out_low=0 out_high="
-        f"{fmt(vdd1 if analog.code_high == 'vdd1' else vdd2)} t_rise={fmt(tr)} t_fall={fmt(tr)})",
+        f"{fmt(vdd1 if analog.code_high == 'vdd1' else vdd2)} t_rise={fmt(T / code_ramp)} t_fall={fmt(T / code_ramp)})",
         "AFLAG [d_hold d_az d_sela d_selb d_busy d_done d_fail d_state2 d_state1 d_state0] "
         "[hold az sela selb busy done fail st2 st1 st0] dac18",
         f".model dac18 dac_bridge(out_low=0 out_high={fmt(vdd1)} t_rise={fmt(tr)} t_fall={fmt(tr)})",
         "",
         ".control",
+        # Not KLU: 17 % less CPU at tt (92 s against 110 s, start code 17, the same time points), but at
+        # ss -40 C 7 of 27 runs stopped with "timestep too small" in the bandgap's switch tree (the
+        # default solver ran 5 of them through; ABORT_LADDER takes the others).
+        *([options] if options else []),
         f"option temp={fmt(temp)}",
     ]
     if seed is not None:
@@ -285,7 +291,6 @@ def cosim_deck(p: CalibrationParams, analog: AnalogSide, so: Path, comparator: P
         f"let tmeas = time[length(time) - 1] - {fmt(0.25 * T)}",
         f"meas tran tdone when v(done)={half} rise=1",
         "meas tran vfinal find v(vref) at=$&tmeas",
-        f"meas tran vstart find v(vref) at={fmt(tm.t_start)}",
         "meas tran donef find v(done) at=$&tmeas",
         "meas tran failf find v(fail) at=$&tmeas",
     ]
@@ -322,7 +327,14 @@ def parse_cosim(res: SpiceResult, p: CalibrationParams, start_code: int, code_hi
                        res.log)
 
 
-EXPECT = ["vfinal", "vstart", "donef", "failf"] + [f"code{b}f" for b in range(BITS)]
+EXPECT = ["vfinal", "donef", "failf"] + [f"code{b}f" for b in range(BITS)]
+# A run that ngspice aborted ("timestep too small", seen at ss -40 C and in Monte Carlo runs on nodes of
+# the bandgap's trim switch tree and the trim interface, at the end of a code bit's ramp) is run again
+# with the next rung, (option line, code ramp = period / n); the note counts them. Three Monte Carlo
+# seeds stopped at the same instant whatever the method (gear, itl4, reltol, rshunt, gmin); with the
+# code bits ramping in 0.4 us instead of 0.2 us seed 1 ran through.
+ABORTED = "Timestep too small"
+ABORT_LADDER = (("option method=gear", 100), ("option method=gear itl4=1000 reltol=2e-3", 100), ("", 50))
 
 
 def write_comparator(p: CalibrationParams, run_dir: Path) -> Path:
