@@ -66,7 +66,7 @@ the machine runs the kit's DRC deck and the project's own layout rule checks.
 | trim_if | yes | yes: Magic and KLayout DRC clean, netgen LVS with sizes, latch-up rule clean | function, delay, static currents, power-up (both supplies ramped: time until T follows D); two-domain stress (both clamps, diode pair, substrate, 5 channels): HBM/TLP both polarities on VDD1-VSS2 and VDD1-VDD2, ND-mode MM; planted faults (GC-NMOS deleted, driver ring removed, layout short and open) | yes |
 | bandgap | yes | yes: Magic and KLayout DRC clean, netgen LVS with sizes, latch-up rule clean; 0.01649 mm² | Iq, trim range/step/monotonicity, TC at the corners and over the fixed-seed Monte Carlo (the tc row's corner mc: each run at its own trimmed code; CI seeds 1..4, full form 40), PSRR, start-up, Monte Carlo after trim (histogram in the datasheet); planted PTAT-resistor fault | yes |
 | calibration (cal_comparator) | Verilog controller (calib_ctrl.v, also drives the comparator's phases AZ, SELA, SELB), auto-zeroed comparator (MIM capacitors, thin-oxide switches, OTA held in reset unless it compares) and down-shifter | yes: Magic and KLayout DRC clean, netgen LVS with sizes, latch-up rule clean; 94.4 x 52.0 um (0.0049 mm²) | Verilator lint, unit bench; comparator offset Monte Carlo; closed loop in ngspice (d_cosim + Verilator) with trim_if, bandgap and comparator as transistor netlists (CI: a subset of start codes and one Monte Carlo seed; `signoff` without `--quick`: all 32 start codes and 40 seeds) | yes |
-| tile | yes (all four blocks) | yes: full Magic and KLayout DRC, flat netgen LVS, latch-up rule, the tile's fill and the kit's density checks, LEF in OpenROAD and Magic; planted spacing cut, short, open, mis-sized device and fill spacing; 309.0 x 187.3 um = 0.0579 mm² (row: 0.06 mm²) | the blocks' benches on each block's own netlists (schematic and extracted); the tile's flat parasitic extraction is made and checked, not simulated yet | yes |
+| tile | yes (all four blocks) | yes: full Magic and KLayout DRC, flat netgen LVS, latch-up rule, the tile's fill and the kit's density checks, LEF in OpenROAD and Magic; planted spacing cut, short, open, mis-sized device and fill spacing; 308.5 x 189.3 um = 0.0584 mm² (row: 0.06 mm²) | the blocks' benches on each block's own netlists (schematic and extracted); the tile's flat parasitic extraction is made and checked, not simulated yet | yes |
 
 Known misses (measured; the sign-off report and docs/hand-analysis.md carry the figures):
 - bandgap tc, corner mc (the worst TC of the fixed-seed Monte Carlo runs, each at its own trimmed

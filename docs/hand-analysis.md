@@ -1071,31 +1071,37 @@ refused where a block would lie on another's signal riser over its own met4 or o
 where the two clamps' rails would meet; the smallest tile that routes is kept. Signal tracks (met3) run
 each above the blocks under its own span, so there is no channel across the whole tile.
 **The default tile [measured, layout; Magic/KLayout DRC, flat LVS, density, LEF, latch-up: tests/test_tile.py
-`test_default_tile_signs_off`]: 308.97 x 187.27 um = 0.05786 mm² against 0.06 mm² (96.4 % of the row).**
+`test_default_tile_signs_off`]: 308.52 x 189.33 um = 0.05841 mm² against 0.06 mm² (97.4 % of the row),
+with the 94.4 x 52.0 um comparator (section 4.1) and the 124.0 x 132.9 um bandgap (section 4).**
 
-    y 187.3 +------------------------------------------------------------------------+ signal pins (met4)
-            | met3 tracks TRIM0..4, VREF (5.8 um)                                    |
-    y 181.5 +-------------------------------------------------------+                |
-            | clamp_1v8: one row, 104 x 42.5 um fingers             | clamp_3v3      |
-            | 199.8 x 46.5 (VSSD, VDDD rails across the tile)       | folded, 2 rows |
-    y 135.0 +--------------------------+-----------------------+----+ 86.6 x 106.6   |
-            | bandgap                  | trim_if 93.9 x 129.5  |    | (VSSA, VDDA    |
-            | 124.5 x 133.0            |                       |    |  rails across) |
-            |                          |                       |    +----------------+ y 71.8
-            |                          |                       |    | cal_comparator |
-            |                          |                       |    | 82.4 x 71.8    |
-    y 0     +--------------------------+-----------------------+----+----------------+
-           x 0                      124.5                    220.4  222.4          309.0
+    y 189.3 +------------------------------------------------------------------------+ signal pins (met4)
+            | met3 tracks (5.8 um)                                                   |
+    y 183.5 +-------------------------+----------------------+----+-----------------+
+            | bandgap                 | trim_if 93.9 x 129.5 |    | clamp_3v3       |
+            | 124.0 x 132.9           |                      |    | folded, 2 rows  |
+            |                         |                      |    | 86.6 x 106.6    |
+            |                         |                      |    | (VSSA, VDDA     |
+            |                         |                      |    |  rails across)  |
+    y 54.0  |                         +----------------------+----+-----------------+ y 54.0
+    y 48.5  +-------------------------+-----------------+  cal_comparator           |
+            | clamp_1v8: one row, 104 x 42.5 um fingers  |  94.4 x 52.0             |
+            | 199.8 x 46.5 (VSSD, VDDD rails across)      |                          |
+    y 0     +---------------------------------------------+--------------------------+
+           x 0                    124.0  126.0        199.8 201.8      221.9       308.5
 
 | block | size um | area um² | share of the 0.06 mm² row |
 |---|---|---|---|
 | clamp_3v3 (88 x 50 um fingers, 2 rows) | 86.59 x 106.64 | 9234 | 15.4 % |
 | clamp_1v8 (104 x 42.5 um fingers, 1 row) | 199.76 x 46.49 | 9287 | 15.5 % |
 | trim_if | 93.92 x 129.54 | 12166 | 20.3 % |
-| cal_comparator | 82.40 x 71.78 | 5915 | 9.9 % |
-| bandgap | 124.46 x 132.98 | 16550 | 27.6 % |
-| blocks | | 53152 | 88.6 % |
-| tile (gaps, the 5.8 um track channel, edge) | 308.97 x 187.27 | 57860 | 96.4 % |
+| cal_comparator | 94.37 x 51.99 | 4906 | 8.2 % |
+| bandgap | 124.01 x 132.94 | 16486 | 27.5 % |
+| blocks | | 52079 | 86.8 % |
+| tile (gaps, the 5.8 um track channel, edge) | 308.52 x 189.33 | 58412 | 97.4 % |
+
+The steps below were measured with the earlier comparator (82.4 x 71.8 um) and bandgap (124.5 x 133.0
+um), which gave 308.97 x 187.27 um = 0.05786 mm² in the floorplan drawn in the first column of step 4;
+with the lower, wider comparator the floorplan search puts the 1.8 V clamp along the bottom instead.
 
 What took the tile from 0.0714 mm² (both clamps in one row of 88 x 50 um, 312.3 x 228.6 um) to 0.0579:
 1. **The 3.3 V clamp folded (`clamp_rows = 2`, now the ClampParams default)**: a near-square 86.6 x 106.6 um
@@ -1134,7 +1140,8 @@ Parameter sets of whole tiles (tests/cases/tiles, tests/test_paramsets.py: each 
 stress budget held; `fingers` DRC+LVS in CI, all three under `full`): detector (both detectors' 360 um
 resistor as 12 segments of 30 um) 311.8 x 187.3 um = 0.0584 mm²; fingers (1.8 V clamp 100 x 44 um, detector
 capacitor 8 x 5 um) 308.5 x 188.8 um = 0.0582 mm²; large_clamp (1.8 V clamp of 120 fingers of 42.5 um)
-309.0 x 187.3 um = 0.0579 mm². Their clamps' quick sign-off [sim, `blockade signoff <set> --block clamp
+309.0 x 187.3 um = 0.0579 mm² (with the earlier comparator and bandgap; with the present ones detector
+311.4 x 189.3 um = 0.0589, fingers 316.3 x 187.9 um = 0.0594, large_clamp 316.3 x 186.4 um = 0.0590 mm²). Their clamps' quick sign-off [sim, `blockade signoff <set> --block clamp
 --quick`, DRC/LVS/latch-up clean, every row passed]: fingers: worst stressed rail 4.26 / 4.21 V (sch / C,
 ss), EFT recovery at most 93 ns; detector: 4.26 / 4.22 V, at most 95 ns; large_clamp: 4.30 / 4.19 V, at most
 20 ns (a first run at load average 50 reported 29.9 us at tt, C view: its first two option sets timed out and
